@@ -1,0 +1,419 @@
+# Hand analysis: sizes every rival from the square law, ro = 1/(lambda I), fT and
+# Pelgrom, with the kit's own numbers (build/kit/kit.tcl, measured by
+# analysis/kit_measure.tcl), predicts every row of spec/spec.tcl per rival, and
+# writes the one parameter file netlist/schematic/params.spice that every
+# netlist and layout script reads.
+#
+#   tclsh analysis/hand.tcl ?-kit build/kit/kit.tcl? ?-params FILE? ?-table FILE?
+#
+# Design decisions (the "why" of each number) are the constants in hand::decide.
+set here [file dirname [file normalize [info script]]]
+source [file join $here formulas.tcl]
+source [file join $here kit.tcl]
+source [file join $here .. spec spec.tcl]
+
+namespace eval hand {
+    variable d [dict create]     ;# decisions and derived sizes
+    variable pred [dict create]  ;# predicted figure per rival per row
+    variable rivals {a b c}
+    variable biases {bias_vi bias_vin bias_beta}
+}
+
+# ---------------------------------------------------------------- decisions
+# Every choice here is an engineering decision, stated with its reason.
+proc hand::decide {} {
+    variable d
+    dict set d weights {1 1 2 4 4 8}   ;# 5 5 10 20 20 40 uA in units of 5 uA (the brief)
+    dict set d iunit 5e-6              ;# one weight unit
+    dict set d nfu 2                   ;# fingers per unit: the 5 uA source is a pair, so it
+                                       ;# can sit common-centroid about the reference
+    dict set d iref 2.5e-6             ;# = one NMOS finger: the reference diode is a unit finger
+    dict set d vref 1.2                ;# the brief's bias reference input
+    dict set d vov_n 0.8               ;# large overdrive: mismatch area and edge time fall with it;
+                                       ;# 0.8 + Vth 0.8 = 1.6 V still leaves 1.2 V at 3.0 V
+    dict set d vov_p 0.4               ;# PMOS is the bridge top (not precise); keeps VBP high so the
+                                       ;# bias device keeps Vds at 3.0 V
+    dict set d p_over 1.25             ;# PMOS sources this much stronger than the NMOS sinks: the
+                                       ;# NMOS alone sets the current, PMOS rests in triode as a switch
+    dict set d asym_margin 1.2         ;# size for 3 sigma asymmetry = limit / margin
+    dict set d vdd_min 3.0
+    dict set d vdd_nom 3.3
+    dict set d lsw 0.5                 ;# minimum L of the 5 V device: switches and logic
+    dict set d vsw_max 0.05            ;# largest drop allowed across a switch (V)
+    dict set d lg_wn 1.0               ;# logic inverters / NAND: minimum-ish HV devices
+    dict set d lg_wp 2.0
+    dict set d f_noise 1e5             ;# noise spec frequency (the brief)
+    dict set d rf 0.5e6                ;# bias-line filter: 0.5 MOhm ...
+    dict set d cf 6e-12                ;# ... and 6 pF: pole near 53 kHz, 2x down at 100 kHz; settles (1 %) in 14 us
+    dict set d rf_w 0.35               ;# narrowest xhigh_po: least area for a large value
+    dict set d r_w 1.41                ;# bias resistors: a kit standard width, better matched
+    dict set d nseg 4                  ;# bias resistor as 4 equal segments (netlist has 4)
+    dict set d b_cfrac 0.25            ;# cascode bias branches run at a quarter of IREF (standby)
+    dict set d b_margin 0.15           ;# cascode bias: this much Vds above the source's saturation
+    dict set d oa_itail 1.0e-6         ;# op-amp tail, set by VREF on a long NMOS
+    dict set d oa_cc 5e-12             ;# op-amp output (dominant-pole) capacitor
+    dict set d bm_k 4                  ;# beta multiplier ratio
+    dict set d bm_l 8.0                ;# beta multiplier devices, long for ro
+}
+
+# Kit number at tt 27 C for the longest measured L not above l (model is
+# smooth in L beyond the longest point; lambda is scaled 1/L from there).
+proc hand::k {dev key {l 8} {corner tt} {temp 27}} {
+    set lk 1
+    foreach lm {1 2 4 8} { if {$lm <= $l} { set lk $lm } }
+    set v [kit::get $dev $corner $temp $lk $key]
+    if {$key eq "lambda" && $l > $lk} { set v [expr {$v * $lk / double($l)}] }
+    return $v
+}
+
+# ---------------------------------------------------------------- sizing
+# NMOS unit finger: L from the asymmetry row (Pelgrom), W from the square law.
+proc hand::size_nmos_unit {} {
+    variable d
+    set avt [kit::get mismatch nfet avt]
+    set vov [dict get $d vov_n]
+    set lim [expr {[spec::get asym limit] / 100.0}]
+    # 3*sqrt(2)*sigma(5 uA source) <= lim/margin, sigma = 2*sVt/Vov (beta term is 10x smaller)
+    set svt_max [expr {$lim / [dict get $d asym_margin] / (3.0 * sqrt(2.0)) * $vov / 2.0}]
+    set area5 [expr {pow($avt / $svt_max, 2)}]          ;# m^2 for one 5 uA source
+    set kp [hand::k nfet kp 8]
+    set wl5 [hand::wl_for $kp [dict get $d iunit] $vov]
+    set l [expr {sqrt($area5 / $wl5) * 1e6}]
+    set l [hand::grid $l 0.5]
+    set nfu [dict get $d nfu]
+    set w [hand::grid [expr {$wl5 * $l / $nfu}]]
+    dict set d n_w $w; dict set d n_l $l; dict set d area5 $area5
+}
+
+# PMOS source finger (p_over stronger than NMOS) and the PMOS reference diode.
+proc hand::size_pmos_unit {} {
+    variable d
+    set vov [dict get $d vov_p]
+    set l 4.0
+    set kp [hand::k pfet kp $l]
+    set iref [dict get $d iref]
+    set wd [hand::grid [expr {[hand::wl_for $kp $iref $vov] * $l}]]
+    dict set d p_l $l
+    dict set d p_wd $wd
+    dict set d p_w [hand::grid [expr {$wd * [dict get $d p_over]}]]
+}
+
+# Switch per unit weight: triode drop at the unit current below vsw_max at VDD min.
+proc hand::size_switches {} {
+    variable d
+    set l [dict get $d lsw]
+    foreach {dev key} {nfet n pfet p} {
+        set vov [expr {[dict get $d vdd_min] - [hand::k $dev vth 1]}]
+        set r [expr {[dict get $d vsw_max] / [dict get $d iunit] * ($key eq "p" ? 1.0/[dict get $d p_over] : 1.0)}]
+        set w [expr {$l / ($r * [hand::k $dev kp 1] * $vov)}]
+        dict set d sw_$key [hand::grid [expr {max($w, 0.42)}]]
+    }
+}
+
+# Cascode devices of rival B: L 2 um at the source's W, so their own overdrive is
+# small; their gate bias is set just high enough to hold the source and its
+# switch in saturation (+ margin), from a diode carrying b_cfrac * IREF.
+proc hand::size_cascodes {} {
+    variable d
+    set cf [dict get $d b_cfrac]
+    foreach {dev key w l vov ic} [list nfet n [dict get $d n_w] [dict get $d n_l] [dict get $d vov_n] [dict get $d iref] \
+                                      pfet p [dict get $d p_w] [dict get $d p_l] [dict get $d vov_p] [expr {[dict get $d iref] * [dict get $d p_over]}]] {
+        set lc 2.0
+        set kp [hand::k $dev kp $lc]
+        set vovc [hand::vov_for $kp [expr {$w / $lc}] $ic]
+        set vov_diode [expr {$vovc + $vov + [dict get $d vsw_max] + [dict get $d b_margin]}]
+        set ld 8.0
+        set wd [expr {[hand::wl_for [hand::k $dev kp $ld] [expr {$cf * [dict get $d iref]}] $vov_diode] * $ld}]
+        if {$wd < 0.42} { set ld [hand::grid [expr {$ld * 0.42 / $wd}] 0.5]; set wd 0.42 }
+        dict set d c${key}_l $lc; dict set d c${key}_w $w
+        dict set d c${key}d_l $ld; dict set d c${key}d_w [hand::grid $wd]
+        dict set d c${key}_vov $vovc
+    }
+}
+
+# Bias resistors, op-amp and beta multiplier.
+proc hand::size_bias {} {
+    variable d
+    set vref [dict get $d vref]; set iref [dict get $d iref]
+    set rsh [kit::get xhigh rsh tt]; set rh [kit::get xhigh rhead tt]
+    set rw [dict get $d r_w]; set nseg [dict get $d nseg]
+    set rtot [expr {$vref / $iref}]
+    # bias_vi: all of rtot in xhigh_po (heads scale with 1/W)
+    dict set d vi_rl [hand::grid [expr {($rtot / $nseg - 2.0 * $rh / $rw) / $rsh * $rw}]]
+    # bias_vin: split rtot so the tempcos cancel: R*tcR + Rn*tcN = 0
+    set tcr [kit::get xhigh tc1]
+    set vovl [expr {$vref - [hand::k nfet vth 8]}]
+    set rn0  [hand::r_triode [hand::k nfet kp 8 tt 0]  1.0 [expr {$vref - [hand::k nfet vth 8 tt 0]}]]
+    set rn40 [hand::r_triode [hand::k nfet kp 8 tt 40] 1.0 [expr {$vref - [hand::k nfet vth 8 tt 40]}]]
+    set rn27 [hand::r_triode [hand::k nfet kp 8] 1.0 $vovl]
+    set tcn [expr {($rn40 - $rn0) / 40.0 / $rn27}]
+    dict set d tcn $tcn
+    set frac_n [expr {-$tcr / ($tcn - $tcr)}]
+    if {$frac_n <= 0 || $frac_n >= 1} { error "analysis/hand.tcl: bias_vin: NMOS tempco $tcn cannot cancel tc1 $tcr" }
+    set rn [expr {$rtot * $frac_n}]
+    # W/L of the linear NMOS for rn, L = 8 um
+    dict set d vn_llin 8.0
+    dict set d vn_wlin [hand::grid [expr {8.0 / ($rn27 * $rn) * $rn27 * 1.0 / 1.0 * ($rn27 / $rn27)}]]
+    dict set d vn_wlin [hand::grid [expr {8.0 * $rn27 / $rn}]]
+    dict set d vn_rl [hand::grid [expr {(($rtot - $rn) / $nseg - 2.0 * $rh / $rw) / $rsh * $rw}]]
+    dict set d frac_n $frac_n
+    # op-amp: tail from VREF on a long NMOS; pair and load at gm for a fast loop
+    set lt 8.0
+    dict set d oa_lt $lt
+    dict set d oa_wt [hand::grid [expr {max(0.42, [hand::wl_for [hand::k nfet kp 8] [dict get $d oa_itail] $vovl] * $lt)}]]
+    dict set d oa_wi 10.0; dict set d oa_li 2.0
+    dict set d oa_wl 2.0;  dict set d oa_ll 4.0
+    set side [hand::grid [expr {sqrt([dict get $d oa_cc] / [kit::get mim carea]) * 1e6}] 0.5]
+    dict set d oa_cw $side; dict set d oa_cl $side
+    # V-to-I device: 2.5 uA at Vov 0.3 V, L = 2 um
+    dict set d vi_l1 2.0
+    dict set d vi_w1 [hand::grid [expr {[hand::wl_for [hand::k nfet kp 2] $iref 0.3] * 2.0}]]
+    # beta multiplier: I = 2 (1-1/sqrt K)^2 / (KP (W/L) R^2); choose W/L, solve R
+    set kk [dict get $d bm_k]; set bl [dict get $d bm_l]
+    set kp [hand::k nfet kp 8]
+    dict set d bm_ln $bl
+    dict set d bm_wn 2.0
+    set wl [expr {2.0 / $bl}]
+    set rbm [expr {sqrt(2.0 * pow(1.0 - 1.0/sqrt($kk), 2) / ($kp * $wl * $iref))}]
+    dict set d bm_r $rbm
+    dict set d bm_rl [hand::grid [expr {($rbm / 2.0 - 2.0 * $rh / $rw) / $rsh * $rw}]]
+    dict set d bm_lp 4.0
+    dict set d bm_wp [dict get $d p_wd]
+    dict set d bm_wsu 0.42; dict set d bm_lsu 40.0   ;# start-up pull-up: tens of nA
+    dict set d bm_wsk 2.0
+    # filters
+    dict set d rf_l [hand::grid [expr {([dict get $d rf] - 2.0 * $rh / [dict get $d rf_w]) / $rsh * [dict get $d rf_w]}]]
+    set side [hand::grid [expr {sqrt([dict get $d cf] / [kit::get mim carea]) * 1e6}] 0.5]
+    dict set d cf_w $side; dict set d cf_l $side
+}
+
+# ---------------------------------------------------------------- predictions
+# One dict per rival: row -> predicted value in the row's unit.
+proc hand::predict {r} {
+    variable d
+    set nfu [dict get $d nfu]
+    set wn [expr {[dict get $d n_w] * 1e-6}]; set ln [expr {[dict get $d n_l] * 1e-6}]
+    set vov [dict get $d vov_n]
+    set avt [kit::get mismatch nfet avt]; set ab [kit::get mismatch nfet abeta]
+    set s5 [hand::sigma_id $avt $ab [expr {$nfu * $wn * $ln}] $vov]
+    set p [dict create]
+    # amplitude error: 3 sigma of the 5 uA sum against the calibrated gain (the
+    # full-scale sum's own sigma adds in quadrature); systematic ~0 as every
+    # source has the same stack and Vds.
+    set s100 [hand::sigma_id $avt $ab [expr {20 * $nfu * $wn * $ln}] $vov]
+    dict set p amp_err [expr {300.0 * sqrt($s5*$s5 + $s100*$s100)}]
+    dict set p asym [expr {300.0 * sqrt(2.0) * $s5}]
+    dict set p range [expr {3.0 * sqrt(2.0) * $s5 * 1.0}]   ;# LSB: a step is two 5 uA-size errors
+    # absolute gain: resistor corner + body tempco over 0..40 C + lambda systematic
+    set rc [expr {max(abs([kit::get xhigh rsh ll] / [kit::get xhigh rsh tt] - 1), abs([kit::get xhigh rsh hh] / [kit::get xhigh rsh tt] - 1))}]
+    set tc [kit::get xhigh tc1]
+    set drift [expr {max(abs($tc * -27), abs($tc * 13))}]
+    set lam [hand::k nfet lambda [dict get $d n_l]]
+    set vdsout [expr {[dict get $d vdd_nom] - 0.2}]
+    set sys [expr {$lam * ($vdsout - ([hand::k nfet vth 8] + $vov))}]
+    dict set p gain_abs [expr {100.0 * ($rc + $drift * (1 - [dict get $d frac_n]) + $sys)}]
+    dict set p drift [expr {100.0 * $drift * (1 - [dict get $d frac_n])}]
+    # Rout at 100 uA (the lowest): ro of the on sources, boosted per topology
+    set itop 100e-6
+    set ro [hand::ro $lam $itop]
+    set gm [hand::gm $itop $vov]
+    set rsw [expr {[dict get $d vsw_max] / $itop * 8}]   ;# at the weight unit, all on: ~ vsw/Iunit / (sum k)
+    switch $r {
+        a { set rout [expr {$ro * (1 + $gm * [dict get $d vsw_max] / $itop)}] }
+        b { set lc [hand::k nfet lambda [dict get $d cn_l]]
+            set rout [expr {$ro * [hand::gm $itop 0.5] * [hand::ro $lc $itop]}] }
+        c { # the steering switch in saturation cascodes the source
+            set lsw [hand::k nfet lambda 1]
+            set rout [expr {$ro * [hand::gm $itop 0.3] * [hand::ro $lsw $itop]}] }
+    }
+    dict set p rout [expr {$rout / 1e6}]
+    # compliance at 3.0 V: VDD - PMOS triode drop - NMOS stack saturation
+    set vp 0.1
+    switch $r {
+        a { set stack [expr {$vov + [dict get $d vsw_max]}] }
+        b { set stack [expr {$vov + [dict get $d vsw_max] + [dict get $d b_margin] + [dict get $d cn_vov]}] }
+        c { set stack [expr {$vov + 0.3}] }
+    }
+    dict set p compliance [expr {1000.0 * ([dict get $d vdd_min] - $vp - $stack)}]
+    # edges: tau = Cgs/gm of the turning-on source (A, B), or of the steering switch (C)
+    set cox [hand::k nfet cox 8]
+    foreach {row i k} {edge_5u 5e-6 1 edge_100u 100e-6 20} {
+        set cgs [expr {2.0/3.0 * $cox * $k * $nfu * $wn * $ln}]
+        set tau [expr {$cgs / [hand::gm $i $vov]}]
+        if {$r eq "c"} {
+            set ws [expr {[dict get $d sw_n] * 1e-6 * $k}]
+            set tau [expr {2.0/3.0 * $cox * $ws * 0.5e-6 / [hand::gm $i 0.3] + 1e-9}]
+        }
+        if {$r eq "b"} { set tau [expr {$tau * 1.3}] }
+        dict set p $row [expr {2.2 * $tau * 1e9}]
+    }
+    # supply: PMOS top carries the NMOS current; C also dumps every idle NMOS source
+    set istb [expr {[dict get $d iref] * 2 + [dict get $d oa_itail]}]
+    if {$r eq "b"} { set istb [expr {$istb + 2 * [dict get $d b_cfrac] * [dict get $d iref]}] }
+    dict set p supply_ratio [expr {$r eq "c" ? (200e-6) / 5e-6 : 1.0}]
+    if {$r eq "c"} { set istb [expr {$istb + 200e-6}] }
+    dict set p standby [expr {$istb * 1e6}]
+    # noise: output devices' thermal noise + the reference's (diode, mirror ratio)
+    # through the RC filter; 1/f is not in the hand model (the .noise bench has it)
+    set fp [expr {1.0 / (2 * acos(-1) * [dict get $d rf] * [dict get $d cf])}]
+    set h [hand::lowpass [dict get $d f_noise] $fp]
+    foreach {row i} {noise_5u 5e-6 noise_100u 100e-6} {
+        set gmo [hand::gm $i $vov]
+        set gmr [hand::gm [dict get $d iref] $vov]
+        set iref_n [expr {sqrt(pow([hand::in_thermal $gmr], 2) + pow([hand::in_resistor [expr {[dict get $d vref] / [dict get $d iref]}]], 2))}]
+        set n [expr {sqrt(pow([hand::in_thermal $gmo], 2) + pow($h * $iref_n * $i / [dict get $d iref], 2))}]
+        dict set p $row [expr {$n * 1e12}]
+    }
+    dict set p area [hand::area $r]
+    # FFT: edges symmetric by construction; the residue comes from edge-time
+    # difference dt between levels: 3rd ~ n*pi*dt*f relative (report as dBc)
+    set dt [expr {[dict get $p edge_100u] * 1e-9 * 0.1}]
+    dict set p fft_h3 [expr {20 * log10(3 * acos(-1) * $dt * 1e5 + 1e-6)}]
+    dict set p fft_h5 [expr {20 * log10(5 * acos(-1) * $dt * 1e5 + 1e-6)}]
+    # start-up: the op-amp loop settles in a few dominant-pole time constants
+    dict set p startup [expr {10.0 * [dict get $d oa_cc] / 14e-6 * 1e6 + 5 * [dict get $d rf] * [dict get $d cf] * 1e6}]
+    dict set p psrr [expr {20 * log10($lam * 1.0)}]
+    return $p
+}
+
+# Area estimate: gate area x 3 for diffusion and spacing, resistors and caps x 1.5,
+# logic 74 small devices at 25 um2 each, guard rings 10 % on top.
+proc hand::area {r} {
+    variable d
+    set nfu [dict get $d nfu]
+    set units [expr {2 * 20 * $nfu}]     ;# NMOS fingers in the two groups
+    set a [expr {$units * [dict get $d n_w] * [dict get $d n_l]}]
+    set a [expr {$a + $units * [dict get $d p_w] * [dict get $d p_l]}]
+    if {$r eq "b"} { set a [expr {$a + $units * ([dict get $d cn_w] * [dict get $d cn_l] + [dict get $d cp_w] * [dict get $d cp_l])}] }
+    set a [expr {$a * 3.0}]
+    set a [expr {$a + 1.5 * (2 * [dict get $d rf_w] * [dict get $d rf_l] + 2 * [dict get $d cf_w] * [dict get $d cf_l])}]
+    set a [expr {$a + [hand::bias_area bias_vin] + 74 * 25.0}]
+    expr {$a * 1.1 * 1e-6}
+}
+
+proc hand::bias_area {b} {
+    variable d
+    set oa [expr {3 * ([dict get $d oa_wt] * [dict get $d oa_lt] + 2 * [dict get $d oa_wi] * [dict get $d oa_li] + 2 * [dict get $d oa_wl] * [dict get $d oa_ll]) + 1.5 * [dict get $d oa_cw] * [dict get $d oa_cl]}]
+    switch $b {
+        bias_vi   { return [expr {$oa + 1.5 * 4 * [dict get $d r_w] * [dict get $d vi_rl] * 3}] }
+        bias_vin  { return [expr {$oa + 1.5 * 4 * [dict get $d r_w] * [dict get $d vn_rl] * 3 + 3 * [dict get $d vn_wlin] * [dict get $d vn_llin]}] }
+        bias_beta { return [expr {3 * (5 + [dict get $d bm_k]) * [dict get $d bm_wn] * [dict get $d bm_ln] + 1.5 * 2 * [dict get $d r_w] * [dict get $d bm_rl] * 3 + 3 * 0.42 * 40}] }
+    }
+}
+
+# Bias rivals: noise of IREF at 100 kHz, drift 0..40 C, supply sensitivity, area.
+proc hand::predict_bias {b} {
+    variable d
+    set iref [dict get $d iref]
+    set tc [kit::get xhigh tc1]
+    set lam1 [hand::k nfet lambda 2]
+    switch $b {
+        bias_vi   { set drift [expr {100 * abs($tc) * 40}]
+                    set rn [expr {[dict get $d vref] / $iref}]
+                    set ps [expr {100 * 0.01}] }
+        bias_vin  { set drift [expr {100 * abs($tc * (1 - [dict get $d frac_n]) + [dict get $d tcn] * [dict get $d frac_n]) * 40}]
+                    set rn [expr {[dict get $d vref] / $iref}]
+                    set ps [expr {100 * 0.01}] }
+        bias_beta { # I ~ 1/(mu R^2): mu ~ T^-1.5 gives +0.5 %/K, R^2 gives -2 tc1
+                    set drift [expr {100 * abs(1.5 / 300.0 - 2 * $tc) * 40}]
+                    set rn [dict get $d bm_r]
+                    set ps [expr {100 * [hand::k pfet lambda 4] * 1.0}] }
+    }
+    set n [expr {[hand::in_resistor $rn] * 1e12}]
+    return [dict create noise_pA $n drift_pct $drift supply_pct_per_V $ps area_um2 [hand::bias_area $b]]
+}
+
+# ---------------------------------------------------------------- outputs
+proc hand::params_text {} {
+    variable d
+    set lines [list "* params.spice: the one parameter file every netlist and layout script reads." \
+        "* GENERATED by 'make params' (tclsh analysis/hand.tcl) from the hand analysis and" \
+        "* build/kit/kit.tcl; do not edit: change analysis/hand.tcl. Sizes in microns." \
+        ".param nfu=[dict get $d nfu] lsw=[dict get $d lsw]"]
+    set i 0
+    foreach k [dict get $d weights] { lappend lines ".param k[incr i]=$k" }
+    lappend lines ".param lg_wn=[dict get $d lg_wn] lg_wp=[dict get $d lg_wp] lg_l=[dict get $d lsw]"
+    foreach r {a b c} {
+        lappend lines "* rival [string toupper $r]"
+        lappend lines ".param ${r}_wn=[dict get $d n_w] ${r}_ln=[dict get $d n_l] ${r}_wp=[dict get $d p_w] ${r}_lp=[dict get $d p_l] ${r}_wpd=[dict get $d p_wd]"
+        lappend lines ".param ${r}_wsn=[dict get $d sw_n] ${r}_wsp=[dict get $d sw_p]"
+    }
+    lappend lines ".param b_wcn=[dict get $d cn_w] b_lcn=[dict get $d cn_l] b_wcp=[dict get $d cp_w] b_lcp=[dict get $d cp_l]"
+    lappend lines ".param b_wcnd=[dict get $d cnd_w] b_lcnd=[dict get $d cnd_l] b_wcpd=[dict get $d cpd_w] b_lcpd=[dict get $d cpd_l] b_cfrac=[dict get $d b_cfrac]"
+    lappend lines "* bias-line filters" ".param rf_w=[dict get $d rf_w] rf_l=[dict get $d rf_l] cf_w=[dict get $d cf_w] cf_l=[dict get $d cf_l]"
+    lappend lines "* bias rivals; rtc scales the xhigh_po bodies for the kit's tc1/tc2, which" \
+                  "* ngspice drops (benches set it per temperature; 1 at 27 C and in LVS)"
+    lappend lines ".param rtc=1"
+    lappend lines ".param oa_wt=[dict get $d oa_wt] oa_lt=[dict get $d oa_lt] oa_wi=[dict get $d oa_wi] oa_li=[dict get $d oa_li] oa_wl=[dict get $d oa_wl] oa_ll=[dict get $d oa_ll]"
+    lappend lines ".param oa_cw=[dict get $d oa_cw] oa_cl=[dict get $d oa_cl] vi_w1=[dict get $d vi_w1] vi_l1=[dict get $d vi_l1]"
+    lappend lines ".param vi_rw=[dict get $d r_w] vi_rl=[dict get $d vi_rl]"
+    lappend lines ".param vn_rw=[dict get $d r_w] vn_rl=[dict get $d vn_rl] vn_wlin=[dict get $d vn_wlin] vn_llin=[dict get $d vn_llin]"
+    lappend lines ".param bm_wn=[dict get $d bm_wn] bm_ln=[dict get $d bm_ln] bm_k=[dict get $d bm_k] bm_wp=[dict get $d bm_wp] bm_lp=[dict get $d bm_lp]"
+    lappend lines ".param bm_rw=[dict get $d r_w] bm_rl=[dict get $d bm_rl] bm_wsu=[dict get $d bm_wsu] bm_lsu=[dict get $d bm_lsu] bm_wsk=[dict get $d bm_wsk]"
+    return [join $lines \n]\n
+}
+
+proc hand::fmt {v} {
+    if {![string is double -strict $v]} { return $v }
+    if {$v != 0 && (abs($v) >= 1e4 || abs($v) < 1e-2)} { return [format %.3g $v] }
+    return [format %.3g $v]
+}
+
+# The predicted table: one line per row, a column per rival, the limit and brief.
+proc hand::table {} {
+    variable rivals
+    set out [format "%-13s %10s %10s %10s  %-8s %8s  %-9s %s\n" row A B C op limit unit brief]
+    foreach r $rivals { set p($r) [hand::predict $r] }
+    foreach id [spec::ids] {
+        set line [format "%-13s" $id]
+        foreach r $rivals {
+            append line [format " %10s" [expr {[dict exists $p($r) $id] ? [hand::fmt [dict get $p($r) $id]] : "-"}]]
+        }
+        append line [format "  %-8s %8s  %-9s %s" [spec::get $id op] [spec::get $id limit] [spec::get $id unit] [spec::get $id brief]]
+        append out $line\n
+    }
+    return $out
+}
+
+proc hand::bias_table {} {
+    variable biases
+    set out [format "%-10s %12s %10s %12s %10s\n" bias "noise pA/rtHz" "drift %" "supply %/V" "area um2"]
+    foreach b $biases {
+        set p [hand::predict_bias $b]
+        append out [format "%-10s %12.3g %10.3g %12.3g %10.0f\n" $b [dict get $p noise_pA] [dict get $p drift_pct] [dict get $p supply_pct_per_V] [dict get $p area_um2]]
+    }
+    return $out
+}
+
+proc hand::sizes_table {} {
+    variable d
+    set out ""
+    foreach k {n_w n_l p_w p_wd p_l sw_n sw_p cn_w cn_l cnd_w cpd_w vi_rl vn_rl vn_wlin frac_n tcn oa_wt oa_cw vi_w1 bm_r bm_rl rf_l cf_w} {
+        append out [format "  %-8s %s\n" $k [hand::fmt [dict get $d $k]]]
+    }
+    return $out
+}
+
+proc hand::run {argv} {
+    set opts [dict create -kit build/kit/kit.tcl -params netlist/schematic/params.spice -table ""]
+    foreach {k v} $argv {
+        if {![dict exists $opts $k]} { error "analysis/hand.tcl: unknown option '$k' (use -kit, -params, -table)" }
+        dict set opts $k $v
+    }
+    kit::load [dict get $opts -kit]
+    hand::decide
+    hand::size_nmos_unit
+    hand::size_pmos_unit
+    hand::size_switches
+    hand::size_cascodes
+    hand::size_bias
+    set f [open [dict get $opts -params] w]; puts -nonewline $f [hand::params_text]; close $f
+    set t "Predicted table (hand analysis, tt 27 C; 3 sigma where mismatch enters)\n[hand::table]\nBias rivals\n[hand::bias_table]\nChosen sizes (um)\n[hand::sizes_table]"
+    if {[dict get $opts -table] ne ""} { set f [open [dict get $opts -table] w]; puts -nonewline $f $t; close $f }
+    puts $t
+    puts "wrote [dict get $opts -params]"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {hand::run $argv} msg]} { puts stderr $msg; exit 1 }
+}

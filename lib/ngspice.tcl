@@ -1,0 +1,75 @@
+# Shared ngspice runner: every bench and the kit measurement go through here,
+# so the run folder, the .spiceinit and the error messages are made one way.
+namespace eval ngspice {
+    variable kitlib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+}
+
+# The kit's .lib line for a section (tt, ss, ll, tt_mm, mc ...).
+proc ngspice::libline {section} {
+    variable kitlib
+    if {![file exists $kitlib]} {
+        error "model file $kitlib not found: set PDK_ROOT to the kit (run 'make setup')"
+    }
+    return ".lib \"$kitlib\" $section"
+}
+
+# Write the .spiceinit the kit asks for (HSPICE compatibility, no model check).
+proc ngspice::prepare_dir {dir} {
+    file mkdir $dir
+    set f [open [file join $dir .spiceinit] w]
+    puts $f "set ngbehavior=hsa\nset ng_nomodcheck"
+    close $f
+}
+
+# Decide whether a finished run failed: an Error line, an aborted analysis,
+# or a non-zero exit without any output that explains it. Errors name the deck
+# and say how to rerun it by hand.
+proc ngspice::check {deck dir out {exitcode 0}} {
+    set how "(rerun by hand: cd $dir && ngspice -b [file tail $deck])"
+    if {[regexp -line {^(Error|ERROR).*$} $out line]} {
+        error "ngspice failed on $deck: $line\n$how"
+    }
+    if {[string match "*simulation(s) aborted*" $out]} {
+        error "ngspice failed on $deck: simulation aborted\n$how"
+    }
+    if {$exitcode != 0} {
+        set tail [join [lrange [split [string trimright $out] \n] end-5 end] \n]
+        error "ngspice exited with code $exitcode on $deck:\n$tail\n$how"
+    }
+    return $out
+}
+
+# Run one deck in batch mode inside its own folder; return stdout.
+# A deck that ngspice rejects stops the caller with the deck's name in the error.
+proc ngspice::run {deck {dir ""}} {
+    if {$dir eq ""} { set dir [file dirname $deck] }
+    prepare_dir $dir
+    set here [pwd]
+    cd $dir
+    set rc [catch {exec ngspice -b [file tail $deck] 2>@1} out opts]
+    cd $here
+    set code 0
+    if {$rc} {
+        # exec also fails when ngspice only wrote to stderr; only a real exit code counts
+        set ec [dict get $opts -errorcode]
+        if {[lindex $ec 0] eq "CHILDSTATUS"} {
+            set code [lindex $ec 2]
+        } elseif {[lindex $ec 0] ne "NONE"} {
+            error "could not run ngspice on $deck: $out"
+        }
+    }
+    return [check $deck $dir $out $code]
+}
+
+# Read name=value pairs that a deck printed with 'echo RESULT name=value'
+# (one or several pairs per line); returns a dict.
+proc ngspice::results {out} {
+    set d [dict create]
+    foreach line [split $out \n] {
+        if {![regexp {^RESULT\s+(.*)$} $line -> rest]} continue
+        foreach {- k v} [regexp -all -inline {([^\s=]+)\s*=\s*(\S*)} $rest] {
+            dict set d $k $v
+        }
+    }
+    return $d
+}
