@@ -35,6 +35,7 @@ proc hand::decide {} {
                                        ;# bias device keeps Vds at 3.0 V
     dict set d p_over 1.25             ;# PMOS sources this much stronger than the NMOS sinks: the
                                        ;# NMOS alone sets the current, PMOS rests in triode as a switch
+    dict set d nser 2                  ;# NMOS sources are series pairs (model bins end at L = 20 um)
     dict set d asym_margin 1.2         ;# size for 3 sigma asymmetry = limit / margin
     dict set d vdd_min 3.0
     dict set d vdd_nom 3.3
@@ -79,10 +80,13 @@ proc hand::size_nmos_unit {} {
     set kp [hand::k nfet kp 8]
     set wl5 [hand::wl_for $kp [dict get $d iunit] $vov]
     set l [expr {sqrt($area5 / $wl5) * 1e6}]
-    set l [hand::grid $l 0.5]
+    # the model bins stop at L = 20 um: each source is two series halves (netlists)
+    set nser [dict get $d nser]
+    set lseg [hand::grid [expr {$l / $nser}] 0.5]
+    set l [expr {$lseg * $nser}]
     set nfu [dict get $d nfu]
     set w [hand::grid [expr {$wl5 * $l / $nfu}]]
-    dict set d n_w $w; dict set d n_l $l; dict set d area5 $area5
+    dict set d n_w $w; dict set d n_l $lseg; dict set d n_ltot $l; dict set d area5 $area5
 }
 
 # PMOS source finger (p_over stronger than NMOS) and the PMOS reference diode.
@@ -106,28 +110,34 @@ proc hand::size_switches {} {
         set vov [expr {[dict get $d vdd_min] - [hand::k $dev vth 1]}]
         set r [expr {[dict get $d vsw_max] / [dict get $d iunit] * ($key eq "p" ? 1.0/[dict get $d p_over] : 1.0)}]
         set w [expr {$l / ($r * [hand::k $dev kp 1] * $vov)}]
-        dict set d sw_$key [hand::grid [expr {max($w, 0.42)}]]
+        dict set d sw_$key [hand::grid [expr {max($w, 0.42 * [dict get $d nfu])}]] ;# the reference copy uses 1/nfu of it
     }
 }
 
 # Cascode devices of rival B: L 2 um at the source's W, so their own overdrive is
-# small; their gate bias is set just high enough to hold the source and its
-# switch in saturation (+ margin), from a diode carrying b_cfrac * IREF.
+# small. VCN must hold the source and its switch in saturation (+ margin): it is
+# two stacked NMOS diodes (one diode would need L beyond the model's 20 um bin);
+# VCP one PMOS diode. Both carry b_cfrac * IREF. Body effect of the upper NMOS
+# diode is left out (it raises VCN, i.e. adds margin).
 proc hand::size_cascodes {} {
     variable d
-    set cf [dict get $d b_cfrac]
-    foreach {dev key w l vov ic} [list nfet n [dict get $d n_w] [dict get $d n_l] [dict get $d vov_n] [dict get $d iref] \
-                                      pfet p [dict get $d p_w] [dict get $d p_l] [dict get $d vov_p] [expr {[dict get $d iref] * [dict get $d p_over]}]] {
-        set lc 2.0
-        set kp [hand::k $dev kp $lc]
-        set vovc [hand::vov_for $kp [expr {$w / $lc}] $ic]
-        set vov_diode [expr {$vovc + $vov + [dict get $d vsw_max] + [dict get $d b_margin]}]
+    set ic [expr {[dict get $d b_cfrac] * [dict get $d iref]}]
+    set lc 2.0
+    set vsw [dict get $d vsw_max]; set m [dict get $d b_margin]
+    foreach {dev key w vov ndio} [list nfet n [dict get $d n_w] [dict get $d vov_n] 2 \
+                                       pfet p [dict get $d p_w] [dict get $d vov_p] 1] {
+        set vovc [hand::vov_for [hand::k $dev kp $lc] [expr {$w / $lc}] [dict get $d iref]]
+        set vth [hand::k $dev vth 8]
+        set vc [expr {$vth + $vovc + $vov + $vsw + $m}]        ;# gate-to-rail voltage wanted
+        set vovd [expr {($vc - $ndio * $vth) / $ndio}]
+        if {$vovd < 0.1} { set vovd 0.1 }
         set ld 8.0
-        set wd [expr {[hand::wl_for [hand::k $dev kp $ld] [expr {$cf * [dict get $d iref]}] $vov_diode] * $ld}]
+        set wd [expr {[hand::wl_for [hand::k $dev kp $ld] $ic $vovd] * $ld}]
         if {$wd < 0.42} { set ld [hand::grid [expr {$ld * 0.42 / $wd}] 0.5]; set wd 0.42 }
+        if {$ld > 20} { error "analysis/hand.tcl: cascode bias diode ($dev) needs L $ld um > 20 um model bin" }
         dict set d c${key}_l $lc; dict set d c${key}_w $w
         dict set d c${key}d_l $ld; dict set d c${key}d_w [hand::grid $wd]
-        dict set d c${key}_vov $vovc
+        dict set d c${key}_vov $vovc; dict set d c${key}_vc $vc
     }
 }
 
@@ -140,23 +150,30 @@ proc hand::size_bias {} {
     set rtot [expr {$vref / $iref}]
     # bias_vi: all of rtot in xhigh_po (heads scale with 1/W)
     dict set d vi_rl [hand::grid [expr {($rtot / $nseg - 2.0 * $rh / $rw) / $rsh * $rw}]]
-    # bias_vin: split rtot so the tempcos cancel: R*tcR + Rn*tcN = 0
+    # bias_vin: split rtot so the tempcos cancel: R*tcR + Rn*tcN = 0. The linear
+    # NMOS's gate is the op-amp output, VREF + Vth + Vov1 above ground, so its
+    # Vgs - Vth = VREF + Vov1 (Vth cancels) less Vds/2; its tempco is the mobility's.
     set tcr [kit::get xhigh tc1]
-    set vovl [expr {$vref - [hand::k nfet vth 8]}]
-    set rn0  [hand::r_triode [hand::k nfet kp 8 tt 0]  1.0 [expr {$vref - [hand::k nfet vth 8 tt 0]}]]
-    set rn40 [hand::r_triode [hand::k nfet kp 8 tt 40] 1.0 [expr {$vref - [hand::k nfet vth 8 tt 40]}]]
-    set rn27 [hand::r_triode [hand::k nfet kp 8] 1.0 $vovl]
-    set tcn [expr {($rn40 - $rn0) / 40.0 / $rn27}]
+    set vov1 0.3
+    set frac_n 0.4
+    foreach it {1 2 3 4 5} {
+        set vovl [expr {$vref + $vov1 - $frac_n * $vref / 2.0}]
+        set rn0  [hand::r_triode [hand::k nfet kp 8 tt 0]  1.0 $vovl]
+        set rn40 [hand::r_triode [hand::k nfet kp 8 tt 40] 1.0 $vovl]
+        set rn27 [hand::r_triode [hand::k nfet kp 8] 1.0 $vovl]
+        set tcn [expr {($rn40 - $rn0) / 40.0 / $rn27}]
+        set frac_n [expr {-$tcr / ($tcn - $tcr)}]
+    }
     dict set d tcn $tcn
-    set frac_n [expr {-$tcr / ($tcn - $tcr)}]
     if {$frac_n <= 0 || $frac_n >= 1} { error "analysis/hand.tcl: bias_vin: NMOS tempco $tcn cannot cancel tc1 $tcr" }
     set rn [expr {$rtot * $frac_n}]
-    # W/L of the linear NMOS for rn, L = 8 um
-    dict set d vn_llin 8.0
-    dict set d vn_wlin [hand::grid [expr {8.0 / ($rn27 * $rn) * $rn27 * 1.0 / 1.0 * ($rn27 / $rn27)}]]
-    dict set d vn_wlin [hand::grid [expr {8.0 * $rn27 / $rn}]]
+    # W/L of the linear NMOS for rn (rn27 is the resistance of W/L = 1), L = 8 um
+    set wl [expr {$rn27 / $rn}]
+    dict set d vn_wlin [hand::grid [expr {max(0.42, 8.0 * $wl)}]]
+    dict set d vn_llin [hand::grid [expr {[dict get $d vn_wlin] / $wl}] 0.5]
     dict set d vn_rl [hand::grid [expr {(($rtot - $rn) / $nseg - 2.0 * $rh / $rw) / $rsh * $rw}]]
     dict set d frac_n $frac_n
+    set vovl [expr {$vref - [hand::k nfet vth 8]}]   ;# the op-amp tail's overdrive (gate at VREF)
     # op-amp: tail from VREF on a long NMOS; pair and load at gm for a fast loop
     set lt 8.0
     dict set d oa_lt $lt
@@ -192,7 +209,7 @@ proc hand::size_bias {} {
 proc hand::predict {r} {
     variable d
     set nfu [dict get $d nfu]
-    set wn [expr {[dict get $d n_w] * 1e-6}]; set ln [expr {[dict get $d n_l] * 1e-6}]
+    set wn [expr {[dict get $d n_w] * 1e-6}]; set ln [expr {[dict get $d n_ltot] * 1e-6}]
     set vov [dict get $d vov_n]
     set avt [kit::get mismatch nfet avt]; set ab [kit::get mismatch nfet abeta]
     set s5 [hand::sigma_id $avt $ab [expr {$nfu * $wn * $ln}] $vov]
@@ -208,7 +225,7 @@ proc hand::predict {r} {
     set rc [expr {max(abs([kit::get xhigh rsh ll] / [kit::get xhigh rsh tt] - 1), abs([kit::get xhigh rsh hh] / [kit::get xhigh rsh tt] - 1))}]
     set tc [kit::get xhigh tc1]
     set drift [expr {max(abs($tc * -27), abs($tc * 13))}]
-    set lam [hand::k nfet lambda [dict get $d n_l]]
+    set lam [hand::k nfet lambda [dict get $d n_ltot]]
     set vdsout [expr {[dict get $d vdd_nom] - 0.2}]
     set sys [expr {$lam * ($vdsout - ([hand::k nfet vth 8] + $vov))}]
     dict set p gain_abs [expr {100.0 * ($rc + $drift * (1 - [dict get $d frac_n]) + $sys)}]
@@ -282,7 +299,7 @@ proc hand::area {r} {
     variable d
     set nfu [dict get $d nfu]
     set units [expr {2 * 20 * $nfu}]     ;# NMOS fingers in the two groups
-    set a [expr {$units * [dict get $d n_w] * [dict get $d n_l]}]
+    set a [expr {$units * [dict get $d n_w] * [dict get $d n_ltot]}]
     set a [expr {$a + $units * [dict get $d p_w] * [dict get $d p_l]}]
     if {$r eq "b"} { set a [expr {$a + $units * ([dict get $d cn_w] * [dict get $d cn_l] + [dict get $d cp_w] * [dict get $d cp_l])}] }
     set a [expr {$a * 3.0}]
@@ -388,7 +405,7 @@ proc hand::bias_table {} {
 proc hand::sizes_table {} {
     variable d
     set out ""
-    foreach k {n_w n_l p_w p_wd p_l sw_n sw_p cn_w cn_l cnd_w cpd_w vi_rl vn_rl vn_wlin frac_n tcn oa_wt oa_cw vi_w1 bm_r bm_rl rf_l cf_w} {
+    foreach k {n_w n_l n_ltot p_w p_wd p_l sw_n sw_p cn_w cn_l cnd_w cpd_w vi_rl vn_rl vn_wlin frac_n tcn oa_wt oa_cw vi_w1 bm_r bm_rl rf_l cf_w} {
         append out [format "  %-8s %s\n" $k [hand::fmt [dict get $d $k]]]
     }
     return $out

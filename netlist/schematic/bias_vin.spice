@@ -1,5 +1,6 @@
 * bias_vin: op-amp V-to-I on res_xhigh_po with the linear-region series NMOS (rival bias 2).
-* The NMOS (gate at VREF, Vds of tens of mV) is a resistor with a positive tempco that
+* The NMOS shares the op-amp output with M1 as gate: its Vgs - Vth = VREF + Vov(M1) whatever
+* Vth and VDD do, so in triode it is a resistor whose positive (mobility) tempco
 * cancels the negative body tempco of res_xhigh_po; it also saves resistor area.
 .subckt bias_vin VDD VSS VREF ISNK
 * op-amp: NMOS input pair, PMOS mirror load, tail gated by VREF (no start-up state:
@@ -17,5 +18,5 @@ XR1 X r1 VSS sky130_fd_pr__res_xhigh_po W={vn_rw} L={vn_rl}
 XR2 r1 r2 VSS sky130_fd_pr__res_xhigh_po W={vn_rw} L={vn_rl}
 XR3 r2 r3 VSS sky130_fd_pr__res_xhigh_po W={vn_rw} L={vn_rl}
 XR4 r3 Y VSS sky130_fd_pr__res_xhigh_po W={vn_rw} L={vn_rl}
-XMLIN Y VREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={vn_wlin} L={vn_llin}
+XMLIN Y og VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={vn_wlin} L={vn_llin}
 .ends bias_vin
