@@ -29,13 +29,15 @@ proc hand::decide {} {
                                        ;# can sit common-centroid about the reference
     dict set d iref 2.5e-6             ;# = one NMOS finger: the reference diode is a unit finger
     dict set d vref 1.2                ;# the brief's bias reference input
-    dict set d vov_n 0.8               ;# large overdrive: mismatch area and edge time fall with it;
+    dict set d vov_n 1.2               ;# large overdrive: mismatch area and edge time fall with it;
                                        ;# 0.8 + Vth 0.8 = 1.6 V still leaves 1.2 V at 3.0 V
     dict set d vov_p 0.4               ;# PMOS is the bridge top (not precise); keeps VBP high so the
                                        ;# bias device keeps Vds at 3.0 V
-    dict set d p_over 1.25             ;# PMOS sources this much stronger than the NMOS sinks: the
-                                       ;# NMOS alone sets the current, PMOS rests in triode as a switch
-    dict set d nser 2                  ;# NMOS sources are series pairs (model bins end at L = 20 um)
+    dict set d p_over 3.0              ;# PMOS sources this much stronger than the NMOS sinks: the
+                                       ;# NMOS alone sets the current, PMOS rests in triode as a switch,
+                                       ;# and its spare current restores the output common mode fast
+                                       ;# when an NMOS sink turns on (1.25 left it 200 ns low)
+    dict set d l_model_max 20.0        ;# longest L of the HV nfet model bins (20.2 um)
     dict set d asym_margin 1.2         ;# size for 3 sigma asymmetry = limit / margin
     dict set d vdd_min 3.0
     dict set d vdd_nom 3.3
@@ -50,7 +52,12 @@ proc hand::decide {} {
     dict set d r_w 1.41                ;# bias resistors: a kit standard width, better matched
     dict set d nseg 4                  ;# bias resistor as 4 equal segments (netlist has 4)
     dict set d b_cfrac 0.25            ;# cascode bias branches run at a quarter of IREF (standby)
-    dict set d b_margin 0.15           ;# cascode bias: this much Vds above the source's saturation
+    dict set d b_kd 0.26               ;# B's charge-balance dummies: long-channel theory gives 1/3
+                                       ;# (saturation holds 2/3 of the triode channel charge); the
+                                       ;# FFT bench at tt balanced VBNF at 0.26 (overlap and junction
+                                       ;# charge of the dummy's S/D swing push the other way)
+    dict set d b_vcn_sag 0.05          ;# largest sag of VCN when every cascode turns on (1/3 of the margin)
+    dict set d b_margin 0.4            ;# cascode bias: this much Vds above the source's saturation
     dict set d oa_itail 1.0e-6         ;# op-amp tail, set by VREF on a long NMOS
     dict set d oa_cc 5e-12             ;# op-amp output (dominant-pole) capacitor
     dict set d bm_k 4                  ;# beta multiplier ratio
@@ -80,13 +87,16 @@ proc hand::size_nmos_unit {} {
     set kp [hand::k nfet kp 8]
     set wl5 [hand::wl_for $kp [dict get $d iunit] $vov]
     set l [expr {sqrt($area5 / $wl5) * 1e6}]
-    # the model bins stop at L = 20 um: each source is two series halves (netlists)
-    set nser [dict get $d nser]
-    set lseg [hand::grid [expr {$l / $nser}] 0.5]
-    set l [expr {$lseg * $nser}]
+    # the model bins stop at L = 20 um: each source is a series pair (netlists), the
+    # lower part as long as the model allows, the upper (drain) part the rest; only
+    # the upper part's channel charge leaves through the drain at a switching edge,
+    # so keeping it short keeps the edge charge small.
+    set l [hand::grid $l 0.5]
+    set ll [expr {min([dict get $d l_model_max], $l - 2.5)}]
+    set lu [expr {$l - $ll}]
     set nfu [dict get $d nfu]
     set w [hand::grid [expr {$wl5 * $l / $nfu}]]
-    dict set d n_w $w; dict set d n_l $lseg; dict set d n_ltot $l; dict set d area5 $area5
+    dict set d n_w $w; dict set d n_lu $lu; dict set d n_ll $ll; dict set d n_ltot $l; dict set d area5 $area5
 }
 
 # PMOS source finger (p_over stronger than NMOS) and the PMOS reference diode.
@@ -122,7 +132,7 @@ proc hand::size_switches {} {
 proc hand::size_cascodes {} {
     variable d
     set ic [expr {[dict get $d b_cfrac] * [dict get $d iref]}]
-    set lc 2.0
+    set lc 1.0                         ;# short: less channel charge moved at each switching edge
     set vsw [dict get $d vsw_max]; set m [dict get $d b_margin]
     foreach {dev key w vov ndio} [list nfet n [dict get $d n_w] [dict get $d vov_n] 2 \
                                        pfet p [dict get $d p_w] [dict get $d vov_p] 1] {
@@ -139,6 +149,11 @@ proc hand::size_cascodes {} {
         dict set d c${key}d_l $ld; dict set d c${key}d_w [hand::grid $wd]
         dict set d c${key}_vov $vovc; dict set d c${key}_vc $vc
     }
+    # VCN reservoir: the charge of one group's cascode gates (all on) at VCN, over the allowed sag
+    set cg [expr {[hand::k nfet cox 2] * 20 * [dict get $d nfu] * [dict get $d cn_w] * $lc * 1e-12}]
+    set c [expr {$cg * [dict get $d cn_vc] / [dict get $d b_vcn_sag]}]
+    dict set d b_cvn $c
+    dict set d b_cvw [hand::grid [expr {sqrt($c / [kit::get mim carea]) * 1e6}] 0.5]
 }
 
 # Bias resistors, op-amp and beta multiplier.
@@ -352,11 +367,13 @@ proc hand::params_text {} {
     lappend lines ".param lg_wn=[dict get $d lg_wn] lg_wp=[dict get $d lg_wp] lg_l=[dict get $d lsw]"
     foreach r {a b c} {
         lappend lines "* rival [string toupper $r]"
-        lappend lines ".param ${r}_wn=[dict get $d n_w] ${r}_ln=[dict get $d n_l] ${r}_wp=[dict get $d p_w] ${r}_lp=[dict get $d p_l] ${r}_wpd=[dict get $d p_wd]"
+        lappend lines ".param ${r}_wn=[dict get $d n_w] ${r}_lnu=[dict get $d n_lu] ${r}_lnl=[dict get $d n_ll] ${r}_wp=[dict get $d p_w] ${r}_lp=[dict get $d p_l] ${r}_wpd=[dict get $d p_wd]"
         lappend lines ".param ${r}_wsn=[dict get $d sw_n] ${r}_wsp=[dict get $d sw_p]"
     }
     lappend lines ".param b_wcn=[dict get $d cn_w] b_lcn=[dict get $d cn_l] b_wcp=[dict get $d cp_w] b_lcp=[dict get $d cp_l]"
     lappend lines ".param b_wcnd=[dict get $d cnd_w] b_lcnd=[dict get $d cnd_l] b_wcpd=[dict get $d cpd_w] b_lcpd=[dict get $d cpd_l] b_cfrac=[dict get $d b_cfrac]"
+    lappend lines ".param b_wnv=[hand::grid [expr {max(0.42, [dict get $d n_w] * [dict get $d b_cfrac])}]]"
+    lappend lines ".param b_kd=[format %.4f [dict get $d b_kd]] b_cvw=[dict get $d b_cvw]"
     lappend lines "* bias-line filters" ".param rf_w=[dict get $d rf_w] rf_l=[dict get $d rf_l] cf_w=[dict get $d cf_w] cf_l=[dict get $d cf_l]"
     lappend lines "* bias rivals; rtc scales the xhigh_po bodies for the kit's tc1/tc2, which" \
                   "* ngspice drops (benches set it per temperature; 1 at 27 C and in LVS)"
@@ -405,7 +422,7 @@ proc hand::bias_table {} {
 proc hand::sizes_table {} {
     variable d
     set out ""
-    foreach k {n_w n_l n_ltot p_w p_wd p_l sw_n sw_p cn_w cn_l cnd_w cpd_w vi_rl vn_rl vn_wlin frac_n tcn oa_wt oa_cw vi_w1 bm_r bm_rl rf_l cf_w} {
+    foreach k {n_w n_lu n_ll n_ltot p_w p_wd p_l sw_n sw_p cn_w cn_l cnd_w cpd_w vi_rl vn_rl vn_wlin frac_n tcn oa_wt oa_cw vi_w1 bm_r bm_rl rf_l cf_w} {
         append out [format "  %-8s %s\n" $k [hand::fmt [dict get $d $k]]]
     }
     return $out

@@ -85,7 +85,8 @@ spec::row edge_100u -name "10-90 % edge at 100 uA" \
 
 spec::row supply_ratio -name "Supply current / load current" \
     -brief "<= 1.5 x load current plus bias" -op <= -limit 1.5 -unit x -bench supply \
-    -defn "max over codes 5, 50 and 100 uA of (I(VDD) - I(VDD, bridge off)) / |Iload|"
+    -defn "max over codes 5, 50 and 100 uA, both polarities, of (I(VDD) - bias) / |Iload|, bias = I(VDD) with the bridge off but at most the standby limit (10 uA)" \
+    -revised 1 -reason "Definition of 'bias' fixed, limit kept: a rival whose bridge-off current exceeds the standby row (C dumps its idle sources) would otherwise count that waste as bias; bias is therefore capped at the standby limit."
 
 spec::row standby -name "Standby current, bridge off" \
     -brief "<= 10 uA" -op <= -limit 10.0 -unit uA -bench supply \

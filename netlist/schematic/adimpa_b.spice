@@ -1,5 +1,9 @@
 * adimpa_b: rival B, cascoded switched mirrors and bridge (uses the 5 V device headroom).
 * As rival A with a cascode device (gate VCN / VCP) between each source and its output.
+* The NMOS sources have no rail switch: each NMOS cascode is the switch, its gate taken
+* to VCN (on) or VSS (off) by a transmission gate and a pull-down. The source device
+* then only moves between saturation and zero-current triode, so it kicks the shared
+* bias line far less than a source whose rail switch lets its source node float up.
 * The cascode biases come from low-current diodes of small W/L fed by copies of the reference.
 .include params.spice
 .include adimpa_logic.spice
@@ -15,13 +19,12 @@ XMPD VBP VBP sd_p VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wpd} L={b_lp}
 XSPD sd_p VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wsp/nfu} L={lsw}
 XMPC VBN VBP sc_p VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wpd} L={b_lp}
 XSPC sc_p VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wsp/nfu} L={lsw}
-XMND VBN VBN hd_n VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_ln}
-XMND2 hd_n VBN sd_n VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_ln}
-XSND sd_n VDD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wsn/nfu} L={lsw}
+XMND VBN VBN hd_n VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnu}
+XMND2 hd_n VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnl}
 * RC low-pass on both bias lines: keeps the reference's noise off the sources
-XRFN VBN VBNF VSS sky130_fd_pr__res_xhigh_po W={rf_w} L={rf_l}
+XRFN VBN VBNF VSS sky130_fd_pr__res_xhigh_po W={rf_w} L={rf_l*rtc}
 XCFN VBNF VSS sky130_fd_pr__cap_mim_m3_1 W={cf_w} L={cf_l}
-XRFP VBP VBPF VSS sky130_fd_pr__res_xhigh_po W={rf_w} L={rf_l}
+XRFP VBP VBPF VSS sky130_fd_pr__res_xhigh_po W={rf_w} L={rf_l*rtc}
 XCFP VBPF VDD sky130_fd_pr__cap_mim_m3_1 W={cf_w} L={cf_l}
 * cascode bias: a b_cfrac copy of the reference into two stacked NMOS diodes (VCN)
 * and into one PMOS diode of small W/L (VCP)
@@ -29,92 +32,133 @@ XMPV VCN VBP sv_p VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wpd*b_cfrac} L={b_lp}
 XSPV sv_p VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wsp/nfu} L={lsw}
 XMCN VCN VCN cn_m VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wcnd} L={b_lcnd}
 XMCN2 cn_m cn_m VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wcnd} L={b_lcnd}
-XMNV VCP VBN hv_n VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*b_cfrac} L={b_ln}
-XMNV2 hv_n VBN sv_n VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*b_cfrac} L={b_ln}
-XSNV sv_n VDD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wsn/nfu} L={lsw}
+XMNV VCP VBN hv_n VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wnv} L={b_lnu}
+XMNV2 hv_n VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wnv} L={b_lnl}
 XMCP VCP VCP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wcpd} L={b_lcpd}
-XCNN1 OUTN VCN c_nn1 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wcn*nfu*k1} L={b_lcn} nf={nfu*k1}
-XMNN1A c_nn1 VBNF h_nn1 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k1} L={b_ln} nf={nfu*k1}
-XMNN1B h_nn1 VBNF s_nn1 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k1} L={b_ln} nf={nfu*k1}
-XSNN1 s_nn1 EN1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wsn*k1} L={lsw}
-XCNP1 OUTP VCN c_np1 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wcn*nfu*k1} L={b_lcn} nf={nfu*k1}
-XMNP1A c_np1 VBNF h_np1 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k1} L={b_ln} nf={nfu*k1}
-XMNP1B h_np1 VBNF s_np1 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k1} L={b_ln} nf={nfu*k1}
-XSNP1 s_np1 ENI1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wsn*k1} L={lsw}
+XCNN1 OUTN g_nn1 c_nn1 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wcn*nfu*k1} L={b_lcn} nf={nfu*k1}
+XTNNN1 VCN EN1 g_nn1 VSS sky130_fd_pr__nfet_g5v0d10v5 W={lg_wn} L={lg_l}
+XTPNN1 VCN ENB1 g_nn1 VDD sky130_fd_pr__pfet_g5v0d10v5 W={lg_wp} L={lg_l}
+XTDNN1 g_nn1 ENB1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={lg_wn} L={lg_l}
+XMNN1A c_nn1 VBNF h_nn1 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k1} L={b_lnu} nf={nfu*k1}
+XMNN1B h_nn1 VBNF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k1} L={b_lnl} nf={nfu*k1}
+XCNP1 OUTP g_np1 c_np1 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wcn*nfu*k1} L={b_lcn} nf={nfu*k1}
+XTNNP1 VCN ENI1 g_np1 VSS sky130_fd_pr__nfet_g5v0d10v5 W={lg_wn} L={lg_l}
+XTPNP1 VCN ENBI1 g_np1 VDD sky130_fd_pr__pfet_g5v0d10v5 W={lg_wp} L={lg_l}
+XTDNP1 g_np1 ENBI1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={lg_wn} L={lg_l}
+XMNP1A c_np1 VBNF h_np1 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k1} L={b_lnu} nf={nfu*k1}
+XMNP1B h_np1 VBNF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k1} L={b_lnl} nf={nfu*k1}
 XCPP1 OUTP VCP c_pp1 VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wcp*nfu*k1} L={b_lcp} nf={nfu*k1}
 XMPP1 c_pp1 VBPF s_pp1 VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wp*nfu*k1} L={b_lp} nf={nfu*k1}
 XSPP1 s_pp1 ENB1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wsp*k1} L={lsw}
 XCPN1 OUTN VCP c_pn1 VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wcp*nfu*k1} L={b_lcp} nf={nfu*k1}
 XMPN1 c_pn1 VBPF s_pn1 VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wp*nfu*k1} L={b_lp} nf={nfu*k1}
 XSPN1 s_pn1 ENBI1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wsp*k1} L={lsw}
-XCNN2 OUTN VCN c_nn2 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wcn*nfu*k2} L={b_lcn} nf={nfu*k2}
-XMNN2A c_nn2 VBNF h_nn2 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k2} L={b_ln} nf={nfu*k2}
-XMNN2B h_nn2 VBNF s_nn2 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k2} L={b_ln} nf={nfu*k2}
-XSNN2 s_nn2 EN2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wsn*k2} L={lsw}
-XCNP2 OUTP VCN c_np2 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wcn*nfu*k2} L={b_lcn} nf={nfu*k2}
-XMNP2A c_np2 VBNF h_np2 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k2} L={b_ln} nf={nfu*k2}
-XMNP2B h_np2 VBNF s_np2 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k2} L={b_ln} nf={nfu*k2}
-XSNP2 s_np2 ENI2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wsn*k2} L={lsw}
+XCNN2 OUTN g_nn2 c_nn2 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wcn*nfu*k2} L={b_lcn} nf={nfu*k2}
+XTNNN2 VCN EN2 g_nn2 VSS sky130_fd_pr__nfet_g5v0d10v5 W={lg_wn} L={lg_l}
+XTPNN2 VCN ENB2 g_nn2 VDD sky130_fd_pr__pfet_g5v0d10v5 W={lg_wp} L={lg_l}
+XTDNN2 g_nn2 ENB2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={lg_wn} L={lg_l}
+XMNN2A c_nn2 VBNF h_nn2 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k2} L={b_lnu} nf={nfu*k2}
+XMNN2B h_nn2 VBNF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k2} L={b_lnl} nf={nfu*k2}
+XCNP2 OUTP g_np2 c_np2 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wcn*nfu*k2} L={b_lcn} nf={nfu*k2}
+XTNNP2 VCN ENI2 g_np2 VSS sky130_fd_pr__nfet_g5v0d10v5 W={lg_wn} L={lg_l}
+XTPNP2 VCN ENBI2 g_np2 VDD sky130_fd_pr__pfet_g5v0d10v5 W={lg_wp} L={lg_l}
+XTDNP2 g_np2 ENBI2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={lg_wn} L={lg_l}
+XMNP2A c_np2 VBNF h_np2 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k2} L={b_lnu} nf={nfu*k2}
+XMNP2B h_np2 VBNF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k2} L={b_lnl} nf={nfu*k2}
 XCPP2 OUTP VCP c_pp2 VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wcp*nfu*k2} L={b_lcp} nf={nfu*k2}
 XMPP2 c_pp2 VBPF s_pp2 VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wp*nfu*k2} L={b_lp} nf={nfu*k2}
 XSPP2 s_pp2 ENB2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wsp*k2} L={lsw}
 XCPN2 OUTN VCP c_pn2 VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wcp*nfu*k2} L={b_lcp} nf={nfu*k2}
 XMPN2 c_pn2 VBPF s_pn2 VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wp*nfu*k2} L={b_lp} nf={nfu*k2}
 XSPN2 s_pn2 ENBI2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wsp*k2} L={lsw}
-XCNN3 OUTN VCN c_nn3 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wcn*nfu*k3} L={b_lcn} nf={nfu*k3}
-XMNN3A c_nn3 VBNF h_nn3 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k3} L={b_ln} nf={nfu*k3}
-XMNN3B h_nn3 VBNF s_nn3 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k3} L={b_ln} nf={nfu*k3}
-XSNN3 s_nn3 EN3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wsn*k3} L={lsw}
-XCNP3 OUTP VCN c_np3 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wcn*nfu*k3} L={b_lcn} nf={nfu*k3}
-XMNP3A c_np3 VBNF h_np3 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k3} L={b_ln} nf={nfu*k3}
-XMNP3B h_np3 VBNF s_np3 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k3} L={b_ln} nf={nfu*k3}
-XSNP3 s_np3 ENI3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wsn*k3} L={lsw}
+XCNN3 OUTN g_nn3 c_nn3 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wcn*nfu*k3} L={b_lcn} nf={nfu*k3}
+XTNNN3 VCN EN3 g_nn3 VSS sky130_fd_pr__nfet_g5v0d10v5 W={lg_wn} L={lg_l}
+XTPNN3 VCN ENB3 g_nn3 VDD sky130_fd_pr__pfet_g5v0d10v5 W={lg_wp} L={lg_l}
+XTDNN3 g_nn3 ENB3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={lg_wn} L={lg_l}
+XMNN3A c_nn3 VBNF h_nn3 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k3} L={b_lnu} nf={nfu*k3}
+XMNN3B h_nn3 VBNF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k3} L={b_lnl} nf={nfu*k3}
+XCNP3 OUTP g_np3 c_np3 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wcn*nfu*k3} L={b_lcn} nf={nfu*k3}
+XTNNP3 VCN ENI3 g_np3 VSS sky130_fd_pr__nfet_g5v0d10v5 W={lg_wn} L={lg_l}
+XTPNP3 VCN ENBI3 g_np3 VDD sky130_fd_pr__pfet_g5v0d10v5 W={lg_wp} L={lg_l}
+XTDNP3 g_np3 ENBI3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={lg_wn} L={lg_l}
+XMNP3A c_np3 VBNF h_np3 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k3} L={b_lnu} nf={nfu*k3}
+XMNP3B h_np3 VBNF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k3} L={b_lnl} nf={nfu*k3}
 XCPP3 OUTP VCP c_pp3 VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wcp*nfu*k3} L={b_lcp} nf={nfu*k3}
 XMPP3 c_pp3 VBPF s_pp3 VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wp*nfu*k3} L={b_lp} nf={nfu*k3}
 XSPP3 s_pp3 ENB3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wsp*k3} L={lsw}
 XCPN3 OUTN VCP c_pn3 VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wcp*nfu*k3} L={b_lcp} nf={nfu*k3}
 XMPN3 c_pn3 VBPF s_pn3 VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wp*nfu*k3} L={b_lp} nf={nfu*k3}
 XSPN3 s_pn3 ENBI3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wsp*k3} L={lsw}
-XCNN4 OUTN VCN c_nn4 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wcn*nfu*k4} L={b_lcn} nf={nfu*k4}
-XMNN4A c_nn4 VBNF h_nn4 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k4} L={b_ln} nf={nfu*k4}
-XMNN4B h_nn4 VBNF s_nn4 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k4} L={b_ln} nf={nfu*k4}
-XSNN4 s_nn4 EN4 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wsn*k4} L={lsw}
-XCNP4 OUTP VCN c_np4 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wcn*nfu*k4} L={b_lcn} nf={nfu*k4}
-XMNP4A c_np4 VBNF h_np4 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k4} L={b_ln} nf={nfu*k4}
-XMNP4B h_np4 VBNF s_np4 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k4} L={b_ln} nf={nfu*k4}
-XSNP4 s_np4 ENI4 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wsn*k4} L={lsw}
+XCNN4 OUTN g_nn4 c_nn4 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wcn*nfu*k4} L={b_lcn} nf={nfu*k4}
+XTNNN4 VCN EN4 g_nn4 VSS sky130_fd_pr__nfet_g5v0d10v5 W={lg_wn} L={lg_l}
+XTPNN4 VCN ENB4 g_nn4 VDD sky130_fd_pr__pfet_g5v0d10v5 W={lg_wp} L={lg_l}
+XTDNN4 g_nn4 ENB4 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={lg_wn} L={lg_l}
+XMNN4A c_nn4 VBNF h_nn4 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k4} L={b_lnu} nf={nfu*k4}
+XMNN4B h_nn4 VBNF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k4} L={b_lnl} nf={nfu*k4}
+XCNP4 OUTP g_np4 c_np4 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wcn*nfu*k4} L={b_lcn} nf={nfu*k4}
+XTNNP4 VCN ENI4 g_np4 VSS sky130_fd_pr__nfet_g5v0d10v5 W={lg_wn} L={lg_l}
+XTPNP4 VCN ENBI4 g_np4 VDD sky130_fd_pr__pfet_g5v0d10v5 W={lg_wp} L={lg_l}
+XTDNP4 g_np4 ENBI4 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={lg_wn} L={lg_l}
+XMNP4A c_np4 VBNF h_np4 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k4} L={b_lnu} nf={nfu*k4}
+XMNP4B h_np4 VBNF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k4} L={b_lnl} nf={nfu*k4}
 XCPP4 OUTP VCP c_pp4 VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wcp*nfu*k4} L={b_lcp} nf={nfu*k4}
 XMPP4 c_pp4 VBPF s_pp4 VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wp*nfu*k4} L={b_lp} nf={nfu*k4}
 XSPP4 s_pp4 ENB4 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wsp*k4} L={lsw}
 XCPN4 OUTN VCP c_pn4 VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wcp*nfu*k4} L={b_lcp} nf={nfu*k4}
 XMPN4 c_pn4 VBPF s_pn4 VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wp*nfu*k4} L={b_lp} nf={nfu*k4}
 XSPN4 s_pn4 ENBI4 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wsp*k4} L={lsw}
-XCNN5 OUTN VCN c_nn5 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wcn*nfu*k5} L={b_lcn} nf={nfu*k5}
-XMNN5A c_nn5 VBNF h_nn5 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k5} L={b_ln} nf={nfu*k5}
-XMNN5B h_nn5 VBNF s_nn5 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k5} L={b_ln} nf={nfu*k5}
-XSNN5 s_nn5 EN5 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wsn*k5} L={lsw}
-XCNP5 OUTP VCN c_np5 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wcn*nfu*k5} L={b_lcn} nf={nfu*k5}
-XMNP5A c_np5 VBNF h_np5 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k5} L={b_ln} nf={nfu*k5}
-XMNP5B h_np5 VBNF s_np5 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k5} L={b_ln} nf={nfu*k5}
-XSNP5 s_np5 ENI5 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wsn*k5} L={lsw}
+XCNN5 OUTN g_nn5 c_nn5 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wcn*nfu*k5} L={b_lcn} nf={nfu*k5}
+XTNNN5 VCN EN5 g_nn5 VSS sky130_fd_pr__nfet_g5v0d10v5 W={lg_wn} L={lg_l}
+XTPNN5 VCN ENB5 g_nn5 VDD sky130_fd_pr__pfet_g5v0d10v5 W={lg_wp} L={lg_l}
+XTDNN5 g_nn5 ENB5 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={lg_wn} L={lg_l}
+XMNN5A c_nn5 VBNF h_nn5 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k5} L={b_lnu} nf={nfu*k5}
+XMNN5B h_nn5 VBNF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k5} L={b_lnl} nf={nfu*k5}
+XCNP5 OUTP g_np5 c_np5 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wcn*nfu*k5} L={b_lcn} nf={nfu*k5}
+XTNNP5 VCN ENI5 g_np5 VSS sky130_fd_pr__nfet_g5v0d10v5 W={lg_wn} L={lg_l}
+XTPNP5 VCN ENBI5 g_np5 VDD sky130_fd_pr__pfet_g5v0d10v5 W={lg_wp} L={lg_l}
+XTDNP5 g_np5 ENBI5 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={lg_wn} L={lg_l}
+XMNP5A c_np5 VBNF h_np5 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k5} L={b_lnu} nf={nfu*k5}
+XMNP5B h_np5 VBNF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k5} L={b_lnl} nf={nfu*k5}
 XCPP5 OUTP VCP c_pp5 VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wcp*nfu*k5} L={b_lcp} nf={nfu*k5}
 XMPP5 c_pp5 VBPF s_pp5 VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wp*nfu*k5} L={b_lp} nf={nfu*k5}
 XSPP5 s_pp5 ENB5 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wsp*k5} L={lsw}
 XCPN5 OUTN VCP c_pn5 VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wcp*nfu*k5} L={b_lcp} nf={nfu*k5}
 XMPN5 c_pn5 VBPF s_pn5 VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wp*nfu*k5} L={b_lp} nf={nfu*k5}
 XSPN5 s_pn5 ENBI5 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wsp*k5} L={lsw}
-XCNN6 OUTN VCN c_nn6 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wcn*nfu*k6} L={b_lcn} nf={nfu*k6}
-XMNN6A c_nn6 VBNF h_nn6 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k6} L={b_ln} nf={nfu*k6}
-XMNN6B h_nn6 VBNF s_nn6 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k6} L={b_ln} nf={nfu*k6}
-XSNN6 s_nn6 EN6 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wsn*k6} L={lsw}
-XCNP6 OUTP VCN c_np6 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wcn*nfu*k6} L={b_lcn} nf={nfu*k6}
-XMNP6A c_np6 VBNF h_np6 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k6} L={b_ln} nf={nfu*k6}
-XMNP6B h_np6 VBNF s_np6 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k6} L={b_ln} nf={nfu*k6}
-XSNP6 s_np6 ENI6 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wsn*k6} L={lsw}
+XCNN6 OUTN g_nn6 c_nn6 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wcn*nfu*k6} L={b_lcn} nf={nfu*k6}
+XTNNN6 VCN EN6 g_nn6 VSS sky130_fd_pr__nfet_g5v0d10v5 W={lg_wn} L={lg_l}
+XTPNN6 VCN ENB6 g_nn6 VDD sky130_fd_pr__pfet_g5v0d10v5 W={lg_wp} L={lg_l}
+XTDNN6 g_nn6 ENB6 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={lg_wn} L={lg_l}
+XMNN6A c_nn6 VBNF h_nn6 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k6} L={b_lnu} nf={nfu*k6}
+XMNN6B h_nn6 VBNF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k6} L={b_lnl} nf={nfu*k6}
+XCNP6 OUTP g_np6 c_np6 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wcn*nfu*k6} L={b_lcn} nf={nfu*k6}
+XTNNP6 VCN ENI6 g_np6 VSS sky130_fd_pr__nfet_g5v0d10v5 W={lg_wn} L={lg_l}
+XTPNP6 VCN ENBI6 g_np6 VDD sky130_fd_pr__pfet_g5v0d10v5 W={lg_wp} L={lg_l}
+XTDNP6 g_np6 ENBI6 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={lg_wn} L={lg_l}
+XMNP6A c_np6 VBNF h_np6 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k6} L={b_lnu} nf={nfu*k6}
+XMNP6B h_np6 VBNF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k6} L={b_lnl} nf={nfu*k6}
 XCPP6 OUTP VCP c_pp6 VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wcp*nfu*k6} L={b_lcp} nf={nfu*k6}
 XMPP6 c_pp6 VBPF s_pp6 VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wp*nfu*k6} L={b_lp} nf={nfu*k6}
 XSPP6 s_pp6 ENB6 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wsp*k6} L={lsw}
 XCPN6 OUTN VCP c_pn6 VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wcp*nfu*k6} L={b_lcp} nf={nfu*k6}
 XMPN6 c_pn6 VBPF s_pn6 VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wp*nfu*k6} L={b_lp} nf={nfu*k6}
 XSPN6 s_pn6 ENBI6 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wsp*k6} L={lsw}
+* charge-balance dummies: a source device moving from zero-current triode (off) to saturation
+* (on) gives back 1/3 of its channel charge (Cox W L Vov) to VBNF; a MOS capacitor of b_kd
+* times its gate area, whose channel forms (S/D at 0) as the source turns on, takes it back.
+* Both scale with Cox, W, L and Vov alike, so the balance holds over process and supply.
+XDMNN1 ENB1 VBNF ENB1 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_kd*b_wn*nfu*k1*(b_lnu+b_lnl)/b_lnl} L={b_lnl}
+XDMNP1 ENBI1 VBNF ENBI1 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_kd*b_wn*nfu*k1*(b_lnu+b_lnl)/b_lnl} L={b_lnl}
+XDMNN2 ENB2 VBNF ENB2 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_kd*b_wn*nfu*k2*(b_lnu+b_lnl)/b_lnl} L={b_lnl}
+XDMNP2 ENBI2 VBNF ENBI2 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_kd*b_wn*nfu*k2*(b_lnu+b_lnl)/b_lnl} L={b_lnl}
+XDMNN3 ENB3 VBNF ENB3 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_kd*b_wn*nfu*k3*(b_lnu+b_lnl)/b_lnl} L={b_lnl}
+XDMNP3 ENBI3 VBNF ENBI3 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_kd*b_wn*nfu*k3*(b_lnu+b_lnl)/b_lnl} L={b_lnl}
+XDMNN4 ENB4 VBNF ENB4 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_kd*b_wn*nfu*k4*(b_lnu+b_lnl)/b_lnl} L={b_lnl}
+XDMNP4 ENBI4 VBNF ENBI4 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_kd*b_wn*nfu*k4*(b_lnu+b_lnl)/b_lnl} L={b_lnl}
+XDMNN5 ENB5 VBNF ENB5 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_kd*b_wn*nfu*k5*(b_lnu+b_lnl)/b_lnl} L={b_lnl}
+XDMNP5 ENBI5 VBNF ENBI5 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_kd*b_wn*nfu*k5*(b_lnu+b_lnl)/b_lnl} L={b_lnl}
+XDMNN6 ENB6 VBNF ENB6 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_kd*b_wn*nfu*k6*(b_lnu+b_lnl)/b_lnl} L={b_lnl}
+XDMNP6 ENBI6 VBNF ENBI6 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_kd*b_wn*nfu*k6*(b_lnu+b_lnl)/b_lnl} L={b_lnl}
+* VCN reservoir: the switched cascode gates draw their charge from it
+XCVN VCN VSS sky130_fd_pr__cap_mim_m3_1 W={b_cvw} L={b_cvw}
 .ends adimpa_b

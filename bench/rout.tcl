@@ -1,0 +1,51 @@
+# Rout bench: at each of the 20 levels and both polarities, the load voltage is
+# stepped +/-0.2 V by the series source VX; Rout = 0.4 V / |dI|. Row: rout (MOhm).
+#   tclsh bench/rout.tcl ?-cells ..? ?-mode short|full? ?-jobs N?
+source [file join [file dirname [info script]] lib.tcl]
+namespace eval rout { variable dv 0.2 }
+
+proc rout::deck {cell c} {
+    variable dv
+    set vdd [dict get $c vdd]
+    set ctl ""
+    for {set ua 5} {$ua <= 100} {incr ua 5} {
+        set m [bench::bits [bench::level_mask $ua]]
+        foreach pol {p n} {
+            set pos [expr {$pol eq "p" ? $m : [bench::zeros]}]
+            set neg [expr {$pol eq "n" ? $m : [bench::zeros]}]
+            append ctl [bench::alter_state $vdd $pos $neg 0]
+            # one two-point sweep, so the difference is taken at full precision
+            append ctl "dc VX -$dv $dv [expr {2 * $dv}]\nlet di = abs(i(vm)\[1\] - i(vm)\[0\])\necho RESULT $pol${ua}=\$&di\n"
+        }
+    }
+    return "[bench::head $cell $c][bench::dut $cell][bench::load][bench::logic_sources].control\n$ctl.endc\n.end\n"
+}
+
+proc rout::reduce {r} {
+    variable dv
+    set worst ""
+    for {set ua 5} {$ua <= 100} {incr ua 5} {
+        foreach pol {p n} {
+            set di [dict get $r ${pol}${ua}]
+            set ro [expr {$di > 0 ? 2 * $dv / $di / 1e6 : 1e9}]
+            if {$worst eq "" || $ro < $worst} { set worst $ro }
+        }
+    }
+    return $worst
+}
+
+proc rout::main {argv} {
+    set o [bench::options $argv]
+    foreach cell [dict get $o -cells] {
+        set conds [bench::conditions [dict get $o -mode]]
+        set jobs [lmap c $conds { list [bench::cname $c] [bench::write_deck $o rout $cell [bench::cname $c] [rout::deck $cell $c]] }]
+        puts "rout bench: $cell, [llength $jobs] conditions"
+        set outs [bench::run_all $jobs [dict get $o -jobs] "rout $cell"]
+        set rows [lmap c $conds { list rout [bench::cname $c] [bench::num [rout::reduce [ngspice::results [dict get $outs [bench::cname $c]]]]] MOhm }]
+        bench::write_results $o $cell rout $rows
+        bench::summary "rout $cell" $rows
+    }
+}
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {rout::main $argv} msg]} { puts stderr "bench/rout.tcl: $msg"; exit 1 }
+}

@@ -1,0 +1,162 @@
+# The checker: holds every measured figure of every rival against spec/spec.tcl.
+# Reads build/results/<cell>/<bench>.tsv (row, condition, measured, unit), takes
+# the worst case over conditions (and, for Monte Carlo groups "mc:...", both the
+# worst run and mean +/- 3 sigma), prints the rivals side by side beside the
+# limit and the brief's figure, writes reports/rivals.md, and exits non-zero
+# unless the chosen rival passes every row. A missing bench, missing value or
+# NaN is a FAIL that names the bench.
+#   tclsh verify/check.tcl ?-results DIR? ?-report FILE? ?-cells {..}? ?-chosen CELL? ?-title T?
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root spec spec.tcl]
+source [file join $root handover chosen.tcl]
+
+namespace eval check {}
+
+# All result lines of a cell: dict row -> list of {condition value}
+proc check::load {dir cell} {
+    set d [dict create]
+    set files [glob -nocomplain -directory [file join $dir $cell] *.tsv]
+    foreach f $files {
+        set fh [open $f]
+        foreach line [split [read $fh] \n] {
+            if {$line eq "" || [string index $line 0] eq "#" || [string match row\t* $line]} continue
+            set fields [split $line \t]
+            if {[llength $fields] != 4} { error "$f: bad line '$line' (want row, condition, measured, unit)" }
+            lassign $fields row cond v unit
+            dict lappend d $row [list $cond $v [file rootname [file tail $f]]]
+        }
+        close $fh
+    }
+    return $d
+}
+
+proc check::isnum {v} { expr {[string is double -strict $v] && ![string match -nocase *nan* $v]} }
+
+# Summarise one row's values: dict with worst, worst_cond, and for MC mean sigma n held
+proc check::summarise {id vals} {
+    set op [spec::get $id op]
+    set bad {}
+    set plain {}; set mc {}
+    foreach cv $vals {
+        lassign $cv cond v
+        if {![check::isnum $v]} { lappend bad $cond; continue }
+        if {[string match mc:* $cond]} { lappend mc $v } else { lappend plain [list $cond $v] }
+    }
+    set s [dict create bad $bad n [llength $vals]]
+    set worse [expr {$op eq ">=" ? "-increasing" : "-decreasing"}]
+    if {[llength $plain]} {
+        set w [lindex [lsort -real -index 1 $worse $plain] 0]
+        dict set s worst [lindex $w 1]; dict set s worst_cond [lindex $w 0]
+    }
+    if {[llength $mc] >= 2} {
+        set n [llength $mc]
+        set mean [expr {[tcl::mathop::+ {*}$mc] / double($n)}]
+        set var 0.0
+        foreach v $mc { set var [expr {$var + ($v - $mean) ** 2}] }
+        set sig [expr {sqrt($var / ($n - 1))}]
+        set mw [lindex [lsort -real $worse $mc] 0]
+        set held [expr {$op eq ">=" ? $mean - 3 * $sig : $mean + 3 * $sig}]
+        dict set s mc [dict create n $n mean $mean sigma $sig worst $mw held $held]
+        # the figure held against the limit is the worse of the corner worst, the MC worst and mean+/-3 sigma
+        foreach cand [list $mw $held] {
+            if {![dict exists $s worst] || ($op eq ">=" ? $cand < [dict get $s worst] : $cand > [dict get $s worst])} {
+                dict set s worst $cand; dict set s worst_cond "mc ([format %d $n] runs, mean+/-3s or worst)"
+            }
+        }
+    }
+    return $s
+}
+
+# Verdict of one row for one cell: PASS / FAIL / REPORT with a reason
+proc check::verdict {id s} {
+    set bench [spec::get $id bench]
+    if {[dict get $s n] == 0} { return [list FAIL "bench '$bench' did not run or wrote no '$id' line"] }
+    if {[llength [dict get $s bad]]} { return [list FAIL "bench '$bench' gave no number (NaN/missing) at [join [dict get $s bad] {, }]"] }
+    if {![dict exists $s worst]} { return [list FAIL "bench '$bench': too few Monte Carlo runs for '$id'"] }
+    if {[spec::get $id op] eq "report"} { return [list REPORT ""] }
+    if {[spec::passes $id [dict get $s worst]]} { return [list PASS ""] }
+    return [list FAIL "worst [format %.4g [dict get $s worst]] [spec::get $id unit] at [dict get $s worst_cond]"]
+}
+
+proc check::fmt {v} { expr {[check::isnum $v] ? [format %.4g $v] : $v} }
+
+proc check::run {argv} {
+    global root
+    set o [dict create -results [file join $root build results] -report [file join $root reports rivals.md] \
+               -cells {adimpa_a adimpa_b adimpa_c} -chosen $::chosen -title "Rival comparison"]
+    foreach {k v} $argv {
+        if {![dict exists $o $k]} { error "unknown option '$k' (known: [dict keys $o])" }
+        dict set o $k $v
+    }
+    set cells [dict get $o -cells]
+    set chosen [dict get $o -chosen]
+    if {$chosen ni $cells} { error "chosen rival '$chosen' (handover/chosen.tcl) is not among the cells checked: $cells" }
+    foreach c $cells { set data($c) [check::load [dict get $o -results] $c] }
+    set failed_chosen {}
+    set hdr [format "%-13s %-9s %-8s" row unit limit]
+    foreach c $cells { append hdr [format " %-16s" $c] }
+    append hdr "  brief"
+    puts $hdr
+    puts [string repeat - [string length $hdr]]
+    set md {}
+    foreach id [spec::ids] {
+        set lim "[spec::get $id op] [spec::get $id limit]"
+        if {[spec::get $id op] eq "report"} { set lim report }
+        set line [format "%-13s %-9s %-8s" $id [spec::get $id unit] $lim]
+        set mdl "| $id | [spec::get $id brief] | $lim [spec::get $id unit] |"
+        foreach c $cells {
+            set vals [expr {[dict exists $data($c) $id] ? [dict get $data($c) $id] : {}}]
+            set s [check::summarise $id $vals]
+            lassign [check::verdict $id $s] v why
+            set w [expr {[dict exists $s worst] ? [check::fmt [dict get $s worst]] : "-"}]
+            append line [format " %-16s" "$w [string map {PASS ok REPORT {} FAIL FAIL} $v]"]
+            set m [expr {[dict exists $s worst] ? [spec::margin $id [dict get $s worst]] : ""}]
+            append mdl " $w [expr {$v eq "REPORT" ? "" : $v}] |"
+            if {$c eq $chosen && $v eq "FAIL"} { lappend failed_chosen "$id: $why" }
+            if {$v eq "FAIL" && $why ne "" && [string match "bench*" $why]} { lappend notes "$c $id: $why" }
+            if {$c eq $chosen && [dict exists $s mc]} {
+                set mc [dict get $s mc]
+                lappend mcl [format "  %-10s %s: n %d, mean %.4g, sigma %.4g, worst %.4g, mean+/-3s %.4g" $id $c \
+                    [dict get $mc n] [dict get $mc mean] [dict get $mc sigma] [dict get $mc worst] [dict get $mc held]]
+            }
+            if {$c eq $chosen && $m ne ""} { set marg($id) [format %.4g $m] }
+        }
+        append line "  [spec::get $id brief]"
+        puts $line
+        lappend md $mdl
+    }
+    if {[info exists mcl]} { puts "\nMonte Carlo ($chosen):"; puts [join $mcl \n] }
+    if {[info exists notes]} { puts "\nMissing results:"; puts [join [lsort -unique $notes] \n] }
+    check::write_report [dict get $o -report] [dict get $o -title] $cells $chosen $md $failed_chosen [array get marg]
+    if {[llength $failed_chosen]} {
+        puts "\nCHECK FAILED: the chosen rival $chosen fails [llength $failed_chosen] row(s):"
+        foreach f $failed_chosen { puts "  $f" }
+        return 1
+    }
+    puts "\nCHECK PASSED: the chosen rival $chosen meets every row of spec/spec.tcl"
+    return 0
+}
+
+proc check::write_report {file title cells chosen md failed margins} {
+    file mkdir [file dirname $file]
+    set fh [open $file w]
+    puts $fh "# $title\n"
+    puts $fh "Generated by `tclsh verify/check.tcl` (run by `make check`) from build/results; do not edit.\n"
+    puts $fh "Worst case over the conditions run (and Monte Carlo mean +/- 3 sigma where it ran); limits from spec/spec.tcl.\n"
+    set h "| row | brief | limit |"; set sep "|---|---|---|"
+    foreach c $cells { append h " $c |"; append sep "---|" }
+    puts $fh $h; puts $fh $sep
+    foreach l $md { puts $fh $l }
+    puts $fh "\nChosen rival: **$chosen** (handover/chosen.tcl; reasons there)."
+    if {[llength $failed]} {
+        puts $fh "\nThe chosen rival FAILS:"; foreach f $failed { puts $fh "- $f" }
+    } else {
+        puts $fh "\nThe chosen rival passes every row. Margins (row unit): [join [lmap {k v} $margins {string cat $k " " $v}] {; }]"
+    }
+    close $fh
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {check::run $argv} rc]} { puts stderr "verify/check.tcl: $rc"; exit 2 }
+    exit $rc
+}
