@@ -374,16 +374,16 @@ proc hand::params_text {} {
     lappend lines ".param b_wcnd=[dict get $d cnd_w] b_lcnd=[dict get $d cnd_l] b_wcpd=[dict get $d cpd_w] b_lcpd=[dict get $d cpd_l] b_cfrac=[dict get $d b_cfrac]"
     lappend lines ".param b_wnv=[hand::grid [expr {max(0.42, [dict get $d n_w] * [dict get $d b_cfrac])}]]"
     lappend lines ".param b_kd=[format %.4f [dict get $d b_kd]] b_cvw=[dict get $d b_cvw]"
-    lappend lines "* bias-line filters" ".param rf_w=[dict get $d rf_w] rf_l=[dict get $d rf_l] cf_w=[dict get $d cf_w] cf_l=[dict get $d cf_l]"
+    lappend lines "* bias-line filters" ".param rf_l=[dict get $d rf_l] cf_w=[dict get $d cf_w] cf_l=[dict get $d cf_l]"
     lappend lines "* bias rivals; rtc scales the xhigh_po bodies for the kit's tc1/tc2, which" \
                   "* ngspice drops (benches set it per temperature; 1 at 27 C and in LVS)"
     lappend lines ".param rtc=1"
     lappend lines ".param oa_wt=[dict get $d oa_wt] oa_lt=[dict get $d oa_lt] oa_wi=[dict get $d oa_wi] oa_li=[dict get $d oa_li] oa_wl=[dict get $d oa_wl] oa_ll=[dict get $d oa_ll]"
     lappend lines ".param oa_cw=[dict get $d oa_cw] oa_cl=[dict get $d oa_cl] vi_w1=[dict get $d vi_w1] vi_l1=[dict get $d vi_l1]"
-    lappend lines ".param vi_rw=[dict get $d r_w] vi_rl=[dict get $d vi_rl]"
-    lappend lines ".param vn_rw=[dict get $d r_w] vn_rl=[dict get $d vn_rl] vn_wlin=[dict get $d vn_wlin] vn_llin=[dict get $d vn_llin]"
+    lappend lines ".param vi_rl=[dict get $d vi_rl]"
+    lappend lines ".param vn_rl=[dict get $d vn_rl] vn_wlin=[dict get $d vn_wlin] vn_llin=[dict get $d vn_llin]"
     lappend lines ".param bm_wn=[dict get $d bm_wn] bm_ln=[dict get $d bm_ln] bm_k=[dict get $d bm_k] bm_wp=[dict get $d bm_wp] bm_lp=[dict get $d bm_lp]"
-    lappend lines ".param bm_rw=[dict get $d r_w] bm_rl=[dict get $d bm_rl] bm_wsu=[dict get $d bm_wsu] bm_lsu=[dict get $d bm_lsu] bm_wsk=[dict get $d bm_wsk]"
+    lappend lines ".param bm_rl=[dict get $d bm_rl] bm_wsu=[dict get $d bm_wsu] bm_lsu=[dict get $d bm_lsu] bm_wsk=[dict get $d bm_wsk]"
     return [join $lines \n]\n
 }
 

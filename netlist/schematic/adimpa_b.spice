@@ -22,9 +22,9 @@ XSPC sc_p VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wsp/nfu} L={lsw}
 XMND VBN VBN hd_n VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnu}
 XMND2 hd_n VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnl}
 * RC low-pass on both bias lines: keeps the reference's noise off the sources
-XRFN VBN VBNF VSS sky130_fd_pr__res_xhigh_po W={rf_w} L={rf_l*rtc}
+XRFN VBN VBNF VSS sky130_fd_pr__res_xhigh_po_0p35 L={rf_l*rtc}
 XCFN VBNF VSS sky130_fd_pr__cap_mim_m3_1 W={cf_w} L={cf_l}
-XRFP VBP VBPF VSS sky130_fd_pr__res_xhigh_po W={rf_w} L={rf_l*rtc}
+XRFP VBP VBPF VSS sky130_fd_pr__res_xhigh_po_0p35 L={rf_l*rtc}
 XCFP VBPF VDD sky130_fd_pr__cap_mim_m3_1 W={cf_w} L={cf_l}
 * cascode bias: a b_cfrac copy of the reference into two stacked NMOS diodes (VCN)
 * and into one PMOS diode of small W/L (VCP)

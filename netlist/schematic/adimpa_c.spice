@@ -20,9 +20,9 @@ XMND VBN VBN hd_n VSS sky130_fd_pr__nfet_g5v0d10v5 W={c_wn} L={c_lnu}
 XMND2 hd_n VBN sd_n VSS sky130_fd_pr__nfet_g5v0d10v5 W={c_wn} L={c_lnl}
 XSND sd_n VDD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={c_wsn/nfu} L={lsw}
 * RC low-pass on both bias lines: keeps the reference's noise off the sources
-XRFN VBN VBNF VSS sky130_fd_pr__res_xhigh_po W={rf_w} L={rf_l*rtc}
+XRFN VBN VBNF VSS sky130_fd_pr__res_xhigh_po_0p35 L={rf_l*rtc}
 XCFN VBNF VSS sky130_fd_pr__cap_mim_m3_1 W={cf_w} L={cf_l}
-XRFP VBP VBPF VSS sky130_fd_pr__res_xhigh_po W={rf_w} L={rf_l*rtc}
+XRFP VBP VBPF VSS sky130_fd_pr__res_xhigh_po_0p35 L={rf_l*rtc}
 XCFP VBPF VDD sky130_fd_pr__cap_mim_m3_1 W={cf_w} L={cf_l}
 XMNN1A d_nn1 VBNF h_nn1 VSS sky130_fd_pr__nfet_g5v0d10v5 W={c_wn*nfu*k1} L={c_lnu} nf={nfu*k1}
 XMNN1B h_nn1 VBNF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={c_wn*nfu*k1} L={c_lnl} nf={nfu*k1}

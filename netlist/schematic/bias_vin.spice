@@ -14,9 +14,9 @@ XOLB og da VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W={oa_wl} L={oa_ll}
 XOCC og VSS sky130_fd_pr__cap_mim_m3_1 W={oa_cw} L={oa_cl}
 * V-to-I: X = VREF, so I(ISNK) = VREF / R
 XM1 ISNK og X VSS sky130_fd_pr__nfet_g5v0d10v5 W={vi_w1} L={vi_l1}
-XR1 X r1 VSS sky130_fd_pr__res_xhigh_po W={vn_rw} L={vn_rl*rtc}
-XR2 r1 r2 VSS sky130_fd_pr__res_xhigh_po W={vn_rw} L={vn_rl*rtc}
-XR3 r2 r3 VSS sky130_fd_pr__res_xhigh_po W={vn_rw} L={vn_rl*rtc}
-XR4 r3 Y VSS sky130_fd_pr__res_xhigh_po W={vn_rw} L={vn_rl*rtc}
+XR1 X r1 VSS sky130_fd_pr__res_xhigh_po_1p41 L={vn_rl*rtc}
+XR2 r1 r2 VSS sky130_fd_pr__res_xhigh_po_1p41 L={vn_rl*rtc}
+XR3 r2 r3 VSS sky130_fd_pr__res_xhigh_po_1p41 L={vn_rl*rtc}
+XR4 r3 Y VSS sky130_fd_pr__res_xhigh_po_1p41 L={vn_rl*rtc}
 XMLIN Y og VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={vn_wlin} L={vn_llin}
 .ends bias_vin
