@@ -46,8 +46,8 @@ proc hand::decide {} {
     dict set d lg_wn 1.0               ;# logic inverters / NAND: minimum-ish HV devices
     dict set d lg_wp 2.0
     dict set d f_noise 1e5             ;# noise spec frequency (the brief)
-    dict set d rf 0.5e6                ;# bias-line filter: 0.5 MOhm ...
-    dict set d cf 6e-12                ;# ... and 6 pF: pole near 53 kHz, 2x down at 100 kHz; settles (1 %) in 14 us
+    dict set d rf 0.2e6                ;# bias-line filter: 0.2 MOhm ...
+    dict set d cf 3e-12                ;# ... and 3 pF: pole near 270 kHz; little charge to fill at start-up; noise has margin
     dict set d rf_w 0.35               ;# narrowest xhigh_po: least area for a large value
     dict set d r_w 1.41                ;# bias resistors: a kit standard width, better matched
     dict set d nseg 4                  ;# bias resistor as 4 equal segments (netlist has 4)
@@ -56,10 +56,11 @@ proc hand::decide {} {
                                        ;# (saturation holds 2/3 of the triode channel charge); the
                                        ;# FFT bench at tt balanced VBNF at 0.26 (overlap and junction
                                        ;# charge of the dummy's S/D swing push the other way)
-    dict set d b_vcn_sag 0.05          ;# largest sag of VCN when every cascode turns on (1/3 of the margin)
+    dict set d b_vcn_sag 0.1           ;# largest sag of VCN when every cascode turns on (1/4 of the margin)
     dict set d b_margin 0.4            ;# cascode bias: this much Vds above the source's saturation
     dict set d oa_itail 1.0e-6         ;# op-amp tail, set by VREF on a long NMOS
-    dict set d oa_cc 5e-12             ;# op-amp output (dominant-pole) capacitor
+    dict set d oa_cc 2e-12             ;# op-amp output (dominant-pole) capacitor: UGF gm/Cc ~ 1 MHz,
+                                       ;# below the pole at X (~6 MHz); small, so it slews up fast at start-up
     dict set d bm_k 4                  ;# beta multiplier ratio
     dict set d bm_l 8.0                ;# beta multiplier devices, long for ro
 }
@@ -120,7 +121,8 @@ proc hand::size_switches {} {
         set vov [expr {[dict get $d vdd_min] - [hand::k $dev vth 1]}]
         set r [expr {[dict get $d vsw_max] / [dict get $d iunit] * ($key eq "p" ? 1.0/[dict get $d p_over] : 1.0)}]
         set w [expr {$l / ($r * [hand::k $dev kp 1] * $vov)}]
-        dict set d sw_$key [hand::grid [expr {max($w, 0.42 * [dict get $d nfu])}]] ;# the reference copy uses 1/nfu of it
+        # on a grid of nfu x 0.01 um: the reference's switch is 1/nfu of it and must stay on the 5 nm grid
+        dict set d sw_$key [hand::grid [expr {max($w, 0.42 * [dict get $d nfu])}] [expr {0.01 * [dict get $d nfu]}]]
     }
 }
 
@@ -372,6 +374,7 @@ proc hand::params_text {} {
     }
     lappend lines ".param b_wcn=[dict get $d cn_w] b_lcn=[dict get $d cn_l] b_wcp=[dict get $d cp_w] b_lcp=[dict get $d cp_l]"
     lappend lines ".param b_wcnd=[dict get $d cnd_w] b_lcnd=[dict get $d cnd_l] b_wcpd=[dict get $d cpd_w] b_lcpd=[dict get $d cpd_l] b_cfrac=[dict get $d b_cfrac]"
+    lappend lines ".param b_wpv=[hand::grid [expr {max(0.42, [dict get $d p_wd] * [dict get $d b_cfrac])}] 0.01]"
     lappend lines ".param b_wnv=[hand::grid [expr {max(0.42, [dict get $d n_w] * [dict get $d b_cfrac])}]]"
     lappend lines ".param b_kd=[format %.4f [dict get $d b_kd]] b_cvw=[dict get $d b_cvw]"
     lappend lines "* bias-line filters" ".param rf_l=[dict get $d rf_l] cf_w=[dict get $d cf_w] cf_l=[dict get $d cf_l]"

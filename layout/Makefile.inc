@@ -13,6 +13,7 @@
 # DRC_THREADS threads per KLayout run (default 1: make -j already fills the cores).
 # Stamp files (<cell>.drc.ok, <cell>.lvs.ok) are written only when a check passes.
 LAYOUT_CELLS ?= bias_vi bias_vin bias_beta adimpa_logic
+# not yet in the default set (LVS: XSND W, area): make -f layout/Makefile.inc LAYOUT_CELLS="bias_vin adimpa_logic adimpa_a" layout-check
 PDK_ROOT ?= /opt/pdk
 MAGIC_RC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC_BATCH = magic -dnull -noconsole -rcfile $(MAGIC_RC)
@@ -37,6 +38,9 @@ build/layout/%.gds build/layout/%.mag: layout/cells/%.tcl $(LAYOUT_LIB) netlist/
 	@$(MAGIC_BATCH) $< </dev/null >build/layout/$*.log 2>&1 || \
 	    { grep -A8 ERROR build/layout/$*.log; echo "layout $*: FAILED (log build/layout/$*.log)"; exit 1; }
 	@grep '^LAYOUT' build/layout/$*.log
+
+# rivals instantiate bias_vin and adimpa_logic (layout/lib/bridge.tcl reads their .info)
+build/layout/adimpa_a.gds build/layout/adimpa_a.mag: build/layout/bias_vin.gds build/layout/adimpa_logic.gds
 
 # DRC: both checkers; the stamp only if both pass
 build/drc/%.drc.ok: build/layout/%.gds verify/drc_magic.tcl verify/drc_klayout.sh
@@ -67,3 +71,23 @@ layout-faults: build/layout/bias_vi.gds
 # pure-Tcl unit tests of layout/lib (netlist reading, finger nets, track packing)
 layout-test:
 	tclsh verify/layout_lib.test
+
+# rival B and the handed-over top cell (adimpa_b instantiates bias_vin and adimpa_logic;
+# adimpa_top one adimpa_b).  Not in the default LAYOUT_CELLS yet (area over budget):
+#   make -f layout/Makefile.inc LAYOUT_CELLS="bias_vin adimpa_logic adimpa_b adimpa_top" layout-check
+build/layout/adimpa_b.gds build/layout/adimpa_b.mag: build/layout/bias_vin.gds build/layout/adimpa_logic.gds
+build/layout/adimpa_top.gds build/layout/adimpa_top.mag: build/layout/adimpa_b.gds
+build/lvs/adimpa_top.lvs.ok: netlist/schematic/adimpa_b.spice
+
+# parasitic netlists (build/pex/<cell>.spice C, <cell>.rc.spice R+C) and the structural
+# query (guard rings closed round bridge and bias, dummies at the array ends)
+.PHONY: query-faults   # pex-<cell>, query-<cell>: pattern rules (no file of that name), always run
+pex-%: build/layout/%.gds verify/pex.tcl
+	@mkdir -p build/pex
+	@CELL=$* $(MAGIC_BATCH) verify/pex.tcl </dev/null >build/pex/$*.log 2>&1 || { tail -5 build/pex/$*.log; exit 1; }
+	@grep '^PEX' build/pex/$*.log
+query-%: build/layout/%.gds verify/layout_query.tcl
+	@CELL=$* $(MAGIC_BATCH) verify/layout_query.tcl </dev/null | grep -E '^  FAIL|^LAYOUT-QUERY'; \
+	    CELL=$* tclsh verify/layout_query.tcl >/dev/null
+query-faults: build/layout/adimpa_b.gds
+	verify/query_faults.sh adimpa_b

@@ -10,10 +10,12 @@
 #           {rect layer x1 y1 x2 y2} or {via1|via2|via3 x y}
 #   devices names of the schematic devices the tile realises
 #
-#   layout::mos_tile sub pattern ?-gates up|down? ?-body 1? ?-name N?
+#   layout::mos_tile sub pattern ?-gates up|down? ?-body 1? ?-name N? ?-split 0|1?
 #        pattern: one schematic instance name per finger, e.g. {XOIA XOIB XOIB XOIA}
 #        (common centroid) or {XNA1 XNB1 XNI1} (a gate's stack); finger width is the
-#        device's total W divided by its number of fingers in the pattern.
+#        device's total W divided by its number of fingers in the pattern (-split 1:
+#        divided by the netlist's nf, for a device spread over several tiles; the
+#        tile's `counts` then says how many fingers it holds).
 #   layout::res_tile sub devs ?-ends top|bottom? ?-name N?
 #        devs: resistors forming one series chain, one strip each, joined by met1.
 #   layout::cap_tile sub dev ?-name N?
@@ -91,7 +93,7 @@ proc layout::finger_nets {sub pattern} {
 }
 
 proc layout::mos_tile {sub pattern args} {
-    set o [dict merge {-gates up -body 1 -name ""} $args]
+    set o [dict merge {-gates up -body 1 -name "" -split 0} $args]
     set counts [dict create]
     foreach name $pattern { dict incr counts $name }
     set fw ""; set l ""; set model ""
@@ -102,8 +104,11 @@ proc layout::mos_tile {sub pattern args} {
         set b [lindex [dict get $d nets] 3]
         if {$bulk eq ""} { set bulk $b }
         if {$b ne $bulk} { error "pattern {$pattern}: bulk $b of $name differs from $bulk (one ring per tile)" }
-        set w1 [grid [expr {[dict get $d w] / $cnt}]]
-        if {abs($w1 * $cnt - [dict get $d w]) > 1e-6} {
+        # -split 1: the device is spread over several tiles; a finger is W/nf of the netlist
+        set nfd [expr {[dict get $o -split] ? [dict get $d nf] : $cnt}]
+        if {[dict get $o -split] && $cnt > $nfd} { error "$name: $cnt fingers in {$pattern}, nf=$nfd" }
+        set w1 [grid [expr {[dict get $d w] / $nfd}]]
+        if {abs($w1 * $nfd - [dict get $d w]) > 1e-6} {
             error "$name: W=[dict get $d w] over $cnt fingers is off the 5 nm grid"
         }
         if {$fw eq ""} { set fw $w1; set l [dict get $d l]; set model [dict get $d model] }
@@ -117,6 +122,13 @@ proc layout::mos_tile {sub pattern args} {
     lassign [gencell $model w $fw l $l nf $nf guard 1 topc $up botc [expr {!$up}] \
                  viagl [expr {[dict get $o -body] ? 100 : 0}]] cell r
     set pol [expr {[string match *pfet* $model] ? "p" : "n"}]
+    # the generator may round W (a half-width off the 5 nm grid): catch it here, not in LVS
+    foreach g [dict get $r [expr {$pol eq "p" ? "mvpmos" : "mvnmos"}]] {
+        lassign $g gx1 gy1 gx2 gy2
+        if {abs(($gy2 - $gy1) - $fw) > 1e-6} {
+            puts stderr "WARNING: $cell: kit drew W/finger [format %.3f [expr {$gy2 - $gy1}]] for $fw ({$pattern})"
+        }
+    }
     set dcont [expr {$pol eq "p" ? "mvpdiffc" : "mvndiffc"}]
     set tcont [expr {$pol eq "p" ? "mvnsubdiffcont" : "mvpsubdiffcont"}]
     set sddir [expr {$up ? "down" : "up"}]
@@ -151,7 +163,8 @@ proc layout::mos_tile {sub pattern args} {
     set all {}
     dict for {layer rs} $r { if {$layer ne "checkpaint"} { lappend all {*}$rs } }
     return [dict create cell $cell bbox [bbox_of $all] terms $terms extra {} \
-                devices [dict keys $counts] ring $ring kind mos pol $pol \
+                devices [dict keys $counts] counts $counts split [dict get $o -split] \
+                ring $ring kind mos pol $pol \
                 fingers [dict create w $fw l $l nf $nf gates $gnets contacts $cnets]]
 }
 
@@ -185,14 +198,22 @@ proc layout::res_chain {sub devs} {
     return $chain
 }
 
+# Width of a res_xhigh_po device: its W=, or the kit's fixed-width model name
+# (sky130_fd_pr__res_xhigh_po_0p35 -> 0.35) when the line gives no W.
+proc layout::res_width {d} {
+    if {[dict get $d w] ne ""} { return [dict get $d w] }
+    if {[regexp {_(\d+)p(\d+)$} [dict get $d model] -> a b]} { return [expr {double("$a.$b")}] }
+    error "[dict get $d name]: no W= and no fixed-width model name"
+}
+
 proc layout::res_tile {sub devs args} {
     set o [dict merge {-ends top -name ""} $args]
     set chain [res_chain $sub $devs]
     set d0 [device $sub [lindex $devs 0]]
-    set w [dict get $d0 w]; set l [dict get $d0 l]
+    set w [res_width $d0]; set l [dict get $d0 l]
     foreach name $devs {
         set d [device $sub $name]
-        if {abs([dict get $d w] - $w) > 1e-6 || abs([dict get $d l] - $l) > 1e-6} {
+        if {abs([res_width $d] - $w) > 1e-6 || abs([dict get $d l] - $l) > 1e-6} {
             error "resistor tile: $name is W=[dict get $d w] L=[dict get $d l], not $w/$l"
         }
     }

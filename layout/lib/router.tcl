@@ -30,13 +30,14 @@
 #   -pin_side right -ring_net VSS -ring_kind p -gap 2.0 -columns 0 -pitch 0.6
 #   -track_w 0.3 -margin 0.8 -ring_gap 1.5 -ring_w 0.5 -stub_sep 0.45 -riser_sep 0.6
 #   -tile_clear 0.5 -span_sep 0.8 -pin_len 1.0 -name <cell>
+#   -align left|center (center: every row centred on the widest row's centre line)
 # Returns: tiles (placed), tracks ("c net" -> y), risers (net -> x), pins, bbox, ring.
 proc layout::rows_build {rows args} {
     variable top
     set o [dict merge [dict create -ports {} -pins {} -pin_side right -ring_net VSS \
         -ring_kind p -gap 2.0 -columns 0 -pitch 0.6 -track_w 0.3 -margin 0.8 \
         -ring_gap 1.5 -ring_w 0.5 -stub_sep 0.45 -riser_sep 0.6 -tile_clear 0.5 \
-        -span_sep 0.8 -pin_len 1.0 -name $top] $args]
+        -span_sep 0.8 -pin_len 1.0 -align left -name $top] $args]
     foreach k {gap pitch track_w margin ring_gap ring_w stub_sep riser_sep tile_clear span_sep} {
         set $k [dict get $o -$k]
     }
@@ -48,7 +49,7 @@ proc layout::rows_build {rows args} {
     foreach p $ports { dict set side $p [dict get $o -pin_side] }
     dict for {p s} [dict get $o -pins] { dict set side $p $s }
     # ---- A. x placement (relative frame: tiles start at x = 0)
-    set placed [place_x $rows $gap [dict get $o -columns]]
+    set placed [place_x $rows $gap [dict get $o -columns] [dict get $o -align]]
     set xtiles 0
     foreach t $placed { set xtiles [expr {max($xtiles, [lindex [dict get $t abs] 2])}] }
     set xp [grid [expr {$xtiles + $margin}]]
@@ -122,6 +123,9 @@ proc layout::rows_build {rows args} {
             lassign $st n x c
             if {$c >= $clo && $c <= $chi && $n ne $net} {
                 lappend bad [list [expr {$x - $stub_sep - 0.05}] [expr {$x + $stub_sep + 0.05}]]
+            } elseif {$c >= $clo && $c <= $chi} {
+                # a stub of its own net: on it or clear of it (met2.2 holds between shapes of one net too)
+                lappend bad [list [expr {$x - 0.41}] [expr {$x + 0.41}]]
             }
         }
         dict for {n x} $risers { lappend bad [list [expr {$x - $riser_sep}] [expr {$x + $riser_sep}]] }
@@ -233,6 +237,19 @@ proc layout::rows_build {rows args} {
         if {$layer eq "m1"} { via1 $tx $ty }
         vwire m2 $tx $ty $yt 0.26
         via1 $tx $yt
+        dict lappend stubx "$c $net" $tx
+    }
+    # stubs of one net landing on its track closer than a met2 space: fill the notch
+    if {[info exists stubx]} {
+        dict for {key xs} $stubx {
+            set xs [lsort -real $xs]
+            set yt [expr {[dict get $tracky $key] + $dy}]
+            foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+                if {$b - $a > 1e-6 && $b - $a < 0.26 + 0.14} {
+                    rect m2 [expr {$a - 0.13}] [expr {$yt - 0.18}] [expr {$b + 0.13}] [expr {$yt + 0.18}]
+                }
+            }
+        }
     }
     # tracks
     dict for {key ext} $span {
@@ -297,7 +314,7 @@ proc layout::pin_use {net ringnet} {
 }
 
 # Tiles of all rows with their x origin (ox) and absolute x extent (abs), row index.
-proc layout::place_x {rows gap columns} {
+proc layout::place_x {rows gap columns {align left}} {
     set out {}
     if {$columns} {
         set widths {}
@@ -338,6 +355,27 @@ proc layout::place_x {rows gap columns} {
             incr k
         }
         incr r
+    }
+    if {$align eq "center"} {
+        # every row centred on the widest row's centre line (symmetric arrays)
+        set lo [dict create]; set hi [dict create]
+        foreach t $out {
+            set r [dict get $t row]; lassign [dict get $t abs] a - c -
+            dict set lo $r [expr {[dict exists $lo $r] ? min([dict get $lo $r], $a) : $a}]
+            dict set hi $r [expr {[dict exists $hi $r] ? max([dict get $hi $r], $c) : $c}]
+        }
+        set wmax 0
+        dict for {r a} $lo { set wmax [expr {max($wmax, [dict get $hi $r] - $a)}] }
+        set res {}
+        foreach t $out {
+            set r [dict get $t row]
+            set sh [grid [expr {($wmax - ([dict get $hi $r] - [dict get $lo $r])) / 2.0 - [dict get $lo $r]}]]
+            dict set t ox [expr {[dict get $t ox] + $sh}]
+            lassign [dict get $t abs] a - c -
+            dict set t abs [list [expr {$a + $sh}] 0 [expr {$c + $sh}] 0]
+            lappend res $t
+        }
+        set out $res
     }
     return $out
 }

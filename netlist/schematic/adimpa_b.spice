@@ -28,7 +28,7 @@ XRFP VBP VBPF VSS sky130_fd_pr__res_xhigh_po_0p35 L={rf_l*rtc}
 XCFP VBPF VDD sky130_fd_pr__cap_mim_m3_1 W={cf_w} L={cf_l}
 * cascode bias: a b_cfrac copy of the reference into two stacked NMOS diodes (VCN)
 * and into one PMOS diode of small W/L (VCP)
-XMPV VCN VBP sv_p VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wpd*b_cfrac} L={b_lp}
+XMPV VCN VBP sv_p VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wpv} L={b_lp}
 XSPV sv_p VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wsp/nfu} L={lsw}
 XMCN VCN VCN cn_m VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wcnd} L={b_lcnd}
 XMCN2 cn_m cn_m VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wcnd} L={b_lcnd}
@@ -161,4 +161,32 @@ XDMNN6 ENB6 VBNF ENB6 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_kd*b_wn*nfu*k6*(b_ln
 XDMNP6 ENBI6 VBNF ENBI6 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_kd*b_wn*nfu*k6*(b_lnu+b_lnl)/b_lnl} L={b_lnl}
 * VCN reservoir: the switched cascode gates draw their charge from it
 XCVN VCN VSS sky130_fd_pr__cap_mim_m3_1 W={b_cvw} L={b_cvw}
+* layout dummies (array ends), gates and S/D tied to the rail
+* one finger at each end of every row of the NMOS source arrays (layout/cells/adimpa_b.tcl,
+* layout::cc_array): 9 rows of the lower (L=b_lnl) array, 3 rows of the upper (L=b_lnu) array.
+* They carry no current.
+XDUML1 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnl}
+XDUML2 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnl}
+XDUML3 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnl}
+XDUML4 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnl}
+XDUML5 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnl}
+XDUML6 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnl}
+XDUML7 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnl}
+XDUML8 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnl}
+XDUML9 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnl}
+XDUML10 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnl}
+XDUML11 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnl}
+XDUML12 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnl}
+XDUML13 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnl}
+XDUML14 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnl}
+XDUML15 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnl}
+XDUML16 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnl}
+XDUML17 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnl}
+XDUML18 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnl}
+XDUMU1 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnu}
+XDUMU2 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnu}
+XDUMU3 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnu}
+XDUMU4 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnu}
+XDUMU5 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnu}
+XDUMU6 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnu}
 .ends adimpa_b

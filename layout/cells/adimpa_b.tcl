@@ -1,0 +1,225 @@
+# adimpa_b: rival B (cascoded switched mirrors and bridge), laid out from
+# netlist/schematic/adimpa_b.spice.  Run: magic -dnull -noconsole -rcfile <kit rc> this.tcl
+# Needs build/layout/adimpa_logic.* and bias_vin.* (their own scripts) as subcells.
+#
+# Two ringed regions, each a generated subcell built by layout::rows_build:
+#   adimpa_b__bridge  ring guard_adimpa_b__bridge (VSS): the NMOS source arrays, lower
+#       (L=b_lnl, 9 x 9) and upper (L=b_lnu, 3 x 27) common-centroid (layout::cc_array):
+#       reference XMND2 / XMND in the centre, NNk and NPk halves point-symmetric about
+#       it and interleaved, one dummy finger at each row end (XDUML*, XDUMU*); the NMOS
+#       cascodes (XCNN*, XCNP*: one tile each, shared OUTN / OUTP), the cascode-gate
+#       transmission gates (XTN/XTD: one tile VCN g VSS g VCN ..., XTP in pairs), the
+#       charge-balance MOS caps (XDMN*); the PMOS sources in two rows centred on their
+#       references (PP row round XMPD, PN row round XMPC), the PMOS cascodes, rail
+#       switches, reference switches and adimpa_logic (own ring).
+#   adimpa_b__bias    ring guard_adimpa_b__bias (VSS): bias_vin (own ring), the RC
+#       filter resistors, the cascode-bias diodes and their feeds.
+# adimpa_b__bridgecap: the bridge with the three MiM caps (XCFN, XCFP, XCVN: met3/met4)
+# over its arrays (the arrays route on met1/met2 only); their plates come out on met3/
+# met4 fingers above the bridge's top edge, down to met2 pads.
+# Top: the two regions in one row, joined in the channel above them; pins on the
+# right edge; outer ring guard_adimpa_b (VSS).
+source [file join [file dirname [file normalize [info script]]] .. lib all.tcl]
+
+# A region: rows built into their own cell NAME (ring guard_NAME), all pins on top.
+proc region {name rows ports args} {
+    set save $layout::top
+    cellname create $name
+    load $name
+    set layout::top $name
+    set pins {}
+    foreach p $ports { lappend pins $p top }
+    set r [layout::rows_build $rows -ports $ports -pins $pins -name $name {*}$args]
+    load $save
+    set layout::top $save
+    set terms {}
+    foreach p [dict get $r pins] {
+        lassign $p net side x y
+        lappend terms [list $net $x [expr {$y - 0.5}] up m2]
+    }
+    return [dict create built $r tile [dict create cell $name bbox [dict get $r bbox] \
+        terms $terms extra {} devices {} kind sub]]
+}
+
+# Nets of a set of devices that are also used outside it (or are ports of the cell).
+proc outer_nets {sub names} {
+    set in [dict create]; set out [dict create]
+    foreach d [dict get $sub devices] {
+        set n [dict get $d name]
+        set nets [dict get $d nets]
+        if {[string match *res_xhigh* [dict get $d model]]} { set nets [lrange $nets 0 1] }
+        foreach net $nets {
+            if {$n in $names} { dict set in $net 1 } else { dict set out $net 1 }
+        }
+    }
+    set r {}
+    foreach net [dict keys $in] {
+        if {[dict exists $out $net] || $net in [dict get $sub ports] || $net in {VDD VSS}} { lappend r $net }
+    }
+    return [lsort $r]
+}
+
+if {[catch {
+    layout::begin adimpa_b
+    foreach f [glob -nocomplain guard_adimpa_b__*.mag] { file delete $f }
+    set sub [layout::subckt adimpa_b]
+    set roles [layout::bridge_devices $sub]
+    set ks {}
+    foreach d [dict get $sub devices] {
+        if {[regexp {^XMNN(\d+)A$} [dict get $d name] -> k]} { lappend ks $k }
+    }
+    # ---------------- bridge region
+    set low [layout::cc_array $sub XMND2 [layout::bridge_order [dict get $roles lower]] 9 9 \
+                 [lsort -dictionary [dict get $roles dummies_l]]]
+    set upp [layout::cc_array $sub XMND [layout::bridge_order [dict get $roles upper]] 3 27 \
+                 [lsort -dictionary [dict get $roles dummies_u]]]
+    set nf {apply {{sub n} {expr {int(round([dict get [layout::device $sub $n] nf]))}}}}
+    # NMOS cascodes: all fingers of one output in one tile (shared OUTN / OUTP)
+    set cnn {}; set cnp {}; set tgn {}; set tgp {}; set dmn {}
+    foreach k $ks {
+        lappend cnn {*}[lrepeat [{*}$nf $sub XCNN$k] XCNN$k]
+        lappend cnp {*}[lrepeat [{*}$nf $sub XCNP$k] XCNP$k]
+        # VCN -XTN- g -XTD- VSS -XTD- g' -XTN- VCN
+        lappend tgn XTNNN$k XTDNN$k XTDNP$k XTNNP$k
+        lappend tgp [layout::mos_tile $sub [list XTPNN$k XTPNP$k]]
+        lappend dmn [layout::mos_tile $sub [list XDMNN$k]] [layout::mos_tile $sub [list XDMNP$k]]
+    }
+    set crow [list [layout::mos_tile $sub $cnn] [layout::mos_tile $sub $tgn] {*}$tgp \
+                  [layout::mos_tile $sub $cnp]]
+    # PMOS sources: PP row round XMPD, PN row round XMPC (heaviest outermost)
+    set pprow {}; set pnrow {}
+    set desc [lsort -integer -decreasing -unique $ks]
+    set order {}
+    foreach k [lsort -integer -decreasing $ks] { lappend order $k }
+    set left {}; set right {}; set i 0
+    foreach k $order { if {$i % 2 == 0} { lappend left $k } else { set right [linsert $right 0 $k] }; incr i }
+    set mk {apply {{sub p} {layout::mos_tile $sub [lrepeat [expr {int(round([dict get [layout::device $sub $p] nf]))}] $p] -gates down}}}
+    foreach k $left  { lappend pprow [{*}$mk $sub XMPP$k]; lappend pnrow [{*}$mk $sub XMPN$k] }
+    lappend pprow [layout::mos_tile $sub XMPD -gates down]
+    lappend pnrow [layout::mos_tile $sub XMPC -gates down]
+    foreach k [lreverse $right] { lappend pprow [{*}$mk $sub XMPP$k]; lappend pnrow [{*}$mk $sub XMPN$k] }
+    # PMOS cascodes (shared OUTP / OUTN), rail switches (shared VDD), reference switches
+    set cpp {}; set cpn {}; set sw {}
+    foreach k $ks {
+        lappend cpp {*}[lrepeat [{*}$nf $sub XCPP$k] XCPP$k]
+        lappend cpn {*}[lrepeat [{*}$nf $sub XCPN$k] XCPN$k]
+    }
+    # one rail-switch finger = the reference switch XSPD's W: W(XSPPk) / W(XSPD) fingers
+    set wu [dict get [layout::device $sub XSPD] w]
+    foreach k $ks {
+        foreach s [list XSPP$k XSPN$k] {
+            lappend sw {*}[lrepeat [expr {int(round([dict get [layout::device $sub $s] w] / $wu))}] $s]
+        }
+    }
+    set logic [layout::subcell_tile adimpa_logic]
+    dict set logic devices XLOG
+    set prow2 [list [layout::mos_tile $sub $cpp -gates down] [layout::mos_tile $sub $cpn -gates down] \
+                   [layout::mos_tile $sub $sw -gates down] [layout::mos_tile $sub {XSPD XSPC} -gates down] $logic]
+    # array tiles get instance names after their devices (XDUML3_0, XMNN6B_12, ...):
+    # verify/layout_query.tcl finds the dummies and the reference by them
+    set i 0
+    foreach arr {low upp} {
+        set rows {}
+        foreach row [set $arr] {
+            lappend rows [lmap t $row { dict set t inst "[join [dict get $t devices] _]_[incr i]"; set t }]
+        }
+        set $arr $rows
+    }
+    set brows [concat $low $upp [list $crow $dmn $pprow $pnrow $prow2]]
+    set bnames {}
+    foreach row $brows { foreach t $row { lappend bnames {*}[dict get $t devices] } }
+    set bports [outer_nets $sub $bnames]
+    set bridge [region adimpa_b__bridge $brows $bports -align center -pitch 0.5 -track_w 0.26 -margin 0.6]
+    # ---------------- bias region
+    set vin [layout::subcell_tile bias_vin]
+    dict set vin devices XBIAS
+    # the subcell's pin names -> the instance's nets (bias_vin ISNK is VBP here)
+    set map [dict create]
+    foreach p [dict get [layout::subckt bias_vin] ports] n [dict get [layout::device $sub XBIAS] nets] {
+        dict set map $p $n
+    }
+    dict set vin terms [lmap t [dict get $vin terms] {lreplace $t 0 0 [dict get $map [lindex $t 0]]}]
+    # XMPV: W = b_wpd*b_cfrac is not on the 5 nm grid: drawn at the nearest grid W
+    set sub2 $sub
+    set devs {}
+    foreach d [dict get $sub devices] {
+        if {[dict get $d name] eq "XMPV"} {
+            set w [dict get $d w]
+            dict set d w [layout::grid $w]
+            puts "adimpa_b: XMPV W=$w drawn as [dict get $d w] (5 nm grid; netgen tolerance 1 %)"
+        }
+        lappend devs $d
+    }
+    dict set sub2 devices $devs
+    set bi0 [list $vin [layout::res_tile $sub {XRFN} -ends bottom] [layout::res_tile $sub {XRFP} -ends bottom]]
+    set bi1 [list [layout::mos_tile $sub {XMCN XMCN2}] [layout::mos_tile $sub {XMNV2}] \
+                 [layout::mos_tile $sub {XMNV}] [layout::mos_tile $sub2 {XMPV}] \
+                 [layout::mos_tile $sub {XSPV}] [layout::mos_tile $sub {XMCP}]]
+    set inames {}
+    foreach t [concat $bi0 $bi1] { lappend inames {*}[dict get $t devices] }
+    set iports [outer_nets $sub $inames]
+    set bias [region adimpa_b__bias [list $bi1 $bi0] $iports]
+    # ---------------- MiM caps over the bridge
+    set bcell adimpa_b__bridgecap
+    cellname create $bcell
+    load $bcell
+    set bt [dict get $bridge tile]
+    getcell adimpa_b__bridge child 0 0 parent 0 0
+    identify bridge
+    lassign [dict get $bt bbox] - - bw bh
+    set pinx {}
+    foreach t [dict get $bt terms] { lappend pinx [lindex $t 1] }
+    set terms [dict get $bt terms]
+    set x 6.0
+    set capdevs {}
+    foreach c {XCFN XCFP XCVN} {
+        set d [layout::device $sub $c]
+        lassign [layout::gencell sky130_fd_pr__cap_mim_m3_1 w [dict get $d w] l [dict get $d l] \
+                     wmax [dict get $d w] lmax [dict get $d l]] cell r
+        lassign [dict get $d nets] ntop nbot
+        lassign [lindex [dict get $r mimcap] 0] cx1 cy1 cx2 cy2
+        lassign [layout::bbox_of [dict get $r metal3]] px1 py1 px2 py2
+        set yv [layout::grid [expr {$bh + 0.8}]]
+        # slide right until both pads are 1 um clear of every bridge pin
+        while 1 {
+            set ox [layout::grid [expr {$x - $px1}]]
+            set xt [expr {$ox + $cx1 + 1.0}]
+            set xb [expr {$ox + $px2 - 0.6}]
+            set ok 1
+            foreach p $pinx { if {abs($p - $xt) < 1.0 || abs($p - $xb) < 1.0} { set ok 0 } }
+            if {$ok} break
+            set x [expr {$x + 0.5}]
+        }
+        set oy [layout::grid [expr {$bh - 1.0 - $py2}]]
+        getcell $cell child 0 0 parent [layout::i $ox] [layout::i $oy]
+        identify cap_$c
+        select clear
+        # top plate: met4 finger up out of the cap, via3 + via2 to a met2 pad
+        layout::rect m4 [expr {$xt - 0.3}] [expr {$oy + $cy2 - 1.0}] [expr {$xt + 0.3}] [expr {$yv + 0.3}]
+        layout::rect m3 [expr {$xt - 0.3}] [expr {$yv - 0.3}] [expr {$xt + 0.3}] [expr {$yv + 0.3}]
+        layout::via3 $xt $yv
+        layout::via2 $xt $yv
+        # bottom plate: met3 strip up from the plate, via2 to a met2 pad
+        layout::rect m3 [expr {$xb - 0.3}] [expr {$oy + $py2 - 0.5}] [expr {$xb + 0.3}] [expr {$yv + 0.3}]
+        layout::via2 $xb $yv
+        lappend terms [list $ntop $xt $yv up m2] [list $nbot $xb $yv up m2]
+        lappend capdevs $c
+        set x [expr {$ox + $px2 + 3.0}]
+    }
+    if {$x > $bw} { error "MiM caps need [format %.1f $x] um, the bridge is [format %.1f $bw] wide" }
+    load adimpa_b
+    set ctile [dict create cell $bcell bbox [list 0 0 $bw [expr {$yv + 0.5}]] terms $terms extra {} \
+                   devices $capdevs kind sub]
+    # ---------------- top
+    set r [layout::rows_build [list [list [dict get $bias tile] $ctile]] -ports [dict get $sub ports]]
+    foreach c {guard_adimpa_b__bridge guard_adimpa_b__bias} { writeall force $c }
+    set tiles {}
+    foreach row $brows { lappend tiles {*}$row }
+    lappend tiles {*}$bi0 {*}$bi1 $ctile
+    dict set r tiles $tiles
+    layout::bridge_finish $sub $r
+} err]} {
+    puts stderr "ERROR: $::errorInfo"
+    exit 1
+}
+quit -noprompt
