@@ -213,7 +213,7 @@ proc hand::size_bias {} {
     dict set d bm_rl [hand::grid [expr {($rbm / 2.0 - 2.0 * $rh / $rw) / $rsh * $rw}]]
     dict set d bm_lp 4.0
     dict set d bm_wp [dict get $d p_wd]
-    dict set d bm_wsu 0.42; dict set d bm_lsu 40.0   ;# start-up pull-up: tens of nA
+    dict set d bm_wsu 0.42; dict set d bm_lsu 20.0   ;# start-up pull-up: weakest the model allows (L <= 20 um)
     dict set d bm_wsk 2.0
     # filters
     dict set d rf_l [hand::grid [expr {([dict get $d rf] - 2.0 * $rh / [dict get $d rf_w]) / $rsh * [dict get $d rf_w]}]]
@@ -225,6 +225,8 @@ proc hand::size_bias {} {
 # One dict per rival: row -> predicted value in the row's unit.
 proc hand::predict {r} {
     variable d
+    variable rivals
+    if {$r ni $rivals} { error "unknown rival '$r': the rivals are $rivals (A simple, B cascoded, C steered)" }
     set nfu [dict get $d nfu]
     set wn [expr {[dict get $d n_w] * 1e-6}]; set ln [expr {[dict get $d n_ltot] * 1e-6}]
     set vov [dict get $d vov_n]

@@ -7,7 +7,7 @@
 #   layout-<cell> drc-<cell> lvs-<cell>    one cell
 #   layout-check      layout + drc + lvs, for CI
 #   layout-faults     verify/faults.sh bias_vi: DRC and LVS must catch planted faults
-#   layout-test       tclsh verify/layout_lib.test (no Magic)
+#   layout-test       tclsh tests/layout_lib.test (no Magic)
 #   layout-clean      remove build/layout build/drc build/lvs build/fault
 # Cells are independent: run with -j (make -j$(nproc) layout-check; CI: -j2).
 # DRC_THREADS threads per KLayout run (default 1: make -j already fills the cores).
@@ -70,7 +70,7 @@ layout-faults: build/layout/bias_vi.gds
 
 # pure-Tcl unit tests of layout/lib (netlist reading, finger nets, track packing)
 layout-test:
-	tclsh verify/layout_lib.test
+	tclsh tests/layout_lib.test
 
 # rival B and the handed-over top cell (adimpa_b instantiates bias_vin and adimpa_logic;
 # adimpa_top one adimpa_b).  Not in the default LAYOUT_CELLS yet (area over budget):

@@ -2,23 +2,25 @@
 # netlist/schematic/adimpa_b.spice.  Run: magic -dnull -noconsole -rcfile <kit rc> this.tcl
 # Needs build/layout/adimpa_logic.* and bias_vin.* (their own scripts) as subcells.
 #
-# Two ringed regions, each a generated subcell built by layout::rows_build:
+# Three ringed regions, each a generated subcell built by layout::rows_build:
 #   adimpa_b__bridge  ring guard_adimpa_b__bridge (VSS): the NMOS source arrays, lower
 #       (L=b_lnl, 9 x 9) and upper (L=b_lnu, 3 x 27) common-centroid (layout::cc_array):
 #       reference XMND2 / XMND in the centre, NNk and NPk halves point-symmetric about
-#       it and interleaved, one dummy finger at each row end (XDUML*, XDUMU*); the NMOS
-#       cascodes (XCNN*, XCNP*: one tile each, shared OUTN / OUTP), the cascode-gate
-#       transmission gates (XTN/XTD: one tile VCN g VSS g VCN ..., XTP in pairs), the
-#       charge-balance MOS caps (XDMN*); the PMOS sources in two rows centred on their
-#       references (PP row round XMPD, PN row round XMPC), the PMOS cascodes, rail
-#       switches, reference switches and adimpa_logic (own ring).
+#       it and interleaved, one dummy finger at each row end (XDUML*, XDUMU*); a row of
+#       adimpa_logic (own ring) with the NMOS cascodes (XCNN*, XCNP*: one tile each,
+#       shared OUTN / OUTP) and the cascode-gate transmission gates (XTN/XTD: one tile
+#       VCN g VSS g VCN ..., XTP in pairs); the charge-balance MOS caps (XDMN*); on top
+#       the PMOS block and the bias region side by side (both inside the bridge ring).
+#   adimpa_b__pmos    ring guard_adimpa_b__pmos (VSS): the PMOS sources (PP rows from
+#       XMPD's row, PN rows from XMPC's, packed to 150 um), the PMOS cascodes, rail
+#       switches and reference switches.
 #   adimpa_b__bias    ring guard_adimpa_b__bias (VSS): bias_vin (own ring), the RC
 #       filter resistors, the cascode-bias diodes and their feeds.
 # adimpa_b__bridgecap: the bridge with the three MiM caps (XCFN, XCFP, XCVN: met3/met4)
-# over its arrays (the arrays route on met1/met2 only); their plates come out on met3/
-# met4 fingers above the bridge's top edge, down to met2 pads.
-# Top: the two regions in one row, joined in the channel above them; pins on the
-# right edge; outer ring guard_adimpa_b (VSS).
+# over its PMOS block (the block routes on met1/met2 only); their plates come out on
+# met3/met4 fingers above the bridge's top edge, down to met2 pads.
+# Top: the bridge (with the caps) in one row; pins on the right edge; outer ring
+# guard_adimpa_b (VSS).
 source [file join [file dirname [file normalize [info script]]] .. lib all.tcl]
 
 # A region: rows built into their own cell NAME (ring guard_NAME), all pins on top.
@@ -114,7 +116,9 @@ if {[catch {
     set logic [layout::subcell_tile adimpa_logic]
     dict set logic devices XLOG
     set prow2 [list [layout::mos_tile $sub $cpp -gates down] [layout::mos_tile $sub $cpn -gates down] \
-                   [layout::mos_tile $sub $sw -gates down] [layout::mos_tile $sub {XSPD XSPC} -gates down] $logic]
+                   [layout::mos_tile $sub $sw -gates down] [layout::mos_tile $sub {XSPD XSPC} -gates down]]
+    # the logic sits in the cascode row, next to the gates it drives
+    set crow [linsert $crow 0 $logic]
     # array tiles get instance names after their devices (XDUML3_0, XMNN6B_12, ...):
     # verify/layout_query.tcl finds the dummies and the reference by them
     set i 0
@@ -125,11 +129,11 @@ if {[catch {
         }
         set $arr $rows
     }
-    set brows [concat $low $upp [list $crow $dmn $pprow $pnrow $prow2]]
-    set bnames {}
-    foreach row $brows { foreach t $row { lappend bnames {*}[dict get $t devices] } }
-    set bports [outer_nets $sub $bnames]
-    set bridge [region adimpa_b__bridge $brows $bports -align center -pitch 0.5 -track_w 0.26 -margin 0.6]
+    # ---------------- PMOS block (own ring): sources, cascodes, switches
+    set prows [concat [layout::pack_rows $pprow 150] [layout::pack_rows $pnrow 150] [layout::pack_rows $prow2 150]]
+    set pnames {}
+    foreach row $prows { foreach t $row { lappend pnames {*}[dict get $t devices] } }
+    set pblk [region adimpa_b__pmos $prows [outer_nets $sub $pnames] -pitch 0.5 -track_w 0.26 -margin 0.4]
     # ---------------- bias region
     set vin [layout::subcell_tile bias_vin]
     dict set vin devices XBIAS
@@ -158,7 +162,13 @@ if {[catch {
     set inames {}
     foreach t [concat $bi0 $bi1] { lappend inames {*}[dict get $t devices] }
     set iports [outer_nets $sub $inames]
-    set bias [region adimpa_b__bias [list $bi1 $bi0] $iports]
+    set bias [region adimpa_b__bias [list $bi1 $bi0] $iports -pitch 0.5 -track_w 0.26 -margin 0.4]
+    # ---------------- bridge region: arrays, cascode row, dummies row, PMOS block + bias
+    set brows [concat $low $upp [list $crow $dmn [list [dict get $pblk tile] [dict get $bias tile]]]]
+    set bnames [concat $pnames $inames]
+    foreach row [concat $low $upp [list $crow $dmn]] { foreach t $row { lappend bnames {*}[dict get $t devices] } }
+    set bports [outer_nets $sub $bnames]
+    set bridge [region adimpa_b__bridge $brows $bports -align center -pitch 0.5 -track_w 0.26 -margin 0.4]
     # ---------------- MiM caps over the bridge
     set bcell adimpa_b__bridgecap
     cellname create $bcell
@@ -211,10 +221,10 @@ if {[catch {
     set ctile [dict create cell $bcell bbox [list 0 0 $bw [expr {$yv + 0.5}]] terms $terms extra {} \
                    devices $capdevs kind sub]
     # ---------------- top
-    set r [layout::rows_build [list [list [dict get $bias tile] $ctile]] -ports [dict get $sub ports]]
-    foreach c {guard_adimpa_b__bridge guard_adimpa_b__bias} { writeall force $c }
+    set r [layout::rows_build [list [list $ctile]] -ports [dict get $sub ports] -pitch 0.5 -track_w 0.26 -margin 0.4]
+    foreach c {guard_adimpa_b__bridge guard_adimpa_b__bias guard_adimpa_b__pmos} { writeall force $c }
     set tiles {}
-    foreach row $brows { lappend tiles {*}$row }
+    foreach row [concat $low $upp [list $crow $dmn] $prows] { lappend tiles {*}$row }
     lappend tiles {*}$bi0 {*}$bi1 $ctile
     dict set r tiles $tiles
     layout::bridge_finish $sub $r

@@ -1,0 +1,99 @@
+# Adimpa: bio-impedance excitation current source for SKY130.
+# The interface is these targets; every generated file goes under build/.
+#   make            characterise the chosen rival (short form) and print its table
+#   make test       what CI runs (.ci/run): unit tests, stimuli, every bench's short
+#                   form on all rivals, Monte Carlo, layout checks, the checker
+#   make setup      install/check the tools and the kit
+#   make kit        measure the kit's parameters (build/kit/kit.tcl)
+#   make params     rerun the hand analysis: netlist/schematic/params.spice + the table
+#   make hand       print the hand analysis's predicted table for every rival
+#   make stimuli    regenerate tests/cases (waveform stimuli) and check them against the series
+#   make sim        short form of every bench on every rival (build/results)
+#   make check      hold the results against spec/spec.tcl; writes reports/rivals.md
+#   make corners    every bench over all corners, supplies and temperatures (full form)
+#   make mc         Monte Carlo with more runs (MC_RUNS, default 200)
+#   make bias       the bias rivals' comparison (reports/biases.md)
+#   make layout drc lvs pex    layout flow (layout/Makefile.inc); make signoff runs them all
+SHELL := /bin/bash
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= sky130A
+JOBS ?= $(shell nproc)
+export JOBS
+TCLSH := tclsh
+RIVALS := adimpa_a adimpa_b adimpa_c
+CHOSEN := $(shell sed -n 's/^set chosen //p' handover/chosen.tcl)
+MC_RUNS ?= 200
+MC_RUNS_CI ?= 30
+# every layout cell: the bias rivals, the logic, the rivals laid out so far, the handed-over top
+LAYOUT_CELLS := bias_vi bias_vin bias_beta adimpa_logic adimpa_a adimpa_b adimpa_top
+SIGNOFF_CELLS := adimpa_b
+BENCHES := dc rout compliance supply noise edge fft startup psrr tissue
+
+.PHONY: all setup kit params params-check hand stimuli sim check corners mc mc-short bias test unit signoff clean
+all: setup kit params-check sim-chosen area check-chosen
+
+setup:
+	@scripts/setup.sh
+
+kit: build/kit/kit.tcl
+build/kit/kit.tcl: analysis/kit_measure.tcl lib/ngspice.tcl | setup
+	@KIT_JOBS=$(JOBS) $(TCLSH) analysis/kit_measure.tcl $@
+
+# the hand analysis writes the one parameter file; params-check proves the committed one is current
+params: build/kit/kit.tcl
+	@mkdir -p build/hand
+	@$(TCLSH) analysis/hand.tcl -kit build/kit/kit.tcl -params netlist/schematic/params.spice -table build/hand/table.txt
+params-check: build/kit/kit.tcl
+	@mkdir -p build/hand
+	@$(TCLSH) analysis/hand.tcl -kit build/kit/kit.tcl -params build/hand/params.spice -table build/hand/table.txt >/dev/null
+	@diff -u netlist/schematic/params.spice build/hand/params.spice >/dev/null || \
+	    { diff -u netlist/schematic/params.spice build/hand/params.spice; \
+	      echo "netlist/schematic/params.spice is not what analysis/hand.tcl gives: run 'make params' and commit it"; exit 1; }
+	@echo "params: netlist/schematic/params.spice matches the hand analysis"
+hand: build/kit/kit.tcl
+	@$(TCLSH) analysis/hand.tcl -kit build/kit/kit.tcl -params build/hand/params.spice
+
+stimuli:
+	@$(TCLSH) stimuli/gen_cases.tcl tests/cases
+	@$(TCLSH) stimuli/check_ideal.tcl
+
+# short form of every bench, all rivals
+sim: build/kit/kit.tcl
+	@for b in $(BENCHES); do echo "== bench $$b (short form, $(RIVALS))"; \
+	    $(TCLSH) bench/$$b.tcl -cells "$(RIVALS)" -mode short -jobs $(JOBS) | grep -v ' done (' || exit 1; done
+	@$(MAKE) --no-print-directory mc-short
+sim-chosen: build/kit/kit.tcl
+	@for b in $(BENCHES); do echo "== bench $$b (short form, $(CHOSEN))"; \
+	    $(TCLSH) bench/$$b.tcl -cells "$(CHOSEN)" -mode short -jobs $(JOBS) | grep -v ' done (' || exit 1; done
+	@$(TCLSH) bench/mc.tcl -cells "$(CHOSEN)" -runs $(MC_RUNS_CI) -jobs $(JOBS) | grep -v ' done ('
+mc-short: build/kit/kit.tcl
+	@$(TCLSH) bench/mc.tcl -cells "$(RIVALS)" -runs $(MC_RUNS_CI) -jobs $(JOBS) | grep -v ' done ('
+mc: build/kit/kit.tcl
+	@$(TCLSH) bench/mc.tcl -cells "$(RIVALS)" -runs $(MC_RUNS) -jobs $(JOBS) | grep -v ' done ('
+corners: build/kit/kit.tcl
+	@for b in $(BENCHES); do echo "== bench $$b (full form, $(RIVALS))"; \
+	    $(TCLSH) bench/$$b.tcl -cells "$(RIVALS)" -mode full -jobs $(JOBS) || exit 1; done
+	@$(TCLSH) verify/check.tcl -title "Rival comparison, full corner sweep"
+bias: build/kit/kit.tcl
+	@$(TCLSH) bench/bias.tcl -jobs $(JOBS) | grep -v ' done ('
+
+# area row: from the layout's bounding box
+area: layout
+	@$(TCLSH) bench/area.tcl -cells "$(RIVALS)"
+
+check:
+	@$(TCLSH) verify/check.tcl
+check-chosen:
+	@$(TCLSH) verify/check.tcl -cells "$(CHOSEN)" -report build/chosen.md -title "Chosen rival $(CHOSEN)"
+
+unit:
+	@$(TCLSH) tests/all.tcl
+
+test: setup kit params-check unit stimuli layout-check sim area check
+
+signoff: layout-check $(SIGNOFF_CELLS:%=pex-%) $(SIGNOFF_CELLS:%=query-%)
+
+clean:
+	rm -rf build
+
+include layout/Makefile.inc

@@ -1,0 +1,60 @@
+# Hand analysis: the formulas against cases worked by hand, and bad input.
+package require tcltest 2.5
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root analysis formulas.tcl]
+source [file join $root analysis kit.tcl]
+source [file join $root lib ngspice.tcl]
+
+proc near {a b {rel 1e-9}} { expr {abs($a - $b) <= $rel * abs($b)} }
+
+# Worked by hand: KP = 100 uA/V2, W/L = 10/2, Vov = 0.3 V -> Id = 0.5*1e-4*5*0.09 = 22.5 uA
+test hand-1 {square-law drain current} -body {
+    near [hand::id_sat 1e-4 10 2 0.3] 22.5e-6
+} -result 1
+test hand-2 {W/L for a current, and back} -body {
+    list [near [hand::wl_for 1e-4 22.5e-6 0.3] 5.0] [near [hand::vov_for 1e-4 5.0 22.5e-6] 0.3]
+} -result {1 1}
+# ro = 1/(lambda I): lambda 0.01 /V at 100 uA -> 1 MOhm
+test hand-3 {output resistance ro = 1/(lambda I)} -body {
+    near [hand::ro 0.01 100e-6] 1e6
+} -result 1
+# gm = 2 I / Vov: 100 uA at 0.5 V -> 400 uS; fT with Cgs 100 fF -> 400u/(2 pi 100f) = 636.6 MHz
+test hand-4 {gm and fT} -body {
+    list [near [hand::gm 100e-6 0.5] 400e-6] [near [hand::ft 400e-6 100e-15] 636.6198e6 1e-6]
+} -result {1 1}
+# Pelgrom: avt 8 mV um, WL 16 um2 -> sVt 2 mV; at Vov 0.4 V: 2*2m/0.4 = 1 %, beta term 0
+test hand-5 {Pelgrom current sigma} -body {
+    near [hand::sigma_id 8e-9 0 16e-12 0.4] 0.01
+} -result 1
+test hand-6 {triode resistance 1/(KP W/L Vov)} -body {
+    near [hand::r_triode 1e-4 0.5 2.0] 1e4
+} -result 1
+test hand-7 {sizes round up to the layout grid} -body {
+    list [hand::grid 1.01] [hand::grid 1.0] [hand::grid 0.421 0.01]
+} -result {1.05 1 0.43}
+
+test bad-1 {a missing kit file names the file and the make target} -body {
+    kit::load /nonexistent/kit.tcl
+} -returnCodes error -match glob -result {*kit file /nonexistent/kit.tcl missing: run 'make kit'*}
+
+test bad-2 {a missing model file is an error naming it} -setup {
+    set saved $::ngspice::kitlib
+    set ::ngspice::kitlib /nonexistent/sky130.lib.spice
+} -body {
+    ngspice::libline tt
+} -cleanup {
+    set ::ngspice::kitlib $saved
+} -returnCodes error -match glob -result {*model file /nonexistent/sky130.lib.spice not found*}
+
+test bad-3 {an unknown rival is refused by the hand analysis} -body {
+    exec tclsh [file join $root analysis hand.tcl] -kit [file join $root build kit kit.tcl] -rival z 2>@1
+} -returnCodes error -match glob -result {*unknown option '-rival'*}
+
+test bad-4 {hand::predict names the unknown rival} -setup {
+    source [file join $root analysis hand.tcl]
+} -body {
+    hand::predict d
+} -returnCodes error -match glob -result {*unknown rival 'd'*}
+
+cleanupTests

@@ -1,0 +1,69 @@
+# The checker (verify/check.tcl) on results written here: a clean set passes, and a
+# missing bench, a NaN, a value past its limit, and a Monte Carlo spread whose
+# mean + 3 sigma passes the limit each make it fail, naming the row and the bench.
+package require tcltest 2.5
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root spec spec.tcl]
+set checker [file join $root verify check.tcl]
+set work [file join $root build tcltest-tmp check]
+
+# A value inside every limit (limit itself nudged to the passing side)
+proc good_value {id} {
+    set op [spec::get $id op]; set lim [spec::get $id limit]
+    if {$op eq "<="} { return [expr {$lim - abs($lim) * 0.1 - 0.01}] }
+    if {$op eq ">="} { return [expr {$lim + abs($lim) * 0.1 + 0.01}] }
+    return 1.0
+}
+proc write_set {dir cell {override {}}} {
+    file delete -force [file join $dir $cell]
+    file mkdir [file join $dir $cell]
+    foreach id [spec::ids] {
+        set b [spec::get $id bench]
+        if {[dict exists $override $id]} { set v [dict get $override $id] } else { set v [good_value $id] }
+        if {$v eq "skip"} continue
+        set fh [open [file join $dir $cell $b.tsv] a]
+        puts $fh "$id\ttt/3.3V/27C\t$v\t[spec::get $id unit]"
+        close $fh
+    }
+}
+proc run_check {dir} {
+    set rc [catch {exec tclsh $::checker -results $dir -cells adimpa_b -chosen adimpa_b -report [file join $dir r.md] 2>@1} out]
+    list $rc $out
+}
+
+test check-1 {a clean set of results passes} -body {
+    write_set $work adimpa_b
+    lindex [run_check $work] 0
+} -result 0
+test check-2 {a bench that did not run fails, naming the bench} -body {
+    write_set $work adimpa_b {noise_5u skip}
+    lassign [run_check $work] rc out
+    list $rc [string match "*noise_5u*bench 'noise'*" $out]
+} -result {1 1}
+test check-3 {a NaN fails} -body {
+    write_set $work adimpa_b {asym nan}
+    lassign [run_check $work] rc out
+    list $rc [string match "*asym*NaN*" $out]
+} -result {1 1}
+test check-4 {a value past its limit fails} -body {
+    write_set $work adimpa_b {rout 0.5}
+    lassign [run_check $work] rc out
+    list $rc [string match "*rout: worst 0.5*" $out]
+} -result {1 1}
+test check-5 {Monte Carlo: mean + 3 sigma past the limit fails although every run passes} -body {
+    write_set $work adimpa_b
+    set fh [open [file join $work adimpa_b mc.tsv] w]
+    foreach v {0.3 0.9 0.4 0.95 0.2 0.85 0.3 0.9} k {0 1 2 3 4 5 6 7} { puts $fh "asym\tmc:tt_mm/3.3V/27C/1-$k\t$v\t%" }
+    close $fh
+    lassign [run_check $work] rc out
+    list $rc [string match "*asym: worst*mc*" $out]
+} -result {1 1}
+test check-6 {the report names the decision} -body {
+    write_set $work adimpa_b
+    run_check $work
+    set fh [open [file join $work r.md]]; set t [read $fh]; close $fh
+    string match "*Chosen rival: **adimpa_b***" $t
+} -result 1
+
+cleanupTests
