@@ -14,6 +14,7 @@
 #   make mc         Monte Carlo with more runs (MC_RUNS, default 200)
 #   make bias       the bias rivals' comparison (reports/biases.md)
 #   make layout drc lvs pex    layout flow (layout/Makefile.inc); make signoff runs them all
+#   make faults     planted faults: each must be caught by the checker, DRC, LVS or the layout query
 SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
@@ -29,6 +30,7 @@ LAYOUT_CELLS := bias_vi bias_vin bias_beta adimpa_logic adimpa_a adimpa_b adimpa
 SIGNOFF_CELLS := adimpa_b
 BENCHES := dc rout compliance supply noise edge fft startup psrr tissue
 
+.PHONY: check-layout area report-m1 faults
 .PHONY: all setup kit params params-check hand stimuli sim check corners mc mc-short bias test unit signoff clean
 all: setup kit params-check sim-chosen area check-chosen
 
@@ -82,14 +84,19 @@ area: layout
 	@$(TCLSH) bench/area.tcl -cells "$(RIVALS)"
 
 check:
-	@$(TCLSH) verify/check.tcl
+	@$(TCLSH) verify/check.tcl -scope schematic
+check-layout: area
+	@$(TCLSH) verify/check.tcl -scope layout -report build/rivals_layout.md -title "Rival comparison, layout rows gated"
 check-chosen:
-	@$(TCLSH) verify/check.tcl -cells "$(CHOSEN)" -report build/chosen.md -title "Chosen rival $(CHOSEN)"
+	@$(TCLSH) verify/check.tcl -cells "$(CHOSEN)" -report build/chosen.md -title "Chosen rival $(CHOSEN)" -scope schematic
+
+report-m1: build/kit/kit.tcl
+	@$(TCLSH) analysis/milestone1.tcl -kit build/kit/kit.tcl
 
 unit:
 	@$(TCLSH) tests/all.tcl
 
-test: setup kit params-check unit stimuli layout-check sim area check
+test: setup kit params-check unit stimuli layout-check sim area check faults
 
 signoff: layout-check $(SIGNOFF_CELLS:%=pex-%) $(SIGNOFF_CELLS:%=query-%)
 
@@ -97,3 +104,11 @@ clean:
 	rm -rf build
 
 include layout/Makefile.inc
+include verify/faults.mk
+
+# planted faults: the checker (spec faults on the schematic), DRC, LVS and the layout
+# query (layout faults on adimpa_b), the small DRC/LVS demo on bias_vi; each must be caught
+faults: build/kit/kit.tcl build/layout/bias_vi.gds build/layout/adimpa_b.gds
+	@$(TCLSH) verify/spec_faults.tcl -jobs $(JOBS) | grep -v ' done (\|conditions$$\|^  \|summary$$'
+	@$(MAKE) --no-print-directory faults-layout FAULTS_JOBS=$(JOBS)
+	@verify/faults.sh bias_vi

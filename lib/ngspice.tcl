@@ -14,11 +14,20 @@ proc ngspice::libline {section} {
 }
 
 # Write the .spiceinit the kit asks for (HSPICE compatibility, no model check).
+# Written once and atomically (temporary file, then rename): a run already
+# started in the same folder must never read a half-written .spiceinit, or it
+# parses the kit without HSPICE mode and fails (seen: BSIM4 'Vsat not positive').
 proc ngspice::prepare_dir {dir} {
     file mkdir $dir
-    set f [open [file join $dir .spiceinit] w]
-    puts $f "set ngbehavior=hsa\nset ng_nomodcheck"
-    close $f
+    set want "set ngbehavior=hsa\nset ng_nomodcheck\n"
+    set f [file join $dir .spiceinit]
+    if {[file exists $f]} {
+        set fh [open $f]; set have [read $fh]; close $fh
+        if {$have eq $want} return
+    }
+    set tmp $f.[pid].[clock microseconds]
+    set fh [open $tmp w]; puts -nonewline $fh $want; close $fh
+    file rename -force $tmp $f
 }
 
 # Decide whether a finished run failed: an Error line, an aborted analysis,

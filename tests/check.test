@@ -27,8 +27,8 @@ proc write_set {dir cell {override {}}} {
         close $fh
     }
 }
-proc run_check {dir} {
-    set rc [catch {exec tclsh $::checker -results $dir -cells adimpa_b -chosen adimpa_b -report [file join $dir r.md] 2>@1} out]
+proc run_check {dir {scope schematic}} {
+    set rc [catch {exec tclsh $::checker -results $dir -cells adimpa_b -chosen adimpa_b -report [file join $dir r.md] -scope $scope 2>@1} out]
     list $rc $out
 }
 
@@ -65,5 +65,12 @@ test check-6 {the report names the decision} -body {
     set fh [open [file join $work r.md]]; set t [read $fh]; close $fh
     string match "*Chosen rival: **adimpa_b***" $t
 } -result 1
+
+test check-7 {a layout row past its limit: shown in the schematic scope, gated in the layout scope} -body {
+    write_set $work adimpa_b {area 0.1}
+    lassign [run_check $work schematic] rc1 out1
+    lassign [run_check $work layout] rc2 out2
+    list $rc1 [string match "*FAIL area (adimpa_b)*" $out1] $rc2 [string match "*area: worst 0.1*" $out2]
+} -result {0 1 1 1}
 
 cleanupTests

@@ -5,12 +5,17 @@
 # limit and the brief's figure, writes reports/rivals.md, and exits non-zero
 # unless the chosen rival passes every row. A missing bench, missing value or
 # NaN is a FAIL that names the bench.
-#   tclsh verify/check.tcl ?-results DIR? ?-report FILE? ?-cells {..}? ?-chosen CELL? ?-title T?
+# Two scopes: -scope schematic (make check, CI) holds every row measured by the
+# transistor-level benches and shows the layout rows (area) without gating them;
+# -scope layout (make check-layout) gates every row, the layout's too.
+#   tclsh verify/check.tcl ?-results DIR? ?-report FILE? ?-cells {..}? ?-chosen CELL? ?-title T? ?-scope schematic|layout?
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root spec spec.tcl]
 source [file join $root handover chosen.tcl]
 
-namespace eval check {}
+namespace eval check {
+    variable layout_benches {area}   ;# rows measured on the layout (issue: layout of every rival)
+}
 
 # All result lines of a cell: dict row -> list of {condition value}
 proc check::load {dir cell} {
@@ -83,13 +88,15 @@ proc check::fmt {v} { expr {[check::isnum $v] ? [format %.4g $v] : $v} }
 proc check::run {argv} {
     global root
     set o [dict create -results [file join $root build results] -report [file join $root reports rivals.md] \
-               -cells {adimpa_a adimpa_b adimpa_c} -chosen $::chosen -title "Rival comparison"]
+               -cells {adimpa_a adimpa_b adimpa_c} -chosen $::chosen -title "Rival comparison" -scope schematic]
     foreach {k v} $argv {
         if {![dict exists $o $k]} { error "unknown option '$k' (known: [dict keys $o])" }
         dict set o $k $v
     }
     set cells [dict get $o -cells]
     set chosen [dict get $o -chosen]
+    set scope [dict get $o -scope]
+    if {$scope ni {schematic layout}} { error "-scope must be schematic or layout, not '$scope'" }
     if {$chosen ni $cells} { error "chosen rival '$chosen' (handover/chosen.tcl) is not among the cells checked: $cells" }
     foreach c $cells { set data($c) [check::load [dict get $o -results] $c] }
     set failed_chosen {}
@@ -112,7 +119,9 @@ proc check::run {argv} {
             append line [format " %-16s" "$w [string map {PASS ok REPORT {} FAIL FAIL} $v]"]
             set m [expr {[dict exists $s worst] ? [spec::margin $id [dict get $s worst]] : ""}]
             append mdl " $w [expr {$v eq "REPORT" ? "" : $v}] |"
-            if {$c eq $chosen && $v eq "FAIL"} { lappend failed_chosen "$id: $why" }
+            set gated [expr {$scope eq "layout" || [spec::get $id bench] ni $check::layout_benches}]
+            if {$c eq $chosen && $v eq "FAIL" && $gated} { lappend failed_chosen "$id: $why" }
+            if {$c eq $chosen && $v eq "FAIL" && !$gated} { lappend ungated "$id ($c): $why" }
             if {$v eq "FAIL" && $why ne "" && [string match "bench*" $why]} { lappend notes "$c $id: $why" }
             if {$c eq $chosen && [dict exists $s mc]} {
                 set mc [dict get $s mc]
@@ -127,17 +136,21 @@ proc check::run {argv} {
     }
     if {[info exists mcl]} { puts "\nMonte Carlo ($chosen):"; puts [join $mcl \n] }
     if {[info exists notes]} { puts "\nMissing results:"; puts [join [lsort -unique $notes] \n] }
-    check::write_report [dict get $o -report] [dict get $o -title] $cells $chosen $md $failed_chosen [array get marg]
+    if {[info exists ungated]} {
+        puts "\nLayout rows, shown but not gated in the schematic scope (make check-layout gates them):"
+        foreach u $ungated { puts "  FAIL $u" }
+    } else { set ungated {} }
+    check::write_report [dict get $o -report] [dict get $o -title] $cells $chosen $md $failed_chosen [array get marg] $scope $ungated
     if {[llength $failed_chosen]} {
-        puts "\nCHECK FAILED: the chosen rival $chosen fails [llength $failed_chosen] row(s):"
+        puts "\nCHECK FAILED ($scope scope): the chosen rival $chosen fails [llength $failed_chosen] row(s):"
         foreach f $failed_chosen { puts "  $f" }
         return 1
     }
-    puts "\nCHECK PASSED: the chosen rival $chosen meets every row of spec/spec.tcl"
+    puts "\nCHECK PASSED ($scope scope): the chosen rival $chosen meets every [expr {$scope eq "layout" ? "" : "transistor-level "}]row of spec/spec.tcl"
     return 0
 }
 
-proc check::write_report {file title cells chosen md failed margins} {
+proc check::write_report {file title cells chosen md failed margins scope ungated} {
     file mkdir [file dirname $file]
     set fh [open $file w]
     puts $fh "# $title\n"
@@ -151,7 +164,10 @@ proc check::write_report {file title cells chosen md failed margins} {
     if {[llength $failed]} {
         puts $fh "\nThe chosen rival FAILS:"; foreach f $failed { puts $fh "- $f" }
     } else {
-        puts $fh "\nThe chosen rival passes every row. Margins (row unit): [join [lmap {k v} $margins {string cat $k " " $v}] {; }]"
+        puts $fh "\nThe chosen rival passes every row held in the $scope scope. Margins (row unit): [join [lmap {k v} $margins {string cat $k " " $v}] {; }]"
+    }
+    if {[llength $ungated]} {
+        puts $fh "\nLayout rows not gated in the schematic scope, and failing:"; foreach u $ungated { puts $fh "- $u" }
     }
     close $fh
 }
