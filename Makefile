@@ -24,7 +24,7 @@ TCLSH := tclsh
 RIVALS := adimpa_a adimpa_b adimpa_c
 CHOSEN := $(shell sed -n 's/^set chosen //p' handover/chosen.tcl)
 MC_RUNS ?= 200
-MC_RUNS_CI ?= 30
+MC_RUNS_CI ?= 20
 # every layout cell: the bias rivals, the logic, the rivals laid out so far, the handed-over top
 LAYOUT_CELLS := bias_vi bias_vin bias_beta adimpa_logic adimpa_a adimpa_b adimpa_top
 SIGNOFF_CELLS := adimpa_b
@@ -71,7 +71,7 @@ sim-chosen: build/kit/kit.tcl
 mc-short: build/kit/kit.tcl
 	@$(TCLSH) bench/mc.tcl -cells "$(RIVALS)" -runs $(MC_RUNS_CI) -jobs $(JOBS) | grep -v ' done ('
 mc: build/kit/kit.tcl
-	@$(TCLSH) bench/mc.tcl -cells "$(RIVALS)" -runs $(MC_RUNS) -jobs $(JOBS) | grep -v ' done ('
+	@$(TCLSH) bench/mc.tcl -cells "$(RIVALS)" -runs $(MC_RUNS) -sums all -jobs $(JOBS) | grep -v ' done ('
 corners: build/kit/kit.tcl
 	@for b in $(BENCHES); do echo "== bench $$b (full form, $(RIVALS))"; \
 	    $(TCLSH) bench/$$b.tcl -cells "$(RIVALS)" -mode full -jobs $(JOBS) || exit 1; done

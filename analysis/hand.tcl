@@ -59,7 +59,7 @@ proc hand::decide {} {
     dict set d b_vcn_sag 0.1           ;# largest sag of VCN when every cascode turns on (1/4 of the margin)
     dict set d b_margin 0.4            ;# cascode bias: this much Vds above the source's saturation
     dict set d oa_itail 1.0e-6         ;# op-amp tail, set by VREF on a long NMOS
-    dict set d oa_cc 2e-12             ;# op-amp output (dominant-pole) capacitor: UGF gm/Cc ~ 1 MHz,
+    dict set d oa_cc 1e-12             ;# op-amp output (dominant-pole) capacitor: UGF gm/Cc ~ 2 MHz,
                                        ;# below the pole at X (~6 MHz); small, so it slews up fast at start-up
     dict set d bm_k 4                  ;# beta multiplier ratio
     dict set d bm_l 8.0                ;# beta multiplier devices, long for ro

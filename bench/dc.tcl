@@ -5,10 +5,18 @@
 source [file join [file dirname [info script]] lib.tcl]
 namespace eval dc {}
 
+# The weight masks: all 63 sums, or (for Monte Carlo) the 20 levels and the six single weights
+proc dc::masks {which} {
+    if {$which eq "all"} { for {set m 1} {$m < 64} {incr m} { lappend l $m }; return $l }
+    set l {1 2 4 8 16 32}
+    for {set ua 5} {$ua <= 100} {incr ua 5} { lappend l [bench::level_mask $ua] }
+    return [lsort -integer -unique $l]
+}
+
 # Control text: one op per state, each printing RESULT <state>=<load current>
-proc dc::control_ops {vdd} {
+proc dc::control_ops {vdd {which all}} {
     set s ""
-    for {set m 1} {$m < 64} {incr m} {
+    foreach m [dc::masks $which] {
         foreach pol {p n} {
             set pos [expr {$pol eq "p" ? [bench::bits $m] : [bench::zeros]}]
             set neg [expr {$pol eq "n" ? [bench::bits $m] : [bench::zeros]}]
@@ -24,11 +32,13 @@ proc dc::deck {cell c {section ""} {ctl ""}} {
     return "[bench::head $cell $c $section][bench::dut $cell][bench::load][bench::logic_sources].control\n$ctl.endc\n.end\n"
 }
 
-# From a dict state -> current (A), the per-condition figures (in row units).
+# From a dict state -> current (A), the per-condition figures (in row units);
+# amp_err is over every sum that was run.
 proc dc::reduce {r} {
     set g [expr {[dict get $r p63] / 100e-6}]    ;# one gain calibration at +100 uA
     set amp 0.0
     for {set m 1} {$m < 64} {incr m} {
+        if {![dict exists $r p$m]} continue
         set ideal [expr {$g * [bench::mask_ua $m] * 1e-6}]
         foreach pol {p n} sign {1 -1} {
             set e [expr {abs($sign * [dict get $r $pol$m] / $ideal - 1.0) * 100}]

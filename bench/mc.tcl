@@ -1,15 +1,17 @@
 # Monte Carlo bench: mismatch only (the kit's tt_mm section), fixed seeds. Each
-# run draws new mismatch (mc_source) and repeats the DC bench's 127 operating
-# points; the amplitude-error, asymmetry and step rows are computed per run.
+# run draws new mismatch (mc_source) and repeats the DC bench's operating points
+# (the 20 levels and the six single weights in both polarities, or with -sums all
+# every one of the 63 sums); the amplitude-error, asymmetry and step rows are
+# computed per run.
 # Runs are split over parallel jobs, job j seeded SEED+j, so the set is the same
 # on any machine. Rows: amp_err, asym, range with condition mc:tt_mm/3.3V/27C/<seed>-<run>.
 #   tclsh bench/mc.tcl ?-cells ..? ?-runs N? ?-jobs N? ?-seed S?
 source [file join [file dirname [info script]] dc.tcl]
-namespace eval mc {}
+namespace eval mc { variable opts }
 
 proc mc::deck {cell c seed runs} {
     set ctl "setseed $seed\n"
-    set ops [dc::control_ops [dict get $c vdd]]
+    set ops [dc::control_ops [dict get $c vdd] [dict get $mc::opts -sums]]
     for {set r 0} {$r < $runs} {incr r} {
         # each op's RESULT line gets this run's prefix
         append ctl "mc_source\n" [string map [list "echo RESULT " "echo RESULT r${r}_"] $ops]
@@ -18,7 +20,9 @@ proc mc::deck {cell c seed runs} {
 }
 
 proc mc::main {argv} {
-    set o [bench::options $argv {-runs 30 -seed 1000}]
+    # -sums levels: the 20 levels and the single weights (CI); -sums all: every one of the 63
+    set o [bench::options $argv {-runs 30 -seed 1000 -sums levels}]
+    set mc::opts $o
     set c [bench::cond tt 3.3 27]
     set runs [dict get $o -runs]
     set nj [expr {min([dict get $o -jobs], $runs)}]

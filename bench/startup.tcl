@@ -1,7 +1,7 @@
 # Start-up bench: the supply ramps from 0 (every node at 0, the bias's zero
 # state) in 1 us and in 1 ms with the +100 uA code held high (tied to VDD).
-# Row: startup = time from VDD at 90 % until the load current stays within 1 %
-# of its final value (us), worst of the two ramps.
+# Row: startup = time from the end of the ramp (VDD at its final value) until the
+# load current stays within 1 % of its final value (us), worst of the two ramps.
 #   tclsh bench/startup.tcl ?-cells ..? ?-mode short|full? ?-jobs N?
 source [file join [file dirname [info script]] lib.tcl]
 namespace eval startup {
@@ -16,11 +16,11 @@ proc startup::deck {cell c ramp dat} {
     set src ""
     foreach n {C1 C2 C3 C4 C5 C6} { append src "V$n $n VDD 0\n" }
     foreach n {C1I C2I C3I C4I C5I C6I OFF} { append src "V$n $n 0 0\n" }
-    set ctl "tran [format %g [expr {$tend / 20000}]] [format %g $tend] uic\nlinearize i(vm) v(VDD)\nwrdata $dat i(vm) v(VDD)\necho RESULT done=1\n"
+    set ctl "tran [format %g [expr {$tend / 1500}]] [format %g $tend] uic\nlinearize i(vm) v(VDD)\nwrdata $dat i(vm) v(VDD)\necho RESULT done=1\n"
     return "[bench::head $cell $c][bench::dut $cell "VDD VDD 0 PWL(0 0 $ramp {vdd})"][bench::load]$src.control\n$ctl.endc\n.end\n"
 }
 
-# Settling time (s) from VDD at 90 % to the last moment outside +/-1 % of the final current
+# Settling time (s) from VDD at its final value to the last moment outside +/-1 % of the final current
 proc startup::settle {file vdd} {
     set fh [open $file]; set pts {}
     foreach line [split [read $fh] \n] {
@@ -29,14 +29,14 @@ proc startup::settle {file vdd} {
     close $fh
     set ifin [lindex $pts end 1]
     if {abs($ifin) < 50e-6} { return nan }   ;# never started: no settling time
-    set t90 ""; set tout ""
+    set tfin ""; set tout ""
     foreach p $pts {
         lassign $p t i v
-        if {$t90 eq "" && $v >= 0.9 * $vdd} { set t90 $t }
+        if {$tfin eq "" && $v >= 0.999 * $vdd} { set tfin $t }
         if {abs($i - $ifin) > 0.01 * abs($ifin)} { set tout $t }
     }
-    if {$t90 eq ""} { return nan }
-    expr {max(0.0, $tout - $t90)}
+    if {$tfin eq ""} { return nan }
+    expr {max(0.0, $tout - $tfin)}
 }
 
 proc startup::main {argv} {

@@ -117,8 +117,8 @@ spec::row fft_h5 -name "5th harmonic of the 18(+1) 30(-1) 42(+1) sum" \
 spec::row startup -name "Start-up time" \
     -brief "bias must leave its zero state in every corner (requirement 4)" -op <= -limit 50.0 -unit us \
     -bench startup \
-    -defn "time from VDD reaching 90 % (ramps of 1 us and 1 ms) to the 100 uA load current within 1 % of its final value" \
-    -revised 1 -reason "The brief asks only that the bias start; a start that never ends would pass that, so a bound is needed: 50 us, five periods of the 100 kHz wave; the hand analysis gives 4.6 time constants of the bias-line filter (2.9 us each) plus the op-amp loop, about 15 us, so 50 us holds corners with margin."
+    -defn "time from the end of the supply ramp (VDD at its final value; ramps of 1 us and 1 ms from 0 V, every node at 0) to the 100 uA load current staying within 1 % of its final value" \
+    -revised 1 -reason "The brief asks only that the bias start; a start that never ends would pass that, so a bound is needed: 50 us, five periods of the 100 kHz wave; the hand analysis gives 4.6 time constants of the bias-line filter (2.9 us each) plus the op-amp loop, about 15 us, so 50 us holds corners with margin. Timed from the end of the ramp: a 1 ms ramp's own last 10 % would otherwise count as start-up."
 
 spec::row psrr -name "PSRR of the output current" -brief "bench only (requirement 4)" \
     -op report -unit dB -bench psrr -defn "20 log10(dIload/dVDD * 1 V / 100 uA) at 1 kHz, 100 uA code (reported, no limit in the brief)"
