@@ -160,7 +160,7 @@ proc check::write_report {file title cells chosen md failed margins scope ungate
     foreach c $cells { append h " $c |"; append sep "---|" }
     puts $fh $h; puts $fh $sep
     foreach l $md { puts $fh $l }
-    puts $fh "\nChosen rival: **$chosen** (handover/chosen.tcl; reasons there)."
+    puts $fh "\nChosen rival: **$chosen**. [string map {"\n" " "} $::chosen_reason]"
     if {[llength $failed]} {
         puts $fh "\nThe chosen rival FAILS:"; foreach f $failed { puts $fh "- $f" }
     } else {
