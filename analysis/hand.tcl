@@ -247,8 +247,11 @@ proc hand::predict {r} {
     set lam [hand::k nfet lambda [dict get $d n_ltot]]
     set vdsout [expr {[dict get $d vdd_nom] - 0.2}]
     set sys [expr {$lam * ($vdsout - ([hand::k nfet vth 8] + $vov))}]
-    dict set p gain_abs [expr {100.0 * ($rc + $drift * (1 - [dict get $d frac_n]) + $sys)}]
-    dict set p drift [expr {100.0 * $drift * (1 - [dict get $d frac_n])}]
+    # the rivals use bias_vin: its linear NMOS cancels the body tempco (see hand::predict_bias)
+    set fr [dict get $d frac_n]
+    set drift [expr {max(abs(($tc * (1 - $fr) + [dict get $d tcn] * $fr) * -27), abs(($tc * (1 - $fr) + [dict get $d tcn] * $fr) * 13))}]
+    dict set p gain_abs [expr {100.0 * ($rc + $drift + $sys)}]
+    dict set p drift [expr {100.0 * $drift}]
     # Rout at 100 uA (the lowest): ro of the on sources, boosted per topology
     set itop 100e-6
     set ro [hand::ro $lam $itop]
@@ -306,8 +309,15 @@ proc hand::predict {r} {
     set dt [expr {[dict get $p edge_100u] * 1e-9 * 0.1}]
     dict set p fft_h3 [expr {20 * log10(3 * acos(-1) * $dt * 1e5 + 1e-6)}]
     dict set p fft_h5 [expr {20 * log10(5 * acos(-1) * $dt * 1e5 + 1e-6)}]
-    # start-up: the op-amp loop settles in a few dominant-pole time constants
-    dict set p startup [expr {10.0 * [dict get $d oa_cc] / 14e-6 * 1e6 + 5 * [dict get $d rf] * [dict get $d cf] * 1e6}]
+    # start-up: the op-amp output slews up on its tail current (Cc x ~VREF+Vgs), then
+    # the reference copy charges the Vbiasn line (filter cap and source gates) to ~Vth+Vov,
+    # then the filter settles to 1 % (4.6 RfCf)
+    set vog [expr {[dict get $d vref] + [hand::k nfet vth 2] + 0.3}]
+    set cgates [expr {[hand::k nfet cox 8] * 2 * 20 * $nfu * $wn * $ln}]
+    set cline [expr {[dict get $d cf] + $cgates}]
+    set vbn [expr {[hand::k nfet vth 8] + $vov}]
+    dict set p startup [expr {([dict get $d oa_cc] * $vog / [dict get $d oa_itail] + $cline * $vbn / [dict get $d iref] \
+                               + 4.6 * [dict get $d rf] * [dict get $d cf]) * 1e6}]
     dict set p psrr [expr {20 * log10($lam * 1.0)}]
     return $p
 }
