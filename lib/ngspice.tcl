@@ -35,7 +35,11 @@ proc ngspice::prepare_dir {dir} {
 # and say how to rerun it by hand.
 proc ngspice::check {deck dir out {exitcode 0}} {
     set how "(rerun by hand: cd $dir && ngspice -b [file tail $deck])"
-    if {[regexp -line {^(Error|ERROR).*$} $out line]} {
+    # An overflow inside the kit resistor's behavioural source while gmin stepping
+    # searches for an operating point is reported as an Error line, but ngspice
+    # recovers and goes on; it is fatal only together with an aborted analysis.
+    foreach line [regexp -all -inline -line {^(?:Error|ERROR).*$} $out] {
+        if {[regexp {out of range for \^} $line] && ![string match "*simulation(s) aborted*" $out]} continue
         error "ngspice failed on $deck: $line\n$how"
     }
     if {[string match "*simulation(s) aborted*" $out]} {

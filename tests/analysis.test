@@ -57,4 +57,14 @@ test bad-4 {hand::predict names the unknown rival} -setup {
     hand::predict d
 } -returnCodes error -match glob -result {*unknown rival 'd'*}
 
+test ngspice-1 {an Error line fails a run, with the deck named} -body {
+    ngspice::check d.sp /tmp "Error: no such vector i(vm)"
+} -returnCodes error -match glob -result {*ngspice failed on d.sp: Error: no such vector*}
+test ngspice-2 {a gmin-stepping overflow that ngspice recovers from does not fail the run} -body {
+    ngspice::check d.sp /tmp "Error: 2.29501e+159, 2 out of range for ^\nRESULT p1=1e-6"
+} -result "Error: 2.29501e+159, 2 out of range for ^\nRESULT p1=1e-6"
+test ngspice-3 {the same overflow with an aborted analysis fails} -body {
+    ngspice::check d.sp /tmp "Error: 2.3e+159, 2 out of range for ^\nop simulation(s) aborted"
+} -returnCodes error -match glob -result {*ngspice failed*}
+
 cleanupTests
