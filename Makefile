@@ -16,6 +16,8 @@
 #   make layout drc lvs pex    layout flow (layout/Makefile.inc); make signoff runs them all
 #   make faults     planted faults: each must be caught by the checker, DRC, LVS or the layout query
 SHELL := /bin/bash
+# a bench or checker that fails inside a pipe (| grep) must fail the target
+.SHELLFLAGS := -o pipefail -c
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 JOBS ?= $(shell nproc)
