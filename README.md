@@ -17,8 +17,11 @@ pfet_g5v0d10v5, res_xhigh_po, cap_mim_m3_1, from `$PDK_ROOT/sky130A`.
 Both call `make setup`, which checks ngspice, magic, netgen, klayout, xschem, openvaf,
 tclsh (with tcltest) and `$PDK_ROOT/sky130A` (default `/opt/pdk`), installs what Debian
 packages can supply, and names whatever is still missing. Everything generated goes
-under `build/` (ignored). On 2 cores `make test` takes about 30 minutes (see the last
-line `.ci/run` prints).
+under `build/` (ignored). On 2 cores `make test` takes about 55 minutes: measured here with
+`taskset -c 0,1 .ci/run` on a fresh clone while the other cores were busy (setup, kit, unit
+tests, stimuli and layout DRC/LVS 2.5 min; dc 5; rout 4; compliance, supply, noise about 9;
+edge 4; fft 11; then start-up, PSRR, tissue, Monte Carlo, checker and faults). The fft and
+dc benches are the ones to shorten first. `.ci/run` prints the total at the end.
 
 ## The design flow, by folder
 
