@@ -209,8 +209,9 @@ proc bench::result_list {text} {
 
 # The value of a float; NaN text stays as is so the checker fails it
 proc bench::num {v} {
-    if {[string is double -strict $v]} { return [format %.6g $v] }
-    return nan
+    # Tcl reads 'nan' as a double but cannot format it: test for it first
+    if {[string match -nocase *nan* $v] || ![string is double -strict $v]} { return nan }
+    return [format %.6g $v]
 }
 
 # Worst-case summary line for the console

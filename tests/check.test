@@ -73,4 +73,11 @@ test check-7 {a layout row past its limit: shown in the schematic scope, gated i
     list $rc1 [string match "*FAIL area (adimpa_b)*" $out1] $rc2 [string match "*area: worst 0.1*" $out2]
 } -result {0 1 1 1}
 
+# A cell with no result (no layout, a failed run) must reach the checker as
+# the text nan, not crash the bench: CI once died here on 'format %g nan'.
+test num-1 {bench::num passes numbers and turns nan or text into nan} -body {
+    uplevel #0 [list source [file join $::root bench lib.tcl]]
+    list [bench::num 1.5] [bench::num nan] [bench::num NaN] [bench::num abc]
+} -result {1.5 nan nan nan}
+
 cleanupTests
