@@ -14,6 +14,7 @@
 #   make mc         Monte Carlo with more runs (MC_RUNS, default 200)
 #   make bias       the bias rivals' comparison (reports/biases.md)
 #   make layout drc lvs pex    layout flow (layout/Makefile.inc); make signoff runs them all
+#   make handover   symbol, LEF, Verilog-A model, datasheet, comparison report (handover/*/)
 #   make faults     planted faults: each must be caught by the checker, DRC, LVS or the layout query
 SHELL := /bin/bash
 # a bench or checker that fails inside a pipe (| grep) must fail the target
@@ -106,6 +107,12 @@ clean:
 	rm -rf build
 
 include layout/Makefile.inc
+# hand-over views of the chosen block (symbol, LEF, model, datasheet): each part's
+# handover/<part>/<part>.mk adds its targets to 'handover' and 'handover-check'
+.PHONY: handover handover-check
+handover:
+handover-check:
+include $(sort $(wildcard handover/*/*.mk))
 include verify/faults.mk
 
 # planted faults: the checker (spec faults on the schematic), DRC, LVS and the layout
