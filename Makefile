@@ -29,7 +29,7 @@ CHOSEN := $(shell sed -n 's/^set chosen //p' handover/chosen.tcl)
 MC_RUNS ?= 200
 MC_RUNS_CI ?= 20
 # every layout cell: the bias rivals, the logic, the rivals laid out so far, the handed-over top
-LAYOUT_CELLS := bias_vi bias_vin bias_beta adimpa_logic adimpa_a adimpa_b adimpa_top
+LAYOUT_CELLS := bias_vi bias_vin bias_beta adimpa_logic adimpa_a adimpa_b adimpa_c adimpa_top
 SIGNOFF_CELLS := adimpa_b
 BENCHES := dc rout compliance supply noise edge fft startup psrr tissue
 

@@ -40,7 +40,7 @@ build/layout/%.gds build/layout/%.mag: layout/cells/%.tcl $(LAYOUT_LIB) netlist/
 	@grep '^LAYOUT' build/layout/$*.log
 
 # rivals instantiate bias_vin and adimpa_logic (layout/lib/bridge.tcl reads their .info)
-build/layout/adimpa_a.gds build/layout/adimpa_a.mag: build/layout/bias_vin.gds build/layout/adimpa_logic.gds
+build/layout/adimpa_a.gds build/layout/adimpa_a.mag build/layout/adimpa_c.gds build/layout/adimpa_c.mag: build/layout/bias_vin.gds build/layout/adimpa_logic.gds
 
 # DRC: both checkers; the stamp only if both pass
 build/drc/%.drc.ok: build/layout/%.gds verify/drc_magic.tcl verify/drc_klayout.sh
