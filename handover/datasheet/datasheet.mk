@@ -16,7 +16,7 @@ DS_YAML := docs/adimpa_top.yaml
 DS_TCL := handover/datasheet
 # benches run on the extracted netlist: the rows a layout can move (PEX_MODE typ|short)
 PEX_BENCHES ?= dc rout supply edge fft startup
-PEX_MODE ?= short
+PEX_MODE ?= typ
 PEX_NETLIST := build/pex/$(DS_CELL).rc.spice
 
 .PHONY: datasheet datasheet-plots datasheet-tools datasheet-results comparison comparison-results \

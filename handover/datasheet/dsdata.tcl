@@ -87,10 +87,15 @@ proc ds::bench_cmd {resdir cell bench {netlists ""}} {
     set f [file join $resdir $cell $bench.tsv]
     set mode [dict get [ds::tsv_header $f] mode]
     set extra ""
-    if {$netlists ne ""} { set extra " -netlists $netlists -out [file dirname $resdir]" }
+    if {$netlists ne ""} { set extra " -netlists $netlists -out [ds::rel [file dirname $resdir]]" }
     switch $bench {
         area { return "tclsh bench/area.tcl -cells $cell (make area)" }
-        mc   { return "tclsh bench/mc.tcl -cells $cell -runs N$extra" }
+        mc   {
+            # the number of runs, counted in the results file itself
+            set n 0
+            if {[file exists $f]} { set fh [open $f]; set n [llength [regexp -all -line -inline {^amp_err\t} [read $fh]]]; close $fh }
+            return "tclsh bench/mc.tcl -cells $cell -runs $n$extra"
+        }
         default { return "tclsh bench/$bench.tcl -cells $cell -mode $mode$extra" }
     }
 }
@@ -115,6 +120,14 @@ proc ds::load_ohms {} {
     list $rl $rp
 }
 
+# A path relative to the repository, for printing
+proc ds::rel {p} {
+    variable root
+    set p [file normalize $p]
+    if {[string first $root/ $p] == 0} { return [string range $p [string length $root/] end] }
+    return $p
+}
+
 # Per-code values printed by a bench's ngspice run (RESULT lines of its log), or {} if absent
 proc ds::log_results {bench cell cond} {
     variable root
@@ -131,28 +144,33 @@ proc ds::fmt {v} {
     return $v
 }
 
-# Model-versus-layout comparison written by the model helper (handover/model), if any:
-# returns {header rows} of build/handover/model/compare.tsv, or {} when it was not run
+# Model-versus-layout comparison written by the model part (handover/model/compare.tcl),
+# if it ran: {notes header rows} of build/handover/model/compare.tsv ('#' lines are notes),
+# or {} when it was not run
 proc ds::model_compare {} {
     variable root
     set f [file join $root build handover model compare.tsv]
     if {![file exists $f]} { return {} }
-    set fh [open $f]; set lines {}
-    foreach l [split [read $fh] \n] { if {$l ne "" && [string index $l 0] ne "#"} { lappend lines [split $l \t] } }
+    set fh [open $f]; set lines {}; set notes {}
+    foreach l [split [read $fh] \n] {
+        if {$l eq ""} continue
+        if {[string index $l 0] eq "#"} { lappend notes [string trim [string range $l 1 end]]; continue }
+        lappend lines [split $l \t]
+    }
     close $fh
     if {![llength $lines]} { return {} }
-    list [lindex $lines 0] [lrange $lines 1 end]
+    list $notes [lindex $lines 0] [lrange $lines 1 end]
 }
 
 # The datasheet's plots: name, file under docs/, caption, and the bench whose data it shows
 # (plots.tcl draws them; datasheet.tcl lists them with their commands)
 set ds::figures {
-    wave     ds_wave.png     "Load current of the 18(+1) 30(-1) 42(+1) sum at 100 kHz, 100 uA steps, beside the ideal stimulus" fft
+    wave     ds_wave.png     "Load current of the fft bench's multilevel sum (stimulus tests/cases/sum18_30_42_100k_100u) beside the ideal stimulus, two periods" fft
     spectrum ds_spectrum.png "Spectrum of that load current (dBc) with the ideal series' lines (cos(n beta)/n sum; 3rd and 5th are ideal zeros)" fft
     rout     ds_rout.png     "Output resistance at every level, both polarities" rout
     error    ds_error.png    "Current error per level after the one-point gain calibration (row amp_err), both polarities" dc
     mc       ds_mc.png       "Monte Carlo (mismatch, tt_mm): amplitude error and asymmetry per run" mc
-    startup  ds_startup.png  "Start-up from the zero state: supply ramp of 1 us, +100 uA code held" startup
+    startup  ds_startup.png  "Start-up from the zero state: the start-up bench's shortest supply ramp, full-scale code held" startup
     layout   ds_layout.png   "Layout of adimpa_top (KLayout view of build/layout/adimpa_top.gds)" layout
 }
 
