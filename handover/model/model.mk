@@ -1,0 +1,47 @@
+# handover/model/model.mk -- the Verilog-A behavioural model of adimpa_top (included by the Makefile)
+#   model         fit the parameters from the chosen rival's schematic (handover/model/fit.tcl ->
+#                 build/handover/model/params.spice) and compile handover/model/adimpa_top.va with
+#                 OpenVAF (build/handover/model/adimpa_top.osdi)
+#   model-check   the DC-code, edge, FFT, Rout, supply and noise benches (typical condition) on the
+#                 model and on the extracted layout (build/pex/$(CHOSEN).spice); fails outside
+#                 handover/model/tolerances.tcl; table in build/handover/model/compare.tsv
+#   model-faults  planted faults (one weight's gain +10 %, the edge poles x2) must make the
+#                 comparison fail on the rows they touch
+MODEL_DIR := build/handover/model
+MODEL_OSDI := $(MODEL_DIR)/adimpa_top.osdi
+MODEL_PARAMS := $(MODEL_DIR)/params.spice
+# at most 3 parallel ngspice runs (machine rule)
+MODEL_JOBS := $(shell j=$(JOBS); [ $$j -gt 3 ] && j=3; echo $$j)
+MODEL_BENCH_SRC := bench/lib.tcl bench/dc.tcl bench/rout.tcl bench/edge.tcl bench/fft.tcl bench/supply.tcl bench/noise.tcl
+MODEL_FAULT_CMP = $(TCLSH) handover/model/compare.tcl -jobs $(MODEL_JOBS) -reuse-ref 1 -cache $(MODEL_DIR)/compare/ref_cache.tcl
+
+.PHONY: model model-check model-faults
+model: $(MODEL_OSDI) $(MODEL_PARAMS)
+handover: model
+handover-check: model-check model-faults
+
+$(MODEL_OSDI): handover/model/adimpa_top.va
+	@mkdir -p $(MODEL_DIR)
+	@openvaf $< -o $@ >$(MODEL_DIR)/openvaf.log 2>&1 || { cat $(MODEL_DIR)/openvaf.log; echo "model: openvaf failed on $<"; exit 1; }
+	@echo "model: compiled $< -> $@"
+
+$(MODEL_PARAMS): handover/model/fit.tcl handover/model/model_lib.tcl $(MODEL_BENCH_SRC) \
+		$(wildcard netlist/schematic/*.spice) build/kit/kit.tcl handover/chosen.tcl
+	@$(TCLSH) handover/model/fit.tcl -jobs $(MODEL_JOBS) -params $@ | grep -v ' done ('
+
+model-check: model pex-$(CHOSEN)
+	@$(TCLSH) handover/model/compare.tcl -jobs $(MODEL_JOBS) | grep -v ' done ('
+
+# Each fault must fail the comparison (exit 1, not an error) on the rows it touches; the layout's
+# numbers are reused from model-check's run (-reuse-ref 1), so only the model side is rerun.
+model-faults: model pex-$(CHOSEN)
+	@$(MODEL_FAULT_CMP) -benches "dc edge" -tsv $(MODEL_DIR)/fault_ref.tsv >$(MODEL_DIR)/fault_ref.log 2>&1; \
+	    [ $$? -le 1 ] || { echo "model-faults: the reference run failed"; exit 1; }
+	@for f in "gp6 1.1:dc:I +100uA" "t1100 2.0:edge:10-90 % 100uA" "t2100 2.0:edge:10-90 % 100uA"; do \
+	    p=$${f%%:*}; rest=$${f#*:}; b=$${rest%%:*}; row=$${rest#*:}; \
+	    out=$(MODEL_DIR)/fault_$${p%% *}.tsv; \
+	    $(MODEL_FAULT_CMP) -benches $$b -fault "$$p" -out $(MODEL_DIR)/fault -tsv $$out >$(MODEL_DIR)/fault_$${p%% *}.log 2>&1; rc=$$?; \
+	    if [ $$rc -eq 1 ] && awk -F'\t' -v b="$$b" -v r="$$row" '$$1==b && $$2==r && $$8=="FAIL" {f=1} END {exit !f}' $$out; then \
+	        echo "model-faults: $$p caught ($$b row '$$row' FAIL; $$(grep -c 'FAIL$$' $$out) rows fail)"; \
+	    else echo "model-faults: planted fault $$p NOT caught (exit $$rc, see $(MODEL_DIR)/fault_$${p%% *}.log)"; exit 1; fi; \
+	done
