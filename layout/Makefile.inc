@@ -86,8 +86,11 @@ pex-%: build/layout/%.gds verify/pex.tcl
 	@mkdir -p build/pex
 	@CELL=$* $(MAGIC_BATCH) verify/pex.tcl </dev/null >build/pex/$*.log 2>&1 || { tail -5 build/pex/$*.log; exit 1; }
 	@grep '^PEX' build/pex/$*.log
+# rivals A and C: one ring round the whole bridge (the cell itself), bias_vin's own ring
+QUERY_REGIONS_adimpa_a := adimpa_a bias_vin
+QUERY_REGIONS_adimpa_c := adimpa_c bias_vin
 query-%: build/layout/%.gds verify/layout_query.tcl
-	@CELL=$* $(MAGIC_BATCH) verify/layout_query.tcl </dev/null | grep -E '^  FAIL|^LAYOUT-QUERY'; \
+	@export QUERY_REGIONS="$(or $(QUERY_REGIONS_$*),bridge bias)"; CELL=$* $(MAGIC_BATCH) verify/layout_query.tcl </dev/null | grep -E '^  FAIL|^LAYOUT-QUERY'; \
 	    CELL=$* tclsh verify/layout_query.tcl >/dev/null
 query-faults: build/layout/adimpa_b.gds
 	verify/query_faults.sh adimpa_b

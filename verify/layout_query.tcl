@@ -5,7 +5,7 @@
 # Env: CELL (required), LAYDIR (default build/layout), LAYPATH (more folders, ':'-separated),
 #      QUERY_REGIONS (default "bridge bias": the ringed regions that must exist).
 # Reads the .mag files of CELL's hierarchy (no extraction) and checks:
-#   1. for every required region R, some cell of the hierarchy named *__R exists, and each
+#   1. for every required region R, some cell of the hierarchy named *__R (or R) exists, and each
 #      such cell holds an instance of its ring guard_<cell>;
 #   2. the ring is CLOSED: on its tap diffusion (mvpsubdiff/mvnsubdiff) and on metal1,
 #      each of the four sides of its outer box is covered end to end (no gap);
@@ -135,7 +135,8 @@ if {[catch {
     puts "layout query of $cell ([join $dirs { }])"
     set cells [q_hier $cell]
     foreach reg $regions {
-        set rc [lsearch -all -inline -not [lsearch -all -inline $cells *__$reg] guard_*]
+        # a region is a cell named *__R (a rival's ringed sub-region) or R itself
+        set rc [lsearch -all -inline -not [lsearch -all -inline -regexp $cells "^(.*__)?$reg\$"] guard_*]
         q_report [llength $rc] "region '$reg': cell [expr {[llength $rc] ? [join $rc] : "*__$reg missing"}]"
         foreach rcell $rc {
             set m [q_readmag $rcell]

@@ -10,6 +10,7 @@
 #   OUTDIR/CELL.rc.spice  R+C: the same flat copy, extract with resistance,
 #                         extresist all, ext2spice extresist on (the bridge/output nets
 #                         and every other net get their wire R)
+# Every res_xhigh_po length is written l={<drawn>*rtc}: the body tempco as in the schematic.
 # Both files end with a wrapper `.subckt CELL <ports in the schematic's order>` round the
 # extracted subckt (renamed CELL__pex / CELL__pexrc), so a bench can use the extracted
 # netlist in place of netlist/schematic/CELL.spice.  Sizes are in microns like the kit's
@@ -42,6 +43,11 @@ proc pex_wrap {file cell newname} {
             lappend ports {*}[regexp -all -inline {\S+} [string range $l 1 end]]
         } elseif {$inside} { set inside 0 }
         if {[regexp -nocase "^\\.ends\\s+$cell\\s*$" $l]} { set l ".ends $newname" }
+        # the body tempco of xhigh_po, which ngspice drops, rides on the drawn length as in
+        # the schematic (L={..*rtc}; benches set rtc per temperature, params.spice has 1)
+        if {[regexp -nocase {^(X\S+ .* sky130_fd_pr__res_xhigh_po\S*) l=(\S+)(.*)$} $l -> head len tail]} {
+            set l "$head l=\{$len*rtc\}$tail"
+        }
         lappend out $l
     }
     if {![llength $ports]} { error "$file: no .subckt $cell" }
@@ -84,10 +90,12 @@ if {[catch {
     # ---- C: every coupling and ground cap kept
     extract all
     ext2spice format ngspice
-    ext2spice cthresh 0
+    ext2spice cthresh 0.05
     ext2spice rthresh 0
     ext2spice subcircuit top on
     ext2spice extresist off
+    # parallel fingers (same nets) become one device with m=: the netlist simulates ~4x faster
+    ext2spice merge aggressive
     set cfile [file join $outdir $cell.spice]
     ext2spice -p $extdir -o $cfile
     pex_rename $cfile $flat $cell

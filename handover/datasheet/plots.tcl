@@ -169,7 +169,7 @@ proc plots::error {} {
         incr col 2
     }
     set p [string trimright $p {, }]
-    plots::gnuplot error "set title 'Error per level after the gain calibration at +100 uA, $plots::cell (bench/dc.tcl); limit amp_err +/-[spec::get amp_err limit] %'
+    plots::gnuplot error "set title '$plots::cell: error per level, gain calibrated at full scale (bench/dc.tcl); limit +/-[spec::get amp_err limit] %'
 set xlabel 'level (uA)'; set ylabel 'I / (G x level) - 1 (%)'
 set key outside right
 $p"
@@ -219,7 +219,7 @@ proc plots::startup {} {
         append sup "'$dat' using (\$1*1e6):4 with lines title '$c', "
     }
     if {!$any} { plots::need [file join [plots::bench_dir startup] none.dat] startup }
-    append p "set title 'Start-up of $plots::cell, supply ramp [expr {$ramp * 1e6}] us from 0 (bench/startup.tcl); limit [spec::get startup limit] us after the ramp'\n"
+    append p "set title '$plots::cell start-up, [expr {$ramp * 1e6}] us supply ramp (bench/startup.tcl); limit [spec::get startup limit] us'\n"
     append p "set ylabel 'load current (uA)'\n[string trimright $cur {, }]\nset title ''\nset ylabel 'VDD (V)'\n[string trimright $sup {, }]\nunset multiplot"
     plots::gnuplot startup $p
 }

@@ -4,11 +4,11 @@
 # <cell>.spice is one N instance of the compiled model, and one whose <cell>.spice is
 # build/pex/<cell>.spice. Tolerances: handover/model/tolerances.tcl.
 #   tclsh handover/model/compare.tcl ?-jobs 3? ?-benches {dc edge fft rout supply noise}?
-#       ?-layout build/pex/adimpa_b.spice? ?-fault {gp6 1.1}? ?-tsv FILE? ?-reuse-ref 0|1? ?-cache FILE?
+#       ?-layout build/pex/adimpa_b.spice? ?-fault {gp6 1.1 ...}? ?-tsv FILE? ?-reuse-ref 0|1? ?-cache FILE?
 # Prints bench, quantity, model, layout, difference, tolerance, PASS/FAIL and writes the
 # table to build/handover/model/compare.tsv. Exit 0 all pass, 1 some row fails, 2 error.
 # If the layout is not extracted the schematic stands in, and the table says so.
-# -fault {param factor}: a planted fault, the model card with one parameter scaled (built
+# -fault {param factor ...}: a planted fault, the model card with parameters scaled (built
 # under the compare folder); the run must then fail (make model-faults).
 # -reuse-ref 1: take the layout's numbers from the last run if the netlist is unchanged
 # (the planted-fault runs only need the model side); -cache FILE: where those numbers are
@@ -33,13 +33,14 @@ proc cmp::rel {bench q unit m r rel} {
 proc cmp::params {o} {
     set f [dict get $o -params]
     if {![llength [dict get $o -fault]]} { return $f }
-    lassign [dict get $o -fault] name factor
     set p [model::read_params $f]
-    if {![dict exists $p $name]} { error "-fault: the model card $f has no parameter '$name'" }
-    dict set p $name [expr {[dict get $p $name] * $factor}]
+    foreach {name factor} [dict get $o -fault] {
+        if {![dict exists $p $name]} { error "-fault: the model card $f has no parameter '$name'" }
+        puts "planted fault: $name [dict get $p $name] -> [expr {[dict get $p $name] * $factor}]"
+        dict set p $name [expr {[dict get $p $name] * $factor}]
+    }
     set ff [file join [dict get $o -out] fault params.spice]
-    model::write_params $ff $p [list "PLANTED FAULT: $name scaled by $factor (handover/model/compare.tcl -fault)"]
-    puts "planted fault: $name [dict get [model::read_params $f] $name] -> [dict get $p $name] ($ff)"
+    model::write_params $ff $p [list "PLANTED FAULT: [dict get $o -fault] (parameter factor ...; handover/model/compare.tcl -fault)"]
     return $ff
 }
 

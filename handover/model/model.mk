@@ -32,16 +32,20 @@ $(MODEL_PARAMS): handover/model/fit.tcl handover/model/model_lib.tcl $(MODEL_BEN
 model-check: model pex-$(CHOSEN)
 	@$(TCLSH) handover/model/compare.tcl -jobs $(MODEL_JOBS) | grep -v ' done ('
 
-# Each fault must fail the comparison (exit 1, not an error) on the rows it touches; the layout's
-# numbers are reused from model-check's run (-reuse-ref 1), so only the model side is rerun.
+# Each fault must fail the comparison (exit 1, not an error) on the row it touches, and that
+# row must pass without the fault (else the demonstration proves nothing). The layout's numbers
+# are reused from model-check's run (-reuse-ref 1), so only the model side is rerun.
+MODEL_FAULTS := "gp6 1.1:dc:I +100uA" "t1100 3.0 t2100 3.0:edge:10-90 % 100uA"
 model-faults: model pex-$(CHOSEN)
 	@$(MODEL_FAULT_CMP) -benches "dc edge" -tsv $(MODEL_DIR)/fault_ref.tsv >$(MODEL_DIR)/fault_ref.log 2>&1; \
-	    [ $$? -le 1 ] || { echo "model-faults: the reference run failed"; exit 1; }
-	@for f in "gp6 1.1:dc:I +100uA" "t1100 2.0:edge:10-90 % 100uA" "t2100 2.0:edge:10-90 % 100uA"; do \
-	    p=$${f%%:*}; rest=$${f#*:}; b=$${rest%%:*}; row=$${rest#*:}; \
-	    out=$(MODEL_DIR)/fault_$${p%% *}.tsv; \
-	    $(MODEL_FAULT_CMP) -benches $$b -fault "$$p" -out $(MODEL_DIR)/fault -tsv $$out >$(MODEL_DIR)/fault_$${p%% *}.log 2>&1; rc=$$?; \
-	    if [ $$rc -eq 1 ] && awk -F'\t' -v b="$$b" -v r="$$row" '$$1==b && $$2==r && $$8=="FAIL" {f=1} END {exit !f}' $$out; then \
-	        echo "model-faults: $$p caught ($$b row '$$row' FAIL; $$(grep -c 'FAIL$$' $$out) rows fail)"; \
-	    else echo "model-faults: planted fault $$p NOT caught (exit $$rc, see $(MODEL_DIR)/fault_$${p%% *}.log)"; exit 1; fi; \
+	    [ $$? -le 1 ] || { cat $(MODEL_DIR)/fault_ref.log; echo "model-faults: the run without a fault failed"; exit 1; }
+	@for f in $(MODEL_FAULTS); do \
+	    p=$${f%%:*}; rest=$${f#*:}; b=$${rest%%:*}; row=$${rest#*:}; n=$${p%% *}; \
+	    status() { awk -F'\t' -v b="$$b" -v r="$$row" '$$1==b && $$2==r {print $$8}' $$1; }; \
+	    [ "$$(status $(MODEL_DIR)/fault_ref.tsv)" = PASS ] || \
+	        { echo "model-faults: row '$$b $$row' fails without a fault: the demonstration is inconclusive"; exit 1; }; \
+	    $(MODEL_FAULT_CMP) -benches $$b -fault "$$p" -out $(MODEL_DIR)/fault -tsv $(MODEL_DIR)/fault_$$n.tsv >$(MODEL_DIR)/fault_$$n.log 2>&1; rc=$$?; \
+	    if [ $$rc -eq 1 ] && [ "$$(status $(MODEL_DIR)/fault_$$n.tsv)" = FAIL ]; then \
+	        echo "model-faults: '$$p' caught: row '$$b $$row' FAIL ($$(grep -c 'FAIL$$' $(MODEL_DIR)/fault_$$n.tsv) rows fail; $(MODEL_DIR)/fault_$$n.tsv)"; \
+	    else echo "model-faults: planted fault '$$p' NOT caught (exit $$rc, see $(MODEL_DIR)/fault_$$n.log)"; exit 1; fi; \
 	done

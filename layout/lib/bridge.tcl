@@ -211,6 +211,16 @@ proc layout::bridge_build {sub args} {
                  [lsort -dictionary [dict get $roles dummies_l]]]
     set upp [cc_array $sub XMND [bridge_order [dict get $roles upper]] $ur $uc \
                  [lsort -dictionary [dict get $roles dummies_u]]]
+    # array tiles get instance names after their devices (XDUML3_0, XMNN6B_12, ...):
+    # verify/layout_query.tcl finds the dummies and the reference by them
+    set i 0
+    foreach arr {low upp} {
+        set named {}
+        foreach row [set $arr] {
+            lappend named [lmap t $row { dict set t inst "[join [dict get $t devices] _]_[incr i]"; set t }]
+        }
+        set $arr $named
+    }
     set width [dict get $o -width]
     if {$width == 0} {
         foreach row [concat $low $upp] {
