@@ -30,10 +30,9 @@ MC_RUNS ?= 200
 MC_RUNS_CI ?= 20
 # every layout cell: the bias rivals, the logic, the rivals laid out so far, the handed-over top
 LAYOUT_CELLS := bias_vi bias_vin bias_beta adimpa_logic adimpa_a adimpa_b adimpa_c adimpa_top
-SIGNOFF_CELLS := adimpa_b
 BENCHES := dc rout compliance supply noise edge fft startup psrr tissue
 
-.PHONY: check-layout area report-m1 faults
+.PHONY: check-layout area report-m1 faults query
 .PHONY: all setup kit params params-check hand stimuli sim check corners mc mc-short bias test unit signoff clean
 all: setup kit params-check sim-chosen area check-chosen
 
@@ -101,7 +100,9 @@ unit:
 
 test: setup kit params-check unit stimuli layout-check sim area check faults
 
-signoff: layout-check $(SIGNOFF_CELLS:%=pex-%) $(SIGNOFF_CELLS:%=query-%)
+# every rival: DRC (Magic, KLayout), LVS, extraction with the operating-point smoke test, the query
+signoff: layout-check pex query
+query: $(RIVALS:%=query-%)
 
 clean:
 	rm -rf build
@@ -114,6 +115,7 @@ handover:
 handover-check:
 include $(sort $(wildcard handover/*/*.mk))
 include verify/faults.mk
+include verify/pex.mk
 
 # planted faults: the checker (spec faults on the schematic), DRC, LVS and the layout
 # query (layout faults on adimpa_b), the small DRC/LVS demo on bias_vi; each must be caught

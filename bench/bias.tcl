@@ -5,7 +5,7 @@
 # the MOS and resistor corners (spread), its noise at 100 kHz, the start-up time
 # from a 1 us supply ramp out of the zero state in every corner, and the area of
 # its layout. Writes build/results/<bias>/bias.tsv and reports/biases.md.
-#   tclsh bench/bias.tcl ?-jobs N?
+#   tclsh bench/bias.tcl ?-jobs N? ?-netlists DIR -out DIR -report FILE? (make pex: the extracted cells)
 source [file join [file dirname [info script]] lib.tcl]
 namespace eval bias {
     variable cells {bias_vi bias_vin bias_beta}
@@ -45,7 +45,7 @@ proc bias::val {outs lab key} { dict get [ngspice::results [dict get $outs $lab]
 
 proc bias::main {argv} {
     variable cells; variable corners
-    set o [bench::options $argv]
+    set o [bench::options $argv [dict create -report [file join $bench::root reports biases.md]]]
     set jobs {}
     set plan {}
     foreach cell $cells {
@@ -79,7 +79,7 @@ proc bias::main {argv} {
             if {$s eq "nan"} { set su nan; break }
             set su [expr {max($su, $s)}]
         }
-        set info [file join [dict get $o -out] layout $cell.info]
+        set info [file join $bench::root build layout $cell.info]
         set area "not laid out"
         if {[file exists $info]} { set fh [open $info]; regexp -line {^area\s+(\S+)} [read $fh] -> area; close $fh }
         set rows [list [list info_iref tt/3.3V/27C [bench::num [expr {$i27 * 1e6}]] uA] [list info_drift tt/3.3V/0-40C [bench::num $drift] %] \
@@ -91,8 +91,11 @@ proc bias::main {argv} {
             [expr {$su eq "nan" ? "DID NOT START" : [format %.3g $su]}] $area]
     }
     lappend md "" "Start-up: 1 us supply ramp to 3.0 V at 0 C from the zero state (uic), every corner; the time is from the end of the ramp to IREF within 1 %."
-    file mkdir [file join $bench::root reports]
-    set fh [open [file join $bench::root reports biases.md] w]; puts $fh [join $md \n]; close $fh
+    if {$bench::netdir ne [file normalize [file join $bench::root netlist schematic]]} {
+        lset md 2 "[lindex $md 2] Netlists: $bench::netdir."
+    }
+    file mkdir [file dirname [dict get $o -report]]
+    set fh [open [dict get $o -report] w]; puts $fh [join $md \n]; close $fh
 }
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {bias::main $argv} msg]} { puts stderr "bench/bias.tcl: $msg"; exit 1 }

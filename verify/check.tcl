@@ -8,7 +8,12 @@
 # Two scopes: -scope schematic (make check, CI) holds every row measured by the
 # transistor-level benches and shows the layout rows (area) without gating them;
 # -scope layout (make check-layout) gates every row, the layout's too.
-#   tclsh verify/check.tcl ?-results DIR? ?-report FILE? ?-cells {..}? ?-chosen CELL? ?-title T? ?-scope schematic|layout?
+# Extracted netlists (make pex-check): a cell named <rival>@pex is read from the same results
+# folder; rows whose bench is not in -benches (e.g. Monte Carlo, schematic only) are shown as
+# 'n/r' and not held for it. -gate 0 prints the verdict but exits 0 unless a bench that should
+# have run gave no number (make test: the post-layout table is reported, see the README).
+#   tclsh verify/check.tcl ?-results DIR? ?-report FILE? ?-cells {..}? ?-chosen CELL? ?-title T?
+#       ?-scope schematic|layout? ?-benches {dc ..}? ?-gate 1|0?
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root spec spec.tcl]
 source [file join $root handover chosen.tcl]
@@ -88,7 +93,7 @@ proc check::fmt {v} { expr {[check::isnum $v] ? [format %.4g $v] : $v} }
 proc check::run {argv} {
     global root
     set o [dict create -results [file join $root build results] -report [file join $root reports rivals.md] \
-               -cells {adimpa_a adimpa_b adimpa_c} -chosen $::chosen -title "Rival comparison" -scope schematic]
+               -cells {adimpa_a adimpa_b adimpa_c} -chosen $::chosen -title "Rival comparison" -scope schematic -benches all -gate 1]
     foreach {k v} $argv {
         if {![dict exists $o $k]} { error "unknown option '$k' (known: [dict keys $o])" }
         dict set o $k $v
@@ -113,6 +118,10 @@ proc check::run {argv} {
         set mdl "| $id | [spec::get $id brief] | $lim [spec::get $id unit] |"
         foreach c $cells {
             set vals [expr {[dict exists $data($c) $id] ? [dict get $data($c) $id] : {}}]
+            # an extracted column holds only the benches run on the extracted netlist
+            if {[string match *@pex $c] && [dict get $o -benches] ne "all" && [spec::get $id bench] ni [dict get $o -benches]} {
+                append line [format " %-16s" "n/r"]; append mdl " n/r |"; continue
+            }
             set s [check::summarise $id $vals]
             lassign [check::verdict $id $s] v why
             set w [expr {[dict exists $s worst] ? [check::fmt [dict get $s worst]] : "-"}]
@@ -141,6 +150,13 @@ proc check::run {argv} {
         foreach u $ungated { puts "  FAIL $u" }
     } else { set ungated {} }
     check::write_report [dict get $o -report] [dict get $o -title] $cells $chosen $md $failed_chosen [array get marg] $scope $ungated
+    if {[llength $failed_chosen] && ![dict get $o -gate]} {
+        set missing [lsearch -all -inline $failed_chosen "*: bench*"]
+        puts "\nNOT GATED (-gate 0): the chosen column $chosen fails [llength $failed_chosen] row(s):"
+        foreach f $failed_chosen { puts "  $f" }
+        if {[llength $missing]} { puts "CHECK FAILED: [llength $missing] row(s) have no number (above)"; return 1 }
+        return 0
+    }
     if {[llength $failed_chosen]} {
         puts "\nCHECK FAILED ($scope scope): the chosen rival $chosen fails [llength $failed_chosen] row(s):"
         foreach f $failed_chosen { puts "  $f" }

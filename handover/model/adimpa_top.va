@@ -7,6 +7,9 @@
 // handover/model/fit.tcl as a .model card (build/handover/model/params.spice).
 //   output current: target I = sum(gain * weight * code) through two cascaded poles
 //     (t1, t2), interpolated between the fitted 5 uA and 100 uA codes on |I|
+//   turn-on charge: when |I| rises the sources' internal nodes recharge through the outputs,
+//     an extra charge kq*dI (kq interpolated between the 5 and 100 uA fits, per polarity)
+//     delivered with time constant tg, in the direction of the current (state x3 = |target|)
 //   Rout: conductance g0 + kg*|I| across the outputs (each output 2G to a mid-supply node,
 //     so the outputs have a common-mode level and no supply current flows through it)
 //   compliance: the sourcing side falls off as VDD-V(out) nears vkh, the sinking side as
@@ -19,7 +22,7 @@
 module adimpa_top(VDD, VSS, OUTP, OUTN, VREF, OFF, C1, C2, C3, C4, C5, C6, C1I, C2I, C3I, C4I, C5I, C6I);
     inout VDD, VSS, OUTP, OUTN, VREF, OFF, C1, C2, C3, C4, C5, C6, C1I, C2I, C3I, C4I, C5I, C6I;
     electrical VDD, VSS, OUTP, OUTN, VREF, OFF, C1, C2, C3, C4, C5, C6, C1I, C2I, C3I, C4I, C5I, C6I;
-    electrical x1, x2, cm;   // the two poles (1 V = 1 uA of output current), mid-supply node
+    electrical x1, x2, x3, cm;   // the two poles (1 V = 1 uA), |target| lag (1 V = 1 uA), mid-supply node
 
     // nominal weights (A) and per-weight gains, per polarity (p: C1..C6, n: C1I..C6I)
     parameter real w1 = 5e-6, w2 = 5e-6, w3 = 10e-6, w4 = 20e-6, w5 = 20e-6, w6 = 40e-6;
@@ -28,6 +31,9 @@ module adimpa_top(VDD, VSS, OUTP, OUTN, VREF, OFF, C1, C2, C3, C4, C5, C6, C1I, 
     // edge: the two poles' time constants at 5 uA and at 100 uA
     parameter real t15 = 1e-9 from (0:inf), t25 = 2e-9 from (0:inf);
     parameter real t1100 = 1e-9 from (0:inf), t2100 = 2e-9 from (0:inf);
+    // turn-on charge per ampere of rise (s), per polarity at 5 and 100 uA, and its time constant
+    parameter real kqp5 = 0 from [0:inf), kqp100 = 0 from [0:inf), kqn5 = 0 from [0:inf), kqn100 = 0 from [0:inf);
+    parameter real tg = 5e-9 from (0:inf);
     // output conductance, compliance
     parameter real g0 = 1e-12 from [0:inf), kg = 4e-5 from [0:inf);
     parameter real vkh = 0.4, vsh = 0.1 from (0:inf);
@@ -38,7 +44,7 @@ module adimpa_top(VDD, VSS, OUTP, OUTN, VREF, OFF, C1, C2, C3, C4, C5, C6, C1I, 
     // logic input transition width (V)
     parameter real vlw = 0.05 from (0:inf);
 
-    real vdd, bo, ip, in, itgt, y, m, u, t1, t2, yp, yn, gout, sn;
+    real vdd, bo, ip, in, itgt, y, m, u, t1, t2, yp, yn, gout, sn, rise, sg, kq, yg;
 
     // a logic input as 0..1, threshold at VDD/2
     analog function real lgc;
@@ -76,9 +82,19 @@ module adimpa_top(VDD, VSS, OUTP, OUTN, VREF, OFF, C1, C2, C3, C4, C5, C6, C1I, 
         I(x2) <+ V(x2) - V(x1);
         I(x2) <+ t2 * ddt(V(x2));
 
+        // turn-on charge: x3 lags |target| by tg; only a rise (smoothed max(.,0)) injects
+        I(x3) <+ V(x3) - 1e6 * sqrt(itgt * itgt + 1e-24);
+        I(x3) <+ tg * ddt(V(x3));
+        // the rise rate is (|target| - x3)/tg: algebraic in the state, no ddt of a nonlinearity
+        rise = sqrt(itgt * itgt + 1e-24) - 1e-6 * V(x3);
+        rise = 0.5 * (rise + sqrt(rise * rise + 1e-18)) / tg;
+        sg = itgt / sqrt(itgt * itgt + 1e-14);
+        kq = 0.5 * (1.0 + sg) * (kqp5 + u * (kqp100 - kqp5)) + 0.5 * (1.0 - sg) * (kqn5 + u * (kqn100 - kqn5));
+        yg = y + kq * rise * sg;
+
         // the two polarities, smooth at zero
-        yp = 0.5 * (y + sqrt(y * y + 1e-24));
-        yn = 0.5 * (-y + sqrt(y * y + 1e-24));
+        yp = 0.5 * (yg + sqrt(yg * yg + 1e-24));
+        yn = 0.5 * (-yg + sqrt(yg * yg + 1e-24));
         I(VDD, OUTP) <+ yp * cpl(V(VDD, OUTP), vkh, vsh);
         I(OUTN, VSS) <+ yp * cpl(V(OUTN, VSS), vkh, vsh);
         I(VDD, OUTN) <+ yn * cpl(V(VDD, OUTN), vkh, vsh);

@@ -7,9 +7,12 @@
 # Sources of each parameter:
 #   gp1..6, gn1..6   least squares over the six single weights and the 20 levels, each
 #                    polarity (own fit run: bench/dc.tcl's decks with the level masks)
-#   g0, kg           1/Rout per level, both polarities: kg the envelope of G/|I| (bench/rout.tcl decks)
+#   g0, kg           1/Rout per level, both polarities: kg through the lowest Rout, g0 the floor
+#                    that keeps every level at or below the model (bench/rout.tcl decks)
 #   t1*, t2*         two-pole fit of the turn-off edges at 5 and 100 uA (bench/edge.tcl
 #                    decks on a 0.1 ns step; the bench's own 1 ns step is too coarse for a fit)
+#   kq*, tg          the turn-on edges of the same decks: the charge beyond the two-pole
+#                    response, per ampere (kq = Q/I + t1 + t2), and tg from the spike's height
 #   istb, ksup       standby and supply_ratio rows of build/results/<cell>/supply.tsv
 #   sn100, pn        noise_5u and noise_100u rows of noise.tsv (power law in the current)
 #   vkh              compliance row of compliance.tsv (tt/3.0V/27C)
@@ -93,14 +96,25 @@ proc fit::gain_residual {r pol g} {
 # polarities: the model's Rout is at or below the transistor level's at every code, and
 # equal at the worst one. g0 (bridge off) is not measured: 1 TOhm.
 proc fit::rout {ro dcres} {
-    set kg 0.0
+    # kg through the level of the lowest Rout (the figure a user designs against), then g0
+    # the smallest floor that keeps every level's conductance at or below the model's
+    set gw 0.0; set iw 1.0
     foreach ua [model::levels] {
         set m [bench::level_mask $ua]
         foreach pol {p n} {
-            set kg [expr {max($kg, 1.0 / [dict get $ro $pol$ua] / abs([dict get $dcres $pol$m]))}]
+            set g [expr {1.0 / [dict get $ro $pol$ua]}]
+            if {$g > $gw} { set gw $g; set iw [expr {abs([dict get $dcres $pol$m])}] }
         }
     }
-    list 1e-12 $kg
+    set kg [expr {$gw / $iw}]
+    set g0 1e-12
+    foreach ua [model::levels] {
+        set m [bench::level_mask $ua]
+        foreach pol {p n} {
+            set g0 [expr {max($g0, 1.0 / [dict get $ro $pol$ua] - $kg * abs([dict get $dcres $pol$m]))}]
+        }
+    }
+    list $g0 $kg
 }
 
 # Linear interpolation of a sampled waveform at time t
@@ -135,6 +149,25 @@ proc fit::turnoff_samples {pts} {
         }
     }
     return $out
+}
+# Turn-on charge of one edge (k 1: off -> +I, k 3: off -> -I): {kq tg}. The charge
+# beyond the final level over the state, per ampere, plus the two poles' own deficit
+# (t1 + t2); tg = that charge over the spike's height above the final level.
+proc fit::turnon_charge {pts k t1 t2} {
+    set te [expr {$edge::t0 + ($k - 1) * $edge::tstate + $edge::tr / 2}]
+    set tend [expr {$te + $edge::tstate - 10e-9}]
+    set fin [edge::mean $pts [expr {$tend - 50e-9}] $tend]
+    set q 0.0; set pk 0.0; set prev ""
+    foreach p $pts {
+        lassign $p t i
+        if {$t < $te || $t > $tend} continue
+        if {$prev ne ""} { set q [expr {$q + (($i + [lindex $prev 1]) / 2 - $fin) * ($t - [lindex $prev 0])}] }
+        set pk [expr {max($pk, ($i - $fin) / $fin)}]
+        set prev $p
+    }
+    set kq [expr {max(0.0, $q / $fin + $t1 + $t2)}]
+    set tg [expr {$pk > 0 && $kq > 0 ? $kq / $pk : 1e-9}]
+    list $kq $tg
 }
 # Step-down response of two cascaded poles t1, t2 at time t
 proc fit::two_pole {t t1 t2} {
@@ -202,9 +235,17 @@ proc fit::main {argv} {
         set pts [edge::load [model::edge_dat $o $cell $ua]]
         lassign [fit::two_pole_fit [fit::turnoff_samples $pts]] t1 t2
         dict set p t1$ua $t1; dict set p t2$ua $t2
-        puts [format "  edge %3d uA: poles %.3g ns and %.3g ns (schematic's worst 10-90 %% %.3g ns on a 0.1 ns step)" \
-            $ua [expr {$t1 * 1e9}] [expr {$t2 * 1e9}] [expr {[edge::worst $pts] * 1e9}]]
+        puts [format "  edge %3d uA: poles %.3g ns and %.3g ns (%s's worst 10-90 %% %.3g ns on a 0.1 ns step)" \
+            $ua [expr {$t1 * 1e9}] [expr {$t2 * 1e9}] [dict get $o -from] [expr {[edge::worst $pts] * 1e9}]]
+        foreach pol {p n} k {1 3} {
+            lassign [fit::turnon_charge $pts $k $t1 $t2] kq tg
+            dict set p kq$pol$ua $kq
+            lappend tgs $tg
+            puts [format "  turn-on %s %3d uA: charge %.3g ns x I, spike time constant %.3g ns" $pol $ua [expr {$kq * 1e9}] [expr {$tg * 1e9}]]
+        }
     }
+    # one time constant: the median of the four edges
+    dict set p tg [lindex [lsort -real $tgs] 1]
 
     # from the benches' TSVs (or a typ run of the bench)
     set cn [bench::cname $c]

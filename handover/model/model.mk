@@ -1,11 +1,12 @@
 # handover/model/model.mk -- the Verilog-A behavioural model of adimpa_top (included by the Makefile)
-#   model         fit the parameters from the chosen rival's schematic (handover/model/fit.tcl ->
+#   model         fit the parameters from the chosen rival's extracted layout, C netlist
+#                 (build/pex/$(CHOSEN).spice; handover/model/fit.tcl -from layout ->
 #                 build/handover/model/params.spice) and compile handover/model/adimpa_top.va with
 #                 OpenVAF (build/handover/model/adimpa_top.osdi)
 #   model-check   the DC-code, edge, FFT, Rout, supply and noise benches (typical condition) on the
 #                 model and on the extracted layout (build/pex/$(CHOSEN).spice); fails outside
 #                 handover/model/tolerances.tcl; table in build/handover/model/compare.tsv
-#   model-faults  planted faults (one weight's gain +10 %, the edge poles x2) must make the
+#   model-faults  planted faults (one weight's gain +10 %, the edge poles x3, no turn-on charge) must make the
 #                 comparison fail on the rows they touch
 MODEL_DIR := build/handover/model
 MODEL_OSDI := $(MODEL_DIR)/adimpa_top.osdi
@@ -26,8 +27,8 @@ $(MODEL_OSDI): handover/model/adimpa_top.va
 	@echo "model: compiled $< -> $@"
 
 $(MODEL_PARAMS): handover/model/fit.tcl handover/model/model_lib.tcl $(MODEL_BENCH_SRC) \
-		$(wildcard netlist/schematic/*.spice) build/kit/kit.tcl handover/chosen.tcl
-	@$(TCLSH) handover/model/fit.tcl -jobs $(MODEL_JOBS) -params $@ | grep -v ' done ('
+		$(wildcard netlist/schematic/*.spice) build/kit/kit.tcl handover/chosen.tcl | pex-$(CHOSEN)
+	@$(TCLSH) handover/model/fit.tcl -from layout -jobs $(MODEL_JOBS) -params $@ | grep -v ' done ('
 
 model-check: model pex-$(CHOSEN)
 	@$(TCLSH) handover/model/compare.tcl -jobs $(MODEL_JOBS) | grep -v ' done ('
@@ -35,9 +36,9 @@ model-check: model pex-$(CHOSEN)
 # Each fault must fail the comparison (exit 1, not an error) on the row it touches, and that
 # row must pass without the fault (else the demonstration proves nothing). The layout's numbers
 # are reused from model-check's run (-reuse-ref 1), so only the model side is rerun.
-MODEL_FAULTS := "gp6 1.1:dc:I +100uA" "t1100 3.0 t2100 3.0:edge:10-90 % 100uA"
+MODEL_FAULTS := "gp6 1.1:dc:I +100uA" "t1100 3.0 t2100 3.0:edge:10-90 % 100uA" "kqp5 0 kqp100 0 kqn5 0 kqn100 0:fft:h3"
 model-faults: model pex-$(CHOSEN)
-	@$(MODEL_FAULT_CMP) -benches "dc edge" -tsv $(MODEL_DIR)/fault_ref.tsv >$(MODEL_DIR)/fault_ref.log 2>&1; \
+	@$(MODEL_FAULT_CMP) -benches "dc edge fft" -tsv $(MODEL_DIR)/fault_ref.tsv >$(MODEL_DIR)/fault_ref.log 2>&1; \
 	    [ $$? -le 1 ] || { cat $(MODEL_DIR)/fault_ref.log; echo "model-faults: the run without a fault failed"; exit 1; }
 	@for f in $(MODEL_FAULTS); do \
 	    p=$${f%%:*}; rest=$${f#*:}; b=$${rest%%:*}; row=$${rest#*:}; n=$${p%% *}; \
