@@ -1,8 +1,9 @@
 # Adimpa: bio-impedance excitation current source for SKY130.
 # The interface is these targets; every generated file goes under build/.
 #   make            characterise the chosen rival (short form) and print its table
-#   make test       what CI runs (.ci/run): unit tests, stimuli, every bench's short
-#                   form on all rivals, Monte Carlo, layout checks, the checker
+#   make test       what CI runs (.ci/run): unit tests, stimuli, layout DRC/LVS and query,
+#                   every bench's short form on all rivals, Monte Carlo, the checker, the
+#                   post-layout table, the hand-over checks and the planted faults
 #   make setup      install/check the tools and the kit
 #   make kit        measure the kit's parameters (build/kit/kit.tcl)
 #   make params     rerun the hand analysis: netlist/schematic/params.spice + the table
@@ -98,7 +99,10 @@ report-m1: build/kit/kit.tcl
 unit:
 	@$(TCLSH) tests/all.tcl
 
-test: setup kit params-check unit stimuli layout-check sim area check faults
+# stage by stage, each timed (scripts/stages.sh prints the table at the end)
+TEST_STAGES := kit params-check unit stimuli layout-check query sim area check pex-test handover-check faults
+test: setup
+	@scripts/stages.sh $(TEST_STAGES)
 
 # every rival: DRC (Magic, KLayout), LVS, extraction with the operating-point smoke test, the query
 signoff: layout-check pex query

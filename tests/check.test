@@ -75,6 +75,32 @@ test check-7 {a layout row past its limit: shown in the schematic scope, gated i
 
 # A cell with no result (no layout, a failed run) must reach the checker as
 # the text nan, not crash the bench: CI once died here on 'format %g nan'.
+# the post-layout table (make pex-check): <cell>@pex beside the schematic, only the benches run
+proc run_pex {dir gate benches} {
+    set rc [catch {exec tclsh $::checker -results $dir -cells "adimpa_b adimpa_b@pex" -chosen adimpa_b@pex \
+        -benches $benches -gate $gate -report [file join $dir r.md] 2>@1} out]
+    list $rc $out
+}
+test pex-1 {extracted column: rows of benches not run show n/r and are not held; a clean set passes} -body {
+    write_set $work adimpa_b
+    write_set $work adimpa_b@pex {noise_5u skip noise_100u skip}
+    lassign [run_pex $work 1 {dc rout compliance supply edge fft startup psrr tissue mc area}] rc out
+    list $rc [regexp {noise_5u\s.*n/r} $out]
+} -result {0 1}
+test pex-2 {extracted column past a limit: fails when gated, reported (exit 0) with -gate 0} -body {
+    write_set $work adimpa_b
+    write_set $work adimpa_b@pex {fft_h3 -30}
+    lassign [run_pex $work 1 all] rc1 out1
+    lassign [run_pex $work 0 all] rc0 out0
+    list $rc1 $rc0 [string match "*NOT GATED*fft_h3: worst -30*" $out0]
+} -result {1 0 1}
+test pex-3 {-gate 0 still fails when an extracted bench gave no number} -body {
+    write_set $work adimpa_b
+    write_set $work adimpa_b@pex {edge_5u nan}
+    lassign [run_pex $work 0 all] rc out
+    list $rc [string match "*CHECK FAILED: 1 row(s) have no number*" $out]
+} -result {1 1}
+
 test num-1 {bench::num passes numbers and turns nan or text into nan} -body {
     uplevel #0 [list source [file join $::root bench lib.tcl]]
     list [bench::num 1.5] [bench::num nan] [bench::num NaN] [bench::num abc]

@@ -5,8 +5,7 @@
 #   datasheet-plots    only the plots (gnuplot, KLayout)
 #   comparison         only reports/comparison.md (rivals, biases, the thesis's Tables 4.1-4.5)
 #   comparison-results the benches on the other rivals and the bias rivals, where missing
-#   datasheet-pex      the benches on the extracted (R+C) netlist of the chosen rival, for the
-#                      datasheet's extracted column (build/datasheet/pex/results)
+#   datasheet-pex      the benches on the extracted (C) netlist of the chosen rival: make pex-sim
 #   datasheet-check    the committed datasheet and YAML hold every spec row, pin and command;
 #                      then the planted faults (datasheet-faults) must each be caught
 DS_CELL := $(CHOSEN)
@@ -14,10 +13,6 @@ DS_DIR := build/datasheet
 DS_MD := docs/datasheet.md
 DS_YAML := docs/adimpa_top.yaml
 DS_TCL := handover/datasheet
-# benches run on the extracted netlist: the rows a layout can move (PEX_MODE typ|short)
-PEX_BENCHES ?= dc rout supply edge fft startup
-PEX_MODE ?= typ
-PEX_NETLIST := build/pex/$(DS_CELL).rc.spice
 
 .PHONY: datasheet datasheet-plots datasheet-tools datasheet-results comparison comparison-results \
         datasheet-pex datasheet-check datasheet-faults
@@ -56,16 +51,9 @@ comparison-results: build/kit/kit.tcl
 	@test -f build/results/bias_vin/bias.tsv || { echo "comparison: no bias results: make bias"; $(MAKE) --no-print-directory bias; }
 	@for c in $(RIVALS); do test -f build/layout/$$c.info && $(TCLSH) bench/area.tcl -cells $$c >/dev/null; done; true
 
-# the benches on the extracted netlist; a wrapper includes it where it lies (build/pex)
-datasheet-pex: build/kit/kit.tcl
-	@test -f $(PEX_NETLIST) || $(MAKE) --no-print-directory pex-$(DS_CELL)
-	@mkdir -p $(DS_DIR)/pexnet
-	@printf '* extracted $(DS_CELL) (R+C) for the datasheet benches: make datasheet-pex\n.include "%s"\n' \
-	    "$(abspath $(PEX_NETLIST))" > $(DS_DIR)/pexnet/$(DS_CELL).spice
-	@for b in $(PEX_BENCHES); do echo "== bench $$b on the extracted $(DS_CELL) ($(PEX_MODE))"; \
-	    $(TCLSH) bench/$$b.tcl -cells $(DS_CELL) -mode $(PEX_MODE) -jobs $(JOBS) -netlists $(DS_DIR)/pexnet \
-	    -out $(DS_DIR)/pex | grep -v ' done (' || exit 1; done
-	@mkdir -p $(DS_DIR)/pex/results/$(DS_CELL) && cp build/results/$(DS_CELL)/area.tsv $(DS_DIR)/pex/results/$(DS_CELL)/ 2>/dev/null; true
+# the benches on the extracted netlist: the post-layout run of verify/pex.mk (one run, one place)
+datasheet-pex:
+	@$(MAKE) --no-print-directory pex-sim PEX_CELLS=$(DS_CELL)
 
 datasheet-check:
 	@$(TCLSH) $(DS_TCL)/check_datasheet.tcl -md $(DS_MD) -yaml $(DS_YAML)

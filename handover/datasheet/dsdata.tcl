@@ -16,8 +16,8 @@ namespace eval ds {
     variable root $::root
     variable top adimpa_top
     # where the benches on the extracted netlist may have written (first found wins):
-    # the datasheet's own run (make datasheet-pex), then other helpers' conventions
-    variable pex_candidates {build/datasheet/pex/results build/results_pex build/pex/results}
+    # make pex-sim (verify/pex.mk) writes them here
+    variable pex_candidates {build/pex/run/results}
 }
 
 # The nominal condition's name, as the benches write it (tt/3.3V/27C)
