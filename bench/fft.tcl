@@ -1,6 +1,6 @@
 # FFT bench: the 18(+1) 30(-1) 42(+1) sum at 100 kHz, 100 uA steps, driven by the
 # generated PWL stimuli (tests/cases, from stimuli/gen_cases.tcl). The load current
-# is sampled coherently (4 periods after 1 of settling, 1024 points a period) and
+# is sampled coherently (2 periods after 1 of settling, 1024 points a period) and
 # transformed here; the same transform of the ideal stimulus is printed beside it.
 # First the ideal zeros from the cos(n beta)/n series are shown.
 # Rows: fft_h3, fft_h5 (dBc); info_fund (fundamental, uA).

@@ -8,9 +8,10 @@
 #                     C1..C6 C1I..C6I OFF; logic high = {vdd}, which the
 #                     including deck must define (.param vdd=1.8).
 #   <name>.ideal.tsv  ideal output current sampled coherently for the FFT.
-# Timing: SETTLE periods (1) of settling come first, then PERIODS (4)
-# analysed periods; the PWL covers all 5, the .ideal.tsv only the last 4
-# (t = 1/f .. 5/f, end point excluded).  Output is deterministic: no dates,
+# Timing: SETTLE periods (1) of settling come first, then PERIODS (2)
+# analysed periods (2: the waves are periodic, so more only costs time); the PWL
+# covers all 3, the .ideal.tsv only the last 2
+# (t = 1/f .. 3/f, end point excluded).  Output is deterministic: no dates,
 # fixed number formatting, so rerunning gives byte-identical files.
 
 set here [file dirname [file normalize [info script]]]
@@ -18,7 +19,7 @@ source [file join $here waves.tcl]
 
 namespace eval gen {
     variable SETTLE 1
-    variable PERIODS 4
+    variable PERIODS 2
     variable PTS_PER_PERIOD 1024
     variable TRISE 1e-9
     variable SUM {18 +1 30 -1 42 +1}

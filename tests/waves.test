@@ -76,7 +76,7 @@ test fftgen-5 {FFT of current rebuilt from the generated PWL logic sources} {
     set f [file join $::root tests cases sum18_30_42_100k_100u]
     lassign [check::read_tsv $f.ideal.tsv] meta t i
     set c [check::current_from_logic [check::read_spice_pwl $f.pwl.spice] $t]
-    set h [fft::harmonics $c 4 5]
+    set h [fft::harmonics $c [dict get $meta periods] 5]
     set want [expr {100e-6 * [waves::ideal_harmonic $wt::SUM 1]}]
     list [expr {abs([lindex $h 0] - $want) < 1e-2 * $want}] \
          [expr {[wt::rel [lindex $h 2] $want] < 1e-2}] \
