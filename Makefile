@@ -71,8 +71,11 @@ sim-chosen: build/kit/kit.tcl
 	@for b in $(BENCHES); do echo "== bench $$b (short form, $(CHOSEN))"; \
 	    $(TCLSH) bench/$$b.tcl -cells "$(CHOSEN)" -mode short -jobs $(JOBS) | grep -v ' done (' || exit 1; done
 	@$(TCLSH) bench/mc.tcl -cells "$(CHOSEN)" -runs $(MC_RUNS_CI) -jobs $(JOBS) | grep -v ' done ('
+# CI: the short Monte Carlo on the chosen rival (about 7 min per rival on 2 cores);
+# make mc-short MC_CELLS="$(RIVALS)" for all, make mc for the long run
+MC_CELLS ?= $(CHOSEN)
 mc-short: build/kit/kit.tcl
-	@$(TCLSH) bench/mc.tcl -cells "$(RIVALS)" -runs $(MC_RUNS_CI) -jobs $(JOBS) | grep -v ' done ('
+	@$(TCLSH) bench/mc.tcl -cells "$(MC_CELLS)" -runs $(MC_RUNS_CI) -jobs $(JOBS) | grep -v ' done ('
 mc: build/kit/kit.tcl
 	@$(TCLSH) bench/mc.tcl -cells "$(RIVALS)" -runs $(MC_RUNS) -sums all -jobs $(JOBS) | grep -v ' done ('
 corners: build/kit/kit.tcl

@@ -9,13 +9,18 @@
 #                  PEX_GATE=1 (default), if the extracted column fails a row
 #   pex-corners    every bench over all corners on every rival's extracted netlist
 #   pex-test       what make test runs: pex, then pex-check on the chosen rival, short form,
-#                  PEX_GATE=0 (the post-layout verdict is printed; see README "Status")
+#                  PEX_GATE=0 (the post-layout verdict is printed; see README "Status"), on the
+#                  benches the parasitic capacitance moves (PEX_BENCHES_CI). The DC benches (dc,
+#                  compliance: 5.5 of 17 min on 2 cores) are left to make pex-check: a C netlist has
+#                  no wire resistance, and pex_op.sh already holds the full-scale current of the
+#                  C and R+C netlists against the schematic's (106.16 / 106.14 / 106.15 uA for B)
 # Monte Carlo stays on the schematic (its rows show n/r in the extracted column): the
 # mismatch is of the devices, which extraction does not change.
 PEX_CELLS ?= $(CHOSEN)
 PEX_FORM ?= short
 PEX_GATE ?= 1
 PEX_BENCHES ?= $(BENCHES)
+PEX_BENCHES_CI := rout supply noise edge fft startup psrr tissue
 PEX_DIR := build/pex
 BIAS_CELLS := bias_vi bias_vin bias_beta
 
@@ -51,4 +56,4 @@ pex-corners:
 	@$(MAKE) --no-print-directory pex-check PEX_CELLS="$(RIVALS)" PEX_FORM=full
 
 pex-test: pex
-	@$(MAKE) --no-print-directory pex-check PEX_GATE=0
+	@$(MAKE) --no-print-directory pex-check PEX_GATE=0 PEX_BENCHES="$(PEX_BENCHES_CI)"

@@ -17,11 +17,32 @@ pfet_g5v0d10v5, res_xhigh_po, cap_mim_m3_1, from `$PDK_ROOT/sky130A`.
 Both call `make setup`, which checks ngspice, magic, netgen, klayout, xschem, openvaf,
 tclsh (with tcltest) and `$PDK_ROOT/sky130A` (default `/opt/pdk`), installs what Debian
 packages can supply, and names whatever is still missing. Everything generated goes
-under `build/` (ignored). On 2 cores `make test` takes about 55 minutes: measured here with
-`taskset -c 0,1 .ci/run` on a fresh clone while the other cores were busy (setup, kit, unit
-tests, stimuli and layout DRC/LVS 2.5 min; dc 5; rout 4; compliance, supply, noise about 9;
-edge 4; fft 11; then start-up, PSRR, tissue, Monte Carlo, checker and faults). The fft and
-dc benches are the ones to shorten first. `.ci/run` prints the total at the end.
+under `build/` (ignored).
+
+`make test` runs its stages one by one (`scripts/stages.sh`), prints each stage's time as
+it ends and a table at the end: kit, params-check, unit, stimuli, layout-check (Magic and
+KLayout DRC, LVS of every cell), query (guard rings and dummies of every rival), sim (the
+short form of every bench on all three rivals, typical and the two extreme corners, and
+the short Monte Carlo), area, check (the checker, gated on the chosen rival), pex-test
+(extraction of every rival and bias rival, the operating-point smoke test, the bias bench
+on the extracted bias cells, and the post-layout table of the chosen rival: schematic
+beside extracted), handover-check (symbol, LEF, Verilog-A model against the extracted
+layout, datasheet, each with planted faults) and faults (planted spec, DRC, LVS and
+layout-query faults). The time on 2 cores is in the latest issue note; `.ci/run` prints
+the total.
+
+## Status (read before use)
+
+- The chosen rival B meets every transistor-level row at typical and the extreme corners
+  (`make check`), but **not after extraction**: the 3rd harmonic of the 18/30/42 sum is
+  about -33 dBc on the extracted layout against the -40 dBc limit (`make pex-check`).
+  The cause is the turn-on charge of the sources' internal nodes (their routing in the
+  common-centroid arrays about doubles it: 2.1 pC against 1.1 pC at 100 uA,
+  `make model` prints it). `make test` prints that verdict without gating on it
+  (`PEX_GATE=0`); `make pex-check` gates it and fails. The Verilog-A model carries the
+  turn-on charge, so system simulations see the spurs.
+- Area: every rival is about 0.10 to 0.12 mm2 against the 0.06 mm2 limit (`make area`;
+  `make check-layout` gates it and fails).
 
 ## The design flow, by folder
 
@@ -35,7 +56,9 @@ dc benches are the ones to shorten first. `.ci/run` prints the total at the end.
 | benches | `bench/<bench>.tcl` | dc, rout, compliance, supply, noise, edge, fft, startup, psrr, tissue, mc, area, bias; results in `build/results/<cell>/<bench>.tsv` |
 | checker | `verify/check.tcl` | holds results against the table, prints the rivals side by side, writes `reports/rivals.md` |
 | layout | `layout/cells/<cell>.tcl`, `layout/lib/` | Magic Tcl, one cell per file; `make layout drc lvs`, `make signoff` |
-| verification | `verify/` | Magic and KLayout DRC, extraction, netgen LVS, PEX, layout query |
+| verification | `verify/` | Magic and KLayout DRC, extraction, netgen LVS, PEX (`verify/pex.mk`: `make pex pex-sim pex-check pex-corners`), layout query, planted faults |
+| hand-over | `handover/<part>/` | symbol (xschem), LEF, Verilog-A model, datasheet and comparison report; `make handover`, `make handover-check` |
+| documents | `docs/`, `reports/` | `docs/datasheet.md` (generated), `docs/adimpa_top.yaml` (CACE), `reports/comparison.md` |
 | reports | `reports/` | `milestone1.md` (hand analysis), `rivals.md` (measured), `biases.md` |
 | tests | `tests/*.test` (`tests/all.tcl`) | tcltest: spec, hand analysis, stimuli, checker, netlists, thesis data, layout library |
 
@@ -55,7 +78,9 @@ Logic levels are 0 and VDD. VREF is a 1.2 V reference input.
 `make corners` (every bench over tt ss ff sf fs ll hh, 3.0/3.3/5.0 V, 0/27/40 C),
 `make mc` (Monte Carlo, `MC_RUNS=200`), `make bias` (bias rivals), `make check`,
 `make check-layout` (gates the layout rows too), `make report-m1`, `make stimuli`,
-`make layout drc lvs`, `make signoff`, `make clean`.
+`make layout drc lvs pex`, `make signoff` (every rival: DRC, LVS, extraction, query),
+`make pex-check` (post-layout table, gated), `make pex-corners` (every rival's extracted
+netlist over every corner), `make handover`, `make faults`, `make clean`.
 
 ## Notes
 
