@@ -8,4 +8,8 @@ shared bias line, so the 3rd harmonic of the 18/30/42 sum is about -35 dBc and t
 about 80 ns. C (steered): clean spectrum and the fastest edges, but every idle source still burns
 its current, so it fails standby (about 240 uA) and the supply-current ratio (about 39x) by design.
 Bias: bias_vin (op-amp V-to-I with the linear-region NMOS), whose NMOS cancels res_xhigh_po's
-negative body tempco (reports/biases.md: 0.8 % drift 0..40 C against 6.4 % without it).}
+negative body tempco (reports/biases.md: 0.8 % drift 0..40 C against 6.4 % without it).
+After extraction B misses the 3rd-harmonic row (make pex-check, reports/comparison.md): the
+routed internal nodes of its NMOS sources about double the charge they draw from the output at
+turn-on. C alone keeps its spectrum after extraction, but still fails standby by design; the
+fix for B (NMOS stack in one diffusion, no routed internal node) is open, see README Status.}
