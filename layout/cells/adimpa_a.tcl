@@ -5,13 +5,5 @@
 # subcells: build those two first).
 # Run: magic -dnull -noconsole -rcfile <kit rc> layout/cells/adimpa_a.tcl
 source [file join [file dirname [file normalize [info script]]] .. lib all.tcl]
-if {[catch {
-    layout::begin adimpa_a
-    set sub [layout::subckt adimpa_a]
-    set r [layout::bridge_build $sub]
-    layout::bridge_finish $sub $r
-} err]} {
-    puts stderr "ERROR: $::errorInfo"
-    exit 1
-}
+layout::bridge_cell adimpa_a
 quit -noprompt

@@ -271,3 +271,16 @@ proc layout::bridge_finish {sub built} {
     dict set built tiles $tiles
     finish $sub $built
 }
+
+# A whole rival on the shared floorplan (adimpa_a, adimpa_c): the cell script is one call.
+# An error anywhere is printed with its trace and Magic exits 1 (the Makefile names the cell).
+proc layout::bridge_cell {cell} {
+    if {[catch {
+        layout::begin $cell
+        set sub [layout::subckt $cell]
+        layout::bridge_finish $sub [layout::bridge_build $sub]
+    } err]} {
+        puts stderr "ERROR: $cell: $::errorInfo"
+        exit 1
+    }
+}
