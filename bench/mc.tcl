@@ -3,18 +3,23 @@
 # (the 20 levels and the six single weights in both polarities, or with -sums all
 # every one of the 63 sums); the amplitude-error, asymmetry and step rows are
 # computed per run.
-# Runs are split over parallel jobs, job j seeded SEED+j, so the set is the same
-# on any machine. Rows: amp_err, asym, range with condition mc:tt_mm/3.3V/27C/<seed>-<run>.
+# Run k (0 .. N-1) is seeded SEED+k before its mc_source, whichever job runs it, so
+# the set of runs is the same for any -jobs and on any machine (it was per job before,
+# and the figures moved with the core count). Rows: amp_err, asym, range with
+# condition mc:tt_mm/3.3V/27C/<seed of the run>.
 #   tclsh bench/mc.tcl ?-cells ..? ?-runs N? ?-jobs N? ?-seed S?
 source [file join [file dirname [info script]] dc.tcl]
 namespace eval mc { variable opts }
 
-proc mc::deck {cell c seed runs} {
-    set ctl "setseed $seed\n"
+# One job's deck: the runs with the given seeds, each reseeded before its mismatch draw
+proc mc::deck {cell c seeds} {
+    set ctl ""
     set ops [dc::control_ops [dict get $c vdd] [dict get $mc::opts -sums]]
-    for {set r 0} {$r < $runs} {incr r} {
+    set r 0
+    foreach seed $seeds {
         # each op's RESULT line gets this run's prefix
-        append ctl "mc_source\n" [string map [list "echo RESULT " "echo RESULT r${r}_"] $ops]
+        append ctl "setseed $seed\nmc_source\n" [string map [list "echo RESULT " "echo RESULT r${r}_"] $ops]
+        incr r
     }
     return [dc::deck $cell $c tt_mm $ctl]
 }
@@ -28,23 +33,25 @@ proc mc::main {argv} {
     set nj [expr {min([dict get $o -jobs], $runs)}]
     foreach cell [dict get $o -cells] {
         set jobs {}; set split {}
+        # run k goes to job k mod nj; its seed is SEED+k
         for {set j 0} {$j < $nj} {incr j} {
-            set n [expr {$runs / $nj + ($j < $runs % $nj)}]
-            set seed [expr {[dict get $o -seed] + $j}]
-            lappend split $seed $n
-            lappend jobs [list seed$seed [bench::write_deck $o mc $cell seed$seed [mc::deck $cell $c $seed $n]]]
+            set seeds {}
+            for {set k $j} {$k < $runs} {incr k $nj} { lappend seeds [expr {[dict get $o -seed] + $k}] }
+            lappend split job$j $seeds
+            lappend jobs [list job$j [bench::write_deck $o mc $cell job$j [mc::deck $cell $c $seeds]]]
         }
         puts "mc bench: $cell, $runs runs in [llength $jobs] jobs"
         set outs [bench::run_all $jobs [dict get $o -jobs] "mc $cell"]
         set rows {}
-        foreach {seed n} $split {
-            set r [ngspice::results [dict get $outs seed$seed]]
-            for {set k 0} {$k < $n} {incr k} {
+        foreach {job seeds} $split {
+            set r [ngspice::results [dict get $outs $job]]
+            for {set k 0} {$k < [llength $seeds]} {incr k} {
+                set seed [lindex $seeds $k]
                 set one [dict create]
                 dict for {key v} $r { if {[regexp "^r${k}_(.*)" $key -> s]} { dict set one $s $v } }
                 set f [dc::reduce $one]
                 foreach row {amp_err asym range} {
-                    lappend rows [list $row "mc:tt_mm/3.3V/27C/$seed-$k" [bench::num [dict get $f $row]] [spec::get $row unit]]
+                    lappend rows [list $row "mc:tt_mm/3.3V/27C/$seed" [bench::num [dict get $f $row]] [spec::get $row unit]]
                 }
             }
         }
