@@ -51,10 +51,10 @@ Min / typ / max: over the conditions run (typ = tt/3.3V/27C). MC: Monte Carlo me
 
 | row | parameter | brief | limit | unit | min | typ | max | MC | schematic worst | extracted worst | command |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| range | Output range, 5..100 uA in 5 uA steps | 5 to 100 uA in 5 uA steps | <= 0.5 | LSB | 9.389e-05 | 9.389e-05 | 0.01305 | 0.01035 +/- 0.003582 (n 20, worst 0.01741) | 0.0211 PASS | 0.0001502 PASS | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
-| amp_err | Summed amplitude error | <= 5 % | <= 5.0 | % | 0.0009389 | 0.0009389 | 0.3968 | 0.3249 +/- 0.09523 (n 20, worst 0.4755) | 0.6106 PASS | 0.006319 PASS | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
+| range | Output range, 5..100 uA in 5 uA steps | 5 to 100 uA in 5 uA steps | <= 0.5 | LSB | 9.389e-05 | 9.389e-05 | 0.01305 | 0.01097 +/- 0.003977 (n 20, worst 0.01874) | 0.0229 PASS | 0.0001502 PASS | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
+| amp_err | Summed amplitude error | <= 5 % | <= 5.0 | % | 0.0009389 | 0.0009389 | 0.3968 | 0.2539 +/- 0.0827 (n 20, worst 0.4527) | 0.502 PASS | 0.006319 PASS | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
 | gain_abs | Absolute full-scale gain error | - (carried out of the amplitude row) | <= 25.0 | % | 2.309 | 6.51 | 12.59 | - | 12.59 PASS | 13.95 PASS | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
-| asym | Positive/negative asymmetry | <= 1 % | <= 1.0 | % | 0 | 0 | 0 | 0.2485 +/- 0.1175 (n 20, worst 0.4857) | 0.6009 PASS | 0.0008345 PASS | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
+| asym | Positive/negative asymmetry | <= 1 % | <= 1.0 | % | 0 | 0 | 0 | 0.2143 +/- 0.0854 (n 20, worst 0.3516) | 0.4705 PASS | 0.0008345 PASS | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
 | rout | Output resistance, every setting | >= 1 MOhm | >= 1.0 | MOhm | 3.895 | 231.5 | 319.9 | - | 3.895 PASS | 3.873 PASS | `tclsh bench/rout.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/rout.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
 | compliance | Compliance into 100 Ohm + 2 x 1 Ohm pads | 100 Ohm plus two 1 Ohm pads | >= 10.2 | mV | 1771 | 1800 | 1876 | - | 1771 PASS | 1764 PASS | `tclsh bench/compliance.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/compliance.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
 | edge_5u | 10-90 % edge at 5 uA | <= 50 ns at 5 uA, so 1 MHz works | <= 50.0 | ns | 5.551 | 5.551 | 7.106 | - | 7.106 PASS | 9.503 PASS | `tclsh bench/edge.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/edge.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |

@@ -8,10 +8,10 @@ Worst case over the conditions each bench ran (and Monte Carlo mean +/- 3 sigma 
 
 | row | limit | unit | adimpa_a | adimpa_b | adimpa_c | commands |
 |---|---|---|---|---|---|---|
-| range | <= 0.5 | LSB | 0.02756 ok | 0.0211 ok | 0.01849 ok | `tclsh bench/dc.tcl -cells <cell> -mode short`; `tclsh bench/mc.tcl -cells <cell> -runs 20` |
-| amp_err | <= 5.0 | % | 0.7185 ok | 0.6106 ok | 0.5781 ok | `tclsh bench/dc.tcl -cells <cell> -mode short`; `tclsh bench/mc.tcl -cells <cell> -runs 20` |
+| range | <= 0.5 | LSB | 0.03234 ok | 0.0229 ok | 0.02634 ok | `tclsh bench/dc.tcl -cells <cell> -mode short`; `tclsh bench/mc.tcl -cells <cell> -runs 20` |
+| amp_err | <= 5.0 | % | 0.7798 ok | 0.502 ok | 0.6034 ok | `tclsh bench/dc.tcl -cells <cell> -mode short`; `tclsh bench/mc.tcl -cells <cell> -runs 20` |
 | gain_abs | <= 25.0 | % | 14.17 ok | 12.59 ok | 15.25 ok | `tclsh bench/dc.tcl -cells <cell> -mode short` |
-| asym | <= 1.0 | % | 0.7125 ok | 0.6009 ok | 0.6647 ok | `tclsh bench/dc.tcl -cells <cell> -mode short`; `tclsh bench/mc.tcl -cells <cell> -runs 20` |
+| asym | <= 1.0 | % | 1.003 FAIL | 0.4705 ok | 0.767 ok | `tclsh bench/dc.tcl -cells <cell> -mode short`; `tclsh bench/mc.tcl -cells <cell> -runs 20` |
 | rout | >= 1.0 | MOhm | 0.3349 FAIL | 3.895 ok | 91.99 ok | `tclsh bench/rout.tcl -cells <cell> -mode short` |
 | compliance | >= 10.2 | mV | 1746 ok | 1771 ok | 1750 ok | `tclsh bench/compliance.tcl -cells <cell> -mode short` |
 | edge_5u | <= 50.0 | ns | 81.02 FAIL | 7.106 ok | 5.754 ok | `tclsh bench/edge.tcl -cells <cell> -mode short` |
@@ -37,10 +37,10 @@ Worst case per row on the schematic and on the extracted (C) netlist of each riv
 
 | row | limit | unit | adimpa_a schematic | adimpa_a extracted | adimpa_b schematic | adimpa_b extracted | adimpa_c schematic | adimpa_c extracted |
 |---|---|---|---|---|---|---|---|---|
-| range | <= 0.5 | LSB | 0.02756 ok | - | 0.0211 ok | 0.0001502 ok | 0.01849 ok | - |
-| amp_err | <= 5.0 | % | 0.7185 ok | - | 0.6106 ok | 0.006319 ok | 0.5781 ok | - |
+| range | <= 0.5 | LSB | 0.03234 ok | - | 0.0229 ok | 0.0001502 ok | 0.02634 ok | - |
+| amp_err | <= 5.0 | % | 0.7798 ok | - | 0.502 ok | 0.006319 ok | 0.6034 ok | - |
 | gain_abs | <= 25.0 | % | 14.17 ok | - | 12.59 ok | 13.95 ok | 15.25 ok | - |
-| asym | <= 1.0 | % | 0.7125 ok | - | 0.6009 ok | 0.0008345 ok | 0.6647 ok | - |
+| asym | <= 1.0 | % | 1.003 FAIL | - | 0.4705 ok | 0.0008345 ok | 0.767 ok | - |
 | rout | >= 1.0 | MOhm | 0.3349 FAIL | 0.3355 FAIL | 3.895 ok | 3.873 ok | 91.99 ok | 92.32 ok |
 | compliance | >= 10.2 | mV | 1746 ok | - | 1771 ok | 1764 ok | 1750 ok | - |
 | edge_5u | <= 50.0 | ns | 81.02 FAIL | 44.37 ok | 7.106 ok | 9.503 ok | 5.754 ok | 5.641 ok |
@@ -201,5 +201,5 @@ Worst absolute error: thesis 14.2 % (chip mean), ours 9.24 % (tt) -- **better**.
 | output resistance at 100 uA (MOhm) | 0.39 (3-5 V method) | 3.895 (rout bench, worst condition) | **better** | cascoded sources; the worst condition is ff 5 V 40 C, where impact ionisation lowers it |
 | full-scale change 3.0 V -> 5.0 V (%) | 4.86 | 3.23 | **better** | cascodes and the op-amp V-to-I bias hold the current against the supply |
 | full-scale error at 3.0 V (%) | 5.06 (chip mean) | 5.82 (tt); 12.6 worst over corners | **worse** | both set the gain by VREF over an on-chip resistor; ours has no trim, and xhigh_po's corner spread (row gain_abs) dominates its worst case |
-| worst +/- asymmetry at 3.0 V (%) | 6.83 (IC2 C3 (10uA)) | 0.601 (Monte Carlo mean + 3 sigma) | **better** | one set of weighted sources serves both polarities through the bridge, so the polarities differ only by the bridge switches' mismatch |
+| worst +/- asymmetry at 3.0 V (%) | 6.83 (IC2 C3 (10uA)) | 0.47 (Monte Carlo mean + 3 sigma) | **better** | one set of weighted sources serves both polarities through the bridge, so the polarities differ only by the bridge switches' mismatch |
 | area (mm2) | - (not in Tables 4.1-4.5) | 0.09979 | not compared | the thesis gives no area in these tables |

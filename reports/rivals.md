@@ -6,10 +6,10 @@ Worst case over the conditions run (and Monte Carlo mean +/- 3 sigma where it ra
 
 | row | brief | limit | adimpa_a | adimpa_b | adimpa_c |
 |---|---|---|---|---|---|
-| range | 5 to 100 uA in 5 uA steps | <= 0.5 LSB | 0.02756 PASS | 0.0211 PASS | 0.01849 PASS |
-| amp_err | <= 5 % | <= 5.0 % | 0.7185 PASS | 0.6106 PASS | 0.5781 PASS |
+| range | 5 to 100 uA in 5 uA steps | <= 0.5 LSB | 0.03234 PASS | 0.0229 PASS | 0.02634 PASS |
+| amp_err | <= 5 % | <= 5.0 % | 0.7798 PASS | 0.502 PASS | 0.6034 PASS |
 | gain_abs | - (carried out of the amplitude row) | <= 25.0 % | 14.17 PASS | 12.59 PASS | 15.25 PASS |
-| asym | <= 1 % | <= 1.0 % | 0.7125 PASS | 0.6009 PASS | 0.6647 PASS |
+| asym | <= 1 % | <= 1.0 % | 1.003 FAIL | 0.4705 PASS | 0.767 PASS |
 | rout | >= 1 MOhm | >= 1.0 MOhm | 0.3349 FAIL | 3.895 PASS | 91.99 PASS |
 | compliance | 100 Ohm plus two 1 Ohm pads | >= 10.2 mV | 1746 PASS | 1771 PASS | 1750 PASS |
 | edge_5u | <= 50 ns at 5 uA, so 1 MHz works | <= 50.0 ns | 81.02 FAIL | 7.106 PASS | 5.754 PASS |
@@ -27,7 +27,7 @@ Worst case over the conditions run (and Monte Carlo mean +/- 3 sigma where it ra
 
 Chosen rival: **adimpa_b**. B (cascoded; its NMOS cascodes are the switches, with charge-balance dummies on the bias line) is the only rival that meets every transistor-level row at typical and the extreme corners. A (simple): its precision sources see up to 4.9 V drain-source at 5.0 V, where the model's impact-ionisation current drops Rout under 1 MOhm, and each switching edge kicks the shared bias line, so the 3rd harmonic of the 18/30/42 sum is about -35 dBc and the 5 uA edge about 80 ns. C (steered): clean spectrum and the fastest edges, but every idle source still burns its current, so it fails standby (about 240 uA) and the supply-current ratio (about 39x) by design. Bias: bias_vin (op-amp V-to-I with the linear-region NMOS), whose NMOS cancels res_xhigh_po's negative body tempco (reports/biases.md: 0.8 % drift 0..40 C against 6.4 % without it). After extraction B misses the 3rd-harmonic row (make pex-check, reports/comparison.md): the routed internal nodes of its NMOS sources about double the charge they draw from the output at turn-on. C alone keeps its spectrum after extraction, but still fails standby by design; the fix for B (NMOS stack in one diffusion, no routed internal node) is open, see README Status.
 
-The chosen rival passes every row held in the schematic scope. Margins (row unit): rout 2.895; standby 0.9257; amp_err 4.389; area -0.03979; fft_h3 1.72; asym 0.3991; edge_100u 42.63; startup 17.21; compliance 1760; supply_ratio 0.4999; noise_100u 20.86; fft_h5 10.65; gain_abs 12.41; range 0.4789; edge_5u 42.89; noise_5u 4.387
+The chosen rival passes every row held in the schematic scope. Margins (row unit): rout 2.895; standby 0.9257; amp_err 4.498; area -0.03979; fft_h3 1.72; asym 0.5295; edge_100u 42.63; startup 17.21; compliance 1760; supply_ratio 0.4999; noise_100u 20.86; fft_h5 10.65; gain_abs 12.41; range 0.4771; edge_5u 42.89; noise_5u 4.387
 
 Layout rows not gated in the schematic scope, and failing:
 - area (adimpa_b): worst 0.09979 mm2 at layout
