@@ -28,8 +28,12 @@ the short Monte Carlo), area, check (the checker, gated on the chosen rival), pe
 on the extracted bias cells, and the post-layout table of the chosen rival: schematic
 beside extracted), handover-check (symbol, LEF, Verilog-A model against the extracted
 layout, datasheet, each with planted faults) and faults (planted spec, DRC, LVS and
-layout-query faults). The time on 2 cores is in the latest issue note; `.ci/run` prints
-the total.
+layout-query faults). Measured on a fresh clone with `taskset -c 0,1 .ci/run` while the
+other cores ran other simulations: about 85 minutes, of which sim 48 min (every bench on three
+rivals at three conditions), pex-test about 25, handover-check about 10, faults about 6,
+layout-check 2 -- over the 60 minutes the brief wants on 2 cores. `.ci/run` uses every core
+(`JOBS=$(nproc)`). The next cuts: the non-chosen rivals at typical only in CI, and the dc bench
+as one `.dc` sweep per state instead of 127 separate operating points.
 
 ## Status (read before use)
 
