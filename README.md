@@ -29,8 +29,8 @@ on the extracted bias cells, and the post-layout table of the chosen rival: sche
 beside extracted), handover-check (symbol, LEF, Verilog-A model against the extracted
 layout, datasheet, each with planted faults) and faults (planted spec, DRC, LVS and
 layout-query faults). Measured on a fresh clone with `taskset -c 0,1 .ci/run` while the
-other cores ran other simulations: about 85 minutes, of which sim 48 min (every bench on three
-rivals at three conditions), pex-test about 25, handover-check about 10, faults about 6,
+other cores ran other simulations: about 98 minutes, of which sim 48 min (every bench on three
+rivals at three conditions), pex-test 30, handover-check about 10, faults about 7,
 layout-check 2 -- over the 60 minutes the brief wants on 2 cores. `.ci/run` uses every core
 (`JOBS=$(nproc)`). The next cuts: the non-chosen rivals at typical only in CI, and the dc bench
 as one `.dc` sweep per state instead of 127 separate operating points.
