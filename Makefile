@@ -63,9 +63,13 @@ stimuli:
 	@$(TCLSH) stimuli/check_ideal.tcl
 
 # short form of every bench, all rivals
+# CI budget: the chosen rival at typical and the extreme corners (short form), the other
+# rivals at typical only (SIM_OTHERS_MODE=short for all at the corners; make corners: all)
+SIM_OTHERS_MODE ?= typ
 sim: build/kit/kit.tcl
-	@for b in $(BENCHES); do echo "== bench $$b (short form, $(RIVALS))"; \
-	    $(TCLSH) bench/$$b.tcl -cells "$(RIVALS)" -mode short -jobs $(JOBS) | grep -v ' done (' || exit 1; done
+	@for b in $(BENCHES); do echo "== bench $$b (short form $(CHOSEN), $(SIM_OTHERS_MODE) $(filter-out $(CHOSEN),$(RIVALS)))"; \
+	    $(TCLSH) bench/$$b.tcl -cells "$(CHOSEN)" -mode short -jobs $(JOBS) | grep -v ' done (' || exit 1; \
+	    $(TCLSH) bench/$$b.tcl -cells "$(filter-out $(CHOSEN),$(RIVALS))" -mode $(SIM_OTHERS_MODE) -jobs $(JOBS) | grep -v ' done (' || exit 1; done
 	@$(MAKE) --no-print-directory mc-short
 sim-chosen: build/kit/kit.tcl
 	@for b in $(BENCHES); do echo "== bench $$b (short form, $(CHOSEN))"; \

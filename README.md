@@ -21,19 +21,21 @@ under `build/` (ignored).
 
 `make test` runs its stages one by one (`scripts/stages.sh`), prints each stage's time as
 it ends and a table at the end: kit, params-check, unit, stimuli, layout-check (Magic and
-KLayout DRC, LVS of every cell), query (guard rings and dummies of every rival), sim (the
-short form of every bench on all three rivals, typical and the two extreme corners, and
-the short Monte Carlo), area, check (the checker, gated on the chosen rival), pex-test
+KLayout DRC, LVS of every cell), query (guard rings and dummies of every rival), sim (every
+bench on the chosen rival at typical and the two extreme corners, on the other two rivals at
+typical only, and the short Monte Carlo on the chosen rival; `make sim SIM_OTHERS_MODE=short`
+or `make corners` for the rest), area, check (the checker, gated on the chosen rival), pex-test
 (extraction of every rival and bias rival, the operating-point smoke test, the bias bench
 on the extracted bias cells, and the post-layout table of the chosen rival: schematic
 beside extracted), handover-check (symbol, LEF, Verilog-A model against the extracted
 layout, datasheet, each with planted faults) and faults (planted spec, DRC, LVS and
 layout-query faults). Measured on a fresh clone with `taskset -c 0,1 .ci/run` while the
-other cores ran other simulations: about 98 minutes, of which sim 48 min (every bench on three
-rivals at three conditions), pex-test 30, handover-check about 10, faults about 7,
-layout-check 2 -- over the 60 minutes the brief wants on 2 cores. `.ci/run` uses every core
-(`JOBS=$(nproc)`). The next cuts: the non-chosen rivals at typical only in CI, and the dc bench
-as one `.dc` sweep per state instead of 127 separate operating points.
+other cores ran other simulations: about 98 minutes when sim still ran every
+rival at three conditions (sim 48 min, pex-test 30, handover-check about 10, faults about 7,
+layout-check 2) -- over the 60 minutes the brief wants on 2 cores, so the other rivals now run
+at typical only in CI (sim about 27 min expected, not yet re-measured end to end). `.ci/run`
+uses every core (`JOBS=$(nproc)`). Next cut: the dc bench as one `.dc` sweep per state instead
+of 127 separate operating points.
 
 ## Status (read before use)
 
