@@ -11,19 +11,7 @@ proc read_text {file} {
     set f [open $file r]; set t [read $f]; close $f; return $t
 }
 
-# ports of .subckt CELL, in order (continuation lines joined, parameters dropped)
-proc subckt_ports {file cell} {
-    set text [read_text $file]
-    regsub -all {\n\+} $text { } text
-    foreach line [split $text \n] {
-        if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $line -> rest]} {
-            set ports {}
-            foreach w $rest { if {[string first = $w] < 0} { lappend ports $w } }
-            return $ports
-        }
-    }
-    error "$file: no .subckt $cell"
-}
+source [file join [file dirname [file normalize [info script]]] .. lib subckt.tcl]
 
 # bounding box {x1 y1 x2 y2} (um) from the layout script's .info file
 proc info_bbox {file} {

@@ -8,20 +8,7 @@ set root [file normalize [file join [file dirname [file normalize [info script]]
 set cell [expr {[info exists ::env(LEF_CELL)] ? $::env(LEF_CELL) : "adimpa_top"}]
 set out  [expr {[info exists ::env(LEF_OUT)] ? $::env(LEF_OUT) : [file join $root build handover $cell.lef]}]
 
-# The subckt's ports in order, from the schematic netlist (the one source of the interface).
-proc subckt_ports {file cell} {
-    set f [open $file r]; set text [read $f]; close $f
-    # join continuation lines, then find the .subckt line of this cell
-    regsub -all {\n\+} $text { } text
-    foreach line [split $text \n] {
-        if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $line -> rest]} {
-            set ports {}
-            foreach w $rest { if {[string first = $w] < 0} { lappend ports $w } }
-            return $ports
-        }
-    }
-    error "$file: no .subckt $cell"
-}
+source [file join [file dirname [file normalize [info script]]] .. lib subckt.tcl]
 
 # LEF use and direction of a port: supplies are power/ground, the outputs drive the
 # load both ways (inout), the reference and the logic inputs are inputs.

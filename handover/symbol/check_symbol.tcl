@@ -21,17 +21,7 @@ proc read_text {file} {
     set f [open $file r]; set t [read $f]; close $f; return $t
 }
 
-# ports of .subckt CELL, in order
-proc subckt_ports {file cell} {
-    set text [read_text $file]
-    regsub -all {\n\+} $text { } text
-    foreach line [split $text \n] {
-        if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $line -> rest]} {
-            return [lmap w $rest { if {[string first = $w] >= 0} continue; set w }]
-        }
-    }
-    error "$file: no .subckt $cell"
-}
+source [file join [file dirname [file normalize [info script]]] .. lib subckt.tcl]
 
 # xschem symbol: dict type, format, pins {name dir x y} in file order, texts {text x y}
 proc parse_sym {file} {
