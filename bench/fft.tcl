@@ -46,6 +46,31 @@ proc fftb::samples {file n} {
     return [lrange $s 0 [expr {$n - 1}]]
 }
 
+# Periodic steady state: the fundamental of each analysed period against the first's
+# (relative change).  A bias line still settling moves the level from period to period
+# (and the FFT shows it as false harmonics), so the bench refuses such a window.  The
+# fundamental, not the sample-by-sample difference: the edge samples jitter with the
+# simulator's time steps without the wave being unsettled.
+namespace eval fftb { variable settle_max 0.001 }
+proc fftb::period_fund {s} {
+    set n [llength $s]
+    set re 0.0; set im 0.0; set i 0
+    set w [expr {2 * acos(-1) / $n}]
+    foreach x $s { set re [expr {$re + $x * cos($w * $i)}]; set im [expr {$im + $x * sin($w * $i)}]; incr i }
+    return [expr {2.0 * hypot($re, $im) / $n}]
+}
+proc fftb::unsettled {s periods} {
+    set n [expr {[llength $s] / $periods}]
+    set f0 [fftb::period_fund [lrange $s 0 [expr {$n - 1}]]]
+    if {$f0 == 0} { return 0.0 }
+    set worst 0.0
+    for {set k 1} {$k < $periods} {incr k} {
+        set fk [fftb::period_fund [lrange $s [expr {$k * $n}] [expr {($k + 1) * $n - 1}]]]
+        set worst [expr {max($worst, abs($fk / $f0 - 1))}]
+    }
+    return $worst
+}
+
 # Harmonics 1, 3, 5 in dBc of a sample list
 proc fftb::analyse {s periods} {
     set a [fft::harmonics $s $periods 7]
@@ -90,6 +115,11 @@ proc fftb::main {argv} {
         foreach c $conds {
             set lab [bench::cname $c]
             set s [fftb::samples [file join [dict get $o -out] bench fft $cell [string map {/ _} $lab].dat] $np]
+            set u [fftb::unsettled $s $per]
+            if {$u > $fftb::settle_max} {
+                error [format "%s %s: the analysed periods differ by %.3g %% RMS (at most %.3g %%): not in steady state; raise SETTLE_TIME in stimuli/gen_cases.tcl and run make stimuli" \
+                           $cell $lab [expr {100 * $u}] [expr {100 * $fftb::settle_max}]]
+            }
             lassign [fftb::analyse $s $per] f h3 h5
             lappend rows [list fft_h3 $lab [bench::num $h3] dBc] [list fft_h5 $lab [bench::num $h5] dBc] \
                          [list info_fund $lab [bench::num [expr {$f * 1e6}]] uA]

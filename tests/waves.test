@@ -228,4 +228,33 @@ test gen-2 {check_ideal passes on the generated cases} {
                      [file join $::root tests cases]} out] [string match "*0 disagreements*" $out]
 } {0 1}
 
+# --- settling: the cases settle 50 us; the FFT bench refuses an unsettled window ---
+test settle-1 {settling periods: 50 us in whole periods (100 kHz: 5, 1 MHz: 50)} {
+    set h {}
+    foreach c {sum18_30_42_100k_100u sum18_30_42_1M_100u} {
+        set f [open [file join $::root tests cases $c.pwl.spice]]; set t [read $f]; close $f
+        regexp -line {settle_periods: (\d+)} $t -> n
+        lappend h $n
+    }
+    set h
+} {5 50}
+namespace eval wt {
+    # the bench, without running it (its main runs only as a script)
+    proc bench_fft {} { uplevel #0 [list source [file join $::root bench fft.tcl]] }
+    # two periods of the ideal sum; the second scaled by 1+g (a level still drifting)
+    proc two_periods {g} {
+        set pwl [waves::ideal_current_pwl {18 +1 30 -1 42 +1} 1e-4 100e3 2 1e-9]
+        set s [waves::sample_pwl $pwl [waves::coherent_times 100e3 2 2048]]
+        set out [lrange $s 0 1023]
+        foreach x [lrange $s 1024 end] { lappend out [expr {$x * (1 + $g)}] }
+        return $out
+    }
+}
+test settle-2 {steady state passes, a 1 % level drift between periods fails} {
+    wt::bench_fft
+    set a [fftb::unsettled [wt::two_periods 0.0] 2]
+    set b [fftb::unsettled [wt::two_periods 0.01] 2]
+    list [expr {$a < 1e-9}] [expr {abs($b - 0.01) < 1e-6}] [expr {$b > $fftb::settle_max}] [expr {$fftb::settle_max <= 0.001}]
+} {1 1 1 1}
+
 cleanupTests
