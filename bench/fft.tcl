@@ -30,20 +30,31 @@ proc fftb::deck {cell c case dat} {
     set tstep [expr {$per * [dict get $h periods] / [dict get $h npoints]}]
     set t0 [expr {$per * [dict get $h settle_periods]}]
     set tend [expr {$t0 + $per * [dict get $h periods]}]
-    # linearize resamples on the tran step from tstart: the coherent grid
-    set ctl "tran [format %.10g $tstep] [format %.10g $tend] [format %.10g $t0]\nlinearize i(vm)\nwrdata $dat i(vm)\necho RESULT done=1\n"
+    # linearize resamples on the tran step from tstart: the coherent grid. Beside the
+    # current (for plots) its integral q: the FFT takes bin averages (q[k+1]-q[k])/tstep,
+    # i.e. the exact charge in each bin. Point samples of the ~10 ns turn-on spikes alias
+    # (at tt the point samples put h5 of B 2 dB below the exact Fourier integral).
+    set ctl "tran [format %.10g $tstep] [format %.10g $tend] [format %.10g $t0]\nlet q = integ(i(vm))\nlinearize i(vm) q\nwrdata $dat i(vm) q\necho RESULT done=1\n"
     return "[bench::head $cell $c][bench::dut $cell][bench::load].include \"$pwl\"\n.control\n$ctl.endc\n.end\n"
 }
 
-# First npoints samples of a wrdata file
+# First npoints samples of a wrdata file: bin averages of the current from the charge
+# column (t i t q), the first n bins of the coherent grid
 proc fftb::samples {file n} {
-    set fh [open $file]; set s {}
+    set fh [open $file]; set t {}; set q {}
     foreach line [split [read $fh] \n] {
-        if {[llength $line] >= 2 && [string is double -strict [lindex $line 0]]} { lappend s [lindex $line 1] }
+        if {[llength $line] >= 4 && [string is double -strict [lindex $line 0]]} {
+            lappend t [lindex $line 0]; lappend q [lindex $line 3]
+        }
     }
     close $fh
-    if {[llength $s] < $n} { error "$file: [llength $s] samples, need $n" }
-    return [lrange $s 0 [expr {$n - 1}]]
+    if {[llength $q] < $n + 1} { error "$file: [llength $q] points of i and q, need [expr {$n + 1}] (n bins + 1)" }
+    set s {}
+    for {set k 0} {$k < $n} {incr k} {
+        set dt [expr {[lindex $t [expr {$k + 1}]] - [lindex $t $k]}]
+        lappend s [expr {([lindex $q [expr {$k + 1}]] - [lindex $q $k]) / $dt}]
+    }
+    return $s
 }
 
 # Periodic steady state: the fundamental of each analysed period against the first's

@@ -257,4 +257,21 @@ test settle-2 {steady state passes, a 1 % level drift between periods fails} {
     list [expr {$a < 1e-9}] [expr {abs($b - 0.01) < 1e-6}] [expr {$b > $fftb::settle_max}] [expr {$fftb::settle_max <= 0.001}]
 } {1 1 1 1}
 
+test samples-1 {fft samples are bin averages of the charge column, not point samples} {
+    wt::bench_fft
+    # 4 bins of 1 s; the current column is 0 at every grid point, but 2 C pass in bin 1
+    # (a spike between the points): the bin average sees it, a point sample would not
+    set f [makeFile "0.0 0 0.0 0.0\n1.0 0 1.0 0.0\n2.0 0 2.0 2.0\n3.0 0 3.0 2.0\n4.0 0 4.0 3.0\n" samples1.dat]
+    set r [fftb::samples $f 4]
+    removeFile samples1.dat
+    set r
+} {0.0 2.0 0.0 1.0}
+test samples-2 {a wrdata file without the charge column is refused} -body {
+    wt::bench_fft
+    set f [makeFile "0 0\n1 0\n2 0\n" samples2.dat]
+    catch {fftb::samples $f 2} m
+    removeFile samples2.dat
+    string match "*points of i and q, need 3*" $m
+} -result 1
+
 cleanupTests
