@@ -34,7 +34,7 @@ LAYOUT_CELLS := bias_vi bias_vin bias_beta adimpa_logic adimpa_a adimpa_b adimpa
 BENCHES := dc rout compliance supply noise edge fft startup psrr tissue
 
 .PHONY: check-layout area report-m1 faults query
-.PHONY: all setup kit params params-check hand stimuli sim check corners mc mc-short bias test unit signoff clean
+.PHONY: all setup kit params params-check hand stimuli sim check corners mc mc-short bias h3-study test unit signoff clean
 all: setup kit params-check sim-chosen area check-chosen
 
 setup:
@@ -86,6 +86,10 @@ corners: build/kit/kit.tcl
 	@for b in $(BENCHES); do echo "== bench $$b (full form, $(RIVALS))"; \
 	    $(TCLSH) bench/$$b.tcl -cells "$(RIVALS)" -mode full -jobs $(JOBS) || exit 1; done
 	@$(TCLSH) verify/check.tcl -title "Rival comparison, full corner sweep"
+# design study of rival B's 3rd harmonic (what-if variants; not a CI stage): make pex-adimpa_b first
+h3-study: build/kit/kit.tcl build/layout/adimpa_b.gds
+	@$(MAKE) --no-print-directory pex-adimpa_b
+	@$(TCLSH) bench/h3_study.tcl -jobs $(JOBS)
 bias: build/kit/kit.tcl
 	@$(TCLSH) bench/bias.tcl -jobs $(JOBS) | grep -v ' done ('
 

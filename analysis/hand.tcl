@@ -56,6 +56,18 @@ proc hand::decide {} {
                                        ;# (saturation holds 2/3 of the triode channel charge); the
                                        ;# FFT bench at tt balanced VBNF at 0.26 (overlap and junction
                                        ;# charge of the dummy's S/D swing push the other way)
+    dict set d b_ltg 10.0              ;# B's cascode-gate switches to VCN: one long PMOS each, so the
+                                       ;# cascode gate rises slowly and each source turns on later. The
+                                       ;# sum's 3rd harmonic follows the pulse widening (turn-on charge of
+                                       ;# the sources' inner nodes + late turn-off): 8.7 ns x I on the
+                                       ;# schematic and 16.4 on the extracted layout with the earlier
+                                       ;# short transmission gates (-41.5 / -35.8 dBc at tt). make
+                                       ;# h3-study: PMOS alone at L 10 brings the widening to -1.1 / -1.0
+                                       ;# ns and h3 under -46 dBc at tt and both extreme corners, on the
+                                       ;# schematic and the extracted layout. With the NMOS half kept
+                                       ;# (a transmission gate, L 12) ff/5.0 V stayed at -37 dBc after
+                                       ;# extraction: that half's drive grows with VDD, the PMOS's
+                                       ;# (gate 0, source VCN) does not.
     dict set d b_vcn_sag 0.1           ;# largest sag of VCN when every cascode turns on (1/4 of the margin)
     dict set d b_margin 0.4            ;# cascode bias: this much Vds above the source's saturation
     dict set d oa_itail 1.0e-6         ;# op-amp tail, set by VREF on a long NMOS
@@ -388,7 +400,7 @@ proc hand::params_text {} {
     lappend lines ".param b_wcnd=[dict get $d cnd_w] b_lcnd=[dict get $d cnd_l] b_wcpd=[dict get $d cpd_w] b_lcpd=[dict get $d cpd_l] b_cfrac=[dict get $d b_cfrac]"
     lappend lines ".param b_wpv=[hand::grid [expr {max(0.42, [dict get $d p_wd] * [dict get $d b_cfrac])}] 0.01]"
     lappend lines ".param b_wnv=[hand::grid [expr {max(0.42, [dict get $d n_w] * [dict get $d b_cfrac])}]]"
-    lappend lines ".param b_kd=[format %.4f [dict get $d b_kd]] b_cvw=[dict get $d b_cvw]"
+    lappend lines ".param b_kd=[format %.4f [dict get $d b_kd]] b_cvw=[dict get $d b_cvw] b_ltg=[dict get $d b_ltg]"
     lappend lines "* bias-line filters" ".param rf_l=[dict get $d rf_l] cf_w=[dict get $d cf_w] cf_l=[dict get $d cf_l]"
     lappend lines "* bias rivals; rtc scales the xhigh_po bodies for the kit's tc1/tc2, which" \
                   "* ngspice drops (benches set it per temperature; 1 at 27 C and in LVS)"

@@ -8,8 +8,8 @@
 #       reference XMND2 / XMND in the centre, NNk and NPk halves point-symmetric about
 #       it and interleaved, one dummy finger at each row end (XDUML*, XDUMU*); a row of
 #       adimpa_logic (own ring) with the NMOS cascodes (XCNN*, XCNP*: one tile each,
-#       shared OUTN / OUTP) and the cascode-gate transmission gates (XTN/XTD: one tile
-#       VCN g VSS g VCN ..., XTP in pairs); the charge-balance MOS caps (XDMN*); on top
+#       shared OUTN / OUTP) and the cascode-gate switches (per weight: XTD pair, XTP pair,
+#       the PMOS long, L b_ltg); the charge-balance MOS caps (XDMN*); on top
 #       the PMOS block and the bias region side by side (both inside the bridge ring).
 #   adimpa_b__pmos    ring guard_adimpa_b__pmos (VSS): the PMOS sources (PP rows from
 #       XMPD's row, PN rows from XMPC's, packed to 150 um), the PMOS cascodes, rail
@@ -81,13 +81,14 @@ if {[catch {
     foreach k $ks {
         lappend cnn {*}[lrepeat [{*}$nf $sub XCNN$k] XCNN$k]
         lappend cnp {*}[lrepeat [{*}$nf $sub XCNP$k] XCNP$k]
-        # VCN -XTN- g -XTD- VSS -XTD- g' -XTN- VCN
-        lappend tgn XTNNN$k XTDNN$k XTDNP$k XTNNP$k
+        # per weight: the short pull-downs g -XTD- VSS -XTD- g', the long PMOS switches g -XTP- VCN -XTP- g'
+        lappend tgn [layout::mos_tile $sub [list XTDNN$k XTDNP$k]]
         lappend tgp [layout::mos_tile $sub [list XTPNN$k XTPNP$k]]
         lappend dmn [layout::mos_tile $sub [list XDMNN$k]] [layout::mos_tile $sub [list XDMNP$k]]
     }
-    set crow [list [layout::mos_tile $sub $cnn] [layout::mos_tile $sub $tgn] {*}$tgp \
-                  [layout::mos_tile $sub $cnp]]
+    set crow [list [layout::mos_tile $sub $cnn] [layout::mos_tile $sub $cnp]]
+    # the gate drivers in rows of their own above the cascodes (the array's width)
+    set tgrows [layout::pack_rows [concat $tgn $tgp] 290]
     # PMOS sources: PP row round XMPD, PN row round XMPC (heaviest outermost)
     set pprow {}; set pnrow {}
     set desc [lsort -integer -decreasing -unique $ks]
@@ -164,9 +165,9 @@ if {[catch {
     set iports [outer_nets $sub $inames]
     set bias [region adimpa_b__bias [list $bi1 $bi0] $iports -pitch 0.5 -track_w 0.26 -margin 0.4]
     # ---------------- bridge region: arrays, cascode row, dummies row, PMOS block + bias
-    set brows [concat $low $upp [list $crow $dmn [list [dict get $pblk tile] [dict get $bias tile]]]]
+    set brows [concat $low $upp [list $crow] $tgrows [list $dmn [list [dict get $pblk tile] [dict get $bias tile]]]]
     set bnames [concat $pnames $inames]
-    foreach row [concat $low $upp [list $crow $dmn]] { foreach t $row { lappend bnames {*}[dict get $t devices] } }
+    foreach row [concat $low $upp [list $crow] $tgrows [list $dmn]] { foreach t $row { lappend bnames {*}[dict get $t devices] } }
     set bports [outer_nets $sub $bnames]
     set bridge [region adimpa_b__bridge $brows $bports -align center -pitch 0.5 -track_w 0.26 -margin 0.4]
     # ---------------- MiM caps over the bridge
@@ -224,7 +225,7 @@ if {[catch {
     set r [layout::rows_build [list [list $ctile]] -ports [dict get $sub ports] -pitch 0.5 -track_w 0.26 -margin 0.4]
     foreach c {guard_adimpa_b__bridge guard_adimpa_b__bias guard_adimpa_b__pmos} { writeall force $c }
     set tiles {}
-    foreach row [concat $low $upp [list $crow $dmn] $prows] { lappend tiles {*}$row }
+    foreach row [concat $low $upp [list $crow] $tgrows [list $dmn] $prows] { lappend tiles {*}$row }
     lappend tiles {*}$bi0 {*}$bi1 $ctile
     dict set r tiles $tiles
     layout::bridge_finish $sub $r

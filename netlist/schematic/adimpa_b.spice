@@ -1,10 +1,16 @@
 * adimpa_b: rival B, cascoded switched mirrors and bridge (uses the 5 V device headroom).
 * As rival A with a cascode device (gate VCN / VCP) between each source and its output.
 * The NMOS sources have no rail switch: each NMOS cascode is the switch, its gate taken
-* to VCN (on) or VSS (off) by a transmission gate and a pull-down. The source device
+* to VCN (on) or VSS (off) by a PMOS switch and an NMOS pull-down. The source device
 * then only moves between saturation and zero-current triode, so it kicks the shared
 * bias line far less than a source whose rail switch lets its source node float up.
 * The cascode biases come from low-current diodes of small W/L fed by copies of the reference.
+* A cascode gate is taken to VCN by one long PMOS (XTP*, L b_ltg; VCN sits near the top of the
+* swing, so a PMOS passes it) and to VSS by a short NMOS (XTD*). The long PMOS lets the gate
+* rise slowly, so each source turns on a little later: that cancels most of the pulse widening
+* (turn-on charge of the sources' inner nodes, late turn-off) which sets the 3rd harmonic of
+* the shortened waves. Its drive (gate at 0, source at VCN) does not follow VDD, which an NMOS
+* half's would (analysis/hand.tcl, make h3-study).
 .include params.spice
 .include adimpa_logic.spice
 .include bias_vin.spice
@@ -36,14 +42,12 @@ XMNV VCP VBN hv_n VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wnv} L={b_lnu}
 XMNV2 hv_n VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wnv} L={b_lnl}
 XMCP VCP VCP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wcpd} L={b_lcpd}
 XCNN1 OUTN g_nn1 c_nn1 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wcn*nfu*k1} L={b_lcn} nf={nfu*k1}
-XTNNN1 VCN EN1 g_nn1 VSS sky130_fd_pr__nfet_g5v0d10v5 W={lg_wn} L={lg_l}
-XTPNN1 VCN ENB1 g_nn1 VDD sky130_fd_pr__pfet_g5v0d10v5 W={lg_wp} L={lg_l}
+XTPNN1 VCN ENB1 g_nn1 VDD sky130_fd_pr__pfet_g5v0d10v5 W={lg_wp} L={b_ltg}
 XTDNN1 g_nn1 ENB1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={lg_wn} L={lg_l}
 XMNN1A c_nn1 VBNF h_nn1 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k1} L={b_lnu} nf={nfu*k1}
 XMNN1B h_nn1 VBNF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k1} L={b_lnl} nf={nfu*k1}
 XCNP1 OUTP g_np1 c_np1 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wcn*nfu*k1} L={b_lcn} nf={nfu*k1}
-XTNNP1 VCN ENI1 g_np1 VSS sky130_fd_pr__nfet_g5v0d10v5 W={lg_wn} L={lg_l}
-XTPNP1 VCN ENBI1 g_np1 VDD sky130_fd_pr__pfet_g5v0d10v5 W={lg_wp} L={lg_l}
+XTPNP1 VCN ENBI1 g_np1 VDD sky130_fd_pr__pfet_g5v0d10v5 W={lg_wp} L={b_ltg}
 XTDNP1 g_np1 ENBI1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={lg_wn} L={lg_l}
 XMNP1A c_np1 VBNF h_np1 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k1} L={b_lnu} nf={nfu*k1}
 XMNP1B h_np1 VBNF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k1} L={b_lnl} nf={nfu*k1}
@@ -54,14 +58,12 @@ XCPN1 OUTN VCP c_pn1 VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wcp*nfu*k1} L={b_lcp}
 XMPN1 c_pn1 VBPF s_pn1 VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wp*nfu*k1} L={b_lp} nf={nfu*k1}
 XSPN1 s_pn1 ENBI1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wsp*k1} L={lsw}
 XCNN2 OUTN g_nn2 c_nn2 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wcn*nfu*k2} L={b_lcn} nf={nfu*k2}
-XTNNN2 VCN EN2 g_nn2 VSS sky130_fd_pr__nfet_g5v0d10v5 W={lg_wn} L={lg_l}
-XTPNN2 VCN ENB2 g_nn2 VDD sky130_fd_pr__pfet_g5v0d10v5 W={lg_wp} L={lg_l}
+XTPNN2 VCN ENB2 g_nn2 VDD sky130_fd_pr__pfet_g5v0d10v5 W={lg_wp} L={b_ltg}
 XTDNN2 g_nn2 ENB2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={lg_wn} L={lg_l}
 XMNN2A c_nn2 VBNF h_nn2 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k2} L={b_lnu} nf={nfu*k2}
 XMNN2B h_nn2 VBNF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k2} L={b_lnl} nf={nfu*k2}
 XCNP2 OUTP g_np2 c_np2 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wcn*nfu*k2} L={b_lcn} nf={nfu*k2}
-XTNNP2 VCN ENI2 g_np2 VSS sky130_fd_pr__nfet_g5v0d10v5 W={lg_wn} L={lg_l}
-XTPNP2 VCN ENBI2 g_np2 VDD sky130_fd_pr__pfet_g5v0d10v5 W={lg_wp} L={lg_l}
+XTPNP2 VCN ENBI2 g_np2 VDD sky130_fd_pr__pfet_g5v0d10v5 W={lg_wp} L={b_ltg}
 XTDNP2 g_np2 ENBI2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={lg_wn} L={lg_l}
 XMNP2A c_np2 VBNF h_np2 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k2} L={b_lnu} nf={nfu*k2}
 XMNP2B h_np2 VBNF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k2} L={b_lnl} nf={nfu*k2}
@@ -72,14 +74,12 @@ XCPN2 OUTN VCP c_pn2 VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wcp*nfu*k2} L={b_lcp}
 XMPN2 c_pn2 VBPF s_pn2 VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wp*nfu*k2} L={b_lp} nf={nfu*k2}
 XSPN2 s_pn2 ENBI2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wsp*k2} L={lsw}
 XCNN3 OUTN g_nn3 c_nn3 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wcn*nfu*k3} L={b_lcn} nf={nfu*k3}
-XTNNN3 VCN EN3 g_nn3 VSS sky130_fd_pr__nfet_g5v0d10v5 W={lg_wn} L={lg_l}
-XTPNN3 VCN ENB3 g_nn3 VDD sky130_fd_pr__pfet_g5v0d10v5 W={lg_wp} L={lg_l}
+XTPNN3 VCN ENB3 g_nn3 VDD sky130_fd_pr__pfet_g5v0d10v5 W={lg_wp} L={b_ltg}
 XTDNN3 g_nn3 ENB3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={lg_wn} L={lg_l}
 XMNN3A c_nn3 VBNF h_nn3 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k3} L={b_lnu} nf={nfu*k3}
 XMNN3B h_nn3 VBNF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k3} L={b_lnl} nf={nfu*k3}
 XCNP3 OUTP g_np3 c_np3 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wcn*nfu*k3} L={b_lcn} nf={nfu*k3}
-XTNNP3 VCN ENI3 g_np3 VSS sky130_fd_pr__nfet_g5v0d10v5 W={lg_wn} L={lg_l}
-XTPNP3 VCN ENBI3 g_np3 VDD sky130_fd_pr__pfet_g5v0d10v5 W={lg_wp} L={lg_l}
+XTPNP3 VCN ENBI3 g_np3 VDD sky130_fd_pr__pfet_g5v0d10v5 W={lg_wp} L={b_ltg}
 XTDNP3 g_np3 ENBI3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={lg_wn} L={lg_l}
 XMNP3A c_np3 VBNF h_np3 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k3} L={b_lnu} nf={nfu*k3}
 XMNP3B h_np3 VBNF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k3} L={b_lnl} nf={nfu*k3}
@@ -90,14 +90,12 @@ XCPN3 OUTN VCP c_pn3 VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wcp*nfu*k3} L={b_lcp}
 XMPN3 c_pn3 VBPF s_pn3 VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wp*nfu*k3} L={b_lp} nf={nfu*k3}
 XSPN3 s_pn3 ENBI3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wsp*k3} L={lsw}
 XCNN4 OUTN g_nn4 c_nn4 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wcn*nfu*k4} L={b_lcn} nf={nfu*k4}
-XTNNN4 VCN EN4 g_nn4 VSS sky130_fd_pr__nfet_g5v0d10v5 W={lg_wn} L={lg_l}
-XTPNN4 VCN ENB4 g_nn4 VDD sky130_fd_pr__pfet_g5v0d10v5 W={lg_wp} L={lg_l}
+XTPNN4 VCN ENB4 g_nn4 VDD sky130_fd_pr__pfet_g5v0d10v5 W={lg_wp} L={b_ltg}
 XTDNN4 g_nn4 ENB4 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={lg_wn} L={lg_l}
 XMNN4A c_nn4 VBNF h_nn4 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k4} L={b_lnu} nf={nfu*k4}
 XMNN4B h_nn4 VBNF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k4} L={b_lnl} nf={nfu*k4}
 XCNP4 OUTP g_np4 c_np4 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wcn*nfu*k4} L={b_lcn} nf={nfu*k4}
-XTNNP4 VCN ENI4 g_np4 VSS sky130_fd_pr__nfet_g5v0d10v5 W={lg_wn} L={lg_l}
-XTPNP4 VCN ENBI4 g_np4 VDD sky130_fd_pr__pfet_g5v0d10v5 W={lg_wp} L={lg_l}
+XTPNP4 VCN ENBI4 g_np4 VDD sky130_fd_pr__pfet_g5v0d10v5 W={lg_wp} L={b_ltg}
 XTDNP4 g_np4 ENBI4 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={lg_wn} L={lg_l}
 XMNP4A c_np4 VBNF h_np4 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k4} L={b_lnu} nf={nfu*k4}
 XMNP4B h_np4 VBNF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k4} L={b_lnl} nf={nfu*k4}
@@ -108,14 +106,12 @@ XCPN4 OUTN VCP c_pn4 VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wcp*nfu*k4} L={b_lcp}
 XMPN4 c_pn4 VBPF s_pn4 VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wp*nfu*k4} L={b_lp} nf={nfu*k4}
 XSPN4 s_pn4 ENBI4 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wsp*k4} L={lsw}
 XCNN5 OUTN g_nn5 c_nn5 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wcn*nfu*k5} L={b_lcn} nf={nfu*k5}
-XTNNN5 VCN EN5 g_nn5 VSS sky130_fd_pr__nfet_g5v0d10v5 W={lg_wn} L={lg_l}
-XTPNN5 VCN ENB5 g_nn5 VDD sky130_fd_pr__pfet_g5v0d10v5 W={lg_wp} L={lg_l}
+XTPNN5 VCN ENB5 g_nn5 VDD sky130_fd_pr__pfet_g5v0d10v5 W={lg_wp} L={b_ltg}
 XTDNN5 g_nn5 ENB5 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={lg_wn} L={lg_l}
 XMNN5A c_nn5 VBNF h_nn5 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k5} L={b_lnu} nf={nfu*k5}
 XMNN5B h_nn5 VBNF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k5} L={b_lnl} nf={nfu*k5}
 XCNP5 OUTP g_np5 c_np5 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wcn*nfu*k5} L={b_lcn} nf={nfu*k5}
-XTNNP5 VCN ENI5 g_np5 VSS sky130_fd_pr__nfet_g5v0d10v5 W={lg_wn} L={lg_l}
-XTPNP5 VCN ENBI5 g_np5 VDD sky130_fd_pr__pfet_g5v0d10v5 W={lg_wp} L={lg_l}
+XTPNP5 VCN ENBI5 g_np5 VDD sky130_fd_pr__pfet_g5v0d10v5 W={lg_wp} L={b_ltg}
 XTDNP5 g_np5 ENBI5 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={lg_wn} L={lg_l}
 XMNP5A c_np5 VBNF h_np5 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k5} L={b_lnu} nf={nfu*k5}
 XMNP5B h_np5 VBNF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k5} L={b_lnl} nf={nfu*k5}
@@ -126,14 +122,12 @@ XCPN5 OUTN VCP c_pn5 VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wcp*nfu*k5} L={b_lcp}
 XMPN5 c_pn5 VBPF s_pn5 VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wp*nfu*k5} L={b_lp} nf={nfu*k5}
 XSPN5 s_pn5 ENBI5 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wsp*k5} L={lsw}
 XCNN6 OUTN g_nn6 c_nn6 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wcn*nfu*k6} L={b_lcn} nf={nfu*k6}
-XTNNN6 VCN EN6 g_nn6 VSS sky130_fd_pr__nfet_g5v0d10v5 W={lg_wn} L={lg_l}
-XTPNN6 VCN ENB6 g_nn6 VDD sky130_fd_pr__pfet_g5v0d10v5 W={lg_wp} L={lg_l}
+XTPNN6 VCN ENB6 g_nn6 VDD sky130_fd_pr__pfet_g5v0d10v5 W={lg_wp} L={b_ltg}
 XTDNN6 g_nn6 ENB6 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={lg_wn} L={lg_l}
 XMNN6A c_nn6 VBNF h_nn6 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k6} L={b_lnu} nf={nfu*k6}
 XMNN6B h_nn6 VBNF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k6} L={b_lnl} nf={nfu*k6}
 XCNP6 OUTP g_np6 c_np6 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wcn*nfu*k6} L={b_lcn} nf={nfu*k6}
-XTNNP6 VCN ENI6 g_np6 VSS sky130_fd_pr__nfet_g5v0d10v5 W={lg_wn} L={lg_l}
-XTPNP6 VCN ENBI6 g_np6 VDD sky130_fd_pr__pfet_g5v0d10v5 W={lg_wp} L={lg_l}
+XTPNP6 VCN ENBI6 g_np6 VDD sky130_fd_pr__pfet_g5v0d10v5 W={lg_wp} L={b_ltg}
 XTDNP6 g_np6 ENBI6 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={lg_wn} L={lg_l}
 XMNP6A c_np6 VBNF h_np6 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k6} L={b_lnu} nf={nfu*k6}
 XMNP6B h_np6 VBNF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn*nfu*k6} L={b_lnl} nf={nfu*k6}
