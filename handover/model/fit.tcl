@@ -167,6 +167,7 @@ proc fit::turnon_charge {pts k t1 t2} {
     }
     set kq [expr {max(0.0, $q / $fin + $t1 + $t2)}]
     set tg [expr {$pk > 0 && $kq > 0 ? $kq / $pk : 1e-9}]
+    # (a turn-on slower than the poles gives q/fin < -(t1+t2): no charge, kq 0)
     list $kq $tg
 }
 # Step-down response of two cascaded poles t1, t2 at time t
@@ -234,6 +235,16 @@ proc fit::main {argv} {
     foreach ua {5 100} {
         set pts [edge::load [model::edge_dat $o $cell $ua]]
         lassign [fit::two_pole_fit [fit::turnoff_samples $pts]] t1 t2
+        # B's cascode gates rise through a long PMOS: its turn-on edge is much slower than
+        # its turn-off. When the turn-off poles would give a 10-90 % time (two equal poles:
+        # 3.36 t) more than 20 % under the worst edge, the poles are set from the worst edge
+        # (the turn-on charge below is measured against these poles, so it stays consistent).
+        set worst [edge::worst $pts]
+        if {3.36 * max($t1, $t2) < 0.8 * $worst} {
+            set t1 [expr {$worst / 3.36}]; set t2 $t1
+            puts [format "  edge %3d uA: turn-off poles too fast for the worst edge (%.3g ns): both poles %.3g ns" \
+                $ua [expr {$worst * 1e9}] [expr {$t1 * 1e9}]]
+        }
         dict set p t1$ua $t1; dict set p t2$ua $t2
         puts [format "  edge %3d uA: poles %.3g ns and %.3g ns (%s's worst 10-90 %% %.3g ns on a 0.1 ns step)" \
             $ua [expr {$t1 * 1e9}] [expr {$t2 * 1e9}] [dict get $o -from] [expr {[edge::worst $pts] * 1e9}]]

@@ -6,7 +6,8 @@
 #   model-check   the DC-code, edge, FFT, Rout, supply and noise benches (typical condition) on the
 #                 model and on the extracted layout (build/pex/$(CHOSEN).spice); fails outside
 #                 handover/model/tolerances.tcl; table in build/handover/model/compare.tsv
-#   model-faults  planted faults (one weight's gain +10 %, the edge poles x3, no turn-on charge) must make the
+#   model-faults  planted faults (one weight's gain +10 %, the edge poles x3, the turn-on charge x2.5: about
+#                 what the layout drew before its cascode gates rose through long PMOS) must make the
 #                 comparison fail on the rows they touch
 MODEL_DIR := build/handover/model
 MODEL_OSDI := $(MODEL_DIR)/adimpa_top.osdi
@@ -36,7 +37,7 @@ model-check: model pex-$(CHOSEN)
 # Each fault must fail the comparison (exit 1, not an error) on the row it touches, and that
 # row must pass without the fault (else the demonstration proves nothing). The layout's numbers
 # are reused from model-check's run (-reuse-ref 1), so only the model side is rerun.
-MODEL_FAULTS := "gp6 1.1:dc:I +100uA" "t1100 3.0 t2100 3.0:edge:10-90 % 100uA" "kqp5 0 kqp100 0 kqn5 0 kqn100 0:fft:h3"
+MODEL_FAULTS := "gp6 1.1:dc:I +100uA" "t1100 3.0 t2100 3.0:edge:10-90 % 100uA" "kqp5 2.5 kqp100 2.5 kqn5 2.5 kqn100 2.5:fft:h3"
 model-faults: model pex-$(CHOSEN)
 	@$(MODEL_FAULT_CMP) -benches "dc edge fft" -tsv $(MODEL_DIR)/fault_ref.tsv >$(MODEL_DIR)/fault_ref.log 2>&1; \
 	    [ $$? -le 1 ] || { cat $(MODEL_DIR)/fault_ref.log; echo "model-faults: the run without a fault failed"; exit 1; }
