@@ -9,7 +9,7 @@ about 80 ns. C (steered): clean spectrum and the fastest edges, but every idle s
 its current, so it fails standby (about 240 uA) and the supply-current ratio (about 39x) by design.
 Bias: bias_vin (op-amp V-to-I with the linear-region NMOS), whose NMOS cancels res_xhigh_po's
 negative body tempco (reports/biases.md: 0.8 % drift 0..40 C against 6.4 % without it).
-After extraction B misses the 3rd-harmonic row (make pex-check, reports/comparison.md): the
-routed internal nodes of its NMOS sources about double the charge they draw from the output at
-turn-on. C alone keeps its spectrum after extraction, but still fails standby by design; the
-fix for B (NMOS stack in one diffusion, no routed internal node) is open, see README Status.}
+After extraction B keeps every row the post-layout table re-runs (make pex-check,
+reports/comparison.md): its cascode gates rise through long PMOS switches, which cancels the pulse
+widening that the routed inner nodes of its NMOS sources added (README Status). Area is over the
+limit for every rival.}

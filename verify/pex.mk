@@ -9,7 +9,7 @@
 #                  PEX_GATE=1 (default), if the extracted column fails a row
 #   pex-corners    every bench over all corners on every rival's extracted netlist
 #   pex-test       what make test runs: pex, then pex-check on the chosen rival, short form,
-#                  PEX_GATE=0 (the post-layout verdict is printed; see README "Status"), on the
+#                  gated (PEX_GATE=1: every extracted row must pass), on the
 #                  benches the parasitic capacitance moves (PEX_BENCHES_CI). The DC benches (dc,
 #                  compliance: 5.5 of 17 min on 2 cores) are left to make pex-check: a C netlist has
 #                  no wire resistance, and pex_op.sh already holds the full-scale current of the
@@ -56,4 +56,4 @@ pex-corners:
 	@$(MAKE) --no-print-directory pex-check PEX_CELLS="$(RIVALS)" PEX_FORM=full
 
 pex-test: pex
-	@$(MAKE) --no-print-directory pex-check PEX_GATE=0 PEX_BENCHES="$(PEX_BENCHES_CI)"
+	@$(MAKE) --no-print-directory pex-check PEX_BENCHES="$(PEX_BENCHES_CI)"

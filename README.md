@@ -27,7 +27,7 @@ typical only, and the short Monte Carlo on the chosen rival; `make sim SIM_OTHER
 or `make corners` for the rest), area, check (the checker, gated on the chosen rival), pex-test
 (extraction of every rival and bias rival, the operating-point smoke test, the bias bench
 on the extracted bias cells, and the post-layout table of the chosen rival: schematic
-beside extracted), handover-check (symbol, LEF, Verilog-A model against the extracted
+beside extracted, gated on every extracted row), handover-check (symbol, LEF, Verilog-A model against the extracted
 layout, datasheet, each with planted faults) and faults (planted spec, DRC, LVS and
 layout-query faults). Measured on a fresh clone with `taskset -c 0,1 .ci/run` while the
 other cores ran other simulations: about 98 minutes when sim still ran every
@@ -40,15 +40,24 @@ of 127 separate operating points.
 ## Status (read before use)
 
 - The chosen rival B meets every transistor-level row at typical and the extreme corners
-  (`make check`), but **not after extraction**: the 3rd harmonic of the 18/30/42 sum is
-  about -33 dBc on the extracted layout against the -40 dBc limit (`make pex-check`).
-  The cause is the turn-on charge of the sources' internal nodes (their routing in the
-  common-centroid arrays about doubles it: 2.1 pC against 1.1 pC at 100 uA,
-  `make model` prints it). `make test` prints that verdict without gating on it
-  (`PEX_GATE=0`); `make pex-check` gates it and fails. The Verilog-A model carries the
-  turn-on charge, so system simulations see the spurs.
+  (`make check`) and, after extraction, every row the post-layout table re-runs
+  (`make pex-check`, schematic beside extracted). The 3rd harmonic of the 18/30/42 sum used to
+  fail after extraction (about -36 dBc): every current pulse came out wider than drawn, by the
+  charge the sources' inner nodes draw from the output at turn-on plus a late turn-off (8.7 ns
+  x I on the schematic, 16.4 on the layout, whose routing doubles those nodes' capacitance).
+  The cascode gates now rise through one long PMOS each (L = `b_ltg`, analysis/hand.tcl), so
+  the sources turn on later and the widening cancels: -55 dBc on the schematic, -49 dBc
+  extracted at tt (`make h3-study` prints the widening and h3 of the what-if variants behind
+  that choice).
+- The FFT bench holds 50 us of settling before the analysed periods (the bias lines need
+  about 35 us to reach the wave's periodic steady state; the bench fails when the analysed
+  periods differ) and transforms bin averages of the load current (its integral), not point
+  samples, which aliased the turn-on spikes.
+- The Verilog-A model's 3rd harmonic is pessimistic: -40.3 dBc against the layout's -49.2
+  (`make model-check` passes it on the "both under -40 dBc" clause). Its edge poles come from
+  the slow turn-on edge; it has no turn-on delay term.
 - Area: every rival is about 0.10 to 0.12 mm2 against the 0.06 mm2 limit (`make area`;
-  `make check-layout` gates it and fails).
+  `make check-layout` gates it and fails). Not addressed yet.
 
 ## The design flow, by folder
 
