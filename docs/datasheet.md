@@ -51,22 +51,22 @@ Min / typ / max: over the conditions run (typ = tt/3.3V/27C). MC: Monte Carlo me
 
 | row | parameter | brief | limit | unit | min | typ | max | MC | schematic worst | extracted worst | command |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| range | Output range, 5..100 uA in 5 uA steps | 5 to 100 uA in 5 uA steps | <= 0.5 | LSB | 9.389e-05 | 9.389e-05 | 0.01305 | 0.01097 +/- 0.003977 (n 20, worst 0.01874) | 0.0229 PASS | 0.0001502 PASS | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
-| amp_err | Summed amplitude error | <= 5 % | <= 5.0 | % | 0.0009389 | 0.0009389 | 0.3968 | 0.2539 +/- 0.0827 (n 20, worst 0.4527) | 0.502 PASS | 0.006319 PASS | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
+| range | Output range, 5..100 uA in 5 uA steps | 5 to 100 uA in 5 uA steps | <= 0.5 | LSB | 0.0001127 | 0.0001127 | 0.01305 | 0.009959 +/- 0.00515 (n 20, worst 0.02635) | 0.02635 PASS | 0.0001053 PASS | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
+| amp_err | Summed amplitude error | <= 5 % | <= 5.0 | % | 0.0009389 | 0.0009389 | 0.3968 | 0.3524 +/- 0.1095 (n 20, worst 0.5133) | 0.6809 PASS | 0.006319 PASS | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
 | gain_abs | Absolute full-scale gain error | - (carried out of the amplitude row) | <= 25.0 | % | 2.309 | 6.51 | 12.59 | - | 12.59 PASS | 13.95 PASS | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
-| asym | Positive/negative asymmetry | <= 1 % | <= 1.0 | % | 0 | 0 | 0 | 0.2143 +/- 0.0854 (n 20, worst 0.3516) | 0.4705 PASS | 0.0008345 PASS | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
-| rout | Output resistance, every setting | >= 1 MOhm | >= 1.0 | MOhm | 3.895 | 231.5 | 319.9 | - | 3.895 PASS | 3.873 PASS | `tclsh bench/rout.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/rout.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
+| asym | Positive/negative asymmetry | <= 1 % | <= 1.0 | % | 0 | 0 | 0 | 0.3229 +/- 0.1685 (n 20, worst 0.7982) | 0.8285 PASS | 0 PASS | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
+| rout | Output resistance, every setting | >= 1 MOhm | >= 1.0 | MOhm | 3.897 | 233.3 | 319.9 | - | 3.897 PASS | 3.875 PASS | `tclsh bench/rout.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/rout.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
 | compliance | Compliance into 100 Ohm + 2 x 1 Ohm pads | 100 Ohm plus two 1 Ohm pads | >= 10.2 | mV | 1771 | 1800 | 1876 | - | 1771 PASS | 1764 PASS | `tclsh bench/compliance.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/compliance.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
-| edge_5u | 10-90 % edge at 5 uA | <= 50 ns at 5 uA, so 1 MHz works | <= 50.0 | ns | 5.551 | 5.551 | 7.106 | - | 7.106 PASS | 9.503 PASS | `tclsh bench/edge.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/edge.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
-| edge_100u | 10-90 % edge at 100 uA | (edges at most 50 ns so 1 MHz works) | <= 50.0 | ns | 6.076 | 6.086 | 7.372 | - | 7.372 PASS | 8.074 PASS | `tclsh bench/edge.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/edge.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
+| edge_5u | 10-90 % edge at 5 uA | <= 50 ns at 5 uA, so 1 MHz works | <= 50.0 | ns | 5.907 | 6.342 | 6.342 | - | 6.342 PASS | 9.063 PASS | `tclsh bench/edge.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/edge.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
+| edge_100u | 10-90 % edge at 100 uA | (edges at most 50 ns so 1 MHz works) | <= 50.0 | ns | 5.452 | 5.659 | 7.2 | - | 7.2 PASS | 16.77 PASS | `tclsh bench/edge.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/edge.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
 | supply_ratio | Supply current / load current | <= 1.5 x load current plus bias | <= 1.5 | x | 1 | 1 | 1 | - | 1 PASS | 1 PASS | `tclsh bench/supply.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/supply.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
 | standby | Standby current, bridge off | <= 10 uA | <= 10.0 | uA | 7.128 | 8.046 | 9.074 | - | 9.074 PASS | 9.102 PASS | `tclsh bench/supply.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/supply.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
-| noise_5u | Output current noise at 5 uA, 100 kHz | <= 5 pA/rtHz | <= 5.0 | pA/rtHz | 0.5565 | 0.5797 | 0.6134 | - | 0.6134 PASS | 0.5692 PASS | `tclsh bench/noise.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/noise.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
-| noise_100u | Output current noise at 100 uA, 100 kHz | <= 30 pA/rtHz | <= 30.0 | pA/rtHz | 8.161 | 8.563 | 9.144 | - | 9.144 PASS | 7.912 PASS | `tclsh bench/noise.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/noise.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
-| area | Area of each rival | <= 0.06 mm2 | <= 0.06 | mm2 | 0.09979 | 0.09979 | 0.09979 | - | 0.09979 FAIL | not run | `tclsh bench/area.tcl -cells adimpa_b (make area)` |
-| fft_h3 | 3rd harmonic of the 18(+1) 30(-1) 42(+1) sum | <= -40 dBc (requirement 4) | <= -40.0 | dBc | -42.69 | -41.93 | -41.72 | - | -41.72 PASS | -32.71 FAIL | `tclsh bench/fft.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/fft.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
-| fft_h5 | 5th harmonic of the 18(+1) 30(-1) 42(+1) sum | <= -40 dBc (requirement 4) | <= -40.0 | dBc | -52.36 | -51.57 | -50.65 | - | -50.65 PASS | -40.81 PASS | `tclsh bench/fft.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/fft.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
-| startup | Start-up time | bias must leave its zero state in every corner (requirement 4) | <= 50.0 | us | 29.22 | 30.84 | 32.79 | - | 32.79 PASS | 37.71 PASS | `tclsh bench/startup.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/startup.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
+| noise_5u | Output current noise at 5 uA, 100 kHz | <= 5 pA/rtHz | <= 5.0 | pA/rtHz | 0.5565 | 0.5797 | 0.6134 | - | 0.6134 PASS | 0.5695 PASS | `tclsh bench/noise.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/noise.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
+| noise_100u | Output current noise at 100 uA, 100 kHz | <= 30 pA/rtHz | <= 30.0 | pA/rtHz | 8.161 | 8.563 | 9.143 | - | 9.143 PASS | 7.917 PASS | `tclsh bench/noise.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/noise.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
+| area | Area of each rival | <= 0.06 mm2 | <= 0.06 | mm2 | 0.1004 | 0.1004 | 0.1004 | - | 0.1004 FAIL | not run | `tclsh bench/area.tcl -cells adimpa_b (make area)` |
+| fft_h3 | 3rd harmonic of the 18(+1) 30(-1) 42(+1) sum | <= -40 dBc (requirement 4) | <= -40.0 | dBc | -67.6 | -55.35 | -55.35 | - | -55.35 PASS | -49.2 PASS | `tclsh bench/fft.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/fft.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
+| fft_h5 | 5th harmonic of the 18(+1) 30(-1) 42(+1) sum | <= -40 dBc (requirement 4) | <= -40.0 | dBc | -69.25 | -61.88 | -61.88 | - | -61.88 PASS | -51.02 PASS | `tclsh bench/fft.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/fft.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
+| startup | Start-up time | bias must leave its zero state in every corner (requirement 4) | <= 50.0 | us | 29.36 | 30.97 | 32.86 | - | 32.86 PASS | 37.57 PASS | `tclsh bench/startup.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/startup.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
 | psrr | PSRR of the output current | bench only (requirement 4) | report | dB | -36.21 | -33.46 | -33.46 | - | -33.46 | -32.5 | `tclsh bench/psrr.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/psrr.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
 | drift | Bias drift 0..40 C | report (requirement 3) | report | % | 0.6929 | 0.6929 | 0.6929 | - | 0.6929 | 0.6919 | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
 
@@ -96,62 +96,62 @@ Definitions (spec/spec.tcl):
 From build/handover/model/compare.tsv, written by `make model-check` (tclsh handover/model/compare.tcl: the benches' own decks on the Verilog-A model and on the extracted layout; tolerances from handover/model/tolerances.tcl).
 
 - model (handover/model/adimpa_top.va, card /work/main/build/handover/model/params.spice) against extracted layout (/work/main/build/pex/adimpa_b.spice)
-- cell adimpa_b at tt/3.3V/27C; produced by: tclsh handover/model/compare.tcl (make model-check), 2026-12-16 05:30 UTC
+- cell adimpa_b at tt/3.3V/27C; produced by: tclsh handover/model/compare.tcl (make model-check), 2026-12-16 09:44 UTC
 - tolerances: handover/model/tolerances.tcl
 
 | bench | quantity | unit | model | layout | difference | tolerance | status |
 |---|---|---|---|---|---|---|---|
-| dc | I +5uA | uA | 5.328 | 5.326 | 0.00203 | max(2 %, 0.2 uA) | PASS |
-| dc | I -5uA | uA | 5.328 | 5.326 | 0.00165 | max(2 %, 0.2 uA) | PASS |
-| dc | I +10uA | uA | 10.65 | 10.65 | 0.0019 | max(2 %, 0.2 uA) | PASS |
-| dc | I -10uA | uA | 10.65 | 10.65 | 0.0016 | max(2 %, 0.2 uA) | PASS |
-| dc | I +15uA | uA | 15.98 | 15.98 | 0.0019 | max(2 %, 0.2 uA) | PASS |
-| dc | I -15uA | uA | 15.98 | 15.98 | 0.0016 | max(2 %, 0.2 uA) | PASS |
-| dc | I +20uA | uA | 21.31 | 21.3 | 0.0021 | max(2 %, 0.2 uA) | PASS |
-| dc | I -20uA | uA | 21.31 | 21.3 | 0.0016 | max(2 %, 0.2 uA) | PASS |
-| dc | I +25uA | uA | 26.63 | 26.63 | 0.0021 | max(2 %, 0.2 uA) | PASS |
-| dc | I -25uA | uA | 26.63 | 26.63 | 0.0015 | max(2 %, 0.2 uA) | PASS |
-| dc | I +30uA | uA | 31.96 | 31.96 | 0.002 | max(2 %, 0.2 uA) | PASS |
-| dc | I -30uA | uA | 31.96 | 31.96 | 0.0015 | max(2 %, 0.2 uA) | PASS |
-| dc | I +35uA | uA | 37.28 | 37.28 | 0.002 | max(2 %, 0.2 uA) | PASS |
-| dc | I -35uA | uA | 37.28 | 37.28 | 0.0015 | max(2 %, 0.2 uA) | PASS |
-| dc | I +40uA | uA | 42.61 | 42.61 | 0.0022 | max(2 %, 0.2 uA) | PASS |
-| dc | I -40uA | uA | 42.61 | 42.61 | 0.0015 | max(2 %, 0.2 uA) | PASS |
-| dc | I +45uA | uA | 47.94 | 47.93 | 0.0018 | max(2 %, 0.2 uA) | PASS |
-| dc | I -45uA | uA | 47.93 | 47.93 | 0.0014 | max(2 %, 0.2 uA) | PASS |
-| dc | I +50uA | uA | 53.26 | 53.26 | 0.0016 | max(2 %, 0.2 uA) | PASS |
-| dc | I -50uA | uA | 53.26 | 53.26 | 0.0014 | max(2 %, 0.2 uA) | PASS |
-| dc | I +55uA | uA | 58.59 | 58.59 | 0.0016 | max(2 %, 0.2 uA) | PASS |
-| dc | I -55uA | uA | 58.59 | 58.59 | 0.0009 | max(2 %, 0.2 uA) | PASS |
-| dc | I +60uA | uA | 63.91 | 63.91 | 0.0018 | max(2 %, 0.2 uA) | PASS |
-| dc | I -60uA | uA | 63.91 | 63.91 | 0.0013 | max(2 %, 0.2 uA) | PASS |
-| dc | I +65uA | uA | 69.24 | 69.24 | 0.0018 | max(2 %, 0.2 uA) | PASS |
-| dc | I -65uA | uA | 69.24 | 69.24 | 0.0013 | max(2 %, 0.2 uA) | PASS |
-| dc | I +70uA | uA | 74.56 | 74.56 | 0.0015 | max(2 %, 0.2 uA) | PASS |
-| dc | I -70uA | uA | 74.56 | 74.56 | 0.0013 | max(2 %, 0.2 uA) | PASS |
-| dc | I +75uA | uA | 79.89 | 79.89 | 0.0015 | max(2 %, 0.2 uA) | PASS |
-| dc | I -75uA | uA | 79.89 | 79.89 | 0.0012 | max(2 %, 0.2 uA) | PASS |
-| dc | I +80uA | uA | 85.22 | 85.22 | 0.0013 | max(2 %, 0.2 uA) | PASS |
-| dc | I -80uA | uA | 85.22 | 85.22 | 0.0005 | max(2 %, 0.2 uA) | PASS |
-| dc | I +85uA | uA | 90.54 | 90.54 | 0.0013 | max(2 %, 0.2 uA) | PASS |
-| dc | I -85uA | uA | 90.54 | 90.54 | 0.0012 | max(2 %, 0.2 uA) | PASS |
-| dc | I +90uA | uA | 95.87 | 95.87 | 0.0019 | max(2 %, 0.2 uA) | PASS |
-| dc | I -90uA | uA | 95.87 | 95.87 | 0.0012 | max(2 %, 0.2 uA) | PASS |
-| dc | I +95uA | uA | 101.2 | 101.2 | 0.002 | max(2 %, 0.2 uA) | PASS |
-| dc | I -95uA | uA | 101.2 | 101.2 | 0.001 | max(2 %, 0.2 uA) | PASS |
-| dc | I +100uA | uA | 106.5 | 106.5 | 0.002 | max(2 %, 0.2 uA) | PASS |
-| dc | I -100uA | uA | 106.5 | 106.5 | 0.001 | max(2 %, 0.2 uA) | PASS |
-| dc | I off | uA | -7.55e-12 | -6.974e-10 | 6.898e-10 | 0.2 uA | PASS |
-| edge | 10-90 % 5uA | ns | 6.739 | 9.27 | -2.531 | 30 % | PASS |
-| edge | 10-90 % 100uA | ns | 6.499 | 7.546 | -1.047 | 30 % | PASS |
-| fft | fundamental | uA | 113.5 | 113.3 | 0.2328 | 2 % | PASS |
-| fft | h3 | dBc | -34.77 | -32.76 | -2.005 | 3.0 dB or both < -40.0 | PASS |
-| fft | h5 | dBc | -44.38 | -40.93 | -3.444 | 3.0 dB or both < -40.0 | PASS |
-| rout | worst Rout | MOhm | 193.6 | 225.2 | -31.57 | 50 % | PASS |
+| dc | I +5uA | uA | 5.327 | 5.326 | 0.00056 | max(2 %, 0.2 uA) | PASS |
+| dc | I -5uA | uA | 5.326 | 5.326 | 0.00046 | max(2 %, 0.2 uA) | PASS |
+| dc | I +10uA | uA | 10.65 | 10.65 | 0.0006 | max(2 %, 0.2 uA) | PASS |
+| dc | I -10uA | uA | 10.65 | 10.65 | 0.0005 | max(2 %, 0.2 uA) | PASS |
+| dc | I +15uA | uA | 15.98 | 15.98 | 0.0006 | max(2 %, 0.2 uA) | PASS |
+| dc | I -15uA | uA | 15.98 | 15.98 | 0.0004 | max(2 %, 0.2 uA) | PASS |
+| dc | I +20uA | uA | 21.3 | 21.3 | 0.0005 | max(2 %, 0.2 uA) | PASS |
+| dc | I -20uA | uA | 21.3 | 21.3 | 0.0004 | max(2 %, 0.2 uA) | PASS |
+| dc | I +25uA | uA | 26.63 | 26.63 | 0.0005 | max(2 %, 0.2 uA) | PASS |
+| dc | I -25uA | uA | 26.63 | 26.63 | 0.0004 | max(2 %, 0.2 uA) | PASS |
+| dc | I +30uA | uA | 31.96 | 31.96 | 0.0005 | max(2 %, 0.2 uA) | PASS |
+| dc | I -30uA | uA | 31.96 | 31.96 | 0.0004 | max(2 %, 0.2 uA) | PASS |
+| dc | I +35uA | uA | 37.28 | 37.28 | 0.0005 | max(2 %, 0.2 uA) | PASS |
+| dc | I -35uA | uA | 37.28 | 37.28 | 0.0003 | max(2 %, 0.2 uA) | PASS |
+| dc | I +40uA | uA | 42.61 | 42.61 | 0.0005 | max(2 %, 0.2 uA) | PASS |
+| dc | I -40uA | uA | 42.61 | 42.61 | 0.0003 | max(2 %, 0.2 uA) | PASS |
+| dc | I +45uA | uA | 47.93 | 47.93 | 0.0005 | max(2 %, 0.2 uA) | PASS |
+| dc | I -45uA | uA | 47.93 | 47.93 | 0.0003 | max(2 %, 0.2 uA) | PASS |
+| dc | I +50uA | uA | 53.26 | 53.26 | 0.0004 | max(2 %, 0.2 uA) | PASS |
+| dc | I -50uA | uA | 53.26 | 53.26 | 0.0002 | max(2 %, 0.2 uA) | PASS |
+| dc | I +55uA | uA | 58.59 | 58.59 | 0.0004 | max(2 %, 0.2 uA) | PASS |
+| dc | I -55uA | uA | 58.59 | 58.59 | 0.0002 | max(2 %, 0.2 uA) | PASS |
+| dc | I +60uA | uA | 63.91 | 63.91 | 0.0004 | max(2 %, 0.2 uA) | PASS |
+| dc | I -60uA | uA | 63.91 | 63.91 | 0.0002 | max(2 %, 0.2 uA) | PASS |
+| dc | I +65uA | uA | 69.24 | 69.24 | 0.0004 | max(2 %, 0.2 uA) | PASS |
+| dc | I -65uA | uA | 69.24 | 69.24 | 0.0002 | max(2 %, 0.2 uA) | PASS |
+| dc | I +70uA | uA | 74.56 | 74.56 | 0.0004 | max(2 %, 0.2 uA) | PASS |
+| dc | I -70uA | uA | 74.56 | 74.56 | 0.0001 | max(2 %, 0.2 uA) | PASS |
+| dc | I +75uA | uA | 79.89 | 79.89 | 0.0003 | max(2 %, 0.2 uA) | PASS |
+| dc | I -75uA | uA | 79.89 | 79.89 | 0.0001 | max(2 %, 0.2 uA) | PASS |
+| dc | I +80uA | uA | 85.21 | 85.21 | 0.0003 | max(2 %, 0.2 uA) | PASS |
+| dc | I -80uA | uA | 85.21 | 85.21 | 0.0001 | max(2 %, 0.2 uA) | PASS |
+| dc | I +85uA | uA | 90.54 | 90.54 | 0.0003 | max(2 %, 0.2 uA) | PASS |
+| dc | I -85uA | uA | 90.54 | 90.54 | 0.0001 | max(2 %, 0.2 uA) | PASS |
+| dc | I +90uA | uA | 95.87 | 95.87 | 0.0003 | max(2 %, 0.2 uA) | PASS |
+| dc | I -90uA | uA | 95.87 | 95.87 | 0 | max(2 %, 0.2 uA) | PASS |
+| dc | I +95uA | uA | 101.2 | 101.2 | 0 | max(2 %, 0.2 uA) | PASS |
+| dc | I -95uA | uA | 101.2 | 101.2 | 0 | max(2 %, 0.2 uA) | PASS |
+| dc | I +100uA | uA | 106.5 | 106.5 | 0 | max(2 %, 0.2 uA) | PASS |
+| dc | I -100uA | uA | 106.5 | 106.5 | 0 | max(2 %, 0.2 uA) | PASS |
+| dc | I off | uA | -7.06e-12 | 2.325e-10 | -2.395e-10 | 0.2 uA | PASS |
+| edge | 10-90 % 5uA | ns | 8.468 | 8.433 | 0.03528 | 30 % | PASS |
+| edge | 10-90 % 100uA | ns | 10.33 | 12.52 | -2.192 | 30 % | PASS |
+| fft | fundamental | uA | 112.9 | 113.4 | -0.4146 | 2 % | PASS |
+| fft | h3 | dBc | -40.34 | -49.19 | 8.845 | 3.0 dB or both < -40.0 | PASS |
+| fft | h5 | dBc | -48.68 | -51.01 | 2.327 | 3.0 dB or both < -40.0 | PASS |
+| rout | worst Rout | MOhm | 330.9 | 357.8 | -26.93 | 50 % | PASS |
 | supply | standby | uA | 8.046 | 8.046 | 0 | 10 % | PASS |
-| supply | supply_ratio | x | 1 | 1 | 9.384e-06 | 0.05 x | PASS |
-| noise | noise 5uA 100kHz | pA/rtHz | 0.5383 | 0.5383 | -9e-06 | 25 % | PASS |
-| noise | noise 100uA 100kHz | pA/rtHz | 7.371 | 7.371 | 1e-05 | 25 % | PASS |
+| supply | supply_ratio | x | 1 | 1 | 5.641e-12 | 0.05 x | PASS |
+| noise | noise 5uA 100kHz | pA/rtHz | 0.5385 | 0.5385 | -8e-06 | 25 % | PASS |
+| noise | noise 100uA 100kHz | pA/rtHz | 7.378 | 7.378 | 0 | 25 % | PASS |
 
 ## Plots
 
