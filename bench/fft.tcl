@@ -63,20 +63,13 @@ proc fftb::samples {file n} {
 # fundamental, not the sample-by-sample difference: the edge samples jitter with the
 # simulator's time steps without the wave being unsettled.
 namespace eval fftb { variable settle_max 0.001 }
-proc fftb::period_fund {s} {
-    set n [llength $s]
-    set re 0.0; set im 0.0; set i 0
-    set w [expr {2 * acos(-1) / $n}]
-    foreach x $s { set re [expr {$re + $x * cos($w * $i)}]; set im [expr {$im + $x * sin($w * $i)}]; incr i }
-    return [expr {2.0 * hypot($re, $im) / $n}]
-}
 proc fftb::unsettled {s periods} {
     set n [expr {[llength $s] / $periods}]
-    set f0 [fftb::period_fund [lrange $s 0 [expr {$n - 1}]]]
+    set f0 [lindex [fft::harmonics [lrange $s 0 [expr {$n - 1}]] 1 1] 0]
     if {$f0 == 0} { return 0.0 }
     set worst 0.0
     for {set k 1} {$k < $periods} {incr k} {
-        set fk [fftb::period_fund [lrange $s [expr {$k * $n}] [expr {($k + 1) * $n - 1}]]]
+        set fk [lindex [fft::harmonics [lrange $s [expr {$k * $n}] [expr {($k + 1) * $n - 1}]] 1 1] 0]
         set worst [expr {max($worst, abs($fk / $f0 - 1))}]
     }
     return $worst
@@ -128,7 +121,7 @@ proc fftb::main {argv} {
             set s [fftb::samples [file join [dict get $o -out] bench fft $cell [string map {/ _} $lab].dat] $np]
             set u [fftb::unsettled $s $per]
             if {$u > $fftb::settle_max} {
-                error [format "%s %s: the analysed periods differ by %.3g %% RMS (at most %.3g %%): not in steady state; raise SETTLE_TIME in stimuli/gen_cases.tcl and run make stimuli" \
+                error [format "%s %s: the fundamental moves by %.3g %% between analysed periods (at most %.3g %%): not in steady state; raise SETTLE_TIME in stimuli/gen_cases.tcl and run make stimuli" \
                            $cell $lab [expr {100 * $u}] [expr {100 * $fftb::settle_max}]]
             }
             lassign [fftb::analyse $s $per] f h3 h5

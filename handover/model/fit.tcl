@@ -167,7 +167,6 @@ proc fit::turnon_charge {pts k t1 t2} {
     }
     set kq [expr {max(0.0, $q / $fin + $t1 + $t2)}]
     set tg [expr {$pk > 0 && $kq > 0 ? $kq / $pk : 1e-9}]
-    # (a turn-on slower than the poles gives q/fin < -(t1+t2): no charge, kq 0)
     list $kq $tg
 }
 # Step-down response of two cascaded poles t1, t2 at time t
@@ -247,7 +246,7 @@ proc fit::main {argv} {
         }
         dict set p t1$ua $t1; dict set p t2$ua $t2
         puts [format "  edge %3d uA: poles %.3g ns and %.3g ns (%s's worst 10-90 %% %.3g ns on a 0.1 ns step)" \
-            $ua [expr {$t1 * 1e9}] [expr {$t2 * 1e9}] [dict get $o -from] [expr {[edge::worst $pts] * 1e9}]]
+            $ua [expr {$t1 * 1e9}] [expr {$t2 * 1e9}] [dict get $o -from] [expr {$worst * 1e9}]]
         foreach pol {p n} k {1 3} {
             lassign [fit::turnon_charge $pts $k $t1 $t2] kq tg
             dict set p kq$pol$ua $kq
