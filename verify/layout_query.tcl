@@ -13,8 +13,10 @@
 #      ring's inner opening);
 #   4. dummies: in every row of the common-centroid source arrays (instances named after
 #      their devices: XMN[NP]<k>B / XMND2 / XDUML = lower array, XMN[NP]<k>A / XMND /
-#      XDUMU = upper array) the leftmost and the rightmost instance are dummies
-#      (XDUML* / XDUMU*), and the reference (XMND2 / XMND) is at the array's centre.
+#      XDUMU = upper array; a stacked unit of layout/lib/stack.tcl is named after both its
+#      devices, XMNN6B_XMNN6A_12, and counts in both arrays) the leftmost and the rightmost
+#      instance are dummies (XDUML* / XDUMU*), and the reference (XMND2 / XMND) is at the
+#      array's centre.
 # Prints one line per check and "LAYOUT-QUERY <cell> PASS|FAIL"; exit 1 on FAIL.
 set root [file dirname [file dirname [file normalize [info script]]]]
 set t0 [::tcl::clock::milliseconds]
@@ -176,7 +178,7 @@ if {[catch {
     set found 0
     foreach c $cells {
         set m [q_readmag $c]
-        foreach {arr pat ref dum} {lower {^(XMN[NP]\d+B|XMND2|XDUML\d+)_} XMND2 XDUML upper {^(XMN[NP]\d+A|XMND|XDUMU\d+)_} XMND XDUMU} {
+        foreach {arr pat ref dum} {lower {(?:^|_)(XMN[NP]\d+B|XMND2|XDUML\d+)_} XMND2 XDUML upper {(?:^|_)(XMN[NP]\d+A|XMND|XDUMU\d+)_} XMND XDUMU} {
             set rows [dict create]
             set refx ""
             foreach u [dict get $m uses] {
@@ -192,7 +194,7 @@ if {[catch {
             dict for {y row} $rows {
                 set row [lsort -real -index 1 $row]
                 set l [lindex $row 0 0]; set r [lindex $row end 0]
-                if {![string match ${dum}* $l] || ![string match ${dum}* $r]} { lappend bad "row y=$y: ends $l $r" }
+                if {![regexp "(^|_)${dum}\\d+_" $l] || ![regexp "(^|_)${dum}\\d+_" $r]} { lappend bad "row y=$y: ends $l $r" }
                 set x1 [expr {min($x1, [lindex $row 0 1])}]; set x2 [expr {max($x2, [lindex $row end 2])}]
             }
             q_report [expr {![llength $bad]}] "$c: $arr array, [dict size $rows] rows, a $dum* dummy at both ends of every row[expr {[llength $bad] ? ": [join $bad {; }]" : ""}]"

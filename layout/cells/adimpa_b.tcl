@@ -71,10 +71,13 @@ if {[catch {
         if {[regexp {^XMNN(\d+)A$} [dict get $d name] -> k]} { lappend ks $k }
     }
     # ---------------- bridge region
-    set low [layout::cc_array $sub XMND2 [layout::bridge_order [dict get $roles lower]] 9 9 \
-                 [lsort -dictionary [dict get $roles dummies_l]]]
-    set upp [layout::cc_array $sub XMND [layout::bridge_order [dict get $roles upper]] 3 27 \
-                 [lsort -dictionary [dict get $roles dummies_u]]]
+    # one array of stacked units (layout/lib/stack.tcl): lower finger, tap, upper finger
+    set pairs [lmap n [layout::bridge_order [dict get $roles lower]] { list $n [string range $n 0 end-1]A }]
+    set dl [lsort -dictionary [dict get $roles dummies_l]]
+    set du [lsort -dictionary [dict get $roles dummies_u]]
+    if {[llength $dl] != [llength $du]} { error "adimpa_b: [llength $dl] XDUML but [llength $du] XDUMU (one pair per row end)" }
+    set low [layout::stack_array $sub $pairs {XMND2 XMND} 9 9 [lmap a $dl b $du {list $a $b}] 4]
+    set upp {}
     set nf {apply {{sub n} {expr {int(round([dict get [layout::device $sub $n] nf]))}}}}
     # NMOS cascodes: all fingers of one output in one tile (shared OUTN / OUTP)
     set cnn {}; set cnp {}; set tgn {}; set tgp {}; set dmn {}
@@ -134,7 +137,7 @@ if {[catch {
     set prows [concat [layout::pack_rows $pprow 150] [layout::pack_rows $pnrow 150] [layout::pack_rows $prow2 150]]
     set pnames {}
     foreach row $prows { foreach t $row { lappend pnames {*}[dict get $t devices] } }
-    set pblk [region adimpa_b__pmos $prows [outer_nets $sub $pnames] -pitch 0.5 -track_w 0.26 -margin 0.4]
+    set pblk [region adimpa_b__pmos $prows [outer_nets $sub $pnames] -pitch 0.4 -track_w 0.26 -margin 0.4]
     # ---------------- bias region
     set vin [layout::subcell_tile bias_vin]
     dict set vin devices XBIAS
@@ -163,26 +166,39 @@ if {[catch {
     set inames {}
     foreach t [concat $bi0 $bi1] { lappend inames {*}[dict get $t devices] }
     set iports [outer_nets $sub $inames]
-    set bias [region adimpa_b__bias [list $bi1 $bi0] $iports -pitch 0.5 -track_w 0.26 -margin 0.4]
+    set bias [region adimpa_b__bias [list $bi1 $bi0] $iports -pitch 0.4 -track_w 0.26 -margin 0.4]
     # ---------------- bridge region: arrays, cascode row, dummies row, PMOS block + bias
     set brows [concat $low $upp [list $crow] $tgrows [list $dmn [list [dict get $pblk tile] [dict get $bias tile]]]]
     set bnames [concat $pnames $inames]
     foreach row [concat $low $upp [list $crow] $tgrows [list $dmn]] { foreach t $row { lappend bnames {*}[dict get $t devices] } }
     set bports [outer_nets $sub $bnames]
-    set bridge [region adimpa_b__bridge $brows $bports -align center -pitch 0.5 -track_w 0.26 -margin 0.4]
-    # ---------------- MiM caps over the bridge
-    set bcell adimpa_b__bridgecap
-    cellname create $bcell
-    load $bcell
-    set bt [dict get $bridge tile]
+    set bridge [region adimpa_b__bridge $brows $bports -align center -pitch 0.4 -track_w 0.26 -margin 0.4]
+    # ---------------- top: the bridge, the MiM caps over its PMOS block, pins on top
     getcell adimpa_b__bridge child 0 0 parent 0 0
     identify bridge
+    select clear
+    set bt [dict get $bridge tile]
     lassign [dict get $bt bbox] - - bw bh
-    set pinx {}
-    foreach t [dict get $bt terms] { lappend pinx [lindex $t 1] }
-    set terms [dict get $bt terms]
+    set bpins [dict create]
+    foreach p [dict get $bridge built pins] { lassign $p net - x; dict set bpins $net $x }
+    # the caps' plates come up out of the bridge to via stacks at yv, then on m2 risers
+    # to one m3 track per net, which runs to the net's bridge pin (via2 onto its m2)
+    set yv [layout::grid [expr {$bh + 0.8}]]
+    set capnets {}
+    foreach c {XCFN XCFP XCVN} { foreach n [lrange [dict get [layout::device $sub $c] nets] 0 1] { if {$n ni $capnets} { lappend capnets $n } } }
+    set tracky [dict create]
+    set k 0
+    foreach n $capnets {
+        if {![dict exists $bpins $n]} { error "adimpa_b__bridge has no pin for cap net $n" }
+        dict set tracky $n [layout::grid [expr {$yv + 1.0 + 0.8 * $k}]]
+        incr k
+    }
+    set ytop [layout::grid [expr {$yv + 1.0 + 0.8 * ($k - 1) + 0.6}]]
+    set pinx [dict values $bpins]
     set x 6.0
     set capdevs {}
+    set reach [dict create]   ;# net -> x of its risers and pin
+    dict for {n px} $bpins { dict lappend reach $n $px }
     foreach c {XCFN XCFP XCVN} {
         set d [layout::device $sub $c]
         lassign [layout::gencell sky130_fd_pr__cap_mim_m3_1 w [dict get $d w] l [dict get $d l] \
@@ -190,8 +206,7 @@ if {[catch {
         lassign [dict get $d nets] ntop nbot
         lassign [lindex [dict get $r mimcap] 0] cx1 cy1 cx2 cy2
         lassign [layout::bbox_of [dict get $r metal3]] px1 py1 px2 py2
-        set yv [layout::grid [expr {$bh + 0.8}]]
-        # slide right until both pads are 1 um clear of every bridge pin
+        # slide right until both risers are 1 um clear of every bridge pin
         while 1 {
             set ox [layout::grid [expr {$x - $px1}]]
             set xt [expr {$ox + $cx1 + 1.0}]
@@ -205,28 +220,47 @@ if {[catch {
         getcell $cell child 0 0 parent [layout::i $ox] [layout::i $oy]
         identify cap_$c
         select clear
-        # top plate: met4 finger up out of the cap, via3 + via2 to a met2 pad
+        # top plate: met4 finger up out of the cap, via3 + via2 onto the m2 riser
         layout::rect m4 [expr {$xt - 0.3}] [expr {$oy + $cy2 - 1.0}] [expr {$xt + 0.3}] [expr {$yv + 0.3}]
         layout::rect m3 [expr {$xt - 0.3}] [expr {$yv - 0.3}] [expr {$xt + 0.3}] [expr {$yv + 0.3}]
         layout::via3 $xt $yv
         layout::via2 $xt $yv
-        # bottom plate: met3 strip up from the plate, via2 to a met2 pad
+        # bottom plate: met3 strip up from the plate, via2 onto the m2 riser
         layout::rect m3 [expr {$xb - 0.3}] [expr {$oy + $py2 - 0.5}] [expr {$xb + 0.3}] [expr {$yv + 0.3}]
         layout::via2 $xb $yv
-        lappend terms [list $ntop $xt $yv up m2] [list $nbot $xb $yv up m2]
+        foreach {xr n} [list $xt $ntop $xb $nbot] {
+            set yt [dict get $tracky $n]
+            layout::vwire m2 $xr $yv $yt 0.3
+            layout::via2 $xr $yt
+            dict lappend reach $n $xr
+        }
         lappend capdevs $c
         set x [expr {$ox + $px2 + 3.0}]
     }
     if {$x > $bw} { error "MiM caps need [format %.1f $x] um, the bridge is [format %.1f $bw] wide" }
-    load adimpa_b
-    set ctile [dict create cell $bcell bbox [list 0 0 $bw [expr {$yv + 0.5}]] terms $terms extra {} \
-                   devices $capdevs kind sub]
-    # ---------------- top
-    set r [layout::rows_build [list [list $ctile]] -ports [dict get $sub ports] -pitch 0.5 -track_w 0.26 -margin 0.4]
+    # one m3 track per cap net from its leftmost to its rightmost riser or pin
+    dict for {n yt} $tracky {
+        set xs [dict get $reach $n]
+        set xs [lsort -real $xs]
+        layout::hwire m3 $yt [lindex $xs 0] [lindex $xs end] 0.3
+        set px [dict get $bpins $n]
+        layout::vwire m2 $px [expr {$bh - 0.5}] $yt 0.3
+        layout::via2 $px $yt
+    }
+    # ports: the bridge's top pins carried on m2 to the cell's top edge
+    set pins {}
+    foreach p [dict get $sub ports] {
+        if {![dict exists $bpins $p]} { error "adimpa_b__bridge has no pin for port $p" }
+        set px [dict get $bpins $p]
+        layout::rect m2 [expr {$px - 0.15}] [expr {$bh - 0.5}] [expr {$px + 0.15}] $ytop
+        layout::pin $p m2 [expr {$px - 0.15}] [expr {$ytop - 1.0}] [expr {$px + 0.15}] $ytop inout [layout::pin_use $p VSS]
+        lappend pins [list $p top $px $ytop]
+    }
+    set r [dict create pins $pins bbox [list 0 0 $bw $ytop]]
     foreach c {guard_adimpa_b__bridge guard_adimpa_b__bias guard_adimpa_b__pmos} { writeall force $c }
     set tiles {}
     foreach row [concat $low $upp [list $crow] $tgrows [list $dmn] $prows] { lappend tiles {*}$row }
-    lappend tiles {*}$bi0 {*}$bi1 $ctile
+    lappend tiles {*}$bi0 {*}$bi1 [dict create devices $capdevs]
     dict set r tiles $tiles
     layout::bridge_finish $sub $r
 } err]} {

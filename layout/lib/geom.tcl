@@ -8,6 +8,7 @@
 #   layout::setbox x1 y1 x2 y2    set the box (microns, any corner order)
 #   layout::rect layer x1 y1 x2 y2
 #   layout::hwire layer y x1 x2 w / vwire layer x y1 y2 w   centre-line wires
+#   layout::via1h x y             via1 with both pads along x (tight track pitch)
 #   layout::mcon x y / via1 x y / via2 x y / via3 x y      one minimum via, centred,
 #                                 with the kit's metal enclosures (sky130::*_draw)
 #   layout::textlabel text layer x1 y1 x2 y2          label on paint
@@ -63,6 +64,13 @@ proc layout::vwire {layer x y1 y2 w} {
 proc layout::viabox {x y s} {
     set h [expr {$s / 2.0}]
     setbox [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+# via1 whose m1 and m2 pads both run along x (0.36 x 0.26): for rows of vias on
+# horizontal tracks closer than the kit pad's 0.36 height allows
+proc layout::via1h {x y} {
+    viabox $x $y 0.26; paint via1
+    rect m1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    rect m2 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
 }
 proc layout::mcon {x y} { viabox $x $y 0.17; sky130::mcon_draw }
 proc layout::via1 {x y} { viabox $x $y 0.26; sky130::via1_draw }

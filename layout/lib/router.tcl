@@ -131,6 +131,7 @@ proc layout::rows_build {rows args} {
         dict for {n x} $risers { lappend bad [list [expr {$x - $riser_sep}] [expr {$x + $riser_sep}]] }
         set x [free_point $bad 0 [expr {$xp - 0.6}] $target]
         if {$x eq ""} {
+            if {[info exists ::env(LAYOUT_DEBUG)]} { puts "ROUTE [dict get $o -name]: riser $net (channels $clo..$chi) left of the tiles" }
             set x [grid $leftx]
             set leftx [expr {$leftx - $riser_sep}]
         }
@@ -181,7 +182,9 @@ proc layout::rows_build {rows args} {
         set nets [lsort -command [list apply {{span c a b} {
             set d [expr {[lindex [dict get $span "$c $a"] 0] - [lindex [dict get $span "$c $b"] 0]}]
             expr {$d < 0 ? -1 : ($d > 0 ? 1 : [string compare $a $b])}}} $span $c] $nets]
-        set assign [assign_tracks $nets $span $c $below $span_sep]
+        # below pitch 0.5 the via1 m2 pads (0.36 tall) of two close stubs on adjacent
+        # tracks are nearer than met2's 0.14 spacing: keep one track between them
+        set assign [assign_tracks $nets $span $c $below $span_sep [expr {$pitch < 0.5 ? 2 : 1}]]
         dict for {net idx} $assign { dict set trackidx "$c $net" $idx }
         set n 0
         dict for {net idx} $assign { set n [expr {max($n, $idx + 1)}] }
@@ -217,6 +220,12 @@ proc layout::rows_build {rows args} {
         }
     }
     set ytop_rel $y
+    if {[info exists ::env(LAYOUT_DEBUG)]} {
+        puts "ROUTE [dict get $o -name]: tracks per channel $ntracks"
+        set hs {}
+        foreach r $rowy { lappend hs [format %.1f $r] }
+        puts "ROUTE [dict get $o -name]: row y $hs top [format %.1f $y] xtiles [format %.1f $xtiles] left risers [format %.1f $xleft]"
+    }
     # ---- I. draw, shifted so the ring's outer corner is at (0, 0)
     set dx [grid [expr {$ring_w + $ring_gap - $xleft}]]
     set dy [grid [expr {$ring_w + $ring_gap}]]
@@ -285,9 +294,11 @@ proc layout::rows_build {rows args} {
     foreach p $ports {
         if {[dict get $side $p] ne "right"} continue
         set yt [expr {[dict get $tracky "[dict get $rightc $p] $p"] + $dy}]
-        via1 [expr {$xp + $dx}] $yt
-        rect m2 [expr {$xp + $dx - 0.13}] [expr {$yt - 0.15}] $xright [expr {$yt + 0.15}]
-        pin $p m2 [expr {$xright - [dict get $o -pin_len]}] [expr {$yt - 0.15}] $xright [expr {$yt + 0.15}] inout [pin_use $p $ringnet]
+        via1h [expr {$xp + $dx}] $yt
+        # m2 runs of neighbouring tracks keep met2's 0.14 spacing at any pitch
+        set hw [expr {min(0.15, [grid [expr {($pitch - 0.14) / 2.0}]])}]
+        rect m2 [expr {$xp + $dx - 0.13}] [expr {$yt - $hw}] $xright [expr {$yt + $hw}]
+        pin $p m2 [expr {$xright - [dict get $o -pin_len]}] [expr {$yt - $hw}] $xright [expr {$yt + $hw}] inout [pin_use $p $ringnet]
         lappend pins [list $p right $xright $yt]
     }
     set ring [guard_ring [dict get $o -name] [dict get $o -ring_kind] 0 0 $xright $ytop $ring_w]
@@ -420,7 +431,7 @@ proc layout::free_point {bad lo hi target} {
 }
 
 # Left-edge track packing with order constraints: every net below its `below` list.
-proc layout::assign_tracks {nets span c below sep} {
+proc layout::assign_tracks {nets span c below sep {step 1}} {
     set indeg [dict create]
     foreach n $nets { dict set indeg $n 0 }
     set above [dict create]
@@ -439,7 +450,7 @@ proc layout::assign_tracks {nets span c below sep} {
         set left [lsearch -all -inline -not -exact $left $pick]
         set min 0
         if {[dict exists $above $pick]} {
-            foreach n [dict get $above $pick] { set min [expr {max($min, [dict get $assign $n] + 1)}] }
+            foreach n [dict get $above $pick] { set min [expr {max($min, [dict get $assign $n] + $step)}] }
         }
         lassign [dict get $span "$c $pick"] a b
         for {set t $min} {1} {incr t} {

@@ -156,8 +156,8 @@ XDMNP6 ENBI6 VBNF ENBI6 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_kd*b_wn*nfu*k6*(b_
 * VCN reservoir: the switched cascode gates draw their charge from it
 XCVN VCN VSS sky130_fd_pr__cap_mim_m3_1 W={b_cvw} L={b_cvw}
 * layout dummies (array ends), gates and S/D tied to the rail
-* one finger at each end of every row of the NMOS source arrays (layout/cells/adimpa_b.tcl,
-* layout::cc_array): 9 rows of the lower (L=b_lnl) array, 3 rows of the upper (L=b_lnu) array.
+* one stacked pair (XDUMLk under XDUMUk) at each end of every row of the NMOS source
+* array (layout/cells/adimpa_b.tcl, layout::stack_array): 9 rows, 18 pairs.
 * They carry no current.
 XDUML1 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnl}
 XDUML2 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnl}
@@ -183,4 +183,16 @@ XDUMU3 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnu}
 XDUMU4 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnu}
 XDUMU5 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnu}
 XDUMU6 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnu}
+XDUMU7 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnu}
+XDUMU8 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnu}
+XDUMU9 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnu}
+XDUMU10 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnu}
+XDUMU11 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnu}
+XDUMU12 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnu}
+XDUMU13 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnu}
+XDUMU14 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnu}
+XDUMU15 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnu}
+XDUMU16 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnu}
+XDUMU17 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnu}
+XDUMU18 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnu}
 .ends adimpa_b
