@@ -24,20 +24,25 @@
 source [file join [file dirname [file normalize [info script]]] .. lib all.tcl]
 
 # A region: rows built into their own cell NAME (ring guard_NAME), all pins on top.
-proc region {name rows ports args} {
+proc region {name rows ports sides args} {
     set save $layout::top
     cellname create $name
     load $name
     set layout::top $name
     set pins {}
-    foreach p $ports { lappend pins $p top }
+    foreach p $ports { lappend pins $p [expr {[dict exists $sides $p] ? [dict get $sides $p] : "top"}] }
     set r [layout::rows_build $rows -ports $ports -pins $pins -name $name {*}$args]
     load $save
     set layout::top $save
     set terms {}
     foreach p [dict get $r pins] {
         lassign $p net side x y
-        lappend terms [list $net $x [expr {$y - 0.5}] up m2]
+        switch -- $side {
+            top    { lappend terms [list $net $x [expr {$y - 0.5}] up m2] }
+            bottom { lappend terms [list $net $x [expr {$y + 0.5}] down m2] }
+            default { # a right pin: the parent carries it from the edge
+            }
+        }
     }
     return [dict create built $r tile [dict create cell $name bbox [dict get $r bbox] \
         terms $terms extra {} devices {} kind sub]]
@@ -61,6 +66,8 @@ proc outer_nets {sub names} {
     return [lsort $r]
 }
 
+# the switch region's packing width (um)
+set SW_WIDTH 120
 if {[catch {
     layout::begin adimpa_b
     foreach f [glob -nocomplain guard_adimpa_b__*.mag] { file delete $f }
@@ -70,75 +77,38 @@ if {[catch {
     foreach d [dict get $sub devices] {
         if {[regexp {^XMNN(\d+)A$} [dict get $d name] -> k]} { lappend ks $k }
     }
-    # ---------------- bridge region
-    # one array of stacked units (layout/lib/stack.tcl): lower finger, tap, upper finger
+    set nf {apply {{sub n} {expr {int(round([dict get [layout::device $sub $n] nf]))}}}}
+    # ---------------- source array: stacked units (layout/lib/stack.tcl), 9 x 9 common
+    # centroid about the reference pair XMND2/XMND, a dummy pair at each row end
     set pairs [lmap n [layout::bridge_order [dict get $roles lower]] { list $n [string range $n 0 end-1]A }]
     set dl [lsort -dictionary [dict get $roles dummies_l]]
     set du [lsort -dictionary [dict get $roles dummies_u]]
     if {[llength $dl] != [llength $du]} { error "adimpa_b: [llength $dl] XDUML but [llength $du] XDUMU (one pair per row end)" }
     set low [layout::stack_array $sub $pairs {XMND2 XMND} 9 9 [lmap a $dl b $du {list $a $b}] 4]
-    set upp {}
-    set nf {apply {{sub n} {expr {int(round([dict get [layout::device $sub $n] nf]))}}}}
-    # NMOS cascodes: all fingers of one output in one tile (shared OUTN / OUTP)
-    set cnn {}; set cnp {}; set tgn {}; set tgp {}; set dmn {}
+    # array tiles get instance names after their devices (XDUML3_XDUMU3_1, XMNN6B_XMNN6A_12):
+    # verify/layout_query.tcl finds the dummies and the reference by them
+    set i 0
+    set low [lmap row $low { lmap t $row { dict set t inst "[join [dict get $t devices] _]_[incr i]"; set t } }]
+    set awidth 0.0
+    foreach row $low { set awidth [expr {max($awidth, [layout::row_width $row 2.0])}] }
+    # ---------------- switch region (own ring): the logic, the NMOS cascodes (split in
+    # tiles of one output each), the cascode-gate switches and the charge-balance caps
+    set cnn {}; set cnp {}; set tg {}; set dmn {}
     foreach k $ks {
         lappend cnn {*}[lrepeat [{*}$nf $sub XCNN$k] XCNN$k]
         lappend cnp {*}[lrepeat [{*}$nf $sub XCNP$k] XCNP$k]
         # per weight: the short pull-downs g -XTD- VSS -XTD- g', the long PMOS switches g -XTP- VCN -XTP- g'
-        lappend tgn [layout::mos_tile $sub [list XTDNN$k XTDNP$k]]
-        lappend tgp [layout::mos_tile $sub [list XTPNN$k XTPNP$k]]
+        lappend tg [layout::mos_tile $sub [list XTDNN$k XTDNP$k]] [layout::mos_tile $sub [list XTPNN$k XTPNP$k]]
         lappend dmn [layout::mos_tile $sub [list XDMNN$k]] [layout::mos_tile $sub [list XDMNP$k]]
     }
-    set crow [list [layout::mos_tile $sub $cnn] [layout::mos_tile $sub $cnp]]
-    # the gate drivers in rows of their own above the cascodes (the array's width)
-    set tgrows [layout::pack_rows [concat $tgn $tgp] 290]
-    # PMOS sources: PP row round XMPD, PN row round XMPC (heaviest outermost)
-    set pprow {}; set pnrow {}
-    set desc [lsort -integer -decreasing -unique $ks]
-    set order {}
-    foreach k [lsort -integer -decreasing $ks] { lappend order $k }
-    set left {}; set right {}; set i 0
-    foreach k $order { if {$i % 2 == 0} { lappend left $k } else { set right [linsert $right 0 $k] }; incr i }
-    set mk {apply {{sub p} {layout::mos_tile $sub [lrepeat [expr {int(round([dict get [layout::device $sub $p] nf]))}] $p] -gates down}}}
-    foreach k $left  { lappend pprow [{*}$mk $sub XMPP$k]; lappend pnrow [{*}$mk $sub XMPN$k] }
-    lappend pprow [layout::mos_tile $sub XMPD -gates down]
-    lappend pnrow [layout::mos_tile $sub XMPC -gates down]
-    foreach k [lreverse $right] { lappend pprow [{*}$mk $sub XMPP$k]; lappend pnrow [{*}$mk $sub XMPN$k] }
-    # PMOS cascodes (shared OUTP / OUTN), rail switches (shared VDD), reference switches
-    set cpp {}; set cpn {}; set sw {}
-    foreach k $ks {
-        lappend cpp {*}[lrepeat [{*}$nf $sub XCPP$k] XCPP$k]
-        lappend cpn {*}[lrepeat [{*}$nf $sub XCPN$k] XCPN$k]
-    }
-    # one rail-switch finger = the reference switch XSPD's W: W(XSPPk) / W(XSPD) fingers
-    set wu [dict get [layout::device $sub XSPD] w]
-    foreach k $ks {
-        foreach s [list XSPP$k XSPN$k] {
-            lappend sw {*}[lrepeat [expr {int(round([dict get [layout::device $sub $s] w] / $wu))}] $s]
-        }
-    }
-    set logic [layout::subcell_tile adimpa_logic]
+    # the logic upside down on top: its code inputs face the region's top edge (pins to the
+    # bridge's right edge), its enables face the switches below
+    set logic [layout::orient_tile [layout::subcell_tile adimpa_logic] v]
     dict set logic devices XLOG
-    set prow2 [list [layout::mos_tile $sub $cpp -gates down] [layout::mos_tile $sub $cpn -gates down] \
-                   [layout::mos_tile $sub $sw -gates down] [layout::mos_tile $sub {XSPD XSPC} -gates down]]
-    # the logic sits in the cascode row, next to the gates it drives
-    set crow [linsert $crow 0 $logic]
-    # array tiles get instance names after their devices (XDUML3_0, XMNN6B_12, ...):
-    # verify/layout_query.tcl finds the dummies and the reference by them
-    set i 0
-    foreach arr {low upp} {
-        set rows {}
-        foreach row [set $arr] {
-            lappend rows [lmap t $row { dict set t inst "[join [dict get $t devices] _]_[incr i]"; set t }]
-        }
-        set $arr $rows
-    }
-    # ---------------- PMOS block (own ring): sources, cascodes, switches
-    set prows [concat [layout::pack_rows $pprow 150] [layout::pack_rows $pnrow 150] [layout::pack_rows $prow2 150]]
-    set pnames {}
-    foreach row $prows { foreach t $row { lappend pnames {*}[dict get $t devices] } }
-    set pblk [region adimpa_b__pmos $prows [outer_nets $sub $pnames] -pitch 0.4 -track_w 0.26 -margin 0.4]
-    # ---------------- bias region
+    set swtiles [concat [list [layout::mos_tile $sub $cnn] [layout::mos_tile $sub $cnp]] $tg $dmn]
+    set swrows [concat [layout::pack_rows $swtiles $::SW_WIDTH] [list [list $logic]]]
+    # ---------------- bias region (own ring): bias_vin, the RC filter resistors (lying
+    # down), the cascode-bias diodes and their feeds
     set vin [layout::subcell_tile bias_vin]
     dict set vin devices XBIAS
     # the subcell's pin names -> the instance's nets (bias_vin ISNK is VBP here)
@@ -159,28 +129,76 @@ if {[catch {
         lappend devs $d
     }
     dict set sub2 devices $devs
-    set bi0 [list $vin [layout::res_tile $sub {XRFN} -ends bottom] [layout::res_tile $sub {XRFP} -ends bottom]]
-    set bi1 [list [layout::mos_tile $sub {XMCN XMCN2}] [layout::mos_tile $sub {XMNV2}] \
-                 [layout::mos_tile $sub {XMNV}] [layout::mos_tile $sub2 {XMPV}] \
-                 [layout::mos_tile $sub {XSPV}] [layout::mos_tile $sub {XMCP}]]
-    set inames {}
-    foreach t [concat $bi0 $bi1] { lappend inames {*}[dict get $t devices] }
-    set iports [outer_nets $sub $inames]
-    set bias [region adimpa_b__bias [list $bi1 $bi0] $iports -pitch 0.4 -track_w 0.26 -margin 0.4]
-    # ---------------- bridge region: arrays, cascode row, dummies row, PMOS block + bias
-    set brows [concat $low $upp [list $crow] $tgrows [list $dmn [list [dict get $pblk tile] [dict get $bias tile]]]]
-    set bnames [concat $pnames $inames]
-    foreach row [concat $low $upp [list $crow] $tgrows [list $dmn]] { foreach t $row { lappend bnames {*}[dict get $t devices] } }
+    set bitiles [list [layout::rotate_tile [layout::res_tile $sub {XRFN} -ends bottom]] \
+                     [layout::rotate_tile [layout::res_tile $sub {XRFP} -ends bottom]] \
+                     [layout::mos_tile $sub {XMCN XMCN2}] [layout::mos_tile $sub {XMNV2}] \
+                     [layout::mos_tile $sub {XMNV}] [layout::mos_tile $sub2 {XMPV}] \
+                     [layout::mos_tile $sub {XSPV}] [layout::mos_tile $sub {XMCP}]]
+    set birows [concat [list [list $vin]] [layout::pack_rows $bitiles [layout::tile_width $vin]]]
+    # ---------------- PMOS region (own ring): sources round their references, cascodes,
+    # rail and reference switches, packed to the array's width
+    set pprow {}; set pnrow {}
+    set left {}; set right {}; set i 0
+    foreach k [lsort -integer -decreasing $ks] { if {$i % 2 == 0} { lappend left $k } else { set right [linsert $right 0 $k] }; incr i }
+    set mk {apply {{sub p} {layout::mos_tile $sub [lrepeat [expr {int(round([dict get [layout::device $sub $p] nf]))}] $p] -gates down}}}
+    foreach k $left  { lappend pprow [{*}$mk $sub XMPP$k]; lappend pnrow [{*}$mk $sub XMPN$k] }
+    lappend pprow [layout::mos_tile $sub XMPD -gates down]
+    lappend pnrow [layout::mos_tile $sub XMPC -gates down]
+    foreach k [lreverse $right] { lappend pprow [{*}$mk $sub XMPP$k]; lappend pnrow [{*}$mk $sub XMPN$k] }
+    set cpp {}; set cpn {}; set sw {}
+    foreach k $ks {
+        lappend cpp {*}[lrepeat [{*}$nf $sub XCPP$k] XCPP$k]
+        lappend cpn {*}[lrepeat [{*}$nf $sub XCPN$k] XCPN$k]
+    }
+    # one rail-switch finger = the reference switch XSPD's W: W(XSPPk) / W(XSPD) fingers
+    set wu [dict get [layout::device $sub XSPD] w]
+    foreach k $ks {
+        foreach s [list XSPP$k XSPN$k] {
+            lappend sw {*}[lrepeat [expr {int(round([dict get [layout::device $sub $s] w] / $wu))}] $s]
+        }
+    }
+    set prow2 [list [layout::mos_tile $sub $cpp -gates down] [layout::mos_tile $sub $cpn -gates down] \
+                   [layout::mos_tile $sub $sw -gates down] [layout::mos_tile $sub {XSPD XSPC} -gates down]]
+    set prows [concat [layout::pack_rows $pprow $awidth] [layout::pack_rows $pnrow $awidth] [layout::pack_rows $prow2 $awidth]]
+    # ---------------- the regions; a region's pin faces the rows that use its net
+    set names {}
+    foreach reg {sw bi p} rows [list $swrows $birows $prows] {
+        set n {}
+        foreach row $rows { foreach t $row { lappend n {*}[dict get $t devices] } }
+        dict set names $reg $n
+    }
+    set lownames {}
+    foreach row $low { foreach t $row { lappend lownames {*}[dict get $t devices] } }
+    set below [outer_nets $sub $lownames]
+    # (VSS: the rings join every channel's VSS tracks, so any side will do: top keeps it
+    # out of the crowded channel above the array)
+    set side {apply {{nets below} { set d [dict create]; foreach n $nets { dict set d $n [expr {$n in $below && $n ne "VSS" ? "bottom" : "top"}] }; set d }}}
+    set swn [outer_nets $sub [dict get $names sw]]
+    set swr [region adimpa_b__sw $swrows $swn [{*}$side $swn $below] -pitch 0.4 -track_w 0.26 -margin 0.4]
+    set bin [outer_nets $sub [dict get $names bi]]
+    set bias [region adimpa_b__bias $birows $bin [{*}$side $bin $below] -pitch 0.4 -track_w 0.26 -margin 0.4]
+    set pn [outer_nets $sub [dict get $names p]]
+    set pblk [region adimpa_b__pmos $prows $pn [{*}$side $pn $pn] -pitch 0.4 -track_w 0.26 -margin 0.4]
+    # ---------------- bridge region: the array, switches + bias, the PMOS region on top;
+    # pins: supplies and the MiM cap nets on top (the caps sit above), the rest on the right
+    set brows [concat $low [list [list [dict get $swr tile] [dict get $bias tile]] [list [dict get $pblk tile]]]]
+    set bnames [concat $lownames {*}[dict values $names]]
     set bports [outer_nets $sub $bnames]
-    set bridge [region adimpa_b__bridge $brows $bports -align center -pitch 0.4 -track_w 0.26 -margin 0.4]
+    set bpins {}
+    foreach n $bports { lappend bpins $n [expr {$n in {VDD VSS VBNF VBPF VCN} ? "top" : "right"}] }
+    set bridge [region adimpa_b__bridge $brows $bports $bpins -align center -pitch 0.4 -track_w 0.26 -margin 0.4]
     # ---------------- top: the bridge, the MiM caps over its PMOS block, pins on top
     getcell adimpa_b__bridge child 0 0 parent 0 0
     identify bridge
     select clear
     set bt [dict get $bridge tile]
     lassign [dict get $bt bbox] - - bw bh
-    set bpins [dict create]
-    foreach p [dict get $bridge built pins] { lassign $p net - x; dict set bpins $net $x }
+    set bpins [dict create]   ;# top pins: net -> x
+    set rpins [dict create]   ;# right pins: net -> y
+    foreach p [dict get $bridge built pins] {
+        lassign $p net side x y
+        if {$side eq "top"} { dict set bpins $net $x } else { dict set rpins $net $y }
+    }
     # the caps' plates come up out of the bridge to via stacks at yv, then on m2 risers
     # to one m3 track per net, which runs to the net's bridge pin (via2 onto its m2)
     set yv [layout::grid [expr {$bh + 0.8}]]
@@ -247,9 +265,16 @@ if {[catch {
         layout::vwire m2 $px [expr {$bh - 0.5}] $yt 0.3
         layout::via2 $px $yt
     }
-    # ports: the bridge's top pins carried on m2 to the cell's top edge
+    # ports: the bridge's top pins carried on m2 to the cell's top edge; its right-edge
+    # pins are at the cell's edge already (the cap strip lies within the bridge's width)
     set pins {}
     foreach p [dict get $sub ports] {
+        if {[dict exists $rpins $p]} {
+            set py [dict get $rpins $p]
+            layout::pin $p m2 [expr {$bw - 1.0}] [expr {$py - 0.13}] $bw [expr {$py + 0.13}] inout [layout::pin_use $p VSS]
+            lappend pins [list $p right $bw $py]
+            continue
+        }
         if {![dict exists $bpins $p]} { error "adimpa_b__bridge has no pin for port $p" }
         set px [dict get $bpins $p]
         layout::rect m2 [expr {$px - 0.15}] [expr {$bh - 0.5}] [expr {$px + 0.15}] $ytop
@@ -257,10 +282,10 @@ if {[catch {
         lappend pins [list $p top $px $ytop]
     }
     set r [dict create pins $pins bbox [list 0 0 $bw $ytop]]
-    foreach c {guard_adimpa_b__bridge guard_adimpa_b__bias guard_adimpa_b__pmos} { writeall force $c }
+    foreach c {guard_adimpa_b__bridge guard_adimpa_b__bias guard_adimpa_b__pmos guard_adimpa_b__sw} { writeall force $c }
     set tiles {}
-    foreach row [concat $low $upp [list $crow] $tgrows [list $dmn] $prows] { lappend tiles {*}$row }
-    lappend tiles {*}$bi0 {*}$bi1 [dict create devices $capdevs]
+    foreach row [concat $low $swrows $birows $prows] { lappend tiles {*}$row }
+    lappend tiles [dict create devices $capdevs]
     dict set r tiles $tiles
     layout::bridge_finish $sub $r
 } err]} {

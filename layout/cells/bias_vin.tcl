@@ -9,7 +9,7 @@ source [file join [file dirname [file normalize [info script]]] .. lib all.tcl]
 if {[catch {
     layout::begin bias_vin
     set sub [layout::subckt bias_vin]
-    set res  [layout::res_tile $sub {XR1 XR2 XR3 XR4} -ends top]
+    set res  [layout::rotate_tile [layout::res_tile $sub {XR1 XR2 XR3 XR4} -ends top]]
     set cap  [layout::cap_tile $sub XOCC]
     set tail [layout::mos_tile $sub {XOT}]
     set pair [layout::mos_tile $sub {XOIA XOIB XOIB XOIA}]

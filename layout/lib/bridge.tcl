@@ -17,6 +17,7 @@
 #                                       tile (names from `dummies`, 2 per row) at each row end.
 #                                       Returns a list of rows (bottom to top) of tiles.
 #   layout::pack_rows tiles width       tiles into rows no wider than width (in order)
+#   layout::row_width row ?gap?         width of a row of tiles placed gap apart
 #   layout::bridge_devices sub          the rival's devices by role (dict): lower upper
 #                                       (NMOS source halves, by weight), pmos, switches,
 #                                       refs, res, caps, subckts
@@ -283,4 +284,11 @@ proc layout::bridge_cell {cell} {
         puts stderr "ERROR: $cell: $::errorInfo"
         exit 1
     }
+}
+
+# Width of a row of tiles placed with `gap` between them.
+proc layout::row_width {row {gap 2.0}} {
+    set w 0.0
+    foreach t $row { set w [expr {$w + [tile_width $t]}] }
+    return [expr {$w + $gap * max(0, [llength $row] - 1)}]
 }

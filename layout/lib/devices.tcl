@@ -19,6 +19,9 @@
 #   layout::res_tile sub devs ?-ends top|bottom? ?-name N?
 #        devs: resistors forming one series chain, one strip each, joined by met1.
 #   layout::cap_tile sub dev ?-name N?
+#   layout::orient_tile tile 90|v   the tile turned a quarter clockwise (new cell <cell>_cw;
+#        terminals leave up from its upper half, down from its lower half) or mirrored
+#        upside down (<cell>_v; up and down swap); layout::rotate_tile tile = orient 90
 #   layout::place tile x y ?inst?   instance at (x, y) + extra ops; returns the tile
 #        with absolute terms/bbox (keys x y inst added).
 namespace eval layout {
@@ -303,6 +306,68 @@ proc layout::cap_tile {sub name args} {
     lset bb 3 [expr {$yv + 0.5}]
     return [dict create cell $cell bbox $bb terms $terms extra $extra devices [list $name] kind cap]
 }
+
+# A tile turned a quarter clockwise (orient 90: (x, y) -> (y, -x)) or mirrored upside
+# down (orient v: (x, y) -> (x, -y)), as a new cell <cell>_cw / <cell>_v holding the
+# turned instance and the tile's extra ops.  Turned: a terminal in the upper half leaves
+# upwards, one in the lower half downwards (its m2 stub crosses the tile, whose own
+# wiring is li/met1), for long thin devices (resistor strips) that are shorter lying
+# down.  Mirrored: up and down swap (a subcell whose inputs should face the other way).
+proc layout::orient_tile {tile orient} {
+    variable top
+    variable outdir
+    switch -- $orient {
+        90 { set name [dict get $tile cell]_cw; set xf {apply {{x y} {list $y [expr {-$x}]}}} }
+        v  { set name [dict get $tile cell]_v;  set xf {apply {{x y} {list $x [expr {-$y}]}}} }
+        default { error "orient_tile: orientation $orient (90 or v)" }
+    }
+    set rxf [list apply [list {xf x1 y1 x2 y2} {
+        lassign [{*}$xf $x1 $y1] a b; lassign [{*}$xf $x2 $y2] c d
+        list [expr {min($a, $c)}] [expr {min($b, $d)}] [expr {max($a, $c)}] [expr {max($b, $d)}]
+    }] $xf]
+    set save $top
+    if {[lsearch -exact [cellname list allcells] $name] < 0} {
+        cellname create $name
+        load $name
+        getcell [dict get $tile cell] $orient child 0 0 parent 0 0
+        select clear
+        foreach op [dict get $tile extra] {
+            switch -- [lindex $op 0] {
+                rect { lassign $op - layer x1 y1 x2 y2; rect $layer {*}[{*}$rxf $x1 $y1 $x2 $y2] }
+                via1 - via2 - via3 - mcon { lassign $op v vx vy; $v {*}[{*}$xf $vx $vy] }
+                default { error "orient_tile: unknown tile op $op" }
+            }
+        }
+        load $save
+        set sv [pwd]; cd $outdir; writeall force $name; cd $sv
+    }
+    set bb [{*}$rxf {*}[dict get $tile bbox]]
+    dict set tile cell $name
+    dict set tile extra {}
+    dict set tile bbox $bb
+    set ym [expr {([lindex $bb 1] + [lindex $bb 3]) / 2.0}]
+    set terms [lmap t [dict get $tile terms] {
+        lassign $t net x y dir layer
+        lassign [{*}$xf $x $y] x2 y2
+        if {$orient eq "v"} {
+            set dir [expr {$dir eq "up" ? "down" : "up"}]
+        } else {
+            set dir [expr {$y2 > $ym ? "up" : "down"}]
+        }
+        list $net $x2 $y2 $dir $layer
+    }]
+    # two terminals on one column would cross: one must go up, the other down
+    foreach t $terms {
+        foreach u $terms {
+            if {$t ne $u && [lindex $t 3] eq [lindex $u 3] && abs([lindex $t 1] - [lindex $u 1]) < 0.5} {
+                error "orient_tile [dict get $tile cell]: terminals [lindex $t 0] and [lindex $u 0] share a column and a side"
+            }
+        }
+    }
+    dict set tile terms $terms
+    return $tile
+}
+proc layout::rotate_tile {tile} { return [orient_tile $tile 90] }
 
 # Place a tile with its origin at (x, y); draw its extra ops; return it in absolute terms.
 proc layout::place {tile x y {inst ""}} {
