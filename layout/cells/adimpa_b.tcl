@@ -66,8 +66,8 @@ proc outer_nets {sub names} {
     return [lsort $r]
 }
 
-# the switch region's packing width (um)
-set SW_WIDTH 120
+# the switch region's packing width: the array's width less the bias region's and this (um)
+set SW_SLACK 14
 if {[catch {
     layout::begin adimpa_b
     foreach f [glob -nocomplain guard_adimpa_b__*.mag] { file delete $f }
@@ -98,15 +98,16 @@ if {[catch {
         lappend cnn {*}[lrepeat [{*}$nf $sub XCNN$k] XCNN$k]
         lappend cnp {*}[lrepeat [{*}$nf $sub XCNP$k] XCNP$k]
         # per weight: the short pull-downs g -XTD- VSS -XTD- g', the long PMOS switches g -XTP- VCN -XTP- g'
-        lappend tg [layout::mos_tile $sub [list XTDNN$k XTDNP$k]] [layout::mos_tile $sub [list XTPNN$k XTPNP$k]]
-        lappend dmn [layout::mos_tile $sub [list XDMNN$k]] [layout::mos_tile $sub [list XDMNP$k]]
+        # one weight's tiles together: its enables stay within a row or two
+        lappend tg [layout::mos_tile $sub [list XTDNN$k XTDNP$k]] [layout::mos_tile $sub [list XTPNN$k XTPNP$k]] \
+            [layout::mos_tile $sub [list XDMNN$k]] [layout::mos_tile $sub [list XDMNP$k]]
     }
     # the logic upside down on top: its code inputs face the region's top edge (pins to the
     # bridge's right edge), its enables face the switches below
     set logic [layout::orient_tile [layout::subcell_tile adimpa_logic] v]
     dict set logic devices XLOG
     set swtiles [concat [list [layout::mos_tile $sub $cnn] [layout::mos_tile $sub $cnp]] $tg $dmn]
-    set swrows [concat [layout::pack_rows $swtiles $::SW_WIDTH] [list [list $logic]]]
+    set swrows [concat [list $swtiles] [list [list $logic]]]   ;# packed below, once the bias region's width is known
     # ---------------- bias region (own ring): bias_vin, the RC filter resistors (lying
     # down), the cascode-bias diodes and their feeds
     set vin [layout::subcell_tile bias_vin]
@@ -140,12 +141,12 @@ if {[catch {
     set pprow {}; set pnrow {}
     set left {}; set right {}; set i 0
     foreach k [lsort -integer -decreasing $ks] { if {$i % 2 == 0} { lappend left $k } else { set right [linsert $right 0 $k] }; incr i }
-    set mk {apply {{sub p} {layout::mos_tile $sub [lrepeat [expr {int(round([dict get [layout::device $sub $p] nf]))}] $p] -gates down}}}
-    foreach k $left  { lappend pprow [{*}$mk $sub XMPP$k]; lappend pnrow [{*}$mk $sub XMPN$k] }
+    set mk {apply {{sub p g} {layout::mos_tile $sub [lrepeat [expr {int(round([dict get [layout::device $sub $p] nf]))}] $p] -gates $g}}}
+    foreach k $left  { lappend pprow [{*}$mk $sub XMPP$k down]; lappend pnrow [{*}$mk $sub XMPN$k down] }
     lappend pprow [layout::mos_tile $sub XMPD -gates down]
     lappend pnrow [layout::mos_tile $sub XMPC -gates down]
-    foreach k [lreverse $right] { lappend pprow [{*}$mk $sub XMPP$k]; lappend pnrow [{*}$mk $sub XMPN$k] }
-    set cpp {}; set cpn {}; set sw {}
+    foreach k [lreverse $right] { lappend pprow [{*}$mk $sub XMPP$k down]; lappend pnrow [{*}$mk $sub XMPN$k down] }
+    set cpp {}; set cpn {}; set swp {}; set swn {}
     foreach k $ks {
         lappend cpp {*}[lrepeat [{*}$nf $sub XCPP$k] XCPP$k]
         lappend cpn {*}[lrepeat [{*}$nf $sub XCPN$k] XCPN$k]
@@ -153,13 +154,19 @@ if {[catch {
     # one rail-switch finger = the reference switch XSPD's W: W(XSPPk) / W(XSPD) fingers
     set wu [dict get [layout::device $sub XSPD] w]
     foreach k $ks {
-        foreach s [list XSPP$k XSPN$k] {
-            lappend sw {*}[lrepeat [expr {int(round([dict get [layout::device $sub $s] w] / $wu))}] $s]
-        }
+        lappend swp {*}[lrepeat [expr {int(round([dict get [layout::device $sub XSPP$k] w] / $wu))}] XSPP$k]
+        lappend swn {*}[lrepeat [expr {int(round([dict get [layout::device $sub XSPN$k] w] / $wu))}] XSPN$k]
     }
-    set prow2 [list [layout::mos_tile $sub $cpp -gates down] [layout::mos_tile $sub $cpn -gates down] \
-                   [layout::mos_tile $sub $sw -gates down] [layout::mos_tile $sub {XSPD XSPC} -gates down]]
-    set prows [concat [layout::pack_rows $pprow $awidth] [layout::pack_rows $pnrow $awidth] [layout::pack_rows $prow2 $awidth]]
+    # rows: PP sources, the switches and cascodes, PN sources, all with their gates down
+    # (a channel then holds one row's contacts and the next row's gates: no stub cycles);
+    # the region is the array's width, so the rows' free ends carry the risers
+    set mid [list [layout::mos_tile $sub $swp -gates down] [layout::mos_tile $sub $cpp -gates down] \
+                 [layout::mos_tile $sub {XSPD XSPC} -gates down] \
+                 [layout::mos_tile $sub $cpn -gates down] [layout::mos_tile $sub $swn -gates down]]
+    set prows [list $pprow $mid $pnrow]
+    foreach row $prows {
+        if {[layout::row_width $row] > $awidth} { error "adimpa_b: a PMOS row is [format %.1f [layout::row_width $row]] um, the array [format %.1f $awidth]" }
+    }
     # ---------------- the regions; a region's pin faces the rows that use its net
     set names {}
     foreach reg {sw bi p} rows [list $swrows $birows $prows] {
@@ -173,119 +180,47 @@ if {[catch {
     # (VSS: the rings join every channel's VSS tracks, so any side will do: top keeps it
     # out of the crowded channel above the array)
     set side {apply {{nets below} { set d [dict create]; foreach n $nets { dict set d $n [expr {$n in $below && $n ne "VSS" ? "bottom" : "top"}] }; set d }}}
-    set swn [outer_nets $sub [dict get $names sw]]
-    set swr [region adimpa_b__sw $swrows $swn [{*}$side $swn $below] -pitch 0.4 -track_w 0.26 -margin 0.4]
     set bin [outer_nets $sub [dict get $names bi]]
     set bias [region adimpa_b__bias $birows $bin [{*}$side $bin $below] -pitch 0.4 -track_w 0.26 -margin 0.4]
+    # the switch region takes the array's width left beside the bias region (less its
+    # ring, margins and a riser allowance)
+    set swrows [concat [layout::pack_rows $swtiles [expr {$awidth - [lindex [dict get $bias tile bbox] 2] - $::SW_SLACK}]] [list [list $logic]]]
+    set swn [outer_nets $sub [dict get $names sw]]
+    set swr [region adimpa_b__sw $swrows $swn [{*}$side $swn $below] -pitch 0.4 -track_w 0.26 -margin 0.4 -ring 0]
     set pn [outer_nets $sub [dict get $names p]]
-    set pblk [region adimpa_b__pmos $prows $pn [{*}$side $pn $pn] -pitch 0.4 -track_w 0.26 -margin 0.4]
-    # ---------------- bridge region: the array, switches + bias, the PMOS region on top;
-    # pins: supplies and the MiM cap nets on top (the caps sit above), the rest on the right
-    set brows [concat $low [list [list [dict get $swr tile] [dict get $bias tile]] [list [dict get $pblk tile]]]]
-    set bnames [concat $lownames {*}[dict values $names]]
+    set pblk [region adimpa_b__pmos $prows $pn [{*}$side $pn $pn] -pitch 0.4 -track_w 0.26 -margin 0.4 -min_width [expr {$awidth - 1.0}] -ring 0]
+    # ---------------- bridge region: the array, switches + bias, the PMOS region, and over
+    # it the three MiM caps (overlay tiles: only their pad strip takes a row, the plates
+    # lie on met3/met4 over the PMOS region, which routes on met1/met2); pins on the right
+    set caps [lmap c {XCFN XCFP XCVN} { layout::cap_tile $sub $c -overlay 1 }]
+    set brows [concat $low [list [list [dict get $bias tile] [dict get $swr tile]] [list [dict get $pblk tile]] $caps]]
+    set bnames [concat $lownames {*}[dict values $names] XCFN XCFP XCVN]
     set bports [outer_nets $sub $bnames]
     set bpins {}
-    foreach n $bports { lappend bpins $n [expr {$n in {VDD VSS VBNF VBPF VCN} ? "top" : "right"}] }
+    foreach n $bports { lappend bpins $n right }
     set bridge [region adimpa_b__bridge $brows $bports $bpins -align center -pitch 0.4 -track_w 0.26 -margin 0.4]
-    # ---------------- top: the bridge, the MiM caps over its PMOS block, pins on top
+    set pcap [lindex [dict get $pblk tile bbox] 3]
+    foreach c $caps {
+        lassign [dict get $c bbox] - cy1 - cy2
+        if {$cy2 - $cy1 > $pcap} { error "adimpa_b: the MiM caps ([format %.1f [expr {$cy2 - $cy1}]] um) hang below the PMOS region ([format %.1f $pcap] um)" }
+    }
+    # ---------------- top: the bridge; its right-edge pins are the cell's
     getcell adimpa_b__bridge child 0 0 parent 0 0
     identify bridge
     select clear
-    set bt [dict get $bridge tile]
-    lassign [dict get $bt bbox] - - bw bh
-    set bpins [dict create]   ;# top pins: net -> x
-    set rpins [dict create]   ;# right pins: net -> y
+    lassign [dict get $bridge tile bbox] - - bw ytop
+    set pins {}
     foreach p [dict get $bridge built pins] {
         lassign $p net side x y
-        if {$side eq "top"} { dict set bpins $net $x } else { dict set rpins $net $y }
-    }
-    # the caps' plates come up out of the bridge to via stacks at yv, then on m2 risers
-    # to one m3 track per net, which runs to the net's bridge pin (via2 onto its m2)
-    set yv [layout::grid [expr {$bh + 0.8}]]
-    set capnets {}
-    foreach c {XCFN XCFP XCVN} { foreach n [lrange [dict get [layout::device $sub $c] nets] 0 1] { if {$n ni $capnets} { lappend capnets $n } } }
-    set tracky [dict create]
-    set k 0
-    foreach n $capnets {
-        if {![dict exists $bpins $n]} { error "adimpa_b__bridge has no pin for cap net $n" }
-        dict set tracky $n [layout::grid [expr {$yv + 1.0 + 0.8 * $k}]]
-        incr k
-    }
-    set ytop [layout::grid [expr {$yv + 1.0 + 0.8 * ($k - 1) + 0.6}]]
-    set pinx [dict values $bpins]
-    set x 6.0
-    set capdevs {}
-    set reach [dict create]   ;# net -> x of its risers and pin
-    dict for {n px} $bpins { dict lappend reach $n $px }
-    foreach c {XCFN XCFP XCVN} {
-        set d [layout::device $sub $c]
-        lassign [layout::gencell sky130_fd_pr__cap_mim_m3_1 w [dict get $d w] l [dict get $d l] \
-                     wmax [dict get $d w] lmax [dict get $d l]] cell r
-        lassign [dict get $d nets] ntop nbot
-        lassign [lindex [dict get $r mimcap] 0] cx1 cy1 cx2 cy2
-        lassign [layout::bbox_of [dict get $r metal3]] px1 py1 px2 py2
-        # slide right until both risers are 1 um clear of every bridge pin
-        while 1 {
-            set ox [layout::grid [expr {$x - $px1}]]
-            set xt [expr {$ox + $cx1 + 1.0}]
-            set xb [expr {$ox + $px2 - 0.6}]
-            set ok 1
-            foreach p $pinx { if {abs($p - $xt) < 1.0 || abs($p - $xb) < 1.0} { set ok 0 } }
-            if {$ok} break
-            set x [expr {$x + 0.5}]
-        }
-        set oy [layout::grid [expr {$bh - 1.0 - $py2}]]
-        getcell $cell child 0 0 parent [layout::i $ox] [layout::i $oy]
-        identify cap_$c
-        select clear
-        # top plate: met4 finger up out of the cap, via3 + via2 onto the m2 riser
-        layout::rect m4 [expr {$xt - 0.3}] [expr {$oy + $cy2 - 1.0}] [expr {$xt + 0.3}] [expr {$yv + 0.3}]
-        layout::rect m3 [expr {$xt - 0.3}] [expr {$yv - 0.3}] [expr {$xt + 0.3}] [expr {$yv + 0.3}]
-        layout::via3 $xt $yv
-        layout::via2 $xt $yv
-        # bottom plate: met3 strip up from the plate, via2 onto the m2 riser
-        layout::rect m3 [expr {$xb - 0.3}] [expr {$oy + $py2 - 0.5}] [expr {$xb + 0.3}] [expr {$yv + 0.3}]
-        layout::via2 $xb $yv
-        foreach {xr n} [list $xt $ntop $xb $nbot] {
-            set yt [dict get $tracky $n]
-            layout::vwire m2 $xr $yv $yt 0.3
-            layout::via2 $xr $yt
-            dict lappend reach $n $xr
-        }
-        lappend capdevs $c
-        set x [expr {$ox + $px2 + 3.0}]
-    }
-    if {$x > $bw} { error "MiM caps need [format %.1f $x] um, the bridge is [format %.1f $bw] wide" }
-    # one m3 track per cap net from its leftmost to its rightmost riser or pin
-    dict for {n yt} $tracky {
-        set xs [dict get $reach $n]
-        set xs [lsort -real $xs]
-        layout::hwire m3 $yt [lindex $xs 0] [lindex $xs end] 0.3
-        set px [dict get $bpins $n]
-        layout::vwire m2 $px [expr {$bh - 0.5}] $yt 0.3
-        layout::via2 $px $yt
-    }
-    # ports: the bridge's top pins carried on m2 to the cell's top edge; its right-edge
-    # pins are at the cell's edge already (the cap strip lies within the bridge's width)
-    set pins {}
-    foreach p [dict get $sub ports] {
-        if {[dict exists $rpins $p]} {
-            set py [dict get $rpins $p]
-            layout::pin $p m2 [expr {$bw - 1.0}] [expr {$py - 0.13}] $bw [expr {$py + 0.13}] inout [layout::pin_use $p VSS]
-            lappend pins [list $p right $bw $py]
-            continue
-        }
-        if {![dict exists $bpins $p]} { error "adimpa_b__bridge has no pin for port $p" }
-        set px [dict get $bpins $p]
-        layout::rect m2 [expr {$px - 0.15}] [expr {$bh - 0.5}] [expr {$px + 0.15}] $ytop
-        layout::pin $p m2 [expr {$px - 0.15}] [expr {$ytop - 1.0}] [expr {$px + 0.15}] $ytop inout [layout::pin_use $p VSS]
-        lappend pins [list $p top $px $ytop]
+        if {$net ni [dict get $sub ports]} { error "adimpa_b__bridge pin $net is no port of adimpa_b" }
+        layout::pin $net m2 [expr {$bw - 1.0}] [expr {$y - 0.13}] $bw [expr {$y + 0.13}] inout [layout::pin_use $net VSS]
+        lappend pins [list $net right $bw $y]
     }
     set r [dict create pins $pins bbox [list 0 0 $bw $ytop]]
-    foreach c {guard_adimpa_b__bridge guard_adimpa_b__bias guard_adimpa_b__pmos guard_adimpa_b__sw} { writeall force $c }
+    foreach c {guard_adimpa_b__bridge guard_adimpa_b__bias } { writeall force $c }
     set tiles {}
     foreach row [concat $low $swrows $birows $prows] { lappend tiles {*}$row }
-    lappend tiles [dict create devices $capdevs]
+    lappend tiles {*}$caps
     dict set r tiles $tiles
     layout::bridge_finish $sub $r
 } err]} {

@@ -10,13 +10,13 @@ if {[catch {
     layout::begin bias_vin
     set sub [layout::subckt bias_vin]
     set res  [layout::rotate_tile [layout::res_tile $sub {XR1 XR2 XR3 XR4} -ends top]]
-    set cap  [layout::cap_tile $sub XOCC]
+    set cap  [layout::cap_tile $sub XOCC -overlay 1]
     set tail [layout::mos_tile $sub {XOT}]
     set pair [layout::mos_tile $sub {XOIA XOIB XOIB XOIA}]
     set m1   [layout::mos_tile $sub {XM1}]
     set lin  [layout::mos_tile $sub {XMLIN}]
     set load [layout::mos_tile $sub {XOLA XOLB XOLB XOLA}]
-    set r [layout::rows_build [list [list $res $cap] [list $tail $pair $m1 $lin $load]] \
+    set r [layout::rows_build [list [list $res] [list $tail $pair $m1 $lin $load] [list $cap]] \
                -ports [dict get $sub ports]]
     layout::finish $sub $r
 } err]} {

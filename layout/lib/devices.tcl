@@ -18,7 +18,8 @@
 #        tile's `counts` then says how many fingers it holds).
 #   layout::res_tile sub devs ?-ends top|bottom? ?-name N?
 #        devs: resistors forming one series chain, one strip each, joined by met1.
-#   layout::cap_tile sub dev ?-name N?
+#   layout::cap_tile sub dev ?-name N? ?-overlay 0|1?
+#        -overlay 1: the tile's box is only its pad strip; the plates lie over the rows below
 #   layout::orient_tile tile 90|v   the tile turned a quarter clockwise (new cell <cell>_cw;
 #        terminals leave up from its upper half, down from its lower half) or mirrored
 #        upside down (<cell>_v; up and down swap); layout::rotate_tile tile = orient 90
@@ -278,6 +279,7 @@ proc layout::res_tile {sub devs args} {
 # MiM capacitor: top plate (first net) and bottom plate (second net) brought to met2
 # pads above the cap (via3+via2 stack for the top plate, via2 on the bottom-plate strip).
 proc layout::cap_tile {sub name args} {
+    set o [dict merge {-name "" -overlay 0} $args]
     set d [device $sub $name]
     set w [dict get $d w]; set l [dict get $d l]
     # the kit's dialog limit (30 um) is not a design rule; pass the size as the limit
@@ -304,6 +306,10 @@ proc layout::cap_tile {sub name args} {
     dict for {layer rs} $r { if {$layer ne "checkpaint"} { lappend all {*}$rs } }
     set bb [bbox_of $all]
     lset bb 3 [expr {$yv + 0.5}]
+    # -overlay 1: the tile claims only the strip of its two pads; the plates hang down over
+    # the rows below, whose wiring is li/met1/met2 (MiM over devices is legal, and the
+    # bottom plate sits between them and the top plate)
+    if {[dict get $o -overlay]} { lset bb 1 [expr {min($yb, $yv) - 0.6}] }
     return [dict create cell $cell bbox $bb terms $terms extra $extra devices [list $name] kind cap]
 }
 

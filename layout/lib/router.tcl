@@ -31,13 +31,16 @@
 #   -track_w 0.3 -margin 0.8 -ring_gap 1.5 -ring_w 0.5 -stub_sep 0.45 -riser_sep 0.6
 #   -tile_clear 0.5 -span_sep 0.8 -pin_len 1.0 -name <cell>
 #   -align left|center (center: every row centred on the widest row's centre line)
+#   -min_width W (the tiles' region is at least W wide: room for risers beside short rows)
+#   -ring 0 (no guard ring: for a region inside a ringed cell whose tiles carry their own
+#   rings; the -ring_net is then routed like any net)
 # Returns: tiles (placed), tracks ("c net" -> y), risers (net -> x), pins, bbox, ring.
 proc layout::rows_build {rows args} {
     variable top
     set o [dict merge [dict create -ports {} -pins {} -pin_side right -ring_net VSS \
         -ring_kind p -gap 2.0 -columns 0 -pitch 0.6 -track_w 0.3 -margin 0.8 \
         -ring_gap 1.5 -ring_w 0.5 -stub_sep 0.45 -riser_sep 0.6 -tile_clear 0.5 \
-        -span_sep 0.8 -pin_len 1.0 -align left -name $top] $args]
+        -span_sep 0.8 -pin_len 1.0 -align left -min_width 0 -ring 1 -name $top] $args]
     foreach k {gap pitch track_w margin ring_gap ring_w stub_sep riser_sep tile_clear span_sep} {
         set $k [dict get $o -$k]
     }
@@ -45,12 +48,16 @@ proc layout::rows_build {rows args} {
     set nch [expr {$nrows + 1}]
     set ports [dict get $o -ports]
     set ringnet [dict get $o -ring_net]
+    # -ring 0: no ring (a region inside a ringed parent whose tiles carry their own taps);
+    # its ring net is then routed like any other net
+    if {![dict get $o -ring]} { set ringnet ""; set ring_w 0.0; set ring_gap 0.3 }
     set side [dict create]
     foreach p $ports { dict set side $p [dict get $o -pin_side] }
     dict for {p s} [dict get $o -pins] { dict set side $p $s }
     # ---- A. x placement (relative frame: tiles start at x = 0)
     set placed [place_x $rows $gap [dict get $o -columns] [dict get $o -align]]
-    set xtiles 0
+    # -min_width: free room right of short rows (risers find gaps there)
+    set xtiles [dict get $o -min_width]
     foreach t $placed { set xtiles [expr {max($xtiles, [lindex [dict get $t abs] 2])}] }
     set xp [grid [expr {$xtiles + $margin}]]
     # ---- B. terminals, routed nets
@@ -186,6 +193,9 @@ proc layout::rows_build {rows args} {
         # tracks are nearer than met2's 0.14 spacing: keep one track between them
         set assign [assign_tracks $nets $span $c $below $span_sep [expr {$pitch < 0.5 ? 2 : 1}]]
         dict for {net idx} $assign { dict set trackidx "$c $net" $idx }
+        if {[info exists ::env(LAYOUT_DEBUG)] && $::env(LAYOUT_DEBUG) eq "[dict get $o -name] $c"} {
+            dict for {net idx} $assign { puts "ROUTE channel $c track $idx $net [lmap v [dict get $span "$c $net"] {format %.1f $v}]" }
+        }
         set n 0
         dict for {net idx} $assign { set n [expr {max($n, $idx + 1)}] }
         lappend ntracks $n
@@ -301,7 +311,8 @@ proc layout::rows_build {rows args} {
         pin $p m2 [expr {$xright - [dict get $o -pin_len]}] [expr {$yt - $hw}] $xright [expr {$yt + $hw}] inout [pin_use $p $ringnet]
         lappend pins [list $p right $xright $yt]
     }
-    set ring [guard_ring [dict get $o -name] [dict get $o -ring_kind] 0 0 $xright $ytop $ring_w]
+    set ring {}
+    if {[dict get $o -ring]} { set ring [guard_ring [dict get $o -name] [dict get $o -ring_kind] 0 0 $xright $ytop $ring_w] }
     if {$ringnet ne ""} {
         # the ring's net, labelled on parent met1 joined to a track of that net
         set yl [expr {$ytop / 2.0}]
