@@ -67,7 +67,7 @@ proc outer_nets {sub names} {
 }
 
 # the switch region's packing width: the array's width less the bias region's and this (um)
-set SW_SLACK 14
+set SW_SLACK 8
 if {[catch {
     layout::begin adimpa_b
     foreach f [glob -nocomplain guard_adimpa_b__*.mag] { file delete $f }

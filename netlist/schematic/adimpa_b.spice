@@ -157,26 +157,29 @@ XDMNP6 ENBI6 VBNF ENBI6 VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_kd*b_wn*nfu*k6*(b_
 XCVN VCN VSS sky130_fd_pr__cap_mim_m3_1 W={b_cvw} L={b_cvw}
 * layout dummies (array ends), gates and S/D tied to the rail
 * one stacked pair (XDUMLk under XDUMUk) at each end of every row of the NMOS source
-* array (layout/cells/adimpa_b.tcl, layout::stack_array): 9 rows, 18 pairs.
+* array (layout/cells/adimpa_b.tcl, layout::stack_array): 9 rows, 18 pairs.  Both at the
+* upper length b_lnu: a dummy gives the end unit the neighbour every inner unit has (a
+* unit's diffusion and gate edge 2 um away, its own tap strip at the same distance); its
+* length beyond that edge does not matter, so the short one saves 2 x 15 um of row.
 * They carry no current.
-XDUML1 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnl}
-XDUML2 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnl}
-XDUML3 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnl}
-XDUML4 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnl}
-XDUML5 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnl}
-XDUML6 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnl}
-XDUML7 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnl}
-XDUML8 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnl}
-XDUML9 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnl}
-XDUML10 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnl}
-XDUML11 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnl}
-XDUML12 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnl}
-XDUML13 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnl}
-XDUML14 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnl}
-XDUML15 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnl}
-XDUML16 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnl}
-XDUML17 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnl}
-XDUML18 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnl}
+XDUML1 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnu}
+XDUML2 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnu}
+XDUML3 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnu}
+XDUML4 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnu}
+XDUML5 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnu}
+XDUML6 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnu}
+XDUML7 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnu}
+XDUML8 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnu}
+XDUML9 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnu}
+XDUML10 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnu}
+XDUML11 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnu}
+XDUML12 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnu}
+XDUML13 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnu}
+XDUML14 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnu}
+XDUML15 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnu}
+XDUML16 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnu}
+XDUML17 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnu}
+XDUML18 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnu}
 XDUMU1 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnu}
 XDUMU2 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnu}
 XDUMU3 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={b_wn} L={b_lnu}
