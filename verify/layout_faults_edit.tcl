@@ -8,11 +8,12 @@
 # Magic runs in FAULTDIR with LAYDIR on its search path: the original cells are read from
 # LAYDIR and only the edited cell is saved, into FAULTDIR (never into LAYDIR; the driver
 # checks LAYDIR's checksums before and after).  The edited cell's ancestors (adimpa_b,
-# adimpa_b__bridgecap) are copied unchanged to FAULTDIR: Magic looks for a child in its
+# and the bridge when the edit is in a sub-region) are copied unchanged to FAULTDIR: Magic looks for a child in its
 # parent's folder first, so the checks (LAYDIR=FAULTDIR, LAYPATH=LAYDIR) see the copy.
 # Every location is found from the layout, nothing is typed in as a coordinate:
-#   the NMOS cascode tile XCNN* = the bridge's nfet instance holding most OUTN drain
-#   contacts; nets are traced with Magic's own "select net" (through the hierarchy).
+#   the NMOS cascode tile XCNN* = the nfet instance holding most OUTN drain contacts, in the
+#   bridge or one of its sub-regions (TC; the tile faults edit that cell); nets are traced
+#   with Magic's own "select net" (through the hierarchy).
 # Faults (all edits in adimpa_b__bridge unless said):
 #   gate_drain   met3 jumper + via2 from the gate stub of the tile's rightmost finger
 #                (XCNN6) to the nearest OUTN (its drain) met2 stub
@@ -123,6 +124,18 @@ proc jumper {p q} {
     layout::hwire m3 $Y1 $X1 $X2 0.3
     layout::vwire m3 $X2 $Y1 $Y2 0.3
 }
+# tile faults in a sub-region: work in that cell's frame (its OUTN shapes; no PMOS there)
+proc tc_load {} {
+    global TC tcm N ylim outn_pt
+    load $TC
+    layout::init
+    select top cell
+    expand
+    select clear
+    set outn_pt [label_point $tcm OUTN]
+    set N [netshapes metal2 {*}$outn_pt]
+    set ylim 1e12
+}
 proc dist {p q} { expr {hypot([lindex $p 0] - [lindex $q 0], [lindex $p 1] - [lindex $q 1])} }
 
 if {[catch {
@@ -136,7 +149,7 @@ if {[catch {
     # this the cells would open read-only and every edit would be refused
     locking off
     # Magic looks for a child first in its parent's folder: copy every ancestor of the
-    # edited cell (adimpa_b -> adimpa_b__bridgecap -> adimpa_b__bridge) into FAULTDIR
+    # edited cell (adimpa_b -> adimpa_b__bridge) into FAULTDIR
     proc ancestors {cell target} {
         global lay
         foreach us [dict get [readmag [file join $lay $cell.mag]] uses] {
@@ -152,35 +165,60 @@ if {[catch {
     if {![llength $anc]} { error "$BR is not in adimpa_b's hierarchy" }
     foreach c $anc { file copy -force [file join $lay $c.mag] [file join $fd $c.mag] }
     set brm [readmag [file join $lay $BR.mag]]
+    # ---- the NMOS cascode tile: the nfet instance with most OUTN drain contacts, in the
+    # bridge or in one of its sub-regions (TC: the cell that holds it; tile faults edit TC)
+    set TC ""
+    set subs [list $BR]
+    foreach us [dict get $brm uses] {
+        set c [lindex $us 0]
+        if {[string match ${BR}* $c] || [string match *__sky130_fd_pr__* $c] || [string match guard_* $c]} continue
+        if {[string match adimpa_b__* $c]} { lappend subs $c }
+    }
+    foreach cand $subs {
+        set cm [readmag [file join $lay $cand.mag]]
+        if {[lsearch -index 0 [dict get $cm labels] OUTN] < 0} continue
+        load $cand
+        layout::init
+        select top cell
+        expand
+        select clear
+        set N [netshapes metal2 {*}[label_point $cm OUTN]]
+        set ndc [layer_rects $N mvndiffc]
+        set best ""; set bestn 0
+        foreach us [dict get $cm uses] {
+            lassign $us c i tr bx
+            if {![string match *nfet* $c]} continue
+            set ub [xform $tr $bx]
+            set k 0
+            foreach r $ndc { lassign [ctr $r] x y; if {[inside $x $y $ub]} { incr k } }
+            if {$k > $bestn} { set bestn $k; set best $us }
+        }
+        if {$best ne ""} { set TC $cand; set tcm $cm; break }
+    }
+    if {$TC eq ""} { error "no nfet tile with OUTN drains in $subs" }
+    if {$TC ne $BR} {
+        # the sub-region's ancestors (adimpa_b, the bridge) go to FAULTDIR with it
+        foreach c [concat $anc [list $BR]] { file copy -force [file join $lay $c.mag] [file join $fd $c.mag] }
+    }
+    lassign $best tcell tinst ttr
+    set tm [readmag [file join $lay $tcell.mag]]
+    set tx {{m tr layers} { lmap r [layer_rects $m {*}$layers] { xform $tr $r } }}
+    # ---- the bridge: OUTN / OUTP, the PMOS block's bottom
     load $BR
     layout::init
     select top cell
     expand
     select clear
-    # ---- common look-ups: OUTN / OUTP, the XCNN tile, the PMOS block's bottom
     set outn_pt [label_point $brm OUTN]
     set outp_pt [label_point $brm OUTP]
     set N [netshapes metal2 {*}$outn_pt]
-    set ndc [layer_rects $N mvndiffc]
-    set best ""; set bestn 0
-    foreach us [dict get $brm uses] {
-        lassign $us c i tr bx
-        if {![string match *nfet* $c]} continue
-        set ub [xform $tr $bx]
-        set k 0
-        foreach r $ndc { lassign [ctr $r] x y; if {[inside $x $y $ub]} { incr k } }
-        if {$k > $bestn} { set bestn $k; set best $us }
-    }
-    if {$best eq ""} { error "no nfet tile with OUTN drains in $BR" }
-    lassign $best tcell tinst ttr
-    set tm [readmag [file join $lay $tcell.mag]]
-    set tx {{m tr layers} { lmap r [layer_rects $m {*}$layers] { xform $tr $r } }}
     set pmos [lsearch -inline -index 0 [dict get $brm uses] adimpa_b__pmos]
     set ylim [lindex [xform [lindex $pmos 2] [lindex $pmos 3]] 1]
     set what ""
     switch -- $fault {
         gate_drain {
             # rightmost gate contact of the tile (its last finger: XCNN6 in the script's order)
+            if {$TC ne $BR} { tc_load }
             set pcs [apply $tx $tm $ttr polycont]
             set pc [lindex [lsort -integer -index 2 $pcs] end]
             set gpt [ctr $pc]
@@ -199,10 +237,11 @@ if {[catch {
             set ok 0
             foreach r [layer_rects $after metal2] { if {[inside {*}$outn_pt $r]} { set ok 1 } }
             if {!$ok} { error "jumper did not join the gate net to OUTN" }
-            set what "tile $tinst ($tcell): rightmost gate contact at [umr $pc] joined to OUTN by met3+via2 from ([um [lindex $gsp 0]], [um [lindex $gsp 1]]) to ([um [lindex $nsp 0]], [um [lindex $nsp 1]])"
-            save $BR
+            set what "tile $tinst ($tcell, in $TC): rightmost gate contact at [umr $pc] joined to OUTN by met3+via2 from ([um [lindex $gsp 0]], [um [lindex $gsp 1]]) to ([um [lindex $nsp 0]], [um [lindex $nsp 1]])"
+            save $TC
         }
         poly_diff - poly_diff_only {
+            if {$TC ne $BR} { tc_load }
             set diff [bbox [apply $tx $tm $ttr {mvndiff mvnmos mvndiffc}]]
             lassign $diff dx1 dy1 dx2 dy2
             if {$fault eq "poly_diff"} {
@@ -229,8 +268,8 @@ if {[catch {
             }
             box values $x1 $y1 $x2 $y2
             paint poly
-            set what "tile $tinst: poly [umr [list $x1 $y1 $x2 $y2]] $where"
-            save $BR
+            set what "tile $tinst (in $TC): poly [umr [list $x1 $y1 $x2 $y2]] $where"
+            save $TC
         }
         no_ring {
             select clear
@@ -390,10 +429,10 @@ if {[catch {
             paint poly
             save $new
             # only the tile's own use points at the copy
-            set f [open [file join $lay $BR.mag] r]; set t [read $f]; close $f
+            set f [open [file join $lay $TC.mag] r]; set t [read $f]; close $f
             set n [regsub -line "^use $tcell +$tinst\$" $t "use $new  $tinst" t]
-            if {$n != 1} { error "use $tcell $tinst not found in $BR.mag" }
-            set f [open [file join $fd $BR.mag] w]; puts -nonewline $f $t; close $f
+            if {$n != 1} { error "use $tcell $tinst not found in $TC.mag" }
+            set f [open [file join $fd $TC.mag] w]; puts -nonewline $f $t; close $f
             set what "tile $tinst: cell copied to $new, rightmost channel [umr $g] narrowed by [um $dw] um (W [um [expr {$gy2 - $gy1}]] -> [um [expr {$gy2 - $gy1 - $dw}]])"
         }
         default { error "unknown fault $fault" }

@@ -2,28 +2,29 @@
 # netlist/schematic/adimpa_b.spice.  Run: magic -dnull -noconsole -rcfile <kit rc> this.tcl
 # Needs build/layout/adimpa_logic.* and bias_vin.* (their own scripts) as subcells.
 #
-# Three ringed regions, each a generated subcell built by layout::rows_build:
-#   adimpa_b__bridge  ring guard_adimpa_b__bridge (VSS): the NMOS source arrays, lower
-#       (L=b_lnl, 9 x 9) and upper (L=b_lnu, 3 x 27) common-centroid (layout::cc_array):
-#       reference XMND2 / XMND in the centre, NNk and NPk halves point-symmetric about
-#       it and interleaved, one dummy finger at each row end (XDUML*, XDUMU*); a row of
-#       adimpa_logic (own ring) with the NMOS cascodes (XCNN*, XCNP*: one tile each,
-#       shared OUTN / OUTP) and the cascode-gate switches (per weight: XTD pair, XTP pair,
-#       the PMOS long, L b_ltg); the charge-balance MOS caps (XDMN*); on top
-#       the PMOS block and the bias region side by side (both inside the bridge ring).
-#   adimpa_b__pmos    ring guard_adimpa_b__pmos (VSS): the PMOS sources (PP rows from
-#       XMPD's row, PN rows from XMPC's, packed to 150 um), the PMOS cascodes, rail
-#       switches and reference switches.
-#   adimpa_b__bias    ring guard_adimpa_b__bias (VSS): bias_vin (own ring), the RC
-#       filter resistors, the cascode-bias diodes and their feeds.
-# adimpa_b__bridgecap: the bridge with the three MiM caps (XCFN, XCFP, XCVN: met3/met4)
-# over its PMOS block (the block routes on met1/met2 only); their plates come out on
-# met3/met4 fingers above the bridge's top edge, down to met2 pads.
-# Top: the bridge (with the caps) in one row; pins on the right edge; outer ring
-# guard_adimpa_b (VSS).
+# Floorplan: one cell adimpa_b__bridge (ring guard_adimpa_b__bridge, VSS) built by
+# layout::rows_build, bottom to top:
+#   the NMOS source array: stacked units (layout/lib/stack.tcl: the lower L=b_lnl finger,
+#       a tap strip, the upper L=b_lnu finger, no ring per finger), 9 x 9 common centroid
+#       about the reference pair XMND2/XMND, NNk and NPk halves point-symmetric about it
+#       and interleaved in runs of 4, a dummy pair (XDUMLk/XDUMUk, both at b_lnu) at each
+#       row end;
+#   adimpa_b__bias (own ring guard_adimpa_b__bias, VSS): bias_vin (own ring), the RC filter
+#       resistors lying down, the cascode-bias diodes and their feeds;   beside it
+#   adimpa_b__sw (no ring: its tiles carry theirs): the NMOS cascodes (XCNN*, XCNP*: one
+#       tile per output, shared OUTN / OUTP), per weight the cascode-gate switches (XTD
+#       pair, XTP pair: the PMOS long, L b_ltg) and the charge-balance MOS caps (XDMN*),
+#       and adimpa_logic upside down on top (its code inputs face up, its enables down);
+#   adimpa_b__pmos (no ring): PP sources round XMPD, the rail switches and cascodes, PN
+#       sources round XMPC, at the array's width;
+#   the MiM caps XCFN, XCFP, XCVN as overlay tiles: their pads take the top row, their
+#       plates (met3/met4) lie over the PMOS region, which routes on met1/met2.
+# A sub-region's pin faces the rows that use its net; the bridge's pins are on its right
+# edge, and the top cell adimpa_b is the bridge with those pins labelled.
 source [file join [file dirname [file normalize [info script]]] .. lib all.tcl]
 
-# A region: rows built into their own cell NAME (ring guard_NAME), all pins on top.
+# A region: rows built into their own cell NAME (ring guard_NAME unless -ring 0); a
+# port's pin on the side `sides` gives (top when absent); right pins become no terminal.
 proc region {name rows ports sides args} {
     set save $layout::top
     cellname create $name

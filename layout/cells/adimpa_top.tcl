@@ -17,7 +17,8 @@ if {[catch {
     getcell $child child 0 0 parent 0 0
     identify XB
     select clear
-    # the child's port names -> the instance's nets (same names here, mapped anyway)
+    # the child's port names -> the instance's nets (same names here, mapped anyway);
+    # right-edge pins 0.26 tall: the child's tracks may be 0.4 apart
     set map [dict create]
     foreach p [dict get [layout::subckt $child] ports] n [dict get $xb nets] { dict set map $p $n }
     set pins {}
@@ -25,7 +26,7 @@ if {[catch {
         if {![regexp {^pin (\S+) (\S+) (\S+) (\S+)} $line -> n s x y]} continue
         set net [dict get $map $n]
         switch -- $s {
-            right  { set r [list [expr {$x - 1.0}] [expr {$y - 0.15}] $x [expr {$y + 0.15}]] }
+            right  { set r [list [expr {$x - 1.0}] [expr {$y - 0.13}] $x [expr {$y + 0.13}]] }
             top    { set r [list [expr {$x - 0.15}] [expr {$y - 1.0}] [expr {$x + 0.15}] $y] }
             bottom { set r [list [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$y + 1.0}]] }
             default { error "pin $n on side $s" }
