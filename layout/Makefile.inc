@@ -12,8 +12,7 @@
 # Cells are independent: run with -j (make -j$(nproc) layout-check; CI: -j2).
 # DRC_THREADS threads per KLayout run (default 1: make -j already fills the cores).
 # Stamp files (<cell>.drc.ok, <cell>.lvs.ok) are written only when a check passes.
-LAYOUT_CELLS ?= bias_vi bias_vin bias_beta adimpa_logic
-# not yet in the default set (LVS: XSND W, area): make -f layout/Makefile.inc LAYOUT_CELLS="bias_vin adimpa_logic adimpa_a" layout-check
+LAYOUT_CELLS ?= bias_vi bias_vin bias_beta adimpa_logic adimpa_a adimpa_b adimpa_c adimpa_top
 PDK_ROOT ?= /opt/pdk
 MAGIC_RC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC_BATCH = magic -dnull -noconsole -rcfile $(MAGIC_RC)
@@ -40,7 +39,8 @@ build/layout/%.gds build/layout/%.mag: layout/cells/%.tcl $(LAYOUT_LIB) netlist/
 	@grep '^LAYOUT' build/layout/$*.log
 
 # rivals instantiate bias_vin and adimpa_logic (layout/lib/bridge.tcl reads their .info)
-build/layout/adimpa_a.gds build/layout/adimpa_a.mag build/layout/adimpa_c.gds build/layout/adimpa_c.mag: build/layout/bias_vin.gds build/layout/adimpa_logic.gds
+build/layout/adimpa_a.gds build/layout/adimpa_a.mag build/layout/adimpa_c.gds build/layout/adimpa_c.mag \
+build/layout/adimpa_b.gds build/layout/adimpa_b.mag: build/layout/bias_vin.gds build/layout/adimpa_logic.gds
 
 # DRC: both checkers; the stamp only if both pass
 build/drc/%.drc.ok: build/layout/%.gds verify/drc_magic.tcl verify/drc_klayout.sh
@@ -72,10 +72,7 @@ layout-faults: build/layout/bias_vi.gds
 layout-test:
 	tclsh tests/layout_lib.test
 
-# rival B and the handed-over top cell (adimpa_b instantiates bias_vin and adimpa_logic;
-# adimpa_top one adimpa_b).  Not in the default LAYOUT_CELLS yet (area over budget):
-#   make -f layout/Makefile.inc LAYOUT_CELLS="bias_vin adimpa_logic adimpa_b adimpa_top" layout-check
-build/layout/adimpa_b.gds build/layout/adimpa_b.mag: build/layout/bias_vin.gds build/layout/adimpa_logic.gds
+# the handed-over top cell: one instance of the chosen rival
 build/layout/adimpa_top.gds build/layout/adimpa_top.mag: build/layout/adimpa_b.gds
 build/lvs/adimpa_top.lvs.ok: netlist/schematic/adimpa_b.spice
 
@@ -86,11 +83,9 @@ pex-%: build/layout/%.gds verify/pex.tcl
 	@mkdir -p build/pex
 	@CELL=$* $(MAGIC_BATCH) verify/pex.tcl </dev/null >build/pex/$*.log 2>&1 || { tail -5 build/pex/$*.log; exit 1; }
 	@grep '^PEX' build/pex/$*.log
-# rivals A and C: one ring round the whole bridge (the cell itself), bias_vin's own ring
-QUERY_REGIONS_adimpa_a := adimpa_a bias_vin
-QUERY_REGIONS_adimpa_c := adimpa_c bias_vin
+# every rival: the ringed regions <cell>__bridge and <cell>__bias (layout/lib/bridge.tcl)
 query-%: build/layout/%.gds verify/layout_query.tcl
-	@export QUERY_REGIONS="$(or $(QUERY_REGIONS_$*),bridge bias)"; CELL=$* $(MAGIC_BATCH) verify/layout_query.tcl </dev/null | grep -E '^  FAIL|^LAYOUT-QUERY'; \
+	@export QUERY_REGIONS="bridge bias"; CELL=$* $(MAGIC_BATCH) verify/layout_query.tcl </dev/null | grep -E '^  FAIL|^LAYOUT-QUERY'; \
 	    CELL=$* tclsh verify/layout_query.tcl >/dev/null
 query-faults: build/layout/adimpa_b.gds
 	verify/query_faults.sh adimpa_b

@@ -17,7 +17,8 @@
 # node made the two separate arrays three times their devices' area.  Here the fingers
 # are generated without rings (guard 0) and each tile carries its own substrate tap
 # (between the two fingers, so every diffusion is within ~1.5 um of it: latch-up rule
-# LU.2), tied on li to the lower device's source, which must be its bulk.
+# LU.2), tied on li to the lower device's source when that is its bulk, else brought out
+# on a terminal of its own (a third of the way in from the left, stub down).
 #
 # Tile frame (y up): lower finger, its gate contact at the bottom; tap strip; upper
 # finger, its gate contact at the top.  Terminals: lower gate and lower source (down),
@@ -43,14 +44,14 @@ proc layout::stack_rects {r layer {dy 0}} {
 }
 
 # The shared stack cell for one geometry (W, L lower, L upper, model): built once.
-proc layout::stack_cell {model w ll lu} {
+proc layout::stack_cell {model w ll lu {tie 1}} {
     variable prefix
     variable outdir
     variable top
     variable stack_cache
     variable stack_dt
     variable stack_tap
-    set key [list $prefix $model $w $ll $lu]
+    set key [list $prefix $model $w $ll $lu $tie]
     if {[dict exists $stack_cache $key]} { return [dict get $stack_cache $key] }
     if {![string match *nfet* $model]} { error "stack_cell: $model: only NMOS stacks (substrate tap)" }
     lassign [gencell $model w $w l $ll nf 1 guard 0 topc 0 botc 1] lcell lr
@@ -69,7 +70,7 @@ proc layout::stack_cell {model w ll lu} {
     set ucols [lsort -real -index 0 [stack_rects $ur mvndiffc $dy]]
     set ubar 1e9
     foreach q [stack_rects $ur metal1 $dy] { if {[lindex $q 1] >= [lindex $udiff0 3] + $dy - 1e-6} { set ubar [expr {min($ubar, [lindex $q 1])}] } }
-    set name ${prefix}__stack_[string map {. p} "${w}_${ll}_${lu}"]
+    set name ${prefix}__stack_[string map {. p} "${w}_${ll}_${lu}"][expr {$tie ? "" : "_b"}]
     set save $top
     cellname create $name
     load $name
@@ -82,7 +83,16 @@ proc layout::stack_cell {model w ll lu} {
     rect mvpsubdiffcont [expr {$xa + 0.13}] [expr {$t1 + 0.12}] [expr {$xb - 0.13}] [expr {$t2 - 0.12}]
     rect li [expr {$xa + 0.05}] [expr {$t1 + 0.04}] [expr {$xb - 0.05}] [expr {$t2 - 0.04}]
     lassign [lindex $lcols 0] sx1 - sx2 sy2
-    rect li $sx1 [expr {$sy2 - 0.1}] $sx2 [expr {$t1 + 0.1}]
+    if {$tie} {
+        rect li $sx1 [expr {$sy2 - 0.1}] $sx2 [expr {$t1 + 0.1}]
+    } else {
+        # the source is a net of its own (a switch below it): the tap gets its own
+        # contact, mcon + via1 a third of the way in from the left, and a stub down
+        set xbody [grid [expr {$xa + ($xb - $xa) / 3.0}]]
+        set ybody [grid [expr {($t1 + $t2) / 2.0}]]
+        mcon $xbody $ybody
+        via1 $xbody $ybody
+    }
     # shared node: upper right column down, along the tap strip (m1 over its li), lower right column
     lassign [lindex $lcols end] dx1 dy1 dx2 dy2
     lassign [lindex $ucols end] ex1 ey1 ex2 ey2
@@ -103,6 +113,7 @@ proc layout::stack_cell {model w ll lu} {
     set terms [list [list lg $gx $gy down m1] [list ls [expr {($sx1 + $sx2) / 2.0}] $ysrc down m1] \
                    [list ug $hx $hy up m1] [list ud [expr {($cx1 + $cx2) / 2.0}] $ydrn up m1] \
                    [list mid $xu $yj up m1]]
+    if {!$tie} { lappend terms [list lb $xbody $ybody down m2] }
     set all {}
     foreach r [list $lr] { dict for {layer rs} $r { if {$layer ne "checkpaint"} { lappend all {*}$rs } } }
     dict for {layer rs} $ur { if {$layer ne "checkpaint"} { lappend all {*}[stack_rects $ur $layer $dy] } }
@@ -116,7 +127,6 @@ proc layout::stack_tile {sub lower upper} {
     set dl [device $sub $lower]; set du [device $sub $upper]
     lassign [dict get $dl nets] ld lg ls lb
     lassign [dict get $du nets] ud ug us ub
-    if {$ls ne $lb} { error "stack $lower/$upper: lower source $ls is not its bulk $lb (the tap ties them)" }
     if {$ub ne $lb} { error "stack $lower/$upper: bulks $lb and $ub differ" }
     if {$us ne $ld} { error "stack $lower/$upper: upper source $us is not the lower drain $ld" }
     if {[dict get $dl model] ne [dict get $du model]} { error "stack $lower/$upper: models differ" }
@@ -124,8 +134,8 @@ proc layout::stack_tile {sub lower upper} {
     set wu [grid [expr {[dict get $du w] / [dict get $du nf]}]]
     if {abs($wl - $wu) > 1e-6} { error "stack $lower/$upper: finger widths $wl and $wu differ" }
     if {abs($wl * [dict get $dl nf] - [dict get $dl w]) > 1e-6} { error "$lower: W/nf off the 5 nm grid" }
-    set c [stack_cell [dict get $dl model] $wl [dict get $dl l] [dict get $du l]]
-    set map [dict create lg $lg ls $ls ug $ug ud $ud mid $ld]
+    set c [stack_cell [dict get $dl model] $wl [dict get $dl l] [dict get $du l] [expr {$ls eq $lb}]]
+    set map [dict create lg $lg ls $ls ug $ug ud $ud mid $ld lb $lb]
     set terms [lmap t [dict get $c terms] { lreplace $t 0 0 [dict get $map [lindex $t 0]] }]
     return [dict create cell [dict get $c cell] bbox [dict get $c bbox] terms $terms extra {} \
                 devices [list $lower $upper] counts [dict create $lower 1 $upper 1] split 1 kind mos pol n]

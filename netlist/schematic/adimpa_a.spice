@@ -90,30 +90,45 @@ XSPP6 s_pp6 ENB6 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W={a_wsp*k6} L={lsw}
 XMPN6 OUTN VBPF s_pn6 VDD sky130_fd_pr__pfet_g5v0d10v5 W={a_wp*nfu*k6} L={a_lp} nf={nfu*k6}
 XSPN6 s_pn6 ENBI6 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W={a_wsp*k6} L={lsw}
 * layout dummies (array ends), gates and S/D tied to the rail
-* one finger at each end of every row of the NMOS source arrays (layout/lib/bridge.tcl):
-* 9 rows of the lower (L=a_lnl) array, 3 rows of the upper (L=a_lnu) array. They carry no current.
-XDUML1 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={a_wn} L={a_lnl}
-XDUML2 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={a_wn} L={a_lnl}
-XDUML3 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={a_wn} L={a_lnl}
-XDUML4 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={a_wn} L={a_lnl}
-XDUML5 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={a_wn} L={a_lnl}
-XDUML6 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={a_wn} L={a_lnl}
-XDUML7 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={a_wn} L={a_lnl}
-XDUML8 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={a_wn} L={a_lnl}
-XDUML9 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={a_wn} L={a_lnl}
-XDUML10 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={a_wn} L={a_lnl}
-XDUML11 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={a_wn} L={a_lnl}
-XDUML12 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={a_wn} L={a_lnl}
-XDUML13 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={a_wn} L={a_lnl}
-XDUML14 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={a_wn} L={a_lnl}
-XDUML15 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={a_wn} L={a_lnl}
-XDUML16 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={a_wn} L={a_lnl}
-XDUML17 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={a_wn} L={a_lnl}
-XDUML18 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={a_wn} L={a_lnl}
+* one stacked pair (XDUMLk under XDUMUk) at each end of every row of the NMOS source
+* array (layout/lib/bridge.tcl, layout::stack_array): 9 rows, 18 pairs.  Both at the
+* upper length a_lnu: a dummy gives the end unit the neighbour every inner unit has (a
+* unit's diffusion and gate edge 2 um away, its own tap strip at the same distance); its
+* length beyond that edge does not matter.  They carry no current.
+XDUML1 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={a_wn} L={a_lnu}
+XDUML2 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={a_wn} L={a_lnu}
+XDUML3 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={a_wn} L={a_lnu}
+XDUML4 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={a_wn} L={a_lnu}
+XDUML5 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={a_wn} L={a_lnu}
+XDUML6 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={a_wn} L={a_lnu}
+XDUML7 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={a_wn} L={a_lnu}
+XDUML8 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={a_wn} L={a_lnu}
+XDUML9 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={a_wn} L={a_lnu}
+XDUML10 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={a_wn} L={a_lnu}
+XDUML11 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={a_wn} L={a_lnu}
+XDUML12 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={a_wn} L={a_lnu}
+XDUML13 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={a_wn} L={a_lnu}
+XDUML14 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={a_wn} L={a_lnu}
+XDUML15 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={a_wn} L={a_lnu}
+XDUML16 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={a_wn} L={a_lnu}
+XDUML17 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={a_wn} L={a_lnu}
+XDUML18 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={a_wn} L={a_lnu}
 XDUMU1 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={a_wn} L={a_lnu}
 XDUMU2 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={a_wn} L={a_lnu}
 XDUMU3 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={a_wn} L={a_lnu}
 XDUMU4 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={a_wn} L={a_lnu}
 XDUMU5 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={a_wn} L={a_lnu}
 XDUMU6 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={a_wn} L={a_lnu}
+XDUMU7 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={a_wn} L={a_lnu}
+XDUMU8 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={a_wn} L={a_lnu}
+XDUMU9 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={a_wn} L={a_lnu}
+XDUMU10 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={a_wn} L={a_lnu}
+XDUMU11 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={a_wn} L={a_lnu}
+XDUMU12 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={a_wn} L={a_lnu}
+XDUMU13 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={a_wn} L={a_lnu}
+XDUMU14 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={a_wn} L={a_lnu}
+XDUMU15 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={a_wn} L={a_lnu}
+XDUMU16 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={a_wn} L={a_lnu}
+XDUMU17 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={a_wn} L={a_lnu}
+XDUMU18 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={a_wn} L={a_lnu}
 .ends adimpa_a
