@@ -1,11 +1,12 @@
 # verify/layout_lib.test -- tcltest of the pure-Tcl parts of layout/lib (no Magic):
-# netlist/params reading, finger and resistor-chain net assignment, track packing.
+# netlist/params reading, finger and resistor-chain net assignment, track packing, the
+# common-centroid placement of the source arrays.
 #   tclsh verify/layout_lib.test
 # (Named *.test so tests/all.tcl can run it if it is moved to tests/.)
 package require tcltest 2.5
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach f {common.tcl devices.tcl router.tcl} { source [file join $root layout lib $f] }
+foreach f {common.tcl devices.tcl router.tcl bridge.tcl stack.tcl} { source [file join $root layout lib $f] }
 
 test evalexpr-1 {plain numbers and spice suffixes} -body {
     list [layout::evalexpr 2 {}] [layout::evalexpr 1.5u {}] [layout::evalexpr 3meg {}] [layout::evalexpr 1e-3 {}]
@@ -63,6 +64,36 @@ test tracks-3 {a constraint cycle is an error} -body {
     set span {{0 A} {0 1} {0 B} {5 6}}
     layout::assign_tracks {A B} $span 0 {A B B A} 0.8
 } -returnCodes error -match glob -result {*cycle*}
+test tracks-4 {at a pitch under 0.5 an ordered pair keeps a free track between them} -body {
+    set span {{0 A} {0 1} {0 B} {5 6}}
+    layout::assign_tracks {A B} $span 0 {B A} 0.8 2
+} -result {B 0 A 2}
+# the NMOS source array of rival B: 80 fingers of 12 devices and the reference, 9 x 9
+proc cc_b {{chunk 4}} {
+    set sub [layout::subckt adimpa_b]
+    set lower {}
+    foreach d [dict get $sub devices] { if {[regexp {^XMN[NP]\d+B$} [dict get $d name]]} { lappend lower [dict get $d name] } }
+    list $sub [layout::cc_positions $sub XMND2 [layout::bridge_order $lower] 9 9 $chunk]
+}
+test cc-1 {reference in the centre, every position point-symmetric} -body {
+    lassign [cc_b] sub rows
+    set pos [concat {*}$rows]
+    set bad 0
+    for {set p 0} {$p < 81} {incr p} { if {[lindex $pos $p] ne [lindex $pos [expr {80 - $p}]]} { incr bad } }
+    list [lindex $pos 40] $bad [llength $pos]
+} -result {XMND2 0 81}
+test cc-2 {each device gets exactly its nf fingers} -body {
+    lassign [cc_b 1] sub rows
+    set n [dict create]
+    foreach x [concat {*}$rows] { dict incr n $x }
+    set bad {}
+    dict for {d c} $n { if {$d ne "XMND2" && $c != [dict get [layout::device $sub $d] nf]} { lappend bad $d } }
+    list $bad [dict get $n XMND2]
+} -result {{} 1}
+test cc-3 {fingers that do not fill the grid are an error} -body {
+    set sub [layout::subckt adimpa_b]
+    layout::cc_positions $sub XMND2 {XMNN6B XMNP6B} 9 9
+} -returnCodes error -match glob -result {*fingers + reference != 9 x 9*}
 test free-1 {nearest free point outside blocked intervals} -body {
     list [layout::free_point {{1 3}} 0 10 1.5] [layout::free_point {{1 3} {3.05 9}} 0 10 6] \
          [layout::free_point {{0 10}} 0 10 5]

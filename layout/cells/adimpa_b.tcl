@@ -2,25 +2,11 @@
 # netlist/schematic/adimpa_b.spice.  Run: magic -dnull -noconsole -rcfile <kit rc> this.tcl
 # Needs build/layout/adimpa_logic.* and bias_vin.* (their own scripts) as subcells.
 #
-# Floorplan: one cell adimpa_b__bridge (ring guard_adimpa_b__bridge, VSS) built by
-# layout::rows_build, bottom to top:
-#   the NMOS source array: stacked units (layout/lib/stack.tcl: the lower L=b_lnl finger,
-#       a tap strip, the upper L=b_lnu finger, no ring per finger), 9 x 9 common centroid
-#       about the reference pair XMND2/XMND, NNk and NPk halves point-symmetric about it
-#       and interleaved in runs of 4, a dummy pair (XDUMLk/XDUMUk, both at b_lnu) at each
-#       row end;
-#   adimpa_b__bias (own ring guard_adimpa_b__bias, VSS): bias_vin (own ring), the RC filter
-#       resistors lying down, the cascode-bias diodes and their feeds;   beside it
-#   adimpa_b__sw (no ring: its tiles carry theirs): the NMOS cascodes (XCNN*, XCNP*: one
-#       tile per output, shared OUTN / OUTP), per weight the cascode-gate switches (XTD
-#       pair, XTP pair: the PMOS long, L b_ltg) and the charge-balance MOS caps (XDMN*),
-#       and adimpa_logic upside down on top (its code inputs face up, its enables down);
-#   adimpa_b__pmos (no ring): PP sources round XMPD, the rail switches and cascodes, PN
-#       sources round XMPC, at the array's width;
-#   the MiM caps XCFN, XCFP, XCVN as overlay tiles: their pads take the top row, their
-#       plates (met3/met4) lie over the PMOS region, which routes on met1/met2.
-# A sub-region's pin faces the rows that use its net; the bridge's pins are on its right
-# edge, and the top cell adimpa_b is the bridge with those pins labelled.
+# The rivals' shared floorplan (layout/lib/bridge.tcl, layout::bridge_layout: stacked
+# source array, bias region beside the switch region, PMOS region, MiM caps over it),
+# with B's own devices passed in: the NMOS cascodes, the cascode-gate switches and the
+# charge-balance MOS caps in the switch region, the cascode-bias diodes and their feeds in
+# the bias region, the PMOS cascodes in the PMOS region's middle row.
 source [file join [file dirname [file normalize [info script]]] .. lib all.tcl]
 
 # the switch region's packing width: the array's width less the bias region's and this (um)

@@ -35,8 +35,10 @@ Each check prints one line `DRC-MAGIC|DRC-KLAYOUT|LVS <cell> PASS|FAIL ...` and 
 | file | what |
 |---|---|
 | `common.tcl` | pure Tcl: `layout::params`, `layout::evalexpr`, `layout::subckt cell` (ports, devices with nets/model/w/l/nf/m), `layout::device`, `layout::net_terms`, `layout::grid` |
-| `geom.tcl` | microns in, 5 nm grid: `rect`, `hwire`, `vwire`, `mcon`, `via1`, `via2`, `via3` (kit via procs), `textlabel`, `pin` (paint + label + `port make`), `mag_rects` (read a .mag) |
-| `devices.tcl` | tiles: `mos_tile sub pattern ?-gates up\|down?`, `res_tile sub devs ?-ends top\|bottom?`, `cap_tile sub dev`, `place tile x y`, `finger_nets`, `res_chain` |
+| `geom.tcl` | microns in, 5 nm grid: `rect`, `hwire`, `vwire`, `mcon`, `via1`, `via1h`, `via2`, `via3` (kit via procs), `textlabel`, `pin` (paint + label + `port make`), `mag_rects` (read a .mag) |
+| `devices.tcl` | tiles: `mos_tile sub pattern ?-gates up\|down?`, `res_tile sub devs ?-ends top\|bottom?`, `cap_tile sub dev ?-overlay 1?`, `orient_tile tile 90\|v` (turned or mirrored copy), `place tile x y`, `finger_nets`, `res_chain` |
+| `stack.tcl` | the source arrays: `stack_tile sub lower upper` (one finger of each, a tap strip between, no ring), `cc_positions` (pure Tcl: common-centroid grid), `stack_array` |
+| `bridge.tcl` | the rivals' shared floorplan: `bridge_layout cell sub ?opts?`, `bridge_cell cell`, `region`, `outer_nets`, `subcell_tile`, `pack_rows` |
 | `guard.tcl` | `guard_ring name p\|n x1 y1 x2 y2 ?bw?`: closed HV tap + licon + li + mcon + met1 ring, its own cell `guard_<name>` |
 | `router.tcl` | `rows_build rows ?opts?`: places rows of tiles, routes every net, makes pins, draws the ring |
 | `flow.tcl` | `begin cell`, `finish sub built` |
@@ -58,7 +60,26 @@ A tile is one generated device cell and a list of terminals `{net x y dir layer}
   `-ends`. HV guard ring (`hv_guard 1`).
 * `cap_tile $sub XOCC` — `cap_mim_m3_1`; top plate to met2 through met4 + via3 + via2
   1.5 um clear of the bottom plate (capm.2b_a), bottom plate through via2 on its contact
-  strip.
+  strip. `-overlay 1`: the tile's box is only its pad strip, so the plates lie over the
+  row below (MiM over devices: the router uses met1/met2 only).
+* `stack_tile $sub XMNN6B XMNN6A` — one finger of the lower (long) source device under
+  one finger of the upper (short) one, generated without rings; a substrate tap strip
+  between them (every diffusion within ~1.5 um of it: LU.2), tied on li to the lower
+  source when that is the bulk, else brought out on a terminal of its own; the shared node
+  joined on met1 inside the tile and brought up on one stub (the fingers of one device are
+  in parallel). One cell per geometry, shared by every unit.
+* `orient_tile $t 90` lays a tile on its side (resistor strips), `orient_tile $t v`
+  mirrors it upside down (adimpa_logic with its inputs on top).
+
+### The rivals' floorplan (`bridge_layout`)
+
+All three rivals share one floorplan (header of `bridge.tcl`): the stacked source array
+(9 x 9 common centroid about the reference pair, a dummy pair at each row end); above it
+the bias region (own ring) beside the switch region (NMOS switches, B's cascodes and gate
+switches, adimpa_logic upside down on top); then the PMOS region (PP sources round XMPD,
+rail switches (and B's cascodes), PN sources round XMPC); the MiM caps lie over the PMOS
+region. Everything sits in `<cell>__bridge` with its ring; its pins are on the right edge.
+Areas: `make area` (the layout's bounding boxes against the spec row).
 
 ### Routing model (`rows_build`)
 
@@ -71,8 +92,10 @@ force an order of their tracks (a cycle is an error: move tiles). Pins are met2 
 cell edge: `right` (from the track) or `top`/`bottom` (the riser carried on). The
 `-ring_net` (VSS) tracks run onto the ring's met1. `-columns 1` aligns the k-th tile of
 every row on one centre line (used by `adimpa_logic` so PMOS and NMOS fingers face each
-other across the gate channel). Options and defaults are listed at the top of
-`router.tcl`. Single-terminal non-port nets (a diffusion shared inside a tile) are not
+other across the gate channel). `-ring 0` builds a region without a ring (its tiles
+carry theirs; the ring net is routed like any other); `-min_width` leaves room beside
+short rows for risers. Below a pitch of 0.5 um two ordered stubs keep a free track between
+their tracks (via1 pads). Options and defaults are listed at the top of `router.tcl`. Single-terminal non-port nets (a diffusion shared inside a tile) are not
 routed. Routing layers: met1/met2 only (met3/met4 are free above, apart from the MiM).
 
 ## Verification (`verify/`)
