@@ -29,7 +29,9 @@
 #   the NMOS source array: stacked units (layout/lib/stack.tcl: lower L=*_lnl finger, tap
 #       strip, upper L=*_lnu finger), 9 x 9 common centroid about the reference pair
 #       XMND2/XMND, NNk and NPk halves point-symmetric about it and interleaved in runs of
-#       4, a dummy pair (XDUMLk/XDUMUk, both at the upper length) at each row end;
+#       4, a dummy pair (XDUMLk/XDUMUk, both at the upper length) at each row end (a
+#       dummy gives the end unit the neighbour every inner unit has, a diffusion and gate
+#       edge 2 um away; its length beyond that edge does not matter);
 #   <cell>__bias (ring guard_<cell>__bias, VSS): bias_vin (own ring), the RC filter
 #       resistors lying down (and -biastiles);   beside it
 #   <cell>__sw (no ring: its tiles carry theirs): the NMOS switches (and -swtiles), with
