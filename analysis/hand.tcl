@@ -56,16 +56,20 @@ proc hand::decide {} {
                                        ;# (saturation holds 2/3 of the triode channel charge); the
                                        ;# FFT bench at tt balanced VBNF at 0.26 (overlap and junction
                                        ;# charge of the dummy's S/D swing push the other way)
-    dict set d b_ltg 10.0              ;# B's cascode-gate switches to VCN: one long PMOS each, so the
+    dict set d b_ltg 8.0               ;# B's cascode-gate switches to VCN: one long PMOS each, so the
                                        ;# cascode gate rises slowly and each source turns on later. The
                                        ;# sum's 3rd harmonic follows the pulse widening (turn-on charge of
                                        ;# the sources' inner nodes + late turn-off): 8.7 ns x I on the
-                                       ;# schematic and 16.4 on the extracted layout with the earlier
-                                       ;# short transmission gates (-41.5 / -35.8 dBc at tt). make
-                                       ;# h3-study: PMOS alone at L 10 brings the widening to -1.1 / -1.0
-                                       ;# ns and h3 under -46 dBc at tt and both extreme corners, on the
-                                       ;# schematic and the extracted layout. With the NMOS half kept
-                                       ;# (a transmission gate, L 12) ff/5.0 V stayed at -37 dBc after
+                                       ;# schematic and 16.4 on the first extracted layout with short
+                                       ;# transmission gates (-41.5 / -35.8 dBc at tt). The delay must
+                                       ;# cancel the widening on the schematic and on the layout at once.
+                                       ;# make h3-study on the stacked-array layout (worst of tt, ss/3.0V/0C,
+                                       ;# ff/5.0V/40C, h3 dBc, schematic / extracted): L 4 - / -43.6,
+                                       ;# L 6 -47.1 / -48.1, L 8 -50.3 / -48.5, L 10 -55.4 / -41.9 (the
+                                       ;# layout's inner nodes are smaller than the first layout's, so
+                                       ;# L 10 over-delays it: pulses narrower by 6.4 ns x I at tt).
+                                       ;# L 8 keeps both columns 8 dB under the limit. With the NMOS half
+                                       ;# kept (a transmission gate) ff/5.0 V stayed at -37 dBc after
                                        ;# extraction: that half's drive grows with VDD, the PMOS's
                                        ;# (gate 0, source VCN) does not.
     dict set d b_vcn_sag 0.1           ;# largest sag of VCN when every cascode turns on (1/4 of the margin)
