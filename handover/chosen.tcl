@@ -11,5 +11,5 @@ Bias: bias_vin (op-amp V-to-I with the linear-region NMOS), whose NMOS cancels r
 negative body tempco (reports/biases.md: 0.8 % drift 0..40 C against 6.4 % without it).
 After extraction B keeps every row the post-layout table re-runs (make pex-check,
 reports/comparison.md): its cascode gates rise through long PMOS switches, which cancels the pulse
-widening that the routed inner nodes of its NMOS sources added (README Status). Area is over the
-limit for every rival.}
+widening that the inner nodes of its NMOS sources add (README Status). Every rival's layout is
+within the 0.06 mm2 area (make area).}

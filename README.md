@@ -43,23 +43,25 @@ of 127 separate operating points.
 
 - The chosen rival B meets every transistor-level row at typical and the extreme corners
   (`make check`) and, after extraction, every row the post-layout table re-runs
-  (`make pex-check`, schematic beside extracted). The 3rd harmonic of the 18/30/42 sum used to
-  fail after extraction (about -36 dBc): every current pulse came out wider than drawn, by the
-  charge the sources' inner nodes draw from the output at turn-on plus a late turn-off (8.7 ns
-  x I on the schematic, 16.4 on the layout, whose routing doubles those nodes' capacitance).
-  The cascode gates now rise through one long PMOS each (L = `b_ltg`, analysis/hand.tcl), so
-  the sources turn on later and the widening cancels: -55 dBc on the schematic, -49 dBc
-  extracted at tt (`make h3-study` prints the widening and h3 of the what-if variants behind
-  that choice).
+  (`make pex-check`, schematic beside extracted). The 3rd harmonic of the 18/30/42 sum follows
+  the pulse widening: the charge the sources' inner nodes draw from the output at turn-on plus
+  a late turn-off. The cascode gates rise through one long PMOS each (L = `b_ltg`,
+  analysis/hand.tcl), so the sources turn on later and the widening cancels. Its length is
+  chosen on the schematic and the extracted layout at once (`make h3-study`): 8 um keeps the
+  worst of tt and the two extreme corners at -50.3 dBc on the schematic and -49.4 extracted;
+  10 um over-delayed the stacked-array layout, whose inner nodes are smaller than the first
+  layout's (-41.9 dBc at ff/5.0 V).
 - The FFT bench holds 50 us of settling before the analysed periods (the bias lines need
   about 35 us to reach the wave's periodic steady state; the bench fails when the analysed
   periods differ) and transforms bin averages of the load current (its integral), not point
   samples, which aliased the turn-on spikes.
-- The Verilog-A model's 3rd harmonic is pessimistic: -40.3 dBc against the layout's -49.2
-  (`make model-check` passes it on the "both under -40 dBc" clause). Its edge poles come from
-  the slow turn-on edge; it has no turn-on delay term.
-- Area: every rival is about 0.10 to 0.12 mm2 against the 0.06 mm2 limit (`make area`;
-  `make check-layout` gates it and fails). Not addressed yet.
+- The Verilog-A model's 3rd harmonic is pessimistic (`make model-check` passes it on the "both
+  under -40 dBc" clause). Its edge poles come from the slow turn-on edge; it has no turn-on
+  delay term.
+- Area: every rival's layout is under the 0.06 mm2 limit (`make area`): the source arrays are
+  stacked units (one finger of the long and one of the short device with a tap strip between,
+  no ring per finger), the regions carry no ring where their tiles have theirs, the MiM caps
+  lie over the PMOS devices, and the array's end dummies are short (layout/README.md).
 
 ## The design flow, by folder
 

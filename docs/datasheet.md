@@ -51,23 +51,23 @@ Min / typ / max: over the conditions run (typ = tt/3.3V/27C). MC: Monte Carlo me
 
 | row | parameter | brief | limit | unit | min | typ | max | MC | schematic worst | extracted worst | command |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| range | Output range, 5..100 uA in 5 uA steps | 5 to 100 uA in 5 uA steps | <= 0.5 | LSB | 0.0001127 | 0.0001127 | 0.01305 | 0.009959 +/- 0.00515 (n 20, worst 0.02635) | 0.02635 PASS | 0.0001053 PASS | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
-| amp_err | Summed amplitude error | <= 5 % | <= 5.0 | % | 0.0009389 | 0.0009389 | 0.3968 | 0.3524 +/- 0.1095 (n 20, worst 0.5133) | 0.6809 PASS | 0.006319 PASS | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
+| range | Output range, 5..100 uA in 5 uA steps | 5 to 100 uA in 5 uA steps | <= 0.5 | LSB | 9.389e-05 | 9.389e-05 | 0.01305 | 0.009959 +/- 0.005156 (n 20, worst 0.02639) | 0.02639 PASS | 0.0001053 PASS | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
+| amp_err | Summed amplitude error | <= 5 % | <= 5.0 | % | 0.0009389 | 0.0009389 | 0.3968 | 0.3524 +/- 0.1094 (n 20, worst 0.5119) | 0.6807 PASS | 0.006319 PASS | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
 | gain_abs | Absolute full-scale gain error | - (carried out of the amplitude row) | <= 25.0 | % | 2.309 | 6.51 | 12.59 | - | 12.59 PASS | 13.95 PASS | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
-| asym | Positive/negative asymmetry | <= 1 % | <= 1.0 | % | 0 | 0 | 0 | 0.3229 +/- 0.1685 (n 20, worst 0.7982) | 0.8285 PASS | 0 PASS | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
-| rout | Output resistance, every setting | >= 1 MOhm | >= 1.0 | MOhm | 3.897 | 233.3 | 319.9 | - | 3.897 PASS | 3.875 PASS | `tclsh bench/rout.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/rout.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
+| asym | Positive/negative asymmetry | <= 1 % | <= 1.0 | % | 0 | 0 | 0 | 0.3231 +/- 0.1686 (n 20, worst 0.7987) | 0.8289 PASS | 0 PASS | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
+| rout | Output resistance, every setting | >= 1 MOhm | >= 1.0 | MOhm | 3.897 | 257 | 319.9 | - | 3.897 PASS | 3.875 PASS | `tclsh bench/rout.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/rout.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
 | compliance | Compliance into 100 Ohm + 2 x 1 Ohm pads | 100 Ohm plus two 1 Ohm pads | >= 10.2 | mV | 1771 | 1800 | 1876 | - | 1771 PASS | 1764 PASS | `tclsh bench/compliance.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/compliance.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
-| edge_5u | 10-90 % edge at 5 uA | <= 50 ns at 5 uA, so 1 MHz works | <= 50.0 | ns | 5.907 | 6.342 | 6.342 | - | 6.342 PASS | 9.063 PASS | `tclsh bench/edge.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/edge.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
-| edge_100u | 10-90 % edge at 100 uA | (edges at most 50 ns so 1 MHz works) | <= 50.0 | ns | 5.452 | 5.659 | 7.2 | - | 7.2 PASS | 16.77 PASS | `tclsh bench/edge.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/edge.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
+| edge_5u | 10-90 % edge at 5 uA | <= 50 ns at 5 uA, so 1 MHz works | <= 50.0 | ns | 5.922 | 6.305 | 6.305 | - | 6.305 PASS | 8.3 PASS | `tclsh bench/edge.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/edge.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
+| edge_100u | 10-90 % edge at 100 uA | (edges at most 50 ns so 1 MHz works) | <= 50.0 | ns | 5.539 | 5.624 | 7.124 | - | 7.124 PASS | 10.28 PASS | `tclsh bench/edge.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/edge.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
 | supply_ratio | Supply current / load current | <= 1.5 x load current plus bias | <= 1.5 | x | 1 | 1 | 1 | - | 1 PASS | 1 PASS | `tclsh bench/supply.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/supply.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
 | standby | Standby current, bridge off | <= 10 uA | <= 10.0 | uA | 7.128 | 8.046 | 9.074 | - | 9.074 PASS | 9.102 PASS | `tclsh bench/supply.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/supply.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
-| noise_5u | Output current noise at 5 uA, 100 kHz | <= 5 pA/rtHz | <= 5.0 | pA/rtHz | 0.5565 | 0.5797 | 0.6134 | - | 0.6134 PASS | 0.5695 PASS | `tclsh bench/noise.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/noise.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
-| noise_100u | Output current noise at 100 uA, 100 kHz | <= 30 pA/rtHz | <= 30.0 | pA/rtHz | 8.161 | 8.563 | 9.143 | - | 9.143 PASS | 7.917 PASS | `tclsh bench/noise.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/noise.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
-| area | Area of each rival | <= 0.06 mm2 | <= 0.06 | mm2 | 0.1004 | 0.1004 | 0.1004 | - | 0.1004 FAIL | not run | `tclsh bench/area.tcl -cells adimpa_b (make area)` |
-| fft_h3 | 3rd harmonic of the 18(+1) 30(-1) 42(+1) sum | <= -40 dBc (requirement 4) | <= -40.0 | dBc | -67.6 | -55.35 | -55.35 | - | -55.35 PASS | -49.2 PASS | `tclsh bench/fft.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/fft.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
-| fft_h5 | 5th harmonic of the 18(+1) 30(-1) 42(+1) sum | <= -40 dBc (requirement 4) | <= -40.0 | dBc | -69.25 | -61.88 | -61.88 | - | -61.88 PASS | -51.02 PASS | `tclsh bench/fft.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/fft.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
-| startup | Start-up time | bias must leave its zero state in every corner (requirement 4) | <= 50.0 | us | 29.36 | 30.97 | 32.86 | - | 32.86 PASS | 37.57 PASS | `tclsh bench/startup.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/startup.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
-| psrr | PSRR of the output current | bench only (requirement 4) | report | dB | -36.21 | -33.46 | -33.46 | - | -33.46 | -32.5 | `tclsh bench/psrr.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/psrr.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
+| noise_5u | Output current noise at 5 uA, 100 kHz | <= 5 pA/rtHz | <= 5.0 | pA/rtHz | 0.5565 | 0.5797 | 0.6134 | - | 0.6134 PASS | 0.5707 PASS | `tclsh bench/noise.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/noise.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
+| noise_100u | Output current noise at 100 uA, 100 kHz | <= 30 pA/rtHz | <= 30.0 | pA/rtHz | 8.161 | 8.563 | 9.143 | - | 9.143 PASS | 7.981 PASS | `tclsh bench/noise.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/noise.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
+| area | Area of each rival | <= 0.06 mm2 | <= 0.06 | mm2 | 0.05447 | 0.05447 | 0.05447 | - | 0.05447 PASS | not run | `tclsh bench/area.tcl -cells adimpa_b (make area)` |
+| fft_h3 | 3rd harmonic of the 18(+1) 30(-1) 42(+1) sum | <= -40 dBc (requirement 4) | <= -40.0 | dBc | -55.07 | -50.28 | -50.28 | - | -50.28 PASS | -49.42 PASS | `tclsh bench/fft.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/fft.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
+| fft_h5 | 5th harmonic of the 18(+1) 30(-1) 42(+1) sum | <= -40 dBc (requirement 4) | <= -40.0 | dBc | -61.76 | -57.92 | -57.92 | - | -57.92 PASS | -55.43 PASS | `tclsh bench/fft.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/fft.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
+| startup | Start-up time | bias must leave its zero state in every corner (requirement 4) | <= 50.0 | us | 29.22 | 30.97 | 32.86 | - | 32.86 PASS | 37.64 PASS | `tclsh bench/startup.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/startup.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
+| psrr | PSRR of the output current | bench only (requirement 4) | report | dB | -36.21 | -33.46 | -33.46 | - | -33.46 | -32.49 | `tclsh bench/psrr.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/psrr.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
 | drift | Bias drift 0..40 C | report (requirement 3) | report | % | 0.6929 | 0.6929 | 0.6929 | - | 0.6929 | 0.6919 | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode short -netlists build/pex/net -out build/pex/run` |
 
 Definitions (spec/spec.tcl):

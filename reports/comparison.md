@@ -8,28 +8,28 @@ Worst case over the conditions each bench ran (and Monte Carlo mean +/- 3 sigma 
 
 | row | limit | unit | adimpa_a | adimpa_b | adimpa_c | commands |
 |---|---|---|---|---|---|---|
-| range | <= 0.5 | LSB | 0.03234 ok | 0.02635 ok | 0.02634 ok | `tclsh bench/dc.tcl -cells <cell> -mode short`; `tclsh bench/mc.tcl -cells <cell> -runs 20` |
-| amp_err | <= 5.0 | % | 0.7798 ok | 0.6809 ok | 0.6034 ok | `tclsh bench/dc.tcl -cells <cell> -mode short`; `tclsh bench/mc.tcl -cells <cell> -runs 20` |
+| range | <= 0.5 | LSB | 0.03234 ok | 0.02639 ok | 0.02634 ok | `tclsh bench/dc.tcl -cells <cell> -mode short`; `tclsh bench/mc.tcl -cells <cell> -runs 20` |
+| amp_err | <= 5.0 | % | 0.7798 ok | 0.6807 ok | 0.6034 ok | `tclsh bench/dc.tcl -cells <cell> -mode short`; `tclsh bench/mc.tcl -cells <cell> -runs 20` |
 | gain_abs | <= 25.0 | % | 14.17 ok | 12.59 ok | 15.25 ok | `tclsh bench/dc.tcl -cells <cell> -mode short` |
-| asym | <= 1.0 | % | 1.003 FAIL | 0.8285 ok | 0.767 ok | `tclsh bench/dc.tcl -cells <cell> -mode short`; `tclsh bench/mc.tcl -cells <cell> -runs 20` |
+| asym | <= 1.0 | % | 1.003 FAIL | 0.8289 ok | 0.767 ok | `tclsh bench/dc.tcl -cells <cell> -mode short`; `tclsh bench/mc.tcl -cells <cell> -runs 20` |
 | rout | >= 1.0 | MOhm | 0.3349 FAIL | 3.897 ok | 91.99 ok | `tclsh bench/rout.tcl -cells <cell> -mode short` |
 | compliance | >= 10.2 | mV | 1746 ok | 1771 ok | 1750 ok | `tclsh bench/compliance.tcl -cells <cell> -mode short` |
-| edge_5u | <= 50.0 | ns | 81.02 FAIL | 6.342 ok | 5.754 ok | `tclsh bench/edge.tcl -cells <cell> -mode short` |
-| edge_100u | <= 50.0 | ns | 52.51 FAIL | 7.2 ok | 7.667 ok | `tclsh bench/edge.tcl -cells <cell> -mode short` |
+| edge_5u | <= 50.0 | ns | 81.02 FAIL | 6.305 ok | 5.754 ok | `tclsh bench/edge.tcl -cells <cell> -mode short` |
+| edge_100u | <= 50.0 | ns | 52.51 FAIL | 7.124 ok | 7.667 ok | `tclsh bench/edge.tcl -cells <cell> -mode short` |
 | supply_ratio | <= 1.5 | x | 1 ok | 1 ok | 39.35 FAIL | `tclsh bench/supply.tcl -cells <cell> -mode short` |
 | standby | <= 10.0 | uA | 6.557 ok | 9.074 ok | 237.1 FAIL | `tclsh bench/supply.tcl -cells <cell> -mode short` |
 | noise_5u | <= 5.0 | pA/rtHz | 0.8461 ok | 0.6134 ok | 0.692 ok | `tclsh bench/noise.tcl -cells <cell> -mode short` |
 | noise_100u | <= 30.0 | pA/rtHz | 12.44 ok | 9.143 ok | 10.89 ok | `tclsh bench/noise.tcl -cells <cell> -mode short` |
-| area | <= 0.06 | mm2 | 0.103 FAIL | 0.1004 FAIL | 0.1163 FAIL | `tclsh bench/area.tcl -cells <cell> (make area)` |
-| fft_h3 | <= -40.0 | dBc | -35.02 FAIL | -55.35 ok | -65.57 ok | `tclsh bench/fft.tcl -cells <cell> -mode short` |
-| fft_h5 | <= -40.0 | dBc | -47.18 ok | -61.88 ok | -77.4 ok | `tclsh bench/fft.tcl -cells <cell> -mode short` |
+| area | <= 0.06 | mm2 | 0.04814 ok | 0.05447 ok | 0.04643 ok | `tclsh bench/area.tcl -cells <cell> (make area)` |
+| fft_h3 | <= -40.0 | dBc | -35.02 FAIL | -50.28 ok | -65.57 ok | `tclsh bench/fft.tcl -cells <cell> -mode short` |
+| fft_h5 | <= -40.0 | dBc | -47.18 ok | -57.92 ok | -77.4 ok | `tclsh bench/fft.tcl -cells <cell> -mode short` |
 | startup | <= 50.0 | us | 25.12 ok | 32.86 ok | 28.21 ok | `tclsh bench/startup.tcl -cells <cell> -mode short` |
 | psrr | report | dB | -26.95  | -33.46  | -35.88  | `tclsh bench/psrr.tcl -cells <cell> -mode short` |
 | drift | report | % | 0.6975  | 0.6929  | 0.7317  | `tclsh bench/dc.tcl -cells <cell> -mode short` |
 | power, bridge off (tt/3.3V/27C) | - | uW | 20.23 | 26.55 | 742.8 | VDD x I(VDD) from the RESULT lines of `tclsh bench/supply.tcl -cells <cell> -mode short` (build/bench/supply/<cell>/tt_3.3V_27C.log) |
 | power at +100 uA (tt/3.3V/27C) | - | uW | 372.7 | 378 | 742.8 | VDD x I(VDD) from the RESULT lines of `tclsh bench/supply.tcl -cells <cell> -mode short` (build/bench/supply/<cell>/tt_3.3V_27C.log) |
 
-Why: B (cascoded; its NMOS cascodes are the switches, with charge-balance dummies on the bias line) is the only rival that meets every transistor-level row at typical and the extreme corners. A (simple): its precision sources see up to 4.9 V drain-source at 5.0 V, where the model's impact-ionisation current drops Rout under 1 MOhm, and each switching edge kicks the shared bias line, so the 3rd harmonic of the 18/30/42 sum is about -35 dBc and the 5 uA edge about 80 ns. C (steered): clean spectrum and the fastest edges, but every idle source still burns its current, so it fails standby (about 240 uA) and the supply-current ratio (about 39x) by design. Bias: bias_vin (op-amp V-to-I with the linear-region NMOS), whose NMOS cancels res_xhigh_po's negative body tempco (reports/biases.md: 0.8 % drift 0..40 C against 6.4 % without it). After extraction B keeps every row the post-layout table re-runs (make pex-check, reports/comparison.md): its cascode gates rise through long PMOS switches, which cancels the pulse widening that the routed inner nodes of its NMOS sources added (README Status). Area is over the limit for every rival.
+Why: B (cascoded; its NMOS cascodes are the switches, with charge-balance dummies on the bias line) is the only rival that meets every transistor-level row at typical and the extreme corners. A (simple): its precision sources see up to 4.9 V drain-source at 5.0 V, where the model's impact-ionisation current drops Rout under 1 MOhm, and each switching edge kicks the shared bias line, so the 3rd harmonic of the 18/30/42 sum is about -35 dBc and the 5 uA edge about 80 ns. C (steered): clean spectrum and the fastest edges, but every idle source still burns its current, so it fails standby (about 240 uA) and the supply-current ratio (about 39x) by design. Bias: bias_vin (op-amp V-to-I with the linear-region NMOS), whose NMOS cancels res_xhigh_po's negative body tempco (reports/biases.md: 0.8 % drift 0..40 C against 6.4 % without it). After extraction B keeps every row the post-layout table re-runs (make pex-check, reports/comparison.md): its cascode gates rise through long PMOS switches, which cancels the pulse widening that the inner nodes of its NMOS sources add (README Status). Every rival's layout is within the 0.06 mm2 area (make area).
 
 ## After extraction
 
@@ -37,23 +37,23 @@ Worst case per row on the schematic and on the extracted (C) netlist of each riv
 
 | row | limit | unit | adimpa_a schematic | adimpa_a extracted | adimpa_b schematic | adimpa_b extracted | adimpa_c schematic | adimpa_c extracted |
 |---|---|---|---|---|---|---|---|---|
-| range | <= 0.5 | LSB | 0.03234 ok | - | 0.02635 ok | 0.0001053 ok | 0.02634 ok | - |
-| amp_err | <= 5.0 | % | 0.7798 ok | - | 0.6809 ok | 0.006319 ok | 0.6034 ok | - |
-| gain_abs | <= 25.0 | % | 14.17 ok | - | 12.59 ok | 13.95 ok | 15.25 ok | - |
-| asym | <= 1.0 | % | 1.003 FAIL | - | 0.8285 ok | 0 ok | 0.767 ok | - |
-| rout | >= 1.0 | MOhm | 0.3349 FAIL | - | 3.897 ok | 3.875 ok | 91.99 ok | - |
-| compliance | >= 10.2 | mV | 1746 ok | - | 1771 ok | 1764 ok | 1750 ok | - |
-| edge_5u | <= 50.0 | ns | 81.02 FAIL | - | 6.342 ok | 9.063 ok | 5.754 ok | - |
-| edge_100u | <= 50.0 | ns | 52.51 FAIL | - | 7.2 ok | 16.77 ok | 7.667 ok | - |
-| supply_ratio | <= 1.5 | x | 1 ok | - | 1 ok | 1 ok | 39.35 FAIL | - |
-| standby | <= 10.0 | uA | 6.557 ok | - | 9.074 ok | 9.102 ok | 237.1 FAIL | - |
-| noise_5u | <= 5.0 | pA/rtHz | 0.8461 ok | - | 0.6134 ok | 0.5695 ok | 0.692 ok | - |
-| noise_100u | <= 30.0 | pA/rtHz | 12.44 ok | - | 9.143 ok | 7.917 ok | 10.89 ok | - |
-| fft_h3 | <= -40.0 | dBc | -35.02 FAIL | - | -55.35 ok | -49.2 ok | -65.57 ok | - |
-| fft_h5 | <= -40.0 | dBc | -47.18 ok | - | -61.88 ok | -51.02 ok | -77.4 ok | - |
-| startup | <= 50.0 | us | 25.12 ok | - | 32.86 ok | 37.57 ok | 28.21 ok | - |
-| psrr | report | dB | -26.95  | - | -33.46  | -32.5  | -35.88  | - |
-| drift | report | % | 0.6975  | - | 0.6929  | 0.6919  | 0.7317  | - |
+| range | <= 0.5 | LSB | 0.03234 ok | 0.008311 ok | 0.02639 ok | 0.0001053 ok | 0.02634 ok | 0.000402 ok |
+| amp_err | <= 5.0 | % | 0.7798 ok | 0.1827 ok | 0.6807 ok | 0.006319 ok | 0.6034 ok | 0.007082 ok |
+| gain_abs | <= 25.0 | % | 14.17 ok | 15.5 ok | 12.59 ok | 13.95 ok | 15.25 ok | 16.63 ok |
+| asym | <= 1.0 | % | 1.003 FAIL | 0.0006556 ok | 0.8289 ok | 0 ok | 0.767 ok | 0.0005889 ok |
+| rout | >= 1.0 | MOhm | 0.3349 FAIL | 0.3357 FAIL | 3.897 ok | 3.875 ok | 91.99 ok | 95.18 ok |
+| compliance | >= 10.2 | mV | 1746 ok | 1741 ok | 1771 ok | 1764 ok | 1750 ok | 1744 ok |
+| edge_5u | <= 50.0 | ns | 81.02 FAIL | 32.34 ok | 6.305 ok | 8.3 ok | 5.754 ok | 5.677 ok |
+| edge_100u | <= 50.0 | ns | 52.51 FAIL | 36.72 ok | 7.124 ok | 10.28 ok | 7.667 ok | 6.204 ok |
+| supply_ratio | <= 1.5 | x | 1 ok | 1 ok | 1 ok | 1 ok | 39.35 FAIL | 39.42 FAIL |
+| standby | <= 10.0 | uA | 6.557 ok | 6.597 ok | 9.074 ok | 9.102 ok | 237.1 FAIL | 239.9 FAIL |
+| noise_5u | <= 5.0 | pA/rtHz | 0.8461 ok | 0.7182 ok | 0.6134 ok | 0.5707 ok | 0.692 ok | 0.6378 ok |
+| noise_100u | <= 30.0 | pA/rtHz | 12.44 ok | 10.33 ok | 9.143 ok | 7.981 ok | 10.89 ok | 9.498 ok |
+| fft_h3 | <= -40.0 | dBc | -35.02 FAIL | -36.19 FAIL | -50.28 ok | -49.42 ok | -65.57 ok | -58.53 ok |
+| fft_h5 | <= -40.0 | dBc | -47.18 ok | -47.66 ok | -57.92 ok | -55.43 ok | -77.4 ok | -77.4 ok |
+| startup | <= 50.0 | us | 25.12 ok | 29.09 ok | 32.86 ok | 37.64 ok | 28.21 ok | 32.19 ok |
+| psrr | report | dB | -26.95  | -25.92  | -33.46  | -32.49  | -35.88  | -33.12  |
+| drift | report | % | 0.6975  | 0.6965  | 0.6929  | 0.6919  | 0.7317  | 0.7307  |
 
 ## The three bias rivals
 
@@ -67,7 +67,7 @@ Generated from build/results/<bias>/bias.tsv (`tclsh bench/bias.tcl`, `make bias
 | spread (corners) | % | 17.64 | 11.55 | 36.54 |
 | noise (tt/3.3V/27C) | pA/rtHz | 0.1753 | 0.266 | 2.218 |
 | startup (all/3.0V/0C) | us | 4.93 | 5.09 | 0.13 |
-| layout area | um2 | 5992 | 5605 | 4322 |
+| layout area | um2 | 5992 | 2628 | 4322 |
 
 Why the chosen bias: lowest drift over 0..40 C and lowest supply sensitivity above; its linear-region NMOS's positive tempco cancels the xhigh_po resistor's negative body tempco, which the plain V-to-I (bias_vi) cannot, and the beta multiplier's current follows mobility and R squared (largest drift, spread and supply figures).
 
@@ -118,17 +118,17 @@ The thesis computed r_out from the 3 V and 5 V measurements (the current change 
 
 | setting | thesis r_out (MOhm) | ours, thesis method (MOhm) | ours, rout bench at that amplitude (MOhm) | |
 |---|---|---|---|---|
-| C1 (5uA) | 6.09 | 11.69 | 3805 | **better** |
-| C2 (5uA) | 6.27 | 11.69 | 3805 | **better** |
-| C3 (10uA) | 3.60 | 5.845 | 3362 | **better** |
-| C4 (20uA) | 1.84 | 2.923 | 1117 | **better** |
-| C5 (20uA) | 1.81 | 2.923 | 1117 | **better** |
+| C1 (5uA) | 6.09 | 11.69 | 5759 | **better** |
+| C2 (5uA) | 6.27 | 11.69 | 5759 | **better** |
+| C3 (10uA) | 3.60 | 5.845 | 2117 | **better** |
+| C4 (20uA) | 1.84 | 2.923 | 1109 | **better** |
+| C5 (20uA) | 1.81 | 2.923 | 1109 | **better** |
 | C6 (40uA) | 0.95 | 1.462 | 960.9 | **better** |
 | SUM C1,6 (45uA) | 0.86 | 1.299 | 858.4 | **better** |
-| SUM C1,2,6 (50uA) | 0.77 | 1.17 | 458.6 | **better** |
+| SUM C1,2,6 (50uA) | 0.77 | 1.17 | 775.7 | **better** |
 | SUM C1,2,3,6 (60uA) | 0.65 | 0.9746 | 650.3 | **better** |
-| SUM C1,2,3,4,6 (80uA) | 0.49 | 0.731 | 491.1 | **better** |
-| SUM C1 to 6 (100uA) | 0.39 | 0.585 | 233.3 | **better** |
+| SUM C1,2,3,4,6 (80uA) | 0.49 | 0.731 | 291 | **better** |
+| SUM C1 to 6 (100uA) | 0.39 | 0.585 | 404.8 | **better** |
 
 Why: adimpa_b's precision sources sit under cascodes (its NMOS cascodes are the bridge switches), so a volt on the output moves the current less than on the thesis chip (numbers above); the 3-5 V figure also includes the bias's supply sensitivity (bias_vin's op-amp V-to-I, see the bias table).
 
@@ -201,5 +201,5 @@ Worst absolute error: thesis 14.2 % (chip mean), ours 9.24 % (tt) -- **better**.
 | output resistance at 100 uA (MOhm) | 0.39 (3-5 V method) | 3.897 (rout bench, worst condition) | **better** | cascoded sources; the worst condition is ff 5 V 40 C, where impact ionisation lowers it |
 | full-scale change 3.0 V -> 5.0 V (%) | 4.86 | 3.23 | **better** | cascodes and the op-amp V-to-I bias hold the current against the supply |
 | full-scale error at 3.0 V (%) | 5.06 (chip mean) | 5.82 (tt); 12.6 worst over corners | **worse** | both set the gain by VREF over an on-chip resistor; ours has no trim, and xhigh_po's corner spread (row gain_abs) dominates its worst case |
-| worst +/- asymmetry at 3.0 V (%) | 6.83 (IC2 C3 (10uA)) | 0.828 (Monte Carlo mean + 3 sigma) | **better** | one set of weighted sources serves both polarities through the bridge, so the polarities differ only by the bridge switches' mismatch |
-| area (mm2) | - (not in Tables 4.1-4.5) | 0.1004 | not compared | the thesis gives no area in these tables |
+| worst +/- asymmetry at 3.0 V (%) | 6.83 (IC2 C3 (10uA)) | 0.829 (Monte Carlo mean + 3 sigma) | **better** | one set of weighted sources serves both polarities through the bridge, so the polarities differ only by the bridge switches' mismatch |
+| area (mm2) | - (not in Tables 4.1-4.5) | 0.05447 | not compared | the thesis gives no area in these tables |

@@ -6,28 +6,25 @@ Worst case over the conditions run (and Monte Carlo mean +/- 3 sigma where it ra
 
 | row | brief | limit | adimpa_a | adimpa_b | adimpa_c |
 |---|---|---|---|---|---|
-| range | 5 to 100 uA in 5 uA steps | <= 0.5 LSB | 0.03234 PASS | 0.02635 PASS | 0.02634 PASS |
-| amp_err | <= 5 % | <= 5.0 % | 0.7798 PASS | 0.6809 PASS | 0.6034 PASS |
+| range | 5 to 100 uA in 5 uA steps | <= 0.5 LSB | 0.03234 PASS | 0.02639 PASS | 0.02634 PASS |
+| amp_err | <= 5 % | <= 5.0 % | 0.7798 PASS | 0.6807 PASS | 0.6034 PASS |
 | gain_abs | - (carried out of the amplitude row) | <= 25.0 % | 14.17 PASS | 12.59 PASS | 15.25 PASS |
-| asym | <= 1 % | <= 1.0 % | 1.003 FAIL | 0.8285 PASS | 0.767 PASS |
+| asym | <= 1 % | <= 1.0 % | 1.003 FAIL | 0.8289 PASS | 0.767 PASS |
 | rout | >= 1 MOhm | >= 1.0 MOhm | 0.3349 FAIL | 3.897 PASS | 91.99 PASS |
 | compliance | 100 Ohm plus two 1 Ohm pads | >= 10.2 mV | 1746 PASS | 1771 PASS | 1750 PASS |
-| edge_5u | <= 50 ns at 5 uA, so 1 MHz works | <= 50.0 ns | 81.02 FAIL | 6.342 PASS | 5.754 PASS |
-| edge_100u | (edges at most 50 ns so 1 MHz works) | <= 50.0 ns | 52.51 FAIL | 7.2 PASS | 7.667 PASS |
+| edge_5u | <= 50 ns at 5 uA, so 1 MHz works | <= 50.0 ns | 81.02 FAIL | 6.305 PASS | 5.754 PASS |
+| edge_100u | (edges at most 50 ns so 1 MHz works) | <= 50.0 ns | 52.51 FAIL | 7.124 PASS | 7.667 PASS |
 | supply_ratio | <= 1.5 x load current plus bias | <= 1.5 x | 1 PASS | 1 PASS | 39.35 FAIL |
 | standby | <= 10 uA | <= 10.0 uA | 6.557 PASS | 9.074 PASS | 237.1 FAIL |
 | noise_5u | <= 5 pA/rtHz | <= 5.0 pA/rtHz | 0.8461 PASS | 0.6134 PASS | 0.692 PASS |
 | noise_100u | <= 30 pA/rtHz | <= 30.0 pA/rtHz | 12.44 PASS | 9.143 PASS | 10.89 PASS |
-| area | <= 0.06 mm2 | <= 0.06 mm2 | 0.103 FAIL | 0.1004 FAIL | 0.1163 FAIL |
-| fft_h3 | <= -40 dBc (requirement 4) | <= -40.0 dBc | -35.02 FAIL | -55.35 PASS | -65.57 PASS |
-| fft_h5 | <= -40 dBc (requirement 4) | <= -40.0 dBc | -47.18 PASS | -61.88 PASS | -77.4 PASS |
+| area | <= 0.06 mm2 | <= 0.06 mm2 | 0.04814 PASS | 0.05447 PASS | 0.04643 PASS |
+| fft_h3 | <= -40 dBc (requirement 4) | <= -40.0 dBc | -35.02 FAIL | -50.28 PASS | -65.57 PASS |
+| fft_h5 | <= -40 dBc (requirement 4) | <= -40.0 dBc | -47.18 PASS | -57.92 PASS | -77.4 PASS |
 | startup | bias must leave its zero state in every corner (requirement 4) | <= 50.0 us | 25.12 PASS | 32.86 PASS | 28.21 PASS |
 | psrr | bench only (requirement 4) | report dB | -26.95  | -33.46  | -35.88  |
 | drift | report (requirement 3) | report % | 0.6975  | 0.6929  | 0.7317  |
 
 Chosen rival: **adimpa_b**. B (cascoded; its NMOS cascodes are the switches, with charge-balance dummies on the bias line) is the only rival that meets every transistor-level row at typical and the extreme corners. A (simple): its precision sources see up to 4.9 V drain-source at 5.0 V, where the model's impact-ionisation current drops Rout under 1 MOhm, and each switching edge kicks the shared bias line, so the 3rd harmonic of the 18/30/42 sum is about -35 dBc and the 5 uA edge about 80 ns. C (steered): clean spectrum and the fastest edges, but every idle source still burns its current, so it fails standby (about 240 uA) and the supply-current ratio (about 39x) by design. Bias: bias_vin (op-amp V-to-I with the linear-region NMOS), whose NMOS cancels res_xhigh_po's negative body tempco (reports/biases.md: 0.8 % drift 0..40 C against 6.4 % without it). After extraction B keeps every row the post-layout table re-runs (make pex-check, reports/comparison.md): its cascode gates rise through long PMOS switches, which cancels the pulse widening that the routed inner nodes of its NMOS sources added (README Status). Area is over the limit for every rival.
 
-The chosen rival passes every row held in the schematic scope. Margins (row unit): rout 2.897; standby 0.9257; amp_err 4.319; area -0.04042; fft_h3 15.35; asym 0.1715; edge_100u 42.8; startup 17.14; compliance 1760; supply_ratio 0.4999; noise_100u 20.86; fft_h5 21.88; gain_abs 12.41; range 0.4737; edge_5u 43.66; noise_5u 4.387
-
-Layout rows not gated in the schematic scope, and failing:
-- area (adimpa_b): worst 0.1004 mm2 at layout
+The chosen rival passes every row held in the schematic scope. Margins (row unit): rout 2.897; standby 0.9257; amp_err 4.319; area 0.005529; fft_h3 10.28; asym 0.1711; edge_100u 42.88; startup 17.14; compliance 1760; supply_ratio 0.4999; noise_100u 20.86; fft_h5 17.92; gain_abs 12.41; range 0.4736; edge_5u 43.69; noise_5u 4.387
