@@ -13,7 +13,7 @@
 #                  benches the parasitic capacitance moves (PEX_BENCHES_CI). The DC benches (dc,
 #                  compliance: 5.5 of 17 min on 2 cores) are left to make pex-check: a C netlist has
 #                  no wire resistance, and pex_op.sh already holds the full-scale current of the
-#                  C and R+C netlists against the schematic's (106.16 / 106.14 / 106.15 uA for B)
+#                  C and R+C netlists against the schematic's (106.15 / 106.16 / 106.18 uA for B)
 # Monte Carlo stays on the schematic (its rows show n/r in the extracted column): the
 # mismatch is of the devices, which extraction does not change.
 PEX_CELLS ?= $(CHOSEN)

@@ -34,10 +34,10 @@ other cores ran other simulations: about 98 minutes when sim still ran every
 rival at three conditions (sim 48 min, pex-test 30, handover-check about 10, faults about 7,
 layout-check 2) -- over the 60 minutes the brief wants on 2 cores, so the other rivals now run
 at typical only in CI (sim about 27 min expected, not yet re-measured end to end). `.ci/run`
-uses every core (`JOBS=$(nproc)`). Last measured on a fresh clone of commit 401151f (8 cores,
-shared with a second CI run and other simulations): 3193 s; the FFT bench now simulates 7
-periods instead of 3 (50 us of settling). Next cut: the dc bench as one `.dc` sweep per state instead
-of 127 separate operating points.
+uses every core (`JOBS=$(nproc)`). Last measured on a fresh clone of commit 591346d (8 cores,
+no other load): 1970 s (sim 686, pex-test 456, handover-check 380, faults 273, layout-check
+153). Next cut: the dc bench as one `.dc` sweep per state instead of 127 separate operating
+points.
 
 ## Status (read before use)
 
