@@ -77,7 +77,8 @@ proc layout::stack_cell {model w ll lu {tie 1}} {
     getcell $lcell child 0 0 parent 0 0
     getcell $ucell child 0 0 parent 0 [i $dy]
     select clear
-    # tap strip across the lower finger's width, li on it, tied to the lower source column
+    # tap strip across the lower finger's width, li on it (tied to the lower source column
+    # when that is the bulk)
     set xa [lindex $ldiff 0]; set xb [lindex $ldiff 2]
     rect mvpsubdiff $xa $t1 $xb $t2
     rect mvpsubdiffcont [expr {$xa + 0.13}] [expr {$t1 + 0.12}] [expr {$xb - 0.13}] [expr {$t2 - 0.12}]
@@ -115,7 +116,7 @@ proc layout::stack_cell {model w ll lu {tie 1}} {
                    [list mid $xu $yj up m1]]
     if {!$tie} { lappend terms [list lb $xbody $ybody down m2] }
     set all {}
-    foreach r [list $lr] { dict for {layer rs} $r { if {$layer ne "checkpaint"} { lappend all {*}$rs } } }
+    dict for {layer rs} $lr { if {$layer ne "checkpaint"} { lappend all {*}$rs } }
     dict for {layer rs} $ur { if {$layer ne "checkpaint"} { lappend all {*}[stack_rects $ur $layer $dy] } }
     lappend all [list $xa $t1 $xb $t2]
     set r [dict create cell $name bbox [bbox_of $all] terms $terms]
