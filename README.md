@@ -29,15 +29,13 @@ or `make corners` for the rest), area, check (the checker, gated on the chosen r
 on the extracted bias cells, and the post-layout table of the chosen rival: schematic
 beside extracted, gated on every extracted row), handover-check (symbol, LEF, Verilog-A model against the extracted
 layout, datasheet, each with planted faults) and faults (planted spec, DRC, LVS and
-layout-query faults). Measured on a fresh clone with `taskset -c 0,1 .ci/run` while the
-other cores ran other simulations: about 98 minutes when sim still ran every
-rival at three conditions (sim 48 min, pex-test 30, handover-check about 10, faults about 7,
-layout-check 2) -- over the 60 minutes the brief wants on 2 cores, so the other rivals now run
-at typical only in CI (sim about 27 min expected, not yet re-measured end to end). `.ci/run`
-uses every core (`JOBS=$(nproc)`). Last measured on a fresh clone of commit 591346d (8 cores,
-no other load): 1970 s (sim 686, pex-test 456, handover-check 380, faults 273, layout-check
-153). Next cut: the dc bench as one `.dc` sweep per state instead of 127 separate operating
-points.
+layout-query faults). Measured on fresh clones: with `taskset -c 0,1 .ci/run` (2 cores, commit f4ccbfa)
+4981 s (sim 1744, pex-test 1513, handover-check 1216, faults 320, layout-check 141) -- under
+the 90-minute cut-off but over the 60 minutes the brief wants on 2 cores; on all 8 cores
+(commit 591346d, no other load) 1970 s (sim 686, pex-test 456, handover-check 380, faults
+273, layout-check 153). `.ci/run` uses every core (`JOBS=$(nproc)`). Next cuts: the dc bench
+as one `.dc` sweep per state instead of 127 separate operating points, and the model
+comparison's reference runs (handover-check) reused from pex-test's.
 
 ## Status (read before use)
 
