@@ -9,8 +9,6 @@
 # the bias region, the PMOS cascodes in the PMOS region's middle row.
 source [file join [file dirname [file normalize [info script]]] .. lib all.tcl]
 
-# the switch region's packing width: the array's width less the bias region's and this (um)
-set SW_SLACK 8
 if {[catch {
     layout::begin adimpa_b
     foreach f [glob -nocomplain guard_adimpa_b__*.mag] { file delete $f }
@@ -56,7 +54,7 @@ if {[catch {
     }
     set pmid [list [layout::mos_tile $sub $cpp -gates down] [layout::mos_tile $sub $cpn -gates down]]
     set r [layout::bridge_layout adimpa_b $sub -nswitch {} -swtiles $swtiles -biastiles $bitiles \
-               -pmid $pmid -sw_slack $SW_SLACK]
+               -pmid $pmid]
     layout::bridge_finish $sub $r
 } err]} {
     puts stderr "ERROR: $::errorInfo"

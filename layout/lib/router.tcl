@@ -34,6 +34,8 @@
 #   -min_width W (the tiles' region is at least W wide: room for risers beside short rows)
 #   -ring 0 (no guard ring: for a region inside a ringed cell whose tiles carry their own
 #   rings; the -ring_net is then routed like any net)
+# Env LAYOUT_DEBUG=1: prints the tracks per channel, the rows' heights and the risers put
+# left of the tiles; LAYOUT_DEBUG="<name> <channel>": that channel's tracks and spans.
 # Returns: tiles (placed), tracks ("c net" -> y), risers (net -> x), pins, bbox, ring.
 proc layout::rows_build {rows args} {
     variable top
