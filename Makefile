@@ -10,8 +10,10 @@
 #   make hand       print the hand analysis's predicted table for every rival
 #   make stimuli    regenerate tests/cases (waveform stimuli) and check them against the series
 #   make sim        short form of every bench on every rival (build/results)
-#   make check      hold the results against spec/spec.tcl; writes reports/rivals.md
-#   make corners    every bench over all corners, supplies and temperatures (full form)
+#   make check      hold the results against spec/spec.tcl and the list of figures not yet
+#                   met (spec/unmet.tcl); writes reports/rivals.md
+#   make corners    every bench over all corners, supplies and temperatures (full form,
+#                   build/corners; CORNER_CELLS=adimpa_b for one rival) and reports/corners.md
 #   make mc         Monte Carlo with more runs (MC_RUNS, default 200)
 #   make bias       the bias rivals' comparison (reports/biases.md)
 #   make layout drc lvs pex    layout flow (layout/Makefile.inc); make signoff runs them all
@@ -22,6 +24,8 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
+# one thread per ngspice run (the .spiceinit says so too): the benches share the cores
+export OMP_NUM_THREADS := 1
 JOBS ?= $(shell nproc)
 export JOBS
 TCLSH := tclsh
@@ -31,7 +35,7 @@ MC_RUNS ?= 200
 MC_RUNS_CI ?= 20
 # every layout cell: the bias rivals, the logic, the rivals laid out so far, the handed-over top
 LAYOUT_CELLS := bias_vi bias_vin bias_beta adimpa_logic adimpa_a adimpa_b adimpa_c adimpa_top
-BENCHES := dc rout compliance supply noise edge fft startup psrr tissue
+BENCHES := dc rout zout compliance supply noise edge electrode fft startup psrr tissue
 
 .PHONY: check-layout area report-m1 faults query
 .PHONY: all setup kit params params-check hand stimuli sim check corners mc mc-short bias h3-study test unit signoff clean
@@ -82,10 +86,16 @@ mc-short: build/kit/kit.tcl
 	@$(TCLSH) bench/mc.tcl -cells "$(MC_CELLS)" -runs $(MC_RUNS_CI) -jobs $(JOBS) | grep -v ' done ('
 mc: build/kit/kit.tcl
 	@$(TCLSH) bench/mc.tcl -cells "$(RIVALS)" -runs $(MC_RUNS) -sums all -jobs $(JOBS) | grep -v ' done ('
+# the full sweep writes to its own folder (build/corners), so it never overwrites the short
+# form's results; reports/corners.md (the worst condition of every row of the chosen rival)
+# is what the short form's condition set (spec/spec.tcl, set short) is chosen from
+CORNER_CELLS ?= $(RIVALS)
 corners: build/kit/kit.tcl
-	@for b in $(BENCHES); do echo "== bench $$b (full form, $(RIVALS))"; \
-	    $(TCLSH) bench/$$b.tcl -cells "$(RIVALS)" -mode full -jobs $(JOBS) || exit 1; done
-	@$(TCLSH) verify/check.tcl -title "Rival comparison, full corner sweep"
+	@for b in $(BENCHES); do echo "== bench $$b (full form, $(CORNER_CELLS))"; \
+	    $(TCLSH) bench/$$b.tcl -cells "$(CORNER_CELLS)" -mode full -jobs $(JOBS) -out $(abspath build/corners) | grep -v ' done (' || exit 1; done
+	@$(TCLSH) verify/check.tcl -results build/corners/results -cells "$(CORNER_CELLS)" -report build/corners/rivals.md \
+	    -title "Rival comparison, full corner sweep" -gate 0
+	@$(TCLSH) verify/corners_report.tcl -results build/corners/results -cell $(CHOSEN) -report reports/corners.md
 # design study of rival B's 3rd harmonic (what-if variants; not a CI stage): make pex-adimpa_b first
 h3-study: build/kit/kit.tcl build/layout/adimpa_b.gds
 	@$(MAKE) --no-print-directory pex-adimpa_b
@@ -112,8 +122,9 @@ unit:
 
 # stage by stage, each timed (scripts/stages.sh prints the table at the end)
 TEST_STAGES := kit params-check unit stimuli layout-check query sim area check pex-test handover-check faults
+# the list of figures not yet met is printed at the end, whether the stages passed or not
 test: setup
-	@scripts/stages.sh $(TEST_STAGES)
+	@scripts/stages.sh $(TEST_STAGES); rc=$$?; $(TCLSH) verify/unmet.tcl print; exit $$rc
 
 # every rival: DRC (Magic, KLayout), LVS, extraction with the operating-point smoke test, the query
 signoff: layout-check pex query

@@ -48,7 +48,7 @@ proc m1::main {argv} {
     lappend L "" "The hand model leaves out 1/f noise, impact ionisation and the charge moved at each switching edge; the benches (bench/*.tcl) measure them, and reports/rivals.md holds the measured table."
     lappend L "" "## Revisions made at milestone 1 (each with the brief's figure kept beside it)" ""
     foreach id [spec::ids] {
-        if {[spec::get $id revised]} { lappend L "- **$id** (brief: [spec::get $id brief]; limit [spec::get $id op] [spec::get $id limit] [spec::get $id unit]): [spec::get $id reason]" }
+        if {[spec::get $id revised] && [spec::get $id at] eq "milestone 1"} { lappend L "- **$id** (brief: [spec::get $id brief]; limit [spec::get $id op] [spec::get $id limit] [spec::get $id unit]): [spec::get $id reason]" }
     }
     lappend L "" "## Bias rivals (hand analysis)" "" "| bias | IREF noise from R (pA/rtHz) | drift 0..40 C (%) | supply (%/V) | area (um2) |" "|---|---|---|---|---|"
     foreach b {bias_vi bias_vin bias_beta} {

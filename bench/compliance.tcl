@@ -22,7 +22,7 @@ proc compliance::main {argv} {
     set o [bench::options $argv]
     set vmin [lindex [lsort -real $spec::vdd_range] 0]
     foreach cell [dict get $o -cells] {
-        set conds [lmap c [bench::conditions [dict get $o -mode]] { dict set c vdd $vmin; set c }]
+        set conds [lmap c [bench::conditions [dict get $o -mode] compliance] { dict set c vdd $vmin; set c }]
         set conds [lsort -unique $conds]
         set jobs [lmap c $conds { list [bench::cname $c] [bench::write_deck $o compliance $cell [bench::cname $c] [compliance::deck $cell $c]] }]
         puts "compliance bench: $cell, [llength $jobs] conditions"

@@ -1,5 +1,5 @@
 # DC bench: every one of the 63 weight sums in both polarities, the 20 levels,
-# and the off state, by operating points. Rows: range, amp_err, gain_abs, asym,
+# and the off state, by operating points. Rows: range, amp_err, amp_abs, gain_abs, asym,
 # drift (from the 0/27/40 C runs of a corner and supply).
 #   tclsh bench/dc.tcl ?-cells ..? ?-mode short|full? ?-jobs N?
 source [file join [file dirname [info script]] lib.tcl]
@@ -36,13 +36,15 @@ proc dc::deck {cell c {section ""} {ctl ""}} {
 # amp_err is over every sum that was run.
 proc dc::reduce {r} {
     set g [expr {[dict get $r p63] / 100e-6}]    ;# one gain calibration at +100 uA
-    set amp 0.0
+    # amp: relative to the calibrated gain (row amp_err); abs: to the nominal weights (amp_abs)
+    set amp 0.0; set abs 0.0
     for {set m 1} {$m < 64} {incr m} {
         if {![dict exists $r p$m]} continue
-        set ideal [expr {$g * [bench::mask_ua $m] * 1e-6}]
+        set nominal [expr {[bench::mask_ua $m] * 1e-6}]
         foreach pol {p n} sign {1 -1} {
-            set e [expr {abs($sign * [dict get $r $pol$m] / $ideal - 1.0) * 100}]
-            if {$e > $amp} { set amp $e }
+            set i [expr {$sign * [dict get $r $pol$m]}]
+            set amp [expr {max($amp, abs($i / ($g * $nominal) - 1.0) * 100)}]
+            set abs [expr {max($abs, abs($i / $nominal - 1.0) * 100)}]
         }
     }
     set asym 0.0; set step 0.0
@@ -58,7 +60,7 @@ proc dc::reduce {r} {
             set prev($pol) $i
         }
     }
-    return [dict create amp_err $amp asym $asym range $step gain_abs [expr {abs($g - 1) * 100}] gain $g \
+    return [dict create amp_err $amp amp_abs $abs asym $asym range $step gain_abs [expr {abs($g - 1) * 100}] gain $g \
                 off_ua [expr {abs([dict get $r off]) * 1e6}]]
 }
 
@@ -80,7 +82,7 @@ proc dc::drift_rows {gains} {
 }
 
 proc dc::conditions {mode} {
-    set cs [bench::conditions $mode]
+    set cs [bench::conditions $mode dc]
     # the short form also needs 0 and 40 C at tt for the drift row
     if {$mode eq "short"} { lappend cs [bench::cond tt 3.3 0] [bench::cond tt 3.3 40] }
     return $cs
@@ -99,7 +101,7 @@ proc dc::main {argv} {
         foreach c [dc::conditions [dict get $o -mode]] {
             set name [bench::cname $c]
             set f [dc::reduce [ngspice::results [dict get $outs $name]]]
-            foreach row {range amp_err gain_abs asym} {
+            foreach row {range amp_err amp_abs gain_abs asym} {
                 lappend rows [list $row $name [bench::num [dict get $f $row]] [spec::get $row unit]]
             }
             dict set gains [list [dict get $c corner] [dict get $c vdd] [dict get $c temp]] [dict get $f gain]

@@ -1,119 +1,265 @@
-# Edge bench: the 5 uA and 100 uA codes switched at a 1 MHz rhythm (250 ns per
-# state: +I, zero, -I, zero) into 100 Ohm + 2 x 1 Ohm, after 2 us of settling.
-# The load current is written out and the 10-90 % times of all four edges are
-# measured here. Rows: edge_5u, edge_100u (ns, worst edge).
-#   tclsh bench/edge.tcl ?-cells ..? ?-mode short|full? ?-jobs N?
+# Edge bench: edges measured against the settled (DC) levels, and the 1 MHz square wave
+# the brief's "so 1 MHz works" asks for. Per condition and code (5 uA, 100 uA):
+#   levels  one deck of operating points: the load current with the bridge off and at
+#           +code and -code (the DC levels every edge is measured against);
+#   steps   from the settled bridge-off state (the transient's own operating point):
+#           +code, off, -code, off, each held tstate (1 us);
+#   square  from the settled bridge-off state: +code 500 ns, -code 500 ns for
+#           `periods` periods (6 us, the brief's 1 MHz).
+# Rows:
+#   edge_5u, edge_100u (ns): worst over every edge of both decks (off<->+code,
+#       off<->-code, +code<->-code) of the time from the current first leaving the old
+#       level by 10 % of the step (either way: a wrong-polarity excursion starts the
+#       clock) to the time after which it stays within 90..110 % of the step for the
+#       rest of the state. An edge that has not settled when the state ends counts the
+#       whole state (a lower bound; the summary says "not settled").
+#   settle_1m_5u, settle_1m_100u (%): worst |half-period mean / DC level - 1| over every
+#       half-period after the first period of the square wave.
+#   info_cm_1m_<ua>u (V): how far the output common mode moves from the settled
+#       bridge-off state to the end of the square wave (nothing else reports it).
+#   tclsh bench/edge.tcl ?-cells ..? ?-mode typ|short|full? ?-jobs N?
 source [file join [file dirname [info script]] lib.tcl]
 namespace eval edge {
-    variable t0 2e-6      ;# settling before the first edge
-    variable tstate 250e-9
-    variable tr 1e-9      ;# logic edge of the stimulus
+    variable t0 200e-9      ;# hold in the settled bridge-off state before the first edge
+    variable tstate 1e-6    ;# state length of the steps deck
+    variable thalf 500e-9   ;# half-period of the 1 MHz square wave
+    variable periods 6      ;# square-wave periods (the brief's "at least 5 us")
+    variable tr 1e-9        ;# logic edge of the stimulus
+    variable tstep 1e-9     ;# print step (the 100 uA edges take ~7 ns): the grid edges are timed on
+    variable tmax 1e-9      ;# largest solver step (5 ns moved the 5 uA edge by 20 %: it creeps along the band)
+    variable codes {5 100}
 }
 
-# PWL logic sources for a list of states {pos neg off} of length tstate each,
-# starting at t0 (state 0 also holds from time 0).
-proc edge::pwl {vdd states} {
-    variable t0; variable tstate; variable tr
-    set names {C1 C2 C3 C4 C5 C6 C1I C2I C3I C4I C5I C6I OFF}
-    set src ""
-    foreach n $names idx [lsearch -all $names *] {
-        set pts "0 [edge::level $vdd [lindex $states 0] $idx]"
-        set t $t0
-        foreach s [lrange $states 1 end] prev [lrange $states 0 end-1] {
-            append pts " [format %.4g $t] [edge::level $vdd $prev $idx] [format %.4g [expr {$t + $tr}]] [edge::level $vdd $s $idx]"
-            set t [expr {$t + $tstate}]
-        }
-        append src "V$n $n 0 PWL($pts)\n"
-    }
-    return $src
-}
+# ------------------------------------------------------------------ stimulus
+# A state is {pos neg off}: bit lists over C1..C6 and C1I..C6I, and the OFF flag
 proc edge::level {vdd state idx} {
     lassign $state pos neg off
     set bits [concat $pos $neg [list $off]]
     expr {[lindex $bits $idx] ? $vdd : 0}
 }
-
-proc edge::deck {cell c ua dat} {
-    variable t0; variable tstate
+# The states of one deck kind for a code, with their lengths: list of {state tlen}
+proc edge::states {kind ua} {
+    variable tstate; variable thalf; variable periods
     set m [bench::bits [bench::level_mask $ua]]
     set z [bench::zeros]
-    set states [list [list $z $z 1] [list $m $z 0] [list $z $z 1] [list $z $m 0] [list $z $z 1]]
-    set tend [expr {$t0 + 4 * $tstate}]
-    set ctl "tran 1n $tend 1.9u\nlinearize i(vm)\nwrdata $dat i(vm)\necho RESULT done=1\n"
+    set off [list $z $z 1]; set pos [list $m $z 0]; set neg [list $z $m 0]
+    switch $kind {
+        steps  { return [list [list $pos $tstate] [list $off $tstate] [list $neg $tstate] [list $off $tstate]] }
+        square {
+            set l {}
+            for {set k 0} {$k < $periods} {incr k} { lappend l [list $pos $thalf] [list $neg $thalf] }
+            return $l
+        }
+    }
+    error "edge::states: unknown deck kind '$kind' (steps or square)"
+}
+# The DC state name of a state (off, p, n): which operating point it settles to
+proc edge::state_name {state} {
+    lassign $state pos neg off
+    if {$off} { return off }
+    expr {[lsearch $pos 1] >= 0 ? "p" : "n"}
+}
+# PWL logic sources: the bridge-off state from time 0 (the operating point) to t0,
+# then each state for its length
+proc edge::pwl {vdd states} {
+    variable t0; variable tr
+    set names {C1 C2 C3 C4 C5 C6 C1I C2I C3I C4I C5I C6I OFF}
+    set z [bench::zeros]
+    set prev [list $z $z 1]
+    set src ""
+    foreach n $names idx [lsearch -all $names *] {
+        set pts "0 [edge::level $vdd $prev $idx]"
+        set t $t0; set p $prev
+        foreach st $states {
+            lassign $st s tlen
+            append pts " [format %.6g $t] [edge::level $vdd $p $idx] [format %.6g [expr {$t + $tr}]] [edge::level $vdd $s $idx]"
+            set t [expr {$t + $tlen}]; set p $s
+        }
+        append src "V$n $n 0 PWL($pts)\n"
+    }
+    return $src
+}
+# Edge times (start of each state) and the end time of a state list
+proc edge::times {states} {
+    variable t0
+    set t $t0; set l {}
+    foreach st $states { lappend l $t; set t [expr {$t + [lindex $st 1]}] }
+    list $l $t
+}
+
+# ------------------------------------------------------------------ decks
+# The DC levels: operating points of off, +code and -code for every code
+proc edge::levels_deck {cell c} {
+    variable codes
+    set vdd [dict get $c vdd]
+    set z [bench::zeros]
+    set ctl "[bench::alter_state $vdd $z $z 1]op\necho RESULT off=\$&i(vm)\n"
+    foreach ua $codes {
+        set m [bench::bits [bench::level_mask $ua]]
+        append ctl [bench::alter_state $vdd $m $z 0] "op\necho RESULT p$ua=\$&i(vm)\n"
+        append ctl [bench::alter_state $vdd $z $m 0] "op\necho RESULT n$ua=\$&i(vm)\n"
+    }
+    return "[bench::head $cell $c][bench::dut $cell][bench::load][bench::logic_sources].control\n$ctl.endc\n.end\n"
+}
+# A transient deck: the transient starts from its own operating point (bridge off,
+# settled), so no settling lead is needed; the load current and the output common mode
+# are written on the print grid
+proc edge::tran_deck {cell c kind ua dat} {
+    variable tstep
+    set states [edge::states $kind $ua]
+    lassign [edge::times $states] - tend
+    set ctl "tran [format %gn [expr {$tstep * 1e9}]] [format %.6g $tend] 0 [format %gn [expr {$edge::tmax * 1e9}]]\nlet cm = (v(OUTP) + v(OUTN)) / 2\nlinearize i(vm) cm\nwrdata $dat i(vm) cm\necho RESULT done=1\n"
     return "[bench::head $cell $c][bench::dut $cell][bench::load][edge::pwl [dict get $c vdd] $states].control\n$ctl.endc\n.end\n"
 }
 
-# Read wrdata output: list of {t i}
+# ------------------------------------------------------------------ reduction
+# Read wrdata output: list of {t i cm}
 proc edge::load {file} {
     set fh [open $file]; set pts {}
     foreach line [split [read $fh] \n] {
-        if {[llength $line] >= 2 && [string is double -strict [lindex $line 0]]} { lappend pts [lrange $line 0 1] }
+        if {[llength $line] >= 4 && [string is double -strict [lindex $line 0]]} {
+            lappend pts [list [lindex $line 0] [lindex $line 1] [lindex $line 3]]
+        }
     }
     close $fh
+    if {![llength $pts]} { error "$file: no samples (the transient wrote nothing: see the .log beside it)" }
     return $pts
 }
-# Mean of i over [ta, tb]
-proc edge::mean {pts ta tb} {
-    set s 0.0; set n 0
-    foreach p $pts { lassign $p t i; if {$t >= $ta && $t <= $tb} { set s [expr {$s + $i}]; incr n } }
-    if {$n == 0} { error "no samples between $ta and $tb" }
-    expr {$s / $n}
+# Linear interpolation of the time at which i crosses level between two points
+proc edge::xtime {p0 p1 level} {
+    lassign $p0 ta ia; lassign $p1 tb ib
+    if {$ib == $ia} { return $tb }
+    expr {$ta + ($level - $ia) / ($ib - $ia) * ($tb - $ta)}
 }
-# First time after ta at which i crosses level (either direction), interpolated
-proc edge::cross {pts ta level} {
-    set prev ""
-    foreach p $pts {
-        lassign $p t i
-        if {$t < $ta} { set prev $p; continue }
-        if {$prev ne ""} {
-            lassign $prev t0 i0
-            if {($i0 - $level) * ($i - $level) <= 0 && $i != $i0} {
-                return [expr {$t0 + ($level - $i0) / ($i - $i0) * ($t - $t0)}]
-            }
+# One edge from level a to level b (the DC levels) starting at te, the state ending at
+# tend. Returns {time settled}: time from the current first leaving a by 10 % of the step
+# (either direction) to the time after which it stays inside 90..110 % of the step; if
+# it is outside that band when the state ends, settled is 0 and the time runs to tend.
+proc edge::edge_time {pts te tend a b} {
+    set step [expr {$b - $a}]
+    if {$step == 0} { error "edge::edge_time: the two DC levels are equal ($a): no step to time" }
+    set lo [expr {min($a + 0.9 * $step, $a + 1.1 * $step)}]
+    set hi [expr {max($a + 0.9 * $step, $a + 1.1 * $step)}]
+    set win [lmap p $pts { expr {[lindex $p 0] >= $te && [lindex $p 0] <= $tend ? $p : [continue]} }]
+    if {[llength $win] < 2} { error "edge::edge_time: fewer than 2 samples between $te and $tend" }
+    # start: first sample at least 10 % of the step away from a (either side)
+    set tstart ""
+    set prev [lindex $win 0]
+    foreach p $win {
+        set d [expr {[lindex $p 1] - $a}]
+        if {abs($d) >= 0.1 * abs($step)} {
+            set side [expr {$d > 0 ? $a + 0.1 * abs($step) : $a - 0.1 * abs($step)}]
+            set tstart [expr {$p eq $prev ? [lindex $p 0] : [edge::xtime $prev $p $side]}]
+            break
         }
         set prev $p
     }
-    error "the load current never crossed [format %.3g $level] A after [format %.3g $ta] s"
-}
-# Worst 10-90 % time of the four edges (s)
-proc edge::worst {pts} {
-    variable t0; variable tstate
-    set worst 0.0
-    set lev {}
-    for {set k 0} {$k < 5} {incr k} {
-        set te [expr {$t0 + $k * $tstate}]
-        lappend lev [edge::mean $pts [expr {$te - 50e-9}] $te]
+    if {$tstart eq ""} { return [list [expr {$tend - $te}] 0] }
+    # end: the last sample outside the band; the band is entered between it and the next
+    set last [lindex $win end]
+    if {[lindex $last 1] < $lo || [lindex $last 1] > $hi} { return [list [expr {$tend - $tstart}] 0] }
+    set k [expr {[llength $win] - 1}]
+    while {$k > 0} {
+        set i [lindex $win [expr {$k - 1}] 1]
+        if {$i < $lo || $i > $hi} break
+        incr k -1
     }
-    for {set k 1} {$k < 5} {incr k} {
-        set a [lindex $lev [expr {$k - 1}]]; set b [lindex $lev $k]
-        set te [expr {$t0 + ($k - 1) * $tstate}]
-        set t10 [edge::cross $pts $te [expr {$a + 0.1 * ($b - $a)}]]
-        set t90 [edge::cross $pts $te [expr {$a + 0.9 * ($b - $a)}]]
-        set worst [expr {max($worst, $t90 - $t10)}]
+    if {$k == 0} { set tin [lindex $win 0 0] } else {
+        set p0 [lindex $win [expr {$k - 1}]]
+        set edge [expr {[lindex $p0 1] < $lo ? $lo : $hi}]
+        set tin [edge::xtime $p0 [lindex $win $k] $edge]
+    }
+    list [expr {max(0.0, $tin - $tstart)}] 1
+}
+# Mean of i over [ta, tb] by the trapezoid rule on the samples inside
+proc edge::mean {pts ta tb} {
+    set s 0.0; set prev ""
+    foreach p $pts {
+        lassign $p t i
+        if {$t < $ta || $t > $tb} { continue }
+        if {$prev ne ""} { set s [expr {$s + ([lindex $prev 1] + $i) / 2.0 * ($t - [lindex $prev 0])}] }
+        set prev $p
+    }
+    if {$prev eq ""} { error "no samples between $ta and $tb" }
+    expr {$s / ($tb - $ta)}
+}
+# Every edge of a deck: list of {time settled from to}; dc is a dict off/p/n -> current
+proc edge::edges {pts states dc} {
+    lassign [edge::times $states] starts tend
+    set out {}
+    set from off
+    foreach st $states te $starts te2 [concat [lrange $starts 1 end] [list $tend]] {
+        set to [edge::state_name [lindex $st 0]]
+        lassign [edge::edge_time $pts $te $te2 [dict get $dc $from] [dict get $dc $to]] tm ok
+        lappend out [list $tm $ok $from $to]
+        set from $to
+    }
+    return $out
+}
+# The square wave's worst |half-period mean / DC level - 1| after the first period
+proc edge::settle_1m {pts states dc} {
+    lassign [edge::times $states] starts tend
+    set worst 0.0
+    foreach st $states te $starts te2 [concat [lrange $starts 1 end] [list $tend]] k [lsearch -all $states *] {
+        if {$k < 2} continue
+        set lev [dict get $dc [edge::state_name [lindex $st 0]]]
+        set worst [expr {max($worst, abs([edge::mean $pts $te $te2] / $lev - 1.0))}]
     }
     return $worst
 }
+# Common-mode excursion: the largest |cm - cm(0)| over the run (V)
+proc edge::cm_move {pts} {
+    set c0 [lindex $pts 0 2]
+    set w 0.0
+    foreach p $pts { set w [expr {max($w, abs([lindex $p 2] - $c0))}] }
+    return $w
+}
+
+# ------------------------------------------------------------------ main
+proc edge::datfile {o cell lab} { file join [dict get $o -out] bench edge $cell [string map {/ _} $lab].dat }
 
 proc edge::main {argv} {
+    variable codes
     set o [bench::options $argv]
     foreach cell [dict get $o -cells] {
-        set conds [bench::conditions [dict get $o -mode]]
+        set conds [bench::conditions [dict get $o -mode] edge]
         set jobs {}
-        foreach c $conds { foreach ua {5 100} {
-            set lab "[bench::cname $c]/${ua}u"
-            set dat [file join [dict get $o -out] bench edge $cell [string map {/ _} $lab].dat]
-            lappend jobs [list $lab [bench::write_deck $o edge $cell $lab [edge::deck $cell $c $ua $dat]]]
-        } }
-        puts "edge bench: $cell, [llength $jobs] runs"
-        bench::run_all $jobs [dict get $o -jobs] "edge $cell"
-        set rows {}
-        foreach c $conds { foreach ua {5 100} {
-            set lab "[bench::cname $c]/${ua}u"
-            set pts [edge::load [file join [dict get $o -out] bench edge $cell [string map {/ _} $lab].dat]]
-            lappend rows [list edge_${ua}u [bench::cname $c] [bench::num [expr {[edge::worst $pts] * 1e9}]] ns]
-        } }
+        foreach c $conds {
+            set cn [bench::cname $c]
+            lappend jobs [list $cn/levels [bench::write_deck $o edge $cell $cn/levels [edge::levels_deck $cell $c]]]
+            foreach ua $codes { foreach kind {steps square} {
+                set lab "$cn/${ua}u/$kind"
+                lappend jobs [list $lab [bench::write_deck $o edge $cell $lab [edge::tran_deck $cell $c $kind $ua [edge::datfile $o $cell $lab]]]]
+            } }
+        }
+        puts "edge bench: $cell, [llength $jobs] runs ([llength $conds] conditions)"
+        set outs [bench::run_all $jobs [dict get $o -jobs] "edge $cell"]
+        set rows {}; set notes {}
+        foreach c $conds {
+            set cn [bench::cname $c]
+            set r [ngspice::results [dict get $outs $cn/levels]]
+            foreach ua $codes {
+                set dc [dict create off [dict get $r off] p [dict get $r p$ua] n [dict get $r n$ua]]
+                set worst 0.0
+                foreach kind {steps square} {
+                    set pts [edge::load [edge::datfile $o $cell "$cn/${ua}u/$kind"]]
+                    set states [edge::states $kind $ua]
+                    foreach e [edge::edges $pts $states $dc] {
+                        lassign $e tm ok from to
+                        set worst [expr {max($worst, $tm)}]
+                        if {!$ok} { lappend notes "$cn ${ua}u $kind $from->$to: not settled within its state (counted as [format %.0f [expr {$tm * 1e9}]] ns)" }
+                    }
+                    if {$kind eq "square"} {
+                        lappend rows [list settle_1m_${ua}u $cn [bench::num [expr {100 * [edge::settle_1m $pts $states $dc]}]] %]
+                        lappend rows [list info_cm_1m_${ua}u $cn [bench::num [edge::cm_move $pts]] V]
+                    }
+                }
+                lappend rows [list edge_${ua}u $cn [bench::num [expr {$worst * 1e9}]] ns]
+            }
+        }
         bench::write_results $o $cell edge $rows
         bench::summary "edge $cell" $rows
+        if {[llength $notes]} { puts "  edges not settled within their state:\n    [join $notes "\n    "]" }
     }
 }
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -106,7 +106,7 @@ proc fftb::main {argv} {
     lassign [fftb::analyse $ideal $per] f0 h3 h5
     puts [format "Ideal stimulus FFT: fundamental %.4g uA, 3rd %.1f dBc, 5th %.1f dBc (sampling floor)" [expr {$f0 * 1e6}] $h3 $h5]
     foreach cell [dict get $o -cells] {
-        set conds [bench::conditions [dict get $o -mode]]
+        set conds [bench::conditions [dict get $o -mode] fft]
         set jobs {}
         foreach c $conds {
             set lab [bench::cname $c]

@@ -19,7 +19,7 @@ source [file join $bench::root stimuli waves.tcl]
 source [file join $bench::root analysis kit.tcl]
 
 # ------------------------------------------------------------------ options
-# Every bench takes: ?-cells {adimpa_a ...}? ?-mode short|full? ?-jobs N? ?-out DIR?
+# Every bench takes: ?-cells {adimpa_a ...}? ?-mode typ|short|pex|full? ?-jobs N? ?-out DIR?
 proc bench::options {argv {extra {}}} {
     set o [dict create -cells $bench::cells -mode short -jobs [bench::ncpu] -out [file join $bench::root build] -netlists $bench::netdir]
     foreach {k v} $extra { dict set o $k $v }
@@ -42,27 +42,27 @@ proc bench::ncpu {} {
 proc bench::cond {corner vdd temp} { dict create corner $corner vdd $vdd temp $temp }
 proc bench::cname {c} { return "[dict get $c corner]/[dict get $c vdd]V/[dict get $c temp]C" }
 
-# The CI short form: typical and the two extreme corners the full sweep found
-# worst (see reports/rivals.md); the full form: every corner x supply x temperature.
-set bench::extremes {{ss 3.0 0} {ff 5.0 40}}
-proc bench::conditions {mode {vdds {}}} {
+# The condition set of a bench form (-mode): the sets are written in spec/spec.tcl
+# (typ, short = CI, pex), full is every corner x supply x temperature. The short form of
+# a bench adds the conditions spec::short_extra gives it (the full sweep's worst of one of
+# its rows that the common short set does not reach: reports/corners.md).
+proc bench::conditions {mode {bench ""}} {
     set out {}
-    if {$mode eq "short"} {
-        lappend out [bench::cond tt 3.3 27]
-        foreach e $bench::extremes { lappend out [bench::cond {*}$e] }
-    } elseif {$mode eq "typ"} {
-        lappend out [bench::cond tt 3.3 27]
-    } elseif {$mode eq "full"} {
+    if {$mode eq "full"} {
         foreach corner $spec::corners {
             foreach vdd $spec::vdd_range {
                 foreach t $spec::temps { lappend out [bench::cond $corner $vdd $t] }
             }
         }
+    } elseif {[dict exists $spec::sets $mode]} {
+        set l [dict get $spec::sets $mode]
+        if {$mode eq "short" && [dict exists $spec::short_extra $bench]} { lappend l {*}[dict get $spec::short_extra $bench] }
+        foreach e $l {
+            set c [bench::cond {*}$e]
+            if {$c ni $out} { lappend out $c }
+        }
     } else {
-        error "mode '$mode' unknown: use typ, short or full"
-    }
-    if {[llength $vdds]} {
-        set out [lmap c $out { if {[dict get $c vdd] ni $vdds} continue; set c }]
+        error "mode '$mode' unknown: use full or a set of spec/spec.tcl ([dict keys $spec::sets])"
     }
     return $out
 }

@@ -2,10 +2,11 @@
 # run draws new mismatch (mc_source) and repeats the DC bench's operating points
 # (the 20 levels and the six single weights in both polarities, or with -sums all
 # every one of the 63 sums); the amplitude-error, asymmetry and step rows are
-# computed per run.
+# computed per run, and the absolute gain and amplitude rows (the gain's spread is the
+# bias resistor's and the mirrors' mismatch).
 # Run k (0 .. N-1) is seeded SEED+k before its mc_source, whichever job runs it, so
 # the set of runs is the same for any -jobs and on any machine (it was per job before,
-# and the figures moved with the core count). Rows: amp_err, asym, range with
+# and the figures moved with the core count). Rows: amp_err, amp_abs, gain_abs, asym, range with
 # condition mc:tt_mm/3.3V/27C/<seed of the run>.
 #   tclsh bench/mc.tcl ?-cells ..? ?-runs N? ?-jobs N? ?-seed S?
 source [file join [file dirname [info script]] dc.tcl]
@@ -50,7 +51,7 @@ proc mc::main {argv} {
                 set one [dict create]
                 dict for {key v} $r { if {[regexp "^r${k}_(.*)" $key -> s]} { dict set one $s $v } }
                 set f [dc::reduce $one]
-                foreach row {amp_err asym range} {
+                foreach row {amp_err amp_abs gain_abs asym range} {
                     lappend rows [list $row "mc:tt_mm/3.3V/27C/$seed" [bench::num [dict get $f $row]] [spec::get $row unit]]
                 }
             }

@@ -24,7 +24,7 @@ proc noise::deck {cell c ua} {
 proc noise::main {argv} {
     set o [bench::options $argv]
     foreach cell [dict get $o -cells] {
-        set conds [bench::conditions [dict get $o -mode]]
+        set conds [bench::conditions [dict get $o -mode] noise]
         set jobs {}
         foreach c $conds { foreach ua {5 100} {
             set lab "[bench::cname $c]/${ua}u"

@@ -17,7 +17,7 @@ proc psrr::deck {cell c} {
 proc psrr::main {argv} {
     set o [bench::options $argv]
     foreach cell [dict get $o -cells] {
-        set conds [bench::conditions [dict get $o -mode]]
+        set conds [bench::conditions [dict get $o -mode] psrr]
         set jobs [lmap c $conds { list [bench::cname $c] [bench::write_deck $o psrr $cell [bench::cname $c] [psrr::deck $cell $c]] }]
         puts "psrr bench: $cell, [llength $jobs] conditions"
         set outs [bench::run_all $jobs [dict get $o -jobs] "psrr $cell"]

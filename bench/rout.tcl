@@ -37,7 +37,7 @@ proc rout::reduce {r} {
 proc rout::main {argv} {
     set o [bench::options $argv]
     foreach cell [dict get $o -cells] {
-        set conds [bench::conditions [dict get $o -mode]]
+        set conds [bench::conditions [dict get $o -mode] rout]
         set jobs [lmap c $conds { list [bench::cname $c] [bench::write_deck $o rout $cell [bench::cname $c] [rout::deck $cell $c]] }]
         puts "rout bench: $cell, [llength $jobs] conditions"
         set outs [bench::run_all $jobs [dict get $o -jobs] "rout $cell"]

@@ -43,7 +43,7 @@ proc startup::main {argv} {
     variable ramps
     set o [bench::options $argv]
     foreach cell [dict get $o -cells] {
-        set conds [bench::conditions [dict get $o -mode]]
+        set conds [bench::conditions [dict get $o -mode] startup]
         set jobs {}
         foreach c $conds { foreach r $ramps {
             set lab "[bench::cname $c]/ramp$r"

@@ -40,7 +40,7 @@ proc supply::reduce {r} {
 proc supply::main {argv} {
     set o [bench::options $argv]
     foreach cell [dict get $o -cells] {
-        set conds [bench::conditions [dict get $o -mode]]
+        set conds [bench::conditions [dict get $o -mode] supply]
         set jobs [lmap c $conds { list [bench::cname $c] [bench::write_deck $o supply $cell [bench::cname $c] [supply::deck $cell $c]] }]
         puts "supply bench: $cell, [llength $jobs] conditions"
         set outs [bench::run_all $jobs [dict get $o -jobs] "supply $cell"]

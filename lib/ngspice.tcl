@@ -13,13 +13,15 @@ proc ngspice::libline {section} {
     return ".lib \"$kitlib\" $section"
 }
 
-# Write the .spiceinit the kit asks for (HSPICE compatibility, no model check).
+# Write the .spiceinit the kit asks for (HSPICE compatibility, no model check), with one
+# thread per run: the benches run several decks at once on the machine's cores, and
+# ngspice's default of two threads would oversubscribe them.
 # Written once and atomically (temporary file, then rename): a run already
 # started in the same folder must never read a half-written .spiceinit, or it
 # parses the kit without HSPICE mode and fails (seen: BSIM4 'Vsat not positive').
 proc ngspice::prepare_dir {dir} {
     file mkdir $dir
-    set want "set ngbehavior=hsa\nset ng_nomodcheck\n"
+    set want "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
     set f [file join $dir .spiceinit]
     if {[file exists $f]} {
         set fh [open $f]; set have [read $fh]; close $fh

@@ -3,7 +3,9 @@
 # type a limit. Each row keeps the brief's own figure (statement of work,
 # requirement 2) beside the milestone-1 limit. A limit or definition revised at
 # milestone 1 carries its engineering reason from the hand analysis
-# (analysis/hand.tcl, reports/milestone1.md); after milestone 1 the table is fixed.
+# (analysis/hand.tcl, reports/milestone1.md); after milestone 1 the limits of the brief's
+# rows are fixed. A row an issue added or re-measured later (so that the table measures
+# what the brief means) names that issue in its field 'at', with its reason.
 #
 # Fields of a row:
 #   name     what is measured
@@ -16,6 +18,10 @@
 #   defn     how the figure is computed from the bench
 #   revised  0 = the brief's figure kept, 1 = revised or defined at milestone 1
 #   reason   the written reason for a revision (required when revised is 1)
+#   at       when the revision was made: "milestone 1" (default) or the issue that made it
+#   kind     cell (default): measured on each rival by a bench and held by verify/check.tcl;
+#            project: a figure of the project's flow, held by its own judge (ci_time:
+#            verify/unmet.tcl, called by .ci/run)
 
 namespace eval spec {
     variable rows [dict create]
@@ -26,18 +32,42 @@ namespace eval spec {
     variable temps     {0 27 40}
     variable corners   {tt ss ff sf fs ll hh}
     variable all_cond  "3.0-5.0 V, 0-40 C, tt ss ff sf fs ll hh, Monte Carlo"
+    # Condition sets {corner vdd temp}: the points each form of the benches runs (bench -mode).
+    #   typ    the nominal point
+    #   short  CI and make: typical and the three conditions the full sweep of the chosen
+    #          rival (make corners: 7 corners x 3 supplies x 3 temperatures) finds worst for
+    #          most rows -- the resistor corners at the supply ends and sf at 5.0 V (the
+    #          former extremes ss/3.0/0 and ff/5.0/40 held no row's worst) -- plus, per
+    #          bench, short_extra below
+    #   pex    the extracted netlist in CI (make pex-test): the common short conditions
+    #   full   every corner x supply x temperature (made from the lists above)
+    variable sets [dict create \
+        typ   {{tt 3.3 27}} \
+        short {{tt 3.3 27} {ll 5.0 0} {hh 3.0 40} {sf 5.0 0}} \
+        pex   {{tt 3.3 27} {ll 5.0 0} {hh 3.0 40} {sf 5.0 0}}]
+    # The short form's extra conditions per bench: the full sweep's worst condition of a
+    # row of that bench where no condition of set short comes within 1 % of the row's
+    # limit (or of its miss, if larger) of that worst. From reports/corners.md ('held
+    # by'), which tests/spec.test holds to this table.
+    variable short_extra [dict create \
+        compliance {{ll 3.0 40}} \
+        edge       {{sf 3.3 27} {sf 5.0 40} {ll 5.0 40}} \
+        electrode  {{ff 5.0 40}} \
+        fft        {{hh 3.3 40}} \
+        startup    {{hh 3.0 0}}]
 }
 
 proc spec::row {id args} {
     variable rows
     variable order
     set r [dict create name "" brief "-" op report limit "" unit "" bench "" \
-               cond $spec::all_cond defn "" revised 0 reason ""]
+               cond $spec::all_cond defn "" revised 0 reason "" kind cell at "milestone 1"]
     foreach {k v} $args {
         set k [string trimleft $k -]
         if {![dict exists $r $k]} { error "spec/spec.tcl: row $id: unknown field '$k'" }
         dict set r $k $v
     }
+    if {[dict get $r kind] ni {cell project}} { error "spec/spec.tcl: row $id: kind must be cell or project" }
     if {[dict get $r revised] && [string trim [dict get $r reason]] eq ""} {
         error "spec/spec.tcl: row $id is revised but gives no reason"
     }
@@ -57,9 +87,15 @@ spec::row amp_err -name "Summed amplitude error" \
     -revised 1 -reason "Definition fixed, limit kept. With a V/R bias the absolute current follows res_xhigh_po: +/-15 % over ll/hh and -3.2..+6.7 % over 0..40 C from the kit's tc1 (hand analysis, row gain_abs), which alone breaks 5 % absolute. The waveform's harmonic content depends only on how each sum matches its weights, so the 5 % is held on the sums relative to one gain calibration; the absolute gain is carried by row gain_abs and its trim is the next release's option."
 
 spec::row gain_abs -name "Absolute full-scale gain error" \
-    -brief "- (carried out of the amplitude row)" -op <= -limit 25.0 -unit % -bench dc \
-    -defn "|I(+100 uA code)/100 uA - 1|, worst condition; with VREF = 1.2 V ideal in the bench" \
-    -revised 1 -reason "New row so that amp_err may be relative. Limit from the hand analysis: resistor corner +/-15 %, body tempco over 0..40 C -3.2..+6.7 % (kit tc1 = -2.47e-3/K, added by hand because ngspice drops it), mirror systematic error ~1 %: worst about 23 %, held at 25 % until the 40 uA trim of the next release."
+    -brief "- (carried out of the amplitude row)" -op <= -limit 10.0 -unit % -bench dc \
+    -defn "|I(+100 uA code)/100 uA - 1|, worst condition, and Monte Carlo mean + 3 sigma; with VREF = 1.2 V ideal in the bench" \
+    -revised 1 -reason "New row so that amp_err may be relative. Milestone 1 held it at 25 %, five times the brief's 5 %, from the hand analysis of the untrimmed V/R bias (resistor corner +/-15 %, body tempco over 0..40 C, mirror error). A limit may move from the brief's figure by a factor of 2 at most: 10 % (2 x 5 %), the gain an untrimmed reference can be centred to; what it misses (ll and hh, the tempco, mismatch) is on the unmet list until the trim closes it." \
+    -at "issue 11"
+
+spec::row amp_abs -name "Summed amplitude error, absolute (the brief's row)" \
+    -brief "<= 5 %" -op <= -limit 5.0 -unit % -bench dc \
+    -defn "max over all 63 weight sums and both polarities of |I(code)/I_nominal(code) - 1|, I_nominal the sum of the weights (5, 5, 10, 20, 20, 40 uA); Monte Carlo over the levels and single weights" \
+    -at "issue 11"
 
 spec::row asym -name "Positive/negative asymmetry" \
     -brief "<= 1 %" -op <= -limit 1.0 -unit % -bench dc \
@@ -69,19 +105,57 @@ spec::row rout -name "Output resistance, every setting" \
     -brief ">= 1 MOhm" -op >= -limit 1.0 -unit MOhm -bench rout \
     -defn "smallest dVload/dIload over the 20 levels and both polarities, load voltage stepped +/-0.2 V about its value in 100 Ohm + 2 x 1 Ohm"
 
+spec::row zout_100k -name "Output impedance at 100 kHz, every setting" \
+    -brief ">= 1 MOhm at every setting" -op >= -limit 1.0 -unit MOhm -bench zout \
+    -defn "smallest |Zout| at 100 kHz over the 20 levels and both polarities; a 1 V AC source in series with 100 Ohm + 2 x 1 Ohm drives the loop current I (out of OUTP through the load): Zout = -1/I - 102 Ohm (bench/zout.tcl -selftest 1 checks it on known impedances)" \
+    -revised 1 -reason "The brief's Rout row read at the 100 kHz excitation: the output impedance in parallel with the tissue is what sets the measurement error there, and a DC figure hides the output capacitance and any resonance. Limit the brief's 1 MOhm; the DC row rout stays." \
+    -at "issue 11"
+
+spec::row zout_re -name "Real part of the output impedance, 1 kHz..10 MHz" \
+    -brief "- (stable into a passive electrode load)" -op >= -limit 0.0 -unit kOhm -bench zout \
+    -defn "lowest Re(Zout) from 1 kHz to 10 MHz (10 points a decade) over the 20 levels and both polarities, as zout_100k" \
+    -revised 1 -reason "A negative real part of the output impedance is negative resistance: with a passive electrode load (series R, double-layer C, cable C) the loop can oscillate. Limit 0 Ohm: no negative resistance anywhere in the band the block is used in and the decade above." \
+    -at "issue 11"
+
 spec::row compliance -name "Compliance into 100 Ohm + 2 x 1 Ohm pads" \
     -brief "100 Ohm plus two 1 Ohm pads" -op >= -limit 10.2 -unit mV -bench compliance \
     -defn "largest load voltage at the 100 uA code, 3.0 V supply, at which the current stays within 1 % of its value into 102 Ohm; the brief's load needs 100 uA x 102 Ohm = 10.2 mV" \
     -cond "3.0 V (the worst supply), 0-40 C, all corners" \
     -revised 1 -reason "The brief names the load, not a figure; the figure is the voltage that load needs at full scale, 10.2 mV. The measured compliance (and the largest load it allows) is reported beside it."
 
-spec::row edge_5u -name "10-90 % edge at 5 uA" \
+spec::row edge_5u -name "10-90 % edge at 5 uA, against the settled levels" \
     -brief "<= 50 ns at 5 uA, so 1 MHz works" -op <= -limit 50.0 -unit ns -bench edge \
-    -defn "10-90 % rise and fall of the load current, 5 uA code, into 100 Ohm + 2 x 1 Ohm, worst of rise/fall and polarity"
+    -defn "every edge of the 5 uA code into 100 Ohm + 2 x 1 Ohm (bridge off <-> +code, off <-> -code, +code <-> -code; from the settled bridge-off state), worst of all: from the load current first leaving the old DC level by 10 % of the step (either way, so a wrong-polarity excursion starts the clock) to the time after which it stays within 90..110 % of the step between the two DC operating points (an overshoot past 110 % is not settled; an edge not settled when its state ends counts the whole state)" \
+    -at "issue 11"
 
-spec::row edge_100u -name "10-90 % edge at 100 uA" \
+spec::row edge_100u -name "10-90 % edge at 100 uA, against the settled levels" \
     -brief "(edges at most 50 ns so 1 MHz works)" -op <= -limit 50.0 -unit ns -bench edge \
-    -defn "as edge_5u at the 100 uA code"
+    -defn "as edge_5u at the 100 uA code" \
+    -at "issue 11"
+
+spec::row settle_1m_5u -name "1 MHz square wave at 5 uA: half-period charge" \
+    -brief "so 1 MHz works (edge row); amplitude error <= 5 %" -op <= -limit 5.0 -unit % -bench edge \
+    -defn "a 1 MHz square wave of the 5 uA code (+code 500 ns, -code 500 ns) from the settled bridge-off state for 6 us: worst |half-period mean of the load current / its DC level - 1| over every half-period after the first period" \
+    -revised 1 -reason "The brief's edge row says why edges matter: so 1 MHz works. What 1 MHz needs is that every half-period delivers the charge of its DC level, which a 10-90 % time read near the edge does not show (slow tails, common-mode drift). The limit is the brief's own amplitude figure, 5 %." \
+    -at "issue 11"
+
+spec::row settle_1m_100u -name "1 MHz square wave at 100 uA: half-period charge" \
+    -brief "so 1 MHz works (edge row); amplitude error <= 5 %" -op <= -limit 5.0 -unit % -bench edge \
+    -defn "as settle_1m_5u at the 100 uA code" \
+    -revised 1 -reason "As settle_1m_5u: the brief's 1 MHz held as the charge of every half-period, limit the brief's amplitude figure 5 %." \
+    -at "issue 11"
+
+spec::row ring_decay -name "Settling into electrode loads" \
+    -brief "- (so 1 MHz works, and the shortened waves' levels, into electrodes)" -op <= -limit 333 -unit ns -bench electrode \
+    -defn "a 100 kHz square wave (+code 5 us, -code 5 us) of the 5 and 100 uA codes from the settled bridge-off state into three electrode models (e1: 1 Ohm + (10 nF || 100 kOhm) each side, 100 Ohm tissue; e2: e1 + 1 nF from each output to VSS; e3: 1 Ohm + (1 nF || 1 MOhm) each side, 1 kOhm tissue, 100 pF each side): worst time after an edge (every edge but the first) until the tissue current stays within 5 % of the step about its half-period's late level" \
+    -revised 1 -reason "The brief's load is a resistor; the block drives electrodes, whose double-layer and cable capacitances a current source must charge without ringing or a slow tail. The limit is the shortest level of the 18/30/42 degree sum at 100 kHz: 12 degrees, 333 ns; a level that has not settled within it delivers the wrong charge and the harmonic cancellation fails." \
+    -at "issue 11"
+
+spec::row ring_sustained -name "Edges that do not die out into electrode loads" \
+    -brief "- (ringing must decay)" -op <= -limit 0 -unit edges -bench electrode \
+    -defn "as ring_decay: edges whose tissue current still crosses its level at least 3 times in the second half of the half-period with a last-quarter peak at least half the first-quarter's (a sustained oscillation), or that are not within 5 % of the step by the last fifth of the half-period" \
+    -revised 1 -reason "Stability into a passive electrode load: an output impedance with a negative real part (row zout_re) can make the loop oscillate; no edge may ring on." \
+    -at "issue 11"
 
 spec::row supply_ratio -name "Supply current / load current" \
     -brief "<= 1.5 x load current plus bias" -op <= -limit 1.5 -unit x -bench supply \
@@ -127,8 +201,19 @@ spec::row drift -name "Bias drift 0..40 C" -brief "report (requirement 3)" \
     -op report -unit % -bench dc \
     -defn "full-scale current change 0..40 C against 27 C, resistor body tempco added from the kit's tc1/tc2"
 
+# ---------------------------------------------------------------- the project's own figure
+spec::row ci_time -name "CI on a fresh clone, 2 cores" -kind project \
+    -brief "CI ends within 60 minutes" -op <= -limit 60.0 -unit min -bench ci \
+    -cond "fresh clone, empty HOME, taskset -c 0,1 bash .ci/run (2 cores)" \
+    -defn "wall time of .ci/run, measured by itself; judged only when it runs on 2 cores (nproc), the brief's condition"
+
 # ---------------------------------------------------------------- accessors
-proc spec::ids {} { variable order; return $order }
+# The rows of a kind (cell: every rival's rows; project: the flow's own; all)
+proc spec::ids {{kind cell}} {
+    variable order; variable rows
+    if {$kind eq "all"} { return $order }
+    lmap id $order { expr {[dict get $rows $id kind] eq $kind ? $id : [continue]} }
+}
 proc spec::get {id field} {
     variable rows
     if {![dict exists $rows $id]} { error "spec/spec.tcl: no row '$id' (rows: [spec::ids])" }

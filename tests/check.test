@@ -27,8 +27,14 @@ proc write_set {dir cell {override {}}} {
         close $fh
     }
 }
-proc run_check {dir {scope schematic}} {
-    set rc [catch {exec tclsh $::checker -results $dir -cells adimpa_b -chosen adimpa_b -report [file join $dir r.md] -scope $scope 2>@1} out]
+# These tests hold the checker's own logic: they run it against an empty list of figures
+# not yet met (tests/unmet.test holds the list's rules)
+file mkdir $work
+set empty_unmet [file join $work unmet_empty.tcl]
+set fh [open $empty_unmet w]; puts $fh "# no entries"; close $fh
+proc run_check {dir {scope schematic} {unmet ""}} {
+    if {$unmet eq ""} { set unmet $::empty_unmet }
+    set rc [catch {exec tclsh $::checker -results $dir -cells adimpa_b -chosen adimpa_b -report [file join $dir r.md] -scope $scope -unmet $unmet 2>@1} out]
     list $rc $out
 }
 
@@ -78,7 +84,7 @@ test check-7 {a layout row past its limit: shown in the schematic scope, gated i
 # the post-layout table (make pex-check): <cell>@pex beside the schematic, only the benches run
 proc run_pex {dir gate benches} {
     set rc [catch {exec tclsh $::checker -results $dir -cells "adimpa_b adimpa_b@pex" -chosen adimpa_b@pex \
-        -benches $benches -gate $gate -report [file join $dir r.md] 2>@1} out]
+        -benches $benches -gate $gate -report [file join $dir r.md] -unmet $::empty_unmet 2>@1} out]
     list $rc $out
 }
 test pex-1 {extracted column: rows of benches not run show n/r and are not held; a clean set passes} -body {
@@ -100,6 +106,34 @@ test pex-3 {-gate 0 still fails when an extracted bench gave no number} -body {
     lassign [run_pex $work 0 all] rc out
     list $rc [string match "*CHECK FAILED: 1 row(s) have no number*" $out]
 } -result {1 1}
+
+# Every gated row, each side of its limit: a value just inside passes (all at once), a
+# value just past fails (one row at a time), and the message names the row. "Just":
+# a thousandth of the limit (or 0.001 where the limit is 0 or small).
+proc just {id side} {
+    set op [spec::get $id op]; set lim [spec::get $id limit]
+    set eps [expr {0.001 * max(abs($lim), 1.0)}]
+    set past [expr {$op eq "<=" ? 1 : -1}]
+    if {$side eq "inside"} { set past [expr {-$past}] }
+    expr {$lim + $past * $eps}
+}
+set gated_rows [lmap id [spec::ids] { expr {[spec::get $id op] in {<= >=} ? $id : [continue]} }]
+test limits-1 {every gated row just inside its limit: the checker passes (layout scope, every row held)} -body {
+    set ov [dict create]
+    foreach id $gated_rows { dict set ov $id [just $id inside] }
+    write_set $work adimpa_b $ov
+    lindex [run_check $work layout] 0
+} -result 0
+foreach id $gated_rows {
+    test limits-past-$id "row $id just past its limit ([spec::get $id op] [spec::get $id limit]) fails, naming the row" -body {
+        write_set $work adimpa_b [dict create $id [just $id past]]
+        lassign [run_check $work layout] rc out
+        list $rc [string match "*  $id: worst*" $out]
+    } -result {1 1}
+}
+test limits-2 {the rows the issues added are gated rows with a limit} -body {
+    lmap id {zout_100k zout_re settle_1m_5u settle_1m_100u amp_abs gain_abs edge_5u edge_100u} { expr {$id in $gated_rows} }
+} -result {1 1 1 1 1 1 1 1}
 
 test num-1 {bench::num passes numbers and turns nan or text into nan} -body {
     uplevel #0 [list source [file join $::root bench lib.tcl]]

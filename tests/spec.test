@@ -44,6 +44,61 @@ test spec-7 {pass/fail: limits both ways, NaN and missing never pass} -body {
          [spec::passes amp_err nan] [spec::passes amp_err ""] [spec::passes fft_h3 -41] [spec::passes fft_h3 -39]
 } -result {1 0 1 0 0 0 1 0}
 
+test spec-9 {limits that a revision moved stay within a factor 2 of the brief's figure} -body {
+    # the brief's figure for the rows it gives a number, as spec-4 pins them
+    list [spec::get gain_abs limit] [spec::get amp_abs limit] [spec::get settle_1m_5u limit] \
+         [spec::get settle_1m_100u limit] [spec::get zout_100k limit] [spec::get zout_re limit] \
+         [expr {[spec::get gain_abs limit] <= 2 * [spec::get amp_abs limit]}]
+} -result {10.0 5.0 5.0 5.0 1.0 0.0 1}
+
+test spec-10 {the condition sets: typ is the nominal point; short holds typical and the conditions the issue names; pex is within short} -body {
+    set short [dict get $spec::sets short]
+    list [dict get $spec::sets typ] [lindex $short 0] \
+         [lmap c {{ll 5.0 0} {hh 3.0 40} {sf 5.0 0}} { expr {$c in $short} }] \
+         [lmap c [dict get $spec::sets pex] { expr {$c in $short} }]
+} -result {{{tt 3.3 27}} {tt 3.3 27} {1 1 1} {1 1 1 1}}
+
+test spec-11 {short_extra names real benches and conditions of the sweep's ranges} -body {
+    set bad {}
+    set benches [lsort -unique [lmap id [spec::ids] { spec::get $id bench }]]
+    dict for {b l} $spec::short_extra {
+        if {$b ni $benches} { lappend bad "bench $b" }
+        foreach e $l {
+            lassign $e c v t
+            if {$c ni $spec::corners || $v ni $spec::vdd_range || $t ni $spec::temps} { lappend bad "$b: $e" }
+        }
+    }
+    set bad
+} -result {}
+
+# The short form is chosen from the full sweep (reports/corners.md, made by make corners):
+# each gated row there is held by a condition the short form runs for its bench (set
+# short plus short_extra), within 1 % of the limit (or of the miss) of the sweep's worst.
+test spec-ci {every gated row of reports/corners.md is held by a condition of its bench's short form} -body {
+    set fh [open [file join $root reports corners.md]]; set text [read $fh]; close $fh
+    set rows 0; set bad {}
+    foreach line [split $text \n] {
+        set f [lmap x [split $line |] { string trim $x }]
+        if {[llength $f] < 9 || [lindex $f 1] ni [spec::ids]} continue
+        incr rows
+        lassign [lrange $f 1 7] id b - worst cond held within
+        if {[spec::get $id op] eq "report"} continue
+        if {$b ne [spec::get $id bench]} { lappend bad "$id: bench $b, spec says [spec::get $id bench]"; continue }
+        if {![regexp {^(\w+)/([0-9.]+)V/(-?[0-9.]+)C \((\S+)\)$} $held -> c v t hv]} { lappend bad "$id: not held ($held, $within)"; continue }
+        set short [dict get $spec::sets short]
+        if {[dict exists $spec::short_extra $b]} { lappend short {*}[dict get $spec::short_extra $b] }
+        set hit 0
+        foreach e $short {
+            lassign $e ec ev et
+            if {$ec eq $c && $et == $t && ($b eq "compliance" || $ev == $v)} { set hit 1 }
+        }
+        set tol [expr {0.01 * max(abs([spec::get $id limit]), abs($worst - [spec::get $id limit]))}]
+        if {!$hit} { lappend bad "$id: held by $c/${v}V/${t}C, which the short form of $b does not run" }
+        if {abs($hv - $worst) > $tol * 1.001} { lappend bad "$id: short form's $hv against the sweep's $worst" }
+    }
+    list [expr {$rows >= 20}] $bad
+} -result {1 {}}
+
 test spec-8 {an unknown row is an error naming the rows} -body {
     spec::get nosuchrow limit
 } -returnCodes error -match glob -result {*no row 'nosuchrow'*}

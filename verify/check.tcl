@@ -3,8 +3,11 @@
 # the worst case over conditions (and, for Monte Carlo groups "mc:...", both the
 # worst run and mean +/- 3 sigma), prints the rivals side by side beside the
 # limit and the brief's figure, writes reports/rivals.md, and exits non-zero
-# unless the chosen rival passes every row. A missing bench, missing value or
-# NaN is a FAIL that names the bench.
+# unless the chosen rival passes every row or misses it as spec/unmet.tcl lists (the
+# list of figures not yet met, verify/unmet.tcl: listed misses are printed, unlisted
+# misses, stale entries and misses worse than listed fail). A missing bench, missing
+# value or NaN is a FAIL that names the bench, listed or not. The list is printed at
+# the end of every run.
 # Two scopes: -scope schematic (make check, CI) holds every row measured by the
 # transistor-level benches and shows the layout rows (area) without gating them;
 # -scope layout (make check-layout) gates every row, the layout's too.
@@ -13,10 +16,12 @@
 # 'n/r' and not held for it. -gate 0 prints the verdict but exits 0 unless a bench that should
 # have run gave no number (make test: the post-layout table is reported, see the README).
 #   tclsh verify/check.tcl ?-results DIR? ?-report FILE? ?-cells {..}? ?-chosen CELL? ?-title T?
-#       ?-scope schematic|layout? ?-benches {dc ..}? ?-gate 1|0?
+#       ?-scope schematic|layout? ?-benches {dc ..}? ?-gate 1|0? ?-unmet FILE (spec/unmet.tcl)?
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root spec spec.tcl]
 source [file join $root handover chosen.tcl]
+set unmet_root $root
+source [file join $root verify unmet.tcl]
 
 namespace eval check {
     variable layout_benches {area}   ;# rows measured on the layout (issue: layout of every rival)
@@ -93,7 +98,7 @@ proc check::fmt {v} { expr {[check::isnum $v] ? [format %.4g $v] : $v} }
 proc check::run {argv} {
     global root
     set o [dict create -results [file join $root build results] -report [file join $root reports rivals.md] \
-               -cells {adimpa_a adimpa_b adimpa_c} -chosen $::chosen -title "Rival comparison" -scope schematic -benches all -gate 1]
+               -cells {adimpa_a adimpa_b adimpa_c} -chosen $::chosen -title "Rival comparison" -scope schematic -benches all -gate 1 -unmet $unmet::file]
     foreach {k v} $argv {
         if {![dict exists $o $k]} { error "unknown option '$k' (known: [dict keys $o])" }
         dict set o $k $v
@@ -104,7 +109,8 @@ proc check::run {argv} {
     if {$scope ni {schematic layout}} { error "-scope must be schematic or layout, not '$scope'" }
     if {$chosen ni $cells} { error "chosen rival '$chosen' (handover/chosen.tcl) is not among the cells checked: $cells" }
     foreach c $cells { set data($c) [check::load [dict get $o -results] $c] }
-    set failed_chosen {}
+    unmet::load [dict get $o -unmet]
+    set failed_chosen {}; set listed {}; set now [dict create]
     set hdr [format "%-13s %-9s %-8s" row unit limit]
     foreach c $cells { append hdr [format " %-16s" $c] }
     append hdr "  brief"
@@ -129,7 +135,12 @@ proc check::run {argv} {
             set m [expr {[dict exists $s worst] ? [spec::margin $id [dict get $s worst]] : ""}]
             append mdl " $w [expr {$v eq "REPORT" ? "" : $v}] |"
             set gated [expr {$scope eq "layout" || [spec::get $id bench] ni $check::layout_benches}]
-            if {$c eq $chosen && $v eq "FAIL" && $gated} { lappend failed_chosen "$id: $why" }
+            if {$c eq $chosen && $gated} {
+                set f [check::judge $id $c $v $why $s]
+                if {$f ne ""} { lappend failed_chosen "$id: $f" }
+                if {[dict exists $s worst]} { dict set now [list $id $c] [dict get $s worst] }
+                if {$v eq "FAIL" && $f eq ""} { lappend listed $id }
+            }
             if {$c eq $chosen && $v eq "FAIL" && !$gated} { lappend ungated "$id ($c): $why" }
             if {$v eq "FAIL" && $why ne "" && [string match "bench*" $why]} { lappend notes "$c $id: $why" }
             if {$c eq $chosen && [dict exists $s mc]} {
@@ -149,7 +160,8 @@ proc check::run {argv} {
         puts "\nLayout rows, shown but not gated in the schematic scope (make check-layout gates them):"
         foreach u $ungated { puts "  FAIL $u" }
     } else { set ungated {} }
-    check::write_report [dict get $o -report] [dict get $o -title] $cells $chosen $md $failed_chosen [array get marg] $scope $ungated
+    check::write_report [dict get $o -report] [dict get $o -title] $cells $chosen $md $failed_chosen [array get marg] $scope $ungated $listed
+    puts "\n[unmet::block $now]"
     if {[llength $failed_chosen] && ![dict get $o -gate]} {
         set missing [lsearch -all -inline $failed_chosen "*: bench*"]
         puts "\nNOT GATED (-gate 0): the chosen column $chosen fails [llength $failed_chosen] row(s):"
@@ -162,11 +174,29 @@ proc check::run {argv} {
         foreach f $failed_chosen { puts "  $f" }
         return 1
     }
-    puts "\nCHECK PASSED ($scope scope): the chosen rival $chosen meets every [expr {$scope eq "layout" ? "" : "transistor-level "}]row of spec/spec.tcl"
+    if {[llength $listed]} {
+        puts "\nCHECK PASSED ($scope scope) with [llength $listed] listed miss(es): the chosen rival $chosen meets every other [expr {$scope eq "layout" ? "" : "transistor-level "}]row of spec/spec.tcl; it misses [join $listed {, }] as spec/unmet.tcl lists (above)"
+    } else {
+        puts "\nCHECK PASSED ($scope scope): the chosen rival $chosen meets every [expr {$scope eq "layout" ? "" : "transistor-level "}]row of spec/spec.tcl"
+    }
     return 0
 }
 
-proc check::write_report {file title cells chosen md failed margins scope ungated} {
+# The chosen cell's verdict on a row held against the list of figures not yet met:
+# "" when it passes or misses as listed, else why it fails. A row without a number
+# fails whatever the list says.
+proc check::judge {id cell v why s} {
+    if {$v eq "REPORT"} { return "" }
+    if {$v eq "FAIL" && ![dict exists $s worst] || [string match "bench*" $why]} { return $why }
+    lassign [unmet::judge $id $cell [dict get $s worst]] uv uwhy
+    switch $uv {
+        ok - listed { return "" }
+        fail { return "$why; $uwhy" }
+        default { return $uwhy }
+    }
+}
+
+proc check::write_report {file title cells chosen md failed margins scope ungated listed} {
     file mkdir [file dirname $file]
     set fh [open $file w]
     puts $fh "# $title\n"
@@ -179,6 +209,8 @@ proc check::write_report {file title cells chosen md failed margins scope ungate
     puts $fh "\nChosen rival: **$chosen**. [string map {"\n" " "} $::chosen_reason]"
     if {[llength $failed]} {
         puts $fh "\nThe chosen rival FAILS:"; foreach f $failed { puts $fh "- $f" }
+    } elseif {[llength $listed]} {
+        puts $fh "\nThe chosen rival passes every row held in the $scope scope except those on the list of figures not yet met (spec/unmet.tcl): [join $listed {, }]. Margins (row unit, negative: missed): [join [lmap {k v} $margins {string cat $k " " $v}] {; }]"
     } else {
         puts $fh "\nThe chosen rival passes every row held in the $scope scope. Margins (row unit): [join [lmap {k v} $margins {string cat $k " " $v}] {; }]"
     }

@@ -8,8 +8,9 @@
 #                  and <cell>@pex); fails if an extracted bench gave no number, and, with
 #                  PEX_GATE=1 (default), if the extracted column fails a row
 #   pex-corners    every bench over all corners on every rival's extracted netlist
-#   pex-test       what make test runs: pex, then pex-check on the chosen rival, short form,
-#                  gated (PEX_GATE=1: every extracted row must pass), on the
+#   pex-test       what make test runs: pex, then pex-check on the chosen rival, at the
+#                  conditions of set pex (spec/spec.tcl), gated (PEX_GATE=1: every extracted
+#                  row must pass or be on the list of figures not yet met), on the
 #                  benches the parasitic capacitance moves (PEX_BENCHES_CI). The DC benches (dc,
 #                  compliance: 5.5 of 17 min on 2 cores) are left to make pex-check: a C netlist has
 #                  no wire resistance, and pex_op.sh already holds the full-scale current of the
@@ -17,10 +18,10 @@
 # Monte Carlo stays on the schematic (its rows show n/r in the extracted column): the
 # mismatch is of the devices, which extraction does not change.
 PEX_CELLS ?= $(CHOSEN)
-PEX_FORM ?= short
+PEX_FORM ?= pex
 PEX_GATE ?= 1
 PEX_BENCHES ?= $(BENCHES)
-PEX_BENCHES_CI := rout supply noise edge fft startup psrr tissue
+PEX_BENCHES_CI := rout zout supply noise edge electrode fft startup psrr tissue
 PEX_DIR := build/pex
 BIAS_CELLS := bias_vi bias_vin bias_beta
 

@@ -9,7 +9,7 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 cell=${1:-adimpa_b}
 : "${PDK_ROOT:=/opt/pdk}"
 d=$root/build/pex/sim; mkdir -p "$d"; cd "$d"
-printf 'set ngbehavior=hsa\nset ng_nomodcheck\n' > .spiceinit
+printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > .spiceinit
 rc=0
 for v in sch c rc; do
     case $v in

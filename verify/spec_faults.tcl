@@ -74,7 +74,10 @@ proc sf::measure {fault cell jobs} {
     catch {exec tclsh [file join $root verify check.tcl] -results [file join $out results] -cells $cell -chosen $cell \
                -report [file join $out check.md] -title "fault $fault"} text
     set r [dict create]
+    # the checker's table only: it ends at the first empty line (the list of figures not
+    # yet met follows, whose lines also start with a row name)
     foreach line [split $text \n] {
+        if {[string trim $line] eq "" && [dict size $r]} break
         set id [lindex $line 0]
         # row unit op limit value verdict ...
         if {$id in $rows && [llength $line] >= 6} {

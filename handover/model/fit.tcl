@@ -9,8 +9,8 @@
 #                    polarity (own fit run: bench/dc.tcl's decks with the level masks)
 #   g0, kg           1/Rout per level, both polarities: kg through the lowest Rout, g0 the floor
 #                    that keeps every level at or below the model (bench/rout.tcl decks)
-#   t1*, t2*         two-pole fit of the turn-off edges at 5 and 100 uA (bench/edge.tcl
-#                    decks on a 0.1 ns step; the bench's own 1 ns step is too coarse for a fit)
+#   t1*, t2*         two-pole fit of the turn-off edges at 5 and 100 uA (the model's own edge
+#                    deck, medge in model_lib.tcl, on a 0.1 ns step; 1 ns is too coarse for a fit)
 #   kq*, tg          the turn-on edges of the same decks: the charge beyond the two-pole
 #                    response, per ampere (kq = Q/I + t1 + t2), and tg from the spike's height
 #   istb, ksup       standby and supply_ratio rows of build/results/<cell>/supply.tsv
@@ -131,18 +131,18 @@ proc fit::interp {pts t} {
 # The normalised turn-off responses s(t') = (i - after)/(before - after) of the two
 # turn-off edges (from +I and from -I), t' from the logic midpoint, on a log time grid
 proc fit::turnoff_samples {pts} {
-    set t0 $edge::t0; set ts $edge::tstate
+    set t0 $medge::t0; set ts $medge::tstate
     set lev {}
     for {set k 0} {$k < 5} {incr k} {
         set te [expr {$t0 + $k * $ts}]
-        lappend lev [edge::mean $pts [expr {$te - 50e-9}] $te]
+        lappend lev [medge::mean $pts [expr {$te - 50e-9}] $te]
     }
     set grid {}
     for {set j 0} {$j <= 40} {incr j} { lappend grid [expr {0.2e-9 * pow(1000.0, $j / 40.0)}] }
     set out {}
     foreach k {2 4} {
         set a [lindex $lev [expr {$k - 1}]]; set b [lindex $lev $k]
-        set te [expr {$t0 + ($k - 1) * $ts + $edge::tr / 2}]
+        set te [expr {$t0 + ($k - 1) * $ts + $medge::tr / 2}]
         foreach tp $grid {
             if {$tp > $ts - 10e-9} break
             lappend out [list $tp [expr {([fit::interp $pts [expr {$te + $tp}]] - $b) / ($a - $b)}]]
@@ -154,9 +154,9 @@ proc fit::turnoff_samples {pts} {
 # beyond the final level over the state, per ampere, plus the two poles' own deficit
 # (t1 + t2); tg = that charge over the spike's height above the final level.
 proc fit::turnon_charge {pts k t1 t2} {
-    set te [expr {$edge::t0 + ($k - 1) * $edge::tstate + $edge::tr / 2}]
-    set tend [expr {$te + $edge::tstate - 10e-9}]
-    set fin [edge::mean $pts [expr {$tend - 50e-9}] $tend]
+    set te [expr {$medge::t0 + ($k - 1) * $medge::tstate + $medge::tr / 2}]
+    set tend [expr {$te + $medge::tstate - 10e-9}]
+    set fin [medge::mean $pts [expr {$tend - 50e-9}] $tend]
     set q 0.0; set pk 0.0; set prev ""
     foreach p $pts {
         lassign $p t i
@@ -232,13 +232,13 @@ proc fit::main {argv} {
     dict set p g0 $g0; dict set p kg $kg
     puts [format "  Rout: G = %.4g S + %.4g S/A * |I| (Rout at 100 uA %.4g MOhm)" $g0 $kg [expr {1e-6 / ($g0 + $kg * 100e-6)}]]
     foreach ua {5 100} {
-        set pts [edge::load [model::edge_dat $o $cell $ua]]
+        set pts [medge::load [model::edge_dat $o $cell $ua]]
         lassign [fit::two_pole_fit [fit::turnoff_samples $pts]] t1 t2
         # B's cascode gates rise through a long PMOS: its turn-on edge is much slower than
         # its turn-off. When the turn-off poles would give a 10-90 % time (two equal poles:
         # 3.36 t) more than 20 % under the worst edge, the poles are set from the worst edge
         # (the turn-on charge below is measured against these poles, so it stays consistent).
-        set worst [edge::worst $pts]
+        set worst [medge::worst $pts]
         if {3.36 * max($t1, $t2) < 0.8 * $worst} {
             set t1 [expr {$worst / 3.36}]; set t2 $t1
             puts [format "  edge %3d uA: turn-off poles too fast for the worst edge (%.3g ns): both poles %.3g ns" \

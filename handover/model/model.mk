@@ -14,7 +14,7 @@ MODEL_OSDI := $(MODEL_DIR)/adimpa_top.osdi
 MODEL_PARAMS := $(MODEL_DIR)/params.spice
 # at most 3 parallel ngspice runs (machine rule)
 MODEL_JOBS := $(shell j=$(JOBS); [ $$j -gt 3 ] && j=3; echo $$j)
-MODEL_BENCH_SRC := bench/lib.tcl bench/dc.tcl bench/rout.tcl bench/edge.tcl bench/fft.tcl bench/supply.tcl bench/noise.tcl
+MODEL_BENCH_SRC := bench/lib.tcl bench/dc.tcl bench/rout.tcl bench/fft.tcl bench/supply.tcl bench/noise.tcl
 MODEL_FAULT_CMP = $(TCLSH) handover/model/compare.tcl -jobs $(MODEL_JOBS) -reuse-ref 1 -cache $(MODEL_DIR)/compare/ref_cache.tcl
 
 .PHONY: model model-check model-faults

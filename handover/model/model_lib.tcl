@@ -2,11 +2,105 @@
 # substitute netlist folders the benches take with -netlists, the .model card, the
 # typical-condition run of bench decks, and small numeric helpers.
 # The benches are sourced, not edited: their procs build the decks (dc::deck,
-# rout::deck, edge::deck, fftb::deck ...), bench::run_all runs them.
+# rout::deck, fftb::deck ...), bench::run_all runs them. The edge deck is the model's
+# own (namespace medge below).
 set _here [file dirname [file normalize [info script]]]
 source [file join $_here .. .. bench lib.tcl]
-foreach _b {dc rout edge supply noise fft} { source [file join $bench::root bench $_b.tcl] }
+foreach _b {dc rout supply noise fft} { source [file join $bench::root bench $_b.tcl] }
 unset _b
+
+# ------------------------------------------------------------------ the model's edge deck
+# What the model's edge terms stand for: the two turn-off poles and the turn-on charge of
+# the sources' inner nodes, over the first 250 ns of each state (+I, off, -I, off) after
+# 2 us in the bridge-off state, levels taken as each state's own late mean. This is the
+# fit bench's deck, not a spec bench: the spec rows (bench/edge.tcl) time every edge
+# against the DC levels over a microsecond, where the bridge's open output common mode
+# adds a slow creep that the model has no term for (issue 14 removes it). The model and
+# the layout are compared on this deck by this metric on both sides.
+namespace eval medge {
+    variable t0 2e-6      ;# in the bridge-off state before the first edge
+    variable tstate 250e-9
+    variable tr 1e-9      ;# logic edge of the stimulus
+}
+proc medge::level {vdd state idx} {
+    lassign $state pos neg off
+    expr {[lindex [concat $pos $neg [list $off]] $idx] ? $vdd : 0}
+}
+# PWL logic sources for states {pos neg off} of tstate each from t0 (state 0 from time 0)
+proc medge::pwl {vdd states} {
+    variable t0; variable tstate; variable tr
+    set names {C1 C2 C3 C4 C5 C6 C1I C2I C3I C4I C5I C6I OFF}
+    set src ""
+    foreach n $names idx [lsearch -all $names *] {
+        set pts "0 [medge::level $vdd [lindex $states 0] $idx]"
+        set t $t0
+        foreach s [lrange $states 1 end] prev [lrange $states 0 end-1] {
+            append pts " [format %.4g $t] [medge::level $vdd $prev $idx] [format %.4g [expr {$t + $tr}]] [medge::level $vdd $s $idx]"
+            set t [expr {$t + $tstate}]
+        }
+        append src "V$n $n 0 PWL($pts)\n"
+    }
+    return $src
+}
+proc medge::deck {cell c ua dat} {
+    variable t0; variable tstate
+    set m [bench::bits [bench::level_mask $ua]]
+    set z [bench::zeros]
+    set states [list [list $z $z 1] [list $m $z 0] [list $z $z 1] [list $z $m 0] [list $z $z 1]]
+    set tend [expr {$t0 + 4 * $tstate}]
+    set ctl "tran 1n $tend 1.9u\nlinearize i(vm)\nwrdata $dat i(vm)\necho RESULT done=1\n"
+    return "[bench::head $cell $c][bench::dut $cell][bench::load][medge::pwl [dict get $c vdd] $states].control\n$ctl.endc\n.end\n"
+}
+# wrdata output: list of {t i}
+proc medge::load {file} {
+    set fh [open $file]; set pts {}
+    foreach line [split [read $fh] \n] {
+        if {[llength $line] >= 2 && [string is double -strict [lindex $line 0]]} { lappend pts [lrange $line 0 1] }
+    }
+    close $fh
+    return $pts
+}
+# Mean of i over [ta, tb] (samples)
+proc medge::mean {pts ta tb} {
+    set s 0.0; set n 0
+    foreach p $pts { lassign $p t i; if {$t >= $ta && $t <= $tb} { set s [expr {$s + $i}]; incr n } }
+    if {$n == 0} { error "no samples between $ta and $tb" }
+    expr {$s / $n}
+}
+# First time after ta at which i crosses level (either direction), interpolated
+proc medge::cross {pts ta level} {
+    set prev ""
+    foreach p $pts {
+        lassign $p t i
+        if {$t < $ta} { set prev $p; continue }
+        if {$prev ne ""} {
+            lassign $prev t0 i0
+            if {($i0 - $level) * ($i - $level) <= 0 && $i != $i0} {
+                return [expr {$t0 + ($level - $i0) / ($i - $i0) * ($t - $t0)}]
+            }
+        }
+        set prev $p
+    }
+    error "the load current never crossed [format %.3g $level] A after [format %.3g $ta] s"
+}
+# Worst 10-90 % time of the four edges (s), levels the late 50 ns of each state
+proc medge::worst {pts} {
+    variable t0; variable tstate
+    set worst 0.0
+    set lev {}
+    for {set k 0} {$k < 5} {incr k} {
+        set te [expr {$t0 + $k * $tstate}]
+        lappend lev [medge::mean $pts [expr {$te - 50e-9}] $te]
+    }
+    for {set k 1} {$k < 5} {incr k} {
+        set a [lindex $lev [expr {$k - 1}]]; set b [lindex $lev $k]
+        set te [expr {$t0 + ($k - 1) * $tstate}]
+        set t10 [medge::cross $pts $te [expr {$a + 0.1 * ($b - $a)}]]
+        set t90 [medge::cross $pts $te [expr {$a + 0.9 * ($b - $a)}]]
+        set worst [expr {max($worst, $t90 - $t10)}]
+    }
+    return $worst
+}
 
 namespace eval model {
     variable here $::_here
@@ -92,9 +186,9 @@ proc model::edge_dat {o cell ua} { file join [dict get $o -out] bench edge $cell
 proc model::job_edge {o cell tag ua {step ""}} {
     set dat [model::edge_dat $o $cell $ua]
     file mkdir [file dirname $dat]
-    set deck [edge::deck $cell $model::typ $ua $dat]
+    set deck [medge::deck $cell $model::typ $ua $dat]
     if {$step ne ""} {
-        if {![regsub {tran 1n } $deck "tran $step " deck]} { error "bench/edge.tcl no longer runs 'tran 1n': update model::job_edge" }
+        if {![regsub {tran 1n } $deck "tran $step " deck]} { error "medge::deck no longer runs 'tran 1n': update model::job_edge" }
     }
     list $tag/edge$ua [bench::write_deck $o edge $cell typ_${ua}u $deck]
 }
@@ -118,8 +212,8 @@ proc model::rout_levels {r} {
     } }
     return $out
 }
-# Edge: worst 10-90 % time (s) of the bench's four edges
-proc model::edge_worst {o cell ua} { edge::worst [edge::load [model::edge_dat $o $cell $ua]] }
+# Edge: worst 10-90 % time (s) of the model deck's four edges
+proc model::edge_worst {o cell ua} { medge::worst [medge::load [model::edge_dat $o $cell $ua]] }
 # FFT: {fundamental(A) h3(dBc) h5(dBc)}
 proc model::fft_result {o cell} {
     set h [fftb::header [file join $bench::root tests cases [model::fft_case].pwl.spice]]

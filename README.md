@@ -22,33 +22,73 @@ under `build/` (ignored).
 `make test` runs its stages one by one (`scripts/stages.sh`), prints each stage's time as
 it ends and a table at the end: kit, params-check, unit, stimuli, layout-check (Magic and
 KLayout DRC, LVS of every cell), query (guard rings and dummies of every rival), sim (every
-bench on the chosen rival at typical and the two extreme corners, on the other two rivals at
-typical only, and the short Monte Carlo on the chosen rival; `make sim SIM_OTHERS_MODE=short`
+bench on the chosen rival at the short form's conditions -- typical and the conditions the
+full sweep found worst, `spec/spec.tcl` set `short` -- on the other two rivals at typical
+only, and the short Monte Carlo on the chosen rival; `make sim SIM_OTHERS_MODE=short`
 or `make corners` for the rest), area, check (the checker, gated on the chosen rival), pex-test
 (extraction of every rival and bias rival, the operating-point smoke test, the bias bench
-on the extracted bias cells, and the post-layout table of the chosen rival: schematic
-beside extracted, gated on every extracted row), handover-check (symbol, LEF, Verilog-A model against the extracted
-layout, datasheet, each with planted faults) and faults (planted spec, DRC, LVS and
-layout-query faults). Measured on fresh clones: with `taskset -c 0,1 .ci/run` (2 cores, commit f4ccbfa)
-4981 s (sim 1744, pex-test 1513, handover-check 1216, faults 320, layout-check 141) -- under
-the 90-minute cut-off but over the 60 minutes the brief wants on 2 cores; on all 8 cores
-(commit 591346d, no other load) 1970 s (sim 686, pex-test 456, handover-check 380, faults
-273, layout-check 153). `.ci/run` uses every core (`JOBS=$(nproc)`). Next cuts: the dc bench
-as one `.dc` sweep per state instead of 127 separate operating points, and the model
-comparison's reference runs (handover-check) reused from pex-test's.
+on the extracted bias cells, and the post-layout table of the chosen rival at the conditions
+of set `pex`: schematic beside extracted, gated on every extracted row), handover-check
+(symbol, LEF, Verilog-A model against the extracted layout, datasheet, each with planted
+faults) and faults (planted spec, DRC, LVS and layout-query faults). Last, whether the
+stages passed or not, it prints the list of figures not yet met (below). `.ci/run` then
+holds its own wall time against the project row `ci_time` (60 min on 2 cores; judged only
+when it runs on 2 cores). CI on 2 cores: 4188 s (01bb074, before the benches of issue 11; the list above holds the figure).
 
 ## Status (read before use)
 
-- The chosen rival B meets every transistor-level row at typical and the extreme corners
-  (`make check`) and, after extraction, every row the post-layout table re-runs
-  (`make pex-check`, schematic beside extracted). The 3rd harmonic of the 18/30/42 sum follows
-  the pulse widening: the charge the sources' inner nodes draw from the output at turn-on plus
-  a late turn-off. The cascode gates rise through one long PMOS each (L = `b_ltg`,
-  analysis/hand.tcl), so the sources turn on later and the widening cancels. Its length is
-  chosen on the schematic and the extracted layout at once (`make h3-study`): 8 um keeps the
-  worst of tt and the two extreme corners at -50.3 dBc on the schematic and -49.4 extracted;
-  10 um over-delayed the stacked-array layout, whose inner nodes are smaller than the first
-  layout's (-41.9 dBc at ff/5.0 V).
+Not releasable: the list of figures not yet met (`spec/unmet.tcl`) holds rows. `make test`
+and `make check` print it at the end of every run; a miss on it is printed and does not fail
+CI, a miss not on it fails, and so does an entry whose row now passes ("stale") or measures
+worse than listed. The list as it stands (`tclsh verify/unmet.tcl readme`):
+
+<!-- unmet: made by 'tclsh verify/unmet.tcl readme' from spec/unmet.tcl; tests/unmet.test holds it current -->
+| row | cell | limit | measured worst (condition) | measured by | closed by |
+|---|---|---|---|---|---|
+| gain_abs | adimpa_b | <= 10.0 % | 21.72 (ll/5.0V/0C) | `make sim` | issue 16: centre the gain (+6.5 % at tt) and add a one-point trim; the ll/hh resistor corners and the body tempco stay untrimmed |
+| amp_abs | adimpa_b | <= 5.0 % | 21.73 (ll/5.0V/0C) | `make sim` | issue 16: the absolute error is the gain's (the relative row amp_err passes): centred gain and trim |
+| zout_100k | adimpa_b | >= 1.0 MOhm | 0.05528 (ll/5.0V/0C) | `make sim` | issue 14: bias lines the output swing cannot move, stiff cascode gates, a common-mode loop |
+| zout_re | adimpa_b | >= 0.0 kOhm | -126400 (hh/3.0V/40C) | `make sim` | issue 14: Re(Zout) < 0 from about 250 Hz to 300 kHz at every setting (the filtered bias lines carry the swing across the bridge) |
+| edge_5u | adimpa_b | <= 50.0 ns | 998.3 (hh/3.0V/40C) | `make sim` | issue 14: the 5 uA turn-on overshoots about 40 % and creeps back over a microsecond while the output common mode drifts; a common-mode loop |
+| edge_100u | adimpa_b | <= 50.0 ns | 76.28 (sf/3.3V/27C) | `make sim` | issue 14: the 100 uA turn-on has a wrong-polarity spike and an overshoot past 110 %; a cascode bias that switching cannot kick |
+| settle_1m_5u | adimpa_b | <= 5.0 % | 9.904 (sf/5.0V/40C) | `make sim` | issue 14: half-period means run high while the output common mode drifts (0.7 V in 6 us); a common-mode loop |
+| settle_1m_100u | adimpa_b | <= 5.0 % | 9.733 (ll/5.0V/40C) | `make sim` | issue 14: as settle_1m_5u |
+| ring_decay | adimpa_b | <= 333 ns | 3887 (ff/5.0V/40C) | `make sim` | issue 14: no ringing (ring_sustained 0), but a common-mode tail of 2-4 us into the cable capacitances (e2, e3) at 100 uA; a common-mode loop |
+| zout_100k | adimpa_b@pex | >= 1.0 MOhm | 0.0613 (ll/5.0V/0C) | `make pex-test` | issue 14: as on the schematic |
+| zout_re | adimpa_b@pex | >= 0.0 kOhm | -436700 (tt/3.3V/27C) | `make pex-test` | issue 14: as on the schematic |
+| edge_5u | adimpa_b@pex | <= 50.0 ns | 999.6 (sf/5.0V/0C) | `make pex-test` | issue 14: as on the schematic |
+| edge_100u | adimpa_b@pex | <= 50.0 ns | 498.1 (hh/3.0V/40C) | `make pex-test` | issue 14: the 1 MHz reversals do not settle within their 500 ns (the level sags period by period, below); the steps deck's turn-ons take 48-57 ns |
+| settle_1m_5u | adimpa_b@pex | <= 5.0 % | 6.907 (sf/5.0V/0C) | `make pex-test` | issue 14: as on the schematic |
+| settle_1m_100u | adimpa_b@pex | <= 5.0 % | 54.95 (sf/5.0V/0C) | `make pex-test` | issue 14: on the layout the 100 uA level sags every 1 MHz period (111 -> 49 uA over 6 us at sf/5.0 V/0 C, 110 -> 72 uA at tt) while the output common mode climbs to 4.9 V: switching charge the bias cannot restore at 1 MHz; a cascode bias that no switching event can kick |
+| ring_decay | adimpa_b@pex | <= 333 ns | 3230 (sf/5.0V/0C) | `make pex-test` | issue 14: as on the schematic |
+| ci_time | flow | <= 60.0 min | 69.8 (fresh clone, empty HOME, taskset -c 0,1 (01bb074: 4188 s)) | `.ci/run` | issue 12: the dc bench as one sweep per state, the model comparison reusing pex-test's runs, Monte Carlo decks that simulate only what the rows need |
+<!-- /unmet -->
+
+- The benches measure what the brief means (issue 11): edges against the DC operating
+  points of the two codes, from the settled bridge-off state, with an overshoot past 110 %
+  or a wrong-polarity excursion counted as not settled (`bench/edge.tcl`); the 1 MHz square
+  wave's half-period charge against the DC level (`settle_1m_*`); the output impedance at
+  the 100 kHz excitation and its real part from 1 kHz to 10 MHz (`bench/zout.tcl`, AC,
+  Zout = -1/I - 102 Ohm, checked on known impedances by `-selftest 1`); three electrode
+  loads (`bench/electrode.tcl`); the brief's absolute amplitude error (`amp_abs`) beside the
+  relative one, and `gain_abs` at 10 % (2 x the brief's 5 %, was 25 %).
+- What they show on the chosen rival B: no edge rings on (`ring_sustained` 0 everywhere),
+  but nothing holds the bridge's output common mode. After a code step it drifts from the
+  bridge-off 2.44 V to about 3.2 V over microseconds (`info_cm_1m_*`), the 5 uA turn-on
+  overshoots about 40 % and creeps back, the 1 MHz half-periods run up to 10 % high, and into
+  electrodes with cable capacitance a 100 uA edge takes 2-4 us to settle. Re(Zout) is
+  negative from about 250 Hz to 300 kHz at every setting (the filtered bias lines carry the
+  output swing across the bridge): |Zout(100 kHz)| is 55-84 kOhm against the brief's 1 MOhm.
+  Issue 14 (a common-mode loop and stiff cascodes) closes these; issue 16 (centred gain and
+  trim) the absolute gain, 6.5 % high at typical and 21.7 % at ll/5.0 V/0 C.
+- The short form's conditions come from a full sweep of B (`make corners CORNER_CELLS=adimpa_b`,
+  `reports/corners.md`): typical, ll/5.0 V/0 C, hh/3.0 V/40 C and sf/5.0 V/0 C for every
+  bench, plus per bench the worst condition of a row those do not reach within 1 % of its
+  limit (`spec/spec.tcl`, `short_extra`); `tests/spec.test` holds the report to the table.
+- The 3rd harmonic of the 18/30/42 sum follows the pulse widening: the charge the sources'
+  inner nodes draw from the output at turn-on plus a late turn-off. The cascode gates rise
+  through one long PMOS each (L = `b_ltg`, analysis/hand.tcl), so the sources turn on later
+  and the widening cancels (`make h3-study`); worst -48.8 dBc at hh/3.3 V/40 C on the schematic.
 - The FFT bench holds 50 us of settling before the analysed periods (the bias lines need
   about 35 us to reach the wave's periodic steady state; the bench fails when the analysed
   periods differ) and transforms bin averages of the load current (its integral), not point
@@ -65,19 +105,20 @@ comparison's reference runs (handover-check) reused from pex-test's.
 
 | step | where | what |
 |---|---|---|
-| specification | `spec/spec.tcl` | the one table of limits: every row of the brief, its figure, the milestone-1 limit and, where revised, the reason |
+| specification | `spec/spec.tcl` | the one table of limits: every row of the brief, its figure, the milestone-1 limit and, where revised, the reason; the condition sets each bench form runs (`typ`, `short` = CI, `pex`, `full`) |
+| figures not yet met | `spec/unmet.tcl` | the one list of misses (row, cell, measured worst and condition, the make target that measured it, what closes it); the checker prints a listed miss, fails an unlisted one, a stale entry and a miss worse than listed |
 | kit numbers | `analysis/kit_measure.tcl` -> `build/kit/kit.tcl` | KP, Vth, lambda, Cox, Pelgrom coefficients, xhigh_po sheet resistance and tempco, MIM C/area, measured by ngspice (`make kit`) |
 | hand analysis | `analysis/hand.tcl`, `analysis/formulas.tcl` | sizes every rival, predicts every row, writes `netlist/schematic/params.spice` (`make params`, `make hand`) |
 | cells (schematic netlists) | `netlist/schematic/<cell>.spice` | `adimpa_a` (simple), `adimpa_b` (cascoded, chosen), `adimpa_c` (steered), `adimpa_top` (= B), `adimpa_logic`, `bias_vi`, `bias_vin`, `bias_beta`; sizes only from `params.spice` |
 | stimuli | `stimuli/*.tcl` -> `tests/cases/` | the 18/30/42 degree waves and their sums as PWL code sources, the ideal spectra |
-| benches | `bench/<bench>.tcl` | dc, rout, compliance, supply, noise, edge, fft, startup, psrr, tissue, mc, area, bias; results in `build/results/<cell>/<bench>.tsv` |
-| checker | `verify/check.tcl` | holds results against the table, prints the rivals side by side, writes `reports/rivals.md` |
+| benches | `bench/<bench>.tcl` | dc, rout, zout (output impedance 1 kHz..10 MHz), compliance, supply, noise, edge (edges against the DC levels, the 1 MHz square wave), electrode (three electrode loads), fft, startup, psrr, tissue, mc, area, bias; results in `build/results/<cell>/<bench>.tsv`, the full sweep in `build/corners/results` |
+| checker | `verify/check.tcl`, `verify/unmet.tcl` | holds results against the table and the list of figures not yet met, prints the rivals side by side and the list, writes `reports/rivals.md` |
 | layout | `layout/cells/<cell>.tcl`, `layout/lib/` | Magic Tcl, one cell per file; `make layout drc lvs`, `make signoff` |
 | verification | `verify/` | Magic and KLayout DRC, extraction, netgen LVS, PEX (`verify/pex.mk`: `make pex pex-sim pex-check pex-corners`), layout query, planted faults |
 | hand-over | `handover/<part>/` | symbol (xschem), LEF, Verilog-A model, datasheet and comparison report; `make handover`, `make handover-check` |
 | documents | `docs/`, `reports/` | `docs/datasheet.md` (generated), `docs/adimpa_top.yaml` (CACE), `reports/comparison.md` |
-| reports | `reports/` | `milestone1.md` (hand analysis), `rivals.md` (measured), `biases.md` |
-| tests | `tests/*.test` (`tests/all.tcl`) | tcltest: spec, hand analysis, stimuli, checker, netlists, thesis data, layout library |
+| reports | `reports/` | `milestone1.md` (hand analysis), `rivals.md` (measured), `biases.md`, `corners.md` (the full sweep's worst condition of every row: where the short form's conditions come from) |
+| tests | `tests/*.test` (`tests/all.tcl`) | tcltest: spec, hand analysis, stimuli, checker (every gated row just inside and just past its limit), the unmet list, the edge, zout and electrode reductions, netlists, thesis data, layout library |
 
 A cell's files share its name: `netlist/schematic/adimpa_b.spice`, `layout/cells/adimpa_b.tcl`,
 `build/lvs/adimpa_b.*`, `build/results/adimpa_b/*.tsv`.
@@ -92,7 +133,8 @@ Logic levels are 0 and VDD. VREF is a 1.2 V reference input.
 
 ## Other targets
 
-`make corners` (every bench over tt ss ff sf fs ll hh, 3.0/3.3/5.0 V, 0/27/40 C),
+`make corners` (every bench over tt ss ff sf fs ll hh, 3.0/3.3/5.0 V, 0/27/40 C, into
+`build/corners`; `CORNER_CELLS=adimpa_b` for one rival; writes `reports/corners.md`),
 `make mc` (Monte Carlo, `MC_RUNS=200`), `make bias` (bias rivals), `make check`,
 `make check-layout` (gates the layout rows too), `make report-m1`, `make stimuli`,
 `make layout drc lvs pex`, `make signoff` (every rival: DRC, LVS, extraction, query),

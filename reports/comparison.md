@@ -8,28 +8,35 @@ Worst case over the conditions each bench ran (and Monte Carlo mean +/- 3 sigma 
 
 | row | limit | unit | adimpa_a | adimpa_b | adimpa_c | commands |
 |---|---|---|---|---|---|---|
-| range | <= 0.5 | LSB | 0.03234 ok | 0.02639 ok | 0.02634 ok | `tclsh bench/dc.tcl -cells <cell> -mode short`; `tclsh bench/mc.tcl -cells <cell> -runs 20` |
-| amp_err | <= 5.0 | % | 0.7798 ok | 0.6807 ok | 0.6034 ok | `tclsh bench/dc.tcl -cells <cell> -mode short`; `tclsh bench/mc.tcl -cells <cell> -runs 20` |
-| gain_abs | <= 25.0 | % | 14.17 ok | 12.59 ok | 15.25 ok | `tclsh bench/dc.tcl -cells <cell> -mode short` |
-| asym | <= 1.0 | % | 1.003 FAIL | 0.8289 ok | 0.767 ok | `tclsh bench/dc.tcl -cells <cell> -mode short`; `tclsh bench/mc.tcl -cells <cell> -runs 20` |
-| rout | >= 1.0 | MOhm | 0.3349 FAIL | 3.897 ok | 91.99 ok | `tclsh bench/rout.tcl -cells <cell> -mode short` |
-| compliance | >= 10.2 | mV | 1746 ok | 1771 ok | 1750 ok | `tclsh bench/compliance.tcl -cells <cell> -mode short` |
-| edge_5u | <= 50.0 | ns | 81.02 FAIL | 6.305 ok | 5.754 ok | `tclsh bench/edge.tcl -cells <cell> -mode short` |
-| edge_100u | <= 50.0 | ns | 52.51 FAIL | 7.124 ok | 7.667 ok | `tclsh bench/edge.tcl -cells <cell> -mode short` |
-| supply_ratio | <= 1.5 | x | 1 ok | 1 ok | 39.35 FAIL | `tclsh bench/supply.tcl -cells <cell> -mode short` |
-| standby | <= 10.0 | uA | 6.557 ok | 9.074 ok | 237.1 FAIL | `tclsh bench/supply.tcl -cells <cell> -mode short` |
-| noise_5u | <= 5.0 | pA/rtHz | 0.8461 ok | 0.6134 ok | 0.692 ok | `tclsh bench/noise.tcl -cells <cell> -mode short` |
-| noise_100u | <= 30.0 | pA/rtHz | 12.44 ok | 9.143 ok | 10.89 ok | `tclsh bench/noise.tcl -cells <cell> -mode short` |
+| range | <= 0.5 | LSB | 0.03234 ok | 0.02928 ok | 0.0263 ok | `tclsh bench/dc.tcl -cells <cell> -mode short`; `tclsh bench/mc.tcl -cells <cell> -runs 20` |
+| amp_err | <= 5.0 | % | 0.78 ok | 0.8958 ok | 0.6035 ok | `tclsh bench/dc.tcl -cells <cell> -mode short`; `tclsh bench/mc.tcl -cells <cell> -runs 20` |
+| gain_abs | <= 10.0 | % | 14.01 FAIL | 21.72 FAIL | 17.03 FAIL | `tclsh bench/dc.tcl -cells <cell> -mode short`; `tclsh bench/mc.tcl -cells <cell> -runs 20` |
+| amp_abs | <= 5.0 | % | 14.14 FAIL | 21.73 FAIL | 17.39 FAIL | `tclsh bench/dc.tcl -cells <cell> -mode short`; `tclsh bench/mc.tcl -cells <cell> -runs 20` |
+| asym | <= 1.0 | % | 1.003 FAIL | 0.8289 ok | 0.7661 ok | `tclsh bench/dc.tcl -cells <cell> -mode short`; `tclsh bench/mc.tcl -cells <cell> -runs 20` |
+| rout | >= 1.0 | MOhm | 8.034 ok | 2.844 ok | 91.99 ok | `tclsh bench/rout.tcl -cells <cell> -mode short` |
+| zout_100k | >= 1.0 | MOhm | 0.05435 FAIL | 0.05528 FAIL | 0.06109 FAIL | `tclsh bench/zout.tcl -cells <cell> -mode short` |
+| zout_re | >= 0.0 | kOhm | -5846 FAIL | -126400.0 FAIL | -6758 FAIL | `tclsh bench/zout.tcl -cells <cell> -mode short` |
+| compliance | >= 10.2 | mV | 1781 ok | 1696 ok | 1782 ok | `tclsh bench/compliance.tcl -cells <cell> -mode short` |
+| edge_5u | <= 50.0 | ns | 998.7 FAIL | 998.3 FAIL | 373 FAIL | `tclsh bench/edge.tcl -cells <cell> -mode short` |
+| edge_100u | <= 50.0 | ns | 998.8 FAIL | 76.28 FAIL | 19.09 ok | `tclsh bench/edge.tcl -cells <cell> -mode short` |
+| settle_1m_5u | <= 5.0 | % | 62.99 FAIL | 9.904 FAIL | 7.376 FAIL | `tclsh bench/edge.tcl -cells <cell> -mode short` |
+| settle_1m_100u | <= 5.0 | % | 9.214 FAIL | 9.733 FAIL | 9.552 FAIL | `tclsh bench/edge.tcl -cells <cell> -mode short` |
+| ring_decay | <= 333 | ns | 3909 FAIL | 3887 FAIL | 3060 FAIL | `tclsh bench/electrode.tcl -cells <cell> -mode short` |
+| ring_sustained | <= 0 | edges | 0 ok | 0 ok | 0 ok | `tclsh bench/electrode.tcl -cells <cell> -mode short` |
+| supply_ratio | <= 1.5 | x | 1 ok | 1 ok | 39.29 FAIL | `tclsh bench/supply.tcl -cells <cell> -mode short` |
+| standby | <= 10.0 | uA | 6.13 ok | 9.292 ok | 225.1 FAIL | `tclsh bench/supply.tcl -cells <cell> -mode short` |
+| noise_5u | <= 5.0 | pA/rtHz | 0.8125 ok | 0.6673 ok | 0.6566 ok | `tclsh bench/noise.tcl -cells <cell> -mode short` |
+| noise_100u | <= 30.0 | pA/rtHz | 11.81 ok | 10.43 ok | 10.3 ok | `tclsh bench/noise.tcl -cells <cell> -mode short` |
 | area | <= 0.06 | mm2 | 0.04814 ok | 0.05447 ok | 0.04643 ok | `tclsh bench/area.tcl -cells <cell> (make area)` |
-| fft_h3 | <= -40.0 | dBc | -35.02 FAIL | -50.28 ok | -65.57 ok | `tclsh bench/fft.tcl -cells <cell> -mode short` |
-| fft_h5 | <= -40.0 | dBc | -47.18 ok | -57.92 ok | -77.4 ok | `tclsh bench/fft.tcl -cells <cell> -mode short` |
-| startup | <= 50.0 | us | 25.12 ok | 32.86 ok | 28.21 ok | `tclsh bench/startup.tcl -cells <cell> -mode short` |
-| psrr | report | dB | -26.95  | -33.46  | -35.88  | `tclsh bench/psrr.tcl -cells <cell> -mode short` |
-| drift | report | % | 0.6975  | 0.6929  | 0.7317  | `tclsh bench/dc.tcl -cells <cell> -mode short` |
+| fft_h3 | <= -40.0 | dBc | -35.02 FAIL | -48.82 ok | -67.69 ok | `tclsh bench/fft.tcl -cells <cell> -mode short` |
+| fft_h5 | <= -40.0 | dBc | -47.18 ok | -56.56 ok | -78.33 ok | `tclsh bench/fft.tcl -cells <cell> -mode short` |
+| startup | <= 50.0 | us | 23.5 ok | 36.02 ok | 26.53 ok | `tclsh bench/startup.tcl -cells <cell> -mode short` |
+| psrr | report | dB | -33.99  | -32.61  | -35.92  | `tclsh bench/psrr.tcl -cells <cell> -mode short` |
+| drift | report | % | not run | 0.6929  | not run | `tclsh bench/dc.tcl -cells <cell> -mode short` |
 | power, bridge off (tt/3.3V/27C) | - | uW | 20.23 | 26.55 | 742.8 | VDD x I(VDD) from the RESULT lines of `tclsh bench/supply.tcl -cells <cell> -mode short` (build/bench/supply/<cell>/tt_3.3V_27C.log) |
 | power at +100 uA (tt/3.3V/27C) | - | uW | 372.7 | 378 | 742.8 | VDD x I(VDD) from the RESULT lines of `tclsh bench/supply.tcl -cells <cell> -mode short` (build/bench/supply/<cell>/tt_3.3V_27C.log) |
 
-Why: B (cascoded; its NMOS cascodes are the switches, with charge-balance dummies on the bias line) is the only rival that meets every transistor-level row at typical and the extreme corners. A (simple): its precision sources see up to 4.9 V drain-source at 5.0 V, where the model's impact-ionisation current drops Rout under 1 MOhm, and each switching edge kicks the shared bias line, so the 3rd harmonic of the 18/30/42 sum is about -35 dBc and the 5 uA edge about 80 ns. C (steered): clean spectrum and the fastest edges, but every idle source still burns its current, so it fails standby (about 240 uA) and the supply-current ratio (about 39x) by design. Bias: bias_vin (op-amp V-to-I with the linear-region NMOS), whose NMOS cancels res_xhigh_po's negative body tempco (reports/biases.md: 0.8 % drift 0..40 C against 6.4 % without it). After extraction B keeps every row the post-layout table re-runs (make pex-check, reports/comparison.md): its cascode gates rise through long PMOS switches, which cancels the pulse widening that the inner nodes of its NMOS sources add (README Status). Every rival's layout is within the 0.06 mm2 area (make area).
+Why: B (cascoded; its NMOS cascodes are the switches, with charge-balance dummies on the bias line) misses only rows that every rival misses at typical already and that the list of figures not yet met names (spec/unmet.tcl): the bridge's open output common mode (edges against the DC levels, the 1 MHz square wave, Zout at 100 kHz and its real part, settling into electrodes) and the untrimmed absolute gain. It meets every other transistor-level row over the short form's conditions. A (simple): the 3rd harmonic of the 18/30/42 sum is about -35 dBc (each switching edge kicks the shared bias line), its edges do not settle within a microsecond and its 5 uA half-periods at 1 MHz are 63 % off. C (steered): clean spectrum and the fastest edges, but every idle source still burns its current, so it fails standby (about 225 uA) and the supply-current ratio (about 39x) by design. Bias: bias_vin (op-amp V-to-I with the linear-region NMOS), whose NMOS cancels res_xhigh_po's negative body tempco (reports/biases.md: 0.8 % drift 0..40 C against 6.4 % without it). After extraction B keeps the rows the schematic meets (make pex-check), but its 100 uA level sags period by period in the 1 MHz square wave (spec/unmet.tcl). Every rival's layout is within the 0.06 mm2 area (make area).
 
 ## After extraction
 
@@ -37,23 +44,23 @@ Worst case per row on the schematic and on the extracted (C) netlist of each riv
 
 | row | limit | unit | adimpa_a schematic | adimpa_a extracted | adimpa_b schematic | adimpa_b extracted | adimpa_c schematic | adimpa_c extracted |
 |---|---|---|---|---|---|---|---|---|
-| range | <= 0.5 | LSB | 0.03234 ok | 0.008311 ok | 0.02639 ok | 0.0001053 ok | 0.02634 ok | 0.000402 ok |
-| amp_err | <= 5.0 | % | 0.7798 ok | 0.1827 ok | 0.6807 ok | 0.006319 ok | 0.6034 ok | 0.007082 ok |
-| gain_abs | <= 25.0 | % | 14.17 ok | 15.5 ok | 12.59 ok | 13.95 ok | 15.25 ok | 16.63 ok |
-| asym | <= 1.0 | % | 1.003 FAIL | 0.0006556 ok | 0.8289 ok | 0 ok | 0.767 ok | 0.0005889 ok |
-| rout | >= 1.0 | MOhm | 0.3349 FAIL | 0.3357 FAIL | 3.897 ok | 3.875 ok | 91.99 ok | 95.18 ok |
-| compliance | >= 10.2 | mV | 1746 ok | 1741 ok | 1771 ok | 1764 ok | 1750 ok | 1744 ok |
-| edge_5u | <= 50.0 | ns | 81.02 FAIL | 32.34 ok | 6.305 ok | 8.3 ok | 5.754 ok | 5.677 ok |
-| edge_100u | <= 50.0 | ns | 52.51 FAIL | 36.72 ok | 7.124 ok | 10.28 ok | 7.667 ok | 6.204 ok |
-| supply_ratio | <= 1.5 | x | 1 ok | 1 ok | 1 ok | 1 ok | 39.35 FAIL | 39.42 FAIL |
-| standby | <= 10.0 | uA | 6.557 ok | 6.597 ok | 9.074 ok | 9.102 ok | 237.1 FAIL | 239.9 FAIL |
-| noise_5u | <= 5.0 | pA/rtHz | 0.8461 ok | 0.7182 ok | 0.6134 ok | 0.5707 ok | 0.692 ok | 0.6378 ok |
-| noise_100u | <= 30.0 | pA/rtHz | 12.44 ok | 10.33 ok | 9.143 ok | 7.981 ok | 10.89 ok | 9.498 ok |
-| fft_h3 | <= -40.0 | dBc | -35.02 FAIL | -36.19 FAIL | -50.28 ok | -49.42 ok | -65.57 ok | -58.53 ok |
-| fft_h5 | <= -40.0 | dBc | -47.18 ok | -47.66 ok | -57.92 ok | -55.43 ok | -77.4 ok | -77.4 ok |
-| startup | <= 50.0 | us | 25.12 ok | 29.09 ok | 32.86 ok | 37.64 ok | 28.21 ok | 32.19 ok |
-| psrr | report | dB | -26.95  | -25.92  | -33.46  | -32.49  | -35.88  | -33.12  |
-| drift | report | % | 0.6975  | 0.6965  | 0.6929  | 0.6919  | 0.7317  | 0.7307  |
+| rout | >= 1.0 | MOhm | 8.034 ok | - | 2.844 ok | 2.981 ok | 91.99 ok | - |
+| zout_100k | >= 1.0 | MOhm | 0.05435 FAIL | - | 0.05528 FAIL | 0.0613 FAIL | 0.06109 FAIL | - |
+| zout_re | >= 0.0 | kOhm | -5846 FAIL | - | -1.264e+05 FAIL | -4.367e+05 FAIL | -6758 FAIL | - |
+| edge_5u | <= 50.0 | ns | 998.7 FAIL | - | 998.3 FAIL | 999.6 FAIL | 373 FAIL | - |
+| edge_100u | <= 50.0 | ns | 998.8 FAIL | - | 76.28 FAIL | 498.1 FAIL | 19.09 ok | - |
+| settle_1m_5u | <= 5.0 | % | 62.99 FAIL | - | 9.904 FAIL | 6.907 FAIL | 7.376 FAIL | - |
+| settle_1m_100u | <= 5.0 | % | 9.214 FAIL | - | 9.733 FAIL | 54.95 FAIL | 9.552 FAIL | - |
+| ring_decay | <= 333 | ns | 3909 FAIL | - | 3887 FAIL | 3230 FAIL | 3060 FAIL | - |
+| ring_sustained | <= 0 | edges | 0 ok | - | 0 ok | 0 ok | 0 ok | - |
+| supply_ratio | <= 1.5 | x | 1 ok | - | 1 ok | 1 ok | 39.29 FAIL | - |
+| standby | <= 10.0 | uA | 6.13 ok | - | 9.292 ok | 9.293 ok | 225.1 FAIL | - |
+| noise_5u | <= 5.0 | pA/rtHz | 0.8125 ok | - | 0.6673 ok | 0.6133 ok | 0.6566 ok | - |
+| noise_100u | <= 30.0 | pA/rtHz | 11.81 ok | - | 10.43 ok | 9.039 ok | 10.3 ok | - |
+| fft_h3 | <= -40.0 | dBc | -35.02 FAIL | - | -48.82 ok | -43.54 ok | -67.69 ok | - |
+| fft_h5 | <= -40.0 | dBc | -47.18 ok | - | -56.56 ok | -53.18 ok | -78.33 ok | - |
+| startup | <= 50.0 | us | 23.5 ok | - | 36.02 ok | 40.2 ok | 26.53 ok | - |
+| psrr | report | dB | -33.99  | - | -32.61  | -32.53  | -35.92  | - |
 
 ## The three bias rivals
 
@@ -198,8 +205,8 @@ Worst absolute error: thesis 14.2 % (chip mean), ours 9.24 % (tt) -- **better**.
 |---|---|---|---|---|
 | standby at 3.0 V (uA) | 9.6 | 7.706 | **better** | the bias alone runs with the bridge off in both; ours is a V-to-I bias held to the 10.0 uA row |
 | supply current at 100 uA, 3.0 V (uA) | 153.6 | 113.5 | **better** | the load current is drawn once from VDD through the bridge; the thesis chip draws about half the setting again |
-| output resistance at 100 uA (MOhm) | 0.39 (3-5 V method) | 3.897 (rout bench, worst condition) | **better** | cascoded sources; the worst condition is ff 5 V 40 C, where impact ionisation lowers it |
+| output resistance at 100 uA (MOhm) | 0.39 (3-5 V method) | 2.844 (rout bench, worst condition) | **better** | cascoded sources; the worst condition is ff 5 V 40 C, where impact ionisation lowers it |
 | full-scale change 3.0 V -> 5.0 V (%) | 4.86 | 3.23 | **better** | cascodes and the op-amp V-to-I bias hold the current against the supply |
-| full-scale error at 3.0 V (%) | 5.06 (chip mean) | 5.82 (tt); 12.6 worst over corners | **worse** | both set the gain by VREF over an on-chip resistor; ours has no trim, and xhigh_po's corner spread (row gain_abs) dominates its worst case |
+| full-scale error at 3.0 V (%) | 5.06 (chip mean) | 5.82 (tt); 21.7 worst over corners | **worse** | both set the gain by VREF over an on-chip resistor; ours has no trim, and xhigh_po's corner spread (row gain_abs) dominates its worst case |
 | worst +/- asymmetry at 3.0 V (%) | 6.83 (IC2 C3 (10uA)) | 0.829 (Monte Carlo mean + 3 sigma) | **better** | one set of weighted sources serves both polarities through the bridge, so the polarities differ only by the bridge switches' mismatch |
 | area (mm2) | - (not in Tables 4.1-4.5) | 0.05447 | not compared | the thesis gives no area in these tables |

@@ -6,25 +6,32 @@ Worst case over the conditions run (and Monte Carlo mean +/- 3 sigma where it ra
 
 | row | brief | limit | adimpa_a | adimpa_b | adimpa_c |
 |---|---|---|---|---|---|
-| range | 5 to 100 uA in 5 uA steps | <= 0.5 LSB | 0.03234 PASS | 0.02639 PASS | 0.02634 PASS |
-| amp_err | <= 5 % | <= 5.0 % | 0.7798 PASS | 0.6807 PASS | 0.6034 PASS |
-| gain_abs | - (carried out of the amplitude row) | <= 25.0 % | 14.17 PASS | 12.59 PASS | 15.25 PASS |
-| asym | <= 1 % | <= 1.0 % | 1.003 FAIL | 0.8289 PASS | 0.767 PASS |
-| rout | >= 1 MOhm | >= 1.0 MOhm | 0.3349 FAIL | 3.897 PASS | 91.99 PASS |
-| compliance | 100 Ohm plus two 1 Ohm pads | >= 10.2 mV | 1746 PASS | 1771 PASS | 1750 PASS |
-| edge_5u | <= 50 ns at 5 uA, so 1 MHz works | <= 50.0 ns | 81.02 FAIL | 6.305 PASS | 5.754 PASS |
-| edge_100u | (edges at most 50 ns so 1 MHz works) | <= 50.0 ns | 52.51 FAIL | 7.124 PASS | 7.667 PASS |
-| supply_ratio | <= 1.5 x load current plus bias | <= 1.5 x | 1 PASS | 1 PASS | 39.35 FAIL |
-| standby | <= 10 uA | <= 10.0 uA | 6.557 PASS | 9.074 PASS | 237.1 FAIL |
-| noise_5u | <= 5 pA/rtHz | <= 5.0 pA/rtHz | 0.8461 PASS | 0.6134 PASS | 0.692 PASS |
-| noise_100u | <= 30 pA/rtHz | <= 30.0 pA/rtHz | 12.44 PASS | 9.143 PASS | 10.89 PASS |
+| range | 5 to 100 uA in 5 uA steps | <= 0.5 LSB | 0.03234 PASS | 0.02928 PASS | 0.0263 PASS |
+| amp_err | <= 5 % | <= 5.0 % | 0.78 PASS | 0.8958 PASS | 0.6035 PASS |
+| gain_abs | - (carried out of the amplitude row) | <= 10.0 % | 14.01 FAIL | 21.72 FAIL | 17.03 FAIL |
+| amp_abs | <= 5 % | <= 5.0 % | 14.14 FAIL | 21.73 FAIL | 17.39 FAIL |
+| asym | <= 1 % | <= 1.0 % | 1.003 FAIL | 0.8289 PASS | 0.7661 PASS |
+| rout | >= 1 MOhm | >= 1.0 MOhm | 8.034 PASS | 2.844 PASS | 91.99 PASS |
+| zout_100k | >= 1 MOhm at every setting | >= 1.0 MOhm | 0.05435 FAIL | 0.05528 FAIL | 0.06109 FAIL |
+| zout_re | - (stable into a passive electrode load) | >= 0.0 kOhm | -5846 FAIL | -126400.0 FAIL | -6758 FAIL |
+| compliance | 100 Ohm plus two 1 Ohm pads | >= 10.2 mV | 1781 PASS | 1696 PASS | 1782 PASS |
+| edge_5u | <= 50 ns at 5 uA, so 1 MHz works | <= 50.0 ns | 998.7 FAIL | 998.3 FAIL | 373 FAIL |
+| edge_100u | (edges at most 50 ns so 1 MHz works) | <= 50.0 ns | 998.8 FAIL | 76.28 FAIL | 19.09 PASS |
+| settle_1m_5u | so 1 MHz works (edge row); amplitude error <= 5 % | <= 5.0 % | 62.99 FAIL | 9.904 FAIL | 7.376 FAIL |
+| settle_1m_100u | so 1 MHz works (edge row); amplitude error <= 5 % | <= 5.0 % | 9.214 FAIL | 9.733 FAIL | 9.552 FAIL |
+| ring_decay | - (so 1 MHz works, and the shortened waves' levels, into electrodes) | <= 333 ns | 3909 FAIL | 3887 FAIL | 3060 FAIL |
+| ring_sustained | - (ringing must decay) | <= 0 edges | 0 PASS | 0 PASS | 0 PASS |
+| supply_ratio | <= 1.5 x load current plus bias | <= 1.5 x | 1 PASS | 1 PASS | 39.29 FAIL |
+| standby | <= 10 uA | <= 10.0 uA | 6.13 PASS | 9.292 PASS | 225.1 FAIL |
+| noise_5u | <= 5 pA/rtHz | <= 5.0 pA/rtHz | 0.8125 PASS | 0.6673 PASS | 0.6566 PASS |
+| noise_100u | <= 30 pA/rtHz | <= 30.0 pA/rtHz | 11.81 PASS | 10.43 PASS | 10.3 PASS |
 | area | <= 0.06 mm2 | <= 0.06 mm2 | 0.04814 PASS | 0.05447 PASS | 0.04643 PASS |
-| fft_h3 | <= -40 dBc (requirement 4) | <= -40.0 dBc | -35.02 FAIL | -50.28 PASS | -65.57 PASS |
-| fft_h5 | <= -40 dBc (requirement 4) | <= -40.0 dBc | -47.18 PASS | -57.92 PASS | -77.4 PASS |
-| startup | bias must leave its zero state in every corner (requirement 4) | <= 50.0 us | 25.12 PASS | 32.86 PASS | 28.21 PASS |
-| psrr | bench only (requirement 4) | report dB | -26.95  | -33.46  | -35.88  |
-| drift | report (requirement 3) | report % | 0.6975  | 0.6929  | 0.7317  |
+| fft_h3 | <= -40 dBc (requirement 4) | <= -40.0 dBc | -35.02 FAIL | -48.82 PASS | -67.69 PASS |
+| fft_h5 | <= -40 dBc (requirement 4) | <= -40.0 dBc | -47.18 PASS | -56.56 PASS | -78.33 PASS |
+| startup | bias must leave its zero state in every corner (requirement 4) | <= 50.0 us | 23.5 PASS | 36.02 PASS | 26.53 PASS |
+| psrr | bench only (requirement 4) | report dB | -33.99  | -32.61  | -35.92  |
+| drift | report (requirement 3) | report % | - FAIL | 0.6929  | - FAIL |
 
-Chosen rival: **adimpa_b**. B (cascoded; its NMOS cascodes are the switches, with charge-balance dummies on the bias line) is the only rival that meets every transistor-level row at typical and the extreme corners. A (simple): its precision sources see up to 4.9 V drain-source at 5.0 V, where the model's impact-ionisation current drops Rout under 1 MOhm, and each switching edge kicks the shared bias line, so the 3rd harmonic of the 18/30/42 sum is about -35 dBc and the 5 uA edge about 80 ns. C (steered): clean spectrum and the fastest edges, but every idle source still burns its current, so it fails standby (about 240 uA) and the supply-current ratio (about 39x) by design. Bias: bias_vin (op-amp V-to-I with the linear-region NMOS), whose NMOS cancels res_xhigh_po's negative body tempco (reports/biases.md: 0.8 % drift 0..40 C against 6.4 % without it). After extraction B keeps every row the post-layout table re-runs (make pex-check, reports/comparison.md): its cascode gates rise through long PMOS switches, which cancels the pulse widening that the routed inner nodes of its NMOS sources added (README Status). Area is over the limit for every rival.
+Chosen rival: **adimpa_b**. B (cascoded; its NMOS cascodes are the switches, with charge-balance dummies on the bias line) misses only rows that every rival misses at typical already and that the list of figures not yet met names (spec/unmet.tcl): the bridge's open output common mode (edges against the DC levels, the 1 MHz square wave, Zout at 100 kHz and its real part, settling into electrodes) and the untrimmed absolute gain. It meets every other transistor-level row over the short form's conditions. A (simple): the 3rd harmonic of the 18/30/42 sum is about -35 dBc (each switching edge kicks the shared bias line), its edges do not settle within a microsecond and its 5 uA half-periods at 1 MHz are 63 % off. C (steered): clean spectrum and the fastest edges, but every idle source still burns its current, so it fails standby (about 225 uA) and the supply-current ratio (about 39x) by design. Bias: bias_vin (op-amp V-to-I with the linear-region NMOS), whose NMOS cancels res_xhigh_po's negative body tempco (reports/biases.md: 0.8 % drift 0..40 C against 6.4 % without it). After extraction B keeps the rows the schematic meets (make pex-check), but its 100 uA level sags period by period in the 1 MHz square wave (spec/unmet.tcl). Every rival's layout is within the 0.06 mm2 area (make area).
 
-The chosen rival passes every row held in the schematic scope. Margins (row unit): rout 2.897; standby 0.9257; amp_err 4.319; area 0.005529; fft_h3 10.28; asym 0.1711; edge_100u 42.88; startup 17.14; compliance 1760; supply_ratio 0.4999; noise_100u 20.86; fft_h5 17.92; gain_abs 12.41; range 0.4736; edge_5u 43.69; noise_5u 4.387
+The chosen rival passes every row held in the schematic scope except those on the list of figures not yet met (spec/unmet.tcl): gain_abs, amp_abs, zout_100k, zout_re, edge_5u, edge_100u, settle_1m_5u, settle_1m_100u, ring_decay. Margins (row unit, negative: missed): zout_re -1.264e+05; rout 1.844; settle_1m_100u -4.733; amp_abs -16.73; standby 0.7076; amp_err 4.104; settle_1m_5u -4.904; area 0.005529; fft_h3 8.816; asym 0.1711; edge_100u -26.28; startup 13.98; noise_100u 19.57; supply_ratio 0.5; compliance 1686; fft_h5 16.56; gain_abs -11.72; ring_decay -3554; range 0.4707; zout_100k -0.9447; edge_5u -948.3; noise_5u 4.333; ring_sustained 0
