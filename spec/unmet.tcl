@@ -47,6 +47,3 @@ entry settle_1m_100u -cell adimpa_b@pex -worst 54.95 -cond sf/5.0V/0C -target "m
 entry ring_decay -cell adimpa_b@pex -worst 3230 -cond sf/5.0V/0C -target "make pex-test" \
     -closes "issue 14: as on the schematic"
 
-# ---- the project's own figure (judged by .ci/run on 2 cores)
-entry ci_time -cell flow -worst 69.8 -cond "fresh clone, empty HOME, taskset -c 0,1 (01bb074: 4188 s)" -target ".ci/run" \
-    -closes "issue 12: the dc bench as one sweep per state, the model comparison reusing pex-test's runs, Monte Carlo decks that simulate only what the rows need"

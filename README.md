@@ -33,7 +33,16 @@ of set `pex`: schematic beside extracted, gated on every extracted row), handove
 faults) and faults (planted spec, DRC, LVS and layout-query faults). Last, whether the
 stages passed or not, it prints the list of figures not yet met (below). `.ci/run` then
 holds its own wall time against the project row `ci_time` (60 min on 2 cores; judged only
-when it runs on 2 cores). CI on 2 cores: 4188 s (01bb074, before the benches of issue 11; the list above holds the figure).
+when it runs on 2 cores).
+
+CI on 2 cores: 2216 s (889dcef)
+
+| stage | kit | params-check | unit | stimuli | layout-check | query | sim | area | check | pex-test | handover-check | faults | total |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| s | 14 | 0 | 2 | 1 | 71 | 2 | 1086 | 0 | 0 | 601 | 237 | 202 | 2216 |
+
+(a fresh clone, empty HOME, `taskset -c 0,1 bash .ci/run`; 01bb074 took 4188 s the same way
+on another day.)
 
 ## Status (read before use)
 
@@ -61,7 +70,6 @@ worse than listed. The list as it stands (`tclsh verify/unmet.tcl readme`):
 | settle_1m_5u | adimpa_b@pex | <= 5.0 % | 6.907 (sf/5.0V/0C) | `make pex-test` | issue 14: as on the schematic |
 | settle_1m_100u | adimpa_b@pex | <= 5.0 % | 54.95 (sf/5.0V/0C) | `make pex-test` | issue 14: on the layout the 100 uA level sags every 1 MHz period (111 -> 49 uA over 6 us at sf/5.0 V/0 C, 110 -> 72 uA at tt) while the output common mode climbs to 4.9 V: switching charge the bias cannot restore at 1 MHz; a cascode bias that no switching event can kick |
 | ring_decay | adimpa_b@pex | <= 333 ns | 3230 (sf/5.0V/0C) | `make pex-test` | issue 14: as on the schematic |
-| ci_time | flow | <= 60.0 min | 69.8 (fresh clone, empty HOME, taskset -c 0,1 (01bb074: 4188 s)) | `.ci/run` | issue 12: the dc bench as one sweep per state, the model comparison reusing pex-test's runs, Monte Carlo decks that simulate only what the rows need |
 <!-- /unmet -->
 
 - The benches measure what the brief means (issue 11): edges against the DC operating

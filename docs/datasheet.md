@@ -99,7 +99,6 @@ From spec/unmet.tcl, the one list of misses the checker (verify/check.tcl) holds
 | settle_1m_5u | adimpa_b@pex | <= 5.0 % | 6.907 (sf/5.0V/0C) | `make pex-test` | issue 14: as on the schematic |
 | settle_1m_100u | adimpa_b@pex | <= 5.0 % | 54.95 (sf/5.0V/0C) | `make pex-test` | issue 14: on the layout the 100 uA level sags every 1 MHz period (111 -> 49 uA over 6 us at sf/5.0 V/0 C, 110 -> 72 uA at tt) while the output common mode climbs to 4.9 V: switching charge the bias cannot restore at 1 MHz; a cascode bias that no switching event can kick |
 | ring_decay | adimpa_b@pex | <= 333 ns | 3230 (sf/5.0V/0C) | `make pex-test` | issue 14: as on the schematic |
-| ci_time | flow | <= 60.0 min | 69.8 (fresh clone, empty HOME, taskset -c 0,1 (01bb074: 4188 s)) | `.ci/run` | issue 12: the dc bench as one sweep per state, the model comparison reusing pex-test's runs, Monte Carlo decks that simulate only what the rows need |
 
 Definitions (spec/spec.tcl):
 
