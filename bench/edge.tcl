@@ -31,12 +31,7 @@ namespace eval edge {
 }
 
 # ------------------------------------------------------------------ stimulus
-# A state is {pos neg off}: bit lists over C1..C6 and C1I..C6I, and the OFF flag
-proc edge::level {vdd state idx} {
-    lassign $state pos neg off
-    set bits [concat $pos $neg [list $off]]
-    expr {[lindex $bits $idx] ? $vdd : 0}
-}
+# A state is {pos neg off}: bit lists over C1..C6 and C1I..C6I, and the OFF flag (bench::pwl)
 # The states of one deck kind for a code, with their lengths: list of {state tlen}
 proc edge::states {kind ua} {
     variable tstate; variable thalf; variable periods
@@ -62,22 +57,8 @@ proc edge::state_name {state} {
 # PWL logic sources: the bridge-off state from time 0 (the operating point) to t0,
 # then each state for its length
 proc edge::pwl {vdd states} {
-    variable t0; variable tr
-    set names {C1 C2 C3 C4 C5 C6 C1I C2I C3I C4I C5I C6I OFF}
     set z [bench::zeros]
-    set prev [list $z $z 1]
-    set src ""
-    foreach n $names idx [lsearch -all $names *] {
-        set pts "0 [edge::level $vdd $prev $idx]"
-        set t $t0; set p $prev
-        foreach st $states {
-            lassign $st s tlen
-            append pts " [format %.6g $t] [edge::level $vdd $p $idx] [format %.6g [expr {$t + $tr}]] [edge::level $vdd $s $idx]"
-            set t [expr {$t + $tlen}]; set p $s
-        }
-        append src "V$n $n 0 PWL($pts)\n"
-    }
-    return $src
+    bench::pwl $vdd $edge::t0 $edge::tr [list $z $z 1] $states
 }
 # Edge times (start of each state) and the end time of a state list
 proc edge::times {states} {

@@ -77,35 +77,17 @@ namespace eval electrode {
 }
 
 # ------------------------------------------------------------------ stimulus and deck
-# Edge times: the first edge at t0, one every half-period after it
-proc electrode::edges {} {
-    variable t0; variable thalf; variable halves
-    set l {}
-    for {set k 0} {$k < $halves} {incr k} { lappend l [expr {$t0 + $k * $thalf}] }
-    return $l
-}
-
 # PWL logic sources: OFF high and every code low up to t0 (so the transient's operating
 # point is the bridge-off state), then +mask, -mask, ... one half-period each.
 proc electrode::pwl {vdd mask} {
-    variable tr; variable halves
+    variable t0; variable tr; variable thalf; variable halves
     set m [bench::bits $mask]
     set z [bench::zeros]
-    set states [list [concat $z $z 1]]
+    set states {}
     for {set k 0} {$k < $halves} {incr k} {
-        lappend states [expr {$k % 2 ? [concat $z $m 0] : [concat $m $z 0]}]
+        lappend states [list [expr {$k % 2 ? [list $z $m 0] : [list $m $z 0]}] $thalf]
     }
-    set src ""
-    set names {C1 C2 C3 C4 C5 C6 C1I C2I C3I C4I C5I C6I OFF}
-    foreach n $names idx [lsearch -all $names *] {
-        set lv [lmap s $states { expr {[lindex $s $idx] ? $vdd : 0} }]
-        set pts "0 [lindex $lv 0]"
-        foreach te [electrode::edges] a [lrange $lv 0 end-1] b [lrange $lv 1 end] {
-            append pts " [format %.10g $te] $a [format %.10g [expr {$te + $tr}]] $b"
-        }
-        append src "V$n $n 0 PWL($pts)\n"
-    }
-    return $src
+    bench::pwl $vdd $t0 $tr [list $z $z 1] $states
 }
 
 proc electrode::deck {cell c model ua dat} {
@@ -364,7 +346,7 @@ proc electrode::analyse {o cell conds logs} {
             lassign [electrode::common_mode $raw $t0 $thalf $halves] ends cmin cmax
             puts [format "    %-4s %4s    common mode at the edges: %s V (range %.3f .. %.3f V)" $m $ua \
                 [join [lmap v $ends { format %.3f $v }] " "] $cmin $cmax]
-            lassign [electrode::worst $edges] dmax zmax tmx rmax
+            set dmax [lindex [electrode::worst $edges] 0]
             set worst [expr {max($worst, $dmax)}]
             foreach d $edges { if {[dict get $d osc] || ![dict get $d settled]} { incr sustained } }
             # the late levels against the code's nominal current: the decay is measured about

@@ -31,6 +31,13 @@ proc bench::options {argv {extra {}}} {
     return $o
 }
 
+# A path relative to the repository, for printing in reports and committed views
+proc bench::rel {p} {
+    set p [file normalize $p]
+    if {[string first $bench::root/ $p] == 0} { return [string range $p [string length $bench::root/] end] }
+    return $p
+}
+
 proc bench::ncpu {} {
     if {[info exists ::env(JOBS)]} { return $::env(JOBS) }
     if {[catch {exec nproc} n]} { return 2 }
@@ -110,6 +117,29 @@ proc bench::logic_sources {} {
     set s ""
     foreach p [lrange $bench::ports 5 end] { append s "V$p $p 0 0\n" }
     return $s
+}
+# PWL logic sources over C1..C6, C1I..C6I and OFF for a sequence of states. A state is
+# {pos neg off}: bit lists over C1..C6 and C1I..C6I, and the OFF flag. The state first
+# holds from time 0 (the transient's own operating point) to t0; then each {state tlen}
+# of the list follows, its logic edge tr long.
+proc bench::pwl {vdd t0 tr first states} {
+    set names {C1 C2 C3 C4 C5 C6 C1I C2I C3I C4I C5I C6I OFF}
+    set level {{vdd state idx} {
+        lassign $state pos neg off
+        expr {[lindex [concat $pos $neg [list $off]] $idx] ? $vdd : 0}
+    }}
+    set src ""
+    foreach n $names idx [lsearch -all $names *] {
+        set pts "0 [apply $level $vdd $first $idx]"
+        set t $t0; set p $first
+        foreach st $states {
+            lassign $st s tlen
+            append pts " [format %.10g $t] [apply $level $vdd $p $idx] [format %.10g [expr {$t + $tr}]] [apply $level $vdd $s $idx]"
+            set t [expr {$t + $tlen}]; set p $s
+        }
+        append src "V$n $n 0 PWL($pts)\n"
+    }
+    return $src
 }
 # 'alter' lines that set the logic sources to a state
 proc bench::alter_state {vdd pos neg off} {

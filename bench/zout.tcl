@@ -187,8 +187,9 @@ proc zout::per_setting {r {where ""}} {
 # with value in the row's unit (zout_100k, info_zout_1m, info_zout_dc in MOhm,
 # zout_re in kOhm). The smallest |Z| / lowest Re over the settings; any NaN
 # makes the row nan (a setting that gave no number cannot be passed over).
-proc zout::reduce {r {where ""}} {
-    set ps [zout::per_setting $r $where]
+proc zout::reduce {r {where ""}} { zout::rows [zout::per_setting $r $where] }
+# The same from the per-setting figures (zout::per_setting), when the caller has them
+proc zout::rows {ps} {
     set spec {zout_100k {100k 1e-6 {}} zout_re {remin 1e-3 fremin} info_zout_1m {1m 1e-6 {}} info_zout_dc {dc 1e-6 {}}}
     set rows [dict create]
     dict for {row def} $spec {
@@ -284,7 +285,7 @@ proc zout::selftest {o} {
         set want [expr {$r / (1 + $x * $x)}]
         if {abs([dict get $s remin] / $want - 1) > 1e-4} { lappend fails "$name: lowest Re = [dict get $s remin], want $want" }
         if {abs([dict get $s fremin] / $fr - 1) > 1e-3} { lappend fails "$name: lowest Re at [dict get $s fremin] Hz, want $fr" }
-        set rows [zout::reduce $res " self-test $name"]
+        set rows [zout::rows $ps]
         set wantre [expr {$want / 1e3}]
         if {abs([lindex [dict get $rows zout_re] 0] / $wantre - 1) > 1e-4} { lappend fails "$name: row zout_re = [lindex [dict get $rows zout_re] 0] kOhm, want $wantre" }
         zout::merge_curves $dir $name
@@ -323,8 +324,8 @@ proc zout::main {argv} {
             set cn [bench::cname $c]
             set text [dict get $outs "$cell $cn"]
             set r [ngspice::results $text]
-            set red [zout::reduce $r " $cell $cn"]
             set ps [zout::per_setting $r " $cell $cn"]
+            set red [zout::rows $ps]
             zout::write_settings $dir $cn $ps
             set neg [zout::merge_curves $dir $cn]
             foreach {row unit} {zout_100k MOhm zout_re kOhm info_zout_1m MOhm info_zout_dc MOhm} {

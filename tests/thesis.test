@@ -1,6 +1,7 @@
 # thesis.test -- checks tests/fixtures/thesis_tables.tsv and analysis/thesis.tcl
 # Run stand-alone:  tclsh tests/thesis.test
-# Source of the numbers: /work/shared/references/kasemaa2011_thesis_current_source.txt
+# Source of the numbers: the thesis text, shared/references/kasemaa2011_thesis_current_source.txt
+# in the team's shared folder beside the repository
 # (line numbers quoted below refer to that file).
 
 package require tcltest

@@ -121,12 +121,7 @@ proc ds::load_ohms {} {
 }
 
 # A path relative to the repository, for printing
-proc ds::rel {p} {
-    variable root
-    set p [file normalize $p]
-    if {[string first $root/ $p] == 0} { return [string range $p [string length $root/] end] }
-    return $p
-}
+proc ds::rel {p} { bench::rel $p }
 
 # Per-code values printed by a bench's ngspice run (RESULT lines of its log), or {} if absent
 proc ds::log_results {bench cell cond} {

@@ -159,11 +159,11 @@ proc cmp::main {argv} {
     # the reference: the extracted layout, or (not extracted yet) the schematic, labelled
     if {[file exists $pex]} {
         set refdir [model::layout_netdir [file join $out net_layout] $cell $pex]
-        set reflabel "extracted layout ($pex)"
+        set reflabel "extracted layout ([bench::rel $pex])"
         set refsrc $pex
     } else {
         set refdir [file join $bench::root netlist schematic]
-        set reflabel "SCHEMATIC (layout not extracted: no $pex; run 'make pex-$cell')"
+        set reflabel "SCHEMATIC (layout not extracted: no [bench::rel $pex]; run 'make pex-$cell')"
         set refsrc [file join $refdir $cell.spice]
         puts "model-check: $pex not found: comparing with the schematic instead"
     }
@@ -200,7 +200,7 @@ proc cmp::main {argv} {
     }
     if {[llength $refrun]} { model::write_file $cache [list label $reflabel values $cached] }
     cmp::table $mv $refv $benches
-    set header [list "model (handover/model/adimpa_top.va, card [dict get $o -params]) against $reflabel" \
+    set header [list "model (handover/model/adimpa_top.va, card [bench::rel [dict get $o -params]]) against $reflabel" \
         "cell $cell at [bench::cname $model::typ]; produced by: tclsh handover/model/compare.tcl (make model-check), [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC" \
         "tolerances: handover/model/tolerances.tcl"]
     if {[llength [dict get $o -fault]]} { lappend header "PLANTED FAULT: [dict get $o -fault]" }

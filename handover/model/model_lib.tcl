@@ -22,25 +22,10 @@ namespace eval medge {
     variable tstate 250e-9
     variable tr 1e-9      ;# logic edge of the stimulus
 }
-proc medge::level {vdd state idx} {
-    lassign $state pos neg off
-    expr {[lindex [concat $pos $neg [list $off]] $idx] ? $vdd : 0}
-}
 # PWL logic sources for states {pos neg off} of tstate each from t0 (state 0 from time 0)
 proc medge::pwl {vdd states} {
     variable t0; variable tstate; variable tr
-    set names {C1 C2 C3 C4 C5 C6 C1I C2I C3I C4I C5I C6I OFF}
-    set src ""
-    foreach n $names idx [lsearch -all $names *] {
-        set pts "0 [medge::level $vdd [lindex $states 0] $idx]"
-        set t $t0
-        foreach s [lrange $states 1 end] prev [lrange $states 0 end-1] {
-            append pts " [format %.4g $t] [medge::level $vdd $prev $idx] [format %.4g [expr {$t + $tr}]] [medge::level $vdd $s $idx]"
-            set t [expr {$t + $tstate}]
-        }
-        append src "V$n $n 0 PWL($pts)\n"
-    }
-    return $src
+    bench::pwl $vdd $t0 $tr [lindex $states 0] [lmap s [lrange $states 1 end] { list $s $tstate }]
 }
 proc medge::deck {cell c ua dat} {
     variable t0; variable tstate

@@ -132,8 +132,8 @@ Definitions (spec/spec.tcl):
 
 From build/handover/model/compare.tsv, written by `make model-check` (tclsh handover/model/compare.tcl: the benches' own decks on the Verilog-A model and on the extracted layout; tolerances from handover/model/tolerances.tcl).
 
-- model (handover/model/adimpa_top.va, card /work/main/build/handover/model/params.spice) against extracted layout (/work/main/build/pex/adimpa_b.spice)
-- cell adimpa_b at tt/3.3V/27C; produced by: tclsh handover/model/compare.tcl (make model-check), 2026-12-17 00:01 UTC
+- model (handover/model/adimpa_top.va, card build/handover/model/params.spice) against extracted layout (build/pex/adimpa_b.spice)
+- cell adimpa_b at tt/3.3V/27C; produced by: tclsh handover/model/compare.tcl (make model-check), 2026-12-17 02:10 UTC
 - tolerances: handover/model/tolerances.tcl
 
 | bench | quantity | unit | model | layout | difference | tolerance | status |
