@@ -35,14 +35,15 @@ stages passed or not, it prints the list of figures not yet met (below). `.ci/ru
 holds its own wall time against the project row `ci_time` (60 min on 2 cores; judged only
 when it runs on 2 cores).
 
-CI on 2 cores: 2216 s (889dcef)
+CI on 2 cores: 2487 s (11e234b)
 
 | stage | kit | params-check | unit | stimuli | layout-check | query | sim | area | check | pex-test | handover-check | faults | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| s | 14 | 0 | 2 | 1 | 71 | 2 | 1086 | 0 | 0 | 601 | 237 | 202 | 2216 |
+| s | 22 | 0 | 3 | 1 | 83 | 2 | 1351 | 0 | 0 | 673 | 193 | 159 | 2487 |
 
-(a fresh clone, empty HOME, `taskset -c 0,1 bash .ci/run`; 01bb074 took 4188 s the same way
-on another day.)
+(a fresh clone, empty HOME, `taskset -c 0,1 bash .ci/run`; three such runs of this work took
+2216, 2526 and 2487 s, median 2487 s. 01bb074, run the same way beside one of them on two
+other cores, took 4367 s: ratio 0.58.)
 
 ## Status (read before use)
 
