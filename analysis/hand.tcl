@@ -23,12 +23,12 @@ namespace eval hand {
 # Every choice here is an engineering decision, stated with its reason.
 proc hand::decide {} {
     variable d
-    dict set d weights {1 1 2 4 4 8}   ;# 5 5 10 20 20 40 uA in units of 5 uA (the brief)
+    dict set d weights {1 1 2 4 4 8}   ;# 5 5 10 20 20 40 uA in units of 5 uA (the statement of work)
     dict set d iunit 5e-6              ;# one weight unit
     dict set d nfu 2                   ;# fingers per unit: the 5 uA source is a pair, so it
                                        ;# can sit common-centroid about the reference
     dict set d iref 2.5e-6             ;# = one NMOS finger: the reference diode is a unit finger
-    dict set d vref 1.2                ;# the brief's bias reference input
+    dict set d vref 1.2                ;# the statement's bias reference input
     dict set d vov_n 1.2               ;# large overdrive: mismatch area and edge time fall with it;
                                        ;# 0.8 + Vth 0.8 = 1.6 V still leaves 1.2 V at 3.0 V
     dict set d vov_p 0.4               ;# PMOS is the bridge top (not precise); keeps VBP high so the
@@ -45,7 +45,7 @@ proc hand::decide {} {
     dict set d vsw_max 0.05            ;# largest drop allowed across a switch (V)
     dict set d lg_wn 1.0               ;# logic inverters / NAND: minimum-ish HV devices
     dict set d lg_wp 2.0
-    dict set d f_noise 1e5             ;# noise spec frequency (the brief)
+    dict set d f_noise 1e5             ;# noise spec frequency (the statement of work)
     dict set d rf 0.2e6                ;# bias-line filter: 0.2 MOhm ...
     dict set d cf 3e-12                ;# ... and 3 pF: pole near 270 kHz; little charge to fill at start-up; noise has margin
     dict set d rf_w 0.35               ;# narrowest xhigh_po: least area for a large value
@@ -424,17 +424,17 @@ proc hand::fmt {v} {
     return [format %.3g $v]
 }
 
-# The predicted table: one line per row, a column per rival, the limit and brief.
+# The predicted table: one line per row, a column per rival, the limit and the statement's figure.
 proc hand::table {} {
     variable rivals
-    set out [format "%-13s %10s %10s %10s  %-8s %8s  %-9s %s\n" row A B C op limit unit brief]
+    set out [format "%-13s %10s %10s %10s  %-8s %8s  %-9s %s\n" row A B C op limit unit statement]
     foreach r $rivals { set p($r) [hand::predict $r] }
     foreach id [spec::ids] {
         set line [format "%-13s" $id]
         foreach r $rivals {
             append line [format " %10s" [expr {[dict exists $p($r) $id] ? [hand::fmt [dict get $p($r) $id]] : "-"}]]
         }
-        append line [format "  %-8s %8s  %-9s %s" [spec::get $id op] [spec::get $id limit] [spec::get $id unit] [spec::get $id brief]]
+        append line [format "  %-8s %8s  %-9s %s" [spec::get $id op] [spec::get $id limit] [spec::get $id unit] [spec::get $id sow]]
         append out $line\n
     }
     return $out

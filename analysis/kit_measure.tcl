@@ -616,7 +616,7 @@ proc km::report {out} {
     }
     puts [format "mim carea %.4g F/m^2 (ll %.4g, hh %.4g), cperim %.4g F/m" \
         [kit::get mim carea] [kit::get mim carea_ll] [kit::get mim carea_hh] [kit::get mim cperim]]
-    # plausibility ranges from the brief; out of range is reported, not fatal
+    # plausibility ranges from the statement of work; out of range is reported, not fatal
     set rsh [kit::get xhigh rsh tt]
     foreach {what ok} [list \
         "nfet vth 0.7..0.9" [expr {[kit::get nfet tt 27 2 vth] > 0.7 && [kit::get nfet tt 27 2 vth] < 0.9}] \

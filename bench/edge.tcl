@@ -1,11 +1,11 @@
 # Edge bench: edges measured against the settled (DC) levels, and the 1 MHz square wave
-# the brief's "so 1 MHz works" asks for. Per condition and code (5 uA, 100 uA):
+# the statement's "so 1 MHz works" asks for. Per condition and code (5 uA, 100 uA):
 #   levels  one deck of operating points: the load current with the bridge off and at
 #           +code and -code (the DC levels every edge is measured against);
 #   steps   from the settled bridge-off state (the transient's own operating point):
 #           +code, off, -code, off, each held tstate (1 us);
 #   square  from the settled bridge-off state: +code 500 ns, -code 500 ns for
-#           `periods` periods (6 us, the brief's 1 MHz).
+#           `periods` periods (6 us, the statement's 1 MHz).
 # Rows:
 #   edge_5u, edge_100u (ns): worst over every edge of both decks (off<->+code,
 #       off<->-code, +code<->-code) of the time from the current first leaving the old
@@ -23,7 +23,7 @@ namespace eval edge {
     variable t0 200e-9      ;# hold in the settled bridge-off state before the first edge
     variable tstate 1e-6    ;# state length of the steps deck
     variable thalf 500e-9   ;# half-period of the 1 MHz square wave
-    variable periods 6      ;# square-wave periods (the brief's "at least 5 us")
+    variable periods 6      ;# square-wave periods (the statement's "at least 5 us")
     variable tr 1e-9        ;# logic edge of the stimulus
     variable tstep 1e-9     ;# print step (the 100 uA edges take ~7 ns): the grid edges are timed on
     variable tmax 1e-9      ;# largest solver step (5 ns moved the 5 uA edge by 20 %: it creeps along the band)

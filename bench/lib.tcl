@@ -105,7 +105,7 @@ proc bench::dut {cell {vddsrc "VDD VDD 0 {vdd}"} {vrefac ""}} {
     return "$vddsrc\nVREF VREF 0 $bench::vref $vrefac\nVSS VSS 0 0\nXDUT [join $bench::ports] $cell\n"
 }
 
-# The brief's load: 100 Ohm plus two 1 Ohm pads; VM reads the load current
+# The statement's load: 100 Ohm plus two 1 Ohm pads; VM reads the load current
 # (positive = out of OUTP through the load into OUTN); VX is a series
 # voltage for the Rout and compliance benches.
 proc bench::load {{rl 100}} {

@@ -1,7 +1,7 @@
 # Supply bench: I(VDD) with the bridge off (standby, bias running) and at the
 # 5, 50 and 100 uA codes. Rows: standby (uA), supply_ratio = (I(VDD) - bias)/|Iload|,
 # bias = the standby current, but no more than the standby row's limit: current a
-# rival burns with the bridge off beyond what the brief allows the bias is not bias.
+# rival burns with the bridge off beyond what the statement of work allows the bias is not bias.
 #   tclsh bench/supply.tcl ?-cells ..? ?-mode short|full? ?-jobs N?
 source [file join [file dirname [info script]] lib.tcl]
 namespace eval supply { variable codes {5 50 100} }

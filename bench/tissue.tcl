@@ -8,7 +8,7 @@ namespace eval tissue {}
 
 proc tissue::deck {cell c case dat} {
     set d [fftb::deck $cell $c $case $dat]
-    # swap the brief's resistive load for the tissue model (the ammeter VM stays in series)
+    # swap the statement's resistive load for the tissue model (the ammeter VM stays in series)
     set load "RP1 OUTP la 1\nRL1 la lb 100\nRL2 la lm 100\nCL lm lb 10n\nVX lb lc 0\nVM lc ld 0\nRP2 ld OUTN 1\n"
     return [string map [list [bench::load] $load] $d]
 }

@@ -34,7 +34,7 @@
 #   tclsh bench/zout.tcl -selftest 1 ?-out DIR?
 source [file join [file dirname [info script]] lib.tcl]
 namespace eval zout {
-    variable rloop 102.0                  ;# 1 + 100 + 1 Ohm of the brief's load
+    variable rloop 102.0                  ;# 1 + 100 + 1 Ohm of the statement's load
     variable sweep "ac dec 10 1e3 1e7"
     # name -> {index in the sweep, its frequency}
     variable points {dc {0 1e3} 100k {20 1e5} 1m {30 1e6}}
@@ -45,7 +45,7 @@ namespace eval zout {
     variable flf 1e-3
 }
 
-# The brief's load with VX as the AC drive. lib.tcl's load is shared with the
+# The statement's load with VX as the AC drive. lib.tcl's load is shared with the
 # DC benches (VX a plain 0 V source there), so the AC term is added here.
 proc zout::load {} {
     set l [bench::load]

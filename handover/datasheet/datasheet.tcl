@@ -86,14 +86,14 @@ proc dsheet::md {o} {
 
     lappend L "" "## Electrical characteristics" ""
     lappend L "Min / typ / max: over the conditions run (typ = [ds::nominal]). MC: Monte Carlo mean +/- sigma over the runs. Schematic and extracted: the worst case the checker (verify/check.tcl) holds against the limit, the worse of the corner worst, the Monte Carlo worst and mean +/- 3 sigma. \"not run\" means no bench wrote that row; FAIL names a miss." ""
-    lappend L "| row | parameter | brief | limit | unit | min | typ | max | MC | schematic worst | extracted worst | command |" \
+    lappend L "| row | parameter | statement | limit | unit | min | typ | max | MC | schematic worst | extracted worst | command |" \
               "|---|---|---|---|---|---|---|---|---|---|---|---|"
     foreach id [spec::ids] {
         set s [ds::stats $sch $id]
         set p [ds::stats $pex $id]
         set cmd [dsheet::row_cmds $res $cell $sch $id]
         if {$pexdir ne "" && [dict get $p n]} { append cmd "; extracted: [dsheet::row_cmds $pexdir $cell $pex $id $pexnet]" }
-        lappend L "| $id | [spec::get $id name] | [spec::get $id brief] | [dsheet::limit $id] | [spec::get $id unit] | [dsheet::cell $s min] | [dsheet::cell $s typ] | [dsheet::cell $s max] | [dsheet::mc $s] | [dsheet::worst $s] | [dsheet::worst $p] | $cmd |"
+        lappend L "| $id | [spec::get $id name] | [spec::get $id sow] | [dsheet::limit $id] | [spec::get $id unit] | [dsheet::cell $s min] | [dsheet::cell $s typ] | [dsheet::cell $s max] | [dsheet::mc $s] | [dsheet::worst $s] | [dsheet::worst $p] | $cmd |"
     }
     # the misses a user must know of: the project's one list, as the checker holds it
     unmet::load
@@ -102,7 +102,9 @@ proc dsheet::md {o} {
     lappend L "" "Definitions (spec/spec.tcl):" ""
     foreach id [spec::ids] {
         set t "- **$id**: [spec::get $id defn]. Held over: [spec::get $id cond]."
-        if {[spec::get $id revised]} { append t " Revised at [spec::get $id at]: [spec::get $id reason]" }
+        if {[spec::get $id reason] ne ""} {
+            append t [expr {[spec::get $id at] eq "milestone 1" ? " Fixed at milestone 1: " : " Added after milestone 1: "}] [spec::get $id reason]
+        }
         lappend L $t
     }
 
@@ -186,7 +188,7 @@ proc dsheet::yaml {o} {
     foreach id [spec::ids] {
         set op [spec::get $id op]
         set lim [spec::get $id limit]
-        lappend Y "  $id:" "    display: [dsheet::q [spec::get $id name]]" "    description: [dsheet::q "[spec::get $id defn]. Brief: [spec::get $id brief]. Held over: [spec::get $id cond]."]" \
+        lappend Y "  $id:" "    display: [dsheet::q [spec::get $id name]]" "    description: [dsheet::q "[spec::get $id defn]. Statement of work: [spec::get $id sow]. Held over: [spec::get $id cond]."]" \
                   "    unit: [dsheet::q [spec::get $id unit]]"
         lappend Y "    spec:" "      $id:" "        display: [dsheet::q [spec::get $id name]]"
         foreach f {minimum typical maximum} {

@@ -6,7 +6,7 @@
 set ds_here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $ds_here .. ..]]
 # check.tcl sources spec/spec.tcl and handover/chosen.tcl; bench/lib.tcl gives the
-# ports, the weights, VREF and the brief's load (the one place each is written)
+# ports, the weights, VREF and the statement's load (the one place each is written)
 if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
 source [file join $root verify check.tcl]
 source [file join $root bench lib.tcl]
@@ -112,7 +112,7 @@ proc ds::ports {spice cell} {
     return [regexp -all -inline {\S+} $rest]
 }
 
-# The brief's load, read from the bench's load netlist text: pads and load resistor (Ohm)
+# The statement's load, read from the bench's load netlist text: pads and load resistor (Ohm)
 proc ds::load_ohms {} {
     set t [bench::load]
     regexp -line {^RP1 \S+ \S+ (\S+)} $t -> rp
