@@ -31,14 +31,15 @@ export JOBS
 TCLSH := tclsh
 RIVALS := adimpa_a adimpa_b adimpa_c
 CHOSEN := $(shell sed -n 's/^set chosen //p' handover/chosen.tcl)
-MC_RUNS ?= 200
-MC_RUNS_CI ?= 20
+# Monte Carlo run counts: spec/spec.tcl (the short run of requirement 4, and the long one)
+MC_RUNS ?= $(shell echo 'source spec/spec.tcl; puts $$spec::mc_runs_long' | tclsh)
+MC_RUNS_CI ?= $(shell echo 'source spec/spec.tcl; puts $$spec::mc_runs_short' | tclsh)
 # every layout cell: the bias rivals, the logic, the rivals laid out so far, the handed-over top
 LAYOUT_CELLS := bias_vi bias_vin bias_beta adimpa_logic adimpa_a adimpa_b adimpa_c adimpa_top
 BENCHES := dc rout zout compliance supply noise edge electrode fft startup psrr tissue
 
 .PHONY: check-layout area report-m1 faults query
-.PHONY: all setup kit params params-check hand stimuli sim check corners mc mc-short bias h3-study test unit signoff clean
+.PHONY: all setup kit params params-check hand stimuli sim check corners mc mc-short bias h3-study test test-stages test-summary unit signoff clean
 all: setup kit params-check sim-chosen area check-chosen
 
 setup:
@@ -120,11 +121,29 @@ report-m1: build/kit/kit.tcl
 unit:
 	@$(TCLSH) tests/all.tcl
 
-# stage by stage, each timed (scripts/stages.sh prints the table at the end)
-TEST_STAGES := kit params-check unit stimuli layout-check query sim area check pex-test handover-check faults
-# the list of figures not yet met is printed at the end, whether the stages passed or not
-test: setup
-	@scripts/stages.sh $(TEST_STAGES); rc=$$?; $(TCLSH) verify/unmet.tcl print; exit $$rc
+# stage by stage, each timed (scripts/stages.sh prints the table at the end); each stage
+# records its checks in its own ledger, build/checks/<stage>.tsv (verify/ledger.tcl).
+# The check stage gates the layout rows too (area: make check-layout).
+TEST_STAGES := setup kit params-check unit stimuli layout-check query sim area check-layout pex-test handover-check faults
+# the stages whose checks record themselves; each must record at least one (the others
+# record their exit status only)
+CHECKED_STAGES := unit layout-check query check-layout pex-test handover-check faults list
+# test-summary: the list of what is not yet met or built, judged against the run's checks
+# (ledger 'list'), then the count of every check: the last line is "N passed, M failed".
+# EXTRA_STAGES: ledgers written after make test (.ci/run adds 'ci', its wall time).
+EXTRA_STAGES ?=
+CHECKS_DIR := build/checks
+export CHECKS_DIR
+test:
+	@rm -rf $(CHECKS_DIR); scripts/stages.sh $(TEST_STAGES); rc=$$?; \
+	    $(MAKE) --no-print-directory test-summary || rc=1; exit $$rc
+test-stages:
+	@rm -rf $(CHECKS_DIR); scripts/stages.sh $(TEST_STAGES)
+test-summary:
+	@mkdir -p $(CHECKS_DIR); rm -f $(CHECKS_DIR)/list.tsv; \
+	    CHECKS_FILE=$(CHECKS_DIR)/list.tsv $(TCLSH) verify/unmet.tcl print -ledger $(CHECKS_DIR); rc=$$?; \
+	    CHECKS_FILE=$(CHECKS_DIR)/list.tsv $(TCLSH) verify/ledger.tcl record stage list $$([ $$rc -eq 0 ] && echo pass || echo fail) "exit $$rc"; \
+	    $(TCLSH) verify/ledger.tcl tally $(CHECKS_DIR) -stages "$(TEST_STAGES) list $(EXTRA_STAGES)" -checked "$(CHECKED_STAGES)"
 
 # every rival: DRC (Magic, KLayout), LVS, extraction with the operating-point smoke test, the query
 signoff: layout-check pex query

@@ -1,6 +1,6 @@
 # Hand-analysis formulas: square law, ro = 1/(lambda*I), fT, Pelgrom, noise.
-# Each proc is one textbook relation, so the tests can hold it against a case
-# worked by hand (tests/analysis.test). SI units throughout.
+# Each proc is one textbook relation, so the tests can hold it against cases
+# with closed-form answers written out in tests/analysis.test. SI units throughout.
 namespace eval hand {
     variable kB 1.380649e-23
     variable gamma [expr {2.0/3.0}]   ;# long-channel thermal noise factor

@@ -366,6 +366,8 @@ proc hand::bias_area {b} {
 # Bias rivals: noise of IREF at 100 kHz, drift 0..40 C, supply sensitivity, area.
 proc hand::predict_bias {b} {
     variable d
+    variable biases
+    if {$b ni $biases} { error "unknown bias rival '$b': the bias rivals are $biases" }
     set iref [dict get $d iref]
     set tc [kit::get xhigh tc1]
     set lam1 [hand::k nfet lambda 2]

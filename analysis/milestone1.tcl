@@ -1,7 +1,7 @@
 # Writes reports/milestone1.md: the hand analysis's predicted figure per row per
 # rival beside the statement's figure and the milestone-1 limit, the revisions with
-# their reasons, the sizes, the bias rivals, and the original 0.5 um chip's
-# measured figures (reference thesis, tests/fixtures/thesis_tables.tsv) beside ours.
+# their reasons, the sizes, the bias rivals, and the thesis's test chip's
+# measured figures (reference thesis, Tables 4.1 to 4.5, tests/fixtures/thesis_tables.tsv) beside ours.
 #   tclsh analysis/milestone1.tcl ?-kit build/kit/kit.tcl? ?-out reports/milestone1.md?
 set here [file dirname [file normalize [info script]]]
 source [file join $here hand.tcl]
@@ -58,9 +58,9 @@ proc m1::main {argv} {
     lappend L "" "## Sizes (um; the one parameter file is netlist/schematic/params.spice)" "" "```" [string trimright [hand::sizes_table]] "```"
     lappend L "" "## Expected winner" "" \
         "The hand analysis expects **B** (cascoded): A and B share the accuracy, noise and supply figures, but B's cascode gives Rout three orders above the 1 MOhm row and shields the precision sources from the 5 V supply, while C, whose always-on sources are steered to a dump, fails the standby and supply-current rows by design (every idle source still burns its current). The bias is the op-amp V-to-I with the linear-region NMOS (bias_vin): its NMOS's positive tempco cancels res_xhigh_po's negative body tempco (kit tc1 = [kit::get xhigh tc1]/K), which the plain V-to-I cannot, and the beta multiplier's current moves with mobility and R squared."
-    # the original chip
+    # the thesis's test chip
     set rows [thesis::load [file join $here .. tests fixtures thesis_tables.tsv]]
-    lappend L "" "## The original 0.5 um chip (reference thesis, measured) beside ours" ""
+    lappend L "" "## The thesis's test chip (measured) beside ours" ""
     lappend L "| figure | thesis (table) | ours (hand, chosen B) |" "|---|---|---|"
     set off3 [m1::thesis $rows 4.1 condition VDD=3V code_or_setting "all OFF"]
     lappend L "| standby, all off, 3 V | [join $off3] uA (Table 4.1, average of chips) | [m1::fmt [dict get $p(b) standby]] uA |"
@@ -72,7 +72,7 @@ proc m1::main {argv} {
         lassign [m1::thesis_asym $rows $t] a where
         lappend L "| worst +/- asymmetry at $v | [format %.2f $a] % ($where, Table $t) | [m1::fmt [dict get $p(b) asym]] % (3 sigma) |"
     }
-    lappend L "" "Thesis numbers are copied from the thesis into tests/fixtures/thesis_tables.tsv (source and line numbers in its header); the supply ratio and asymmetry above are computed here from them."
+    lappend L "" "Thesis numbers are transcribed from the thesis's Tables 4.1 to 4.5 into tests/fixtures/thesis_tables.tsv (its header cites the thesis and names the table, row and chip of each reading note); the supply ratio and asymmetry above are computed here from them."
     file mkdir [file dirname [dict get $o -out]]
     set fh [open [dict get $o -out] w]; puts $fh [join $L \n]; close $fh
     puts "wrote [dict get $o -out]"

@@ -5,8 +5,11 @@
 #       Returns a list of dicts, one per data line, keyed by the header
 #       line (table quantity condition code_or_setting chip value unit).
 #       Blank lines and lines starting with '#' are skipped.  Errors (with
-#       -errorcode {THESIS ...}) if the file is missing or unreadable, has
-#       no header, or a data line has the wrong number of fields.
+#       -errorcode {THESIS ...}, message naming the file) if the file is
+#       missing (NOFILE) or unreadable (UNREADABLE), has no header line, e.g.
+#       an empty or comments-only file (HEADER), has a header but no data
+#       line (NODATA), or a data line has the wrong number of fields
+#       (FIELDS).  So a successful load always returns at least one row.
 #
 #   thesis::select rows table ?key value ...?
 #       Returns the rows whose "table" field equals $table and whose other
@@ -63,6 +66,10 @@ proc thesis::load {path} {
     if {$header eq ""} {
         return -code error -errorcode [list THESIS HEADER $path] \
             "thesis::load: $path has no header line"
+    }
+    if {[llength $rows] == 0} {
+        return -code error -errorcode [list THESIS NODATA $path] \
+            "thesis::load: $path has a header but no data line"
     }
     return $rows
 }

@@ -1,49 +1,99 @@
-# The list of figures not yet met: the one place a miss may stand. The checker
-# (verify/check.tcl, through verify/unmet.tcl) prints a listed miss and does not fail it;
-# it fails a miss that is not here, an entry whose row now meets its limit (stale), and a
-# listed row that measures worse than its entry says. make test and make check print
-# this list at the end of every run, and the README's status shows it
-# (tclsh verify/unmet.tcl readme). No release is cut while it holds a row.
+# The list of what is not yet met or built: the one place a miss may stand. The checker
+# (verify/check.tcl), the unit-test runner (tests/all.tcl) and make test's closing print
+# read it through verify/unmet.tcl, which says how each kind is judged. make test and
+# .ci/run print it at the end of every run, the README's status and the datasheet show it
+# (tclsh verify/unmet.tcl readme). It is empty only when everything is built and met; no
+# release is cut while it holds an entry.
 #
-# One entry per row and cell:
-#   entry ROW -cell CELL -worst FIGURE -cond CONDITION -target "MAKE TARGET" -closes "WHAT CLOSES IT"
-# CELL is the chosen rival as the checker names it (adimpa_b, or adimpa_b@pex for the
-# extracted column of make pex-check), or 'flow' for a project row (ci_time). FIGURE is the
-# worst the named make target measured, in the row's unit, at CONDITION.
+# Four kinds of entry; each says in words what closes it:
+#   miss ROW -cell CELL -worst FIGURE -cond CONDITION -target "MAKE TARGET" -closes "..."
+#       a row measured past its limit. CELL is the chosen rival as the checker names it
+#       (adimpa_b, or adimpa_b@pex for the extracted column), or 'flow' for a project row
+#       (ci_time). FIGURE is the worst the target measured, in the row's unit, at CONDITION.
+#   unmeasured NAME -rows {ROW ..} -cell CELL -conds SET ?-mc 1? -target "..." -closes "..."
+#       rows not measured where the specification asks (a view, a condition set of
+#       spec/spec.tcl, a rival): stale once CELL's results hold every row at every condition.
+#   unbuilt NAME -what "..." (-cell CELL | -fault FAULT) -closes "..."
+#       a cell, option or planted fault not built yet: stale once the cell exists with its
+#       rows passing, or the run's checks hold the planted fault caught.
+#   failing TEST -file tests/NAME.test -closes "..."
+#       a test case that fails: it stays in the suite and here, and does not fail CI.
 
 # ---- the chosen rival's schematic (make sim, the short form; make check holds it)
-entry gain_abs -cell adimpa_b -worst 21.72 -cond ll/5.0V/0C -target "make sim" \
-    -closes "issue 16: centre the gain (+6.5 % at tt) and add a one-point trim; the ll/hh resistor corners and the body tempco stay untrimmed"
-entry amp_abs -cell adimpa_b -worst 21.73 -cond ll/5.0V/0C -target "make sim" \
-    -closes "issue 16: the absolute error is the gain's (the relative row amp_err passes): centred gain and trim"
-entry zout_100k -cell adimpa_b -worst 0.05528 -cond ll/5.0V/0C -target "make sim" \
-    -closes "issue 14: bias lines the output swing cannot move, stiff cascode gates, a common-mode loop"
-entry zout_re -cell adimpa_b -worst -126400 -cond hh/3.0V/40C -target "make sim" \
-    -closes "issue 14: Re(Zout) < 0 from about 250 Hz to 300 kHz at every setting (the filtered bias lines carry the swing across the bridge)"
-entry edge_5u -cell adimpa_b -worst 998.3 -cond hh/3.0V/40C -target "make sim" \
-    -closes "issue 14: the 5 uA turn-on overshoots about 40 % and creeps back over a microsecond while the output common mode drifts; a common-mode loop"
-entry edge_100u -cell adimpa_b -worst 76.28 -cond sf/3.3V/27C -target "make sim" \
-    -closes "issue 14: the 100 uA turn-on has a wrong-polarity spike and an overshoot past 110 %; a cascode bias that switching cannot kick"
-entry settle_1m_5u -cell adimpa_b -worst 9.904 -cond sf/5.0V/40C -target "make sim" \
-    -closes "issue 14: half-period means run high while the output common mode drifts (0.7 V in 6 us); a common-mode loop"
-entry settle_1m_100u -cell adimpa_b -worst 9.733 -cond ll/5.0V/40C -target "make sim" \
-    -closes "issue 14: as settle_1m_5u"
-entry ring_decay -cell adimpa_b -worst 3887 -cond ff/5.0V/40C -target "make sim" \
-    -closes "issue 14: no ringing (ring_sustained 0), but a common-mode tail of 2-4 us into the cable capacitances (e2, e3) at 100 uA; a common-mode loop"
+miss gain_abs -cell adimpa_b -worst 21.72 -cond ll/5.0V/0C -target "make sim" \
+    -closes "a centred full-scale gain (+6.5 % at tt: the hand analysis must predict it and the sizes move) and the trim of the 40 uA weight for the resistor corners (ll/hh +/-15 %) and the supply slope"
+miss amp_abs -cell adimpa_b -worst 21.73 -cond ll/5.0V/0C -target "make sim" \
+    -closes "as gain_abs: the absolute error is the gain's (the relative row amp_err passes); a centred gain and the trim of the 40 uA weight"
+miss zout_100k -cell adimpa_b -worst 0.05528 -cond ll/5.0V/0C -target "make sim" \
+    -closes "idle PMOS stacks kept off the output (their channels hang 7 pF on it) and bias lines the output swing cannot move"
+miss zout_re -cell adimpa_b -worst -126400 -cond hh/3.0V/40C -target "make sim" \
+    -closes "Re(Zout) < 0 from about 250 Hz to 300 kHz at every setting: the RC-filtered mirror lines carry the output swing across the bridge; bias lines the swing cannot move"
+miss edge_5u -cell adimpa_b -worst 998.3 -cond hh/3.0V/40C -target "make sim" \
+    -closes "the 5 uA turn-on overshoots about 40 % and creeps back over a microsecond while the output common mode drifts: idle PMOS stacks off the output"
+miss edge_100u -cell adimpa_b -worst 76.28 -cond sf/3.3V/27C -target "make sim" \
+    -closes "the 100 uA turn-on has a wrong-polarity spike and an overshoot past 110 %: a cascode bias that switching cannot kick"
+miss settle_1m_5u -cell adimpa_b -worst 9.904 -cond sf/5.0V/40C -target "make sim" \
+    -closes "half-period means run high while the output common mode drifts (0.7 V in 6 us): idle PMOS stacks off the output"
+miss settle_1m_100u -cell adimpa_b -worst 9.733 -cond ll/5.0V/40C -target "make sim" \
+    -closes "as settle_1m_5u, and the bias kick of each reversal (VCN, VCP) recovering within the half-period"
+miss ring_decay -cell adimpa_b -worst 3887 -cond ff/5.0V/40C -target "make sim" \
+    -closes "no ringing (ring_sustained 0), but a tail of 2-4 us into the cable capacitances (e2, e3) at 100 uA: bias lines that recover within a level"
 
 # ---- the chosen rival's extracted layout (C netlist; make pex-test, set pex; make pex-check)
-entry zout_100k -cell adimpa_b@pex -worst 0.0613 -cond ll/5.0V/0C -target "make pex-test" \
-    -closes "issue 14: as on the schematic"
-entry zout_re -cell adimpa_b@pex -worst -436700 -cond tt/3.3V/27C -target "make pex-test" \
-    -closes "issue 14: as on the schematic"
-entry edge_5u -cell adimpa_b@pex -worst 999.6 -cond sf/5.0V/0C -target "make pex-test" \
-    -closes "issue 14: as on the schematic"
-entry edge_100u -cell adimpa_b@pex -worst 498.1 -cond hh/3.0V/40C -target "make pex-test" \
-    -closes "issue 14: the 1 MHz reversals do not settle within their 500 ns (the level sags period by period, below); the steps deck's turn-ons take 48-57 ns"
-entry settle_1m_5u -cell adimpa_b@pex -worst 6.907 -cond sf/5.0V/0C -target "make pex-test" \
-    -closes "issue 14: as on the schematic"
-entry settle_1m_100u -cell adimpa_b@pex -worst 54.95 -cond sf/5.0V/0C -target "make pex-test" \
-    -closes "issue 14: on the layout the 100 uA level sags every 1 MHz period (111 -> 49 uA over 6 us at sf/5.0 V/0 C, 110 -> 72 uA at tt) while the output common mode climbs to 4.9 V: switching charge the bias cannot restore at 1 MHz; a cascode bias that no switching event can kick"
-entry ring_decay -cell adimpa_b@pex -worst 3230 -cond sf/5.0V/0C -target "make pex-test" \
-    -closes "issue 14: as on the schematic"
+miss zout_100k -cell adimpa_b@pex -worst 0.0613 -cond ll/5.0V/0C -target "make pex-test" \
+    -closes "as on the schematic, then the layout re-extracted"
+miss zout_re -cell adimpa_b@pex -worst -436700 -cond tt/3.3V/27C -target "make pex-test" \
+    -closes "as on the schematic, then the layout re-extracted"
+miss edge_5u -cell adimpa_b@pex -worst 999.6 -cond sf/5.0V/0C -target "make pex-test" \
+    -closes "as on the schematic, then the layout re-extracted"
+miss edge_100u -cell adimpa_b@pex -worst 498.1 -cond hh/3.0V/40C -target "make pex-test" \
+    -closes "the 1 MHz reversals do not settle within their 500 ns (the level sags period by period, below); the steps deck's turn-ons take 48-57 ns: a cascode bias no switching event can kick"
+miss settle_1m_5u -cell adimpa_b@pex -worst 6.907 -cond sf/5.0V/0C -target "make pex-test" \
+    -closes "as on the schematic, then the layout re-extracted"
+miss settle_1m_100u -cell adimpa_b@pex -worst 54.95 -cond sf/5.0V/0C -target "make pex-test" \
+    -closes "on the layout the 100 uA level sags every 1 MHz period (111 -> 49 uA over 6 us at sf/5.0 V/0 C, 110 -> 72 uA at tt) while the output common mode climbs to 4.9 V: switching charge the bias cannot restore at 1 MHz; a cascode bias that no switching event can kick"
+miss ring_decay -cell adimpa_b@pex -worst 3230 -cond sf/5.0V/0C -target "make pex-test" \
+    -closes "as on the schematic, then the layout re-extracted"
+
+# ---- rows not measured where the specification asks
+# "Then extraction and a re-run of the table": the DC benches are left out of make test's
+# post-layout run (verify/pex.mk, PEX_BENCHES_CI) for time
+unmeasured extracted_dc -rows {range amp_err gain_abs amp_abs asym compliance} -cell adimpa_b@pex -conds pex \
+    -target "make pex-check" \
+    -closes "the dc and compliance benches on the extracted netlist in make test's post-layout run, within CI's 60 minutes"
+# "the checker prints each measured figure ... for all three rivals"; CI holds "typical and at
+# least two extreme corners, plus a short fixed-seed Monte Carlo": make test runs rivals A
+# and C at typical only (SIM_OTHERS_MODE=typ) and the Monte Carlo on the chosen rival only
+unmeasured rival_a_corners -rows {range amp_err gain_abs amp_abs asym rout zout_100k zout_re compliance edge_5u edge_100u settle_1m_5u settle_1m_100u ring_decay ring_sustained supply_ratio standby noise_5u noise_100u fft_h3 fft_h5 startup} \
+    -cell adimpa_a -conds short -mc 1 -target "make sim SIM_OTHERS_MODE=short; make mc-short MC_CELLS=adimpa_a" \
+    -closes "rival A's short form at the extreme corners and its short Monte Carlo in make test"
+unmeasured rival_c_corners -rows {range amp_err gain_abs amp_abs asym rout zout_100k zout_re compliance edge_5u edge_100u settle_1m_5u settle_1m_100u ring_decay ring_sustained supply_ratio standby noise_5u noise_100u fft_h3 fft_h5 startup} \
+    -cell adimpa_c -conds short -mc 1 -target "make sim SIM_OTHERS_MODE=short; make mc-short MC_CELLS=adimpa_c" \
+    -closes "rival C's short form at the extreme corners and its short Monte Carlo in make test"
+# "each layout ... meets its figures after parasitic extraction": rivals A and C get the
+# operating-point smoke test after extraction (verify/pex_op.sh), no table
+unmeasured rival_a_extracted -rows {range amp_err gain_abs amp_abs asym rout zout_100k zout_re compliance edge_5u edge_100u settle_1m_5u settle_1m_100u ring_decay ring_sustained supply_ratio standby noise_5u noise_100u fft_h3 fft_h5 startup} \
+    -cell adimpa_a@pex -conds pex -target "make pex-check PEX_CELLS=adimpa_a" \
+    -closes "rival A's post-layout table (every bench on its extracted netlist) in make test"
+unmeasured rival_c_extracted -rows {range amp_err gain_abs amp_abs asym rout zout_100k zout_re compliance edge_5u edge_100u settle_1m_5u settle_1m_100u ring_decay ring_sustained supply_ratio standby noise_5u noise_100u fft_h3 fft_h5 startup} \
+    -cell adimpa_c@pex -conds pex -target "make pex-check PEX_CELLS=adimpa_c" \
+    -closes "rival C's post-layout table (every bench on its extracted netlist) in make test"
+
+# ---- cells, options and planted faults not built yet
+# the statement's options for the next release
+unbuilt response_buffer -cell adimpa_rbuf -what "the response buffer (option for the next release)" \
+    -closes "a response buffer cell drawn, sized by hand analysis, simulated against rows of its own in spec/spec.tcl and laid out clean in DRC and LVS"
+unbuilt sync_demodulator -cell adimpa_demod -what "the synchronous demodulator front end (option for the next release)" \
+    -closes "a synchronous demodulator front-end cell, with rows of its own, simulated and laid out clean"
+unbuilt xspice_sequencer -cell adimpa_seq -what "an XSPICE sequencer for the c1..c6 codes (option for the next release)" \
+    -closes "an XSPICE digital model that steps C1..C6/C1I..C6I through the 18/30/42 degree sums, driving the block in the FFT bench in place of the PWL sources, with its codes checked against stimuli/"
+unbuilt trim_40u -cell adimpa_trim -what "a trim of the 40 uA weight (option for the next release)" \
+    -closes "a trim cell for the 40 uA weight (and the full scale through it) whose step and range the hand analysis sets from the resistor corners and the supply slope, measured over corners"
+unbuilt sg13g2_port -cell adimpa_top_sg13g2 -what "a port of the block to SG13G2 (option for the next release)" \
+    -closes "the chosen block redrawn on ihp-sg13g2 (the kit on this machine), simulated against the same table and laid out clean in its DRC and LVS"
+# faults CI must plant so that LVS alone proves what it claims (the project's sign-off rules)
+unbuilt lvs_w_just_past -fault lvs_w_just_past -what "LVS fault: one device's W (or L) just past the LVS setup's 1 % tolerance" \
+    -closes "a damaged copy with one unmerged device 1.1 % wide (and one 0.9 %, which must pass) that LVS alone fails, reading every subcell's property errors"
+unbuilt lvs_ports_swapped -fault lvs_ports_swapped -what "LVS fault: two ports swapped in the subcircuit line" \
+    -closes "a damaged copy with two ports of the top cell's .subckt line swapped (OUTP/OUTN, C1/C1I) that LVS alone fails, by comparing the port order of the layout's and the schematic's subcircuit lines"
 

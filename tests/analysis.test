@@ -1,14 +1,17 @@
-# Hand analysis: the formulas against cases worked by hand, and bad input.
+# Hand analysis: the formulas against closed-form cases (numbers chosen so the
+# square law, ro, gm, fT, Pelgrom and triode formulas give round results), and bad input.
 package require tcltest 2.5
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root analysis formulas.tcl]
 source [file join $root analysis kit.tcl]
 source [file join $root lib ngspice.tcl]
+# the hand analysis itself, without running it (its main runs only as a script)
+source [file join $root analysis hand.tcl]
 
 proc near {a b {rel 1e-9}} { expr {abs($a - $b) <= $rel * abs($b)} }
 
-# Worked by hand: KP = 100 uA/V2, W/L = 10/2, Vov = 0.3 V -> Id = 0.5*1e-4*5*0.09 = 22.5 uA
+# Closed form: KP = 100 uA/V2, W/L = 10/2, Vov = 0.3 V -> Id = KP/2 (W/L) Vov^2 = 0.5*1e-4*5*0.09 = 22.5 uA
 test hand-1 {square-law drain current} -body {
     near [hand::id_sat 1e-4 10 2 0.3] 22.5e-6
 } -result 1
@@ -34,28 +37,43 @@ test hand-7 {sizes round up to the layout grid} -body {
     list [hand::grid 1.01] [hand::grid 1.0] [hand::grid 0.421 0.01]
 } -result {1.05 1 0.43}
 
+# a made-up kit, nokit, stands for a kit that was never measured or installed
 test bad-1 {a missing kit file names the file and the make target} -body {
-    kit::load /nonexistent/kit.tcl
-} -returnCodes error -match glob -result {*kit file /nonexistent/kit.tcl missing: run 'make kit'*}
+    kit::load [file join $root build nokit kit.tcl]
+} -returnCodes error -match glob -result "*kit file [file join $root build nokit kit.tcl] missing: run 'make kit'*"
 
 test bad-2 {a missing model file is an error naming it} -setup {
     set saved $::ngspice::kitlib
-    set ::ngspice::kitlib /nonexistent/sky130.lib.spice
+    set ::ngspice::kitlib [file join $root build nokit sky130A libs.tech combined sky130.lib.spice]
 } -body {
     ngspice::libline tt
 } -cleanup {
     set ::ngspice::kitlib $saved
-} -returnCodes error -match glob -result {*model file /nonexistent/sky130.lib.spice not found*}
+} -returnCodes error -match glob -result "*model file [file join $root build nokit sky130A libs.tech combined sky130.lib.spice] not found*"
 
-test bad-3 {an unknown rival is refused by the hand analysis} -body {
-    exec tclsh [file join $root analysis hand.tcl] -kit [file join $root build kit kit.tcl] -rival z 2>@1
-} -returnCodes error -match glob -result {*unknown option '-rival'*}
+# The rivals are chosen inside the hand analysis (hand::rivals, every one predicted by
+# hand::table); its command line takes no rival. The one check is in hand::predict, so
+# bad-3 and bad-4 call it: an unknown rival must stop it with its name, not run on into
+# the sizing dict (which, without the check, stops on a missing key instead).
+test bad-3 {an unknown rival is refused by the hand analysis, naming it: rival names are case-sensitive (the table's column A is rival a)} -body {
+    hand::predict A
+} -returnCodes error -match glob -result {*unknown rival 'A': the rivals are a b c*}
 
-test bad-4 {hand::predict names the unknown rival} -setup {
-    source [file join $root analysis hand.tcl]
-} -body {
+test bad-4 {hand::predict names the unknown rival} -body {
     hand::predict d
 } -returnCodes error -match glob -result {*unknown rival 'd'*}
+
+test bad-5 {an unknown bias rival is refused, naming it and the bias rivals} -body {
+    hand::predict_bias bias_x
+} -returnCodes error -match glob -result {*unknown bias rival 'bias_x': the bias rivals are bias_vi bias_vin bias_beta*}
+
+# the command line: an option it does not know (there is no -rival) is refused before the
+# kit is read; the kit and the parameter file are a made-up kit and a scratch file, so even
+# without the option check the run would stop on the missing kit and write nothing
+test bad-6 {hand.tcl has no rival option: an unknown option is refused, naming it and the known ones} -body {
+    exec tclsh [file join $root analysis hand.tcl] -kit [file join $root build nokit kit.tcl] \
+        -params [file join [temporaryDirectory] nokit_params.spice] -rival z 2>@1
+} -returnCodes error -match glob -result {*unknown option '-rival' (use -kit, -params, -table)*}
 
 test ngspice-1 {an Error line fails a run, with the deck named} -body {
     ngspice::check d.sp /tmp "Error: no such vector i(vm)"

@@ -65,12 +65,29 @@ test check-5 {Monte Carlo: mean + 3 sigma past the limit fails although every ru
     lassign [run_check $work] rc out
     list $rc [string match "*asym: worst*mc*" $out]
 } -result {1 1}
-test check-6 {the report names the decision} -body {
+test check-6 {the report names the decision: the column held, its verdict, and the reason of handover/chosen.tcl only for the rival handed over} -setup {
+    source [file join $root handover chosen.tcl]
+    proc report_for {chosen} {
+        set rc [catch {exec tclsh $::checker -results $::work -cells "adimpa_a adimpa_b" -chosen $chosen \
+                           -report [file join $::work r.md] -unmet $::empty_unmet 2>@1} out]
+        set fh [open [file join $::work r.md]]; set t [read $fh]; close $fh
+        list $rc $t
+    }
+} -body {
+    # B passes every row; A misses one, so the two verdicts differ
     write_set $work adimpa_b
-    run_check $work
-    set fh [open [file join $work r.md]]; set t [read $fh]; close $fh
-    string match "*Chosen rival: **adimpa_b***" $t
-} -result 1
+    write_set $work adimpa_a {asym 1.5}
+    set reason [string map {"\n" " "} $::chosen_reason]
+    lassign [report_for adimpa_b] rcb tb
+    lassign [report_for adimpa_a] rca ta
+    list $rcb [expr {[string first "Chosen rival: **adimpa_b**. $reason" $tb] >= 0}] \
+         [string match "*The chosen rival passes every row*" $tb] \
+         $rca [expr {[string first "Chosen rival: **adimpa_a**. (chosen for this check only" $ta] >= 0}] \
+         [expr {[string first $reason $ta] < 0}] [string match "*The chosen rival FAILS:*asym: worst 1.5*" $ta] \
+         [expr {$::chosen eq "adimpa_b"}]
+} -cleanup {
+    file delete -force [file join $work adimpa_a]
+} -result {0 1 1 1 1 1 1 1}
 
 test check-7 {a layout row past its limit: shown in the schematic scope, gated in the layout scope} -body {
     write_set $work adimpa_b {area 0.1}

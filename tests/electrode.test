@@ -123,6 +123,20 @@ test electrode-11 {a code that gives no current is refused} -body {
     electrode::reduce [et::wave {0.0}] $et::t0 $et::T $et::n
 } -returnCodes error -match glob -result {*no step between the half-periods*the code gave no current*}
 
+# The deck head reads the kit's res_xhigh_po tempco (bench::rtc). The deck tests load a
+# committed cut of the kit file (tests/cases/kit_xhigh_tc.tcl) instead of build/kit/kit.tcl,
+# which 'make kit' writes, and put back whatever kit was loaded before, for the test
+# files that follow in the same process.
+proc et::kit_save {} {
+    variable kitsave [list [info exists ::kit::kit] [expr {[info exists ::kit::kit] ? $::kit::kit : ""}] $::kit::file]
+}
+proc et::kit_restore {} {
+    variable kitsave
+    lassign $kitsave had d f
+    if {$had} { set ::kit::kit $d } else { unset -nocomplain ::kit::kit }
+    set ::kit::file $f
+}
+
 # the deck: the transient's operating point is the bridge-off state (OFF high, every
 # code low at t = 0), the first edge at t0, +code then -code; the ammeter beside the tissue
 test electrode-12 {stimulus: bridge off at t = 0, first edge at t0, +code then -code} -body {
@@ -136,12 +150,31 @@ test electrode-12 {stimulus: bridge off at t = 0, first edge at t0, +code then -
         [llength [regexp -all -inline -line {^V\S+ \S+ 0 PWL} $src]]
 } -result {1 1 1 13}
 
-test electrode-13 {every load model has the ammeter in series with the tissue resistor, and the largest step is at most 10 ns (checked against 1 ns)} -body {
+test electrode-13 {every load model has the ammeter in series with the tissue resistor, and the largest step is at most 10 ns (checked against 1 ns)} -setup {
+    et::kit_save
+    kit::load [file join $root tests cases kit_xhigh_tc.tcl]
+} -cleanup {
+    et::kit_restore
+} -body {
     set r {}
     dict for {m text} $electrode::models {
         lappend r $m [regexp -line {^RT la lb } $text] [regexp -line {^VM lb lc 0$} $text]
     }
     lappend r [expr {$electrode::tmax <= 10e-9}] [string match "*.option method=gear*" [electrode::deck adimpa_b [bench::cond tt 3.3 27] e1 5 x.dat]]
 } -result {e1 1 1 e2 1 1 e3 1 1 1 1}
+
+# the committed cut above must not hide a missing kit in a real run: with no kit loaded
+# and none on disk (a made-up kit folder as the bench's root) the deck is refused
+test electrode-14 {without the kit the deck is refused, naming the kit file and 'make kit' (no default)} -setup {
+    et::kit_save
+    unset -nocomplain ::kit::kit
+    set et_root $bench::root
+    set bench::root [file join $root build nokit]
+} -cleanup {
+    set bench::root $et_root
+    et::kit_restore
+} -body {
+    electrode::deck adimpa_b [bench::cond tt 3.3 27] e1 5 x.dat
+} -returnCodes error -match glob -result "*kit file [file join $root build nokit build kit kit.tcl] missing: run 'make kit'*"
 
 cleanupTests

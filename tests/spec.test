@@ -1,17 +1,18 @@
-# The specification table (spec/spec.tcl): every row of the brief stays, every
-# revision carries its reason, the brief's figure is kept, and the pass/fail
-# logic holds a missing or NaN value as a failure.
+# The specification table (spec/spec.tcl): every row of the statement of work stays,
+# every revision carries its reason, the statement's figure is kept beside each row, no
+# limit is looser than the figure the statement gives, and the pass/fail logic holds a
+# missing or NaN value as a failure.
 package require tcltest 2.5
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root spec spec.tcl]
 
-# The brief's table (statement of work, requirement 2) and requirement 4's FFT limit
-set brief_rows {range amp_err asym rout compliance edge_5u supply_ratio standby noise_5u noise_100u area fft_h3 fft_h5}
+# The statement of work's table (requirement 2) and requirement 4's FFT limit
+set sow_rows {range amp_err asym rout compliance edge_5u supply_ratio standby noise_5u noise_100u area fft_h3 fft_h5}
 
-test spec-1 {every row of the brief's table is present} -body {
-    lmap r $brief_rows { expr {$r in [spec::ids] ? "ok" : "missing $r"} }
-} -result [lrepeat [llength $brief_rows] ok]
+test spec-1 {every row of the statement's table is present} -body {
+    lmap r $sow_rows { expr {$r in [spec::ids] ? "ok" : "missing $r"} }
+} -result [lrepeat [llength $sow_rows] ok]
 
 test spec-2 {every revised row carries a written reason} -body {
     set bad {}
@@ -21,11 +22,17 @@ test spec-2 {every revised row carries a written reason} -body {
     set bad
 } -result {}
 
-test spec-3 {the brief's figure is kept beside every row} -body {
-    lmap id $brief_rows { expr {[spec::get $id brief] ni {"" -}} }
-} -result [lrepeat [llength $brief_rows] 1]
+test spec-3 {the statement's figure, with its requirement number, is kept beside every row} -body {
+    set bad {}
+    foreach id [spec::ids all] {
+        set s [spec::get $id sow]
+        if {$id in $sow_rows && ![regexp {^req\. [0-9]: } $s]} { lappend bad "$id: '$s'" }
+        if {$id ni $sow_rows && ![regexp {^(req\. [0-9]: |- \(req\. [0-9] |CI clause: )} $s]} { lappend bad "$id: '$s'" }
+    }
+    set bad
+} -result {}
 
-test spec-4 {the brief's limits stand where the brief gives a number} -body {
+test spec-4 {the statement's limits stand where it gives a number} -body {
     list [spec::get amp_err limit] [spec::get asym limit] [spec::get rout limit] [spec::get edge_5u limit] \
          [spec::get supply_ratio limit] [spec::get standby limit] [spec::get noise_5u limit] \
          [spec::get noise_100u limit] [spec::get area limit] [spec::get fft_h3 limit] [spec::get fft_h5 limit]
@@ -44,12 +51,74 @@ test spec-7 {pass/fail: limits both ways, NaN and missing never pass} -body {
          [spec::passes amp_err nan] [spec::passes amp_err ""] [spec::passes fft_h3 -41] [spec::passes fft_h3 -39]
 } -result {1 0 1 0 0 0 1 0}
 
-test spec-9 {limits that a revision moved stay within a factor 2 of the brief's figure} -body {
-    # the brief's figure for the rows it gives a number, as spec-4 pins them
-    list [spec::get gain_abs limit] [spec::get amp_abs limit] [spec::get settle_1m_5u limit] \
-         [spec::get settle_1m_100u limit] [spec::get zout_100k limit] [spec::get zout_re limit] \
-         [expr {[spec::get gain_abs limit] <= 2 * [spec::get amp_abs limit]}]
-} -result {10.0 5.0 5.0 5.0 1.0 0.0 1}
+# The figures the statement of work gives (requirements 2 and 4, the CI clause), written
+# out here apart from spec/spec.tcl, and every row that holds one of them. A row may be
+# tighter than its figure, never looser.
+set sow_figures {
+    amplitude {<= 5.0  {amp_err gain_abs amp_abs settle_1m_5u settle_1m_100u}}
+    asymmetry {<= 1.0  {asym}}
+    rout      {>= 1.0  {rout zout_100k}}
+    edges     {<= 50.0 {edge_5u edge_100u}}
+    supply    {<= 1.5  {supply_ratio}}
+    standby   {<= 10.0 {standby}}
+    noise_5u  {<= 5.0  {noise_5u}}
+    noise_100u {<= 30.0 {noise_100u}}
+    area      {<= 0.06 {area}}
+    h3        {<= -40.0 {fft_h3}}
+    h5        {<= -40.0 {fft_h5}}
+    ci        {<= 60.0 {ci_time}}
+}
+# rows looser than the statement's figure, from a dict id -> {op limit}
+proc looser {limits} {
+    set bad {}
+    dict for {what f} $::sow_figures {
+        lassign $f op fig ids
+        foreach id $ids {
+            if {![dict exists $limits $id]} { lappend bad "$id: missing ($what)"; continue }
+            lassign [dict get $limits $id] rop lim
+            if {$rop ne $op} { lappend bad "$id: op $rop, the statement's $what is $op $fig"; continue }
+            if {$op eq "<=" ? $lim > $fig : $lim < $fig} { lappend bad "$id: $op $lim, looser than the statement's $what $op $fig" }
+        }
+    }
+    return $bad
+}
+proc limits_now {} {
+    set d [dict create]
+    foreach id [spec::ids all] { dict set d $id [list [spec::get $id op] [spec::get $id limit]] }
+    return $d
+}
+
+test spec-9 {no row is looser than the figure the statement of work gives it} -body {
+    looser [limits_now]
+} -result {}
+
+test spec-9.1 {spec-9 fails on one row just past its figure, either side, while the rest pass} -body {
+    set l {}
+    foreach {id v} {gain_abs 5.01 asym 1.001 zout_100k 0.999 edge_100u 50.01 area 0.0601 fft_h5 -39.99 ci_time 60.1} {
+        set d [limits_now]
+        dict set d $id [list [spec::get $id op] $v]
+        lappend l [llength [looser $d]] [string match "$id:*looser*" [lindex [looser $d] 0]]
+    }
+    # a tighter limit is allowed; a missing row or a turned op is not
+    set d [limits_now]; dict set d rout {>= 2.0}
+    lappend l [llength [looser $d]]
+    set d [limits_now]; dict unset d noise_5u
+    lappend l [looser $d]
+    set d [limits_now]; dict set d standby {>= 10.0}
+    lappend l [llength [looser $d]]
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 {{noise_5u: missing (noise_5u)}} 1}
+
+test spec-9.2 {the short Monte Carlo runs the statement's 20 to 60 runs, and make uses spec/spec.tcl's count} -body {
+    set fh [open [file join $root Makefile]]; set mk [read $fh]; close $fh
+    list [expr {$spec::mc_runs_short >= 20 && $spec::mc_runs_short <= 60}] [expr {$spec::mc_runs_long > 60}] \
+        [regexp -line {^MC_RUNS_CI \?= .*spec::mc_runs_short} $mk] [regexp -line {^MC_RUNS \?= .*spec::mc_runs_long} $mk] \
+        [regexp -- {-runs \$\(MC_RUNS_CI\)} $mk]
+} -result {1 1 1 1 1}
+
+test spec-9.3 {a row added after milestone 1 without a reason, or with an unknown 'at', is refused} -body {
+    list [catch {spec::row bogus3 -name x -op <= -limit 1 -at "after milestone 1"} m1] [string match "*bogus3*added after milestone 1*no reason*" $m1] \
+         [catch {spec::row bogus4 -name x -op <= -limit 1 -at "issue 11" -reason "some reason"} m2] [string match "*bogus4*'at'*" $m2]
+} -result {1 1 1 1}
 
 test spec-10 {the condition sets: typ is the nominal point; short holds typical and the conditions the issue names; pex is within short} -body {
     set short [dict get $spec::sets short]

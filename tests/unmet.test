@@ -1,7 +1,10 @@
-# The list of figures not yet met (spec/unmet.tcl, verify/unmet.tcl) and the checker's use
-# of it: a listed miss is printed and passes, an unlisted miss fails, a listed row that
-# meets its limit fails as stale, a listed row measured worse than listed fails; the
-# committed list loads, names real rows, and the README shows it as it is.
+# The list of what is not yet met or built (spec/unmet.tcl, verify/unmet.tcl) and its use
+# by the checker, the unit-test runner and make test's closing print: a listed miss is
+# printed and passes, an unlisted miss fails, a listed row that meets its limit fails as
+# stale, a listed row measured worse than listed fails; unmeasured rows, unbuilt cells and
+# faults, and failing tests are listed until they are measured, built or pass, then stale;
+# bad input stops with an error naming the entry; the committed list loads, holds the
+# statement's five options, and the README and the datasheet show it as it is.
 package require tcltest 2.5
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -31,11 +34,11 @@ proc check_with {list over} {
                        -report [file join $::work r.md] 2>@1} out]
     list $rc $out
 }
-set entry {entry settle_1m_5u -cell adimpa_b -worst 6.0 -cond tt/3.3V/27C -target "make sim" -closes "issue 14"}
+set entry {miss settle_1m_5u -cell adimpa_b -worst 6.0 -cond tt/3.3V/27C -target "make sim" -closes "a common-mode loop"}
 
 test unmet-1 {a listed miss passes the checker and is printed in the list block} -body {
     lassign [check_with $entry {settle_1m_5u 6.0}] rc out
-    list $rc [string match "*with 1 listed miss*settle_1m_5u*" $out] [regexp {Figures not yet met.*1 row.*\n.*\n\s+settle_1m_5u\s+adimpa_b\s+<= 5.0 %\s+6.0 \(tt/3.3V/27C\)\s+6\s+issue 14} $out]
+    list $rc [string match "*with 1 listed miss*settle_1m_5u*" $out] [regexp {\n\s+miss\s+settle_1m_5u\s+adimpa_b\s+<= 5.0 %\s+6.0 \(tt/3.3V/27C\)\s+this run 6\s+a common-mode loop\n\n1 listed \(1 miss, 0 unmeasured, 0 unbuilt, 0 failing\)} $out]
 } -result {0 1 1}
 test unmet-2 {the same miss, not listed, fails} -body {
     lassign [check_with "" {settle_1m_5u 6.0}] rc out
@@ -56,28 +59,181 @@ test unmet-5 {a listed row with no number still fails} -body {
     list $rc [string match "*settle_1m_5u: bench 'edge' gave no number*" $out]
 } -result {1 1}
 test unmet-6 {a >= row: listed, stale and worse the other way round} -body {
-    set e {entry zout_100k -cell adimpa_b -worst 0.07 -cond tt/3.3V/27C -target "make sim" -closes "issue 14"}
+    set e {miss zout_100k -cell adimpa_b -worst 0.07 -cond tt/3.3V/27C -target "make sim" -closes "stiff bias lines"}
     # tolerance 0.1 x max(1, 0.93) = 0.1
     lassign [check_with $e {zout_100k 0.07}] r1
     lassign [check_with $e {zout_100k 1.01}] r2
     lassign [check_with $e {zout_100k -0.05}] r3
     list $r1 $r2 $r3
 } -result {0 1 1}
-test unmet-7 {an entry must name a row, every field, a figure that misses, once} -body {
+test unmet-7 {bad input stops with an error that names the list, the entry and the fix} -body {
     set l {}
-    foreach bad {
-        {entry nosuchrow -cell adimpa_b -worst 6 -cond c -target t -closes x}
-        {entry settle_1m_5u -cell adimpa_b -worst 6 -cond c -target t}
-        {entry settle_1m_5u -cell adimpa_b -worst 4 -cond c -target t -closes x}
-        {entry psrr -cell adimpa_b -worst 4 -cond c -target t -closes x}
-        {entry settle_1m_5u -cell adimpa_b -worst 6 -cond c -target t -closes x
-         entry settle_1m_5u -cell adimpa_b -worst 7 -cond c -target t -closes x}
+    foreach {bad want} {
+        {miss nosuchrow -cell adimpa_b -worst 6 -cond c -target t -closes x}            {*nosuchrow*not a row*}
+        {miss settle_1m_5u -cell adimpa_b -worst 6 -cond c -target t}                   {*settle_1m_5u*-closes is missing*}
+        {miss settle_1m_5u -cell adimpa_b -worst 4 -cond c -target t -closes x}          {*settle_1m_5u*meets the limit*}
+        {miss settle_1m_5u -cell adimpa_b -worst six -cond c -target t -closes x}        {*settle_1m_5u*not a number*}
+        {miss settle_1m_5u -cell adimpa_b -worst NaN -cond c -target t -closes x}        {*settle_1m_5u*not a number*}
+        {miss psrr -cell adimpa_b -worst 4 -cond c -target t -closes x}                  {*psrr*no limit*}
+        {miss settle_1m_5u -cell adimpa_b -worst 6 -cond c -target t -closes "issue 14"} {*settle_1m_5u*issue number*}
+        {miss settle_1m_5u -cell adimpa_b -worst 6 -cond c -target t -closes x -colour red} {*settle_1m_5u*unknown field '-colour'*}
+        {miss settle_1m_5u -cell adimpa_b -worst 6 -cond c -target t -closes}            {*settle_1m_5u*pairs*}
+        {miss settle_1m_5u -cell adimpa_b -worst 6 -cond c -target t -closes x
+         miss settle_1m_5u -cell adimpa_b -worst 7 -cond c -target t -closes x}          {*settle_1m_5u*listed twice*}
+        {entry settle_1m_5u -cell adimpa_b -worst 6 -cond c -target t -closes x}        {*unknown kind of entry 'entry'*kinds: miss unmeasured unbuilt failing*}
+        {unmeasured u1 -rows {range bogus} -cell adimpa_b@pex -conds pex -target t -closes x} {*u1*bogus*}
+        {unmeasured u1 -rows {range} -cell adimpa_b@pex -conds nosuchset -target t -closes x} {*u1*nosuchset*not a condition set*}
+        {unmeasured u1 -rows {range} -conds pex -target t -closes x}                     {*u1*-cell is missing*}
+        {unbuilt o1 -what "an option" -closes x}                                         {*o1*either*-cell*-fault*}
+        {unbuilt o1 -what "an option" -cell c1 -fault f1 -closes x}                      {*o1*either*-cell*-fault*}
+        {unbuilt o1 -cell c1 -closes x}                                                  {*o1*-what is missing*}
+        {failing t-1 -file tests/nosuch.test -closes x}                                  {*t-1*does not exist*}
+        {failing t-1 -file spec/spec.tcl -closes x}                                      {*t-1*tests/NAME.test*}
     } {
         set f [file join $::work bad.tcl]; spit $f $bad
-        lappend l [expr {[catch {unmet::load $f} msg] ? [lindex [split $msg :] 0] : "loaded"}]
+        set rc [catch {unmet::load $f} msg]
+        lappend l [expr {$rc && [string match "$f: entry*" $msg] || [string match "$f: unknown kind*" $msg] ? [string match $want $msg] : "loaded: $msg"}]
     }
     set l
-} -result {spec/unmet.tcl spec/unmet.tcl spec/unmet.tcl spec/unmet.tcl spec/unmet.tcl}
+} -result [lrepeat 19 1]
+
+test unmet-8 {each kind loads; the block prints each under its kind and ends with the count} -body {
+    set f [file join $::work kinds.tcl]
+    spit $f {
+miss settle_1m_5u -cell adimpa_b -worst 6 -cond tt/3.3V/27C -target "make sim" -closes "a loop"
+unmeasured u1 -rows {range asym} -cell adimpa_b@pex -conds pex -target "make pex-check" -closes "the dc bench extracted"
+unbuilt o1 -cell adimpa_nosuchcell -what "an option" -closes "the cell"
+unbuilt f1 -fault nosuchfault -what "a fault" -closes "the fault"
+failing spec-1 -file tests/spec.test -closes "the fix"
+}
+    unmet::load $f
+    set b [unmet::block]
+    list [llength $unmet::entries] [llength [unmet::of unbuilt]] \
+        [regexp {miss\s+settle_1m_5u} $b] [regexp {unmeasured\s+u1\s+adimpa_b@pex\s+set pex\s+rows range,asym} $b] \
+        [regexp {unbuilt\s+o1\s+cell adimpa_nosuchcell} $b] [regexp {unbuilt\s+f1\s+fault nosuchfault} $b] \
+        [regexp {failing\s+spec-1\s+tests/spec.test} $b] [lindex [split $b \n] end]
+} -result {5 2 1 1 1 1 1 {5 listed (1 miss, 1 unmeasured, 2 unbuilt, 1 failing)}}
+
+test unmet-9 {an empty list prints (none) and 0 listed} -body {
+    set f [file join $::work none.tcl]; spit $f "# nothing"
+    unmet::load $f
+    lrange [split [unmet::block] \n] end-1 end
+} -result {{  (none)} {0 listed}}
+
+# unmeasured rows: the checker judges an entry whose cell it checks
+proc results_at {dir cell conds {rows {range amp_err}}} {
+    file delete -force [file join $dir $cell]; file mkdir [file join $dir $cell]
+    foreach id [spec::ids] {
+        set op [spec::get $id op]; set lim [spec::get $id limit]
+        set v [expr {$op eq "<=" ? $lim - 0.1 * abs($lim) - 0.01 : ($op eq ">=" ? $lim + 0.1 * abs($lim) + 0.01 : 1.0)}]
+        set fh [open [file join $dir $cell [spec::get $id bench].tsv] a]
+        foreach c [expr {$id in $rows ? $conds : {tt/3.3V/27C}}] { puts $fh "$id\t$c\t$v\t[spec::get $id unit]" }
+        close $fh
+    }
+}
+test unmet-10 {unmeasured: listed while one condition of the set is missing, stale (and failed) once every one is measured} -body {
+    set e {unmeasured u1 -rows {range amp_err} -cell adimpa_b -conds pex -target "make pex-check" -closes "the dc bench on the layout"}
+    set f [file join $::work list.tcl]; spit $f $e
+    set all {tt/3.3V/27C ll/5.0V/0C hh/3.0V/40C sf/5.0V/0C}
+    set r {}
+    foreach conds [list [lrange $all 0 2] $all [lrange $all 1 end]] {
+        results_at $::work adimpa_b $conds
+        set rc [catch {exec tclsh $::checker -results $::work -cells adimpa_b -chosen adimpa_b -unmet $f -report [file join $::work r.md] 2>@1} out]
+        lappend r $rc [regexp {list entry u1 \(adimpa_b\): every row it names is now measured} $out]
+    }
+    set r
+} -result {0 0 1 1 0 0}
+
+test unmet-11 {unmeasured: the short set counts each bench's extra conditions, and -mc 1 wants Monte Carlo runs} -body {
+    set e [dict create kind unmeasured id u cell x rows {edge_5u} conds short mc 0]
+    set short [unmet::conds_of short edge_5u]
+    set d [dict create edge_5u [lmap c $short {list $c 1.0 edge}]]
+    set r [list [llength $short] [lindex [unmet::judge_unmeasured $e $d] 0]]
+    dict set d edge_5u [lrange [dict get $d edge_5u] 0 end-1]
+    lappend r [lindex [unmet::judge_unmeasured $e $d] 0]
+    set e [dict create kind unmeasured id u cell x rows {asym} conds typ mc 1]
+    set d [dict create asym {{tt/3.3V/27C 0.1 dc}}]
+    lappend r [lindex [unmet::judge_unmeasured $e $d] 0]
+    dict lappend d asym {mc:tt_mm/3.3V/27C/1-0 0.2 mc}
+    lappend r [lindex [unmet::judge_unmeasured $e $d] 0]
+} -result [list [expr {[llength [dict get $spec::sets short]] + [llength [dict get $spec::short_extra edge]]}] stale listed listed stale]
+
+test unmet-12 {unbuilt: a cell is listed until its schematic exists and every figure measured on it passes; a fault until the run holds it caught} -setup {
+    set saved $::unmet_root
+    set fake [file join $::work fakeroot]
+    file delete -force $fake; file mkdir [file join $fake netlist sg]
+} -body {
+    set ::unmet_root $fake
+    set e [dict create kind unbuilt id o cell adimpa_opt fault "" what x closes y]
+    set res [file join $fake results]
+    set r [list [lindex [unmet::judge_unbuilt $e $res] 0]]
+    spit [file join $fake netlist sg adimpa_opt.spice] ".subckt adimpa_opt a b\n.ends\n"
+    lappend r [lindex [unmet::judge_unbuilt $e $res] 0]
+    file mkdir [file join $res adimpa_opt]
+    spit [file join $res adimpa_opt dc.tsv] "asym\ttt/3.3V/27C\t1.2\t%\n"
+    lappend r [lindex [unmet::judge_unbuilt $e $res] 0]
+    spit [file join $res adimpa_opt dc.tsv] "asym\ttt/3.3V/27C\t0.2\t%\n"
+    lappend r [lindex [unmet::judge_unbuilt $e $res] 0]
+    set e [dict create kind unbuilt id f cell "" fault lvs_w_just_past what x closes y]
+    lappend r [lindex [unmet::judge_unbuilt $e "" {{fault {layout fault lvs_w_just_past: lvs} fail {}}}] 0]
+    lappend r [lindex [unmet::judge_unbuilt $e "" {{lvs {lvs_w_just_past} pass {}}}] 0]
+    lappend r [lindex [unmet::judge_unbuilt $e "" {{fault {layout fault lvs_w_just_past: lvs} pass {}}}] 0]
+} -cleanup {
+    set ::unmet_root $saved
+    file delete -force $fake
+} -result {listed listed listed stale listed listed stale}
+
+test unmet-13 {make test's closing print: a stale unbuilt fault fails it and is recorded as a failed check; listed ones pass} -setup {
+    set saved $unmet::file
+    set led [file join $::work ledger]; file delete -force $led; file mkdir $led
+} -body {
+    set f [file join $::work f.tcl]
+    spit $f {unbuilt f1 -fault planted_x -what "a fault" -closes "the fault planted"}
+    unmet::load $f
+    spit [file join $led faults.tsv] "fault\tlayout fault planted_y: lvs\tpass\t\n"
+    set r [list [lindex [unmet::print_run $led] 0]]
+    spit [file join $led faults.tsv] "fault\tlayout fault planted_x: lvs\tpass\t\n"
+    lassign [unmet::print_run $led] rc text
+    lappend r $rc [regexp {\^ STALE: planted fault planted_x is built and caught} $text]
+} -cleanup {
+    unmet::load $saved
+} -result {0 1 1}
+
+# failing tests: tests/all.tcl in a scratch tree with a test file of its own
+proc scratch_tree {listtext testtext} {
+    set d [file join $::work tree]
+    file delete -force $d
+    foreach sub {tests spec verify} { file mkdir [file join $d $sub] }
+    file copy [file join $::root tests all.tcl] [file join $d tests]
+    file copy [file join $::root spec spec.tcl] [file join $d spec]
+    file copy [file join $::root verify unmet.tcl] [file join $::root verify ledger.tcl] [file join $d verify]
+    spit [file join $d spec unmet.tcl] $listtext
+    spit [file join $d tests x.test] "package require tcltest 2.5\nnamespace import ::tcltest::*\n$testtext\ncleanupTests\n"
+    return $d
+}
+proc run_tree {d} {
+    set led [file join $d ledger.tsv]
+    set rc [catch {exec env CHECKS_FILE=$led tclsh [file join $d tests all.tcl] 2>@1} out]
+    set fh [open $led]; set l [read $fh]; close $fh
+    set recs {}
+    foreach line [split [string trim $l] \n] { lappend recs {*}[lrange [split $line \t] 1 2] }
+    list $rc $recs
+}
+set two_tests {
+test x-1 {passes} -body { expr 1 } -result 1
+test x-2 {fails} -body { expr 1 } -result 2
+}
+test unmet-14 {a failing test on the list: listed, and the run passes; not on the list: failed} -body {
+    set r [run_tree [scratch_tree {failing x-2 -file tests/x.test -closes "the fix"} $two_tests]]
+    lappend r {*}[run_tree [scratch_tree "" $two_tests]]
+} -result {0 {{x.test: x-1} pass {x.test: x-2} listed} 1 {{x.test: x-1} pass {x.test: x-2} fail}}
+
+test unmet-15 {a listed test that passes, or that never ran, fails as stale; a skipped test fails; a file that dies fails} -body {
+    set r [lindex [run_tree [scratch_tree {failing x-1 -file tests/x.test -closes "the fix"} {test x-1 {passes} -body { expr 1 } -result 1}]] 0]
+    lappend r [lindex [run_tree [scratch_tree {failing x-9 -file tests/x.test -closes "the fix"} {test x-1 {passes} -body { expr 1 } -result 1}]] 0]
+    lappend r {*}[run_tree [scratch_tree "" {test x-1 {skipped} -constraints nosuchconstraint -body { expr 1 } -result 1}]]
+    lappend r [lindex [run_tree [scratch_tree "" "test x-1 {passes} -body { expr 1 } -result 1\nerror boom"]] 0]
+} -result {1 1 1 {{x.test: x-1} fail} 1}
 
 # The CI wall time (project row ci_time, 60 min on 2 cores), judged by verify/unmet.tcl
 proc ci {list seconds cores} {
@@ -85,7 +241,7 @@ proc ci {list seconds cores} {
     unmet::load $f
     lindex [unmet::ci_time $seconds $cores] 0
 }
-set ci_entry {entry ci_time -cell flow -worst 70 -cond "2 cores" -target ".ci/run" -closes "issue 12"}
+set ci_entry {miss ci_time -cell flow -worst 70 -cond "2 cores" -target ".ci/run" -closes "a faster flow"}
 # listed at 70 min: tolerance 0.1 x max(60, 10) = 6 min, so 4700 s (78.3 min) is worse than listed
 test unmet-ci-1 {ci_time: just past 60 min on 2 cores fails unless listed; just inside passes; listed and met is stale} -body {
     list [ci "" 3601 2] [ci "" 3599 2] [ci $ci_entry 4100 2] [ci $ci_entry 3599 2] [ci $ci_entry 4700 2]
@@ -97,11 +253,22 @@ test unmet-ci-2 {ci_time is judged on 2 cores only: another core count prints an
     list $rc [string match "*not judged here*" $msg]
 } -result {0 1}
 
-test unmet-list-1 {the committed list loads and names rows and cells that exist} -body {
+test unmet-list-1 {the committed list loads, names rows and cells that exist, and holds the statement's five options as unbuilt} -body {
     set bad {}
-    foreach e [unmet::load] {
-        if {[dict get $e cell] ni {adimpa_b adimpa_b@pex flow}} { lappend bad "[dict get $e row]: cell [dict get $e cell]" }
-        if {([dict get $e cell] eq "flow") != ([spec::get [dict get $e row] kind] eq "project")} { lappend bad "[dict get $e row]: cell/kind" }
+    set es [unmet::load]
+    foreach e [unmet::of miss] {
+        if {[dict get $e cell] ni {adimpa_b adimpa_b@pex flow}} { lappend bad "[dict get $e id]: cell [dict get $e cell]" }
+        if {([dict get $e cell] eq "flow") != ([spec::get [dict get $e id] kind] eq "project")} { lappend bad "[dict get $e id]: cell/kind" }
+    }
+    foreach opt {buffer demodulator {XSPICE sequencer} {trim of the 40 uA} SG13G2} {
+        set n 0
+        foreach e [unmet::of unbuilt] { if {[string match -nocase "*$opt*" [dict get $e what]] && [dict get $e cell] ne ""} { incr n } }
+        if {$n != 1} { lappend bad "option '$opt': $n unbuilt entries" }
+    }
+    foreach e [unmet::of unbuilt] {
+        if {[dict get $e cell] ne "" && [llength [glob -nocomplain [file join $::root netlist * [dict get $e cell].spice]]]} {
+            lappend bad "[dict get $e id]: cell [dict get $e cell] exists: is it still unbuilt?"
+        }
     }
     set bad
 } -result {}

@@ -2,8 +2,10 @@
 # set of RESULT values it must take the smallest |Zd| and the lowest Re(Zd) over
 # the 40 settings, naming the setting; a NaN must give nan; the loop current
 # must turn into Zd = -1/I - 102 Ohm with the right sign; a wrong frequency
-# index and a deck/Tcl formula mismatch must stop it. Where ngspice is on the
-# path, the bench's self-test also measures known impedances in its place.
+# index and a deck/Tcl formula mismatch must stop it. The bench's self-test also
+# measures known impedances in its place with ngspice (those tests fail, saying so,
+# where ngspice is not on PATH), and must report a deck and reduction that agree with
+# each other but carry the wrong sign.
 package require tcltest 2.5
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -12,11 +14,15 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 # (the self-test's decks have no kit parts), so a missing one is stood in for
 # while sourcing and removed again, for the test files that follow.
 set zt_pdk_set [expr {![info exists ::env(PDK_ROOT)]}]
-if {$zt_pdk_set} { set ::env(PDK_ROOT) [file join $root build no-pdk] }
+if {$zt_pdk_set} { set ::env(PDK_ROOT) [file join $root build nokit] }
 source [file join $root bench zout.tcl]
 if {$zt_pdk_set} { unset ::env(PDK_ROOT) }
 
-testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
+# The self-test runs ngspice: without it the test fails with this message (a check
+# that cannot run is no pass, and no silent skip either)
+proc zt_need_ngspice {} {
+    if {[auto_execok ngspice] eq ""} { error "ngspice is not on PATH: the zout self-test cannot run (install it; make setup checks the tools)" }
+}
 
 # The loop current ngspice would print for a block impedance Zd = re + j im:
 # I = -1 / (Zd + 102), as {real imag}
@@ -121,8 +127,45 @@ test zout-8 {the deck drives VX with ac 1 and measures with the same formula} -b
         [string match "*ac dec 10 1e3 1e7\n*" $m] [string match "*ac lin 1 1e-3 1e-3\n*" $m]
 } -result {1 1 1 1}
 
-test zout-9 {self-test: known impedances in place of the block are measured as built} -constraints ngspice -body {
-    zout::selftest [dict create -out [file join $root build tcltest-tmp zout]]
+test zout-9 {self-test: known impedances in place of the block are measured as built} -body {
+    zt_need_ngspice
+    zout::selftest [dict create -out [file join [temporaryDirectory] zout]]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] zout]
 } -result {}
+
+# The fault the self-test is there for: the deck and the reduction both take the other
+# sign, Zd = 1/i(vm) - 102 (i.e. -Zd - 204), so they agree with each other and the
+# deck/Tcl cross-check of zout::per_setting passes; only the known impedances show it.
+# Every Z moves by 204 Ohm along the real axis (about 2e-4 of |Z| at each point, past the
+# self-test's 1e-4 tolerance) and the sign of Re
+# flips: the lowest Re of 1 MOhm || 5 pF comes out near -1 MOhm at 1 kHz, that of
+# -1 MOhm || 5 pF near -0.2 kOhm at 10 MHz.
+# Every figure the self-test holds of both impedances must be reported (its own words:
+# "<impedance>: <figure> = <got>, want <want>", or "... at <f> Hz, want ..." for where
+# the lowest Re lies).
+test zout-10 {self-test: a deck and reduction that agree on the wrong sign are reported, naming the impedance and the figure} -setup {
+    rename ::zout::measure ::zout::measure_ok
+    proc ::zout::measure {label curvedir} {
+        set m [zout::measure_ok $label $curvedir]
+        set w [string map {"let z = -1/i(vm)" "let z = 1/i(vm)"} $m]
+        if {$w eq $m} { error "zout-10: zout::measure no longer has 'let z = -1/i(vm)': update the fault this test plants" }
+        return $w
+    }
+    rename ::zout::z ::zout::z_ok
+    proc ::zout::z {ir ii} {
+        lassign [zout::z_ok $ir $ii] re im
+        if {$re eq "nan"} { return {nan nan} }
+        list [expr {-$re - 2 * $zout::rloop}] [expr {-$im}]
+    }
+} -cleanup {
+    rename ::zout::measure {}; rename ::zout::measure_ok ::zout::measure
+    rename ::zout::z {}; rename ::zout::z_ok ::zout::z
+    file delete -force [file join [temporaryDirectory] zout-fault]
+} -body {
+    zt_need_ngspice
+    set fails [zout::selftest [dict create -out [file join [temporaryDirectory] zout-fault]]]
+    lmap f $fails { expr {[regexp {^(\w+: .*?) (=|at) .*, want } $f -> what op] ? "$what $op" : "unparsed: $f"} }
+} -result {{pos: |Z(1e3 Hz)| =} {pos: |Z(1e5 Hz)| =} {pos: |Z(1e6 Hz)| =} {pos: |Z(1e-3 Hz)| =} {pos: lowest Re =} {pos: lowest Re at} {pos: row zout_re =} {neg: |Z(1e3 Hz)| =} {neg: |Z(1e5 Hz)| =} {neg: |Z(1e6 Hz)| =} {neg: |Z(1e-3 Hz)| =} {neg: lowest Re =} {neg: lowest Re at} {neg: row zout_re =}}
 
 cleanupTests

@@ -4,8 +4,10 @@
 # worst run and mean +/- 3 sigma), prints the rivals side by side beside the
 # limit and the statement's figure, writes reports/rivals.md, and exits non-zero
 # unless the chosen rival passes every row or misses it as spec/unmet.tcl lists (the
-# list of figures not yet met, verify/unmet.tcl: listed misses are printed, unlisted
-# misses, stale entries and misses worse than listed fail). A missing bench, missing
+# list of what is not yet met or built, verify/unmet.tcl: listed misses are printed, unlisted
+# misses, stale entries and misses worse than listed fail; an entry that says rows are not
+# measured on a cell checked here fails as stale once they are). Each gated row of the
+# chosen cell is a check in the run's ledger (verify/ledger.tcl: pass, fail or listed). A missing bench, missing
 # value or NaN is a FAIL that names the bench, listed or not. The list is printed at
 # the end of every run.
 # Two scopes: -scope schematic (make check, CI) holds every row measured by the
@@ -22,6 +24,7 @@ source [file join $root spec spec.tcl]
 source [file join $root handover chosen.tcl]
 set unmet_root $root
 source [file join $root verify unmet.tcl]
+source [file join $root verify ledger.tcl]
 
 namespace eval check {
     variable layout_benches {area}   ;# rows measured on the layout (issue: layout of every rival)
@@ -111,6 +114,11 @@ proc check::run {argv} {
     foreach c $cells { set data($c) [check::load [dict get $o -results] $c] }
     unmet::load [dict get $o -unmet]
     set failed_chosen {}; set listed {}; set now [dict create]
+    # rows the list says are not measured on a cell checked here: stale once they are
+    set uverdicts [check::unmeasured $cells [array get data]]
+    dict for {k v} $uverdicts {
+        if {[lindex $v 0] eq "stale"} { lappend failed_chosen "list entry [lindex $k 1] ([lindex $k 2]): [lindex $v 1]" }
+    }
     set hdr [format "%-13s %-9s %-8s" row unit limit]
     foreach c $cells { append hdr [format " %-16s" $c] }
     append hdr "  statement of work"
@@ -140,6 +148,10 @@ proc check::run {argv} {
                 if {$f ne ""} { lappend failed_chosen "$id: $f" }
                 if {[dict exists $s worst]} { dict set now [list $id $c] [dict get $s worst] }
                 if {$v eq "FAIL" && $f eq ""} { lappend listed $id }
+                if {$v ne "REPORT"} {
+                    ledger::record row "$id $c" [expr {$f ne "" ? "fail" : ($v eq "FAIL" ? "listed" : "pass")}] \
+                        [expr {$f ne "" ? $f : "[spec::get $id op] [spec::get $id limit]: worst $w"}]
+                }
             }
             if {$c eq $chosen && $v eq "FAIL" && !$gated} { lappend ungated "$id ($c): $why" }
             if {$v eq "FAIL" && $why ne "" && [string match "bench*" $why]} { lappend notes "$c $id: $why" }
@@ -161,7 +173,7 @@ proc check::run {argv} {
         foreach u $ungated { puts "  FAIL $u" }
     } else { set ungated {} }
     check::write_report [dict get $o -report] [dict get $o -title] $cells $chosen $md $failed_chosen [array get marg] $scope $ungated $listed
-    puts "\n[unmet::block $now]"
+    puts "\n[unmet::block $now $uverdicts]"
     if {[llength $failed_chosen] && ![dict get $o -gate]} {
         set missing [lsearch -all -inline $failed_chosen "*: bench*"]
         puts "\nNOT GATED (-gate 0): the chosen column $chosen fails [llength $failed_chosen] row(s):"
@@ -180,6 +192,20 @@ proc check::run {argv} {
         puts "\nCHECK PASSED ($scope scope): the chosen rival $chosen meets every [expr {$scope eq "layout" ? "" : "transistor-level "}]row of spec/spec.tcl"
     }
     return 0
+}
+
+# The unmeasured entries of the list whose cell is checked here, judged against its
+# results: dict {unmeasured id cell} -> {verdict why}; a stale one is a failed check
+proc check::unmeasured {cells data} {
+    set out [dict create]
+    foreach e [unmet::of unmeasured] {
+        set c [dict get $e cell]
+        if {$c ni $cells} continue
+        set v [unmet::judge_unmeasured $e [dict get $data $c]]
+        dict set out [list unmeasured [dict get $e id] $c] $v
+        ledger::record flow "list entry [dict get $e id] ($c)" [expr {[lindex $v 0] eq "stale" ? "fail" : "listed"}] [lindex $v 1]
+    }
+    return $out
 }
 
 # The chosen cell's verdict on a row held against the list of figures not yet met:
@@ -206,7 +232,10 @@ proc check::write_report {file title cells chosen md failed margins scope ungate
     foreach c $cells { append h " $c |"; append sep "---|" }
     puts $fh $h; puts $fh $sep
     foreach l $md { puts $fh $l }
-    puts $fh "\nChosen rival: **$chosen**. [string map {"\n" " "} $::chosen_reason]"
+    # the reason of handover/chosen.tcl is the decision's; a column chosen for this check
+    # only (another rival, -chosen) gets no reason that is not its own
+    set why [expr {[lindex [split $chosen @] 0] eq $::chosen ? " [string map {"\n" " "} $::chosen_reason]" : " (chosen for this check only: handover/chosen.tcl hands over $::chosen)"}]
+    puts $fh "\nChosen rival: **$chosen**.$why"
     if {[llength $failed]} {
         puts $fh "\nThe chosen rival FAILS:"; foreach f $failed { puts $fh "- $f" }
     } elseif {[llength $listed]} {

@@ -20,20 +20,31 @@ packages can supply, and names whatever is still missing. Everything generated g
 under `build/` (ignored).
 
 `make test` runs its stages one by one (`scripts/stages.sh`), prints each stage's time as
-it ends and a table at the end: kit, params-check, unit, stimuli, layout-check (Magic and
-KLayout DRC, LVS of every cell), query (guard rings and dummies of every rival), sim (every
+it ends and a table at the end: setup, kit, params-check, unit, stimuli, layout-check (Magic
+and KLayout DRC, LVS of every cell), query (guard rings and dummies of every rival), sim (every
 bench on the chosen rival at the short form's conditions -- typical and the conditions the
 full sweep found worst, `spec/spec.tcl` set `short` -- on the other two rivals at typical
 only, and the short Monte Carlo on the chosen rival; `make sim SIM_OTHERS_MODE=short`
-or `make corners` for the rest), area, check (the checker, gated on the chosen rival), pex-test
+or `make corners` for the rest), area, check-layout (the checker, gated on the chosen rival,
+the layout's area row included), pex-test
 (extraction of every rival and bias rival, the operating-point smoke test, the bias bench
 on the extracted bias cells, and the post-layout table of the chosen rival at the conditions
 of set `pex`: schematic beside extracted, gated on every extracted row), handover-check
 (symbol, LEF, Verilog-A model against the extracted layout, datasheet, each with planted
 faults) and faults (planted spec, DRC, LVS and layout-query faults). Last, whether the
-stages passed or not, it prints the list of figures not yet met (below). `.ci/run` then
-holds its own wall time against the project row `ci_time` (60 min on 2 cores; judged only
-when it runs on 2 cores).
+stages passed or not (`make test-summary`), it prints the list of what is not yet met or
+built (below), judged against the run, and ends with the line `N passed, M failed`.
+
+Every check records its verdict as it decides, in the ledger of its stage
+(`build/checks/<stage>.tsv`, `verify/ledger.tcl`): each unit test, each gated row of the
+chosen rival per view (schematic, extracted), each DRC (Magic, KLayout) and LVS per cell,
+each layout query, each extraction and its smoke test, each hand-over check and each planted
+fault (caught: passed). Each stage's own exit status is a check too. A stage that never ran,
+a stage whose checks recorded nothing, a garbled ledger line and a missing verdict each count
+as a failed check. A miss that stands on the list is counted apart as "listed", not as
+failed. `.ci/run` runs the stages, holds its own wall time against the project row `ci_time`
+(60 min on 2 cores; judged only when it runs on 2 cores; a check of its own), then prints
+the list and the count; it exits non-zero if any check failed.
 
 CI on 2 cores: 2487 s (11e234b)
 
@@ -47,49 +58,69 @@ other cores, took 4367 s: ratio 0.58.)
 
 ## Status (read before use)
 
-Not releasable: the list of figures not yet met (`spec/unmet.tcl`) holds rows. `make test`
-and `make check` print it at the end of every run; a miss on it is printed and does not fail
-CI, a miss not on it fails, and so does an entry whose row now passes ("stale") or measures
-worse than listed. The list as it stands (`tclsh verify/unmet.tcl readme`):
+Not releasable: the list of what is not yet met or built (`spec/unmet.tcl`) holds entries
+of four kinds: **miss**, a row measured past its limit; **unmeasured**, rows not measured
+where the specification asks (a view, a condition set, a rival); **unbuilt**, a cell, option
+or planted fault not built yet (the statement's five options for the next release stand
+here); **failing**, a test case that fails (it stays in the suite, and does not fail CI).
+`make test`, `make check` and `.ci/run` print it at the end of every run. A miss on it is
+printed and does not fail; a miss not on it fails, and so does an entry whose row now passes,
+whose rows are now measured, whose cell or fault is now built, or whose test now passes
+("stale"), and a miss that measures worse than listed. The list as it stands (`tclsh
+verify/unmet.tcl readme`):
 
 <!-- unmet: made by 'tclsh verify/unmet.tcl readme' from spec/unmet.tcl; tests/unmet.test holds it current -->
-| row | cell | limit | measured worst (condition) | measured by | closed by |
-|---|---|---|---|---|---|
-| gain_abs | adimpa_b | <= 10.0 % | 21.72 (ll/5.0V/0C) | `make sim` | issue 16: centre the gain (+6.5 % at tt) and add a one-point trim; the ll/hh resistor corners and the body tempco stay untrimmed |
-| amp_abs | adimpa_b | <= 5.0 % | 21.73 (ll/5.0V/0C) | `make sim` | issue 16: the absolute error is the gain's (the relative row amp_err passes): centred gain and trim |
-| zout_100k | adimpa_b | >= 1.0 MOhm | 0.05528 (ll/5.0V/0C) | `make sim` | issue 14: bias lines the output swing cannot move, stiff cascode gates, a common-mode loop |
-| zout_re | adimpa_b | >= 0.0 kOhm | -126400 (hh/3.0V/40C) | `make sim` | issue 14: Re(Zout) < 0 from about 250 Hz to 300 kHz at every setting (the filtered bias lines carry the swing across the bridge) |
-| edge_5u | adimpa_b | <= 50.0 ns | 998.3 (hh/3.0V/40C) | `make sim` | issue 14: the 5 uA turn-on overshoots about 40 % and creeps back over a microsecond while the output common mode drifts; a common-mode loop |
-| edge_100u | adimpa_b | <= 50.0 ns | 76.28 (sf/3.3V/27C) | `make sim` | issue 14: the 100 uA turn-on has a wrong-polarity spike and an overshoot past 110 %; a cascode bias that switching cannot kick |
-| settle_1m_5u | adimpa_b | <= 5.0 % | 9.904 (sf/5.0V/40C) | `make sim` | issue 14: half-period means run high while the output common mode drifts (0.7 V in 6 us); a common-mode loop |
-| settle_1m_100u | adimpa_b | <= 5.0 % | 9.733 (ll/5.0V/40C) | `make sim` | issue 14: as settle_1m_5u |
-| ring_decay | adimpa_b | <= 333 ns | 3887 (ff/5.0V/40C) | `make sim` | issue 14: no ringing (ring_sustained 0), but a common-mode tail of 2-4 us into the cable capacitances (e2, e3) at 100 uA; a common-mode loop |
-| zout_100k | adimpa_b@pex | >= 1.0 MOhm | 0.0613 (ll/5.0V/0C) | `make pex-test` | issue 14: as on the schematic |
-| zout_re | adimpa_b@pex | >= 0.0 kOhm | -436700 (tt/3.3V/27C) | `make pex-test` | issue 14: as on the schematic |
-| edge_5u | adimpa_b@pex | <= 50.0 ns | 999.6 (sf/5.0V/0C) | `make pex-test` | issue 14: as on the schematic |
-| edge_100u | adimpa_b@pex | <= 50.0 ns | 498.1 (hh/3.0V/40C) | `make pex-test` | issue 14: the 1 MHz reversals do not settle within their 500 ns (the level sags period by period, below); the steps deck's turn-ons take 48-57 ns |
-| settle_1m_5u | adimpa_b@pex | <= 5.0 % | 6.907 (sf/5.0V/0C) | `make pex-test` | issue 14: as on the schematic |
-| settle_1m_100u | adimpa_b@pex | <= 5.0 % | 54.95 (sf/5.0V/0C) | `make pex-test` | issue 14: on the layout the 100 uA level sags every 1 MHz period (111 -> 49 uA over 6 us at sf/5.0 V/0 C, 110 -> 72 uA at tt) while the output common mode climbs to 4.9 V: switching charge the bias cannot restore at 1 MHz; a cascode bias that no switching event can kick |
-| ring_decay | adimpa_b@pex | <= 333 ns | 3230 (sf/5.0V/0C) | `make pex-test` | issue 14: as on the schematic |
+| kind | entry | cell, view or file | limit | listed worst (condition) or what | measured by | closed by |
+|---|---|---|---|---|---|---|
+| miss | gain_abs | adimpa_b | <= 5.0 % | 21.72 (ll/5.0V/0C) | `make sim` | a centred full-scale gain (+6.5 % at tt: the hand analysis must predict it and the sizes move) and the trim of the 40 uA weight for the resistor corners (ll/hh +/-15 %) and the supply slope |
+| miss | amp_abs | adimpa_b | <= 5.0 % | 21.73 (ll/5.0V/0C) | `make sim` | as gain_abs: the absolute error is the gain's (the relative row amp_err passes); a centred gain and the trim of the 40 uA weight |
+| miss | zout_100k | adimpa_b | >= 1.0 MOhm | 0.05528 (ll/5.0V/0C) | `make sim` | idle PMOS stacks kept off the output (their channels hang 7 pF on it) and bias lines the output swing cannot move |
+| miss | zout_re | adimpa_b | >= 0.0 kOhm | -126400 (hh/3.0V/40C) | `make sim` | Re(Zout) < 0 from about 250 Hz to 300 kHz at every setting: the RC-filtered mirror lines carry the output swing across the bridge; bias lines the swing cannot move |
+| miss | edge_5u | adimpa_b | <= 50.0 ns | 998.3 (hh/3.0V/40C) | `make sim` | the 5 uA turn-on overshoots about 40 % and creeps back over a microsecond while the output common mode drifts: idle PMOS stacks off the output |
+| miss | edge_100u | adimpa_b | <= 50.0 ns | 76.28 (sf/3.3V/27C) | `make sim` | the 100 uA turn-on has a wrong-polarity spike and an overshoot past 110 %: a cascode bias that switching cannot kick |
+| miss | settle_1m_5u | adimpa_b | <= 5.0 % | 9.904 (sf/5.0V/40C) | `make sim` | half-period means run high while the output common mode drifts (0.7 V in 6 us): idle PMOS stacks off the output |
+| miss | settle_1m_100u | adimpa_b | <= 5.0 % | 9.733 (ll/5.0V/40C) | `make sim` | as settle_1m_5u, and the bias kick of each reversal (VCN, VCP) recovering within the half-period |
+| miss | ring_decay | adimpa_b | <= 333 ns | 3887 (ff/5.0V/40C) | `make sim` | no ringing (ring_sustained 0), but a tail of 2-4 us into the cable capacitances (e2, e3) at 100 uA: bias lines that recover within a level |
+| miss | zout_100k | adimpa_b@pex | >= 1.0 MOhm | 0.0613 (ll/5.0V/0C) | `make pex-test` | as on the schematic, then the layout re-extracted |
+| miss | zout_re | adimpa_b@pex | >= 0.0 kOhm | -436700 (tt/3.3V/27C) | `make pex-test` | as on the schematic, then the layout re-extracted |
+| miss | edge_5u | adimpa_b@pex | <= 50.0 ns | 999.6 (sf/5.0V/0C) | `make pex-test` | as on the schematic, then the layout re-extracted |
+| miss | edge_100u | adimpa_b@pex | <= 50.0 ns | 498.1 (hh/3.0V/40C) | `make pex-test` | the 1 MHz reversals do not settle within their 500 ns (the level sags period by period, below); the steps deck's turn-ons take 48-57 ns: a cascode bias no switching event can kick |
+| miss | settle_1m_5u | adimpa_b@pex | <= 5.0 % | 6.907 (sf/5.0V/0C) | `make pex-test` | as on the schematic, then the layout re-extracted |
+| miss | settle_1m_100u | adimpa_b@pex | <= 5.0 % | 54.95 (sf/5.0V/0C) | `make pex-test` | on the layout the 100 uA level sags every 1 MHz period (111 -> 49 uA over 6 us at sf/5.0 V/0 C, 110 -> 72 uA at tt) while the output common mode climbs to 4.9 V: switching charge the bias cannot restore at 1 MHz; a cascode bias that no switching event can kick |
+| miss | ring_decay | adimpa_b@pex | <= 333 ns | 3230 (sf/5.0V/0C) | `make pex-test` | as on the schematic, then the layout re-extracted |
+| unmeasured | extracted_dc | adimpa_b@pex | set pex | rows range, amp_err, gain_abs, amp_abs, asym, compliance | `make pex-check` | the dc and compliance benches on the extracted netlist in make test's post-layout run, within CI's 60 minutes |
+| unmeasured | rival_a_corners | adimpa_a | set short | rows range, amp_err, gain_abs, amp_abs, asym, rout, zout_100k, zout_re, compliance, edge_5u, edge_100u, settle_1m_5u, settle_1m_100u, ring_decay, ring_sustained, supply_ratio, standby, noise_5u, noise_100u, fft_h3, fft_h5, startup + Monte Carlo | `make sim SIM_OTHERS_MODE=short; make mc-short MC_CELLS=adimpa_a` | rival A's short form at the extreme corners and its short Monte Carlo in make test |
+| unmeasured | rival_c_corners | adimpa_c | set short | rows range, amp_err, gain_abs, amp_abs, asym, rout, zout_100k, zout_re, compliance, edge_5u, edge_100u, settle_1m_5u, settle_1m_100u, ring_decay, ring_sustained, supply_ratio, standby, noise_5u, noise_100u, fft_h3, fft_h5, startup + Monte Carlo | `make sim SIM_OTHERS_MODE=short; make mc-short MC_CELLS=adimpa_c` | rival C's short form at the extreme corners and its short Monte Carlo in make test |
+| unmeasured | rival_a_extracted | adimpa_a@pex | set pex | rows range, amp_err, gain_abs, amp_abs, asym, rout, zout_100k, zout_re, compliance, edge_5u, edge_100u, settle_1m_5u, settle_1m_100u, ring_decay, ring_sustained, supply_ratio, standby, noise_5u, noise_100u, fft_h3, fft_h5, startup | `make pex-check PEX_CELLS=adimpa_a` | rival A's post-layout table (every bench on its extracted netlist) in make test |
+| unmeasured | rival_c_extracted | adimpa_c@pex | set pex | rows range, amp_err, gain_abs, amp_abs, asym, rout, zout_100k, zout_re, compliance, edge_5u, edge_100u, settle_1m_5u, settle_1m_100u, ring_decay, ring_sustained, supply_ratio, standby, noise_5u, noise_100u, fft_h3, fft_h5, startup | `make pex-check PEX_CELLS=adimpa_c` | rival C's post-layout table (every bench on its extracted netlist) in make test |
+| unbuilt | response_buffer | cell adimpa_rbuf | - | the response buffer (option for the next release) | - | a response buffer cell drawn, sized by hand analysis, simulated against rows of its own in spec/spec.tcl and laid out clean in DRC and LVS |
+| unbuilt | sync_demodulator | cell adimpa_demod | - | the synchronous demodulator front end (option for the next release) | - | a synchronous demodulator front-end cell, with rows of its own, simulated and laid out clean |
+| unbuilt | xspice_sequencer | cell adimpa_seq | - | an XSPICE sequencer for the c1..c6 codes (option for the next release) | - | an XSPICE digital model that steps C1..C6/C1I..C6I through the 18/30/42 degree sums, driving the block in the FFT bench in place of the PWL sources, with its codes checked against stimuli/ |
+| unbuilt | trim_40u | cell adimpa_trim | - | a trim of the 40 uA weight (option for the next release) | - | a trim cell for the 40 uA weight (and the full scale through it) whose step and range the hand analysis sets from the resistor corners and the supply slope, measured over corners |
+| unbuilt | sg13g2_port | cell adimpa_top_sg13g2 | - | a port of the block to SG13G2 (option for the next release) | - | the chosen block redrawn on ihp-sg13g2 (the kit on this machine), simulated against the same table and laid out clean in its DRC and LVS |
+| unbuilt | lvs_w_just_past | fault lvs_w_just_past | - | LVS fault: one device's W (or L) just past the LVS setup's 1 % tolerance | - | a damaged copy with one unmerged device 1.1 % wide (and one 0.9 %, which must pass) that LVS alone fails, reading every subcell's property errors |
+| unbuilt | lvs_ports_swapped | fault lvs_ports_swapped | - | LVS fault: two ports swapped in the subcircuit line | - | a damaged copy with two ports of the top cell's .subckt line swapped (OUTP/OUTN, C1/C1I) that LVS alone fails, by comparing the port order of the layout's and the schematic's subcircuit lines |
 <!-- /unmet -->
 
-- The benches measure what the brief means (issue 11): edges against the DC operating
+- The benches measure what the specification means: edges against the DC operating
   points of the two codes, from the settled bridge-off state, with an overshoot past 110 %
   or a wrong-polarity excursion counted as not settled (`bench/edge.tcl`); the 1 MHz square
   wave's half-period charge against the DC level (`settle_1m_*`); the output impedance at
   the 100 kHz excitation and its real part from 1 kHz to 10 MHz (`bench/zout.tcl`, AC,
   Zout = -1/I - 102 Ohm, checked on known impedances by `-selftest 1`); three electrode
-  loads (`bench/electrode.tcl`); the brief's absolute amplitude error (`amp_abs`) beside the
-  relative one, and `gain_abs` at 10 % (2 x the brief's 5 %, was 25 %).
+  loads (`bench/electrode.tcl`); the statement's absolute amplitude error (`amp_abs`) beside
+  the relative one, and `gain_abs` at the statement's 5 % (`tests/spec.test` spec-9 fails
+  if any row is looser than the figure the statement of work gives it).
 - What they show on the chosen rival B: no edge rings on (`ring_sustained` 0 everywhere),
   but nothing holds the bridge's output common mode. After a code step it drifts from the
   bridge-off 2.44 V to about 3.2 V over microseconds (`info_cm_1m_*`), the 5 uA turn-on
   overshoots about 40 % and creeps back, the 1 MHz half-periods run up to 10 % high, and into
   electrodes with cable capacitance a 100 uA edge takes 2-4 us to settle. Re(Zout) is
   negative from about 250 Hz to 300 kHz at every setting (the filtered bias lines carry the
-  output swing across the bridge): |Zout(100 kHz)| is 55-84 kOhm against the brief's 1 MOhm.
-  Issue 14 (a common-mode loop and stiff cascodes) closes these; issue 16 (centred gain and
-  trim) the absolute gain, 6.5 % high at typical and 21.7 % at ll/5.0 V/0 C.
+  output swing across the bridge): |Zout(100 kHz)| is 55-84 kOhm against the specification's
+  1 MOhm. Idle PMOS stacks kept off the output and bias lines the swing cannot move close
+  these; a centred gain and the 40 uA trim the absolute gain, 6.5 % high at typical and
+  21.7 % at ll/5.0 V/0 C.
 - The short form's conditions come from a full sweep of B (`make corners CORNER_CELLS=adimpa_b`,
   `reports/corners.md`): typical, ll/5.0 V/0 C, hh/3.0 V/40 C and sf/5.0 V/0 C for every
   bench, plus per bench the worst condition of a row those do not reach within 1 % of its
@@ -114,20 +145,21 @@ worse than listed. The list as it stands (`tclsh verify/unmet.tcl readme`):
 
 | step | where | what |
 |---|---|---|
-| specification | `spec/spec.tcl` | the one table of limits: every row of the brief, its figure, the milestone-1 limit and, where revised, the reason; the condition sets each bench form runs (`typ`, `short` = CI, `pex`, `full`) |
-| figures not yet met | `spec/unmet.tcl` | the one list of misses (row, cell, measured worst and condition, the make target that measured it, what closes it); the checker prints a listed miss, fails an unlisted one, a stale entry and a miss worse than listed |
+| specification | `spec/spec.tcl` | the one table of limits: every row of the statement of work with its figure and requirement number, the limit (never looser than the statement's figure) and, where a definition was fixed or a row added, the reason; the condition sets each bench form runs (`typ`, `short` = CI, `pex`, `full`); the Monte Carlo run counts |
+| not yet met or built | `spec/unmet.tcl` | the one list of what is not yet met or built, four kinds (miss, unmeasured, unbuilt, failing), each saying in words what closes it; the checker, the unit-test runner and make test's closing print judge it (`verify/unmet.tcl`) |
+| checks run | `verify/ledger.tcl` | the ledger every check writes its verdict to (`build/checks/<stage>.tsv`) and the count `N passed, M failed` that `make test` and `.ci/run` end with |
 | kit numbers | `analysis/kit_measure.tcl` -> `build/kit/kit.tcl` | KP, Vth, lambda, Cox, Pelgrom coefficients, xhigh_po sheet resistance and tempco, MIM C/area, measured by ngspice (`make kit`) |
 | hand analysis | `analysis/hand.tcl`, `analysis/formulas.tcl` | sizes every rival, predicts every row, writes `netlist/schematic/params.spice` (`make params`, `make hand`) |
 | cells (schematic netlists) | `netlist/schematic/<cell>.spice` | `adimpa_a` (simple), `adimpa_b` (cascoded, chosen), `adimpa_c` (steered), `adimpa_top` (= B), `adimpa_logic`, `bias_vi`, `bias_vin`, `bias_beta`; sizes only from `params.spice` |
 | stimuli | `stimuli/*.tcl` -> `tests/cases/` | the 18/30/42 degree waves and their sums as PWL code sources, the ideal spectra |
 | benches | `bench/<bench>.tcl` | dc, rout, zout (output impedance 1 kHz..10 MHz), compliance, supply, noise, edge (edges against the DC levels, the 1 MHz square wave), electrode (three electrode loads), fft, startup, psrr, tissue, mc, area, bias; results in `build/results/<cell>/<bench>.tsv`, the full sweep in `build/corners/results` |
-| checker | `verify/check.tcl`, `verify/unmet.tcl` | holds results against the table and the list of figures not yet met, prints the rivals side by side and the list, writes `reports/rivals.md` |
+| checker | `verify/check.tcl`, `verify/unmet.tcl` | holds results against the table and the list of what is not yet met or built, prints the rivals side by side and the list, writes `reports/rivals.md` |
 | layout | `layout/cells/<cell>.tcl`, `layout/lib/` | Magic Tcl, one cell per file; `make layout drc lvs`, `make signoff` |
 | verification | `verify/` | Magic and KLayout DRC, extraction, netgen LVS, PEX (`verify/pex.mk`: `make pex pex-sim pex-check pex-corners`), layout query, planted faults |
 | hand-over | `handover/<part>/` | symbol (xschem), LEF, Verilog-A model, datasheet and comparison report; `make handover`, `make handover-check` |
 | documents | `docs/`, `reports/` | `docs/datasheet.md` (generated), `docs/adimpa_top.yaml` (CACE), `reports/comparison.md` |
 | reports | `reports/` | `milestone1.md` (hand analysis), `rivals.md` (measured), `biases.md`, `corners.md` (the full sweep's worst condition of every row: where the short form's conditions come from) |
-| tests | `tests/*.test` (`tests/all.tcl`) | tcltest: spec, hand analysis, stimuli, checker (every gated row just inside and just past its limit), the unmet list, the edge, zout and electrode reductions, netlists, thesis data, layout library |
+| tests | `tests/*.test` (`tests/all.tcl`) | tcltest: spec (no limit looser than the statement's figure), hand analysis, stimuli, checker (every gated row just inside and just past its limit), the list and its four kinds, the ledger and its count, the edge, zout and electrode reductions, netlists, thesis data, layout library; a skipped test fails, a failing test on the list is listed |
 
 A cell's files share its name: `netlist/schematic/adimpa_b.spice`, `layout/cells/adimpa_b.tcl`,
 `build/lvs/adimpa_b.*`, `build/results/adimpa_b/*.tsv`.
