@@ -164,7 +164,11 @@ include verify/pex.mk
 
 # planted faults: the checker (spec faults on the schematic), DRC, LVS and the layout
 # query (layout faults on adimpa_b), the small DRC/LVS demo on bias_vi; each must be caught
-faults: build/kit/kit.tcl build/layout/bias_vi.gds build/layout/adimpa_b.gds
+# (three targets, so that make -k, as make test runs each stage, runs all three when one fails)
+.PHONY: faults-spec faults-bias_vi
+faults: FAULTS_JOBS = $(JOBS)
+faults: faults-spec faults-layout faults-bias_vi
+faults-spec: build/kit/kit.tcl
 	@$(TCLSH) verify/spec_faults.tcl -jobs $(JOBS) | grep -v ' done (\|conditions$$\|^  \|summary$$'
-	@$(MAKE) --no-print-directory faults-layout FAULTS_JOBS=$(JOBS)
+faults-bias_vi: build/layout/bias_vi.gds
 	@verify/faults.sh bias_vi

@@ -16,7 +16,9 @@ for t in "$@"; do
     echo "==== stage $t ($n of $#)"
     export CHECKS_FILE="$CHECKS_DIR/$t.tsv"
     rm -f "$CHECKS_FILE"
-    if ! make --no-print-directory "$t"; then
+    # -k: a target that fails does not stop the stage's other targets, so their checks
+    # still run and are counted
+    if ! make -k --no-print-directory "$t"; then
         tclsh verify/ledger.tcl record stage "$t" fail "make $t failed after $(( $(date +%s) - s )) s"
         echo "==== stage $t FAILED after $(( $(date +%s) - s )) s: rerun 'make $t' to see it alone"
         exit 1

@@ -61,21 +61,25 @@ miss ring_decay -cell adimpa_b@pex -worst 3230 -cond sf/5.0V/0C -target "make pe
 unmeasured extracted_dc -rows {range amp_err gain_abs amp_abs asym compliance} -cell adimpa_b@pex -conds pex \
     -target "make pex-check" \
     -closes "the dc and compliance benches on the extracted netlist in make test's post-layout run, within CI's 60 minutes"
+# every row a transistor-level bench measures (the layout's area row is measured on every rival)
+set bench_rows {range amp_err gain_abs amp_abs asym rout zout_100k zout_re compliance edge_5u edge_100u
+    settle_1m_5u settle_1m_100u ring_decay ring_sustained supply_ratio standby noise_5u noise_100u
+    fft_h3 fft_h5 startup}
 # "the checker prints each measured figure ... for all three rivals"; CI holds "typical and at
 # least two extreme corners, plus a short fixed-seed Monte Carlo": make test runs rivals A
 # and C at typical only (SIM_OTHERS_MODE=typ) and the Monte Carlo on the chosen rival only
-unmeasured rival_a_corners -rows {range amp_err gain_abs amp_abs asym rout zout_100k zout_re compliance edge_5u edge_100u settle_1m_5u settle_1m_100u ring_decay ring_sustained supply_ratio standby noise_5u noise_100u fft_h3 fft_h5 startup} \
+unmeasured rival_a_corners -rows $bench_rows \
     -cell adimpa_a -conds short -mc 1 -target "make sim SIM_OTHERS_MODE=short; make mc-short MC_CELLS=adimpa_a" \
     -closes "rival A's short form at the extreme corners and its short Monte Carlo in make test"
-unmeasured rival_c_corners -rows {range amp_err gain_abs amp_abs asym rout zout_100k zout_re compliance edge_5u edge_100u settle_1m_5u settle_1m_100u ring_decay ring_sustained supply_ratio standby noise_5u noise_100u fft_h3 fft_h5 startup} \
+unmeasured rival_c_corners -rows $bench_rows \
     -cell adimpa_c -conds short -mc 1 -target "make sim SIM_OTHERS_MODE=short; make mc-short MC_CELLS=adimpa_c" \
     -closes "rival C's short form at the extreme corners and its short Monte Carlo in make test"
 # "each layout ... meets its figures after parasitic extraction": rivals A and C get the
 # operating-point smoke test after extraction (verify/pex_op.sh), no table
-unmeasured rival_a_extracted -rows {range amp_err gain_abs amp_abs asym rout zout_100k zout_re compliance edge_5u edge_100u settle_1m_5u settle_1m_100u ring_decay ring_sustained supply_ratio standby noise_5u noise_100u fft_h3 fft_h5 startup} \
+unmeasured rival_a_extracted -rows $bench_rows \
     -cell adimpa_a@pex -conds pex -target "make pex-check PEX_CELLS=adimpa_a" \
     -closes "rival A's post-layout table (every bench on its extracted netlist) in make test"
-unmeasured rival_c_extracted -rows {range amp_err gain_abs amp_abs asym rout zout_100k zout_re compliance edge_5u edge_100u settle_1m_5u settle_1m_100u ring_decay ring_sustained supply_ratio standby noise_5u noise_100u fft_h3 fft_h5 startup} \
+unmeasured rival_c_extracted -rows $bench_rows \
     -cell adimpa_c@pex -conds pex -target "make pex-check PEX_CELLS=adimpa_c" \
     -closes "rival C's post-layout table (every bench on its extracted netlist) in make test"
 

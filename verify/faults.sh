@@ -8,6 +8,10 @@
 #    NMOS is 20 % larger must fail LVS on a property error, with the real schematic.
 # Everything goes to build/fault/CELL/. Prints one FAULT line per check; exit 0 only if
 # every planted fault was detected.
+# Ledger (verify/ledger.tcl, kind fault), one record per FAULT line: "layout fault CELL
+# met1_moved: magic drc + klayout drc" (pass: both found errors) and "layout fault CELL
+# w_plus_20pct: lvs property" (pass: LVS failed with a property error); a fault the script
+# could not plant or check records fail.
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"
@@ -16,11 +20,27 @@ cell=${1:-bias_vi}
 rc=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 fd=$root/build/fault/$cell
 rm -rf "$fd"; mkdir -p "$fd/drc" "$fd/lvs"
-[ -f build/layout/$cell.mag ] || { echo "faults: build/layout/$cell.mag missing (make layout)"; exit 1; }
+rec_drc="layout fault $cell met1_moved: magic drc + klayout drc"
+rec_lvs="layout fault $cell w_plus_20pct: lvs property"
+recorded=
+# record NAME VERDICT DETAIL (a ledger that cannot be written fails the script)
+record() {
+    tclsh "$root/verify/ledger.tcl" record fault "$1" "$2" "$3" || ok=1
+    recorded="$recorded|$1|"
+}
+# stop: every fault not judged yet is a fail
+die() {
+    echo "$1"
+    for n in "$rec_drc" "$rec_lvs"; do
+        case $recorded in *"|$n|"*) ;; *) record "$n" fail "not judged: $1";; esac
+    done
+    exit 1
+}
 ok=0
+[ -f build/layout/$cell.mag ] || die "faults: build/layout/$cell.mag missing (make layout)"
 # ---- 1. DRC fault
 f=${cell}_fault_drc
-tclsh verify/fault_move.tcl build/layout/$cell.mag "$fd/$f.mag" || exit 1
+tclsh verify/fault_move.tcl build/layout/$cell.mag "$fd/$f.mag" || die "faults: verify/fault_move.tcl could not plant the DRC fault"
 CELL=$f LAYDIR=$fd LAYPATH=$root/build/layout magic -dnull -noconsole -rcfile "$rc" verify/mag2gds.tcl </dev/null >"$fd/$f.gds.log" 2>&1
 CELL=$f LAYDIR=$fd LAYPATH=$root/build/layout OUTDIR=$fd/drc magic -dnull -noconsole -rcfile "$rc" \
     verify/drc_magic.tcl </dev/null >"$fd/drc/$f.magic.log" 2>&1
@@ -31,8 +51,10 @@ cat "$fd/drc/$f.klayout.txt" | grep -v '^DRC' | head -3
 mv -f build/drc/$f.klayout.* "$fd/drc/" 2>/dev/null
 if [ "${m:-0}" -gt 0 ] && [ "${k:-0}" -gt 0 ]; then
     echo "FAULT-DRC $cell detected: Magic $m errors, KLayout $k errors"
+    record "$rec_drc" pass "detected: Magic $m errors, KLayout $k errors"
 else
     echo "FAULT-DRC $cell MISSED: Magic ${m:-?} errors, KLayout ${k:-?} errors"; ok=1
+    record "$rec_drc" fail "MISSED: Magic ${m:-?} errors, KLayout ${k:-?} errors"
 fi
 # ---- 2. LVS fault: a W parameter of the cell's first NMOS, +20 %
 par=$(tclsh <<TCL
@@ -47,7 +69,7 @@ TCL
 )
 set -- $par
 pname=${1:-}; pdev=${2:-}
-[ -n "$pname" ] || { echo "faults: no NMOS with a plain W={param} in $cell"; exit 1; }
+[ -n "$pname" ] || die "faults: no NMOS with a plain W={param} in $cell"
 tclsh <<TCL
 set f [open netlist/schematic/params.spice r]; set t [read \$f]; close \$f
 if {![regexp -line {(^\.param.*\m$pname=)([0-9.eE+-]+)} \$t -> pre v]} { puts stderr "no $pname"; exit 1 }
@@ -57,14 +79,18 @@ puts "faults: $pname \$v -> [expr {\$v * 1.2}] (W of $pdev) in build/fault/$cell
 TCL
 mkdir -p "$fd/layout"
 LAYOUT_PARAMS=$fd/params_fault.spice LAYOUT_OUTDIR=$fd/layout magic -dnull -noconsole -rcfile "$rc" \
-    layout/cells/$cell.tcl </dev/null >"$fd/layout/$cell.log" 2>&1 || { echo "faults: layout failed"; exit 1; }
+    layout/cells/$cell.tcl </dev/null >"$fd/layout/$cell.log" 2>&1 || die "faults: layout failed"
 CELL=$cell LAYDIR=$fd/layout OUTDIR=$fd/lvs magic -dnull -noconsole -rcfile "$rc" verify/extract.tcl \
     </dev/null >"$fd/lvs/$cell.extract.log" 2>&1
 if verify/lvs.sh "$cell" "$fd/lvs" >"$fd/lvs/$cell.lvs.out"; then
     echo "FAULT-LVS $cell MISSED: $(grep '^LVS' "$fd/lvs/$cell.lvs.out")"; ok=1
+    record "$rec_lvs" fail "MISSED ($pname +20 %): $(grep '^LVS' "$fd/lvs/$cell.lvs.out")"
 elif grep -q 'Property errors were found' "$fd/lvs/$cell.lvs.txt"; then
-    echo "FAULT-LVS $cell detected: property error: $(grep -A2 'with property errors' "$fd/lvs/$cell.lvs.txt" | grep 'circuit1' | head -1 | tr -s ' ')"
+    why=$(grep -A2 'with property errors' "$fd/lvs/$cell.lvs.txt" | grep 'circuit1' | head -1 | tr -s ' ')
+    echo "FAULT-LVS $cell detected: property error: $why"
+    record "$rec_lvs" pass "detected ($pname +20 %, W of $pdev): property error: $why"
 else
     echo "FAULT-LVS $cell detected, but not as a property error: $(grep '^LVS' "$fd/lvs/$cell.lvs.out")"; ok=1
+    record "$rec_lvs" fail "detected, but not as a property error ($pname +20 %): $(grep '^LVS' "$fd/lvs/$cell.lvs.out")"
 fi
 exit $ok

@@ -25,6 +25,12 @@
 # when all its expected checks failed (mis_size: LVS with a property error).
 # Prints the table and the stage times; exit 0 only if every fault was caught, the clean
 # layout passed every check and build/layout is unchanged.
+# Ledger (verify/ledger.tcl, kind fault), as the table decides: "layout clean adimpa_b:
+# <check>" per check of the clean layout (magic drc, klayout drc, extraction, lvs, query;
+# pass when it passed), "layout fault <fault>: <check>" per fault and expected catcher
+# (pass when that checker failed the faulty copy, after an edit that was done; lvs
+# property: LVS failed with a property error), and "layout faults adimpa_b: build/layout
+# unchanged". A run that stops before judging records every check it would have made as fail.
 set script [file normalize [info script]]
 set root [file dirname [file dirname $script]]
 if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
@@ -48,6 +54,25 @@ set FAULTS {
     no_dummy   8 {query lvs}       "lower-array end dummy XDUML* deleted"
 }
 set STAGES {edit gds drc-m drc-k extract lvs query}
+source [file join $root verify ledger.tcl]
+# ledger names of the checks (the clean layout's stages, a fault's expected catchers)
+set LNAME {drc-m "magic drc" drc-k "klayout drc" extract "extraction" lvs "lvs" lvs-prop "lvs property" query "query"}
+set RECORDED {}
+proc lrecord {name verdict detail} {
+    lappend ::RECORDED $name
+    ledger::record fault $name $verdict $detail
+}
+# every check of the run not recorded yet, as a fail (the run stopped before judging it)
+proc lrecord_rest {faults why} {
+    global CELL LNAME FAULTS
+    set names [lmap s {drc-m drc-k extract lvs query} { string cat "layout clean $CELL: " [dict get $LNAME $s] }]
+    foreach {n k exp what} $FAULTS {
+        if {$n ni $faults} continue
+        foreach e $exp { lappend names "layout fault $n: [dict get $LNAME $e]" }
+    }
+    lappend names "layout faults $CELL: build/layout unchanged"
+    foreach n $names { if {$n ni $::RECORDED} { lrecord $n fail "not judged: $why" } }
+}
 
 proc now {} { ::tcl::clock::milliseconds }
 proc readf {f} { set h [open $f r]; set t [read $h]; close $h; return $t }
@@ -225,9 +250,17 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
 set names {}
 foreach {n k e w} $FAULTS { lappend names $n }
 if {![llength $want]} { set want $names }
-foreach w $want { if {$w ni $names} { puts stderr "unknown fault $w (known: $names)"; exit 2 } }
+foreach w $want { if {$w ni $names} {
+    puts stderr "unknown fault $w (known: $names)"
+    lrecord "layout fault $w" fail "unknown fault (known: $names)"
+    lrecord_rest [lmap x $want { if {$x ni $names} continue; set x }] "the run stopped: unknown fault $w"
+    exit 2 } }
 foreach f [list $CELL.mag $CELL.gds] {
-    if {![file exists [file join $LAY $f]]} { puts stderr "no build/layout/$f (make layout-$CELL)"; exit 2 }
+    if {![file exists [file join $LAY $f]]} {
+        puts stderr "no build/layout/$f (make layout-$CELL)"
+        lrecord_rest $want "no build/layout/$f (make layout-$CELL)"
+        exit 2
+    }
 }
 proc md5s {} {
     global LAY
@@ -289,6 +322,7 @@ foreach s {drc-m drc-k extract lvs query} {
     set stt [stage $cr $s status]
     puts [format "  %-8s %-5s %s" $s $stt [stage $cr $s evidence]]
     if {$stt ni {PASS done}} { lappend fails "clean $s $stt" }
+    lrecord "layout clean $CELL: [dict get $LNAME $s]" [expr {$stt in {PASS done} ? "pass" : "fail"}] "$stt: [stage $cr $s evidence]"
 }
 set checks {drc-m drc-k lvs query}
 set cname {drc-m "DRC-Magic" drc-k "DRC-KLayout" lvs "LVS" lvs-prop "LVS(property)" query "query"}
@@ -301,14 +335,19 @@ foreach {n k exp what} $FAULTS {
     foreach c $checks { if {[stage $r $c status] eq "FAIL"} { lappend caught $c } }
     set ok [expr {[stage $r edit status] eq "done"}]
     set ev {}
+    set edited [expr {[stage $r edit status] eq "done"}]
     foreach e $exp {
         if {$e eq "lvs-prop"} {
-            if {!("lvs" in $caught && [stage $r lvs prop])} { set ok 0 }
-            lappend ev "LVS: [stage $r lvs evidence]"
+            set hit [expr {"lvs" in $caught && [stage $r lvs prop]}]
+            set evl "LVS: [stage $r lvs evidence]"
         } else {
-            if {$e ni $caught} { set ok 0 }
-            lappend ev "[dict get $cname $e]: [stage $r $e evidence]"
+            set hit [expr {$e in $caught}]
+            set evl "[dict get $cname $e]: [stage $r $e evidence]"
         }
+        if {!$hit} { set ok 0 }
+        lappend ev $evl
+        lrecord "layout fault $n: [dict get $LNAME $e]" [expr {$edited && $hit ? "pass" : "fail"}] \
+            "[expr {!$edited ? "EDIT FAILED: [stage $r edit evidence]" : ($hit ? "caught" : "MISSED")}] ($what): $evl"
     }
     set expn [join [lmap e $exp {dict get $cname $e}] " + "]
     set cb [join [lmap c $caught {dict get $cname $c}] ", "]
@@ -329,6 +368,8 @@ foreach j [concat clean $want] {
     puts [format "  %-15s %6s %6s %6s %6s %7s %6s %6s %7.1f" $j {*}$row $::wall($j)]
 }
 if {$sum0 ne $sum1} { lappend fails "build/layout changed during the run" } else { puts "\nbuild/layout unchanged (md5sum of every file before = after)" }
+lrecord "layout faults $CELL: build/layout unchanged" [expr {$sum0 eq $sum1 ? "pass" : "fail"}] \
+    [expr {$sum0 eq $sum1 ? "md5sum of every file before = after" : "build/layout changed during the run"}]
 puts [format "total %.1f s wall (%d jobs in parallel)" $total $jobs]
 if {[llength $fails]} {
     puts "LAYOUT-FAULTS $CELL FAIL: [join $fails {; }]"

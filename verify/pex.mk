@@ -26,8 +26,16 @@ PEX_DIR := build/pex
 BIAS_CELLS := bias_vi bias_vin bias_beta
 
 .PHONY: pex pex-op pex-sim pex-check pex-corners pex-test
+# each extraction records "<cell> pex extraction" (layout/Makefile.inc, pex-%); each rival's
+# smoke test records "<cell> pex op" (verify/ledger.tcl, kind pex: pex_op.sh's exit code, its
+# PEX-OP lines as the detail); every rival is tested, the target fails after if one failed
 pex: build/kit/kit.tcl $(RIVALS:%=pex-%) $(BIAS_CELLS:%=pex-%)
-	@for c in $(RIVALS); do verify/pex_op.sh $$c || exit 1; done
+	@rc=0; for c in $(RIVALS); do \
+	    verify/pex_op.sh $$c | tee $(PEX_DIR)/$$c.op.out; r=$${PIPESTATUS[0]}; \
+	    d=$$(sed -n 's/^PEX-OP [^ ]* //p' $(PEX_DIR)/$$c.op.out | paste -sd ';' - | sed 's/;/; /g'); \
+	    $(TCLSH) verify/ledger.tcl record pex "$$c pex op" $$([ $$r -eq 0 ] && echo pass || echo fail) \
+	        "$$([ $$r -eq 0 ] || echo "pex_op.sh exit $$r: ")$${d:-no PEX-OP line}" || r=1; \
+	    [ $$r -eq 0 ] || rc=1; done; exit $$rc
 	@mkdir -p $(PEX_DIR)/net
 	@for c in $(BIAS_CELLS); do printf '* extracted %s (C): make pex\n.include "%s"\n' $$c \
 	    "$(abspath $(PEX_DIR))/$$c.spice" > $(PEX_DIR)/net/$$c.spice; done

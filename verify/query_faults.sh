@@ -7,6 +7,8 @@
 #   gap/     guard_adimpa_b__bias.mag with a 2 um cut across its left side (all layers)
 # and runs verify/layout_query.tcl on each (LAYDIR = the copy, LAYPATH = build/layout).
 # Prints one FAULT-QUERY line per fault; exit 0 only if the query FAILed on both.
+# Ledger (verify/ledger.tcl, kind fault): "query fault CELL noring: query" and "query fault
+# CELL gap: query", pass when detected as above; a fault not planted or not run: fail.
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"
@@ -17,9 +19,11 @@ lay=$root/build/layout
 fd=$root/build/fault/$cell-query
 rm -rf "$fd"; mkdir -p "$fd/noring" "$fd/gap"
 ok=0
+record() { tclsh "$root/verify/ledger.tcl" record fault "query fault $cell $1: query" "$2" "$3" || ok=1; }
 # 1. ring instance deleted: drop the 'use guard_...' block (use, timestamp, transform, box)
 bridge=$(ls "$lay" | sed -n "s/^\(${cell}__bridge\)\.mag$/\1/p" | head -1)
-[ -n "$bridge" ] || { echo "query_faults: no ${cell}__bridge.mag in $lay"; exit 1; }
+[ -n "$bridge" ] || { echo "query_faults: no ${cell}__bridge.mag in $lay"
+    for f in noring gap; do record $f fail "not planted: no ${cell}__bridge.mag in $lay"; done; exit 1; }
 awk -v g="guard_$bridge" '$1 == "use" && $2 == g { skip = 4 } skip > 0 { skip--; next } { print }' \
     "$lay/$bridge.mag" > "$fd/noring/$bridge.mag"
 # 2. a gap cut across the bias ring's left side
@@ -46,8 +50,10 @@ for f in noring gap; do
     why=$(grep '^  FAIL' "$fd/$f/query.log" | head -2 | sed 's/^  FAIL *//' | tr '\n' ';')
     if [ $r -ne 0 ] && echo "$res" | grep -q FAIL; then
         echo "FAULT-QUERY $cell $f detected: $res: $why"
+        record $f pass "detected: $(echo "$res" | sed 's/ time .*//'): $why"
     else
         echo "FAULT-QUERY $cell $f MISSED: $res (exit $r)"; ok=1
+        record $f fail "MISSED: ${res:-no LAYOUT-QUERY line} (exit $r)"
     fi
 done
 exit $ok

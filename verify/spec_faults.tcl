@@ -1,11 +1,19 @@
 # Planted faults against the specification checker: each fault is a copy of the
 # schematic netlists under build/faults/spec/<fault>/ with one edit; the DC
 # bench runs on the copy and the checker (verify/check.tcl) must FAIL the named
-# row. The clean netlists must pass the same rows. Prints a table and exits 1
+# row. The clean netlists must pass the same rows, or miss them as the list of what is
+# not yet met or built lists (spec/unmet.tcl): a fault on a listed row is caught when the
+# checker fails it, i.e. it measures worse than listed. Prints a table and exits 1
 # unless every fault is caught and the clean design passes.
 #   tclsh verify/spec_faults.tcl ?-cell adimpa_b? ?-jobs N?
+# Ledger (verify/ledger.tcl, kind fault): "spec clean" (the clean netlists pass every row, or
+# miss it as listed)
+# and "spec fault <fault>: <row>" per fault (pass: the row it must fail failed); a fault
+# or the clean run that could not be judged (an error) records fail. The bench and the
+# checker run on the copies with CHECKS_FILE emptied: their rows are not this run's checks.
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root spec spec.tcl]
+source [file join $root verify ledger.tcl]
 
 namespace eval sf {
     variable root $::root
@@ -65,30 +73,62 @@ proc sf::make_copy {fault cell} {
     return $dir
 }
 
-# Run the DC bench (typical condition) on the copy and the checker on its results; return row -> {value verdict}
+# Run the DC bench (typical condition) on the copy and the checker on its results; return
+# row -> {value verdict}. The verdict is the checker's own, as it records it in a ledger of
+# this run (verify/ledger.tcl): ok (passes, or misses as the list of what is not yet met
+# lists it) or FAIL (misses and is not listed, or misses worse than listed)
 proc sf::measure {fault cell jobs} {
     variable root; variable rows
     set dir [sf::make_copy $fault $cell]
     set out [file join $root build faults spec $fault]
-    exec tclsh [file join $root bench dc.tcl] -cells $cell -mode typ -jobs $jobs -netlists $dir -out $out >@ stdout
-    catch {exec tclsh [file join $root verify check.tcl] -results [file join $out results] -cells $cell -chosen $cell \
+    exec env CHECKS_FILE= tclsh [file join $root bench dc.tcl] -cells $cell -mode typ -jobs $jobs -netlists $dir -out $out >@ stdout
+    set led [file join $out check.tsv]
+    file delete $led
+    catch {exec env CHECKS_FILE=$led tclsh [file join $root verify check.tcl] -results [file join $out results] -cells $cell -chosen $cell \
                -report [file join $out check.md] -title "fault $fault"} text
+    set verdict [dict create]
+    if {[file exists $led]} {
+        foreach rec [ledger::load_file $led] {
+            lassign $rec kind name v
+            if {$kind eq "row" && [lindex $name 1] eq $cell} { dict set verdict [lindex $name 0] $v }
+        }
+    }
     set r [dict create]
-    # the checker's table only: it ends at the first empty line (the list of figures not
-    # yet met follows, whose lines also start with a row name)
+    # the value from the checker's table: it ends at the first empty line (the list of what
+    # is not yet met or built follows)
     foreach line [split $text \n] {
         if {[string trim $line] eq "" && [dict size $r]} break
         set id [lindex $line 0]
         # row unit op limit value verdict ...
-        if {$id in $rows && [llength $line] >= 6} {
-            dict set r $id [list [lindex $line 4] [expr {[lindex $line 5] eq "FAIL" ? "FAIL" : "ok"}]]
-        }
+        if {$id in $rows && [llength $line] >= 6} { dict set r $id [list [lindex $line 4] FAIL] }
+    }
+    foreach id $rows {
+        if {![dict exists $r $id] || ![dict exists $verdict $id]} { dict set r $id [list "no number" FAIL]; continue }
+        dict set r $id [list [lindex [dict get $r $id] 0] [expr {[dict get $verdict $id] in {pass listed} ? "ok" : "FAIL"}]]
     }
     return $r
 }
 
+# The ledger's records of this run: each check once; sf::unrecorded fails the rest
+proc sf::record {name verdict detail} {
+    variable recorded
+    lappend recorded $name
+    ledger::record fault $name $verdict $detail
+}
+proc sf::names {} {
+    variable faults
+    set n [list "spec clean"]
+    foreach {fault spec} $faults { lappend n "spec fault $fault: [lindex $spec 1]" }
+    return $n
+}
+proc sf::unrecorded {why} {
+    variable recorded
+    foreach n [sf::names] { if {$n ni $recorded} { sf::record $n fail "not judged: $why" } }
+}
+
 proc sf::main {argv} {
     variable faults; variable rows
+    variable recorded {}
     set o [dict create -cell adimpa_b -jobs [expr {[info exists ::env(JOBS)] ? $::env(JOBS) : 2}]]
     foreach {k v} $argv { dict set o $k $v }
     set cell [dict get $o -cell]
@@ -96,17 +136,23 @@ proc sf::main {argv} {
     set t0 [clock seconds]
     set clean [sf::measure clean $cell [dict get $o -jobs]]
     set table [list [format "%-15s %-62s %-9s %-10s %s" fault edit expected "caught by" evidence]]
+    set cbad {}
     foreach id $rows {
-        if {[lindex [dict get $clean $id] 1] ne "ok"} { incr bad; lappend table "CLEAN DESIGN FAILS $id: [dict get $clean $id]" }
+        if {[lindex [dict get $clean $id] 1] ne "ok"} { incr bad; lappend cbad $id; lappend table "CLEAN DESIGN FAILS $id: [dict get $clean $id]" }
     }
-    lappend table [format "%-15s %-62s %-9s %-10s %s" clean "none" "-" "-" "[join [lmap id $rows {string cat $id = [lindex [dict get $clean $id] 0]}] {, }] (all pass)"]
+    set cvals [join [lmap id $rows {string cat $id = [lindex [dict get $clean $id] 0]}] {, }]
+    sf::record "spec clean" [expr {[llength $cbad] ? "fail" : "pass"}] \
+        "$cell clean netlists: $cvals[expr {[llength $cbad] ? "; failing: [join $cbad {, }]" : " (all pass or listed)"}]"
+    lappend table [format "%-15s %-62s %-9s %-10s %s" clean "none" "-" "-" "$cvals ([expr {[llength $cbad] ? "failing: [join $cbad {, }]" : "all pass or listed"}])"]
     foreach {fault spec} $faults {
         lassign $spec what row
         set r [sf::measure $fault $cell [dict get $o -jobs]]
         set caught [lmap id $rows { expr {[lindex [dict get $r $id] 1] eq "FAIL" ? $id : [continue]} }]
         if {$row ni $caught} { incr bad }
-        lappend table [format "%-15s %-62s %-9s %-10s %s" $fault $what $row [expr {$row in $caught ? "checker" : "MISSED"}] \
-            "$row = [lindex [dict get $r $row] 0] [spec::get $row unit] (limit [spec::get $row op] [spec::get $row limit]); also failing: [join [lsearch -all -inline -not -exact $caught $row] {, }]"]
+        set ev "$row = [lindex [dict get $r $row] 0] [spec::get $row unit] (limit [spec::get $row op] [spec::get $row limit]); also failing: [join [lsearch -all -inline -not -exact $caught $row] {, }]"
+        sf::record "spec fault $fault: $row" [expr {$row in $caught ? "pass" : "fail"}] \
+            "[expr {$row in $caught ? "caught by the checker" : "MISSED"}] ($what): $ev"
+        lappend table [format "%-15s %-62s %-9s %-10s %s" $fault $what $row [expr {$row in $caught ? "checker" : "MISSED"}] $ev]
     }
     puts "\nSpecification faults on $cell (verify/spec_faults.tcl), [expr {[clock seconds] - $t0}] s"
     puts [join $table \n]
@@ -116,6 +162,11 @@ proc sf::main {argv} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {sf::main $argv} rc]} { puts stderr "verify/spec_faults.tcl: $rc"; exit 2 }
+    if {[catch {sf::main $argv} rc]} {
+        puts stderr "verify/spec_faults.tcl: $rc"
+        if {![info exists sf::recorded]} { set sf::recorded {} }
+        sf::unrecorded "verify/spec_faults.tcl stopped: [lindex [split $rc \n] 0]"
+        exit 2
+    }
     exit $rc
 }

@@ -8,8 +8,11 @@
 #    every table row names its command, and every image file exists and is under 100 KB.
 #   tclsh handover/datasheet/check_datasheet.tcl ?-md FILE? ?-yaml FILE? ?-spice FILE?
 # Exit 0 and "DATASHEET-CHECK ok" when all hold; else exit 1 naming each fault.
+# Ledger (verify/ledger.tcl, kind handover): one record "datasheet check <cell>", that
+# verdict (an error that stops the check: fail).
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root spec spec.tcl]
+source [file join $root verify ledger.tcl]
 
 namespace eval dscheck { variable faults {} }
 proc dscheck::fault {msg} { variable faults; lappend faults $msg }
@@ -111,13 +114,21 @@ proc dscheck::main {argv} {
     variable faults
     if {[llength $faults]} {
         foreach f $faults { puts "DATASHEET-CHECK FAIL $f" }
+        ledger::record handover "datasheet check [dict get $o -cell]" fail "[llength $faults] faults, first: [lindex $faults 0]"
         return 1
     }
     puts "DATASHEET-CHECK ok: [llength [spec::ids]] spec rows and [llength $ports] pins in [file tail [dict get $o -md]] and [file tail [dict get $o -yaml]], every figure with its command"
+    ledger::record handover "datasheet check [dict get $o -cell]" pass \
+        "[llength [spec::ids]] spec rows and [llength $ports] pins in [dict get $o -md] and [dict get $o -yaml], every figure with its command"
     return 0
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {dscheck::main $argv} rc]} { puts stderr "handover/datasheet/check_datasheet.tcl: $rc"; exit 2 }
+    if {[catch {dscheck::main $argv} rc]} {
+        puts stderr "handover/datasheet/check_datasheet.tcl: $rc"
+        set c adimpa_top; set i [lsearch -exact $argv -cell]; if {$i >= 0} { set c [lindex $argv $i+1] }
+        ledger::record handover "datasheet check $c" fail "the check stopped: [lindex [split $rc \n] 0]"
+        exit 2
+    }
     exit $rc
 }

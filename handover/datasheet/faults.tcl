@@ -2,9 +2,26 @@
 # CACE YAML under build/datasheet/faults/, each with one fault, must each make
 # check_datasheet.tcl fail with the fault named; the unchanged copies must pass.
 #   tclsh handover/datasheet/faults.tcl ?-md FILE? ?-yaml FILE?
+# Ledger (verify/ledger.tcl, kind fault): "datasheet fault clean copies" (the unchanged
+# copies pass) and "datasheet fault <fault>" per planted fault, pass when caught with the
+# fault named (not planted, or not judged because the copies fail or the script stopped:
+# fail). check_datasheet.tcl runs on the copies with CHECKS_FILE emptied.
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here .. ..]]
 source [file join $root spec spec.tcl]
+source [file join $root verify ledger.tcl]
+set recorded {}
+proc frecord {name verdict detail} {
+    lappend ::recorded $name
+    ledger::record fault "datasheet fault $name" $verdict $detail
+}
+# every check of the run not recorded yet, as a fail
+proc frecord_rest {why} {
+    global faults
+    foreach name [concat {{clean copies}} [lmap {n w c e} $faults { set n }]] {
+        if {$name ni $::recorded} { frecord $name fail "not judged: $why" }
+    }
+}
 
 proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 proc spit {f t} { set fh [open $f w]; puts -nonewline $fh $t; close $fh }
@@ -31,17 +48,21 @@ proc main {argv} {
     set md0 [slurp [dict get $o -md]]; set y0 [slurp [dict get $o -yaml]]
     # the figures are found beside the datasheet: check copies where the real ones are
     set bad 0
-    set check [list tclsh [file join $here check_datasheet.tcl]]
+    set check [list env CHECKS_FILE= tclsh [file join $here check_datasheet.tcl]]
     # the clean copies pass
     spit [file join $dir clean.md] $md0; spit [file join $dir clean.yaml] $y0
     foreach f [glob -nocomplain -directory [file dirname [dict get $o -md]] *.png] { file copy -force $f $dir }
     if {[catch {exec {*}$check -md [file join $dir clean.md] -yaml [file join $dir clean.yaml]} out]} {
-        puts "FAULTS: the unchanged copies already fail:\n$out"; return 1
+        puts "FAULTS: the unchanged copies already fail:\n$out"
+        frecord "clean copies" fail "the unchanged copies fail: [lindex [split [string trim $out] \n] 0]"
+        frecord_rest "the unchanged copies already fail"
+        return 1
     }
+    frecord "clean copies" pass "the unchanged copies of [dict get $o -md] and [dict get $o -yaml] pass"
     foreach {name which change expect} $faults {
         set text [expr {$which eq "md" ? $md0 : $y0}]
         set n [eval $change]
-        if {$n == 0} { puts "FAULT $name: NOT PLANTED (the pattern found nothing to change)"; incr bad; continue }
+        if {$n == 0} { puts "FAULT $name: NOT PLANTED (the pattern found nothing to change)"; frecord $name fail "NOT PLANTED (the pattern found nothing to change)"; incr bad; continue }
         set md [file join $dir clean.md]; set y [file join $dir clean.yaml]
         set f [file join $dir $name.$which]
         spit $f $text
@@ -49,12 +70,19 @@ proc main {argv} {
         set rc [catch {exec {*}$check -md $md -yaml $y} out]
         if {$rc && [string match "*$expect*" $out]} {
             puts "FAULT $name: caught ([lindex [split [string trim $out] \n] 0])"
+            frecord $name pass "caught ($which: $expect)"
         } else {
             puts "FAULT $name: NOT CAUGHT (expected '$expect'; check said: [string trim $out])"; incr bad
+            frecord $name fail "NOT CAUGHT (expected '$expect'; check said: [lindex [split [string trim $out] \n] 0])"
         }
     }
     if {$bad} { puts "DATASHEET-FAULTS FAILED: $bad fault(s) not caught"; return 1 }
     puts "DATASHEET-FAULTS ok: [expr {[llength $faults] / 4}] planted faults, each caught"
     return 0
 }
-exit [main $argv]
+if {[catch {main $argv} rc]} {
+    # the script stopped: every check not judged is a fail, then the error as before
+    frecord_rest "handover/datasheet/faults.tcl stopped: [lindex [split $rc \n] 0]"
+    error $rc $::errorInfo
+}
+exit $rc

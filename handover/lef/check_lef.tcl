@@ -5,6 +5,9 @@
 # USE POWER, VSS USE GROUND, every other pin USE SIGNAL, and there is an OBS section.
 # Usage: tclsh check_lef.tcl -lef FILE -info FILE -spice FILE [-cell adimpa_top]
 # Prints one "LEF check ... PASS|FAIL" line (plus one line per problem); exit 1 on FAIL.
+# Ledger (verify/ledger.tcl, kind handover): one record "lef check <cell>", that verdict
+# (an error that stops the check: fail).
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] verify ledger.tcl]
 
 proc read_text {file} {
     if {![file exists $file]} { error "no file $file" }
@@ -102,13 +105,20 @@ proc main {argv} {
     foreach e $errs { puts "  ${-lef}: $e" }
     if {[llength $errs]} {
         puts "LEF check ${-cell} ${-lef}: FAIL ([llength $errs] problems)"
+        ledger::record handover "lef check ${-cell}" fail "${-lef}: [llength $errs] problems, first: [lindex $errs 0]"
         return 1
     }
     puts "LEF check ${-cell} ${-lef}: PASS (pins, use, boundary, size [join [dict get [parse_lef ${-lef} ${-cell}] size] { x }] um)"
+    ledger::record handover "lef check ${-cell}" pass "${-lef}: pins, use, boundary, size [join [dict get [parse_lef ${-lef} ${-cell}] size] { x }] um"
     return 0
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {main $argv} rc]} { puts "LEF check: FAIL ($rc)"; exit 1 }
+    if {[catch {main $argv} rc]} {
+        puts "LEF check: FAIL ($rc)"
+        set c adimpa_top; set i [lsearch -exact $argv -cell]; if {$i >= 0} { set c [lindex $argv $i+1] }
+        ledger::record handover "lef check $c" fail "the check stopped: [lindex [split $rc \n] 0]"
+        exit 1
+    }
     exit $rc
 }

@@ -4,6 +4,9 @@
 #   lef-check    regenerate; the structural check (pins on the boundary, USE, SIZE = layout
 #                bbox) on the new LEF; the committed LEF must equal the new one (so it passes too)
 #   lef-faults   planted faults (pin removed, size changed, ...) must each make the checks fail
+# Ledger (verify/ledger.tcl): "lef check adimpa_top" (check_lef.tcl), "lef compare adimpa_top"
+# (lef_compare.tcl; no committed view: fail), "lef fault <fault>" (lef_faults.tcl); a LEF
+# that cannot be written records "lef write adimpa_top" fail (the checks cannot run).
 LEF_CELL := adimpa_top
 LEF_BUILD := build/handover/$(LEF_CELL).lef
 LEF_VIEW := handover/$(LEF_CELL).lef
@@ -20,7 +23,9 @@ $(LEF_BUILD): build/layout/$(LEF_CELL).gds handover/lef/lef.tcl $(LEF_SPICE)
 	@mkdir -p build/handover
 	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc handover/lef/lef.tcl \
 	    </dev/null >build/handover/$(LEF_CELL).lef.log 2>&1 && grep -q '^LEF $(LEF_CELL) ->' build/handover/$(LEF_CELL).lef.log || \
-	    { rm -f $@; grep -A6 ERROR build/handover/$(LEF_CELL).lef.log; echo "lef $(LEF_CELL): FAILED (log build/handover/$(LEF_CELL).lef.log)"; exit 1; }
+	    { rm -f $@; grep -A6 ERROR build/handover/$(LEF_CELL).lef.log; echo "lef $(LEF_CELL): FAILED (log build/handover/$(LEF_CELL).lef.log)"; \
+	      $(TCLSH) verify/ledger.tcl record handover "lef write $(LEF_CELL)" fail \
+	          "Magic wrote no LEF: the LEF checks cannot run (log build/handover/$(LEF_CELL).lef.log)"; exit 1; }
 	@grep '^LEF $(LEF_CELL) ->' build/handover/$(LEF_CELL).lef.log
 
 lef-update: $(LEF_BUILD)
@@ -30,7 +35,8 @@ lef-update: $(LEF_BUILD)
 
 lef-check: $(LEF_BUILD)
 	@$(LEF_CHECK) -lef $(LEF_BUILD)
-	@test -f $(LEF_VIEW) || { echo "lef-check: no committed $(LEF_VIEW): run 'make lef-update' and commit it"; exit 1; }
+	@test -f $(LEF_VIEW) || { echo "lef-check: no committed $(LEF_VIEW): run 'make lef-update' and commit it"; \
+	    $(TCLSH) verify/ledger.tcl record handover "lef compare $(LEF_CELL)" fail "no committed $(LEF_VIEW)"; exit 1; }
 	@$(TCLSH) handover/lef/lef_compare.tcl $(LEF_VIEW) $(LEF_BUILD)
 
 lef-faults: $(LEF_BUILD)

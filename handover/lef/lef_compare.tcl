@@ -4,6 +4,9 @@
 # Compares after normalising only what may legitimately vary between two writes of the
 # same layout: comment lines (a date or tool banner), blank lines and trailing blanks.
 # On a difference prints the first differing lines and what to do; exit 1.
+# Ledger (verify/ledger.tcl, kind handover): one record "lef compare <committed's name>"
+# (e.g. lef compare adimpa_top), that verdict (an error that stops it: fail).
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] verify ledger.tcl]
 
 proc normalised_lines {file} {
     if {![file exists $file]} { error "no file $file" }
@@ -36,14 +39,26 @@ proc main {committed generated} {
         puts [join $diffs \n]
         puts "LEF compare: FAIL: $committed is not the LEF of the current layout ($generated);\
               if the layout change is intended run 'make lef-update' and commit $committed"
+        ledger::record handover "lef compare [file rootname [file tail $committed]]" fail \
+            "$committed is not the LEF of the current layout ($generated): first difference [string trim [lindex $diffs 0]] / [string trim [lindex $diffs 1]]"
         return 1
     }
     puts "LEF compare: PASS: $committed equals the LEF written from the current layout ([llength $a] lines)"
+    ledger::record handover "lef compare [file rootname [file tail $committed]]" pass \
+        "$committed equals the LEF written from the current layout ([llength $a] lines)"
     return 0
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 2} { puts "usage: tclsh lef_compare.tcl COMMITTED GENERATED"; exit 2 }
-    if {[catch {main {*}$argv} rc]} { puts "LEF compare: FAIL ($rc)"; exit 1 }
+    if {[llength $argv] != 2} {
+        puts "usage: tclsh lef_compare.tcl COMMITTED GENERATED"
+        ledger::record handover "lef compare [expr {[llength $argv] ? [file rootname [file tail [lindex $argv 0]]] : "?"}]" fail "usage error: $argv"
+        exit 2
+    }
+    if {[catch {main {*}$argv} rc]} {
+        puts "LEF compare: FAIL ($rc)"
+        ledger::record handover "lef compare [file rootname [file tail [lindex $argv 0]]]" fail "the compare stopped: [lindex [split $rc \n] 0]"
+        exit 1
+    }
     exit $rc
 }

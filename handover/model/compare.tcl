@@ -13,9 +13,14 @@
 # -reuse-ref 1: take the layout's numbers from the last run if the netlist is unchanged
 # (the planted-fault runs only need the model side); -cache FILE: where those numbers are
 # kept (default: ref_cache.tcl in the -out folder).
+# Ledger (verify/ledger.tcl, kind handover): each row of the table is judged on its own and
+# recorded as "model check <bench>: <quantity>" with its PASS/FAIL; a run that stops with
+# an error records "model check <cell>" fail. A run with -fault records nothing (make
+# model-faults records each planted fault itself, and runs this with CHECKS_FILE emptied).
 source [file join [file dirname [file normalize [info script]]] model_lib.tcl]
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] verify ledger.tcl]
 source [file join $model::here tolerances.tcl]
-namespace eval cmp { variable rows {} }
+namespace eval cmp { variable rows {}; variable record 0 }
 
 # One table row; the status from ok (1/0)
 proc cmp::row {bench q unit m r diff tol ok} {
@@ -142,6 +147,13 @@ proc cmp::print_and_write {tsv reflabel header} {
     close $fh
     set nf [llength [lsearch -all -index 7 $rows FAIL]]
     puts "model-check: [llength $rows] rows, $nf FAIL (table $tsv)"
+    if {$cmp::record} {
+        foreach r $rows {
+            lassign $r b q unit m ref d tol st
+            ledger::record handover "model check $b: $q" [expr {$st eq "PASS" ? "pass" : "fail"}] \
+                "model $m $unit, layout $ref $unit, difference $d (tolerance $tol; against $reflabel)"
+        }
+    }
     return $nf
 }
 
@@ -208,6 +220,16 @@ proc cmp::main {argv} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {cmp::main $argv} nf]} { puts stderr "handover/model/compare.tcl: $nf"; exit 2 }
+    # a planted-fault run (-fault) is not the model's check
+    set cmp::record [expr {[lsearch -exact $argv -fault] < 0}]
+    if {[catch {cmp::main $argv} nf]} {
+        puts stderr "handover/model/compare.tcl: $nf"
+        if {$cmp::record} {
+            set c [expr {[catch {model::chosen} c0] ? "adimpa_top" : $c0}]
+            set i [lsearch -exact $argv -cell]; if {$i >= 0} { set c [lindex $argv $i+1] }
+            ledger::record handover "model check $c" fail "the comparison stopped: [lindex [split $nf \n] 0]"
+        }
+        exit 2
+    }
     exit [expr {$nf > 0 ? 1 : 0}]
 }

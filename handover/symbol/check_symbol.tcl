@@ -13,8 +13,12 @@
 #        ?-netlists DIR? (the folder the test schematic includes adimpa_top.spice from;
 #        default: the schematic's own ../../netlist/schematic)
 # Prints one line per check and "SYMBOL check <cell>: PASS|FAIL"; exit 1 on FAIL.
+# Ledger (verify/ledger.tcl, kind handover): one record "symbol check <cell>", the verdict
+# printed (an error that stops the check: fail).
 set root [file normalize [file join [file dirname [file normalize [info script]]] .. ..]]
 source [file join $root bench lib.tcl]   ;# bench::weights, bench::vref, spec::, ngspice::
+source [file join $root verify ledger.tcl]
+set ::problems {}
 
 proc read_text {file} {
     if {![file exists $file]} { error "no file $file" }
@@ -180,6 +184,7 @@ proc rel {path} {
 
 proc report {what errs} {
     foreach e $errs { puts "  $e" }
+    foreach e $errs { lappend ::problems "$what: $e" }
     puts [format "  %-10s %s" $what [expr {[llength $errs] ? "FAIL" : "pass"}]]
     return [llength $errs]
 }
@@ -204,12 +209,22 @@ proc main {argv} {
     if {$::simline ne ""} { puts "  $::simline" }
     incr bad [report simulation $serr]
     set what "[rel $sym] against .subckt ${-cell} ([rel $spice]), test [rel $net]"
-    if {$bad} { puts "SYMBOL check ${-cell}: FAIL ($bad problems; $what)"; return 1 }
+    if {$bad} {
+        puts "SYMBOL check ${-cell}: FAIL ($bad problems; $what)"
+        ledger::record handover "symbol check ${-cell}" fail "$bad problems, first: [lindex $::problems 0]"
+        return 1
+    }
     puts "SYMBOL check ${-cell}: PASS ($what)"
+    ledger::record handover "symbol check ${-cell}" pass "symbol, labels, netlist, simulation: $::simline"
     return 0
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {main $argv} rc]} { puts "SYMBOL check: FAIL ($rc)"; exit 1 }
+    if {[catch {main $argv} rc]} {
+        puts "SYMBOL check: FAIL ($rc)"
+        set c adimpa_top; set i [lsearch -exact $argv -cell]; if {$i >= 0} { set c [lindex $argv $i+1] }
+        ledger::record handover "symbol check $c" fail "the check stopped: [lindex [split $rc \n] 0]"
+        exit 1
+    }
     exit $rc
 }

@@ -3,8 +3,18 @@
 # build/handover/symbol_faults/<fault>/); check_symbol.tcl must FAIL on each, in the parts
 # named here (so each is caught for its own reason). A fault that passes is a defect.
 # Usage: tclsh symbol_faults.tcl ?-out DIR?
+# Ledger (verify/ledger.tcl, kind fault): "symbol fault <fault>" per planted fault, pass when
+# caught as planted (a fault not planted, or not run because the script stopped: fail).
+# check_symbol.tcl runs on the copies with CHECKS_FILE emptied (its verdicts are not the
+# clean symbol's).
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here .. ..]]
+source [file join $root verify ledger.tcl]
+set recorded {}
+proc frecord {name verdict detail} {
+    lappend ::recorded $name
+    ledger::record fault "symbol fault $name" $verdict $detail
+}
 set out [file join $root build handover symbol_faults]
 foreach {k v} $argv { if {$k eq "-out"} { set out $v } else { error "unknown option $k" } }
 set f [open [file join $here adimpa_top.sym] r]; set good [read $f]; close $f
@@ -49,12 +59,13 @@ set faults {
     } {simulation} {asymmetry}
 }
 set caught 0; set total 0
+if {[catch {
 foreach {name kind body parts want} $faults {
     incr total
     set dir [file join $out $name]
     file mkdir $dir
     set bad [eval $body]
-    if {$bad eq $good || $bad eq $goodtb} { puts "SYMBOL fault $name: could not plant it"; continue }
+    if {$bad eq $good || $bad eq $goodtb} { puts "SYMBOL fault $name: could not plant it"; frecord $name fail "could not plant it"; continue }
     set args [list -out [file join $dir run]]
     if {$kind eq "sym"} {
         set f [open [file join $dir adimpa_top.sym] w]; puts -nonewline $f $bad; close $f
@@ -63,15 +74,24 @@ foreach {name kind body parts want} $faults {
         set f [open [file join $dir adimpa_top_tb.sch] w]; puts -nonewline $f $bad; close $f
         lappend args -tb [file join $dir adimpa_top_tb.sch] -netlists [file join $root netlist schematic]
     }
-    set rc [catch {exec tclsh [file join $here check_symbol.tcl] {*}$args} log]
+    set rc [catch {exec env CHECKS_FILE= tclsh [file join $here check_symbol.tcl] {*}$args} log]
     set failed [lmap l [regexp -all -inline -line {^  (\S+)\s+FAIL$} $log] { if {[string match "  *" $l]} continue; set l }]
     set missing [lmap p $parts { if {$p in $failed} continue; set p }]
     if {$rc && ![llength $missing] && [string first $want $log] >= 0} {
         incr caught; puts "SYMBOL fault $name: caught (failed: $failed)"
+        frecord $name pass "caught: check parts failed: $failed; message '$want'"
     } else {
         puts "SYMBOL fault $name: NOT CAUGHT as planted (exit $rc, failed: '$failed', should also fail: '$missing', message '$want')"
         puts $log
+        frecord $name fail "NOT CAUGHT as planted (exit $rc, failed: '$failed', should also fail: '$missing', message '$want')"
     }
+}
+} err]} {
+    # the script stopped: every fault not judged is a fail, then the error as before
+    foreach {name kind body parts want} $faults {
+        if {$name ni $recorded} { frecord $name fail "not judged: symbol_faults.tcl stopped: [lindex [split $err \n] 0]" }
+    }
+    error $err $::errorInfo
 }
 if {$caught == $total} { puts "SYMBOL faults: PASS ($caught of $total planted faults caught)"; exit 0 }
 puts "SYMBOL faults: FAIL ([expr {$total - $caught}] of $total planted faults not caught)"
