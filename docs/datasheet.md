@@ -49,83 +49,95 @@ From spec/spec.tcl (conditions of requirement 2) and bench/lib.tcl (the benches'
 
 Min / typ / max: over the conditions run (typ = tt/3.3V/27C). MC: Monte Carlo mean +/- sigma over the runs. Schematic and extracted: the worst case the checker (verify/check.tcl) holds against the limit, the worse of the corner worst, the Monte Carlo worst and mean +/- 3 sigma. "not run" means no bench wrote that row; FAIL names a miss.
 
-| row | parameter | brief | limit | unit | min | typ | max | MC | schematic worst | extracted worst | command |
+| row | parameter | statement | limit | unit | min | typ | max | MC | schematic worst | extracted worst | command |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| range | Output range, 5..100 uA in 5 uA steps | 5 to 100 uA in 5 uA steps | <= 0.5 | LSB | 1.971e-05 | 9.389e-05 | 0.02928 | 0.009959 +/- 0.005156 (n 20, worst 0.02639) | 0.02928 PASS | not run | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20` |
-| amp_err | Summed amplitude error | <= 5 % | <= 5.0 | % | 0.0009335 | 0.0009389 | 0.8958 | 0.3524 +/- 0.1094 (n 20, worst 0.5119) | 0.8958 PASS | not run | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20` |
-| gain_abs | Absolute full-scale gain error | - (carried out of the amplitude row) | <= 10.0 | % | 3.588 | 6.51 | 21.72 | 6.674 +/- 2.358 (n 20, worst 11.02) | 21.72 FAIL | not run | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20` |
-| amp_abs | Summed amplitude error, absolute (the brief's row) | <= 5 % | <= 5.0 | % | 3.588 | 6.51 | 21.73 | 6.985 +/- 2.349 (n 20, worst 11.29) | 21.73 FAIL | not run | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20` |
-| asym | Positive/negative asymmetry | <= 1 % | <= 1.0 | % | 0 | 0 | 0 | 0.3231 +/- 0.1686 (n 20, worst 0.7987) | 0.8289 PASS | not run | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20` |
-| rout | Output resistance, every setting | >= 1 MOhm | >= 1.0 | MOhm | 2.844 | 257 | 275.7 | - | 2.844 PASS | 2.981 PASS | `tclsh bench/rout.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/rout.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| zout_100k | Output impedance at 100 kHz, every setting | >= 1 MOhm at every setting | >= 1.0 | MOhm | 0.05528 | 0.06909 | 0.0836 | - | 0.05528 FAIL | 0.0613 FAIL | `tclsh bench/zout.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/zout.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| zout_re | Real part of the output impedance, 1 kHz..10 MHz | - (stable into a passive electrode load) | >= 0.0 | kOhm | -1.264e+05 | -8.993e+04 | -2.564e+04 | - | -126400.0 FAIL | -436700.0 FAIL | `tclsh bench/zout.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/zout.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| compliance | Compliance into 100 Ohm + 2 x 1 Ohm pads | 100 Ohm plus two 1 Ohm pads | >= 10.2 | mV | 1696 | 1800 | 1893 | - | 1696 PASS | not run | `tclsh bench/compliance.tcl -cells adimpa_b -mode short` |
-| edge_5u | 10-90 % edge at 5 uA, against the settled levels | <= 50 ns at 5 uA, so 1 MHz works | <= 50.0 | ns | 693.4 | 779.1 | 998.3 | - | 998.3 FAIL | 999.6 FAIL | `tclsh bench/edge.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/edge.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| edge_100u | 10-90 % edge at 100 uA, against the settled levels | (edges at most 50 ns so 1 MHz works) | <= 50.0 | ns | 22.66 | 42.11 | 76.28 | - | 76.28 FAIL | 498.1 FAIL | `tclsh bench/edge.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/edge.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| settle_1m_5u | 1 MHz square wave at 5 uA: half-period charge | so 1 MHz works (edge row); amplitude error <= 5 % | <= 5.0 | % | 5.057 | 5.976 | 9.904 | - | 9.904 FAIL | 6.907 FAIL | `tclsh bench/edge.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/edge.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| settle_1m_100u | 1 MHz square wave at 100 uA: half-period charge | so 1 MHz works (edge row); amplitude error <= 5 % | <= 5.0 | % | 8.265 | 8.321 | 9.733 | - | 9.733 FAIL | 54.95 FAIL | `tclsh bench/edge.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/edge.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| ring_decay | Settling into electrode loads | - (so 1 MHz works, and the shortened waves' levels, into electrodes) | <= 333 | ns | 2959 | 2987 | 3887 | - | 3887 FAIL | 3230 FAIL | `tclsh bench/electrode.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/electrode.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| ring_sustained | Edges that do not die out into electrode loads | - (ringing must decay) | <= 0 | edges | 0 | 0 | 0 | - | 0 PASS | 0 PASS | `tclsh bench/electrode.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/electrode.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| supply_ratio | Supply current / load current | <= 1.5 x load current plus bias | <= 1.5 | x | 1 | 1 | 1 | - | 1 PASS | 1 PASS | `tclsh bench/supply.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/supply.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| standby | Standby current, bridge off | <= 10 uA | <= 10.0 | uA | 7.168 | 8.046 | 9.292 | - | 9.292 PASS | 9.293 PASS | `tclsh bench/supply.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/supply.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| noise_5u | Output current noise at 5 uA, 100 kHz | <= 5 pA/rtHz | <= 5.0 | pA/rtHz | 0.5237 | 0.5797 | 0.6673 | - | 0.6673 PASS | 0.6133 PASS | `tclsh bench/noise.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/noise.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| noise_100u | Output current noise at 100 uA, 100 kHz | <= 30 pA/rtHz | <= 30.0 | pA/rtHz | 7.307 | 8.563 | 10.43 | - | 10.43 PASS | 9.039 PASS | `tclsh bench/noise.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/noise.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| area | Area of each rival | <= 0.06 mm2 | <= 0.06 | mm2 | 0.05447 | 0.05447 | 0.05447 | - | 0.05447 PASS | not run | `tclsh bench/area.tcl -cells adimpa_b (make area)` |
-| fft_h3 | 3rd harmonic of the 18(+1) 30(-1) 42(+1) sum | <= -40 dBc (requirement 4) | <= -40.0 | dBc | -57.62 | -50.28 | -48.82 | - | -48.82 PASS | -43.54 PASS | `tclsh bench/fft.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/fft.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| fft_h5 | 5th harmonic of the 18(+1) 30(-1) 42(+1) sum | <= -40 dBc (requirement 4) | <= -40.0 | dBc | -63.41 | -57.92 | -56.56 | - | -56.56 PASS | -53.18 PASS | `tclsh bench/fft.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/fft.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| startup | Start-up time | bias must leave its zero state in every corner (requirement 4) | <= 50.0 | us | 26.39 | 30.97 | 36.02 | - | 36.02 PASS | 40.2 PASS | `tclsh bench/startup.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/startup.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| psrr | PSRR of the output current | bench only (requirement 4) | report | dB | -34.86 | -33.46 | -32.61 | - | -32.61 | -32.53 | `tclsh bench/psrr.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/psrr.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| drift | Bias drift 0..40 C | report (requirement 3) | report | % | 0.6929 | 0.6929 | 0.6929 | - | 0.6929 | not run | `tclsh bench/dc.tcl -cells adimpa_b -mode short` |
+| range | Output range, 5..100 uA in 5 uA steps | req. 2: output 5 to 100 uA in 5 uA steps | <= 0.5 | LSB | 1.971e-05 | 9.389e-05 | 0.02928 | 0.009959 +/- 0.005156 (n 20, worst 0.02639) | 0.02928 PASS | not run | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20` |
+| amp_err | Summed amplitude error | req. 2: <= 5 % | <= 5.0 | % | 0.0009335 | 0.0009389 | 0.8958 | 0.3524 +/- 0.1094 (n 20, worst 0.5119) | 0.8958 PASS | not run | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20` |
+| gain_abs | Absolute full-scale gain error | req. 2: <= 5 % (the summed amplitude error; the +100 uA code is one of the sums) | <= 5.0 | % | 3.588 | 6.51 | 21.72 | 6.674 +/- 2.358 (n 20, worst 11.02) | 21.72 FAIL | not run | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20` |
+| amp_abs | Summed amplitude error, absolute (the statement's row) | req. 2: <= 5 % | <= 5.0 | % | 3.588 | 6.51 | 21.73 | 6.985 +/- 2.349 (n 20, worst 11.29) | 21.73 FAIL | not run | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20` |
+| asym | Positive/negative asymmetry | req. 2: <= 1 % | <= 1.0 | % | 0 | 0 | 0 | 0.3231 +/- 0.1686 (n 20, worst 0.7987) | 0.8289 PASS | not run | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20` |
+| rout | Output resistance, every setting | req. 2: >= 1 MOhm at every setting | >= 1.0 | MOhm | 2.844 | 257 | 275.7 | - | 2.844 PASS | 2.981 PASS | `tclsh bench/rout.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/rout.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| zout_100k | Output impedance at 100 kHz, every setting | req. 2: Rout >= 1 MOhm at every setting | >= 1.0 | MOhm | 0.05528 | 0.06909 | 0.0836 | - | 0.05528 FAIL | 0.0613 FAIL | `tclsh bench/zout.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/zout.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| zout_re | Real part of the output impedance, 1 kHz..10 MHz | - (req. 2 gives no figure: stable into a passive electrode load) | >= 0.0 | kOhm | -1.264e+05 | -8.993e+04 | -2.564e+04 | - | -126400.0 FAIL | -436700.0 FAIL | `tclsh bench/zout.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/zout.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| compliance | Compliance into 100 Ohm + 2 x 1 Ohm pads | req. 2: into 100 Ohm plus two 1 Ohm pads | >= 10.2 | mV | 1696 | 1800 | 1893 | - | 1696 PASS | not run | `tclsh bench/compliance.tcl -cells adimpa_b -mode short` |
+| edge_5u | 10-90 % edge at 5 uA, against the settled levels | req. 2: 10-90 % <= 50 ns at 5 uA, so 1 MHz works | <= 50.0 | ns | 693.4 | 779.1 | 998.3 | - | 998.3 FAIL | 999.6 FAIL | `tclsh bench/edge.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/edge.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| edge_100u | 10-90 % edge at 100 uA, against the settled levels | req. 2: edges <= 50 ns, so 1 MHz works | <= 50.0 | ns | 22.66 | 42.11 | 76.28 | - | 76.28 FAIL | 498.1 FAIL | `tclsh bench/edge.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/edge.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| settle_1m_5u | 1 MHz square wave at 5 uA: half-period charge | req. 2: so 1 MHz works (edge row); amplitude error <= 5 % | <= 5.0 | % | 5.057 | 5.976 | 9.904 | - | 9.904 FAIL | 6.907 FAIL | `tclsh bench/edge.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/edge.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| settle_1m_100u | 1 MHz square wave at 100 uA: half-period charge | req. 2: so 1 MHz works (edge row); amplitude error <= 5 % | <= 5.0 | % | 8.265 | 8.321 | 9.733 | - | 9.733 FAIL | 54.95 FAIL | `tclsh bench/edge.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/edge.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| ring_decay | Settling into electrode loads | - (req. 2 gives no figure: so 1 MHz works, and the shortened waves' levels, into electrodes) | <= 333 | ns | 2959 | 2987 | 3887 | - | 3887 FAIL | 3230 FAIL | `tclsh bench/electrode.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/electrode.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| ring_sustained | Edges that do not die out into electrode loads | - (req. 2 gives no figure: ringing must decay) | <= 0 | edges | 0 | 0 | 0 | - | 0 PASS | 0 PASS | `tclsh bench/electrode.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/electrode.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| supply_ratio | Supply current / load current | req. 2: <= 1.5 x load current plus bias | <= 1.5 | x | 1 | 1 | 1 | - | 1 PASS | 1 PASS | `tclsh bench/supply.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/supply.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| standby | Standby current, bridge off | req. 2: <= 10 uA | <= 10.0 | uA | 7.168 | 8.046 | 9.292 | - | 9.292 PASS | 9.293 PASS | `tclsh bench/supply.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/supply.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| noise_5u | Output current noise at 5 uA, 100 kHz | req. 2: <= 5 pA/rtHz at 100 kHz | <= 5.0 | pA/rtHz | 0.5237 | 0.5797 | 0.6673 | - | 0.6673 PASS | 0.6133 PASS | `tclsh bench/noise.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/noise.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| noise_100u | Output current noise at 100 uA, 100 kHz | req. 2: <= 30 pA/rtHz at 100 kHz | <= 30.0 | pA/rtHz | 7.307 | 8.563 | 10.43 | - | 10.43 PASS | 9.039 PASS | `tclsh bench/noise.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/noise.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| area | Area of each rival | req. 2: <= 0.06 mm2 for each rival | <= 0.06 | mm2 | 0.05447 | 0.05447 | 0.05447 | - | 0.05447 PASS | not run | `tclsh bench/area.tcl -cells adimpa_b (make area)` |
+| fft_h3 | 3rd harmonic of the 18(+1) 30(-1) 42(+1) sum | req. 4: <= -40 dBc | <= -40.0 | dBc | -57.62 | -50.28 | -48.82 | - | -48.82 PASS | -43.54 PASS | `tclsh bench/fft.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/fft.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| fft_h5 | 5th harmonic of the 18(+1) 30(-1) 42(+1) sum | req. 4: <= -40 dBc | <= -40.0 | dBc | -63.41 | -57.92 | -56.56 | - | -56.56 PASS | -53.18 PASS | `tclsh bench/fft.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/fft.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| startup | Start-up time | req. 4: a start-up bench (the bias must leave its zero state) | <= 50.0 | us | 26.39 | 30.97 | 36.02 | - | 36.02 PASS | 40.2 PASS | `tclsh bench/startup.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/startup.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| psrr | PSRR of the output current | req. 4: a PSRR bench, no figure | report | dB | -34.86 | -33.46 | -32.61 | - | -32.61 | -32.53 | `tclsh bench/psrr.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/psrr.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| drift | Bias drift 0..40 C | req. 3: report drift | report | % | 0.6929 | 0.6929 | 0.6929 | - | 0.6929 | not run | `tclsh bench/dc.tcl -cells adimpa_b -mode short` |
 
 ## Figures not yet met
 
 From spec/unmet.tcl, the one list of misses the checker (verify/check.tcl) holds: a row on it misses its limit at the condition named and is not signed off; no release is cut while the list holds a row.
 
-| row | cell | limit | measured worst (condition) | measured by | closed by |
-|---|---|---|---|---|---|
-| gain_abs | adimpa_b | <= 10.0 % | 21.72 (ll/5.0V/0C) | `make sim` | issue 16: centre the gain (+6.5 % at tt) and add a one-point trim; the ll/hh resistor corners and the body tempco stay untrimmed |
-| amp_abs | adimpa_b | <= 5.0 % | 21.73 (ll/5.0V/0C) | `make sim` | issue 16: the absolute error is the gain's (the relative row amp_err passes): centred gain and trim |
-| zout_100k | adimpa_b | >= 1.0 MOhm | 0.05528 (ll/5.0V/0C) | `make sim` | issue 14: bias lines the output swing cannot move, stiff cascode gates, a common-mode loop |
-| zout_re | adimpa_b | >= 0.0 kOhm | -126400 (hh/3.0V/40C) | `make sim` | issue 14: Re(Zout) < 0 from about 250 Hz to 300 kHz at every setting (the filtered bias lines carry the swing across the bridge) |
-| edge_5u | adimpa_b | <= 50.0 ns | 998.3 (hh/3.0V/40C) | `make sim` | issue 14: the 5 uA turn-on overshoots about 40 % and creeps back over a microsecond while the output common mode drifts; a common-mode loop |
-| edge_100u | adimpa_b | <= 50.0 ns | 76.28 (sf/3.3V/27C) | `make sim` | issue 14: the 100 uA turn-on has a wrong-polarity spike and an overshoot past 110 %; a cascode bias that switching cannot kick |
-| settle_1m_5u | adimpa_b | <= 5.0 % | 9.904 (sf/5.0V/40C) | `make sim` | issue 14: half-period means run high while the output common mode drifts (0.7 V in 6 us); a common-mode loop |
-| settle_1m_100u | adimpa_b | <= 5.0 % | 9.733 (ll/5.0V/40C) | `make sim` | issue 14: as settle_1m_5u |
-| ring_decay | adimpa_b | <= 333 ns | 3887 (ff/5.0V/40C) | `make sim` | issue 14: no ringing (ring_sustained 0), but a common-mode tail of 2-4 us into the cable capacitances (e2, e3) at 100 uA; a common-mode loop |
-| zout_100k | adimpa_b@pex | >= 1.0 MOhm | 0.0613 (ll/5.0V/0C) | `make pex-test` | issue 14: as on the schematic |
-| zout_re | adimpa_b@pex | >= 0.0 kOhm | -436700 (tt/3.3V/27C) | `make pex-test` | issue 14: as on the schematic |
-| edge_5u | adimpa_b@pex | <= 50.0 ns | 999.6 (sf/5.0V/0C) | `make pex-test` | issue 14: as on the schematic |
-| edge_100u | adimpa_b@pex | <= 50.0 ns | 498.1 (hh/3.0V/40C) | `make pex-test` | issue 14: the 1 MHz reversals do not settle within their 500 ns (the level sags period by period, below); the steps deck's turn-ons take 48-57 ns |
-| settle_1m_5u | adimpa_b@pex | <= 5.0 % | 6.907 (sf/5.0V/0C) | `make pex-test` | issue 14: as on the schematic |
-| settle_1m_100u | adimpa_b@pex | <= 5.0 % | 54.95 (sf/5.0V/0C) | `make pex-test` | issue 14: on the layout the 100 uA level sags every 1 MHz period (111 -> 49 uA over 6 us at sf/5.0 V/0 C, 110 -> 72 uA at tt) while the output common mode climbs to 4.9 V: switching charge the bias cannot restore at 1 MHz; a cascode bias that no switching event can kick |
-| ring_decay | adimpa_b@pex | <= 333 ns | 3230 (sf/5.0V/0C) | `make pex-test` | issue 14: as on the schematic |
+| kind | entry | cell, view or file | limit | listed worst (condition) or what | measured by | closed by |
+|---|---|---|---|---|---|---|
+| miss | gain_abs | adimpa_b | <= 5.0 % | 21.72 (ll/5.0V/0C) | `make sim` | a centred full-scale gain (+6.5 % at tt: the hand analysis must predict it and the sizes move) and the trim of the 40 uA weight for the resistor corners (ll/hh +/-15 %) and the supply slope |
+| miss | amp_abs | adimpa_b | <= 5.0 % | 21.73 (ll/5.0V/0C) | `make sim` | as gain_abs: the absolute error is the gain's (the relative row amp_err passes); a centred gain and the trim of the 40 uA weight |
+| miss | zout_100k | adimpa_b | >= 1.0 MOhm | 0.05528 (ll/5.0V/0C) | `make sim` | idle PMOS stacks kept off the output (their channels hang 7 pF on it) and bias lines the output swing cannot move |
+| miss | zout_re | adimpa_b | >= 0.0 kOhm | -126400 (hh/3.0V/40C) | `make sim` | Re(Zout) < 0 from about 250 Hz to 300 kHz at every setting: the RC-filtered mirror lines carry the output swing across the bridge; bias lines the swing cannot move |
+| miss | edge_5u | adimpa_b | <= 50.0 ns | 998.3 (hh/3.0V/40C) | `make sim` | the 5 uA turn-on overshoots about 40 % and creeps back over a microsecond while the output common mode drifts: idle PMOS stacks off the output |
+| miss | edge_100u | adimpa_b | <= 50.0 ns | 76.28 (sf/3.3V/27C) | `make sim` | the 100 uA turn-on has a wrong-polarity spike and an overshoot past 110 %: a cascode bias that switching cannot kick |
+| miss | settle_1m_5u | adimpa_b | <= 5.0 % | 9.904 (sf/5.0V/40C) | `make sim` | half-period means run high while the output common mode drifts (0.7 V in 6 us): idle PMOS stacks off the output |
+| miss | settle_1m_100u | adimpa_b | <= 5.0 % | 9.733 (ll/5.0V/40C) | `make sim` | as settle_1m_5u, and the bias kick of each reversal (VCN, VCP) recovering within the half-period |
+| miss | ring_decay | adimpa_b | <= 333 ns | 3887 (ff/5.0V/40C) | `make sim` | no ringing (ring_sustained 0), but a tail of 2-4 us into the cable capacitances (e2, e3) at 100 uA: bias lines that recover within a level |
+| miss | zout_100k | adimpa_b@pex | >= 1.0 MOhm | 0.0613 (ll/5.0V/0C) | `make pex-test` | as on the schematic, then the layout re-extracted |
+| miss | zout_re | adimpa_b@pex | >= 0.0 kOhm | -436700 (tt/3.3V/27C) | `make pex-test` | as on the schematic, then the layout re-extracted |
+| miss | edge_5u | adimpa_b@pex | <= 50.0 ns | 999.6 (sf/5.0V/0C) | `make pex-test` | as on the schematic, then the layout re-extracted |
+| miss | edge_100u | adimpa_b@pex | <= 50.0 ns | 498.1 (hh/3.0V/40C) | `make pex-test` | the 1 MHz reversals do not settle within their 500 ns (the level sags period by period, below); the steps deck's turn-ons take 48-57 ns: a cascode bias no switching event can kick |
+| miss | settle_1m_5u | adimpa_b@pex | <= 5.0 % | 6.907 (sf/5.0V/0C) | `make pex-test` | as on the schematic, then the layout re-extracted |
+| miss | settle_1m_100u | adimpa_b@pex | <= 5.0 % | 54.95 (sf/5.0V/0C) | `make pex-test` | on the layout the 100 uA level sags every 1 MHz period (111 -> 49 uA over 6 us at sf/5.0 V/0 C, 110 -> 72 uA at tt) while the output common mode climbs to 4.9 V: switching charge the bias cannot restore at 1 MHz; a cascode bias that no switching event can kick |
+| miss | ring_decay | adimpa_b@pex | <= 333 ns | 3230 (sf/5.0V/0C) | `make pex-test` | as on the schematic, then the layout re-extracted |
+| unmeasured | extracted_dc | adimpa_b@pex | set pex | rows range, amp_err, gain_abs, amp_abs, asym, compliance | `make pex-check` | the dc and compliance benches on the extracted netlist in make test's post-layout run, within CI's 60 minutes |
+| unmeasured | rival_a_corners | adimpa_a | set short | rows range, amp_err, gain_abs, amp_abs, asym, rout, zout_100k, zout_re, compliance, edge_5u, edge_100u, settle_1m_5u, settle_1m_100u, ring_decay, ring_sustained, supply_ratio, standby, noise_5u, noise_100u, fft_h3, fft_h5, startup + Monte Carlo | `make sim SIM_OTHERS_MODE=short; make mc-short MC_CELLS=adimpa_a` | rival A's short form at the extreme corners and its short Monte Carlo in make test |
+| unmeasured | rival_c_corners | adimpa_c | set short | rows range, amp_err, gain_abs, amp_abs, asym, rout, zout_100k, zout_re, compliance, edge_5u, edge_100u, settle_1m_5u, settle_1m_100u, ring_decay, ring_sustained, supply_ratio, standby, noise_5u, noise_100u, fft_h3, fft_h5, startup + Monte Carlo | `make sim SIM_OTHERS_MODE=short; make mc-short MC_CELLS=adimpa_c` | rival C's short form at the extreme corners and its short Monte Carlo in make test |
+| unmeasured | rival_a_extracted | adimpa_a@pex | set pex | rows range, amp_err, gain_abs, amp_abs, asym, rout, zout_100k, zout_re, compliance, edge_5u, edge_100u, settle_1m_5u, settle_1m_100u, ring_decay, ring_sustained, supply_ratio, standby, noise_5u, noise_100u, fft_h3, fft_h5, startup | `make pex-check PEX_CELLS=adimpa_a` | rival A's post-layout table (every bench on its extracted netlist) in make test |
+| unmeasured | rival_c_extracted | adimpa_c@pex | set pex | rows range, amp_err, gain_abs, amp_abs, asym, rout, zout_100k, zout_re, compliance, edge_5u, edge_100u, settle_1m_5u, settle_1m_100u, ring_decay, ring_sustained, supply_ratio, standby, noise_5u, noise_100u, fft_h3, fft_h5, startup | `make pex-check PEX_CELLS=adimpa_c` | rival C's post-layout table (every bench on its extracted netlist) in make test |
+| unbuilt | response_buffer | cell adimpa_rbuf | - | the response buffer (option for the next release) | - | a response buffer cell drawn, sized by hand analysis, simulated against rows of its own in spec/spec.tcl and laid out clean in DRC and LVS |
+| unbuilt | sync_demodulator | cell adimpa_demod | - | the synchronous demodulator front end (option for the next release) | - | a synchronous demodulator front-end cell, with rows of its own, simulated and laid out clean |
+| unbuilt | xspice_sequencer | cell adimpa_seq | - | an XSPICE sequencer for the c1..c6 codes (option for the next release) | - | an XSPICE digital model that steps C1..C6/C1I..C6I through the 18/30/42 degree sums, driving the block in the FFT bench in place of the PWL sources, with its codes checked against stimuli/ |
+| unbuilt | trim_40u | cell adimpa_trim | - | a trim of the 40 uA weight (option for the next release) | - | a trim cell for the 40 uA weight (and the full scale through it) whose step and range the hand analysis sets from the resistor corners and the supply slope, measured over corners |
+| unbuilt | sg13g2_port | cell adimpa_top_sg13g2 | - | a port of the block to SG13G2 (option for the next release) | - | the chosen block redrawn on ihp-sg13g2 (the kit on this machine), simulated against the same table and laid out clean in its DRC and LVS |
+| unbuilt | lvs_w_just_past | fault lvs_w_just_past | - | LVS fault: one device's W (or L) just past the LVS setup's 1 % tolerance | - | a damaged copy with one unmerged device 1.1 % wide (and one 0.9 %, which must pass) that LVS alone fails, reading every subcell's property errors |
+| unbuilt | lvs_ports_swapped | fault lvs_ports_swapped | - | LVS fault: two ports swapped in the subcircuit line | - | a damaged copy with two ports of the top cell's .subckt line swapped (OUTP/OUTN, C1/C1I) that LVS alone fails, by comparing the port order of the layout's and the schematic's subcircuit lines |
 
 Definitions (spec/spec.tcl):
 
-- **range**: largest |step - 5 uA| between adjacent codes, in 5 uA LSB, both polarities, after the gain calibration of row amp_err (0.5 LSB keeps the 20 levels monotonic and distinct). Held over: 3.0-5.0 V, 0-40 C, tt ss ff sf fs ll hh, Monte Carlo. Revised at milestone 1: The brief names the range but no figure for it; a monotonic staircase needs every step within half an LSB, so the range is held as step error <= 0.5 LSB.
-- **amp_err**: max over all 63 weight sums and both polarities of |I(code)/(G*code) - 1|, G = I(+100 uA code)/100 uA at the same condition (one gain calibration per part and condition). Held over: 3.0-5.0 V, 0-40 C, tt ss ff sf fs ll hh, Monte Carlo. Revised at milestone 1: Definition fixed, limit kept. With a V/R bias the absolute current follows res_xhigh_po: +/-15 % over ll/hh and -3.2..+6.7 % over 0..40 C from the kit's tc1 (hand analysis, row gain_abs), which alone breaks 5 % absolute. The waveform's harmonic content depends only on how each sum matches its weights, so the 5 % is held on the sums relative to one gain calibration; the absolute gain is carried by row gain_abs and its trim is the next release's option.
-- **gain_abs**: |I(+100 uA code)/100 uA - 1|, worst condition, and Monte Carlo mean + 3 sigma; with VREF = 1.2 V ideal in the bench. Held over: 3.0-5.0 V, 0-40 C, tt ss ff sf fs ll hh, Monte Carlo. Revised at issue 11: New row so that amp_err may be relative. Milestone 1 held it at 25 %, five times the brief's 5 %, from the hand analysis of the untrimmed V/R bias (resistor corner +/-15 %, body tempco over 0..40 C, mirror error). A limit may move from the brief's figure by a factor of 2 at most: 10 % (2 x 5 %), the gain an untrimmed reference can be centred to; what it misses (ll and hh, the tempco, mismatch) is on the unmet list until the trim closes it.
-- **amp_abs**: max over all 63 weight sums and both polarities of |I(code)/I_nominal(code) - 1|, I_nominal the sum of the weights (5, 5, 10, 20, 20, 40 uA); Monte Carlo over the levels and single weights. Held over: 3.0-5.0 V, 0-40 C, tt ss ff sf fs ll hh, Monte Carlo.
+- **range**: largest |step - 5 uA| between adjacent codes, in 5 uA LSB, both polarities, after the gain calibration of row amp_err (0.5 LSB keeps the 20 levels monotonic and distinct). Held over: 3.0-5.0 V, 0-40 C, tt ss ff sf fs ll hh, Monte Carlo. Fixed at milestone 1: The statement names the range but no figure for it; a monotonic staircase needs every step within half an LSB, so the range is held as step error <= 0.5 LSB.
+- **amp_err**: max over all 63 weight sums and both polarities of |I(code)/(G*code) - 1|, G = I(+100 uA code)/100 uA at the same condition (one gain calibration per part and condition). Held over: 3.0-5.0 V, 0-40 C, tt ss ff sf fs ll hh, Monte Carlo. Fixed at milestone 1: Definition fixed, limit kept. With a V/R bias the absolute current follows res_xhigh_po: +/-15 % over ll/hh and -3.2..+6.7 % over 0..40 C from the kit's tc1 (hand analysis, row gain_abs), which alone breaks 5 % absolute. The waveform's harmonic content depends only on how each sum matches its weights, so the 5 % is held on the sums relative to one gain calibration; the absolute gain is carried by row gain_abs and its trim is the next release's option.
+- **gain_abs**: |I(+100 uA code)/100 uA - 1|, worst condition, and Monte Carlo mean + 3 sigma; with VREF = 1.2 V ideal in the bench. Held over: 3.0-5.0 V, 0-40 C, tt ss ff sf fs ll hh, Monte Carlo. Added after milestone 1: The full-scale code is one of the statement's sums, so its absolute error is held to the statement's amplitude figure, 5 %. Kept as a row of its own beside amp_err (the sums relative to one gain calibration) and amp_abs (every sum, absolute) so that the table shows how much of the absolute error is the gain's: with a V/R bias it follows res_xhigh_po (ll/hh +/-15 %, the body tempco over 0..40 C). What it misses stands on the list of figures not yet met until a centred gain and the 40 uA trim close it.
+- **amp_abs**: max over all 63 weight sums and both polarities of |I(code)/I_nominal(code) - 1|, I_nominal the sum of the weights (5, 5, 10, 20, 20, 40 uA); Monte Carlo over the levels and single weights. Held over: 3.0-5.0 V, 0-40 C, tt ss ff sf fs ll hh, Monte Carlo. Added after milestone 1: The statement's amplitude row as written: every sum against its nominal current, with no calibration. Row amp_err (relative to one gain calibration) was fixed at milestone 1; this row holds the absolute figure beside it.
 - **asym**: max over the 20 levels of |I+ - I-| / ((I+ + I-)/2). Held over: 3.0-5.0 V, 0-40 C, tt ss ff sf fs ll hh, Monte Carlo.
 - **rout**: smallest dVload/dIload over the 20 levels and both polarities, load voltage stepped +/-0.2 V about its value in 100 Ohm + 2 x 1 Ohm. Held over: 3.0-5.0 V, 0-40 C, tt ss ff sf fs ll hh, Monte Carlo.
-- **zout_100k**: smallest |Zout| at 100 kHz over the 20 levels and both polarities; a 1 V AC source in series with 100 Ohm + 2 x 1 Ohm drives the loop current I (out of OUTP through the load): Zout = -1/I - 102 Ohm (bench/zout.tcl -selftest 1 checks it on known impedances). Held over: 3.0-5.0 V, 0-40 C, tt ss ff sf fs ll hh, Monte Carlo. Revised at issue 11: The brief's Rout row read at the 100 kHz excitation: the output impedance in parallel with the tissue is what sets the measurement error there, and a DC figure hides the output capacitance and any resonance. Limit the brief's 1 MOhm; the DC row rout stays.
-- **zout_re**: lowest Re(Zout) from 1 kHz to 10 MHz (10 points a decade) over the 20 levels and both polarities, as zout_100k. Held over: 3.0-5.0 V, 0-40 C, tt ss ff sf fs ll hh, Monte Carlo. Revised at issue 11: A negative real part of the output impedance is negative resistance: with a passive electrode load (series R, double-layer C, cable C) the loop can oscillate. Limit 0 Ohm: no negative resistance anywhere in the band the block is used in and the decade above.
-- **compliance**: largest load voltage at the 100 uA code, 3.0 V supply, at which the current stays within 1 % of its value into 102 Ohm; the brief's load needs 100 uA x 102 Ohm = 10.2 mV. Held over: 3.0 V (the worst supply), 0-40 C, all corners. Revised at milestone 1: The brief names the load, not a figure; the figure is the voltage that load needs at full scale, 10.2 mV. The measured compliance (and the largest load it allows) is reported beside it.
-- **edge_5u**: every edge of the 5 uA code into 100 Ohm + 2 x 1 Ohm (bridge off <-> +code, off <-> -code, +code <-> -code; from the settled bridge-off state), worst of all: from the load current first leaving the old DC level by 10 % of the step (either way, so a wrong-polarity excursion starts the clock) to the time after which it stays within 90..110 % of the step between the two DC operating points (an overshoot past 110 % is not settled; an edge not settled when its state ends counts the whole state). Held over: 3.0-5.0 V, 0-40 C, tt ss ff sf fs ll hh, Monte Carlo.
-- **edge_100u**: as edge_5u at the 100 uA code. Held over: 3.0-5.0 V, 0-40 C, tt ss ff sf fs ll hh, Monte Carlo.
-- **settle_1m_5u**: a 1 MHz square wave of the 5 uA code (+code 500 ns, -code 500 ns) from the settled bridge-off state for 6 us: worst |half-period mean of the load current / its DC level - 1| over every half-period after the first period. Held over: 3.0-5.0 V, 0-40 C, tt ss ff sf fs ll hh, Monte Carlo. Revised at issue 11: The brief's edge row says why edges matter: so 1 MHz works. What 1 MHz needs is that every half-period delivers the charge of its DC level, which a 10-90 % time read near the edge does not show (slow tails, common-mode drift). The limit is the brief's own amplitude figure, 5 %.
-- **settle_1m_100u**: as settle_1m_5u at the 100 uA code. Held over: 3.0-5.0 V, 0-40 C, tt ss ff sf fs ll hh, Monte Carlo. Revised at issue 11: As settle_1m_5u: the brief's 1 MHz held as the charge of every half-period, limit the brief's amplitude figure 5 %.
-- **ring_decay**: a 100 kHz square wave (+code 5 us, -code 5 us) of the 5 and 100 uA codes from the settled bridge-off state into three electrode models (e1: 1 Ohm + (10 nF || 100 kOhm) each side, 100 Ohm tissue; e2: e1 + 1 nF from each output to VSS; e3: 1 Ohm + (1 nF || 1 MOhm) each side, 1 kOhm tissue, 100 pF each side): worst time after an edge (every edge but the first) until the tissue current stays within 5 % of the step about its half-period's late level. Held over: 3.0-5.0 V, 0-40 C, tt ss ff sf fs ll hh, Monte Carlo. Revised at issue 11: The brief's load is a resistor; the block drives electrodes, whose double-layer and cable capacitances a current source must charge without ringing or a slow tail. The limit is the shortest level of the 18/30/42 degree sum at 100 kHz: 12 degrees, 333 ns; a level that has not settled within it delivers the wrong charge and the harmonic cancellation fails.
-- **ring_sustained**: as ring_decay: edges whose tissue current still crosses its level at least 3 times in the second half of the half-period with a last-quarter peak at least half the first-quarter's (a sustained oscillation), or that are not within 5 % of the step by the last fifth of the half-period. Held over: 3.0-5.0 V, 0-40 C, tt ss ff sf fs ll hh, Monte Carlo. Revised at issue 11: Stability into a passive electrode load: an output impedance with a negative real part (row zout_re) can make the loop oscillate; no edge may ring on.
-- **supply_ratio**: max over codes 5, 50 and 100 uA, both polarities, of (I(VDD) - bias) / |Iload|, bias = I(VDD) with the bridge off but at most the standby limit (10 uA). Held over: 3.0-5.0 V, 0-40 C, tt ss ff sf fs ll hh, Monte Carlo. Revised at milestone 1: Definition of 'bias' fixed, limit kept: a rival whose bridge-off current exceeds the standby row (C dumps its idle sources) would otherwise count that waste as bias; bias is therefore capped at the standby limit.
+- **zout_100k**: smallest |Zout| at 100 kHz over the 20 levels and both polarities; a 1 V AC source in series with 100 Ohm + 2 x 1 Ohm drives the loop current I (out of OUTP through the load): Zout = -1/I - 102 Ohm (bench/zout.tcl -selftest 1 checks it on known impedances). Held over: 3.0-5.0 V, 0-40 C, tt ss ff sf fs ll hh, Monte Carlo. Added after milestone 1: The statement's Rout row read at the 100 kHz excitation: the output impedance in parallel with the tissue is what sets the measurement error there, and a DC figure hides the output capacitance and any resonance. Limit the statement's 1 MOhm; the DC row rout stays.
+- **zout_re**: lowest Re(Zout) from 1 kHz to 10 MHz (10 points a decade) over the 20 levels and both polarities, as zout_100k. Held over: 3.0-5.0 V, 0-40 C, tt ss ff sf fs ll hh, Monte Carlo. Added after milestone 1: A negative real part of the output impedance is negative resistance: with a passive electrode load (series R, double-layer C, cable C) the loop can oscillate. Limit 0 Ohm: no negative resistance anywhere in the band the block is used in and the decade above.
+- **compliance**: largest load voltage at the 100 uA code, 3.0 V supply, at which the current stays within 1 % of its value into 102 Ohm; the statement's load needs 100 uA x 102 Ohm = 10.2 mV. Held over: 3.0 V (the worst supply), 0-40 C, all corners. Fixed at milestone 1: The statement names the load, not a figure; the figure is the voltage that load needs at full scale, 10.2 mV. The measured compliance (and the largest load it allows) is reported beside it.
+- **edge_5u**: every edge of the 5 uA code into 100 Ohm + 2 x 1 Ohm (bridge off <-> +code, off <-> -code, +code <-> -code; from the settled bridge-off state), worst of all: from the load current first leaving the old DC level by 10 % of the step (either way, so a wrong-polarity excursion starts the clock) to the time after which it stays within 90..110 % of the step between the two DC operating points (an overshoot past 110 % is not settled; an edge not settled when its state ends counts the whole state). Held over: 3.0-5.0 V, 0-40 C, tt ss ff sf fs ll hh, Monte Carlo. Added after milestone 1: The statement's edge row, measured as it means it: a time read between 10 % and 90 % of the simulated waveform's own extremes passed edges that overshoot, start the wrong way or creep for microseconds while the output common mode drifts. Timed against the DC levels of the two states, every edge of the code, limit the statement's 50 ns.
+- **edge_100u**: as edge_5u at the 100 uA code. Held over: 3.0-5.0 V, 0-40 C, tt ss ff sf fs ll hh, Monte Carlo. Added after milestone 1: So that 1 MHz works at every setting, not only at 5 uA: the full-scale edges switch the most gate charge into the bias lines. Held as edge_5u, limit the statement's 50 ns.
+- **settle_1m_5u**: a 1 MHz square wave of the 5 uA code (+code 500 ns, -code 500 ns) from the settled bridge-off state for 6 us: worst |half-period mean of the load current / its DC level - 1| over every half-period after the first period. Held over: 3.0-5.0 V, 0-40 C, tt ss ff sf fs ll hh, Monte Carlo. Added after milestone 1: The statement's edge row says why edges matter: so 1 MHz works. What 1 MHz needs is that every half-period delivers the charge of its DC level, which a 10-90 % time read near the edge does not show (slow tails, common-mode drift). The limit is the statement's own amplitude figure, 5 %.
+- **settle_1m_100u**: as settle_1m_5u at the 100 uA code. Held over: 3.0-5.0 V, 0-40 C, tt ss ff sf fs ll hh, Monte Carlo. Added after milestone 1: As settle_1m_5u: the statement's 1 MHz held as the charge of every half-period, limit the statement's amplitude figure 5 %.
+- **ring_decay**: a 100 kHz square wave (+code 5 us, -code 5 us) of the 5 and 100 uA codes from the settled bridge-off state into three electrode models (e1: 1 Ohm + (10 nF || 100 kOhm) each side, 100 Ohm tissue; e2: e1 + 1 nF from each output to VSS; e3: 1 Ohm + (1 nF || 1 MOhm) each side, 1 kOhm tissue, 100 pF each side): worst time after an edge (every edge but the first) until the tissue current stays within 5 % of the step about its half-period's late level. Held over: 3.0-5.0 V, 0-40 C, tt ss ff sf fs ll hh, Monte Carlo. Added after milestone 1: The statement's load is a resistor; the block drives electrodes, whose double-layer and cable capacitances a current source must charge without ringing or a slow tail. The limit is the shortest level of the 18/30/42 degree sum at 100 kHz: 12 degrees, 333 ns; a level that has not settled within it delivers the wrong charge and the harmonic cancellation fails.
+- **ring_sustained**: as ring_decay: edges whose tissue current still crosses its level at least 3 times in the second half of the half-period with a last-quarter peak at least half the first-quarter's (a sustained oscillation), or that are not within 5 % of the step by the last fifth of the half-period. Held over: 3.0-5.0 V, 0-40 C, tt ss ff sf fs ll hh, Monte Carlo. Added after milestone 1: Stability into a passive electrode load: an output impedance with a negative real part (row zout_re) can make the loop oscillate; no edge may ring on.
+- **supply_ratio**: max over codes 5, 50 and 100 uA, both polarities, of (I(VDD) - bias) / |Iload|, bias = I(VDD) with the bridge off but at most the standby limit (10 uA). Held over: 3.0-5.0 V, 0-40 C, tt ss ff sf fs ll hh, Monte Carlo. Fixed at milestone 1: Definition of 'bias' fixed, limit kept: a rival whose bridge-off current exceeds the standby row (C dumps its idle sources) would otherwise count that waste as bias; bias is therefore capped at the standby limit.
 - **standby**: I(VDD) with OFF high, bias running. Held over: 3.0-5.0 V, 0-40 C, tt ss ff sf fs ll hh, Monte Carlo.
 - **noise_5u**: .noise of the load current, bridge held on at the 5 uA code. Held over: 3.0-5.0 V, 0-40 C, tt ss ff sf fs ll hh, Monte Carlo.
 - **noise_100u**: .noise of the load current, bridge held on at the 100 uA code. Held over: 3.0-5.0 V, 0-40 C, tt ss ff sf fs ll hh, Monte Carlo.
 - **area**: bounding box of the rival's top cell. Held over: layout bounding box (hand estimate before layout).
 - **fft_h3**: coherent-sampled FFT of the load current, 100 kHz, 100 uA steps. Held over: 3.3 V, 27 C, tt and the worst corners.
 - **fft_h5**: as fft_h3, 5th harmonic. Held over: 3.3 V, 27 C, tt and the worst corners.
-- **startup**: time from the end of the supply ramp (VDD at its final value; ramps of 1 us and 1 ms from 0 V, every node at 0) to the 100 uA load current staying within 1 % of its final value. Held over: 3.0-5.0 V, 0-40 C, tt ss ff sf fs ll hh, Monte Carlo. Revised at milestone 1: The brief asks only that the bias start; a start that never ends would pass that, so a bound is needed: 50 us, five periods of the 100 kHz wave; the hand analysis gives 4.6 time constants of the bias-line filter (2.9 us each) plus the op-amp loop, about 15 us, so 50 us holds corners with margin. Timed from the end of the ramp: a 1 ms ramp's own last 10 % would otherwise count as start-up.
-- **psrr**: 20 log10(dIload/dVDD * 1 V / 100 uA) at 1 kHz, 100 uA code (reported, no limit in the brief). Held over: 3.0-5.0 V, 0-40 C, tt ss ff sf fs ll hh, Monte Carlo.
+- **startup**: time from the end of the supply ramp (VDD at its final value; ramps of 1 us and 1 ms from 0 V, every node at 0) to the 100 uA load current staying within 1 % of its final value. Held over: 3.0-5.0 V, 0-40 C, tt ss ff sf fs ll hh, Monte Carlo. Fixed at milestone 1: The statement asks only that the bias start; a start that never ends would pass that, so a bound is needed: 50 us, five periods of the 100 kHz wave; the hand analysis gives 4.6 time constants of the bias-line filter (2.9 us each) plus the op-amp loop, about 15 us, so 50 us holds corners with margin. Timed from the end of the ramp: a 1 ms ramp's own last 10 % would otherwise count as start-up.
+- **psrr**: 20 log10(dIload/dVDD * 1 V / 100 uA) at 1 kHz, 100 uA code (reported, no limit in the statement). Held over: 3.0-5.0 V, 0-40 C, tt ss ff sf fs ll hh, Monte Carlo.
 - **drift**: full-scale current change 0..40 C against 27 C, resistor body tempco added from the kit's tc1/tc2. Held over: 3.0-5.0 V, 0-40 C, tt ss ff sf fs ll hh, Monte Carlo.
 
 ## Behavioural model against the extracted layout
@@ -133,7 +145,7 @@ Definitions (spec/spec.tcl):
 From build/handover/model/compare.tsv, written by `make model-check` (tclsh handover/model/compare.tcl: the benches' own decks on the Verilog-A model and on the extracted layout; tolerances from handover/model/tolerances.tcl).
 
 - model (handover/model/adimpa_top.va, card build/handover/model/params.spice) against extracted layout (build/pex/adimpa_b.spice)
-- cell adimpa_b at tt/3.3V/27C; produced by: tclsh handover/model/compare.tcl (make model-check), 2026-12-17 02:10 UTC
+- cell adimpa_b at tt/3.3V/27C; produced by: tclsh handover/model/compare.tcl (make model-check), 2026-12-17 09:35 UTC
 - tolerances: handover/model/tolerances.tcl
 
 | bench | quantity | unit | model | layout | difference | tolerance | status |
