@@ -68,20 +68,18 @@ set bench_rows {range amp_err gain_abs amp_abs asym rout zout_100k zout_re compl
 # "the checker prints each measured figure ... for all three rivals"; CI holds "typical and at
 # least two extreme corners, plus a short fixed-seed Monte Carlo": make test runs rivals A
 # and C at typical only (SIM_OTHERS_MODE=typ) and the Monte Carlo on the chosen rival only
-unmeasured rival_a_corners -rows $bench_rows \
-    -cell adimpa_a -conds short -mc 1 -target "make sim SIM_OTHERS_MODE=short; make mc-short MC_CELLS=adimpa_a" \
-    -closes "rival A's short form at the extreme corners and its short Monte Carlo in make test"
-unmeasured rival_c_corners -rows $bench_rows \
-    -cell adimpa_c -conds short -mc 1 -target "make sim SIM_OTHERS_MODE=short; make mc-short MC_CELLS=adimpa_c" \
-    -closes "rival C's short form at the extreme corners and its short Monte Carlo in make test"
+foreach {r R} {a A c C} {
+    unmeasured rival_${r}_corners -rows $bench_rows -cell adimpa_$r -conds short -mc 1 \
+        -target "make sim SIM_OTHERS_MODE=short; make mc-short MC_CELLS=adimpa_$r" \
+        -closes "rival $R's short form at the extreme corners and its short Monte Carlo in make test"
+}
 # "each layout ... meets its figures after parasitic extraction": rivals A and C get the
 # operating-point smoke test after extraction (verify/pex_op.sh), no table
-unmeasured rival_a_extracted -rows $bench_rows \
-    -cell adimpa_a@pex -conds pex -target "make pex-check PEX_CELLS=adimpa_a" \
-    -closes "rival A's post-layout table (every bench on its extracted netlist) in make test"
-unmeasured rival_c_extracted -rows $bench_rows \
-    -cell adimpa_c@pex -conds pex -target "make pex-check PEX_CELLS=adimpa_c" \
-    -closes "rival C's post-layout table (every bench on its extracted netlist) in make test"
+foreach {r R} {a A c C} {
+    unmeasured rival_${r}_extracted -rows $bench_rows -cell adimpa_$r@pex -conds pex \
+        -target "make pex-check PEX_CELLS=adimpa_$r" \
+        -closes "rival $R's post-layout table (every bench on its extracted netlist) in make test"
+}
 
 # ---- cells, options and planted faults not built yet
 # the statement's options for the next release

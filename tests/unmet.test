@@ -75,7 +75,7 @@ test unmet-7 {bad input stops with an error that names the list, the entry and t
         {miss settle_1m_5u -cell adimpa_b -worst six -cond c -target t -closes x}        {*settle_1m_5u*not a number*}
         {miss settle_1m_5u -cell adimpa_b -worst NaN -cond c -target t -closes x}        {*settle_1m_5u*not a number*}
         {miss psrr -cell adimpa_b -worst 4 -cond c -target t -closes x}                  {*psrr*no limit*}
-        {miss settle_1m_5u -cell adimpa_b -worst 6 -cond c -target t -closes "issue 14"} {*settle_1m_5u*issue number*}
+        {miss settle_1m_5u -cell adimpa_b -worst 6 -cond c -target t -closes "see Issue #14"} {*settle_1m_5u*issue number*}
         {miss settle_1m_5u -cell adimpa_b -worst 6 -cond c -target t -closes x -colour red} {*settle_1m_5u*unknown field '-colour'*}
         {miss settle_1m_5u -cell adimpa_b -worst 6 -cond c -target t -closes}            {*settle_1m_5u*pairs*}
         {miss settle_1m_5u -cell adimpa_b -worst 6 -cond c -target t -closes x
