@@ -55,6 +55,10 @@ miss settle_1m_100u -cell adimpa_b@pex -worst 54.95 -cond sf/5.0V/0C -target "ma
 miss ring_decay -cell adimpa_b@pex -worst 3230 -cond sf/5.0V/0C -target "make pex-test" \
     -closes "as on the schematic, then the layout re-extracted"
 
+# ---- the project's own row (the CI clause: ends within 60 minutes)
+miss ci_time -cell flow -worst 80.9 -cond "fresh clone of 38fa610, empty HOME, taskset -c 0,1" -target ".ci/run" \
+    -closes "the CI time cut: each run's wall time recorded, the KLU solver where it is faster, decks shared by benches that simulate one circuit at one condition, the extraction of the chosen rival not repeated by the hand-over checks; the README recorded 2487 s for the same stages at 11e234b (this run: sim 2155 s, pex-test 1605, handover-check 508, faults 418)"
+
 # ---- rows not measured where the specification asks
 # "Then extraction and a re-run of the table": the DC benches are left out of make test's
 # post-layout run (verify/pex.mk, PEX_BENCHES_CI) for time

@@ -219,6 +219,19 @@ proc run_tree {d} {
     foreach line [split [string trim $l] \n] { lappend recs {*}[lrange [split $line \t] 1 2] }
     list $rc $recs
 }
+test unmet-13.1 {the closing print as make test runs it: its checks land in CHECKS_FILE, a stale entry as a failed one} -body {
+    set r {}
+    foreach caught {planted_y planted_x} {
+        set d [scratch_tree {unbuilt f1 -fault planted_x -what "a fault" -closes "the fault planted"} ""]
+        file mkdir [file join $d led]
+        spit [file join $d led faults.tsv] "fault\tlayout fault $caught: lvs\tpass\t\n"
+        set rc [catch {exec env CHECKS_FILE=[file join $d led list.tsv] tclsh [file join $d verify unmet.tcl] print -ledger [file join $d led] 2>@1} out]
+        set fh [open [file join $d led list.tsv]]; set recs [split [string trim [read $fh]] \n]; close $fh
+        lappend r $rc [lmap l $recs { lrange [split $l \t] 0 2 }]
+    }
+    set r
+} -result {0 {{flow {the list loads and no unbuilt entry is stale} pass}} 1 {{flow {list entry f1} fail} {flow {the list loads and no unbuilt entry is stale} fail}}}
+
 set two_tests {
 test x-1 {passes} -body { expr 1 } -result 1
 test x-2 {fails} -body { expr 1 } -result 2

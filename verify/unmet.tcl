@@ -321,7 +321,8 @@ proc unmet::ci_time {seconds cores} {
 proc unmet::print_run {ledger_dir} {
     set records {}
     if {$ledger_dir ne ""} {
-        if {![namespace exists ::ledger]} { source [file join $::unmet_root verify ledger.tcl] }
+        # at the global level: sourced here it would land in namespace unmet
+        if {![namespace exists ::ledger]} { namespace eval :: [list source [file join $::unmet_root verify ledger.tcl]] }
         foreach f [lsort [glob -nocomplain -directory $ledger_dir *.tsv]] { lappend records {*}[ledger::load_file $f] }
     }
     set verdicts [dict create]; set rc 0
