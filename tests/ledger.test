@@ -50,6 +50,16 @@ test ledger-3 {a verdict file: pass and fail as written; missing, empty or garbl
 } -result [list {pass {0 errors}} {fail {3 errors}} [list fail "garbled verdict in [file join $work g.verdict]: 'PASSED maybe'"] \
                [list fail "garbled verdict in [file join $work e.verdict]: ''"] [list fail "no verdict: [file join $work m.verdict] missing (the check did not run)"]]
 
+test ledger-3.1 {record_rest: every planned check not recorded yet is recorded as a fail, the recorded ones are left alone} -body {
+    set d [fresh]
+    set ::env(CHECKS_FILE) [file join $d r.tsv]
+    ledger::record fault "lef fault a" pass "caught"
+    ledger::record_rest fault {{lef fault a} {lef fault b}} "the script stopped"
+    unset ::env(CHECKS_FILE)
+    set fh [open [file join $d r.tsv]]; set t [read $fh]; close $fh
+    set t
+} -result "fault\tlef fault a\tpass\tcaught\nfault\tlef fault b\tfail\tnot judged: the script stopped\n"
+
 test ledger-4 {tally: passes, fails and listed per stage and in total, in either order of the stages} -body {
     set d [fresh]
     spit [file join $d a.tsv] [join [list [line drc c1 pass ""] [line drc c2 fail "3 errors"] [line row r1 listed ""] [line stage a pass ""]] \n]\n

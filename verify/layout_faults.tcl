@@ -57,9 +57,7 @@ set STAGES {edit gds drc-m drc-k extract lvs query}
 source [file join $root verify ledger.tcl]
 # ledger names of the checks (the clean layout's stages, a fault's expected catchers)
 set LNAME {drc-m "magic drc" drc-k "klayout drc" extract "extraction" lvs "lvs" lvs-prop "lvs property" query "query"}
-set RECORDED {}
 proc lrecord {name verdict detail} {
-    lappend ::RECORDED $name
     ledger::record fault $name $verdict $detail
 }
 # every check of the run not recorded yet, as a fail (the run stopped before judging it)
@@ -71,7 +69,7 @@ proc lrecord_rest {faults why} {
         foreach e $exp { lappend names "layout fault $n: [dict get $LNAME $e]" }
     }
     lappend names "layout faults $CELL: build/layout unchanged"
-    foreach n $names { if {$n ni $::RECORDED} { lrecord $n fail "not judged: $why" } }
+    ledger::record_rest fault $names $why
 }
 
 proc now {} { ::tcl::clock::milliseconds }

@@ -25,6 +25,7 @@
 namespace eval ledger {
     variable kinds {stage unit row drc lvs query pex fault handover flow}
     variable verdicts {pass fail listed}
+    variable recorded {}     ;# names this process recorded (ledger::record_rest)
 }
 
 # One field: no tab or newline may break the line format
@@ -41,7 +42,9 @@ proc ledger::line {kind name verdict {detail ""}} {
 
 # Record one check in the stage's ledger (CHECKS_FILE), if there is one
 proc ledger::record {kind name verdict {detail ""}} {
+    variable recorded
     set l [ledger::line $kind $name $verdict $detail]
+    lappend recorded [ledger::clean $name]
     if {![info exists ::env(CHECKS_FILE)] || $::env(CHECKS_FILE) eq ""} { return $l }
     file mkdir [file dirname $::env(CHECKS_FILE)]
     # one write per line, in append mode: parallel recorders of a stage do not interleave
@@ -50,6 +53,15 @@ proc ledger::record {kind name verdict {detail ""}} {
     puts $fh $l
     close $fh
     return $l
+}
+
+# Every check a run planned and has not recorded yet, as a fail: a script that stops
+# before judging them calls this, so no planned check goes uncounted
+proc ledger::record_rest {kind names why} {
+    variable recorded
+    foreach n $names {
+        if {[ledger::clean $n] ni $recorded} { ledger::record $kind $n fail "not judged: $why" }
+    }
 }
 
 # A verdict a make rule left in a file: first word pass or fail, the rest the detail

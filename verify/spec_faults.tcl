@@ -110,25 +110,17 @@ proc sf::measure {fault cell jobs} {
 }
 
 # The ledger's records of this run: each check once; sf::unrecorded fails the rest
-proc sf::record {name verdict detail} {
-    variable recorded
-    lappend recorded $name
-    ledger::record fault $name $verdict $detail
-}
+proc sf::record {name verdict detail} { ledger::record fault $name $verdict $detail }
 proc sf::names {} {
     variable faults
     set n [list "spec clean"]
     foreach {fault spec} $faults { lappend n "spec fault $fault: [lindex $spec 1]" }
     return $n
 }
-proc sf::unrecorded {why} {
-    variable recorded
-    foreach n [sf::names] { if {$n ni $recorded} { sf::record $n fail "not judged: $why" } }
-}
+proc sf::unrecorded {why} { ledger::record_rest fault [sf::names] $why }
 
 proc sf::main {argv} {
     variable faults; variable rows
-    variable recorded {}
     set o [dict create -cell adimpa_b -jobs [expr {[info exists ::env(JOBS)] ? $::env(JOBS) : 2}]]
     foreach {k v} $argv { dict set o $k $v }
     set cell [dict get $o -cell]
@@ -164,7 +156,6 @@ proc sf::main {argv} {
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {sf::main $argv} rc]} {
         puts stderr "verify/spec_faults.tcl: $rc"
-        if {![info exists sf::recorded]} { set sf::recorded {} }
         sf::unrecorded "verify/spec_faults.tcl stopped: [lindex [split $rc \n] 0]"
         exit 2
     }

@@ -10,17 +10,11 @@ set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here .. ..]]
 source [file join $root spec spec.tcl]
 source [file join $root verify ledger.tcl]
-set recorded {}
-proc frecord {name verdict detail} {
-    lappend ::recorded $name
-    ledger::record fault "datasheet fault $name" $verdict $detail
-}
+proc frecord {name verdict detail} { ledger::record fault "datasheet fault $name" $verdict $detail }
 # every check of the run not recorded yet, as a fail
 proc frecord_rest {why} {
     global faults
-    foreach name [concat {{clean copies}} [lmap {n w c e} $faults { set n }]] {
-        if {$name ni $::recorded} { frecord $name fail "not judged: $why" }
-    }
+    ledger::record_rest fault [lmap n [concat {{clean copies}} [lmap {n w c e} $faults { set n }]] { string cat "datasheet fault " $n }] $why
 }
 
 proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }

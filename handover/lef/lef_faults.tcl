@@ -7,11 +7,7 @@
 # run on the copies with CHECKS_FILE emptied (their verdicts are not the clean LEF's).
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname [file dirname $here]] verify ledger.tcl]
-set recorded {}
-proc frecord {name verdict detail} {
-    lappend ::recorded $name
-    ledger::record fault "lef fault $name" $verdict $detail
-}
+proc frecord {name verdict detail} { ledger::record fault "lef fault $name" $verdict $detail }
 foreach {k v} $argv { set opt($k) $v }
 
 # each fault: name, a command turning the good text into the damaged one, and the
@@ -48,9 +44,8 @@ foreach {name cmd want} $faults {
 }
 } err]} {
     # the script stopped: every fault not judged is a fail, then the error as before
-    foreach {name cmd want} $faults {
-        if {$name ni $recorded} { frecord $name fail "not judged: lef_faults.tcl stopped: [lindex [split $err \n] 0]" }
-    }
+    ledger::record_rest fault [lmap {name cmd want} $faults { string cat "lef fault " $name }] \
+        "lef_faults.tcl stopped: [lindex [split $err \n] 0]"
     error $err $::errorInfo
 }
 if {$caught == $total} { puts "LEF faults: PASS ($caught of $total planted faults caught)"; exit 0 }

@@ -10,11 +10,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here .. ..]]
 source [file join $root verify ledger.tcl]
-set recorded {}
-proc frecord {name verdict detail} {
-    lappend ::recorded $name
-    ledger::record fault "symbol fault $name" $verdict $detail
-}
+proc frecord {name verdict detail} { ledger::record fault "symbol fault $name" $verdict $detail }
 set out [file join $root build handover symbol_faults]
 foreach {k v} $argv { if {$k eq "-out"} { set out $v } else { error "unknown option $k" } }
 set f [open [file join $here adimpa_top.sym] r]; set good [read $f]; close $f
@@ -88,9 +84,8 @@ foreach {name kind body parts want} $faults {
 }
 } err]} {
     # the script stopped: every fault not judged is a fail, then the error as before
-    foreach {name kind body parts want} $faults {
-        if {$name ni $recorded} { frecord $name fail "not judged: symbol_faults.tcl stopped: [lindex [split $err \n] 0]" }
-    }
+    ledger::record_rest fault [lmap {name kind body parts want} $faults { string cat "symbol fault " $name }] \
+        "symbol_faults.tcl stopped: [lindex [split $err \n] 0]"
     error $err $::errorInfo
 }
 if {$caught == $total} { puts "SYMBOL faults: PASS ($caught of $total planted faults caught)"; exit 0 }
