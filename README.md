@@ -46,19 +46,22 @@ failed. `.ci/run` runs the stages, holds its own wall time against the project r
 (60 min on 2 cores; judged only when it runs on 2 cores; a check of its own), then prints
 the list and the count; it exits non-zero if any check failed.
 
-CI on 2 cores: 4146 s (e7e6209), green: `413 passed, 0 failed`, with row `ci_time` (60 min) missed and
-held on the list (69.1 min here; 80.9 min for 38fa610, the worst of the two runs, is the listed figure)
+CI on 2 cores: 3783 s (8c353da), green: `414 passed, 0 failed`, with row `ci_time` (60 min) missed and
+held on the list (three runs of this work: 4853, 4146 and 3783 s, median 4146 s; 80.9 min, the
+worst, is the listed figure)
 
 | stage | setup | kit | params-check | unit | stimuli | layout-check | query | sim | area | check-layout | pex-test | handover-check | faults | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| s (8c353da) | 0 | 30 | 0 | 7 | 1 | 124 | 4 | 1748 | 0 | 0 | 1175 | 397 | 297 | 3783 |
 | s (e7e6209) | 0 | 41 | 0 | 8 | 1 | 155 | 4 | 2278 | 0 | 0 | 1147 | 307 | 205 | 4146 |
 | s (38fa610) | 0 | 28 | 0 | 5 | 1 | 129 | 3 | 2155 | 0 | 0 | 1605 | 508 | 418 | 4853 |
 
 (a fresh clone, empty HOME, `taskset -c 0,1 bash .ci/run`, one run at a time on an otherwise idle
-machine; 38fa610 differs from e7e6209 only in the list and the closing print. The same stages
+machine; 38fa610 differs from e7e6209 only in the list and the closing print, e7e6209 from
+8c353da only in how the fault scripts record a check they did not reach. The same stages
 were recorded at 2487 s for 11e234b, median of three runs then; the sim stage, whose benches
-did not change since, took 1351 s in that run and 2155-2278 s in these two, so the machine ran
-about 1.6x slower than then.)
+did not change since, took 1351 s in that run and 1748-2278 s in these three, so the machine
+ran 1.3-1.7x slower than then.)
 
 ## Status (read before use)
 
