@@ -26,6 +26,11 @@ export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 # one thread per ngspice run (the .spiceinit says so too): the benches share the cores
 export OMP_NUM_THREADS := 1
+# every ngspice, Magic, netgen, KLayout, xschem and OpenVAF run goes through the timing shim
+# (scripts/timed/_timed): in make test it records its wall time and the deck or cell it ran
+# (RUNS_FILE, build/times/<stage>.tsv, set by scripts/stages.sh; verify/times.tcl reads them)
+export ADIMPA_ROOT := $(CURDIR)
+export PATH := $(CURDIR)/scripts/timed:$(PATH)
 JOBS ?= $(shell nproc)
 export JOBS
 TCLSH := tclsh
@@ -127,23 +132,29 @@ unit:
 TEST_STAGES := setup kit params-check unit stimuli layout-check query sim area check-layout pex-test handover-check faults
 # the stages whose checks record themselves; each must record at least one (the others
 # record their exit status only)
-CHECKED_STAGES := unit layout-check query check-layout pex-test handover-check faults list
+CHECKED_STAGES := unit layout-check query check-layout pex-test handover-check faults times list
 # test-summary: the list of what is not yet met or built, judged against the run's checks
 # (ledger 'list'), then the count of every check: the last line is "N passed, M failed".
 # EXTRA_STAGES: ledgers written after make test (.ci/run adds 'ci', its wall time).
 EXTRA_STAGES ?=
 CHECKS_DIR := build/checks
 export CHECKS_DIR
+# the tool runs' wall times, per stage (scripts/timed/_timed, verify/times.tcl)
+RUNS_DIR := build/times
+export RUNS_DIR
 test:
-	@rm -rf $(CHECKS_DIR); scripts/stages.sh $(TEST_STAGES); rc=$$?; \
+	@rm -rf $(CHECKS_DIR) $(RUNS_DIR); scripts/stages.sh $(TEST_STAGES); rc=$$?; \
 	    $(MAKE) --no-print-directory test-summary || rc=1; exit $$rc
 test-stages:
-	@rm -rf $(CHECKS_DIR); scripts/stages.sh $(TEST_STAGES)
+	@rm -rf $(CHECKS_DIR) $(RUNS_DIR); scripts/stages.sh $(TEST_STAGES)
+# where the time went (ledger 'times': the tool runs were timed), the list, the count
 test-summary:
-	@mkdir -p $(CHECKS_DIR); rm -f $(CHECKS_DIR)/list.tsv; \
+	@mkdir -p $(CHECKS_DIR); rm -f $(CHECKS_DIR)/list.tsv $(CHECKS_DIR)/times.tsv; \
+	    echo; CHECKS_FILE=$(CHECKS_DIR)/times.tsv $(TCLSH) verify/times.tcl print $(RUNS_DIR); t=$$?; \
+	    CHECKS_FILE=$(CHECKS_DIR)/times.tsv $(TCLSH) verify/ledger.tcl record stage times $$([ $$t -eq 0 ] && echo pass || echo fail) "exit $$t"; \
 	    CHECKS_FILE=$(CHECKS_DIR)/list.tsv $(TCLSH) verify/unmet.tcl print -ledger $(CHECKS_DIR); rc=$$?; \
 	    CHECKS_FILE=$(CHECKS_DIR)/list.tsv $(TCLSH) verify/ledger.tcl record stage list $$([ $$rc -eq 0 ] && echo pass || echo fail) "exit $$rc"; \
-	    $(TCLSH) verify/ledger.tcl tally $(CHECKS_DIR) -stages "$(TEST_STAGES) list $(EXTRA_STAGES)" -checked "$(CHECKED_STAGES)"
+	    $(TCLSH) verify/ledger.tcl tally $(CHECKS_DIR) -stages "$(TEST_STAGES) times list $(EXTRA_STAGES)" -checked "$(CHECKED_STAGES)"
 
 # every rival: DRC (Magic, KLayout), LVS, extraction with the operating-point smoke test, the query
 signoff: layout-check pex query

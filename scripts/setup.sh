@@ -2,6 +2,8 @@
 # make setup: check the machine has the flow's tools and the kit; install from
 # Debian's packages what is missing and installable; name what is still missing.
 set -u
+# the real tools, not the timing shims the Makefile puts first on PATH (scripts/timed)
+PATH=$(printf '%s' "$PATH" | tr ':' '\n' | grep -v '/scripts/timed/*$' | paste -sd: -)
 missing=""
 need_pkg() { # tool debian-package
     command -v "$1" >/dev/null 2>&1 && return 0

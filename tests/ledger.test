@@ -103,8 +103,8 @@ test ledger-8 {make test's stages and the checked stages are one list in the Mak
     set fh [open [file join $root .ci run]]; set ci [read $fh]; close $fh
     regexp -line {^TEST_STAGES := (.*)$} $mk -> stages
     regexp -line {^CHECKED_STAGES := (.*)$} $mk -> checked
-    list [lindex $stages 0] [expr {[llength [lmap s $checked { expr {$s in $stages || $s eq "list" ? [continue] : $s}}]] == 0}] \
-        [regexp {tally \$\(CHECKS_DIR\) -stages "\$\(TEST_STAGES\) list \$\(EXTRA_STAGES\)"} $mk] \
+    list [lindex $stages 0] [expr {[llength [lmap s $checked { expr {$s in $stages || $s in {times list} ? [continue] : $s}}]] == 0}] \
+        [regexp {tally \$\(CHECKS_DIR\) -stages "\$\(TEST_STAGES\) times list \$\(EXTRA_STAGES\)"} $mk] \
         [regexp {make --no-print-directory test-summary EXTRA_STAGES=ci \|\| rc=1\nexit \$rc\n$} $ci]
 } -result {setup 1 1 1}
 
