@@ -33,6 +33,9 @@ export ADIMPA_ROOT := $(CURDIR)
 export PATH := $(CURDIR)/scripts/timed:$(PATH)
 JOBS ?= $(shell nproc)
 export JOBS
+# at most JOBS tool runs at once, over every process of the run (the timing shim's slots)
+export ADIMPA_SLOTS := $(JOBS)
+export ADIMPA_SLOT_DIR := $(CURDIR)/build/slots
 TCLSH := tclsh
 RIVALS := adimpa_a adimpa_b adimpa_c
 CHOSEN := $(shell sed -n 's/^set chosen //p' handover/chosen.tcl)
@@ -75,16 +78,28 @@ stimuli:
 # short form of every bench, all rivals
 # CI budget: the chosen rival at typical and the extreme corners (short form), the other
 # rivals at typical only (SIM_OTHERS_MODE=short for all at the corners; make corners: all)
+# The benches run side by side (make -j, each bench's output printed when it ends): the
+# timing shim's slots (ADIMPA_SLOTS, above) hold the tool runs at once to JOBS, so a bench
+# whose last decks run alone leaves its cores to the others. Longest first (make test's
+# table of the slowest runs).
 SIM_OTHERS_MODE ?= typ
+SIM_ORDER := edge electrode fft startup zout dc noise rout tissue compliance psrr supply
+ifneq ($(sort $(SIM_ORDER)),$(sort $(BENCHES)))
+$(error Makefile: SIM_ORDER ($(SIM_ORDER)) must name every bench of BENCHES ($(BENCHES)))
+endif
+OTHERS := $(filter-out $(CHOSEN),$(RIVALS))
+# (sim-chosen-<bench> and sim-others-<bench> are pattern rules, so not .PHONY, which make
+# would not match; no file has their names, so they always run)
 sim: build/kit/kit.tcl
-	@for b in $(BENCHES); do echo "== bench $$b (short form $(CHOSEN), $(SIM_OTHERS_MODE) $(filter-out $(CHOSEN),$(RIVALS)))"; \
-	    $(TCLSH) bench/$$b.tcl -cells "$(CHOSEN)" -mode short -jobs $(JOBS) | grep -v ' done (' || exit 1; \
-	    $(TCLSH) bench/$$b.tcl -cells "$(filter-out $(CHOSEN),$(RIVALS))" -mode $(SIM_OTHERS_MODE) -jobs $(JOBS) | grep -v ' done (' || exit 1; done
-	@$(MAKE) --no-print-directory mc-short
+	@$(MAKE) --no-print-directory -j -O $(SIM_ORDER:%=sim-chosen-%) mc-short $(SIM_ORDER:%=sim-others-%)
 sim-chosen: build/kit/kit.tcl
-	@for b in $(BENCHES); do echo "== bench $$b (short form, $(CHOSEN))"; \
-	    $(TCLSH) bench/$$b.tcl -cells "$(CHOSEN)" -mode short -jobs $(JOBS) | grep -v ' done (' || exit 1; done
-	@$(TCLSH) bench/mc.tcl -cells "$(CHOSEN)" -runs $(MC_RUNS_CI) -jobs $(JOBS) | grep -v ' done ('
+	@$(MAKE) --no-print-directory -j -O $(SIM_ORDER:%=sim-chosen-%) mc-short
+sim-chosen-%: build/kit/kit.tcl
+	@echo "== bench $* (short form, $(CHOSEN))"
+	@$(TCLSH) bench/$*.tcl -cells "$(CHOSEN)" -mode short -jobs $(JOBS) | grep -v ' done ('
+sim-others-%: build/kit/kit.tcl
+	@echo "== bench $* ($(SIM_OTHERS_MODE) form, $(OTHERS))"
+	@$(TCLSH) bench/$*.tcl -cells "$(OTHERS)" -mode $(SIM_OTHERS_MODE) -jobs $(JOBS) | grep -v ' done ('
 # CI: the short Monte Carlo on the chosen rival (about 7 min per rival on 2 cores);
 # make mc-short MC_CELLS="$(RIVALS)" for all, make mc for the long run
 MC_CELLS ?= $(CHOSEN)
@@ -177,8 +192,10 @@ include verify/pex.mk
 # query (layout faults on adimpa_b), the small DRC/LVS demo on bias_vi; each must be caught
 # (three targets, so that make -k, as make test runs each stage, runs all three when one fails)
 .PHONY: faults-spec faults-bias_vi
-faults: FAULTS_JOBS = $(JOBS)
-faults: faults-spec faults-layout faults-bias_vi
+# (side by side: make -j, each in its own folders; the timing shim's slots hold the tool
+# runs at once to JOBS)
+faults:
+	@$(MAKE) --no-print-directory -k -j -O faults-spec faults-layout faults-bias_vi FAULTS_JOBS=$(JOBS)
 faults-spec: build/kit/kit.tcl
 	@$(TCLSH) verify/spec_faults.tcl -jobs $(JOBS) | grep -v ' done (\|conditions$$\|^  \|summary$$'
 faults-bias_vi: build/layout/bias_vi.gds

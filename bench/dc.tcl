@@ -13,23 +13,35 @@ proc dc::masks {which} {
     return [lsort -integer -unique $l]
 }
 
-# Control text: one op per state, each printing RESULT <state>=<load current>
-proc dc::control_ops {vdd {which all}} {
-    set s ""
+# The states of the deck: every weight mask of 'which' in both polarities, then the off
+# state; a list of {name {pos neg off}}
+proc dc::states {which} {
+    set l {}
     foreach m [dc::masks $which] {
         foreach pol {p n} {
             set pos [expr {$pol eq "p" ? [bench::bits $m] : [bench::zeros]}]
             set neg [expr {$pol eq "n" ? [bench::bits $m] : [bench::zeros]}]
-            append s [bench::alter_state $vdd $pos $neg 0] "op\necho RESULT $pol$m=\$&i(vm)\n"
+            lappend l [list $pol$m [list $pos $neg 0]]
         }
     }
-    append s [bench::alter_state $vdd [bench::zeros] [bench::zeros] 1] "op\necho RESULT off=\$&i(vm)\n"
+    lappend l [list off [list [bench::zeros] [bench::zeros] 1]]
+}
+
+# Control text: one DC sweep over the states (bench::op_sweep_sources), printing
+# RESULT <state>=<load current> per state; prefix goes before each name (mc: r<k>_)
+proc dc::control_ops {which {prefix ""}} {
+    set states [dc::states $which]
+    set s [bench::op_sweep_ctl $states]
+    set k 0
+    foreach st $states { append s [bench::op_echo $k [list $prefix[lindex $st 0] i(vm)]]; incr k }
     return $s
 }
 
-proc dc::deck {cell c {section ""} {ctl ""}} {
-    if {$ctl eq ""} { set ctl [dc::control_ops [dict get $c vdd]] }
-    return "[bench::head $cell $c $section][bench::dut $cell][bench::load][bench::logic_sources].control\n$ctl.endc\n.end\n"
+# The deck: the sweep's logic sources and a control text (default: every sum)
+proc dc::deck {cell c {section ""} {ctl ""} {which all}} {
+    if {$ctl eq ""} { set ctl [dc::control_ops $which] }
+    set src [bench::op_sweep_sources [dict get $c vdd] [lmap st [dc::states $which] { lindex $st 1 }]]
+    return "[bench::head $cell $c $section][bench::dut $cell][bench::load]$src.control\n$ctl.endc\n.end\n"
 }
 
 # From a dict state -> current (A), the per-condition figures (in row units);

@@ -69,18 +69,23 @@ proc edge::times {states} {
 }
 
 # ------------------------------------------------------------------ decks
-# The DC levels: operating points of off, +code and -code for every code
+# The DC levels: operating points of off, +code and -code for every code, in one DC sweep
+# (bench::op_sweep_sources)
 proc edge::levels_deck {cell c} {
     variable codes
     set vdd [dict get $c vdd]
     set z [bench::zeros]
-    set ctl "[bench::alter_state $vdd $z $z 1]op\necho RESULT off=\$&i(vm)\n"
+    set states [list [list $z $z 1]]
+    set ctl [bench::op_echo 0 {off i(vm)}]
+    set k 1
     foreach ua $codes {
         set m [bench::bits [bench::level_mask $ua]]
-        append ctl [bench::alter_state $vdd $m $z 0] "op\necho RESULT p$ua=\$&i(vm)\n"
-        append ctl [bench::alter_state $vdd $z $m 0] "op\necho RESULT n$ua=\$&i(vm)\n"
+        lappend states [list $m $z 0] [list $z $m 0]
+        append ctl [bench::op_echo $k [list p$ua i(vm)]] [bench::op_echo [expr {$k + 1}] [list n$ua i(vm)]]
+        incr k 2
     }
-    return "[bench::head $cell $c][bench::dut $cell][bench::load][bench::logic_sources].control\n$ctl.endc\n.end\n"
+    set ctl "[bench::op_sweep_ctl $states]$ctl"
+    return "[bench::head $cell $c][bench::dut $cell][bench::load][bench::op_sweep_sources $vdd $states].control\n$ctl.endc\n.end\n"
 }
 # A transient deck: the transient starts from its own operating point (bridge off,
 # settled), so no settling lead is needed; the load current and the output common mode

@@ -149,6 +149,37 @@ proc bench::alter_state {vdd pos neg off} {
     append s "alter VOFF dc=[expr {$off ? $vdd : 0}]\n"
     return $s
 }
+# Operating points of a list of states in one DC sweep. Each state is {pos neg off} (bit
+# lists over C1..C6 and C1I..C6I, the OFF flag). The select source VSEL steps 0, 1, .. n-1;
+# every logic input is a pwl of V(sel) that holds state k's level from k-0.4 to k+0.4. Why:
+# each point of a sweep starts from the last one's solution, where an 'op' per state starts
+# from scratch; rival B's 127 states take 8.7 s this way against 40 s, with the load
+# currents equal to 1e-5 (tests/sweep.test holds the sweep to an op per state).
+# Returns the sources; bench::op_sweep_ctl is the analysis, bench::op_echo prints state k.
+proc bench::op_sweep_sources {vdd states} {
+    set names {C1 C2 C3 C4 C5 C6 C1I C2I C3I C4I C5I C6I OFF}
+    set src "VSEL sel 0 0\n"
+    foreach n $names idx [lsearch -all $names *] {
+        set pts {}
+        set k 0
+        foreach st $states {
+            lassign $st pos neg off
+            set v [expr {[lindex [concat $pos $neg [list $off]] $idx] ? $vdd : 0}]
+            lappend pts [format %g [expr {$k - 0.4}]] $v [format %g [expr {$k + 0.4}]] $v
+            incr k
+        }
+        append src "BV$n $n 0 V=pwl(V(sel), [join $pts {, }])\n"
+    }
+    return $src
+}
+proc bench::op_sweep_ctl {states} { return "dc VSEL 0 [expr {[llength $states] - 1}] 1\n" }
+# RESULT lines of state k of the sweep: pairs {name vector}, e.g. {p1 i(vm)}
+proc bench::op_echo {k pairs} {
+    set s ""
+    foreach {name vec} $pairs { append s "let opv = $vec\[$k\]\necho RESULT $name=\$&opv\n" }
+    return $s
+}
+
 # Bits of a 6-bit weight mask (bit i = weight i), and its current in uA
 proc bench::bits {mask} { lmap i {0 1 2 3 4 5} { expr {($mask >> $i) & 1} } }
 proc bench::mask_ua {mask} {

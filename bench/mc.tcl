@@ -15,14 +15,14 @@ namespace eval mc { variable opts }
 # One job's deck: the runs with the given seeds, each reseeded before its mismatch draw
 proc mc::deck {cell c seeds} {
     set ctl ""
-    set ops [dc::control_ops [dict get $c vdd] [dict get $mc::opts -sums]]
+    set which [dict get $mc::opts -sums]
     set r 0
     foreach seed $seeds {
-        # each op's RESULT line gets this run's prefix
-        append ctl "setseed $seed\nmc_source\n" [string map [list "echo RESULT " "echo RESULT r${r}_"] $ops]
+        # each state's RESULT line gets this run's prefix
+        append ctl "setseed $seed\nmc_source\n" [dc::control_ops $which r${r}_]
         incr r
     }
-    return [dc::deck $cell $c tt_mm $ctl]
+    return [dc::deck $cell $c tt_mm $ctl $which]
 }
 
 proc mc::main {argv} {

@@ -7,18 +7,26 @@ namespace eval rout { variable dv 0.2 }
 proc rout::deck {cell c} {
     variable dv
     set vdd [dict get $c vdd]
-    set ctl ""
+    set states {}; set labels {}
     for {set ua 5} {$ua <= 100} {incr ua 5} {
         set m [bench::bits [bench::level_mask $ua]]
         foreach pol {p n} {
             set pos [expr {$pol eq "p" ? $m : [bench::zeros]}]
             set neg [expr {$pol eq "n" ? $m : [bench::zeros]}]
-            append ctl [bench::alter_state $vdd $pos $neg 0]
-            # one two-point sweep, so the difference is taken at full precision
-            append ctl "dc VX -$dv $dv [expr {2 * $dv}]\nlet di = abs(i(vm)\[1\] - i(vm)\[0\])\necho RESULT $pol${ua}=\$&di\n"
+            lappend states [list $pos $neg 0]
+            lappend labels $pol$ua
         }
     }
-    return "[bench::head $cell $c][bench::dut $cell][bench::load][bench::logic_sources].control\n$ctl.endc\n.end\n"
+    # one nested DC sweep: VX over its two points inside each state of the select source
+    # (bench::op_sweep_sources), so point 2k is state k at -dv and 2k+1 at +dv; the
+    # difference is taken inside ngspice, at full precision
+    set ctl "dc VX -$dv $dv [expr {2 * $dv}] VSEL 0 [expr {[llength $states] - 1}] 1\n"
+    set k 0
+    foreach lab $labels {
+        append ctl "let di = abs(i(vm)\[[expr {2 * $k + 1}]\] - i(vm)\[[expr {2 * $k}]\])\necho RESULT $lab=\$&di\n"
+        incr k
+    }
+    return "[bench::head $cell $c][bench::dut $cell][bench::load][bench::op_sweep_sources $vdd $states].control\n$ctl.endc\n.end\n"
 }
 
 proc rout::reduce {r} {

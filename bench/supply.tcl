@@ -9,17 +9,22 @@ namespace eval supply { variable codes {5 50 100} }
 proc supply::deck {cell c} {
     variable codes
     set vdd [dict get $c vdd]
-    set ctl [bench::alter_state $vdd [bench::zeros] [bench::zeros] 1]
-    append ctl "op\necho RESULT off=\$&i(VDD)\n"
+    # the states in one DC sweep (bench::op_sweep_sources): off, then each code both ways
+    set states [list [list [bench::zeros] [bench::zeros] 1]]
+    set ctl [bench::op_echo 0 {off i(VDD)}]
+    set k 1
     foreach ua $codes {
         foreach pol {p n} {
             set m [bench::bits [bench::level_mask $ua]]
             set pos [expr {$pol eq "p" ? $m : [bench::zeros]}]
             set neg [expr {$pol eq "n" ? $m : [bench::zeros]}]
-            append ctl [bench::alter_state $vdd $pos $neg 0] "op\necho RESULT s$pol$ua=\$&i(VDD) l$pol$ua=\$&i(vm)\n"
+            lappend states [list $pos $neg 0]
+            append ctl [bench::op_echo $k [list s$pol$ua i(VDD) l$pol$ua i(vm)]]
+            incr k
         }
     }
-    return "[bench::head $cell $c][bench::dut $cell][bench::load][bench::logic_sources].control\n$ctl.endc\n.end\n"
+    set ctl "[bench::op_sweep_ctl $states]$ctl"
+    return "[bench::head $cell $c][bench::dut $cell][bench::load][bench::op_sweep_sources $vdd $states].control\n$ctl.endc\n.end\n"
 }
 
 proc supply::reduce {r} {

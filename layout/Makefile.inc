@@ -11,7 +11,8 @@
 #   layout-faults     verify/faults.sh bias_vi: DRC and LVS must catch planted faults
 #   layout-test       tclsh tests/layout_lib.test (no Magic)
 #   layout-clean      remove build/layout build/drc build/lvs build/fault
-# Cells are independent: run with -j (make -j$(nproc) layout-check; CI: -j2).
+# Cells are independent: layout-check runs them side by side (make -j; the timing shim's
+# slots hold the Magic, KLayout and netgen runs at once to JOBS).
 # DRC_THREADS threads per KLayout run (default 1: make -j already fills the cores).
 # Stamp files (<cell>.drc.ok, <cell>.lvs.ok) are written only when a check passes. Verdict
 # files (first word pass or fail, then the detail) are written by the rule that decides,
@@ -44,7 +45,7 @@ layout-check:
 	    { $(MAKE) -q --no-print-directory build/lvs/$$c.lvs.ok && [ -f build/lvs/$$c.lvs.verdict ]; } || \
 	        rm -f build/lvs/$$c.lvs.ok build/lvs/$$c.lvs.verdict; \
 	done
-	@$(MAKE) --no-print-directory -k drc lvs; rc=$$?; \
+	@$(MAKE) --no-print-directory -k -j -O drc lvs; rc=$$?; \
 	    for c in $(LAYOUT_CELLS); do \
 	        $(TCLSH) verify/ledger.tcl verdict-file drc "$$c magic drc" build/drc/$$c.magic.verdict >/dev/null || rc=1; \
 	        $(TCLSH) verify/ledger.tcl verdict-file drc "$$c klayout drc" build/drc/$$c.klayout.verdict >/dev/null || rc=1; \
@@ -133,21 +134,27 @@ build/lvs/adimpa_top.lvs.ok: netlist/schematic/adimpa_b.spice
 # parasitic netlists (build/pex/<cell>.spice C, <cell>.rc.spice R+C) and the structural
 # query (guard rings closed round bridge and bias, dummies at the array ends)
 .PHONY: query-faults   # pex-<cell>, query-<cell>: pattern rules (no file of that name), always run
-# One ledger record per run, "<cell> pex extraction": pass when Magic exits 0, prints its
-# PEX line and wrote the C netlist (and the R+C one unless PEX_RC=0) afresh.
-pex-%: build/layout/%.gds verify/pex.tcl
+# Extraction: a file rule, so that one run of make extracts a cell once, and a cell whose
+# layout has not changed is not extracted again (the hand-over checks and the post-layout
+# benches read the same netlists). The verdict (pass when Magic exits 0, prints its PEX line
+# and wrote the C netlist, and the R+C one unless PEX_RC=0, afresh) goes to
+# build/pex/<cell>.pex.verdict before the stamp, as the DRC and LVS rules do; make pex records
+# it in the run's ledger as "<cell> pex extraction" (verify/pex.mk). pex-<cell> is the stamp.
+build/pex/%.pex.ok: build/layout/%.gds verify/pex.tcl
 	@mkdir -p build/pex
-	@rm -f build/pex/$*.spice build/pex/$*.rc.spice
+	@rm -f $@ build/pex/$*.pex.verdict build/pex/$*.spice build/pex/$*.rc.spice
 	@CELL=$* $(MAGIC_BATCH) verify/pex.tcl </dev/null >build/pex/$*.log 2>&1; m=$$?; \
 	    l=$$(grep -m1 '^PEX $* ' build/pex/$*.log); e=$$(grep -m1 '^PEX ERROR' build/pex/$*.log); miss=; \
 	    for f in build/pex/$*.spice $$([ "$${PEX_RC:-1}" = 0 ] || echo build/pex/$*.rc.spice); do \
 	        [ -s $$f ] || miss="$$miss $$f"; done; \
 	    if [ $$m -eq 0 ] && [ -n "$$l" ] && [ -z "$$miss" ]; then \
-	        $(TCLSH) verify/ledger.tcl record pex "$* pex extraction" pass "$$(echo "$$l" | sed 's/^PEX [^ ]* //')"; \
+	        echo "pass $$(echo "$$l" | sed 's/^PEX [^ ]* //')" >build/pex/$*.pex.verdict; \
 	    else tail -5 build/pex/$*.log; \
-	        $(TCLSH) verify/ledger.tcl record pex "$* pex extraction" fail \
-	            "Magic exit $$m$${miss:+, not written:$$miss}; $${l:-no PEX line}$${e:+; $$e} (log build/pex/$*.log)"; exit 1; fi
+	        echo "fail Magic exit $$m$${miss:+, not written:$$miss}; $${l:-no PEX line}$${e:+; $$e} (log build/pex/$*.log)" \
+	            | tr -s ' ' >build/pex/$*.pex.verdict; fi
 	@grep '^PEX' build/pex/$*.log
+	@[ "$$(cut -d' ' -f1 build/pex/$*.pex.verdict)" = pass ] && touch $@
+pex-%: build/pex/%.pex.ok ;
 # every rival: the ringed regions <cell>__bridge and <cell>__bias (layout/lib/bridge.tcl).
 # The query runs in Magic (output in build/query/<cell>.magic.log) and in tclsh; it passes
 # only if both runs exit 0 and Magic printed "LAYOUT-QUERY <cell> PASS" (a Magic that did

@@ -24,8 +24,9 @@
 #            after milestone 1)
 #   at       "milestone 1" (default) or "after milestone 1" (a row added later)
 #   kind     cell (default): measured on each rival by a bench and held by verify/check.tcl;
-#            project: a figure of the project's flow, held by its own judge (ci_time:
-#            verify/unmet.tcl, called by .ci/run)
+#            project: a figure of the project's flow, held by its own judge (ci_time,
+#            ci_margin: verify/unmet.tcl, called by .ci/run)
+#   cores    a project row judged only on a run with this many cores ("" : on every run)
 
 namespace eval spec {
     variable rows [dict create]
@@ -69,7 +70,7 @@ proc spec::row {id args} {
     variable rows
     variable order
     set r [dict create name "" sow "-" op report limit "" unit "" bench "" \
-               cond $spec::all_cond defn "" revised 0 reason "" kind cell at "milestone 1"]
+               cond $spec::all_cond defn "" revised 0 reason "" kind cell at "milestone 1" cores ""]
     foreach {k v} $args {
         set k [string trimleft $k -]
         if {![dict exists $r $k]} { error "spec/spec.tcl: row $id: unknown field '$k'" }
@@ -219,10 +220,17 @@ spec::row drift -name "Bias drift 0..40 C" -sow "req. 3: report drift" \
     -defn "full-scale current change 0..40 C against 27 C, resistor body tempco added from the kit's tc1/tc2"
 
 # ---------------------------------------------------------------- the project's own figure
-spec::row ci_time -name "CI on a fresh clone, 2 cores" -kind project \
+spec::row ci_time -name "CI on a fresh clone" -kind project \
     -sow "CI clause: ends within 60 minutes" -op <= -limit 60.0 -unit min -bench ci \
+    -cond "fresh clone, empty HOME, bash .ci/run, on 2 cores (taskset -c 0,1) or more" \
+    -defn "wall time of .ci/run, measured by itself; judged on every run, whatever its core count"
+
+spec::row ci_margin -name "CI on a fresh clone, 2 cores, with a quarter to spare" -kind project -cores 2 \
+    -sow "CI clause: ends within 60 minutes (on a slow shared machine too)" -op <= -limit 45.0 -unit min -bench ci \
     -cond "fresh clone, empty HOME, taskset -c 0,1 bash .ci/run (2 cores)" \
-    -defn "wall time of .ci/run, measured by itself; judged only when it runs on 2 cores (nproc), the statement's condition"
+    -defn "wall time of .ci/run on 2 cores, measured by itself; judged when it runs on 2 cores (nproc)" \
+    -reason "The same commit's 2-core CI took 2487 s on one run and 3803 s on another on the shared machine, half as long again, and every block added after it adds benches and extracted runs: a run that meets 60 minutes only on a quiet machine fails the statement's clause on a busy one. Held a quarter under the statement's 60 minutes on 2 cores." \
+    -at "after milestone 1"
 
 # ---------------------------------------------------------------- accessors
 # The rows of a kind (cell: every rival's rows; project: the flow's own; all)

@@ -60,11 +60,6 @@ miss ci_time -cell flow -worst 80.9 -cond "fresh clone of 38fa610, empty HOME, t
     -closes "the CI time cut: each run's wall time recorded, the KLU solver where it is faster, decks shared by benches that simulate one circuit at one condition, the extraction of the chosen rival not repeated by the hand-over checks; the README recorded 2487 s for the same stages at 11e234b (this run: sim 2155 s, pex-test 1605, handover-check 508, faults 418)"
 
 # ---- rows not measured where the specification asks
-# "Then extraction and a re-run of the table": the DC benches are left out of make test's
-# post-layout run (verify/pex.mk, PEX_BENCHES_CI) for time
-unmeasured extracted_dc -rows {range amp_err gain_abs amp_abs asym compliance} -cell adimpa_b@pex -conds pex \
-    -target "make pex-check" \
-    -closes "the dc and compliance benches on the extracted netlist in make test's post-layout run, within CI's 60 minutes"
 # every row a transistor-level bench measures (the layout's area row is measured on every rival)
 set bench_rows {range amp_err gain_abs amp_abs asym rout zout_100k zout_re compliance edge_5u edge_100u
     settle_1m_5u settle_1m_100u ring_decay ring_sustained supply_ratio standby noise_5u noise_100u
@@ -77,12 +72,12 @@ foreach {r R} {a A c C} {
         -target "make sim SIM_OTHERS_MODE=short; make mc-short MC_CELLS=adimpa_$r" \
         -closes "rival $R's short form at the extreme corners and its short Monte Carlo in make test"
 }
-# "each layout ... meets its figures after parasitic extraction": rivals A and C get the
-# operating-point smoke test after extraction (verify/pex_op.sh), no table
+# "each layout ... meets its figures after parasitic extraction": make test runs every bench
+# on rivals A and C's extracted netlists at typical only (verify/pex.mk, pex-rivals-table)
 foreach {r R} {a A c C} {
     unmeasured rival_${r}_extracted -rows $bench_rows -cell adimpa_$r@pex -conds pex \
         -target "make pex-check PEX_CELLS=adimpa_$r" \
-        -closes "rival $R's post-layout table (every bench on its extracted netlist) in make test"
+        -closes "rival $R's post-layout table at the extreme corners of set pex in make test (it runs at typical)"
 }
 
 # ---- cells, options and planted faults not built yet

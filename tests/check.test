@@ -124,6 +124,38 @@ test pex-3 {-gate 0 still fails when an extracted bench gave no number} -body {
     list $rc [string match "*CHECK FAILED: 1 row(s) have no number*" $out]
 } -result {1 1}
 
+# a table for comparison (make pex-test: rivals A and C after extraction): -chosen none judges
+# no column, but a row without a number in any column still fails
+proc run_none {dir benches} {
+    set ck [file join $dir none.tsv]
+    file delete -force $ck
+    set rc [catch {exec env CHECKS_FILE=$ck tclsh $::checker -results $dir -cells "adimpa_a adimpa_a@pex adimpa_c adimpa_c@pex" -chosen none \
+        -benches $benches -gate 0 -report [file join $dir r.md] -unmet $::empty_unmet 2>@1} out]
+    set fh [open $ck]; set recs [split [string trim [read $fh]] \n]; close $fh
+    list $rc $out [lmap r $recs { lindex [split $r \t] 2 }] [lmap r $recs { expr {[lindex [split $r \t] 2] eq "fail" ? [lindex [split $r \t] 1] : [continue]} }]
+}
+test none-1 {-chosen none: rows past their limits are shown, not judged; every row with a number passes as measured} -body {
+    foreach c {adimpa_a adimpa_a@pex adimpa_c adimpa_c@pex} { write_set $work $c {rout 0.5 fft_h3 -10} }
+    lassign [run_none $work all] rc out verdicts fails
+    list $rc [string match "*TABLE COMPLETE*" $out] [lsort -unique $verdicts] [expr {[llength $verdicts] == 4 * ([llength [spec::ids]] - 1)}] $fails
+} -result {0 1 pass 1 {}}
+test none-2 {-chosen none: one row of one column without a number (missing or NaN) fails, naming it; the rest pass} -body {
+    foreach c {adimpa_a adimpa_a@pex adimpa_c} { write_set $work $c }
+    write_set $work adimpa_c@pex {noise_5u skip}
+    lassign [run_none $work all] rc1 out1 v1 f1
+    write_set $work adimpa_c@pex
+    write_set $work adimpa_a {edge_100u nan}
+    lassign [run_none $work all] rc2 out2 v2 f2
+    list $rc1 [string match "*CHECK FAILED: 1 row(s)*noise_5u (adimpa_c@pex)*" $out1] $f1 $rc2 $f2
+} -result {1 1 {{noise_5u adimpa_c@pex measured}} 1 {{edge_100u adimpa_a measured}}}
+test none-3 {-chosen none: the extracted columns hold only the benches run; a report of its own names no rival as chosen} -body {
+    foreach c {adimpa_a adimpa_a@pex adimpa_c adimpa_c@pex} { write_set $work $c {noise_5u skip noise_100u skip} }
+    foreach c {adimpa_a adimpa_c} { write_set $work $c }
+    lassign [run_none $work {dc rout zout compliance supply edge electrode fft startup psrr tissue}] rc out v f
+    set fh [open [file join $work r.md]]; set md [read $fh]; close $fh
+    list $rc $f [regexp {noise_5u\s.*n/r} $out] [string match "*No column is judged here*" $md] [string match "*Chosen rival:*" $md]
+} -result {0 {} 1 1 0}
+
 # Every gated row, each side of its limit: a value just inside passes (all at once), a
 # value just past fails (one row at a time), and the message names the row. "Just":
 # a thousandth of the limit (or 0.001 where the limit is 0 or small).

@@ -66,7 +66,7 @@ set sow_figures {
     area      {<= 0.06 {area}}
     h3        {<= -40.0 {fft_h3}}
     h5        {<= -40.0 {fft_h5}}
-    ci        {<= 60.0 {ci_time}}
+    ci        {<= 60.0 {ci_time ci_margin}}
 }
 # rows looser than the statement's figure, from a dict id -> {op limit}
 proc looser {limits} {
@@ -94,7 +94,7 @@ test spec-9 {no row is looser than the figure the statement of work gives it} -b
 
 test spec-9.1 {spec-9 fails on one row just past its figure, either side, while the rest pass} -body {
     set l {}
-    foreach {id v} {gain_abs 5.01 asym 1.001 zout_100k 0.999 edge_100u 50.01 area 0.0601 fft_h5 -39.99 ci_time 60.1} {
+    foreach {id v} {gain_abs 5.01 asym 1.001 zout_100k 0.999 edge_100u 50.01 area 0.0601 fft_h5 -39.99 ci_time 60.1 ci_margin 60.1} {
         set d [limits_now]
         dict set d $id [list [spec::get $id op] $v]
         lappend l [llength [looser $d]] [string match "$id:*looser*" [lindex [looser $d] 0]]
@@ -106,7 +106,7 @@ test spec-9.1 {spec-9 fails on one row just past its figure, either side, while 
     lappend l [looser $d]
     set d [limits_now]; dict set d standby {>= 10.0}
     lappend l [llength [looser $d]]
-} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 {{noise_5u: missing (noise_5u)}} 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 {{noise_5u: missing (noise_5u)}} 1}
 
 test spec-9.2 {the short Monte Carlo runs the statement's 20 to 60 runs, and make uses spec/spec.tcl's count} -body {
     set fh [open [file join $root Makefile]]; set mk [read $fh]; close $fh

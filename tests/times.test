@@ -121,5 +121,29 @@ test times-8 {make test and every stage run with the shims first on PATH, each s
          [lsort [lmap f [glob -directory $shims -tails *] { expr {$f eq "_timed" ? [continue] : $f} }]]
 } -result {1 1 {klayout magic netgen ngspice openvaf xschem}}
 
+test times-9 {ADIMPA_SLOTS caps the tool runs at once over separate processes; a run that holds a slot starts its own tools freely} -body {
+    set d [fresh]
+    set f [file join $d fake ngspice]
+    # the stand-in notes when it starts and ends, and sleeps 0.3 s
+    spit $f "#!/bin/bash\necho \"s \$EPOCHREALTIME\" >> $d/log\nsleep 0.3\necho \"e \$EPOCHREALTIME\" >> $d/log\n"
+    file attributes $f -permissions 0755
+    set envs "PATH=$shims:[file join $d fake]:/usr/bin:/bin ADIMPA_SLOTS=2 ADIMPA_SLOT_DIR=[file join $d slots]"
+    set t0 [clock milliseconds]
+    exec bash -c "for i in 1 2 3 4 5 6; do env $envs ngspice & done; wait"
+    set t1 [clock milliseconds]
+    set ev {}
+    set fh [open $d/log]; foreach l [split [string trim [read $fh]] \n] { lappend ev [list [lindex $l 1] [expr {[lindex $l 0] eq "s" ? 1 : -1}]] }; close $fh
+    set n 0; set most 0
+    foreach e [lsort -real -index 0 $ev] { incr n [lindex $e 1]; set most [expr {max($most, $n)}] }
+    # held: the same six runs from inside a run that holds a slot are not held back
+    file delete $d/log
+    exec bash -c "for i in 1 2 3 4 5 6; do env $envs ADIMPA_SLOT_HELD=0 ngspice & done; wait"
+    set ev {}
+    set fh [open $d/log]; foreach l [split [string trim [read $fh]] \n] { lappend ev [list [lindex $l 1] [expr {[lindex $l 0] eq "s" ? 1 : -1}]] }; close $fh
+    set n 0; set most2 0
+    foreach e [lsort -real -index 0 $ev] { incr n [lindex $e 1]; set most2 [expr {max($most2, $n)}] }
+    list [llength $ev] $most [expr {$t1 - $t0 >= 850}] $most2
+} -result {12 2 1 6}
+
 file delete -force $work
 cleanupTests

@@ -248,23 +248,39 @@ test unmet-15 {a listed test that passes, or that never ran, fails as stale; a s
     lappend r [lindex [run_tree [scratch_tree "" "test x-1 {passes} -body { expr 1 } -result 1\nerror boom"]] 0]
 } -result {1 1 1 {{x.test: x-1} fail} 1}
 
-# The CI wall time (project row ci_time, 60 min on 2 cores), judged by verify/unmet.tcl
-proc ci {list seconds cores} {
+# The CI wall time: rows ci_time (60 min, every run) and ci_margin (45 min, on 2 cores),
+# judged by verify/unmet.tcl. ci ROW ...: that row's rc (or its verdict none where not judged)
+proc ci {list row seconds cores} {
     set f [file join $::work ci.tcl]; spit $f $list
     unmet::load $f
-    lindex [unmet::ci_time $seconds $cores] 0
+    foreach r [unmet::ci_rows $seconds $cores] {
+        lassign $r id rc msg v
+        if {$id eq $row} { return [expr {$v eq "none" ? "none" : $rc}] }
+    }
+    return "no row $row"
 }
 set ci_entry {miss ci_time -cell flow -worst 70 -cond "2 cores" -target ".ci/run" -closes "a faster flow"}
 # listed at 70 min: tolerance 0.1 x max(60, 10) = 6 min, so 4700 s (78.3 min) is worse than listed
-test unmet-ci-1 {ci_time: just past 60 min on 2 cores fails unless listed; just inside passes; listed and met is stale} -body {
-    list [ci "" 3601 2] [ci "" 3599 2] [ci $ci_entry 4100 2] [ci $ci_entry 3599 2] [ci $ci_entry 4700 2]
-} -result {1 0 0 1 1}
-test unmet-ci-2 {ci_time is judged on 2 cores only: another core count prints and passes} -body {
-    set f [file join $::work ci.tcl]; spit $f ""
-    unmet::load $f
-    lassign [unmet::ci_time 9000 8] rc msg
-    list $rc [string match "*not judged here*" $msg]
-} -result {0 1}
+test unmet-ci-1 {ci_time: just past 60 min fails unless listed, on 2 cores and on 8; just inside passes; listed and met is stale} -body {
+    list [ci "" ci_time 3601 2] [ci "" ci_time 3599 2] [ci "" ci_time 3601 8] [ci "" ci_time 3599 8] \
+        [ci $ci_entry ci_time 4100 2] [ci $ci_entry ci_time 3599 2] [ci $ci_entry ci_time 4700 2]
+} -result {1 0 1 0 0 1 1}
+test unmet-ci-2 {ci_margin: just past 45 min on 2 cores fails, just inside passes; on 8 cores it is not judged} -body {
+    list [ci "" ci_margin 2701 2] [ci "" ci_margin 2699 2] [ci "" ci_margin 2701 8] [ci "" ci_margin 9000 8]
+} -result {1 0 none none}
+test unmet-ci-3 {the command line records each row judged, and a garbled time or a missing row fails} -body {
+    set ck [file join $::work ci_checks.tsv]
+    file delete -force $ck
+    set cli [file join $::root verify unmet.tcl]
+    set empty [file join $::work ci_empty.tcl]; spit $empty ""
+    set r1 [catch {exec env CHECKS_FILE=$ck tclsh $cli ci-time 2701 2 -unmet $empty} out1]
+    set recs [split [string trim [slurp $ck]] \n]
+    file delete -force $ck
+    set r2 [catch {exec env CHECKS_FILE=$ck tclsh $cli ci-time 1200 8 -unmet $empty} out2]
+    set recs2 [split [string trim [slurp $ck]] \n]
+    set r3 [catch {exec tclsh $cli ci-time 12min 2 -unmet $empty} out3]
+    list $r1 [lmap l $recs { lrange [split $l \t] 1 2 }] $r2 [lmap l $recs2 { lrange [split $l \t] 1 2 }] $r3 [string match "*not a number*" $out3]
+} -result {1 {{ci_time pass} {ci_margin fail}} 0 {{ci_time pass}} 1 1}
 
 test unmet-list-1 {the committed list loads, names rows and cells that exist, and holds the statement's five options as unbuilt} -body {
     set bad {}

@@ -19,6 +19,8 @@
 # have run gave no number (make test: the post-layout table is reported, see the README).
 #   tclsh verify/check.tcl ?-results DIR? ?-report FILE? ?-cells {..}? ?-chosen CELL? ?-title T?
 #       ?-scope schematic|layout? ?-benches {dc ..}? ?-gate 1|0? ?-unmet FILE (spec/unmet.tcl)?
+# -chosen none: no column is judged (a table for comparison, e.g. rivals A and C after
+# extraction); a row without a number still fails, recorded as "<row> <cell> measured".
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root spec spec.tcl]
 source [file join $root handover chosen.tcl]
@@ -110,7 +112,12 @@ proc check::run {argv} {
     set chosen [dict get $o -chosen]
     set scope [dict get $o -scope]
     if {$scope ni {schematic layout}} { error "-scope must be schematic or layout, not '$scope'" }
-    if {$chosen ni $cells} { error "chosen rival '$chosen' (handover/chosen.tcl) is not among the cells checked: $cells" }
+    # -chosen none: a table for comparison (rivals A and C after extraction); no column is
+    # held against a limit or the list, but a row a bench of -benches should have measured
+    # and did not is a failed check ("<row> <cell> measured"), as everywhere
+    set judged [expr {$chosen ne "none"}]
+    if {$judged && $chosen ni $cells} { error "chosen rival '$chosen' (handover/chosen.tcl) is not among the cells checked: $cells" }
+    set unmeasured_rows {}
     foreach c $cells { set data($c) [check::load [dict get $o -results] $c] }
     unmet::load [dict get $o -unmet]
     set failed_chosen {}; set listed {}; set now [dict create]
@@ -143,6 +150,11 @@ proc check::run {argv} {
             set m [expr {[dict exists $s worst] ? [spec::margin $id [dict get $s worst]] : ""}]
             append mdl " $w [expr {$v eq "REPORT" ? "" : $v}] |"
             set gated [expr {$scope eq "layout" || [spec::get $id bench] ni $check::layout_benches}]
+            if {!$judged && $gated} {
+                set miss [expr {$v eq "FAIL" && [string match "bench*" $why]}]
+                if {$miss} { lappend unmeasured_rows "$id ($c): $why" }
+                ledger::record row "$id $c measured" [expr {$miss ? "fail" : "pass"}] [expr {$miss ? $why : "worst $w (not judged: a table for comparison)"}]
+            }
             if {$c eq $chosen && $gated} {
                 set f [check::judge $id $c $v $why $s]
                 if {$f ne ""} { lappend failed_chosen "$id: $f" }
@@ -174,6 +186,15 @@ proc check::run {argv} {
     } else { set ungated {} }
     check::write_report [dict get $o -report] [dict get $o -title] $cells $chosen $md $failed_chosen [array get marg] $scope $ungated $listed
     puts "\n[unmet::block $now $uverdicts]"
+    if {!$judged} {
+        if {[llength $unmeasured_rows]} {
+            puts "\nCHECK FAILED: [llength $unmeasured_rows] row(s) have no number (no column is judged here, -chosen none):"
+            foreach f $unmeasured_rows { puts "  $f" }
+            return 1
+        }
+        puts "\nTABLE COMPLETE: every row of [join $cells {, }] has a number (no column is judged here, -chosen none)"
+        return 0
+    }
     if {[llength $failed_chosen] && ![dict get $o -gate]} {
         set missing [lsearch -all -inline $failed_chosen "*: bench*"]
         puts "\nNOT GATED (-gate 0): the chosen column $chosen fails [llength $failed_chosen] row(s):"
@@ -235,6 +256,11 @@ proc check::write_report {file title cells chosen md failed margins scope ungate
     # the reason of handover/chosen.tcl is the decision's; a column chosen for this check
     # only (another rival, -chosen) gets no reason that is not its own
     set why [expr {[lindex [split $chosen @] 0] eq $::chosen ? " [string map {"\n" " "} $::chosen_reason]" : " (chosen for this check only: handover/chosen.tcl hands over $::chosen)"}]
+    if {$chosen eq "none"} {
+        puts $fh "\nNo column is judged here: a table for comparison (handover/chosen.tcl hands over $::chosen, whose tables are held against the limits)."
+        close $fh
+        return
+    }
     puts $fh "\nChosen rival: **$chosen**.$why"
     if {[llength $failed]} {
         puts $fh "\nThe chosen rival FAILS:"; foreach f $failed { puts $fh "- $f" }

@@ -7,9 +7,11 @@
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 cell=${1:-adimpa_b}
-: "${PDK_ROOT:=/opt/pdk}"
+: "${PDK_ROOT:=/opt/pdk}"; export PDK_ROOT
 d=$root/build/pex/sim; mkdir -p "$d"; cd "$d"
 printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > .spiceinit
+# the kit's library as every bench reads it (lib/ngspice.tcl: the run-time library)
+lib=$(tclsh "$root/lib/ngspice.tcl" libline tt) || { echo "PEX-OP $cell FAIL: no model library (lib/ngspice.tcl)"; exit 1; }
 rc=0
 for v in sch c rc; do
     case $v in
@@ -18,7 +20,7 @@ for v in sch c rc; do
         rc)  inc=$root/build/pex/$cell.rc.spice; par=".include $root/netlist/schematic/params.spice";;
     esac
     { echo "* $cell ($v): op at 3.3 V, C codes high, 102 ohm OUTP -> OUTN"
-      echo ".lib \"$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice\" tt"
+      echo "$lib"
       echo "$par"; echo ".include \"$inc\""; echo ".temp 27"
       echo "VDD VDD 0 3.3"; echo "VREF VREF 0 1.2"; echo "VSS VSS 0 0"; echo "VOFF OFF 0 0"
       for k in 1 2 3 4 5 6; do echo "VC$k C$k 0 3.3"; echo "VC${k}I C${k}I 0 0"; done

@@ -5,8 +5,9 @@
 #                                                   -ledger, the planted-fault entries are judged
 #                                                   against the checks of the run (stale ones fail)
 #   tclsh verify/unmet.tcl readme                   the README's status block, from the list
-#   tclsh verify/unmet.tcl ci-time SECONDS ?CORES?  hold the CI wall time against row ci_time (a
+#   tclsh verify/unmet.tcl ci-time SECONDS ?CORES?  hold the CI wall time against rows ci_time and ci_margin (a
 #                                                   check in the ledger CHECKS_FILE, where judged)
+#   ... ?-unmet FILE?                               any of these with another list than spec/unmet.tcl
 #
 # Four kinds of entry, each printed with its kind:
 #   miss        a row measured past its limit. Listed: printed, not failed. A miss not
@@ -301,19 +302,30 @@ proc unmet::readme {} {
     join $L \n
 }
 
-# The CI wall time against the project row ci_time. The row is held on 2 cores (the
-# statement's condition); on another core count the time is printed and not judged.
-proc unmet::ci_time {seconds cores} {
+# The CI wall time against the project rows of bench ci (ci_time: every run; ci_margin:
+# runs on its -cores). Returns a list of {row rc message verdict}, verdict none where the
+# row is not judged at this core count.
+proc unmet::ci_rows {seconds cores} {
     set min [expr {$seconds / 60.0}]
-    set line [format "CI wall time %d s (%.1f min) on %d cores; row ci_time: %s %s %s on 2 cores" \
-                  $seconds $min $cores [spec::get ci_time op] [spec::get ci_time limit] [spec::get ci_time unit]]
-    if {$cores != 2} { return [list 0 "$line: not judged here (held on 2 cores only: taskset -c 0,1 bash .ci/run)" none] }
-    lassign [unmet::judge ci_time flow $min] v why
-    switch $v {
-        ok     { return [list 0 "$line: met" pass] }
-        listed { return [list 0 "$line: not met, on the list of figures not yet met" listed] }
-        default { return [list 1 "$line: $why" fail] }
+    set out {}
+    foreach row [spec::ids project] {
+        if {[spec::get $row bench] ne "ci"} continue
+        set need [spec::get $row cores]
+        set line [format "CI wall time %d s (%.1f min) on %d cores; row %s: %s %s %s%s" $seconds $min $cores $row \
+                      [spec::get $row op] [spec::get $row limit] [spec::get $row unit] [expr {$need ne "" ? " on $need cores" : ""}]]
+        if {$need ne "" && $cores != $need} {
+            lappend out [list $row 0 "$line: not judged here (held on $need cores: taskset -c 0,1 bash .ci/run)" none]
+            continue
+        }
+        lassign [unmet::judge $row flow $min] v why
+        switch $v {
+            ok     { lappend out [list $row 0 "$line: met" pass] }
+            listed { lappend out [list $row 0 "$line: not met, on the list of figures not yet met" listed] }
+            default { lappend out [list $row 1 "$line: $why" fail] }
+        }
     }
+    if {![llength $out]} { error "spec/spec.tcl has no project row of bench ci: nothing holds the CI time" }
+    return $out
 }
 
 # make test's closing print: the planted-fault entries judged against the run's checks
@@ -341,7 +353,8 @@ proc unmet::print_run {ledger_dir} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {
-        unmet::load
+        # -unmet FILE (last two words): another list than spec/unmet.tcl (the tests' own)
+        if {[lindex $argv end-1] eq "-unmet"} { unmet::load [lindex $argv end]; set argv [lrange $argv 0 end-2] } else { unmet::load }
         switch -- [lindex $argv 0] {
             print  {
                 set ledger ""
@@ -351,13 +364,17 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             }
             readme { puts [unmet::readme]; set rc 0 }
             ci-time {
+                set secs [lindex $argv 1]
+                if {![string is integer -strict $secs] || $secs < 0} { error "ci-time: '$secs' is not a number of seconds" }
                 set cores [expr {[llength $argv] > 2 ? [lindex $argv 2] : [exec nproc]}]
-                lassign [unmet::ci_time [lindex $argv 1] $cores] rc msg v
-                puts $msg
-                # a check of its own in the run's ledger, where it was judged
-                if {$v ne "none"} {
-                    source [file join $::unmet_root verify ledger.tcl]
-                    ledger::record flow ci_time $v $msg
+                source [file join $::unmet_root verify ledger.tcl]
+                set rc 0
+                foreach r [unmet::ci_rows $secs $cores] {
+                    lassign $r row rrc msg v
+                    puts $msg
+                    # a check of its own in the run's ledger, where it was judged
+                    if {$v ne "none"} { ledger::record flow $row $v $msg }
+                    if {$rrc} { set rc 1 }
                 }
             }
             default { error "usage: tclsh verify/unmet.tcl print ?-ledger DIR? | readme | ci-time SECONDS ?CORES?" }
