@@ -95,8 +95,12 @@ proc dc::drift_rows {gains} {
 
 proc dc::conditions {mode} {
     set cs [bench::conditions $mode dc]
-    # the short form also needs 0 and 40 C at tt for the drift row
-    if {$mode eq "short"} { lappend cs [bench::cond tt 3.3 0] [bench::cond tt 3.3 40] }
+    # the drift row needs 0 and 40 C beside 27 C: every form that runs tt/3.3V/27C (typ,
+    # short, pex) runs tt/3.3V at 0 and 40 C too (the full form has them)
+    foreach t {0 40} {
+        set c [bench::cond tt 3.3 $t]
+        if {[bench::cond tt 3.3 27] in $cs && $c ni $cs} { lappend cs $c }
+    }
     return $cs
 }
 

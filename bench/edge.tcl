@@ -17,6 +17,8 @@
 #       half-period after the first period of the square wave.
 #   info_cm_1m_<ua>u (V): how far the output common mode moves from the settled
 #       bridge-off state to the end of the square wave (nothing else reports it).
+# At an extra condition of the short form (spec::short_extra) only the decks of the rows it
+# is run for: edge_<ua>u takes both decks of its code, settle_1m_<ua>u the square wave.
 #   tclsh bench/edge.tcl ?-cells ..? ?-mode typ|short|full? ?-jobs N?
 source [file join [file dirname [info script]] lib.tcl]
 namespace eval edge {
@@ -204,6 +206,21 @@ proc edge::cm_move {pts} {
 # ------------------------------------------------------------------ main
 proc edge::datfile {o cell lab} { file join [dict get $o -out] bench edge $cell [string map {/ _} $lab].dat }
 
+# The decks {ua kind} a list of rows needs ("" : every row, so every deck): edge_<ua>u
+# is timed over both decks of its code, settle_1m_<ua>u on the square wave alone
+proc edge::decks_for {rows} {
+    variable codes
+    set all {}
+    foreach ua $codes { foreach kind {steps square} { lappend all [list $ua $kind] } }
+    if {$rows eq ""} { return $all }
+    set out {}
+    foreach d $all {
+        lassign $d ua kind
+        if {"edge_${ua}u" in $rows || ($kind eq "square" && "settle_1m_${ua}u" in $rows)} { lappend out $d }
+    }
+    return $out
+}
+
 proc edge::main {argv} {
     variable codes
     set o [bench::options $argv]
@@ -213,21 +230,25 @@ proc edge::main {argv} {
         foreach c $conds {
             set cn [bench::cname $c]
             lappend jobs [list $cn/levels [bench::write_deck $o edge $cell $cn/levels [edge::levels_deck $cell $c]]]
-            foreach ua $codes { foreach kind {steps square} {
+            foreach d [edge::decks_for [bench::rows_at [dict get $o -mode] edge $c]] {
+                lassign $d ua kind
                 set lab "$cn/${ua}u/$kind"
                 lappend jobs [list $lab [bench::write_deck $o edge $cell $lab [edge::tran_deck $cell $c $kind $ua [edge::datfile $o $cell $lab]]]]
-            } }
+            }
         }
         puts "edge bench: $cell, [llength $jobs] runs ([llength $conds] conditions)"
         set outs [bench::run_all $jobs [dict get $o -jobs] "edge $cell"]
         set rows {}; set notes {}
         foreach c $conds {
             set cn [bench::cname $c]
+            set want [bench::rows_at [dict get $o -mode] edge $c]
+            set decks [edge::decks_for $want]
             set r [ngspice::results [dict get $outs $cn/levels]]
             foreach ua $codes {
                 set dc [dict create off [dict get $r off] p [dict get $r p$ua] n [dict get $r n$ua]]
                 set worst 0.0
                 foreach kind {steps square} {
+                    if {[list $ua $kind] ni $decks} continue
                     set pts [edge::load [edge::datfile $o $cell "$cn/${ua}u/$kind"]]
                     set states [edge::states $kind $ua]
                     foreach e [edge::edges $pts $states $dc] {
@@ -235,12 +256,15 @@ proc edge::main {argv} {
                         set worst [expr {max($worst, $tm)}]
                         if {!$ok} { lappend notes "$cn ${ua}u $kind $from->$to: not settled within its state (counted as [format %.0f [expr {$tm * 1e9}]] ns)" }
                     }
-                    if {$kind eq "square"} {
+                    if {$kind eq "square" && ($want eq "" || "settle_1m_${ua}u" in $want)} {
                         lappend rows [list settle_1m_${ua}u $cn [bench::num [expr {100 * [edge::settle_1m $pts $states $dc]}]] %]
                         lappend rows [list info_cm_1m_${ua}u $cn [bench::num [edge::cm_move $pts]] V]
                     }
                 }
-                lappend rows [list edge_${ua}u $cn [bench::num [expr {$worst * 1e9}]] ns]
+                # the edge row only where both decks of the code ran
+                if {$want eq "" || "edge_${ua}u" in $want} {
+                    lappend rows [list edge_${ua}u $cn [bench::num [expr {$worst * 1e9}]] ns]
+                }
             }
         }
         bench::write_results $o $cell edge $rows

@@ -96,7 +96,7 @@ proc electrode::deck {cell c model ua dat} {
     set tend [expr {$t0 + $halves * $thalf}]
     # rusage prints the run's wall time (one thread per run: lib/ngspice.tcl's .spiceinit)
     set ctl "tran 1n [format %.10g $tend] 0 [format %.10g $tmax]\nwrdata $dat i(vm) v(outp) v(outn)\nrusage\necho RESULT done=1\n"
-    return "[bench::head $cell $c][bench::dut $cell][dict get $models $model][electrode::pwl [dict get $c vdd] [bench::level_mask $ua]].option method=$electrode::method\n.control\n$ctl.endc\n.end\n"
+    return "[bench::head $cell $c][bench::klu][bench::dut $cell][dict get $models $model][electrode::pwl [dict get $c vdd] [bench::level_mask $ua]].option method=$electrode::method\n.control\n$ctl.endc\n.end\n"
 }
 
 # Read wrdata output (t i t vp t vn): list of {t i vp vn}

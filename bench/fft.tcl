@@ -35,7 +35,7 @@ proc fftb::deck {cell c case dat} {
     # i.e. the exact charge in each bin. Point samples of the ~10 ns turn-on spikes alias
     # (at tt the point samples put h5 of B 2 dB below the exact Fourier integral).
     set ctl "tran [format %.10g $tstep] [format %.10g $tend] [format %.10g $t0]\nlet q = integ(i(vm))\nlinearize i(vm) q\nwrdata $dat i(vm) q\necho RESULT done=1\n"
-    return "[bench::head $cell $c][bench::dut $cell][bench::load].include \"$pwl\"\n.control\n$ctl.endc\n.end\n"
+    return "[bench::head $cell $c][bench::klu][bench::dut $cell][bench::load].include \"$pwl\"\n.control\n$ctl.endc\n.end\n"
 }
 
 # First npoints samples of a wrdata file: bin averages of the current from the charge

@@ -63,7 +63,9 @@ proc bench::conditions {mode {bench ""}} {
         }
     } elseif {[dict exists $spec::sets $mode]} {
         set l [dict get $spec::sets $mode]
-        if {$mode eq "short" && [dict exists $spec::short_extra $bench]} { lappend l {*}[dict get $spec::short_extra $bench] }
+        if {$mode eq "short" && [dict exists $spec::short_extra $bench]} {
+            foreach e [dict get $spec::short_extra $bench] { lappend l [lrange $e 0 2] }
+        }
         foreach e $l {
             set c [bench::cond {*}$e]
             if {$c ni $out} { lappend out $c }
@@ -72,6 +74,18 @@ proc bench::conditions {mode {bench ""}} {
         error "mode '$mode' unknown: use full or a set of spec/spec.tcl ([dict keys $spec::sets])"
     }
     return $out
+}
+
+# The rows a bench runs at condition c of form mode: every row ("") at a condition of the
+# form's set, only the rows of its spec::short_extra entry at an extra condition of the
+# short form (a bench whose decks measure rows apart runs only those rows' decks there)
+proc bench::rows_at {mode bench c} {
+    if {$mode ne "short" || ![dict exists $spec::short_extra $bench]} { return "" }
+    set key [list [dict get $c corner] [dict get $c vdd] [dict get $c temp]]
+    foreach e [dict get $spec::short_extra $bench] {
+        if {[lrange $e 0 2] eq $key && $key ni [dict get $spec::sets short]} { return [lindex $e 3] }
+    }
+    return ""
 }
 
 # The kit's body tempco of res_xhigh_po (ngspice drops it): the netlists scale
@@ -141,6 +155,11 @@ proc bench::pwl {vdd t0 tr first states} {
     }
     return $src
 }
+# The KLU sparse solver's option line, for the decks it runs faster with the same waveform:
+# the transients of fft, tissue and electrode (0.70-0.91x the wall time, currents equal to
+# 1e-4 of their peak); not the DC decks (2x slower on the extracted netlist) nor the edge
+# and zout decks (no faster)
+proc bench::klu {} { return ".options klu\n" }
 # 'alter' lines that set the logic sources to a state
 proc bench::alter_state {vdd pos neg off} {
     set s ""

@@ -54,16 +54,18 @@ namespace eval spec {
         typ   {{tt 3.3 27}} \
         short {{tt 3.3 27} {ll 5.0 0} {hh 3.0 40} {sf 5.0 0}} \
         pex   {{tt 3.3 27} {ll 5.0 0} {hh 3.0 40} {sf 5.0 0}}]
-    # The short form's extra conditions per bench: the full sweep's worst condition of a
-    # row of that bench where no condition of set short comes within 1 % of the row's
-    # limit (or of its miss, if larger) of that worst. From reports/corners.md ('held
-    # by'), which tests/spec.test holds to this table.
+    # The short form's extra conditions per bench, {corner vdd temp rows}: the full sweep's
+    # worst condition of a row of that bench where no condition of set short comes within
+    # 1 % of the row's limit (or of its miss, if larger) of that worst, with the rows it
+    # holds. From reports/corners.md ('held by'), which tests/spec.test holds to this table.
+    # A bench whose decks measure rows apart runs at an extra condition only the decks of
+    # its rows (edge: the 5 or 100 uA decks, the square wave alone for settle_1m_*).
     variable short_extra [dict create \
-        compliance {{ll 3.0 40}} \
-        edge       {{sf 3.3 27} {sf 5.0 40} {ll 5.0 40}} \
-        electrode  {{ff 5.0 40}} \
-        fft        {{hh 3.3 40}} \
-        startup    {{hh 3.0 0}}]
+        compliance {{ll 3.0 40 {compliance}}} \
+        edge       {{sf 3.3 27 {edge_100u}} {sf 5.0 40 {settle_1m_5u}} {ll 5.0 40 {settle_1m_100u}}} \
+        electrode  {{ff 5.0 40 {ring_decay}}} \
+        fft        {{hh 3.3 40 {fft_h3 fft_h5}}} \
+        startup    {{hh 3.0 0 {startup}}}]
 }
 
 proc spec::row {id args} {

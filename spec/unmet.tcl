@@ -40,6 +40,10 @@ miss ring_decay -cell adimpa_b -worst 3887 -cond ff/5.0V/40C -target "make sim" 
     -closes "no ringing (ring_sustained 0), but a tail of 2-4 us into the cable capacitances (e2, e3) at 100 uA: bias lines that recover within a level"
 
 # ---- the chosen rival's extracted layout (C netlist; make pex-test, set pex; make pex-check)
+miss gain_abs -cell adimpa_b@pex -worst 21.74 -cond ll/5.0V/0C -target "make pex-test" \
+    -closes "as on the schematic (21.72 %): the absolute gain is the bias resistor's, which extraction does not move; a centred gain and the trim of the 40 uA weight"
+miss amp_abs -cell adimpa_b@pex -worst 21.75 -cond ll/5.0V/0C -target "make pex-test" \
+    -closes "as gain_abs: the absolute error is the gain's; a centred gain and the trim of the 40 uA weight"
 miss zout_100k -cell adimpa_b@pex -worst 0.0613 -cond ll/5.0V/0C -target "make pex-test" \
     -closes "as on the schematic, then the layout re-extracted"
 miss zout_re -cell adimpa_b@pex -worst -436700 -cond tt/3.3V/27C -target "make pex-test" \

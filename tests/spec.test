@@ -127,14 +127,16 @@ test spec-10 {the condition sets: typ is the nominal point; short holds typical 
          [lmap c [dict get $spec::sets pex] { expr {$c in $short} }]
 } -result {{{tt 3.3 27}} {tt 3.3 27} {1 1 1} {1 1 1 1}}
 
-test spec-11 {short_extra names real benches and conditions of the sweep's ranges} -body {
+test spec-11 {short_extra names real benches, conditions of the sweep's ranges and rows of the bench} -body {
     set bad {}
     set benches [lsort -unique [lmap id [spec::ids] { spec::get $id bench }]]
     dict for {b l} $spec::short_extra {
         if {$b ni $benches} { lappend bad "bench $b" }
         foreach e $l {
-            lassign $e c v t
+            lassign $e c v t rows
             if {$c ni $spec::corners || $v ni $spec::vdd_range || $t ni $spec::temps} { lappend bad "$b: $e" }
+            if {![llength $rows]} { lappend bad "$b: $e names no row it holds" }
+            foreach r $rows { if {$r ni [spec::ids] || [spec::get $r bench] ne $b} { lappend bad "$b: $e: $r is not a row of bench $b" } }
         }
     }
     set bad
@@ -154,8 +156,11 @@ test spec-ci {every gated row of reports/corners.md is held by a condition of it
         if {[spec::get $id op] eq "report"} continue
         if {$b ne [spec::get $id bench]} { lappend bad "$id: bench $b, spec says [spec::get $id bench]"; continue }
         if {![regexp {^(\w+)/([0-9.]+)V/(-?[0-9.]+)C \((\S+)\)$} $held -> c v t hv]} { lappend bad "$id: not held ($held, $within)"; continue }
+        # the set's conditions, and the bench's extra conditions run for this row
         set short [dict get $spec::sets short]
-        if {[dict exists $spec::short_extra $b]} { lappend short {*}[dict get $spec::short_extra $b] }
+        if {[dict exists $spec::short_extra $b]} {
+            foreach e [dict get $spec::short_extra $b] { if {$id in [lindex $e 3]} { lappend short [lrange $e 0 2] } }
+        }
         set hit 0
         foreach e $short {
             lassign $e ec ev et

@@ -144,19 +144,19 @@ test unmet-10 {unmeasured: listed while one condition of the set is missing, sta
     set r
 } -result {0 0 1 1 0 0}
 
-test unmet-11 {unmeasured: the short set counts each bench's extra conditions, and -mc 1 wants Monte Carlo runs} -body {
-    set e [dict create kind unmeasured id u cell x rows {edge_5u} conds short mc 0]
-    set short [unmet::conds_of short edge_5u]
-    set d [dict create edge_5u [lmap c $short {list $c 1.0 edge}]]
-    set r [list [llength $short] [lindex [unmet::judge_unmeasured $e $d] 0]]
-    dict set d edge_5u [lrange [dict get $d edge_5u] 0 end-1]
+test unmet-11 {unmeasured: the short set counts a bench's extra conditions for the rows they are run for, and -mc 1 wants Monte Carlo runs} -body {
+    set e [dict create kind unmeasured id u cell x rows {edge_100u} conds short mc 0]
+    set short [unmet::conds_of short edge_100u]
+    set d [dict create edge_100u [lmap c $short {list $c 1.0 edge}]]
+    set r [list [llength $short] [llength [unmet::conds_of short edge_5u]] [lindex [unmet::judge_unmeasured $e $d] 0]]
+    dict set d edge_100u [lrange [dict get $d edge_100u] 0 end-1]
     lappend r [lindex [unmet::judge_unmeasured $e $d] 0]
     set e [dict create kind unmeasured id u cell x rows {asym} conds typ mc 1]
     set d [dict create asym {{tt/3.3V/27C 0.1 dc}}]
     lappend r [lindex [unmet::judge_unmeasured $e $d] 0]
     dict lappend d asym {mc:tt_mm/3.3V/27C/1-0 0.2 mc}
     lappend r [lindex [unmet::judge_unmeasured $e $d] 0]
-} -result [list [expr {[llength [dict get $spec::sets short]] + [llength [dict get $spec::short_extra edge]]}] stale listed listed stale]
+} -result [list [expr {[llength [dict get $spec::sets short]] + 1}] [llength [dict get $spec::sets short]] stale listed listed stale]
 
 test unmet-12 {unbuilt: a cell is listed until its schematic exists and every figure measured on it passes; a fault until the run holds it caught} -setup {
     set saved $::unmet_root

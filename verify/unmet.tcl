@@ -186,7 +186,10 @@ proc unmet::judge {row cell worst} {
 proc unmet::conds_of {set row} {
     set l [dict get $spec::sets $set]
     set b [spec::get $row bench]
-    if {$set eq "short" && [dict exists $spec::short_extra $b]} { lappend l {*}[dict get $spec::short_extra $b] }
+    # an extra condition of the short form counts for the rows it is run for
+    if {$set eq "short" && [dict exists $spec::short_extra $b]} {
+        foreach e [dict get $spec::short_extra $b] { if {$row in [lindex $e 3]} { lappend l [lrange $e 0 2] } }
+    }
     lsort -unique [lmap c $l { lassign $c k v t; format %s/%.1fV/%dC $k $v $t }]
 }
 

@@ -92,6 +92,8 @@ From spec/unmet.tcl, the one list of misses the checker (verify/check.tcl) holds
 | miss | settle_1m_5u | adimpa_b | <= 5.0 % | 9.904 (sf/5.0V/40C) | `make sim` | half-period means run high while the output common mode drifts (0.7 V in 6 us): idle PMOS stacks off the output |
 | miss | settle_1m_100u | adimpa_b | <= 5.0 % | 9.733 (ll/5.0V/40C) | `make sim` | as settle_1m_5u, and the bias kick of each reversal (VCN, VCP) recovering within the half-period |
 | miss | ring_decay | adimpa_b | <= 333 ns | 3887 (ff/5.0V/40C) | `make sim` | no ringing (ring_sustained 0), but a tail of 2-4 us into the cable capacitances (e2, e3) at 100 uA: bias lines that recover within a level |
+| miss | gain_abs | adimpa_b@pex | <= 5.0 % | 21.74 (ll/5.0V/0C) | `make pex-test` | as on the schematic (21.72 %): the absolute gain is the bias resistor's, which extraction does not move; a centred gain and the trim of the 40 uA weight |
+| miss | amp_abs | adimpa_b@pex | <= 5.0 % | 21.75 (ll/5.0V/0C) | `make pex-test` | as gain_abs: the absolute error is the gain's; a centred gain and the trim of the 40 uA weight |
 | miss | zout_100k | adimpa_b@pex | >= 1.0 MOhm | 0.0613 (ll/5.0V/0C) | `make pex-test` | as on the schematic, then the layout re-extracted |
 | miss | zout_re | adimpa_b@pex | >= 0.0 kOhm | -436700 (tt/3.3V/27C) | `make pex-test` | as on the schematic, then the layout re-extracted |
 | miss | edge_5u | adimpa_b@pex | <= 50.0 ns | 999.6 (sf/5.0V/0C) | `make pex-test` | as on the schematic, then the layout re-extracted |
