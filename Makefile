@@ -180,10 +180,15 @@ clean:
 
 include layout/Makefile.inc
 # hand-over views of the chosen block (symbol, LEF, model, datasheet): each part's
-# handover/<part>/<part>.mk adds its targets to 'handover' and 'handover-check'
-.PHONY: handover handover-check
+# handover/<part>/<part>.mk adds its targets to 'handover' and 'handover-check-parts';
+# handover-check makes the parts side by side (make -j, each part's output printed when it
+# ends; the timing shim's slots hold the tool runs at once to JOBS). The model's planted
+# faults come after its check (model.mk: they reuse its reference runs' folder).
+.PHONY: handover handover-check handover-check-parts
 handover:
 handover-check:
+	@$(MAKE) --no-print-directory -k -j -O handover-check-parts
+handover-check-parts:
 include $(sort $(wildcard handover/*/*.mk))
 include verify/faults.mk
 include verify/pex.mk

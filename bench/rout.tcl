@@ -26,7 +26,11 @@ proc rout::deck {cell c} {
         append ctl "let di = abs(i(vm)\[[expr {2 * $k + 1}]\] - i(vm)\[[expr {2 * $k}]\])\necho RESULT $lab=\$&di\n"
         incr k
     }
-    return "[bench::head $cell $c][bench::dut $cell][bench::load][bench::op_sweep_sources $vdd $states].control\n$ctl.endc\n.end\n"
+    # reltol 1e-5: at 260 MOhm the 0.4 V step moves 100 uA by 1.5 nA (1.5e-5), below the
+    # default convergence tolerance (1e-3): points converged 0.3-0.5 nA off the rest then set
+    # the worst of the 40 settings (203 against 260 MOhm on the extracted netlist, hh/3.0V/40C,
+    # with an op per setting as in one sweep); 1e-5 resolves every setting, in the same time
+    return "[bench::head $cell $c].options reltol=1e-5\n[bench::dut $cell][bench::load][bench::op_sweep_sources $vdd $states].control\n$ctl.endc\n.end\n"
 }
 
 proc rout::reduce {r} {

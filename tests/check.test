@@ -96,6 +96,26 @@ test check-7 {a layout row past its limit: shown in the schematic scope, gated i
     list $rc1 [string match "*FAIL area (adimpa_b)*" $out1] $rc2 [string match "*area: worst 0.1*" $out2]
 } -result {0 1 1 1}
 
+# the layout rows hold every rival: one rival just past the area limit while the others pass
+proc run_three {dir scope} {
+    set ck [file join $dir three.tsv]; file delete -force $ck
+    set rc [catch {exec env CHECKS_FILE=$ck tclsh $::checker -results $dir -cells "adimpa_a adimpa_b adimpa_c" -chosen adimpa_b \
+        -report [file join $dir r.md] -scope $scope -unmet $::empty_unmet 2>@1} out]
+    set fh [open $ck]; set recs [split [string trim [read $fh]] \n]; close $fh
+    list $rc [lmap r $recs { expr {[string match "area *" [lindex [split $r \t] 1]] ? [lrange [split $r \t] 1 2] : [continue]} }]
+}
+test check-7.1 {area holds each rival in the layout scope: any one rival just past 0.06 mm2 fails, all just inside pass; the schematic scope does not gate it} -body {
+    set r {}
+    foreach past {adimpa_a adimpa_b adimpa_c none} {
+        foreach c {adimpa_a adimpa_b adimpa_c} { write_set $work $c [list area [expr {$c eq $past ? 0.0601 : 0.0599}]] }
+        lappend r [run_three $work layout]
+    }
+    foreach c {adimpa_a adimpa_b adimpa_c} { write_set $work $c [list area [expr {$c eq "adimpa_c" ? 0.0601 : 0.0599}]] }
+    lappend r [lindex [run_three $work schematic] 0]
+} -cleanup {
+    file delete -force [file join $work adimpa_a] [file join $work adimpa_c]
+} -result {{1 {{{area adimpa_a} fail} {{area adimpa_b} pass} {{area adimpa_c} pass}}} {1 {{{area adimpa_a} pass} {{area adimpa_b} fail} {{area adimpa_c} pass}}} {1 {{{area adimpa_a} pass} {{area adimpa_b} pass} {{area adimpa_c} fail}}} {0 {{{area adimpa_a} pass} {{area adimpa_b} pass} {{area adimpa_c} pass}}} 0}
+
 # A cell with no result (no layout, a failed run) must reach the checker as
 # the text nan, not crash the bench: CI once died here on 'format %g nan'.
 # the post-layout table (make pex-check): <cell>@pex beside the schematic, only the benches run

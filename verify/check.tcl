@@ -12,7 +12,8 @@
 # the end of every run.
 # Two scopes: -scope schematic (make check, CI) holds every row measured by the
 # transistor-level benches and shows the layout rows (area) without gating them;
-# -scope layout (make check-layout) gates every row, the layout's too.
+# -scope layout (make check-layout) gates every row, the layout's too, and the layout rows
+# (area: "for each rival") on every rival checked, not only the chosen one.
 # Extracted netlists (make pex-check): a cell named <rival>@pex is read from the same results
 # folder; rows whose bench is not in -benches (e.g. Monte Carlo, schematic only) are shown as
 # 'n/r' and not held for it. -gate 0 prints the verdict but exits 0 unless a bench that should
@@ -164,6 +165,14 @@ proc check::run {argv} {
                     ledger::record row "$id $c" [expr {$f ne "" ? "fail" : ($v eq "FAIL" ? "listed" : "pass")}] \
                         [expr {$f ne "" ? $f : "[spec::get $id op] [spec::get $id limit]: worst $w"}]
                 }
+            }
+            # the layout rows hold every rival ("<= 0.06 mm2 for each rival"): in the layout
+            # scope a rival that is not the chosen one is held on them too (no list entry)
+            if {$judged && $c ne $chosen && $scope eq "layout" && [spec::get $id bench] in $check::layout_benches && $v ne "REPORT"} {
+                set f [expr {$v eq "FAIL" ? $why : ""}]
+                if {$f ne ""} { lappend failed_chosen "$id ($c): $f" }
+                ledger::record row "$id $c" [expr {$f ne "" ? "fail" : "pass"}] \
+                    [expr {$f ne "" ? $f : "[spec::get $id op] [spec::get $id limit]: worst $w"}]
             }
             if {$c eq $chosen && $v eq "FAIL" && !$gated} { lappend ungated "$id ($c): $why" }
             if {$v eq "FAIL" && $why ne "" && [string match "bench*" $why]} { lappend notes "$c $id: $why" }

@@ -5,15 +5,16 @@
 #       ?-md FILE? ?-title T?
 #
 # DIR is a results folder (build/results, or a copy of it): DIR/<cell>/<bench>.tsv. Every
-# (cell, bench, row, condition) of run A must be in run B with a number, and the other way
-# round. A figure moves within its tolerance when
+# (cell, bench, row, condition) of run A must be in run B (one only B gives is new, and
+# listed). A figure moves within its tolerance when
 #     |B - A| <= 1 % of max(|limit|, |A|)
 # with the row's limit from spec/spec.tcl (a report row or an info_ figure: 1 % of |A|): near
 # the limit the verdict can move by no more than 1 % of the limit, and a figure far from it
 # (rout 250 MOhm against 1 MOhm) by no more than 1 % of itself. Monte Carlo figures (mc:*)
 # are compared run by run, as the seeds are fixed.
-# Prints the largest relative move per bench and every figure past its tolerance; exits 1
-# if one is past it or a figure is missing on one side, 2 if a run cannot be read.
+# Prints the largest move per bench (as a fraction of the figure's tolerance) and every
+# figure past its tolerance; exits 1 if one is past it, dropped from B, or a number on one
+# side only; 2 if a run cannot be read.
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root spec spec.tcl]
 
@@ -50,19 +51,26 @@ proc cmpres::tol {row a} {
 proc cmpres::isnum {v} { expr {[string is double -strict $v] && ![string match -nocase *nan* $v]} }
 
 # Compare two runs: returns a dict with
-#   rows   list of {key a b delta tol verdict}: verdict ok | past | missing
+#   rows   list of {key a b delta tol verdict}: verdict ok | past | new | dropped | no number
 #   worst  dict bench -> {key relative-move} (the largest |B-A|/tol of the bench)
 proc cmpres::compare {ra rb} {
     set rows {}; set worst [dict create]
     set keys [lsort -unique [concat [dict keys $ra] [dict keys $rb]]]
     foreach k $keys {
-        set a [expr {[dict exists $ra $k] ? [dict get $ra $k] : ""}]
-        set b [expr {[dict exists $rb $k] ? [dict get $rb $k] : ""}]
+        # (not expr: a NaN figure read through expr is a domain error)
+        set a ""; set b ""
+        if {[dict exists $ra $k]} { set a [dict get $ra $k] }
+        if {[dict exists $rb $k]} { set b [dict get $rb $k] }
         lassign $k cell bench row cond
+        if {$a eq "" || $b eq ""} {
+            # a figure only one run gives: new in B, or dropped from it
+            lappend rows [list $k $a $b "" "" [expr {$a eq "" ? "new" : "dropped"}]]
+            continue
+        }
         if {![cmpres::isnum $a] || ![cmpres::isnum $b]} {
             # a figure both runs give as NaN (e.g. a row that never settles) is the same figure
-            if {$a ne "" && $a eq $b} { lappend rows [list $k $a $b 0 0 ok]; continue }
-            lappend rows [list $k $a $b "" "" missing]
+            if {$a eq $b} { lappend rows [list $k $a $b 0 0 ok]; continue }
+            lappend rows [list $k $a $b "" "" "no number"]
             continue
         }
         set t [cmpres::tol $row $a]
@@ -90,16 +98,22 @@ proc cmpres::report {res title} {
             lappend L [format "| %s | %d | - | no figure on both sides |" $b [dict get $count $b]]
         }
     }
-    set bad [lmap r [dict get $res rows] { expr {[lindex $r 5] eq "ok" ? [continue] : $r} }]
+    set bad [lmap r [dict get $res rows] { expr {[lindex $r 5] in {ok new} ? [continue] : $r} }]
+    set new [lmap r [dict get $res rows] { expr {[lindex $r 5] eq "new" ? $r : [continue]} }]
     lappend L ""
     if {![llength $bad]} {
-        lappend L "Every figure within its tolerance."
+        lappend L "Every figure of run A is in run B within its tolerance."
     } else {
-        lappend L "Past the tolerance or missing on one side:" "" "| cell | bench | row | condition | A | B | tolerance |" "|---|---|---|---|---:|---:|---:|"
+        lappend L "Past the tolerance, dropped from run B, or without a number on one side:" "" "| cell | bench | row | condition | A | B | tolerance |" "|---|---|---|---|---:|---:|---:|"
         foreach r $bad {
             lassign $r k a b d t v
-            lappend L "| [join $k { | }] | $a | $b | [expr {$t eq "" ? $v : [format %.4g $t]}] |"
+            if {$b eq ""} { set b "(dropped)" }
+            if {$t eq ""} { set t $v } else { set t [format %.4g $t] }
+            lappend L "| [join $k { | }] | $a | $b | $t |"
         }
+    }
+    if {[llength $new]} {
+        lappend L "" "[llength $new] figure(s) only run B gives (new): [join [lmap r [lrange $new 0 7] { join [lindex $r 0] / }] {, }][expr {[llength $new] > 8 ? ", ..." : ""}]."
     }
     list [llength $bad] [join $L \n]
 }

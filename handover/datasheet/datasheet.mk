@@ -17,7 +17,7 @@ DS_TCL := handover/datasheet
 .PHONY: datasheet datasheet-plots datasheet-tools datasheet-results comparison comparison-results \
         datasheet-pex datasheet-check datasheet-faults
 handover: datasheet
-handover-check: datasheet-check
+handover-check-parts: datasheet-check
 
 datasheet: datasheet-results datasheet-plots comparison
 	@$(TCLSH) $(DS_TCL)/datasheet.tcl -cell $(DS_CELL) -md $(DS_MD) -yaml $(DS_YAML)

@@ -17,7 +17,7 @@ LEF_CHECK = $(TCLSH) handover/lef/check_lef.tcl -cell $(LEF_CELL) -info $(LEF_IN
 .PHONY: lef lef-update lef-check lef-faults
 lef: $(LEF_BUILD)
 handover: lef
-handover-check: lef-check lef-faults
+handover-check-parts: lef-check lef-faults
 
 $(LEF_BUILD): build/layout/$(LEF_CELL).gds handover/lef/lef.tcl $(LEF_SPICE)
 	@mkdir -p build/handover

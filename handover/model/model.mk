@@ -25,7 +25,7 @@ MODEL_FAULT_CMP = CHECKS_FILE= $(TCLSH) handover/model/compare.tcl -jobs $(MODEL
 .PHONY: model model-check model-faults
 model: $(MODEL_OSDI) $(MODEL_PARAMS)
 handover: model
-handover-check: model-check model-faults
+handover-check-parts: model-check model-faults
 
 $(MODEL_OSDI): handover/model/adimpa_top.va
 	@mkdir -p $(MODEL_DIR)
@@ -48,7 +48,7 @@ model-check: model pex-$(CHOSEN)
 # are reused from model-check's run (-reuse-ref 1), so only the model side is rerun.
 MODEL_FAULTS := "gp6 1.1:dc:I +100uA" "t1100 3.0 t2100 3.0:edge:10-90 % 100uA" "kqp5 2.5 kqp100 2.5 kqn5 2.5 kqn100 2.5:fft:h3"
 # every fault is judged and recorded; the target fails after the loop if one was not caught
-model-faults: model pex-$(CHOSEN)
+model-faults: model pex-$(CHOSEN) | model-check
 	@$(MODEL_FAULT_CMP) -benches "dc edge fft" -tsv $(MODEL_DIR)/fault_ref.tsv >$(MODEL_DIR)/fault_ref.log 2>&1; \
 	    [ $$? -le 1 ] || { cat $(MODEL_DIR)/fault_ref.log; echo "model-faults: the run without a fault failed"; \
 	        for f in $(MODEL_FAULTS); do p=$${f%%:*}; rest=$${f#*:}; \

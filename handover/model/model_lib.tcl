@@ -12,13 +12,15 @@ unset _b
 # ------------------------------------------------------------------ the model's edge deck
 # What the model's edge terms stand for: the two turn-off poles and the turn-on charge of
 # the sources' inner nodes, over the first 250 ns of each state (+I, off, -I, off) after
-# 2 us in the bridge-off state, levels taken as each state's own late mean. This is the
+# 0.3 us in the bridge-off state, levels taken as each state's own late mean. (The transient
+# starts from its own operating point, settled: a 2 us lead fitted the same card, every
+# parameter equal to 1e-5, in 1.6x the time; reports/ci_cuts.md.) This is the
 # fit bench's deck, not a spec bench: the spec rows (bench/edge.tcl) time every edge
 # against the DC levels over a microsecond, where the bridge's open output common mode
 # adds a slow creep that the model has no term for (issue 14 removes it). The model and
 # the layout are compared on this deck by this metric on both sides.
 namespace eval medge {
-    variable t0 2e-6      ;# in the bridge-off state before the first edge
+    variable t0 0.3e-6    ;# in the bridge-off state before the first edge
     variable tstate 250e-9
     variable tr 1e-9      ;# logic edge of the stimulus
 }
@@ -33,7 +35,8 @@ proc medge::deck {cell c ua dat} {
     set z [bench::zeros]
     set states [list [list $z $z 1] [list $m $z 0] [list $z $z 1] [list $z $m 0] [list $z $z 1]]
     set tend [expr {$t0 + 4 * $tstate}]
-    set ctl "tran 1n $tend 1.9u\nlinearize i(vm)\nwrdata $dat i(vm)\necho RESULT done=1\n"
+    # saved from 100 ns before the first edge: the first state's level is its last 50 ns
+    set ctl "tran 1n $tend [format %.10g [expr {$t0 - 100e-9}]]\nlinearize i(vm)\nwrdata $dat i(vm)\necho RESULT done=1\n"
     return "[bench::head $cell $c][bench::dut $cell][bench::load][medge::pwl [dict get $c vdd] $states].control\n$ctl.endc\n.end\n"
 }
 # wrdata output: list of {t i}

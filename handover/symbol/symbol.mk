@@ -6,7 +6,7 @@
 # under build/handover/symbol*.
 .PHONY: symbol-check symbol-faults
 handover: symbol-check
-handover-check: symbol-check symbol-faults
+handover-check-parts: symbol-check symbol-faults
 
 symbol-check:
 	@$(TCLSH) handover/symbol/check_symbol.tcl -cell adimpa_top -out build/handover/symbol
