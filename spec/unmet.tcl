@@ -9,7 +9,7 @@
 #   miss ROW -cell CELL -worst FIGURE -cond CONDITION -target "MAKE TARGET" -closes "..."
 #       a row measured past its limit. CELL is the chosen rival as the checker names it
 #       (adimpa_b, or adimpa_b@pex for the extracted column), or 'flow' for a project row
-#       (ci_time). FIGURE is the worst the target measured, in the row's unit, at CONDITION.
+#       (ci_time, ci_margin). FIGURE is the worst the target measured, in the row's unit, at CONDITION.
 #   unmeasured NAME -rows {ROW ..} -cell CELL -conds SET ?-mc 1? -target "..." -closes "..."
 #       rows not measured where the specification asks (a view, a condition set of
 #       spec/spec.tcl, a rival): stale once CELL's results hold every row at every condition.
@@ -58,10 +58,6 @@ miss settle_1m_100u -cell adimpa_b@pex -worst 54.95 -cond sf/5.0V/0C -target "ma
     -closes "on the layout the 100 uA level sags every 1 MHz period (111 -> 49 uA over 6 us at sf/5.0 V/0 C, 110 -> 72 uA at tt) while the output common mode climbs to 4.9 V: switching charge the bias cannot restore at 1 MHz; a cascode bias that no switching event can kick"
 miss ring_decay -cell adimpa_b@pex -worst 3230 -cond sf/5.0V/0C -target "make pex-test" \
     -closes "as on the schematic, then the layout re-extracted"
-
-# ---- the project's own row (the CI clause: ends within 60 minutes)
-miss ci_time -cell flow -worst 80.9 -cond "fresh clone of 38fa610, empty HOME, taskset -c 0,1" -target ".ci/run" \
-    -closes "the CI time cut: each run's wall time recorded, the KLU solver where it is faster, decks shared by benches that simulate one circuit at one condition, the extraction of the chosen rival not repeated by the hand-over checks; the README recorded 2487 s for the same stages at 11e234b (this run: sim 2155 s, pex-test 1605, handover-check 508, faults 418)"
 
 # ---- rows not measured where the specification asks
 # every row a transistor-level bench measures (the layout's area row is measured on every rival)

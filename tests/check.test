@@ -104,7 +104,7 @@ proc run_three {dir scope} {
     set fh [open $ck]; set recs [split [string trim [read $fh]] \n]; close $fh
     list $rc [lmap r $recs { expr {[string match "area *" [lindex [split $r \t] 1]] ? [lrange [split $r \t] 1 2] : [continue]} }]
 }
-test check-7.1 {area holds each rival in the layout scope: any one rival just past 0.06 mm2 fails, all just inside pass; the schematic scope does not gate it} -body {
+test check-7.1 {area holds each rival in the layout scope: any one rival just past 0.06 mm2, or without a number, fails, all just inside pass; the schematic scope does not gate it} -body {
     set r {}
     foreach past {adimpa_a adimpa_b adimpa_c none} {
         foreach c {adimpa_a adimpa_b adimpa_c} { write_set $work $c [list area [expr {$c eq $past ? 0.0601 : 0.0599}]] }
@@ -112,9 +112,15 @@ test check-7.1 {area holds each rival in the layout scope: any one rival just pa
     }
     foreach c {adimpa_a adimpa_b adimpa_c} { write_set $work $c [list area [expr {$c eq "adimpa_c" ? 0.0601 : 0.0599}]] }
     lappend r [lindex [run_three $work schematic] 0]
+    # a rival without its area (no layout) or with NaN fails in the layout scope
+    foreach bad {skip nan} {
+        foreach c {adimpa_a adimpa_b adimpa_c} { if {$c eq "adimpa_a"} { write_set $work $c [list area $bad] } else { write_set $work $c {area 0.0599} } }
+        lappend r [run_three $work layout]
+    }
+    set r
 } -cleanup {
     file delete -force [file join $work adimpa_a] [file join $work adimpa_c]
-} -result {{1 {{{area adimpa_a} fail} {{area adimpa_b} pass} {{area adimpa_c} pass}}} {1 {{{area adimpa_a} pass} {{area adimpa_b} fail} {{area adimpa_c} pass}}} {1 {{{area adimpa_a} pass} {{area adimpa_b} pass} {{area adimpa_c} fail}}} {0 {{{area adimpa_a} pass} {{area adimpa_b} pass} {{area adimpa_c} pass}}} 0}
+} -result {{1 {{{area adimpa_a} fail} {{area adimpa_b} pass} {{area adimpa_c} pass}}} {1 {{{area adimpa_a} pass} {{area adimpa_b} fail} {{area adimpa_c} pass}}} {1 {{{area adimpa_a} pass} {{area adimpa_b} pass} {{area adimpa_c} fail}}} {0 {{{area adimpa_a} pass} {{area adimpa_b} pass} {{area adimpa_c} pass}}} 0 {1 {{{area adimpa_a} fail} {{area adimpa_b} pass} {{area adimpa_c} pass}}} {1 {{{area adimpa_a} fail} {{area adimpa_b} pass} {{area adimpa_c} pass}}}}
 
 # A cell with no result (no layout, a failed run) must reach the checker as
 # the text nan, not crash the bench: CI once died here on 'format %g nan'.

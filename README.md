@@ -26,14 +26,21 @@ bench on the chosen rival at the short form's conditions -- typical and the cond
 full sweep found worst, `spec/spec.tcl` set `short` -- on the other two rivals at typical
 only, and the short Monte Carlo on the chosen rival; `make sim SIM_OTHERS_MODE=short`
 or `make corners` for the rest), area, check-layout (the checker, gated on the chosen rival,
-the layout's area row included), pex-test
+and the layout's area row on every rival), pex-test
 (extraction of every rival and bias rival, the operating-point smoke test, the bias bench
-on the extracted bias cells, and the post-layout table of the chosen rival at the conditions
-of set `pex`: schematic beside extracted, gated on every extracted row), handover-check
+on the extracted bias cells, every bench on the chosen rival's extracted netlist at the
+conditions of set `pex`, dc and compliance included: schematic beside extracted, gated on
+every extracted row; and every bench on rivals A and C's extracted netlists at typical,
+beside their schematics, not judged, but a row without a number fails), handover-check
 (symbol, LEF, Verilog-A model against the extracted layout, datasheet, each with planted
-faults) and faults (planted spec, DRC, LVS and layout-query faults). Last, whether the
-stages passed or not (`make test-summary`), it prints the list of what is not yet met or
-built (below), judged against the run, and ends with the line `N passed, M failed`.
+faults) and faults (planted spec, DRC, LVS and layout-query faults). Within a stage the
+benches, cells and checks run side by side (`make -j`); the timing shim
+(`scripts/timed/_timed`, first on PATH) lets at most `JOBS` ngspice, Magic, netgen and
+KLayout runs go at once and records each run's wall time and deck or cell
+(`build/times/<stage>.tsv`). Last, whether the stages passed or not (`make test-summary`),
+it prints where the time went (the ten slowest runs, the largest deck folders, each stage's
+wall time beside its runs' summed time: `verify/times.tcl`), the list of what is not yet met
+or built (below), judged against the run, and ends with the line `N passed, M failed`.
 
 Every check records its verdict as it decides, in the ledger of its stage
 (`build/checks/<stage>.tsv`, `verify/ledger.tcl`): each unit test, each gated row of the
@@ -42,26 +49,77 @@ each layout query, each extraction and its smoke test, each hand-over check and 
 fault (caught: passed). Each stage's own exit status is a check too. A stage that never ran,
 a stage whose checks recorded nothing, a garbled ledger line and a missing verdict each count
 as a failed check. A miss that stands on the list is counted apart as "listed", not as
-failed. `.ci/run` runs the stages, holds its own wall time against the project row `ci_time`
-(60 min on 2 cores; judged only when it runs on 2 cores; a check of its own), then prints
-the list and the count; it exits non-zero if any check failed.
+failed. `.ci/run` runs the stages, holds its own wall time against the project rows
+`ci_time` (the statement's 60 min, on any core count) and `ci_margin` (45 min when it runs
+on 2 cores: a quarter to spare for a slow shared machine), each a check of its own, then
+prints the list and the count; it exits non-zero if any check failed.
 
-CI on 2 cores: 3783 s (8c353da), green: `414 passed, 0 failed`, with row `ci_time` (60 min) missed and
-held on the list (three runs of this work: 4853, 4146 and 3783 s, median 4146 s; 80.9 min, the
-worst, is the listed figure)
+CI on 2 cores (a fresh clone, empty HOME, `taskset -c 0,1 bash .ci/run`, one run at a time):
+2226 s (37.1 min) for 72a5921, `540 passed, 2 failed` -- the two failures the stale list entry
+of row `ci_time`, which that run met and which is gone since; every other check passed. Before
+the cuts the same stages took 3761 s for ae16b50 (the flow of 8c353da with the timing shim; 4853,
+4146 and 3783 s for the three runs of that flow before, median 4146 s).
 
 | stage | setup | kit | params-check | unit | stimuli | layout-check | query | sim | area | check-layout | pex-test | handover-check | faults | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| s (8c353da) | 0 | 30 | 0 | 7 | 1 | 124 | 4 | 1748 | 0 | 0 | 1175 | 397 | 297 | 3783 |
-| s (e7e6209) | 0 | 41 | 0 | 8 | 1 | 155 | 4 | 2278 | 0 | 0 | 1147 | 307 | 205 | 4146 |
-| s (38fa610) | 0 | 28 | 0 | 5 | 1 | 129 | 3 | 2155 | 0 | 0 | 1605 | 508 | 418 | 4853 |
+| s (72a5921) | 0 | 3 | 0 | 23 | 1 | 69 | 4 | 817 | 1 | 0 | 948 | 167 | 193 | 2226 |
+| s (ae16b50) | 0 | 28 | 0 | 5 | 0 | 125 | 4 | 1829 | 0 | 0 | 1140 | 364 | 266 | 3761 |
 
-(a fresh clone, empty HOME, `taskset -c 0,1 bash .ci/run`, one run at a time on an otherwise idle
-machine; 38fa610 differs from e7e6209 only in the list and the closing print, e7e6209 from
-8c353da only in how the fault scripts record a check they did not reach. The same stages
-were recorded at 2487 s for 11e234b, median of three runs then; the sim stage, whose benches
-did not change since, took 1351 s in that run and 1748-2278 s in these three, so the machine
-ran 1.3-1.7x slower than then.)
+72a5921 does more than ae16b50: its pex-test runs the dc and compliance benches on the chosen
+rival's extracted netlist and every bench on rivals A and C's at typical. Where the time went
+(`make test` prints this at its end; `tclsh verify/times.tcl readme build/times`):
+
+After, 72a5921: 582 tool runs timed, 4294 s summed (runs overlap on the cores); the stages took 2226 s of wall time.
+
+| rank | seconds | share | stage | tool | deck or cell |
+|---:|---:|---:|---|---|---|
+| 1 | 68.6 | 1.6 % | handover-check | ngspice | `build/handover/model/fit_layout/bench/edge/adimpa_b/typ_5u.sp` |
+| 2 | 65.6 | 1.5 % | handover-check | ngspice | `build/handover/model/fit_layout/bench/edge/adimpa_b/typ_100u.sp` |
+| 3 | 47.5 | 1.1 % | pex-test | ngspice | `build/pex/run/bench/fft/adimpa_b/ll_5.0V_0C.sp` |
+| 4 | 42.8 | 1.0 % | pex-test | ngspice | `build/pex/run/bench/tissue/adimpa_b/tt_3.3V_27C.sp` |
+| 5 | 41.5 | 1.0 % | pex-test | ngspice | `build/pex/run/bench/fft/adimpa_b/sf_5.0V_0C.sp` |
+| 6 | 41.2 | 1.0 % | pex-test | ngspice | `build/pex/run/bench/edge/adimpa_b/tt_3.3V_27C_100u_square.sp` |
+| 7 | 36.9 | 0.9 % | sim | ngspice | `build/bench/mc/adimpa_b/job0.sp` |
+| 8 | 34.7 | 0.8 % | handover-check | ngspice | `build/handover/model/compare/ref/bench/fft/adimpa_b/typ.sp` |
+| 9 | 34.6 | 0.8 % | pex-test | ngspice | `build/pex/run/bench/fft/adimpa_b/hh_3.0V_40C.sp` |
+| 10 | 34.1 | 0.8 % | pex-test | ngspice | `build/pex/run/bench/edge/adimpa_b/tt_3.3V_27C_5u_square.sp` |
+
+| runs | seconds | share | deck folder (tool) |
+|---:|---:|---:|---|
+| 27 | 430 | 10.0 % | `ngspice build/bench/edge/adimpa_b` |
+| 20 | 428 | 10.0 % | `ngspice build/pex/run/bench/edge/adimpa_b` |
+| 30 | 306 | 7.1 % | `ngspice build/bench/electrode/adimpa_b` |
+| 24 | 301 | 7.0 % | `ngspice build/pex/run/bench/electrode/adimpa_b` |
+| 19 | 189 | 4.4 % | `klayout sky130A_mr.drc` |
+| 4 | 156 | 3.6 % | `ngspice build/pex/run/bench/fft/adimpa_b` |
+| 5 | 146 | 3.4 % | `ngspice build/bench/fft/adimpa_b` |
+| 2 | 134 | 3.1 % | `ngspice build/handover/model/fit_layout/bench/edge/adimpa_b` |
+| 18 | 98 | 2.3 % | `magic extract.tcl` |
+| 4 | 91 | 2.1 % | `ngspice build/pex/run/bench/zout/adimpa_b` |
+
+Before, ae16b50: 496 tool runs timed, 6461 s summed (runs overlap on the cores); the stages took 3761 s of wall time.
+
+| rank | seconds | share | stage | tool | deck or cell |
+|---:|---:|---:|---|---|---|
+| 1 | 226.7 | 3.5 % | sim | ngspice | `build/bench/mc/adimpa_b/job0.sp` |
+| 2 | 221.0 | 3.4 % | sim | ngspice | `build/bench/mc/adimpa_b/job1.sp` |
+| 3 | 103.8 | 1.6 % | handover-check | ngspice | `build/handover/model/fit_layout/bench/edge/adimpa_b/typ_5u.sp` |
+| 4 | 97.3 | 1.5 % | handover-check | ngspice | `build/handover/model/fit_layout/bench/edge/adimpa_b/typ_100u.sp` |
+| 5 | 54.5 | 0.8 % | pex-test | ngspice | `build/pex/run/bench/fft/adimpa_b/ll_5.0V_0C.sp` |
+| 6 | 49.6 | 0.8 % | pex-test | ngspice | `build/pex/run/bench/fft/adimpa_b/tt_3.3V_27C.sp` |
+| 7 | 48.5 | 0.8 % | handover-check | ngspice | `build/handover/model/compare/ref/bench/fft/adimpa_b/typ.sp` |
+| 8 | 46.8 | 0.7 % | sim | ngspice | `build/bench/fft/adimpa_b/sf_5.0V_0C.sp` |
+| 9 | 43.0 | 0.7 % | pex-test | ngspice | `build/pex/run/bench/fft/adimpa_b/hh_3.0V_40C.sp` |
+| 10 | 42.5 | 0.7 % | pex-test | ngspice | `build/pex/run/bench/fft/adimpa_b/sf_5.0V_0C.sp` |
+
+The cuts (`reports/ci_cuts.md` holds each against the figures it could move, run before
+against run after): every deck reads one section of the kit's library (ngspice read the
+includes of all 19 sections of the kit's `.lib` file, 7 s a run); the operating points of
+many states come from one DC sweep, not an `op` each; the KLU solver runs the fft, tissue and
+electrode transients; benches, extractions, layout checks, planted faults and hand-over checks
+run side by side, at most `JOBS` tool runs at once; each cell is extracted once a run; at the
+short form's extra conditions the edge bench runs only the decks of the rows they hold; the
+model's edge deck leads 0.3 us, not 2 us, in the bridge-off state.
 
 ## Status (read before use)
 
@@ -97,7 +155,6 @@ verify/unmet.tcl readme`):
 | miss | settle_1m_5u | adimpa_b@pex | <= 5.0 % | 6.907 (sf/5.0V/0C) | `make pex-test` | as on the schematic, then the layout re-extracted |
 | miss | settle_1m_100u | adimpa_b@pex | <= 5.0 % | 54.95 (sf/5.0V/0C) | `make pex-test` | on the layout the 100 uA level sags every 1 MHz period (111 -> 49 uA over 6 us at sf/5.0 V/0 C, 110 -> 72 uA at tt) while the output common mode climbs to 4.9 V: switching charge the bias cannot restore at 1 MHz; a cascode bias that no switching event can kick |
 | miss | ring_decay | adimpa_b@pex | <= 333 ns | 3230 (sf/5.0V/0C) | `make pex-test` | as on the schematic, then the layout re-extracted |
-| miss | ci_time | flow | <= 60.0 min | 80.9 (fresh clone of 38fa610, empty HOME, taskset -c 0,1) | `.ci/run` | the CI time cut: each run's wall time recorded, the KLU solver where it is faster, decks shared by benches that simulate one circuit at one condition, the extraction of the chosen rival not repeated by the hand-over checks; the README recorded 2487 s for the same stages at 11e234b (this run: sim 2155 s, pex-test 1605, handover-check 508, faults 418) |
 | unmeasured | rival_a_corners | adimpa_a | set short | rows range, amp_err, gain_abs, amp_abs, asym, rout, zout_100k, zout_re, compliance, edge_5u, edge_100u, settle_1m_5u, settle_1m_100u, ring_decay, ring_sustained, supply_ratio, standby, noise_5u, noise_100u, fft_h3, fft_h5, startup + Monte Carlo | `make sim SIM_OTHERS_MODE=short; make mc-short MC_CELLS=adimpa_a` | rival A's short form at the extreme corners and its short Monte Carlo in make test |
 | unmeasured | rival_c_corners | adimpa_c | set short | rows range, amp_err, gain_abs, amp_abs, asym, rout, zout_100k, zout_re, compliance, edge_5u, edge_100u, settle_1m_5u, settle_1m_100u, ring_decay, ring_sustained, supply_ratio, standby, noise_5u, noise_100u, fft_h3, fft_h5, startup + Monte Carlo | `make sim SIM_OTHERS_MODE=short; make mc-short MC_CELLS=adimpa_c` | rival C's short form at the extreme corners and its short Monte Carlo in make test |
 | unmeasured | rival_a_extracted | adimpa_a@pex | set pex | rows range, amp_err, gain_abs, amp_abs, asym, rout, zout_100k, zout_re, compliance, edge_5u, edge_100u, settle_1m_5u, settle_1m_100u, ring_decay, ring_sustained, supply_ratio, standby, noise_5u, noise_100u, fft_h3, fft_h5, startup | `make pex-check PEX_CELLS=adimpa_a` | rival A's post-layout table at the extreme corners of set pex in make test (it runs at typical) |
@@ -163,12 +220,14 @@ verify/unmet.tcl readme`):
 | stimuli | `stimuli/*.tcl` -> `tests/cases/` | the 18/30/42 degree waves and their sums as PWL code sources, the ideal spectra |
 | benches | `bench/<bench>.tcl` | dc, rout, zout (output impedance 1 kHz..10 MHz), compliance, supply, noise, edge (edges against the DC levels, the 1 MHz square wave), electrode (three electrode loads), fft, startup, psrr, tissue, mc, area, bias; results in `build/results/<cell>/<bench>.tsv`, the full sweep in `build/corners/results` |
 | checker | `verify/check.tcl`, `verify/unmet.tcl` | holds results against the table and the list of what is not yet met or built, prints the rivals side by side and the list, writes `reports/rivals.md` |
+| ngspice runs | `lib/ngspice.tcl`, `scripts/timed/` | every deck reads one section of the kit's library (`build/models/sky130.<section>.lib.spice`: the kit's lines, its files where they lie; ngspice otherwise reads every section's includes, 7 s a run); the timing shim records each tool run and holds the runs at once to `JOBS` |
+| CI time | `verify/times.tcl`, `verify/compare_results.tcl` | where make test's time goes (printed at its end); two runs of the benches compared figure by figure, to show a cut moved no figure past its tolerance (`reports/ci_cuts.md`) |
 | layout | `layout/cells/<cell>.tcl`, `layout/lib/` | Magic Tcl, one cell per file; `make layout drc lvs`, `make signoff` |
 | verification | `verify/` | Magic and KLayout DRC, extraction, netgen LVS, PEX (`verify/pex.mk`: `make pex pex-sim pex-check pex-corners`), layout query, planted faults |
 | hand-over | `handover/<part>/` | symbol (xschem), LEF, Verilog-A model, datasheet and comparison report; `make handover`, `make handover-check` |
 | documents | `docs/`, `reports/` | `docs/datasheet.md` (generated), `docs/adimpa_top.yaml` (CACE), `reports/comparison.md` |
 | reports | `reports/` | `milestone1.md` (hand analysis), `rivals.md` (measured), `biases.md`, `corners.md` (the full sweep's worst condition of every row: where the short form's conditions come from) |
-| tests | `tests/*.test` (`tests/all.tcl`) | tcltest: spec (no limit looser than the statement's figure), hand analysis, stimuli, checker (every gated row just inside and just past its limit), the list and its four kinds, the ledger and its count, the edge, zout and electrode reductions, netlists, thesis data, layout library; a skipped test fails, a failing test on the list is listed |
+| tests | `tests/*.test` (`tests/all.tcl`) | tcltest: spec (no limit looser than the statement's figure), hand analysis, stimuli, checker (every gated row just inside and just past its limit), the list and its four kinds, the ledger and its count, the edge, zout and electrode reductions, netlists, thesis data, layout library, the timing shim and its slots, the kit's section files (the same numbers as the kit's library), the DC sweep of many states (the same currents as an op per state), the comparison of two runs; a skipped test fails, a failing test on the list is listed |
 
 A cell's files share its name: `netlist/schematic/adimpa_b.spice`, `layout/cells/adimpa_b.tcl`,
 `build/lvs/adimpa_b.*`, `build/results/adimpa_b/*.tsv`.

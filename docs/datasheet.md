@@ -51,17 +51,17 @@ Min / typ / max: over the conditions run (typ = tt/3.3V/27C). MC: Monte Carlo me
 
 | row | parameter | statement | limit | unit | min | typ | max | MC | schematic worst | extracted worst | command |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| range | Output range, 5..100 uA in 5 uA steps | req. 2: output 5 to 100 uA in 5 uA steps | <= 0.5 | LSB | 1.971e-05 | 0.0001314 | 0.0293 | 0.009959 +/- 0.005156 (n 20, worst 0.02639) | 0.0293 PASS | not run | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20` |
-| amp_err | Summed amplitude error | req. 2: <= 5 % | <= 5.0 | % | 0.0009335 | 0.0009389 | 0.8958 | 0.3524 +/- 0.1094 (n 20, worst 0.5119) | 0.8958 PASS | not run | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20` |
-| gain_abs | Absolute full-scale gain error | req. 2: <= 5 % (the summed amplitude error; the +100 uA code is one of the sums) | <= 5.0 | % | 3.588 | 6.51 | 21.72 | 6.674 +/- 2.358 (n 20, worst 11.02) | 21.72 FAIL | not run | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20` |
-| amp_abs | Summed amplitude error, absolute (the statement's row) | req. 2: <= 5 % | <= 5.0 | % | 3.588 | 6.51 | 21.73 | 6.985 +/- 2.349 (n 20, worst 11.29) | 21.73 FAIL | not run | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20` |
-| asym | Positive/negative asymmetry | req. 2: <= 1 % | <= 1.0 | % | 0 | 0.0006259 | 0.0006674 | 0.3231 +/- 0.1686 (n 20, worst 0.7987) | 0.8289 PASS | not run | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20` |
-| rout | Output resistance, every setting | req. 2: >= 1 MOhm at every setting | >= 1.0 | MOhm | 2.844 | 257 | 275.6 | - | 2.844 PASS | 2.981 PASS | `tclsh bench/rout.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/rout.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| range | Output range, 5..100 uA in 5 uA steps | req. 2: output 5 to 100 uA in 5 uA steps | <= 0.5 | LSB | 1.971e-05 | 0.0001314 | 0.0293 | 0.009954 +/- 0.005158 (n 20, worst 0.02639) | 0.0293 PASS | 0.0001195 PASS | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| amp_err | Summed amplitude error | req. 2: <= 5 % | <= 5.0 | % | 0.0009335 | 0.0009389 | 0.8958 | 0.3523 +/- 0.1095 (n 20, worst 0.5119) | 0.8958 PASS | 0.006434 PASS | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| gain_abs | Absolute full-scale gain error | req. 2: <= 5 % (the summed amplitude error; the +100 uA code is one of the sums) | <= 5.0 | % | 3.588 | 6.51 | 21.72 | 6.674 +/- 2.358 (n 20, worst 11.02) | 21.72 FAIL | 21.74 FAIL | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| amp_abs | Summed amplitude error, absolute (the statement's row) | req. 2: <= 5 % | <= 5.0 | % | 3.588 | 6.51 | 21.73 | 6.985 +/- 2.349 (n 20, worst 11.29) | 21.73 FAIL | 21.75 FAIL | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| asym | Positive/negative asymmetry | req. 2: <= 1 % | <= 1.0 | % | 0 | 0.0006259 | 0.0006674 | 0.323 +/- 0.1686 (n 20, worst 0.7986) | 0.8287 PASS | 0.0005186 PASS | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| rout | Output resistance, every setting | req. 2: >= 1 MOhm at every setting | >= 1.0 | MOhm | 2.844 | 399.4 | 399.4 | - | 2.844 PASS | 2.981 PASS | `tclsh bench/rout.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/rout.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
 | zout_100k | Output impedance at 100 kHz, every setting | req. 2: Rout >= 1 MOhm at every setting | >= 1.0 | MOhm | 0.05528 | 0.06909 | 0.0836 | - | 0.05528 FAIL | 0.0613 FAIL | `tclsh bench/zout.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/zout.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
 | zout_re | Real part of the output impedance, 1 kHz..10 MHz | - (req. 2 gives no figure: stable into a passive electrode load) | >= 0.0 | kOhm | -1.264e+05 | -8.993e+04 | -2.564e+04 | - | -126400.0 FAIL | -436700.0 FAIL | `tclsh bench/zout.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/zout.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| compliance | Compliance into 100 Ohm + 2 x 1 Ohm pads | req. 2: into 100 Ohm plus two 1 Ohm pads | >= 10.2 | mV | 1696 | 1800 | 1893 | - | 1696 PASS | not run | `tclsh bench/compliance.tcl -cells adimpa_b -mode short` |
+| compliance | Compliance into 100 Ohm + 2 x 1 Ohm pads | req. 2: into 100 Ohm plus two 1 Ohm pads | >= 10.2 | mV | 1696 | 1800 | 1893 | - | 1696 PASS | 1798 PASS | `tclsh bench/compliance.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/compliance.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
 | edge_5u | 10-90 % edge at 5 uA, against the settled levels | req. 2: 10-90 % <= 50 ns at 5 uA, so 1 MHz works | <= 50.0 | ns | 693.4 | 779.1 | 998.3 | - | 998.3 FAIL | 999.6 FAIL | `tclsh bench/edge.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/edge.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| edge_100u | 10-90 % edge at 100 uA, against the settled levels | req. 2: edges <= 50 ns, so 1 MHz works | <= 50.0 | ns | 22.66 | 42.11 | 76.28 | - | 76.28 FAIL | 498.1 FAIL | `tclsh bench/edge.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/edge.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| edge_100u | 10-90 % edge at 100 uA, against the settled levels | req. 2: edges <= 50 ns, so 1 MHz works | <= 50.0 | ns | 27.28 | 42.11 | 76.28 | - | 76.28 FAIL | 498.1 FAIL | `tclsh bench/edge.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/edge.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
 | settle_1m_5u | 1 MHz square wave at 5 uA: half-period charge | req. 2: so 1 MHz works (edge row); amplitude error <= 5 % | <= 5.0 | % | 5.057 | 5.976 | 9.904 | - | 9.904 FAIL | 6.907 FAIL | `tclsh bench/edge.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/edge.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
 | settle_1m_100u | 1 MHz square wave at 100 uA: half-period charge | req. 2: so 1 MHz works (edge row); amplitude error <= 5 % | <= 5.0 | % | 8.265 | 8.321 | 9.733 | - | 9.733 FAIL | 54.95 FAIL | `tclsh bench/edge.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/edge.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
 | ring_decay | Settling into electrode loads | - (req. 2 gives no figure: so 1 MHz works, and the shortened waves' levels, into electrodes) | <= 333 | ns | 2959 | 2987 | 3887 | - | 3887 FAIL | 3230 FAIL | `tclsh bench/electrode.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/electrode.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
@@ -75,7 +75,7 @@ Min / typ / max: over the conditions run (typ = tt/3.3V/27C). MC: Monte Carlo me
 | fft_h5 | 5th harmonic of the 18(+1) 30(-1) 42(+1) sum | req. 4: <= -40 dBc | <= -40.0 | dBc | -63.41 | -57.92 | -56.56 | - | -56.56 PASS | -53.18 PASS | `tclsh bench/fft.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/fft.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
 | startup | Start-up time | req. 4: a start-up bench (the bias must leave its zero state) | <= 50.0 | us | 26.39 | 30.97 | 36.02 | - | 36.02 PASS | 40.2 PASS | `tclsh bench/startup.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/startup.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
 | psrr | PSRR of the output current | req. 4: a PSRR bench, no figure | report | dB | -34.86 | -33.46 | -32.61 | - | -32.61 | -32.53 | `tclsh bench/psrr.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/psrr.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| drift | Bias drift 0..40 C | req. 3: report drift | report | % | 0.6929 | 0.6929 | 0.6929 | - | 0.6929 | not run | `tclsh bench/dc.tcl -cells adimpa_b -mode short` |
+| drift | Bias drift 0..40 C | req. 3: report drift | report | % | 0.6929 | 0.6929 | 0.6929 | - | 0.6929 | 0.6919 | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
 
 ## Figures not yet met
 
@@ -101,7 +101,6 @@ From spec/unmet.tcl, the one list of misses the checker (verify/check.tcl) holds
 | miss | settle_1m_5u | adimpa_b@pex | <= 5.0 % | 6.907 (sf/5.0V/0C) | `make pex-test` | as on the schematic, then the layout re-extracted |
 | miss | settle_1m_100u | adimpa_b@pex | <= 5.0 % | 54.95 (sf/5.0V/0C) | `make pex-test` | on the layout the 100 uA level sags every 1 MHz period (111 -> 49 uA over 6 us at sf/5.0 V/0 C, 110 -> 72 uA at tt) while the output common mode climbs to 4.9 V: switching charge the bias cannot restore at 1 MHz; a cascode bias that no switching event can kick |
 | miss | ring_decay | adimpa_b@pex | <= 333 ns | 3230 (sf/5.0V/0C) | `make pex-test` | as on the schematic, then the layout re-extracted |
-| miss | ci_time | flow | <= 60.0 min | 80.9 (fresh clone of 38fa610, empty HOME, taskset -c 0,1) | `.ci/run` | the CI time cut: each run's wall time recorded, the KLU solver where it is faster, decks shared by benches that simulate one circuit at one condition, the extraction of the chosen rival not repeated by the hand-over checks; the README recorded 2487 s for the same stages at 11e234b (this run: sim 2155 s, pex-test 1605, handover-check 508, faults 418) |
 | unmeasured | rival_a_corners | adimpa_a | set short | rows range, amp_err, gain_abs, amp_abs, asym, rout, zout_100k, zout_re, compliance, edge_5u, edge_100u, settle_1m_5u, settle_1m_100u, ring_decay, ring_sustained, supply_ratio, standby, noise_5u, noise_100u, fft_h3, fft_h5, startup + Monte Carlo | `make sim SIM_OTHERS_MODE=short; make mc-short MC_CELLS=adimpa_a` | rival A's short form at the extreme corners and its short Monte Carlo in make test |
 | unmeasured | rival_c_corners | adimpa_c | set short | rows range, amp_err, gain_abs, amp_abs, asym, rout, zout_100k, zout_re, compliance, edge_5u, edge_100u, settle_1m_5u, settle_1m_100u, ring_decay, ring_sustained, supply_ratio, standby, noise_5u, noise_100u, fft_h3, fft_h5, startup + Monte Carlo | `make sim SIM_OTHERS_MODE=short; make mc-short MC_CELLS=adimpa_c` | rival C's short form at the extreme corners and its short Monte Carlo in make test |
 | unmeasured | rival_a_extracted | adimpa_a@pex | set pex | rows range, amp_err, gain_abs, amp_abs, asym, rout, zout_100k, zout_re, compliance, edge_5u, edge_100u, settle_1m_5u, settle_1m_100u, ring_decay, ring_sustained, supply_ratio, standby, noise_5u, noise_100u, fft_h3, fft_h5, startup | `make pex-check PEX_CELLS=adimpa_a` | rival A's post-layout table at the extreme corners of set pex in make test (it runs at typical) |
@@ -147,7 +146,7 @@ Definitions (spec/spec.tcl):
 From build/handover/model/compare.tsv, written by `make model-check` (tclsh handover/model/compare.tcl: the benches' own decks on the Verilog-A model and on the extracted layout; tolerances from handover/model/tolerances.tcl).
 
 - model (handover/model/adimpa_top.va, card build/handover/model/params.spice) against extracted layout (build/pex/adimpa_b.spice)
-- cell adimpa_b at tt/3.3V/27C; produced by: tclsh handover/model/compare.tcl (make model-check), 2026-12-17 14:46 UTC
+- cell adimpa_b at tt/3.3V/27C; produced by: tclsh handover/model/compare.tcl (make model-check), 2026-12-17 16:33 UTC
 - tolerances: handover/model/tolerances.tcl
 
 | bench | quantity | unit | model | layout | difference | tolerance | status |
@@ -192,13 +191,13 @@ From build/handover/model/compare.tsv, written by `make model-check` (tclsh hand
 | dc | I -95uA | uA | 101.2 | 101.2 | 0 | max(2 %, 0.2 uA) | PASS |
 | dc | I +100uA | uA | 106.5 | 106.5 | 0 | max(2 %, 0.2 uA) | PASS |
 | dc | I -100uA | uA | 106.5 | 106.5 | 0 | max(2 %, 0.2 uA) | PASS |
-| dc | I off | uA | -7.74e-12 | -1.19e-09 | 1.182e-09 | 0.2 uA | PASS |
-| edge | 10-90 % 5uA | ns | 8.003 | 8.006 | -0.002506 | 30 % | PASS |
+| dc | I off | uA | -7.752e-12 | -1.062e-09 | 1.054e-09 | 0.2 uA | PASS |
+| edge | 10-90 % 5uA | ns | 8.003 | 8.01 | -0.006286 | 30 % | PASS |
 | edge | 10-90 % 100uA | ns | 8.816 | 9.735 | -0.9197 | 30 % | PASS |
-| fft | fundamental | uA | 112.7 | 113.1 | -0.3126 | 2 % | PASS |
-| fft | h3 | dBc | -43.47 | -55.91 | 12.44 | 3.0 dB or both < -40.0 | PASS |
-| fft | h5 | dBc | -51.84 | -55.43 | 3.596 | 3.0 dB or both < -40.0 | PASS |
-| rout | worst Rout | MOhm | 340.5 | 369.7 | -29.2 | 50 % | PASS |
+| fft | fundamental | uA | 112.7 | 113.1 | -0.313 | 2 % | PASS |
+| fft | h3 | dBc | -43.48 | -55.91 | 12.43 | 3.0 dB or both < -40.0 | PASS |
+| fft | h5 | dBc | -51.88 | -55.43 | 3.556 | 3.0 dB or both < -40.0 | PASS |
+| rout | worst Rout | MOhm | 340.6 | 369.8 | -29.23 | 50 % | PASS |
 | supply | standby | uA | 8.046 | 8.046 | 0 | 10 % | PASS |
 | supply | supply_ratio | x | 1 | 1 | 4.506e-06 | 0.05 x | PASS |
 | noise | noise 5uA 100kHz | pA/rtHz | 0.5396 | 0.5397 | -1.3e-05 | 25 % | PASS |

@@ -8,12 +8,12 @@ Worst case over the conditions each bench ran (and Monte Carlo mean +/- 3 sigma 
 
 | row | limit | unit | adimpa_a | adimpa_b | adimpa_c | commands |
 |---|---|---|---|---|---|---|
-| range | <= 0.5 | LSB | 0.03234 ok | 0.02928 ok | 0.0263 ok | `tclsh bench/dc.tcl -cells <cell> -mode short`; `tclsh bench/mc.tcl -cells <cell> -runs 20` |
-| amp_err | <= 5.0 | % | 0.78 ok | 0.8958 ok | 0.6035 ok | `tclsh bench/dc.tcl -cells <cell> -mode short`; `tclsh bench/mc.tcl -cells <cell> -runs 20` |
+| range | <= 0.5 | LSB | 0.03234 ok | 0.0293 ok | 0.02631 ok | `tclsh bench/dc.tcl -cells <cell> -mode short`; `tclsh bench/mc.tcl -cells <cell> -runs 20` |
+| amp_err | <= 5.0 | % | 0.78 ok | 0.8958 ok | 0.6037 ok | `tclsh bench/dc.tcl -cells <cell> -mode short`; `tclsh bench/mc.tcl -cells <cell> -runs 20` |
 | gain_abs | <= 5.0 | % | 14.01 FAIL | 21.72 FAIL | 17.03 FAIL | `tclsh bench/dc.tcl -cells <cell> -mode short`; `tclsh bench/mc.tcl -cells <cell> -runs 20` |
 | amp_abs | <= 5.0 | % | 14.14 FAIL | 21.73 FAIL | 17.39 FAIL | `tclsh bench/dc.tcl -cells <cell> -mode short`; `tclsh bench/mc.tcl -cells <cell> -runs 20` |
-| asym | <= 1.0 | % | 1.003 FAIL | 0.8289 ok | 0.7661 ok | `tclsh bench/dc.tcl -cells <cell> -mode short`; `tclsh bench/mc.tcl -cells <cell> -runs 20` |
-| rout | >= 1.0 | MOhm | 8.034 ok | 2.844 ok | 91.99 ok | `tclsh bench/rout.tcl -cells <cell> -mode short` |
+| asym | <= 1.0 | % | 1.003 FAIL | 0.8287 ok | 0.7662 ok | `tclsh bench/dc.tcl -cells <cell> -mode short`; `tclsh bench/mc.tcl -cells <cell> -runs 20` |
+| rout | >= 1.0 | MOhm | 8.034 ok | 2.844 ok | 104.5 ok | `tclsh bench/rout.tcl -cells <cell> -mode short` |
 | zout_100k | >= 1.0 | MOhm | 0.05435 FAIL | 0.05528 FAIL | 0.06109 FAIL | `tclsh bench/zout.tcl -cells <cell> -mode short` |
 | zout_re | >= 0.0 | kOhm | -5846 FAIL | -126400.0 FAIL | -6758 FAIL | `tclsh bench/zout.tcl -cells <cell> -mode short` |
 | compliance | >= 10.2 | mV | 1781 ok | 1696 ok | 1782 ok | `tclsh bench/compliance.tcl -cells <cell> -mode short` |
@@ -32,7 +32,7 @@ Worst case over the conditions each bench ran (and Monte Carlo mean +/- 3 sigma 
 | fft_h5 | <= -40.0 | dBc | -47.18 ok | -56.56 ok | -78.33 ok | `tclsh bench/fft.tcl -cells <cell> -mode short` |
 | startup | <= 50.0 | us | 23.5 ok | 36.02 ok | 26.53 ok | `tclsh bench/startup.tcl -cells <cell> -mode short` |
 | psrr | report | dB | -33.99  | -32.61  | -35.92  | `tclsh bench/psrr.tcl -cells <cell> -mode short` |
-| drift | report | % | not run | 0.6929  | not run | `tclsh bench/dc.tcl -cells <cell> -mode short` |
+| drift | report | % | 0.6975  | 0.6929  | 0.7317  | `tclsh bench/dc.tcl -cells <cell> -mode short` |
 | power, bridge off (tt/3.3V/27C) | - | uW | 20.23 | 26.55 | 742.8 | VDD x I(VDD) from the RESULT lines of `tclsh bench/supply.tcl -cells <cell> -mode short` (build/bench/supply/<cell>/tt_3.3V_27C.log) |
 | power at +100 uA (tt/3.3V/27C) | - | uW | 372.7 | 378 | 742.8 | VDD x I(VDD) from the RESULT lines of `tclsh bench/supply.tcl -cells <cell> -mode short` (build/bench/supply/<cell>/tt_3.3V_27C.log) |
 
@@ -44,23 +44,30 @@ Worst case per row on the schematic and on the extracted (C) netlist of each riv
 
 | row | limit | unit | adimpa_a schematic | adimpa_a extracted | adimpa_b schematic | adimpa_b extracted | adimpa_c schematic | adimpa_c extracted |
 |---|---|---|---|---|---|---|---|---|
-| rout | >= 1.0 | MOhm | 8.034 ok | - | 2.844 ok | 2.981 ok | 91.99 ok | - |
-| zout_100k | >= 1.0 | MOhm | 0.05435 FAIL | - | 0.05528 FAIL | 0.0613 FAIL | 0.06109 FAIL | - |
-| zout_re | >= 0.0 | kOhm | -5846 FAIL | - | -1.264e+05 FAIL | -4.367e+05 FAIL | -6758 FAIL | - |
-| edge_5u | <= 50.0 | ns | 998.7 FAIL | - | 998.3 FAIL | 999.6 FAIL | 373 FAIL | - |
-| edge_100u | <= 50.0 | ns | 998.8 FAIL | - | 76.28 FAIL | 498.1 FAIL | 19.09 ok | - |
-| settle_1m_5u | <= 5.0 | % | 62.99 FAIL | - | 9.904 FAIL | 6.907 FAIL | 7.376 FAIL | - |
-| settle_1m_100u | <= 5.0 | % | 9.214 FAIL | - | 9.733 FAIL | 54.95 FAIL | 9.552 FAIL | - |
-| ring_decay | <= 333 | ns | 3909 FAIL | - | 3887 FAIL | 3230 FAIL | 3060 FAIL | - |
-| ring_sustained | <= 0 | edges | 0 ok | - | 0 ok | 0 ok | 0 ok | - |
-| supply_ratio | <= 1.5 | x | 1 ok | - | 1 ok | 1 ok | 39.29 FAIL | - |
-| standby | <= 10.0 | uA | 6.13 ok | - | 9.292 ok | 9.293 ok | 225.1 FAIL | - |
-| noise_5u | <= 5.0 | pA/rtHz | 0.8125 ok | - | 0.6673 ok | 0.6133 ok | 0.6566 ok | - |
-| noise_100u | <= 30.0 | pA/rtHz | 11.81 ok | - | 10.43 ok | 9.039 ok | 10.3 ok | - |
-| fft_h3 | <= -40.0 | dBc | -35.02 FAIL | - | -48.82 ok | -43.54 ok | -67.69 ok | - |
-| fft_h5 | <= -40.0 | dBc | -47.18 ok | - | -56.56 ok | -53.18 ok | -78.33 ok | - |
-| startup | <= 50.0 | us | 23.5 ok | - | 36.02 ok | 40.2 ok | 26.53 ok | - |
-| psrr | report | dB | -33.99  | - | -32.61  | -32.53  | -35.92  | - |
+| range | <= 0.5 | LSB | 0.03234 ok | 0.005442 ok | 0.0293 ok | 0.0001195 ok | 0.02631 ok | 0.0002919 ok |
+| amp_err | <= 5.0 | % | 0.78 ok | 0.08508 ok | 0.8958 ok | 0.006434 ok | 0.6037 ok | 0.00368 ok |
+| gain_abs | <= 5.0 | % | 14.01 FAIL | 6.954 FAIL | 21.72 FAIL | 21.74 FAIL | 17.03 FAIL | 9.638 FAIL |
+| amp_abs | <= 5.0 | % | 14.14 FAIL | 7 FAIL | 21.73 FAIL | 21.75 FAIL | 17.39 FAIL | 9.641 FAIL |
+| asym | <= 1.0 | % | 1.003 FAIL | 0 ok | 0.8287 ok | 0.0005186 ok | 0.7662 ok | 0 ok |
+| rout | >= 1.0 | MOhm | 8.034 ok | 8.027 ok | 2.844 ok | 2.981 ok | 104.5 ok | 103.3 ok |
+| zout_100k | >= 1.0 | MOhm | 0.05435 FAIL | 0.06466 FAIL | 0.05528 FAIL | 0.0613 FAIL | 0.06109 FAIL | 0.0691 FAIL |
+| zout_re | >= 0.0 | kOhm | -5846 FAIL | -2.631e+04 FAIL | -1.264e+05 FAIL | -4.367e+05 FAIL | -6758 FAIL | -9838 FAIL |
+| compliance | >= 10.2 | mV | 1781 ok | 1779 ok | 1696 ok | 1798 ok | 1782 ok | 1780 ok |
+| edge_5u | <= 50.0 | ns | 998.7 FAIL | 999.7 FAIL | 998.3 FAIL | 999.6 FAIL | 373 FAIL | 127.2 FAIL |
+| edge_100u | <= 50.0 | ns | 998.8 FAIL | 998.9 FAIL | 76.28 FAIL | 498.1 FAIL | 19.09 ok | 10.33 ok |
+| settle_1m_5u | <= 5.0 | % | 62.99 FAIL | 33.51 FAIL | 9.904 FAIL | 6.907 FAIL | 7.376 FAIL | 3.137 ok |
+| settle_1m_100u | <= 5.0 | % | 9.214 FAIL | 15.9 FAIL | 9.733 FAIL | 54.95 FAIL | 9.552 FAIL | 3.044 ok |
+| ring_decay | <= 333 | ns | 3909 FAIL | 3822 FAIL | 3887 FAIL | 3230 FAIL | 3060 FAIL | 2429 FAIL |
+| ring_sustained | <= 0 | edges | 0 ok | 0 ok | 0 ok | 0 ok | 0 ok | 0 ok |
+| supply_ratio | <= 1.5 | x | 1 ok | 1 ok | 1 ok | 1 ok | 39.29 FAIL | 39.29 FAIL |
+| standby | <= 10.0 | uA | 6.13 ok | 6.13 ok | 9.292 ok | 9.293 ok | 225.1 FAIL | 225.1 FAIL |
+| noise_5u | <= 5.0 | pA/rtHz | 0.8125 ok | 0.6896 ok | 0.6673 ok | 0.6133 ok | 0.6566 ok | 0.6037 ok |
+| noise_100u | <= 30.0 | pA/rtHz | 11.81 ok | 9.753 ok | 10.43 ok | 9.039 ok | 10.3 ok | 8.936 ok |
+| fft_h3 | <= -40.0 | dBc | -35.02 FAIL | -36.28 FAIL | -48.82 ok | -43.54 ok | -67.69 ok | -61.75 ok |
+| fft_h5 | <= -40.0 | dBc | -47.18 ok | -47.66 ok | -56.56 ok | -53.18 ok | -78.33 ok | -77.68 ok |
+| startup | <= 50.0 | us | 23.5 ok | 27.07 ok | 36.02 ok | 40.2 ok | 26.53 ok | 30.23 ok |
+| psrr | report | dB | -33.99  | -33.94  | -32.61  | -32.53  | -35.92  | -35.83  |
+| drift | report | % | 0.6975  | 0.6965  | 0.6929  | 0.6919  | 0.7317  | 0.7307  |
 
 ## The three bias rivals
 
@@ -125,17 +132,17 @@ The thesis computed r_out from the 3 V and 5 V measurements (the current change 
 
 | setting | thesis r_out (MOhm) | ours, thesis method (MOhm) | ours, rout bench at that amplitude (MOhm) | |
 |---|---|---|---|---|
-| C1 (5uA) | 6.09 | 11.69 | 5759 | **better** |
-| C2 (5uA) | 6.27 | 11.69 | 5759 | **better** |
-| C3 (10uA) | 3.60 | 5.845 | 2117 | **better** |
-| C4 (20uA) | 1.84 | 2.923 | 1109 | **better** |
-| C5 (20uA) | 1.81 | 2.923 | 1109 | **better** |
-| C6 (40uA) | 0.95 | 1.462 | 960.9 | **better** |
-| SUM C1,6 (45uA) | 0.86 | 1.299 | 858.4 | **better** |
-| SUM C1,2,6 (50uA) | 0.77 | 1.17 | 775.7 | **better** |
-| SUM C1,2,3,6 (60uA) | 0.65 | 0.9746 | 650.3 | **better** |
-| SUM C1,2,3,4,6 (80uA) | 0.49 | 0.731 | 291 | **better** |
-| SUM C1 to 6 (100uA) | 0.39 | 0.585 | 404.8 | **better** |
+| C1 (5uA) | 6.09 | 11.69 | 5814 | **better** |
+| C2 (5uA) | 6.27 | 11.69 | 5814 | **better** |
+| C3 (10uA) | 3.60 | 5.845 | 3400 | **better** |
+| C4 (20uA) | 1.84 | 2.923 | 1857 | **better** |
+| C5 (20uA) | 1.81 | 2.923 | 1857 | **better** |
+| C6 (40uA) | 0.95 | 1.462 | 973.3 | **better** |
+| SUM C1,6 (45uA) | 0.86 | 1.299 | 869.6 | **better** |
+| SUM C1,2,6 (50uA) | 0.77 | 1.17 | 785.8 | **better** |
+| SUM C1,2,3,6 (60uA) | 0.65 | 0.9746 | 658.8 | **better** |
+| SUM C1,2,3,4,6 (80uA) | 0.49 | 0.731 | 497.5 | **better** |
+| SUM C1 to 6 (100uA) | 0.39 | 0.585 | 399.4 | **better** |
 
 Why: adimpa_b's precision sources sit under cascodes (its NMOS cascodes are the bridge switches), so a volt on the output moves the current less than on the thesis chip (numbers above); the 3-5 V figure also includes the bias's supply sensitivity (bias_vin's op-amp V-to-I, see the bias table).
 

@@ -6,12 +6,12 @@ Worst case over the conditions run (and Monte Carlo mean +/- 3 sigma where it ra
 
 | row | statement | limit | adimpa_a | adimpa_b | adimpa_c |
 |---|---|---|---|---|---|
-| range | req. 2: output 5 to 100 uA in 5 uA steps | <= 0.5 LSB | 0.03234 PASS | 0.02928 PASS | 0.0263 PASS |
-| amp_err | req. 2: <= 5 % | <= 5.0 % | 0.78 PASS | 0.8958 PASS | 0.6035 PASS |
-| gain_abs | req. 2: <= 5 % (the summed amplitude error; the +100 uA code is one of the sums) | <= 5.0 % | 14.01 FAIL | 21.72 FAIL | 17.03 FAIL |
-| amp_abs | req. 2: <= 5 % | <= 5.0 % | 14.14 FAIL | 21.73 FAIL | 17.39 FAIL |
-| asym | req. 2: <= 1 % | <= 1.0 % | 1.003 FAIL | 0.8289 PASS | 0.7661 PASS |
-| rout | req. 2: >= 1 MOhm at every setting | >= 1.0 MOhm | 8.034 PASS | 2.844 PASS | 91.99 PASS |
+| range | req. 2: output 5 to 100 uA in 5 uA steps | <= 0.5 LSB | 0.005451 PASS | 0.0293 PASS | 0.0002828 PASS |
+| amp_err | req. 2: <= 5 % | <= 5.0 % | 0.08696 PASS | 0.8958 PASS | 0.003654 PASS |
+| gain_abs | req. 2: <= 5 % (the summed amplitude error; the +100 uA code is one of the sums) | <= 5.0 % | 6.945 FAIL | 21.72 FAIL | 9.629 FAIL |
+| amp_abs | req. 2: <= 5 % | <= 5.0 % | 6.991 FAIL | 21.73 FAIL | 9.632 FAIL |
+| asym | req. 2: <= 1 % | <= 1.0 % | 0 PASS | 0.8287 PASS | 0.0009615 PASS |
+| rout | req. 2: >= 1 MOhm at every setting | >= 1.0 MOhm | 8.034 PASS | 2.844 PASS | 104.5 PASS |
 | zout_100k | req. 2: Rout >= 1 MOhm at every setting | >= 1.0 MOhm | 0.05435 FAIL | 0.05528 FAIL | 0.06109 FAIL |
 | zout_re | - (req. 2 gives no figure: stable into a passive electrode load) | >= 0.0 kOhm | -5846 FAIL | -126400.0 FAIL | -6758 FAIL |
 | compliance | req. 2: into 100 Ohm plus two 1 Ohm pads | >= 10.2 mV | 1781 PASS | 1696 PASS | 1782 PASS |
@@ -30,8 +30,8 @@ Worst case over the conditions run (and Monte Carlo mean +/- 3 sigma where it ra
 | fft_h5 | req. 4: <= -40 dBc | <= -40.0 dBc | -47.18 PASS | -56.56 PASS | -78.33 PASS |
 | startup | req. 4: a start-up bench (the bias must leave its zero state) | <= 50.0 us | 23.5 PASS | 36.02 PASS | 26.53 PASS |
 | psrr | req. 4: a PSRR bench, no figure | report dB | -33.99  | -32.61  | -35.92  |
-| drift | req. 3: report drift | report % | - FAIL | 0.6929  | - FAIL |
+| drift | req. 3: report drift | report % | 0.6975  | 0.6929  | 0.7317  |
 
 Chosen rival: **adimpa_b**. B (cascoded; its NMOS cascodes are the switches, with charge-balance dummies on the bias line) misses only rows that every rival misses at typical already and that the list of figures not yet met names (spec/unmet.tcl): the bridge's open output common mode (edges against the DC levels, the 1 MHz square wave, Zout at 100 kHz and its real part, settling into electrodes) and the untrimmed absolute gain. It meets every other transistor-level row over the short form's conditions. A (simple): the 3rd harmonic of the 18/30/42 sum is about -35 dBc (each switching edge kicks the shared bias line), its edges do not settle within a microsecond and its 5 uA half-periods at 1 MHz are 63 % off. C (steered): clean spectrum and the fastest edges, but every idle source still burns its current, so it fails standby (about 225 uA) and the supply-current ratio (about 39x) by design. Bias: bias_vin (op-amp V-to-I with the linear-region NMOS), whose NMOS cancels res_xhigh_po's negative body tempco (reports/biases.md: 0.8 % drift 0..40 C against 6.4 % without it). After extraction B keeps the rows the schematic meets (make pex-check), but its 100 uA level sags period by period in the 1 MHz square wave (spec/unmet.tcl). Every rival's layout is within the 0.06 mm2 area (make area).
 
-The chosen rival passes every row held in the schematic scope except those on the list of figures not yet met (spec/unmet.tcl): gain_abs, amp_abs, zout_100k, zout_re, edge_5u, edge_100u, settle_1m_5u, settle_1m_100u, ring_decay. Margins (row unit, negative: missed): zout_re -1.264e+05; rout 1.844; settle_1m_100u -4.733; amp_abs -16.73; standby 0.7076; amp_err 4.104; settle_1m_5u -4.904; area 0.005529; fft_h3 8.816; asym 0.1711; edge_100u -26.28; startup 13.98; noise_100u 19.57; supply_ratio 0.5; compliance 1686; fft_h5 16.56; gain_abs -16.72; ring_decay -3554; range 0.4707; zout_100k -0.9447; edge_5u -948.3; noise_5u 4.333; ring_sustained 0
+The chosen rival passes every row held in the schematic scope except those on the list of figures not yet met (spec/unmet.tcl): gain_abs, amp_abs, zout_100k, zout_re, edge_5u, edge_100u, settle_1m_5u, settle_1m_100u, ring_decay. Margins (row unit, negative: missed): zout_re -1.264e+05; rout 1.844; settle_1m_100u -4.733; amp_abs -16.73; standby 0.7076; amp_err 4.104; settle_1m_5u -4.904; area 0.005529; fft_h3 8.816; asym 0.1713; edge_100u -26.28; startup 13.98; noise_100u 19.57; supply_ratio 0.5; compliance 1686; fft_h5 16.56; gain_abs -16.72; ring_decay -3554; range 0.4707; zout_100k -0.9447; edge_5u -948.3; noise_5u 4.333; ring_sustained 0
