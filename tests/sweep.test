@@ -20,10 +20,14 @@ test sweep-1 {each input's pwl holds its bit of state k from k-0.4 to k+0.4, at 
     {BVOFF OFF 0 V=pwl(V(sel), -0.4, 0, 0.4, 0, 0.6, 0, 1.4, 0, 1.6, 3.3, 2.4, 3.3)} \
     "dc VSEL 0 2 1\n" "let opv = i(VDD)\[2\]\necho RESULT off=\$&opv\nlet opv = i(vm)\[2\]\necho RESULT l=\$&opv"]
 
+# a deck head of rival B at tt/3.3V/27C that needs no kit measurement (bench::head reads
+# build/kit/kit.tcl for the resistor tempco; at 27 C it is 1 within 0.5 %, set to 1 here)
+proc head {} {
+    return "* sweep.test: adimpa_b at tt/3.3V/27C\n[ngspice::libline tt]\n.include \"[file join $::root netlist schematic adimpa_b.spice]\"\n.param vdd=3.3\n.param rtc=1\n.temp 27\n.option savecurrents=0\n"
+}
 test sweep-2 {rival B at tt: the sweep's load and supply currents equal an op per state to 1e-4, a state after full scale and after off alike} -body {
     file delete -force $work
     set o [dict create -out $work]
-    set c [bench::cond tt 3.3 27]
     set z [bench::zeros]
     set m5 [bench::bits [bench::level_mask 5]]; set m100 [bench::bits 63]
     # 5 uA is visited after off and again after -100 uA: the sweep's path must not matter
@@ -32,10 +36,10 @@ test sweep-2 {rival B at tt: the sweep's load and supply currents equal an op pe
     set ctl [bench::op_sweep_ctl $states]
     set k 0
     foreach n $names { append ctl [bench::op_echo $k [list $n i(vm) s$n i(VDD)]]; incr k }
-    set sweep "[bench::head adimpa_b $c][bench::dut adimpa_b][bench::load][bench::op_sweep_sources 3.3 $states].control\n$ctl.endc\n.end\n"
+    set sweep "[head][bench::dut adimpa_b][bench::load][bench::op_sweep_sources 3.3 $states].control\n$ctl.endc\n.end\n"
     set ctl ""
     foreach n $names st $states { append ctl [bench::alter_state 3.3 {*}$st] "op\necho RESULT $n=\$&i(vm) s$n=\$&i(VDD)\n" }
-    set ops "[bench::head adimpa_b $c][bench::dut adimpa_b][bench::load][bench::logic_sources].control\n$ctl.endc\n.end\n"
+    set ops "[head][bench::dut adimpa_b][bench::load][bench::logic_sources].control\n$ctl.endc\n.end\n"
     set outs [bench::run_all [list [list sweep [bench::write_deck $o sweep adimpa_b sweep $sweep]] \
                                    [list ops [bench::write_deck $o sweep adimpa_b ops $ops]]] 2 "sweep.test"]
     set a [ngspice::results [dict get $outs sweep]]
