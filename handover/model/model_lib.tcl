@@ -155,10 +155,9 @@ proc model::layout_netdir {dir cell pex} {
 # ------------------------------------------------------------------ decks at typical
 # Each returns {label deck} jobs for bench::run_all; o must carry -out (the deck folder)
 # and bench::netdir must point at the netlist folder of the variant.
-proc model::dc_levels_ctl {vdd} { dc::control_ops levels }
 proc model::job_dc {o cell tag} {
     set c $model::typ
-    list $tag/dc [bench::write_deck $o dc $cell typ [dc::deck $cell $c "" [model::dc_levels_ctl [dict get $c vdd]] levels]]
+    list $tag/dc [bench::write_deck $o dc $cell typ [dc::deck $cell $c "" "" levels]]
 }
 proc model::job_rout {o cell tag} {
     list $tag/rout [bench::write_deck $o rout $cell typ [rout::deck $cell $model::typ]]
