@@ -21,6 +21,7 @@ need_pkg netgen netgen-lvs
 need_pkg klayout klayout
 need_pkg xschem ""
 need_pkg openvaf ""
+need_pkg flock util-linux
 echo 'package require tcltest' | tclsh >/dev/null 2>&1 || missing="$missing tcltest(tcl8.6)"
 : "${PDK_ROOT:=/opt/pdk}"
 [ -f "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" ] || \
@@ -30,4 +31,4 @@ if [ -n "$missing" ]; then
     echo "setup: install these (the kit under \$PDK_ROOT=$PDK_ROOT) and run 'make setup' again"
     exit 1
 fi
-echo "setup: ngspice magic netgen klayout xschem openvaf tclsh and $PDK_ROOT/sky130A present"
+echo "setup: ngspice magic netgen klayout xschem openvaf flock tclsh and $PDK_ROOT/sky130A present"

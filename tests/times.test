@@ -145,5 +145,16 @@ test times-9 {ADIMPA_SLOTS caps the tool runs at once over separate processes; a
     list [llength $ev] $most [expr {$t1 - $t0 >= 850}] $most2
 } -result {12 2 1 6}
 
+test times-10 {with slots asked for and no flock on PATH, the shim stops with 127 and names flock, rather than wait for ever} -body {
+    set d [fresh]
+    set fake [fake_tool $d]
+    # a PATH with the stand-in tool and the shell's basics but no flock
+    file mkdir [file join $d bin]
+    foreach t {bash sh env mkdir basename dirname} { if {[set p [auto_execok $t]] ne ""} { file link -symbolic [file join $d bin $t] [lindex $p 0] } }
+    lassign [run env PATH=$shims:$fake:[file join $d bin] ADIMPA_SLOTS=2 ADIMPA_SLOT_DIR=[file join $d slots] \
+                 [file join $d bin bash] -c "cd $d && ngspice -b deck.sp"] rc out
+    list $rc [string match "*flock is not on PATH*" $out]
+} -result {127 1}
+
 file delete -force $work
 cleanupTests
