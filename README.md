@@ -54,48 +54,51 @@ failed. `.ci/run` runs the stages, holds its own wall time against the project r
 on 2 cores: a quarter to spare for a slow shared machine), each a check of its own, then
 prints the list and the count; it exits non-zero if any check failed.
 
-CI on 2 cores (a fresh clone, empty HOME, `taskset -c 0,1 bash .ci/run`, one run at a time):
-2226 s (37.1 min) for 72a5921, `540 passed, 2 failed` -- the two failures the stale list entry
-of row `ci_time`, which that run met and which is gone since; every other check passed. Before
-the cuts the same stages took 3761 s for ae16b50 (the flow of 8c353da with the timing shim; 4853,
-4146 and 3783 s for the three runs of that flow before, median 4146 s).
+CI on 2 cores: 2037 s (34.0 min, 34e729f), the median of three runs, each a fresh clone,
+empty HOME, `taskset -c 0,1 bash .ci/run`, one run at a time: 1768 s and 2037 s for 34e729f
+(`543 passed, 0 failed`), 2226 s for 72a5921 (`540 passed, 2 failed`: the two failures were
+the stale list entry of row `ci_time`, which that run met, removed since; the flow's decks are
+the same). Before the cuts the same stages took 3761 s for ae16b50 (the flow of 8c353da with the
+timing shim; 4853, 4146 and 3783 s for the three runs of that flow before, median 4146 s).
 
 | stage | setup | kit | params-check | unit | stimuli | layout-check | query | sim | area | check-layout | pex-test | handover-check | faults | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| s (34e729f) | 0 | 3 | 0 | 27 | 1 | 72 | 4 | 822 | 0 | 0 | 794 | 133 | 181 | 2037 |
+| s (34e729f) | 0 | 3 | 0 | 25 | 1 | 69 | 4 | 719 | 0 | 0 | 685 | 115 | 147 | 1768 |
 | s (72a5921) | 0 | 3 | 0 | 23 | 1 | 69 | 4 | 817 | 1 | 0 | 948 | 167 | 193 | 2226 |
 | s (ae16b50) | 0 | 28 | 0 | 5 | 0 | 125 | 4 | 1829 | 0 | 0 | 1140 | 364 | 266 | 3761 |
 
-72a5921 does more than ae16b50: its pex-test runs the dc and compliance benches on the chosen
+Since 72a5921 the pex-test stage does more than at ae16b50: it runs the dc and compliance benches on the chosen
 rival's extracted netlist and every bench on rivals A and C's at typical. Where the time went
 (`make test` prints this at its end; `tclsh verify/times.tcl readme build/times`):
 
-After, 72a5921: 582 tool runs timed, 4294 s summed (runs overlap on the cores); the stages took 2226 s of wall time.
+After, 34e729f (the 2037 s run): 582 tool runs timed, 3891 s summed (runs overlap on the cores); the stages took 2037 s of wall time.
 
 | rank | seconds | share | stage | tool | deck or cell |
 |---:|---:|---:|---|---|---|
-| 1 | 68.6 | 1.6 % | handover-check | ngspice | `build/handover/model/fit_layout/bench/edge/adimpa_b/typ_5u.sp` |
-| 2 | 65.6 | 1.5 % | handover-check | ngspice | `build/handover/model/fit_layout/bench/edge/adimpa_b/typ_100u.sp` |
-| 3 | 47.5 | 1.1 % | pex-test | ngspice | `build/pex/run/bench/fft/adimpa_b/ll_5.0V_0C.sp` |
-| 4 | 42.8 | 1.0 % | pex-test | ngspice | `build/pex/run/bench/tissue/adimpa_b/tt_3.3V_27C.sp` |
-| 5 | 41.5 | 1.0 % | pex-test | ngspice | `build/pex/run/bench/fft/adimpa_b/sf_5.0V_0C.sp` |
-| 6 | 41.2 | 1.0 % | pex-test | ngspice | `build/pex/run/bench/edge/adimpa_b/tt_3.3V_27C_100u_square.sp` |
-| 7 | 36.9 | 0.9 % | sim | ngspice | `build/bench/mc/adimpa_b/job0.sp` |
-| 8 | 34.7 | 0.8 % | handover-check | ngspice | `build/handover/model/compare/ref/bench/fft/adimpa_b/typ.sp` |
-| 9 | 34.6 | 0.8 % | pex-test | ngspice | `build/pex/run/bench/fft/adimpa_b/hh_3.0V_40C.sp` |
-| 10 | 34.1 | 0.8 % | pex-test | ngspice | `build/pex/run/bench/edge/adimpa_b/tt_3.3V_27C_5u_square.sp` |
+| 1 | 47.6 | 1.2 % | handover-check | ngspice | `build/handover/model/fit_layout/bench/edge/adimpa_b/typ_100u.sp` |
+| 2 | 37.5 | 1.0 % | handover-check | ngspice | `build/handover/model/fit_layout/bench/edge/adimpa_b/typ_5u.sp` |
+| 3 | 36.3 | 0.9 % | sim | ngspice | `build/bench/mc/adimpa_b/job0.sp` |
+| 4 | 35.7 | 0.9 % | sim | ngspice | `build/bench/fft/adimpa_b/ll_5.0V_0C.sp` |
+| 5 | 32.9 | 0.8 % | pex-test | ngspice | `build/pex/run/bench/fft/adimpa_b/hh_3.0V_40C.sp` |
+| 6 | 32.4 | 0.8 % | pex-test | ngspice | `build/pex/run/bench/fft/adimpa_b/ll_5.0V_0C.sp` |
+| 7 | 32.1 | 0.8 % | sim | ngspice | `build/bench/mc/adimpa_b/job1.sp` |
+| 8 | 32.0 | 0.8 % | sim | ngspice | `build/bench/fft/adimpa_b/tt_3.3V_27C.sp` |
+| 9 | 30.7 | 0.8 % | pex-test | ngspice | `build/pex/run/bench/edge/adimpa_b/tt_3.3V_27C_5u_square.sp` |
+| 10 | 29.8 | 0.8 % | pex-test | ngspice | `build/pex/run/bench/edge/adimpa_b/ll_5.0V_0C_100u_square.sp` |
 
 | runs | seconds | share | deck folder (tool) |
 |---:|---:|---:|---|
-| 27 | 430 | 10.0 % | `ngspice build/bench/edge/adimpa_b` |
-| 20 | 428 | 10.0 % | `ngspice build/pex/run/bench/edge/adimpa_b` |
-| 30 | 306 | 7.1 % | `ngspice build/bench/electrode/adimpa_b` |
-| 24 | 301 | 7.0 % | `ngspice build/pex/run/bench/electrode/adimpa_b` |
-| 19 | 189 | 4.4 % | `klayout sky130A_mr.drc` |
-| 4 | 156 | 3.6 % | `ngspice build/pex/run/bench/fft/adimpa_b` |
-| 5 | 146 | 3.4 % | `ngspice build/bench/fft/adimpa_b` |
-| 2 | 134 | 3.1 % | `ngspice build/handover/model/fit_layout/bench/edge/adimpa_b` |
-| 18 | 98 | 2.3 % | `magic extract.tcl` |
-| 4 | 91 | 2.1 % | `ngspice build/pex/run/bench/zout/adimpa_b` |
+| 27 | 432 | 11.1 % | `ngspice build/bench/edge/adimpa_b` |
+| 20 | 371 | 9.5 % | `ngspice build/pex/run/bench/edge/adimpa_b` |
+| 30 | 298 | 7.7 % | `ngspice build/bench/electrode/adimpa_b` |
+| 24 | 251 | 6.4 % | `ngspice build/pex/run/bench/electrode/adimpa_b` |
+| 19 | 179 | 4.6 % | `klayout sky130A_mr.drc` |
+| 5 | 143 | 3.7 % | `ngspice build/bench/fft/adimpa_b` |
+| 4 | 123 | 3.1 % | `ngspice build/pex/run/bench/fft/adimpa_b` |
+| 18 | 95 | 2.4 % | `magic extract.tcl` |
+| 2 | 85 | 2.2 % | `ngspice build/handover/model/fit_layout/bench/edge/adimpa_b` |
+| 5 | 74 | 1.9 % | `ngspice build/pex/run/bench/edge/adimpa_c` |
 
 Before, ae16b50: 496 tool runs timed, 6461 s summed (runs overlap on the cores); the stages took 3761 s of wall time.
 
