@@ -13,34 +13,28 @@ proc dc::masks {which} {
     return [lsort -integer -unique $l]
 }
 
-# The states of the deck: every weight mask of 'which' in both polarities, then the off
-# state; a list of {name {pos neg off}}
+# The states of the deck, each printing its load current: every weight mask of 'which' in
+# both polarities, then the off state (bench::op_sweep_sources)
 proc dc::states {which} {
     set l {}
     foreach m [dc::masks $which] {
         foreach pol {p n} {
             set pos [expr {$pol eq "p" ? [bench::bits $m] : [bench::zeros]}]
             set neg [expr {$pol eq "n" ? [bench::bits $m] : [bench::zeros]}]
-            lappend l [list $pol$m [list $pos $neg 0]]
+            lappend l [list [list $pos $neg 0] [list $pol$m i(vm)]]
         }
     }
-    lappend l [list off [list [bench::zeros] [bench::zeros] 1]]
+    lappend l [list [list [bench::zeros] [bench::zeros] 1] {off i(vm)}]
 }
 
-# Control text: one DC sweep over the states (bench::op_sweep_sources), printing
-# RESULT <state>=<load current> per state; prefix goes before each name (mc: r<k>_)
-proc dc::control_ops {which {prefix ""}} {
-    set states [dc::states $which]
-    set s [bench::op_sweep_ctl $states]
-    set k 0
-    foreach st $states { append s [bench::op_echo $k [list $prefix[lindex $st 0] i(vm)]]; incr k }
-    return $s
-}
+# Control text: one DC sweep over the states, printing RESULT <state>=<load current> per
+# state; prefix goes before each name (mc: r<k>_)
+proc dc::control_ops {which {prefix ""}} { bench::op_sweep_ctl [dc::states $which] $prefix }
 
 # The deck: the sweep's logic sources and a control text (default: every sum)
 proc dc::deck {cell c {section ""} {ctl ""} {which all}} {
     if {$ctl eq ""} { set ctl [dc::control_ops $which] }
-    set src [bench::op_sweep_sources [dict get $c vdd] [lmap st [dc::states $which] { lindex $st 1 }]]
+    set src [bench::op_sweep_sources [dict get $c vdd] [dc::states $which]]
     return "[bench::head $cell $c $section][bench::dut $cell][bench::load]$src.control\n$ctl.endc\n.end\n"
 }
 

@@ -77,17 +77,12 @@ proc edge::levels_deck {cell c} {
     variable codes
     set vdd [dict get $c vdd]
     set z [bench::zeros]
-    set states [list [list $z $z 1]]
-    set ctl [bench::op_echo 0 {off i(vm)}]
-    set k 1
+    set states [list [list [list $z $z 1] {off i(vm)}]]
     foreach ua $codes {
         set m [bench::bits [bench::level_mask $ua]]
-        lappend states [list $m $z 0] [list $z $m 0]
-        append ctl [bench::op_echo $k [list p$ua i(vm)]] [bench::op_echo [expr {$k + 1}] [list n$ua i(vm)]]
-        incr k 2
+        lappend states [list [list $m $z 0] [list p$ua i(vm)]] [list [list $z $m 0] [list n$ua i(vm)]]
     }
-    set ctl "[bench::op_sweep_ctl $states]$ctl"
-    return "[bench::head $cell $c][bench::dut $cell][bench::load][bench::op_sweep_sources $vdd $states].control\n$ctl.endc\n.end\n"
+    return "[bench::head $cell $c][bench::dut $cell][bench::load][bench::op_sweep_sources $vdd $states].control\n[bench::op_sweep_ctl $states].endc\n.end\n"
 }
 # A transient deck: the transient starts from its own operating point (bridge off,
 # settled), so no settling lead is needed; the load current and the output common mode

@@ -168,13 +168,15 @@ proc bench::alter_state {vdd pos neg off} {
     append s "alter VOFF dc=[expr {$off ? $vdd : 0}]\n"
     return $s
 }
-# Operating points of a list of states in one DC sweep. Each state is {pos neg off} (bit
-# lists over C1..C6 and C1I..C6I, the OFF flag). The select source VSEL steps 0, 1, .. n-1;
-# every logic input is a pwl of V(sel) that holds state k's level from k-0.4 to k+0.4. Why:
-# each point of a sweep starts from the last one's solution, where an 'op' per state starts
-# from scratch; rival B's 127 states take 8.7 s this way against 40 s, with the load
-# currents equal to 1e-5 (tests/sweep.test holds the sweep to an op per state).
-# Returns the sources; bench::op_sweep_ctl is the analysis, bench::op_echo prints state k.
+# Operating points of a list of states in one DC sweep. Each state is {state pairs}: the
+# state {pos neg off} (bit lists over C1..C6 and C1I..C6I, the OFF flag) and the pairs
+# {name vector ..} printed at it as RESULT <name>=<vector's value>. The select source VSEL
+# steps 0, 1, .. n-1; every logic input is a pwl of V(sel) that holds state k's level from
+# k-0.4 to k+0.4. Why: each point of a sweep starts from the last one's solution, where an
+# 'op' per state starts from scratch; rival B's 127 states take 8.7 s this way against
+# 40 s, with the load currents equal to 1e-5 (tests/sweep.test holds the sweep to an op
+# per state). bench::op_sweep_sources gives the sources, bench::op_sweep_ctl the analysis
+# and the RESULT lines (prefix before every name: Monte Carlo's r<k>_).
 proc bench::op_sweep_sources {vdd states} {
     set names {C1 C2 C3 C4 C5 C6 C1I C2I C3I C4I C5I C6I OFF}
     set src "VSEL sel 0 0\n"
@@ -182,7 +184,7 @@ proc bench::op_sweep_sources {vdd states} {
         set pts {}
         set k 0
         foreach st $states {
-            lassign $st pos neg off
+            lassign [lindex $st 0] pos neg off
             set v [expr {[lindex [concat $pos $neg [list $off]] $idx] ? $vdd : 0}]
             lappend pts [format %g [expr {$k - 0.4}]] $v [format %g [expr {$k + 0.4}]] $v
             incr k
@@ -191,11 +193,13 @@ proc bench::op_sweep_sources {vdd states} {
     }
     return $src
 }
-proc bench::op_sweep_ctl {states} { return "dc VSEL 0 [expr {[llength $states] - 1}] 1\n" }
-# RESULT lines of state k of the sweep: pairs {name vector}, e.g. {p1 i(vm)}
-proc bench::op_echo {k pairs} {
-    set s ""
-    foreach {name vec} $pairs { append s "let opv = $vec\[$k\]\necho RESULT $name=\$&opv\n" }
+proc bench::op_sweep_ctl {states {prefix ""}} {
+    set s "dc VSEL 0 [expr {[llength $states] - 1}] 1\n"
+    set k 0
+    foreach st $states {
+        foreach {name vec} [lindex $st 1] { append s "let opv = $vec\[$k\]\necho RESULT $prefix$name=\$&opv\n" }
+        incr k
+    }
     return $s
 }
 

@@ -13,7 +13,7 @@ proc rout::deck {cell c} {
         foreach pol {p n} {
             set pos [expr {$pol eq "p" ? $m : [bench::zeros]}]
             set neg [expr {$pol eq "n" ? $m : [bench::zeros]}]
-            lappend states [list $pos $neg 0]
+            lappend states [list [list $pos $neg 0] {}]
             lappend labels $pol$ua
         }
     }

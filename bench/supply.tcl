@@ -10,21 +10,16 @@ proc supply::deck {cell c} {
     variable codes
     set vdd [dict get $c vdd]
     # the states in one DC sweep (bench::op_sweep_sources): off, then each code both ways
-    set states [list [list [bench::zeros] [bench::zeros] 1]]
-    set ctl [bench::op_echo 0 {off i(VDD)}]
-    set k 1
+    set states [list [list [list [bench::zeros] [bench::zeros] 1] {off i(VDD)}]]
     foreach ua $codes {
         foreach pol {p n} {
             set m [bench::bits [bench::level_mask $ua]]
             set pos [expr {$pol eq "p" ? $m : [bench::zeros]}]
             set neg [expr {$pol eq "n" ? $m : [bench::zeros]}]
-            lappend states [list $pos $neg 0]
-            append ctl [bench::op_echo $k [list s$pol$ua i(VDD) l$pol$ua i(vm)]]
-            incr k
+            lappend states [list [list $pos $neg 0] [list s$pol$ua i(VDD) l$pol$ua i(vm)]]
         }
     }
-    set ctl "[bench::op_sweep_ctl $states]$ctl"
-    return "[bench::head $cell $c][bench::dut $cell][bench::load][bench::op_sweep_sources $vdd $states].control\n$ctl.endc\n.end\n"
+    return "[bench::head $cell $c][bench::dut $cell][bench::load][bench::op_sweep_sources $vdd $states].control\n[bench::op_sweep_ctl $states].endc\n.end\n"
 }
 
 proc supply::reduce {r} {

@@ -10,15 +10,18 @@ if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
 source [file join $root bench lib.tcl]
 set work [file join $root build tcltest-tmp sweep]
 
-test sweep-1 {each input's pwl holds its bit of state k from k-0.4 to k+0.4, at VDD or 0} -body {
-    set s [bench::op_sweep_sources 3.3 [list [list {1 0 0 0 0 0} {0 0 0 0 0 0} 0] [list {0 0 0 0 0 0} {0 0 0 0 0 1} 0] [list {0 0 0 0 0 0} {0 0 0 0 0 0} 1]]]
+test sweep-1 {each input's pwl holds its bit of state k from k-0.4 to k+0.4, at VDD or 0; each state prints its vectors at its index, with the prefix} -body {
+    set states [list [list {{1 0 0 0 0 0} {0 0 0 0 0 0} 0} {}] [list {{0 0 0 0 0 0} {0 0 0 0 0 1} 0} {}] \
+                     [list {{0 0 0 0 0 0} {0 0 0 0 0 0} 1} {off i(VDD) l i(vm)}]]
+    set s [bench::op_sweep_sources 3.3 $states]
     set lines [split [string trim $s] \n]
     list [llength $lines] [lindex $lines 0] [lindex $lines 1] [lindex $lines 12] [lindex $lines 13] \
-        [bench::op_sweep_ctl {a b c}] [string trim [bench::op_echo 2 {off i(VDD) l i(vm)}]]
+        [bench::op_sweep_ctl $states] [bench::op_sweep_ctl [lrange $states 2 2] r1_]
 } -result [list 14 {VSEL sel 0 0} {BVC1 C1 0 V=pwl(V(sel), -0.4, 3.3, 0.4, 3.3, 0.6, 0, 1.4, 0, 1.6, 0, 2.4, 0)} \
     {BVC6I C6I 0 V=pwl(V(sel), -0.4, 0, 0.4, 0, 0.6, 3.3, 1.4, 3.3, 1.6, 0, 2.4, 0)} \
     {BVOFF OFF 0 V=pwl(V(sel), -0.4, 0, 0.4, 0, 0.6, 0, 1.4, 0, 1.6, 3.3, 2.4, 3.3)} \
-    "dc VSEL 0 2 1\n" "let opv = i(VDD)\[2\]\necho RESULT off=\$&opv\nlet opv = i(vm)\[2\]\necho RESULT l=\$&opv"]
+    "dc VSEL 0 2 1\nlet opv = i(VDD)\[2\]\necho RESULT off=\$&opv\nlet opv = i(vm)\[2\]\necho RESULT l=\$&opv\n" \
+    "dc VSEL 0 0 1\nlet opv = i(VDD)\[0\]\necho RESULT r1_off=\$&opv\nlet opv = i(vm)\[0\]\necho RESULT r1_l=\$&opv\n"]
 
 # a deck head of rival B at tt/3.3V/27C that needs no kit measurement (bench::head reads
 # build/kit/kit.tcl for the resistor tempco; at 27 C it is 1 within 0.5 %, set to 1 here)
@@ -33,10 +36,8 @@ test sweep-2 {rival B at tt: the sweep's load and supply currents equal an op pe
     # 5 uA is visited after off and again after -100 uA: the sweep's path must not matter
     set states [list [list $z $z 1] [list $m5 $z 0] [list $z $m100 0] [list $m5 $z 0] [list $m100 $z 0]]
     set names {off p5a n100 p5b p100}
-    set ctl [bench::op_sweep_ctl $states]
-    set k 0
-    foreach n $names { append ctl [bench::op_echo $k [list $n i(vm) s$n i(VDD)]]; incr k }
-    set sweep "[head][bench::dut adimpa_b][bench::load][bench::op_sweep_sources 3.3 $states].control\n$ctl.endc\n.end\n"
+    set named [lmap n $names st $states { list $st [list $n i(vm) s$n i(VDD)] }]
+    set sweep "[head][bench::dut adimpa_b][bench::load][bench::op_sweep_sources 3.3 $named].control\n[bench::op_sweep_ctl $named].endc\n.end\n"
     set ctl ""
     foreach n $names st $states { append ctl [bench::alter_state 3.3 {*}$st] "op\necho RESULT $n=\$&i(vm) s$n=\$&i(VDD)\n" }
     set ops "[head][bench::dut adimpa_b][bench::load][bench::logic_sources].control\n$ctl.endc\n.end\n"
