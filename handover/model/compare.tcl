@@ -55,7 +55,10 @@ proc cmp::jobs {o cell tag benches} {
     foreach b $benches {
         switch -- $b {
             dc     { lappend j [model::job_dc $o $cell $tag] }
-            edge   { lappend j [model::job_edge $o $cell $tag 5] [model::job_edge $o $cell $tag 100] }
+            edge   { # on the fit's 0.1 ns step: the layout's turn-on spikes last about a
+                     # nanosecond, and a 1 ns grid reads the 10-90 % time across a spike it
+                     # does not resolve (10.4 against 1.1 ns on B's extracted 100 uA edge)
+                     lappend j [model::job_edge $o $cell $tag 5 0.1n] [model::job_edge $o $cell $tag 100 0.1n] }
             fft    { lappend j [model::job_fft $o $cell $tag] }
             rout   { lappend j [model::job_rout $o $cell $tag] }
             supply { lappend j [model::job_supply $o $cell $tag] }

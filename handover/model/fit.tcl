@@ -234,15 +234,19 @@ proc fit::main {argv} {
     foreach ua {5 100} {
         set pts [medge::load [model::edge_dat $o $cell $ua]]
         lassign [fit::two_pole_fit [fit::turnoff_samples $pts]] t1 t2
-        # B's cascode gates rise through a long PMOS: its turn-on edge is much slower than
-        # its turn-off. When the turn-off poles would give a 10-90 % time (two equal poles:
-        # 3.36 t) more than 20 % under the worst edge, the poles are set from the worst edge
-        # (the turn-on charge below is measured against these poles, so it stays consistent).
+        # The model's edge is two poles; the compared figure is the worst 10-90 % time of the
+        # four edges (two equal poles: 3.36 t). When the turn-off poles would give a time more
+        # than 20 % off the worst edge, either way, the poles are set from the worst edge (the
+        # turn-on charge below is measured against these poles, so it stays consistent):
+        # B's cascode gates rise through a long PMOS, so a turn-on can be the slower edge; and
+        # with the PMOS switches at the output end every edge crosses 10-90 % within about a
+        # nanosecond while the turn-off's slow tail stretches a two-pole fit.
         set worst [medge::worst $pts]
-        if {3.36 * max($t1, $t2) < 0.8 * $worst} {
+        set fitted [expr {3.36 * max($t1, $t2)}]
+        if {$fitted < 0.8 * $worst || $fitted > 1.2 * $worst} {
             set t1 [expr {$worst / 3.36}]; set t2 $t1
-            puts [format "  edge %3d uA: turn-off poles too fast for the worst edge (%.3g ns): both poles %.3g ns" \
-                $ua [expr {$worst * 1e9}] [expr {$t1 * 1e9}]]
+            puts [format "  edge %3d uA: turn-off poles (10-90 %% %.3g ns) off the worst edge (%.3g ns): both poles %.3g ns" \
+                $ua [expr {$fitted * 1e9}] [expr {$worst * 1e9}] [expr {$t1 * 1e9}]]
         }
         dict set p t1$ua $t1; dict set p t2$ua $t2
         puts [format "  edge %3d uA: poles %.3g ns and %.3g ns (%s's worst 10-90 %% %.3g ns on a 0.1 ns step)" \
