@@ -73,6 +73,16 @@ proc hand::decide {} {
                                        ;# extraction: that half's drive grows with VDD, the PMOS's
                                        ;# (gate 0, source VCN) does not.
     dict set d b_vcn_sag 0.1           ;# largest sag of VCN when every cascode turns on (1/4 of the margin)
+    dict set d b_vcn_frac 0.125        ;# VCN reference branch: an eighth of IREF, and the buffer's
+                                       ;# follower as much again: the quarter VCN's diodes took before
+    dict set d b_vcn_trec 100e-9       ;# the buffer puts back one reversal's cascode-gate charge within this
+    dict set d b_vcn_rd 6e3            ;# in series with VCN's reservoir: above its loop bandwidth the
+                                       ;# follower's output turns inductive and rang with the reservoir
+                                       ;# near 4 MHz (lowest Re(Zout) -164 kOhm at tt). make zout with
+                                       ;# 0 / 6 / 10 / 15 / 30 / 60 kOhm (schematic, tt): lowest Re(Zout)
+                                       ;# -164 / +2.65 / +2.38 / +1.30 / -2.79 / -10.5 kOhm; 6 kOhm kept
+                                       ;# it >= 2.5 kOhm over the short form, and its 16 ns with the
+                                       ;# reservoir leave the reservoir's charge to the gates at once
     dict set d b_margin 0.4            ;# cascode bias: this much Vds above the source's saturation
     dict set d oa_itail 1.0e-6         ;# op-amp tail, set by VREF on a long NMOS
     dict set d oa_cc 1e-12             ;# op-amp output (dominant-pole) capacitor: UGF gm/Cc ~ 2 MHz,
@@ -142,11 +152,11 @@ proc hand::size_switches {} {
     }
 }
 
-# Cascode devices of rival B: L 2 um at the source's W, so their own overdrive is
-# small. VCN must hold the source and its switch in saturation (+ margin): it is
-# two stacked NMOS diodes (one diode would need L beyond the model's 20 um bin);
-# VCP one PMOS diode. Both carry b_cfrac * IREF. Body effect of the upper NMOS
-# diode is left out (it raises VCN, i.e. adds margin).
+# Cascode devices of rival B: L 1 um at the source's W, so their own overdrive is
+# small. VCN must hold the source and its switch in saturation (+ margin): cn_vc is
+# that least value (VCN itself comes from the buffer, hand::size_vcn_buffer, at
+# b_vcn_target); VCP is one PMOS diode carrying b_cfrac * IREF. (The NMOS diode
+# sizes computed here for cn_vc are no longer drawn.)
 proc hand::size_cascodes {} {
     variable d
     set ic [expr {[dict get $d b_cfrac] * [dict get $d iref]}]
@@ -172,6 +182,46 @@ proc hand::size_cascodes {} {
     set c [expr {$cg * [dict get $d cn_vc] / [dict get $d b_vcn_sag]}]
     dict set d b_cvn $c
     dict set d b_cvw [hand::grid [expr {sqrt($c / [kit::get mim carea]) * 1e6}] 0.5]
+}
+
+# VCN buffer of rival B. Every reversal charges the turning-on cascode gates (20 units at
+# 100 uA) from VCN and discharges the turning-off ones to VSS, so VCN must source
+# 2 f Cg VCN on average at a square wave of frequency f; the diode-fed VCN of b_cfrac
+# IREF could not (hand::b_charges). A flipped voltage follower sources it: XMF1 (PMOS,
+# gate VCY, source VCN, biased by the sink XMIB) and the pull-up XMF2 (VDD -> VCN, gate at
+# XMF1's drain); VCN = VCY + Vsg(XMF1). VCY is an NMOS diode fed by b_vcn_frac IREF; the
+# sink is its copy, so XMF1 carries that current too. The diode and the follower are at
+# minimum W and L 8 (the longest L the kit was measured at), which puts VCN above the
+# least value the sources need (cn_vc); the buffer's output is checked against it.
+proc hand::size_vcn_buffer {} {
+    variable d
+    set ic [expr {[dict get $d b_vcn_frac] * [dict get $d iref]}]
+    set wd 0.42; set ld 8.0; set wf1 0.42; set lf1 8.0
+    set vcy [expr {[hand::k nfet vth 8] + [hand::vov_for [hand::k nfet kp 8] [expr {$wd / $ld}] $ic]}]
+    set vsg1 [expr {[hand::k pfet vth 8] + [hand::vov_for [hand::k pfet kp 8] [expr {$wf1 / $lf1}] $ic]}]
+    set vcn [expr {$vcy + $vsg1}]
+    if {$vcn < [dict get $d cn_vc]} { error "analysis/hand.tcl: VCN buffer gives [format %.3f $vcn] V, below the [format %.3f [dict get $d cn_vc]] V the sources need: lengthen the follower" }
+    # pull-up: one reversal's cascode-gate charge back within b_vcn_trec at Vov 0.3 V, L 1
+    set cg [expr {[hand::k nfet cox 1] * 20 * [dict get $d nfu] * [dict get $d cn_w] * [dict get $d cn_l] * 1e-12}]
+    set i2 [expr {$cg * $vcn / [dict get $d b_vcn_trec]}]
+    set lf2 1.0
+    set wf2 [hand::grid [expr {max(0.42, [hand::wl_for [hand::k pfet kp 1] $i2 0.3] * $lf2)}]]
+    # the damping resistor in xhigh_po of the filters' width (heads included)
+    set rsh [kit::get xhigh rsh tt]; set rh [kit::get xhigh rhead tt]; set rw [dict get $d rf_w]
+    dict set d vcn_lrd [hand::grid [expr {([dict get $d b_vcn_rd] - 2.0 * $rh / $rw) / $rsh * $rw}]]
+    foreach {k v} [list vcn_ic $ic vcn_vsg1 $vsg1 vcn_vcy $vcy vcn $vcn vcn_wd $wd vcn_ld $ld \
+                       vcn_wf1 $wf1 vcn_lf1 $lf1 vcn_wf2 $wf2 vcn_lf2 $lf2 vcn_i2 $i2 vcn_cg $cg] { dict set d $k $v }
+}
+
+# Every decision and size, in order (the kit loaded first)
+proc hand::size_all {} {
+    hand::decide
+    hand::size_nmos_unit
+    hand::size_pmos_unit
+    hand::size_switches
+    hand::size_cascodes
+    hand::size_vcn_buffer
+    hand::size_bias
 }
 
 # Bias resistors, op-amp and beta multiplier.
@@ -237,6 +287,127 @@ proc hand::size_bias {} {
     dict set d cf_w $side; dict set d cf_l $side
 }
 
+# ---------------------------------------------------------------- output capacitance
+# What hangs on the output that the NMOS sources drive (the pulled output: OUTN at a
+# + code), and what each switching event moves. Rival B's sources push with PMOS stacks
+# p_over times stronger than the NMOS sinks, so the pushing stack rests in triode: the
+# pushed output sits a few tens of mV below VDD, and the pulled one (102 Ohm below it)
+# too. Its |Zout| at 100 kHz is Rout in parallel with the capacitance of every device
+# whose drain, or whose channel, is tied to it.
+#
+# hand::out_vop vdd i     the outputs' operating voltage: VDD less the pushing stack's
+#                         triode drop at the code current i (source, cascode, switch)
+# hand::out_caps r topo ?vdd?  the pulled output's capacitance by device class (dict,
+#                         F, all 20 units of one output): topo rail = each PMOS switch
+#                         at the rail (as A and C, and B as first drawn), output = B's
+#                         PMOS switch between its cascode and the output
+# hand::zout_at rout c f  |Z| of rout in parallel with c at f
+# hand::b_charges ?vdd?   B's charge per switching event on the output and each bias line
+#                         (dict, C), for the output-end switch and for the gated route
+
+# Triode drops of the pushing PMOS stack at the code current i: i / iunit units are on,
+# each with its own stack, so the drop is the same at every code
+proc hand::out_vop {vdd i} {
+    variable d
+    set nfu [dict get $d nfu]
+    set n [expr {$i / [dict get $d iunit]}]          ;# units on
+    set wp [expr {$n * $nfu * [dict get $d p_w]}]    ;# their source fingers, um
+    set wc [expr {$n * $nfu * [dict get $d cp_w]}]
+    set ws [expr {$n * [dict get $d sw_p]}]
+    set vtp [hand::k pfet vth 4]
+    set rsrc [hand::r_triode [hand::k pfet kp 4] [expr {$wp / [dict get $d p_l]}] [dict get $d vov_p]]
+    set rcas [hand::r_triode [hand::k pfet kp 1] [expr {$wc / [dict get $d cp_l]}] [expr {[dict get $d cp_vc] - $vtp}]]
+    set rsw  [hand::r_triode [hand::k pfet kp 1] [expr {$ws / [dict get $d lsw]}] [expr {$vdd - $vtp}]]
+    return [expr {$vdd - $i * ($rsrc + $rcas + $rsw)}]
+}
+
+proc hand::out_caps {r topo {vdd 3.3}} {
+    variable d
+    if {$topo ni {rail output}} { error "hand::out_caps: topology '$topo' (rail or output)" }
+    if {$topo eq "output" && $r ne "b"} { error "hand::out_caps: the output-end switch is drawn for rival b only" }
+    set nfu [dict get $d nfu]
+    set um2 1e-12; set um 1e-6
+    set wn [expr {20 * $nfu * [dict get $d n_w]}]
+    set wp [expr {20 * $nfu * [dict get $d p_w]}]
+    set ws [expr {20 * [dict get $d sw_p]}]
+    set vout [hand::out_vop $vdd 100e-6]
+    set vtp [hand::k pfet vth 4]
+    set vbpf [expr {$vdd - $vtp - [dict get $d vov_p]}]
+    set c [dict create]
+    # the NMOS devices whose drain is the output: gate at a bias or a rail (AC ground),
+    # so their gate-drain overlap (kit cgd_sat: in saturation the intrinsic part is near 0)
+    if {$r eq "b"} {
+        dict set c nmos_cascode_cgd [expr {[hand::k nfet cgd_sat 1] * [dict get $d cn_w] * 20 * $nfu * $um}]
+    } else {
+        dict set c nmos_source_cgd [expr {[hand::k nfet cgd_sat 4] * $wn * $um}]
+    }
+    if {$topo eq "rail"} {
+        # idle stacks (rail switch open): their nodes float up to the output, and where
+        # the output is above gate + |Vtp| their channels form and tie the whole gate
+        # capacitance to it (the gate sits at a filtered bias: an AC ground)
+        set vcp [expr {$vdd - ($r eq "b" ? [dict get $d cp_vc] : 0.0)}]
+        set src [expr {$vout > $vbpf + $vtp ? [hand::k pfet cox 4] * $wp * [dict get $d p_l] * $um2 : [hand::k pfet cgd_sat 4] * $wp * $um}]
+        dict set c pmos_idle_source $src
+        if {$r eq "b"} {
+            set wc [expr {20 * $nfu * [dict get $d cp_w]}]
+            dict set c pmos_idle_cascode [expr {$vout > $vcp + $vtp ? [hand::k pfet cox 1] * $wc * [dict get $d cp_l] * $um2 : [hand::k pfet cgd_sat 1] * $wc * $um}]
+        }
+    } else {
+        # the idle stacks sit behind their open switch: only its gate-drain overlap
+        # (gate at VDD) is on the output; the stack's channels stay on its inner nodes
+        dict set c pmos_switch_cgd [expr {[hand::k pfet cgd_sat 1] * $ws * $um}]
+    }
+    return $c
+}
+
+proc hand::csum {c} { set s 0.0; dict for {k v} $c { set s [expr {$s + $v}] }; return $s }
+
+proc hand::zout_at {rout c f} {
+    set w [expr {2.0 * acos(-1) * $f}]
+    expr {$rout / sqrt(1.0 + pow($w * $rout * $c, 2))}
+}
+
+# Largest output capacitance that leaves |Z| >= z at f (an ideal Rout)
+proc hand::c_budget {z f} { expr {1.0 / (2.0 * acos(-1) * $f * $z)} }
+
+proc hand::b_charges {{vdd 3.3}} {
+    variable d
+    set nfu [dict get $d nfu]
+    set um2 1e-12
+    set vtp [hand::k pfet vth 4]
+    set wp [expr {20 * $nfu * [dict get $d p_w]}]
+    set wc [expr {20 * $nfu * [dict get $d cp_w]}]
+    set ws [expr {20 * [dict get $d sw_p]}]
+    set vout [hand::out_vop $vdd 100e-6]
+    set q [dict create]
+    # output-end switch turning on (gate 0 -> VDD off, here on): its channel charge
+    # Cox W L (Vsg - |Vtp|), half of it leaving through the output
+    dict set q out_switch [expr {0.5 * [hand::k pfet cox 1] * $ws * [dict get $d lsw] * $um2 * ($vout - $vtp)}]
+    # the source devices move from Vsd = 0 (no current) to their triode drop at 100 uA:
+    # triode channel charge Cox W L (Vov - Vsd/2), so VBPF gives back Cox W L Vsd/2
+    set vsd [expr {100e-6 * [hand::r_triode [hand::k pfet kp 4] [expr {$wp / [dict get $d p_l]}] [dict get $d vov_p]]}]
+    dict set q vbpf_step [expr {0.5 * [hand::k pfet cox 4] * $wp * [dict get $d p_l] * $um2 * $vsd}]
+    set vsdc [expr {100e-6 * [hand::r_triode [hand::k pfet kp 1] [expr {$wc / [dict get $d cp_l]}] [expr {[dict get $d cp_vc] - $vtp}]]}]
+    dict set q vcp_step [expr {0.5 * [hand::k pfet cox 1] * $wc * [dict get $d cp_l] * $um2 * $vsdc}]
+    # at a reversal one output's stacks turn on as the other's turn off, on the same
+    # lines: the two steps cancel to first order
+    dict set q vbpf_reversal 0.0
+    dict set q vcp_reversal 0.0
+    # the gated route: each idle cascode gate at VDD, taken back to VCP as its weight
+    # turns on; the turning-off side is pulled up from VDD, so every reversal puts the
+    # same sign on VCP
+    dict set q vcp_gated [expr {[hand::k pfet cox 1] * $wc * [dict get $d cp_l] * $um2 * [dict get $d cp_vc]}]
+    dict set q half_period_100u [expr {100e-6 * 500e-9}]
+    # VCN: every reversal charges the turning-on cascode gates (20 units) from VCN and drops
+    # the turning-off ones to VSS, so the charge is drawn, never returned: on average
+    # 2 f Cg VCN at a square wave of frequency f (1 MHz here), against the b_cfrac IREF a
+    # diode-fed VCN could source; the buffer (hand::size_vcn_buffer) sources it
+    dict set q vcn_reversal [expr {[dict get $d vcn_cg] * [dict get $d vcn]}]
+    dict set q vcn_avg_1m [expr {2 * 1e6 * [dict get $q vcn_reversal]}]
+    dict set q vcn_diode_src [expr {[dict get $d b_cfrac] * [dict get $d iref]}]
+    return $q
+}
+
 # ---------------------------------------------------------------- predictions
 # One dict per rival: row -> predicted value in the row's unit.
 proc hand::predict {r} {
@@ -282,6 +453,14 @@ proc hand::predict {r} {
             set rout [expr {$ro * [hand::gm $itop 0.3] * [hand::ro $lsw $itop]}] }
     }
     dict set p rout [expr {$rout / 1e6}]
+    # Zout at 100 kHz: that Rout in parallel with the pulled output's capacitance
+    # (hand::out_caps; B with its PMOS switches at the output end). Re(Zout) of R || C
+    # is positive; its lowest value in 1 kHz..10 MHz is at 10 MHz. A negative real part
+    # (the bias lines carrying the swing across the bridge) is outside this model.
+    set cout [hand::csum [hand::out_caps $r [expr {$r eq "b" ? "output" : "rail"}]]]
+    dict set p zout_100k [expr {[hand::zout_at $rout $cout 1e5] / 1e6}]
+    set w10 [expr {2.0 * acos(-1) * 1e7}]
+    dict set p zout_re [expr {$rout / (1.0 + pow($w10 * $rout * $cout, 2)) / 1e3}]
     # compliance at 3.0 V: VDD - PMOS triode drop - NMOS stack saturation
     set vp 0.1
     switch $r {
@@ -304,7 +483,7 @@ proc hand::predict {r} {
     }
     # supply: PMOS top carries the NMOS current; C also dumps every idle NMOS source
     set istb [expr {[dict get $d iref] * 2 + [dict get $d oa_itail]}]
-    if {$r eq "b"} { set istb [expr {$istb + 2 * [dict get $d b_cfrac] * [dict get $d iref]}] }
+    if {$r eq "b"} { set istb [expr {$istb + ([dict get $d b_cfrac] + 2 * [dict get $d b_vcn_frac]) * [dict get $d iref]}] }
     dict set p supply_ratio [expr {$r eq "c" ? (200e-6) / 5e-6 : 1.0}]
     if {$r eq "c"} { set istb [expr {$istb + 200e-6}] }
     dict set p standby [expr {$istb * 1e6}]
@@ -403,8 +582,9 @@ proc hand::params_text {} {
         lappend lines ".param ${r}_wsn=[dict get $d sw_n] ${r}_wsp=[dict get $d sw_p]"
     }
     lappend lines ".param b_wcn=[dict get $d cn_w] b_lcn=[dict get $d cn_l] b_wcp=[dict get $d cp_w] b_lcp=[dict get $d cp_l]"
-    lappend lines ".param b_wcnd=[dict get $d cnd_w] b_lcnd=[dict get $d cnd_l] b_wcpd=[dict get $d cpd_w] b_lcpd=[dict get $d cpd_l] b_cfrac=[dict get $d b_cfrac]"
-    lappend lines ".param b_wpv=[hand::grid [expr {max(0.42, [dict get $d p_wd] * [dict get $d b_cfrac])}] 0.01]"
+    lappend lines ".param b_wcpd=[dict get $d cpd_w] b_lcpd=[dict get $d cpd_l] b_cfrac=[dict get $d b_cfrac]"
+    lappend lines ".param b_wpv=[hand::grid [expr {max(0.42, [dict get $d p_wd] * [dict get $d b_vcn_frac])}] 0.01]"
+    lappend lines ".param b_wvd=[dict get $d vcn_wd] b_lvd=[dict get $d vcn_ld] b_wf1=[dict get $d vcn_wf1] b_lf1=[dict get $d vcn_lf1] b_wf2=[dict get $d vcn_wf2] b_lf2=[dict get $d vcn_lf2] b_lrd=[dict get $d vcn_lrd]"
     lappend lines ".param b_wnv=[hand::grid [expr {max(0.42, [dict get $d n_w] * [dict get $d b_cfrac])}]]"
     lappend lines ".param b_kd=[format %.4f [dict get $d b_kd]] b_cvw=[dict get $d b_cvw] b_ltg=[dict get $d b_ltg]"
     lappend lines "* bias-line filters" ".param rf_l=[dict get $d rf_l] cf_w=[dict get $d cf_w] cf_l=[dict get $d cf_l]"
@@ -455,7 +635,7 @@ proc hand::bias_table {} {
 proc hand::sizes_table {} {
     variable d
     set out ""
-    foreach k {n_w n_lu n_ll n_ltot p_w p_wd p_l sw_n sw_p cn_w cn_l cnd_w cpd_w vi_rl vn_rl vn_wlin frac_n tcn oa_wt oa_cw vi_w1 bm_r bm_rl rf_l cf_w} {
+    foreach k {n_w n_lu n_ll n_ltot p_w p_wd p_l sw_n sw_p cn_w cn_l vcn vcn_wf2 cpd_w vi_rl vn_rl vn_wlin frac_n tcn oa_wt oa_cw vi_w1 bm_r bm_rl rf_l cf_w} {
         append out [format "  %-8s %s\n" $k [hand::fmt [dict get $d $k]]]
     }
     return $out
@@ -468,12 +648,7 @@ proc hand::run {argv} {
         dict set opts $k $v
     }
     kit::load [dict get $opts -kit]
-    hand::decide
-    hand::size_nmos_unit
-    hand::size_pmos_unit
-    hand::size_switches
-    hand::size_cascodes
-    hand::size_bias
+    hand::size_all
     set f [open [dict get $opts -params] w]; puts -nonewline $f [hand::params_text]; close $f
     set t "Predicted table (hand analysis, tt 27 C; 3 sigma where mismatch enters)\n[hand::table]\nBias rivals\n[hand::bias_table]\nChosen sizes (um)\n[hand::sizes_table]"
     if {[dict get $opts -table] ne ""} { set f [open [dict get $opts -table] w]; puts -nonewline $f $t; close $f }

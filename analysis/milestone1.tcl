@@ -27,12 +27,44 @@ proc m1::thesis_asym {rows table} {
     list $worst $where
 }
 
+# Rival B: what hangs on the pulled output, the budget, the charge each switching event
+# moves, and the route chosen to keep the idle PMOS stacks off the output (hand::out_caps,
+# hand::b_charges).
+proc m1::fF {c} { format %.3g [expr {$c * 1e15}] }
+proc m1::outcaps {lv} {
+    upvar $lv L
+    set d $hand::d
+    set rail [hand::out_caps b rail]; set outp [hand::out_caps b output]
+    set budget [hand::c_budget 1e6 1e5]
+    set pb [hand::predict b]
+    set rout [expr {[dict get $pb rout] * 1e6}]
+    set q [hand::b_charges]
+    lappend L "" "## Rival B: what hangs on the output, and where the PMOS switch sits" ""
+    lappend L "The PMOS sources are sized p_over = [dict get $d p_over] times the NMOS sinks, so the pushing PMOS stack rests in triode and both outputs sit just below VDD: [format %.3f [hand::out_vop 3.3 100e-6]] V at 3.3 V (VDD less the triode drops of the pushing source, cascode and switch, hand::out_vop; the same at every code, since each weight has its own stack). The pushed output is held by that stack (about [format %.0f [expr {(3.3 - [hand::out_vop 3.3 100e-6]) / 100e-6}]] Ohm at 100 uA, 20 times that at 5 uA), so |Zout| is that of the pulled output: Rout in parallel with everything tied to it. For |Zout(100 kHz)| >= 1 MOhm the pulled output may hold at most **[format %.3g [expr {$budget * 1e12}]] pF** (1 / (2 pi 100 kHz 1 MOhm))."
+    lappend L "" "Capacitance on the pulled output at that voltage, all 20 units of one output (fF; kit Cox and gate-drain overlap, junctions left to extraction):" ""
+    lappend L "| device | PMOS switch at the rail (as first drawn) | PMOS switch at the output end (drawn now) |" "|---|---|---|"
+    foreach {k what} {nmos_cascode_cgd "NMOS cascodes (the switches): gate-drain overlap" pmos_idle_source "idle PMOS source devices: channel formed (output above VBPF + Vtp), whole gate" pmos_idle_cascode "idle PMOS cascodes: channel formed (output above VCP + Vtp), whole gate" pmos_switch_cgd "PMOS output switches, off (gate at VDD): gate-drain overlap"} {
+        set a [expr {[dict exists $rail $k] ? [m1::fF [dict get $rail $k]] : "-"}]
+        set b [expr {[dict exists $outp $k] ? [m1::fF [dict get $outp $k]] : "-"}]
+        lappend L "| $what | $a | $b |"
+    }
+    set cr [hand::csum $rail]; set co [hand::csum $outp]
+    lappend L "| **total** | **[m1::fF $cr]** | **[m1::fF $co]** |"
+    lappend L "| \\|Zout(100 kHz)\\| with the hand Rout ([format %.3g [expr {$rout / 1e6}]] MOhm) | [format %.3g [expr {[hand::zout_at $rout $cr 1e5] / 1e6}]] MOhm | [format %.3g [expr {[hand::zout_at $rout $co 1e5] / 1e6}]] MOhm |"
+    lappend L "" "With the switch at the rail an idle stack's inner nodes float up to the output it shares, and at [format %.2f [hand::out_vop 3.3 100e-6]] V its channels form: their whole gate capacitance hangs on the output, [format %.2g [expr {$cr / $budget}]] times the budget, so no bias, however stiff, reaches 1 MOhm at 100 kHz. Three routes keep the idle stacks off the output:"
+    lappend L "" "- **Gate each idle PMOS cascode to VDD** (a pass device from VCP and a pull-up per weight). The output then sees only the cascodes' drains, but every 100 uA reversal takes the turning-on cascode gates from VDD back to VCP: [format %.3g [expr {[dict get $q vcp_gated] * 1e12}]] pC into VCP (Cox W L x (VDD - VCP), one sign at every reversal, since the turning-off side is pulled up from VDD). VCP's diode bias carries [format %.3g [expr {[dict get $d b_cfrac] * [dict get $d iref] * 1e6}]] uA and only sources; at 1 MHz the charge needs [format %.2g [expr {[dict get $q vcp_gated] / 0.5e-6 * 1e6}]] uA of sink, so VCP needs a regulator that sinks (area and a loop) or it climbs. Adds 24 devices."
+    lappend L "- **Move each PMOS switch to the output end** (source device at VDD, cascode gate at VCP always, the switch between the cascode and the output; no device added). The idle stack's channels stay on its inner nodes behind the open switch; the output sees the switch's gate-drain overlap: [m1::fF $co] fF, [format %.2g [expr {$budget / $co}]] times under the budget. Nothing switches on VCP or VBPF: at a reversal one output's stacks leave Vsd = 0 as the other's return to it, on the same lines, so their triode channel charges ([format %.3g [expr {[dict get $q vbpf_step] * 1e15}]] fC on VBPF, [format %.3g [expr {[dict get $q vcp_step] * 1e15}]] fC on VCP for each 100 uA step from off) cancel to first order. The thesis put the switches at the rail to keep switching charge off the output: here a turning-on switch gives half its channel charge to the output, [format %.3g [expr {[dict get $q out_switch] * 1e15}]] fC at 100 uA, [format %.2g [expr {100.0 * [dict get $q out_switch] / [dict get $q half_period_100u]}]] % of the charge of a 500 ns half-period, and the same share at every weight (both scale with W). **Chosen.**"
+    lappend L "- **A common-mode loop** setting the outputs near mid-supply would keep the idle channels off (the output below VBPF + Vtp) but a symmetric correction that sinks from both outputs makes the load current (I_P + I_N)/2, [format %.0f [expr {100.0 * ([dict get $d p_over] - 1) / 2}]] % above the code with p_over = [dict get $d p_over]; both cascodes stay saturated only within a narrow common-mode window, and the loop gain follows the code over 20x. Rejected."
+    lappend L "" "**VCN, the cascode gates' supply.** The NMOS cascodes are B's switches: each reversal charges the turning-on cascode gates from VCN and drops the turning-off ones to VSS, so VCN gives [format %.3g [expr {[dict get $q vcn_reversal] * 1e12}]] pC per 100 uA reversal (gates alone, [format %.3g [expr {[dict get $d vcn_cg] * 1e15}]] fF at [format %.2f [dict get $d vcn]] V; with the layout's gate wiring the extracted netlist holds about 0.26 pF) and never gets it back: [format %.3g [expr {[dict get $q vcn_avg_1m] * 1e6}]] uA on average at a 1 MHz square wave. A VCN from two diodes fed by [format %.3g [expr {[dict get $q vcn_diode_src] * 1e6}]] uA sources no more than that, so on the extracted layout VCN fell from 3.09 to 2.0 V over 6 us and the 100 uA level with it (109 -> 83 uA). VCN now comes from a flipped voltage follower (hand::size_vcn_buffer): a PMOS follower XMF1 ([dict get $d vcn_wf1]/[dict get $d vcn_lf1] um) from VCY, biased by a copy of VCY's diode ([format %.3g [expr {[dict get $d vcn_ic] * 1e6}]] uA each: together the quarter of IREF the diodes took before), and a PMOS pull-up XMF2 ([dict get $d vcn_wf2]/[dict get $d vcn_lf2] um, [format %.3g [expr {[dict get $d vcn_i2] * 1e6}]] uA at 0.3 V overdrive puts a reversal's gate charge back within [format %.0f [expr {[dict get $d b_vcn_trec] * 1e9}]] ns) that sources whatever the gates draw: VCN = VCY + Vsg(XMF1) = [format %.2f [dict get $d vcn_vcy]] + [format %.2f [dict get $d vcn_vsg1]] = [format %.2f [dict get $d vcn]] V by the square law (at least the [format %.2f [dict get $d cn_vc]] V the sources need). A [format %.3g [expr {[dict get $d b_vcn_rd] / 1e3}]] kOhm resistor in series with VCN's reservoir damps the follower's inductive output above its loop bandwidth."
+    lappend L "" "The 3rd-harmonic cancellation is set on the NMOS side (the slow cascode-gate switches, b_ltg, delay each source's turn-on to cancel its pulse widening): the output-end switch leaves it, and adds per edge the switch charge above, the same at both edges of a pulse. The FFT bench measures fft_h3 and fft_h5 (at most -40 dBc at every condition; aim -60). The capacitance on each output is measured by bench/out_caps.tcl (make out-caps: schematic against this table within 2x, extracted against the budget)."
+}
+
 proc m1::main {argv} {
     global here
     set o [dict create -kit [file join $here .. build kit kit.tcl] -out [file join $here .. reports milestone1.md]]
     foreach {k v} $argv { dict set o $k $v }
     kit::load [dict get $o -kit]
-    hand::decide; hand::size_nmos_unit; hand::size_pmos_unit; hand::size_switches; hand::size_cascodes; hand::size_bias
+    hand::size_all
     set L {}
     lappend L "# Milestone 1: specification, hand analysis and sizing" ""
     lappend L "Generated by `tclsh analysis/milestone1.tcl` (`make report-m1`) from the hand analysis (analysis/hand.tcl, with the kit's numbers measured by analysis/kit_measure.tcl into build/kit/kit.tcl), spec/spec.tcl and tests/fixtures/thesis_tables.tsv. Do not edit; rerun." ""
@@ -56,6 +88,7 @@ proc m1::main {argv} {
         lappend L "| $b | [m1::fmt [dict get $q noise_pA]] | [m1::fmt [dict get $q drift_pct]] | [m1::fmt [dict get $q supply_pct_per_V]] | [m1::fmt [dict get $q area_um2]] |"
     }
     lappend L "" "## Sizes (um; the one parameter file is netlist/schematic/params.spice)" "" "```" [string trimright [hand::sizes_table]] "```"
+    m1::outcaps L
     lappend L "" "## Expected winner" "" \
         "The hand analysis expects **B** (cascoded): A and B share the accuracy, noise and supply figures, but B's cascode gives Rout three orders above the 1 MOhm row and shields the precision sources from the 5 V supply, while C, whose always-on sources are steered to a dump, fails the standby and supply-current rows by design (every idle source still burns its current). The bias is the op-amp V-to-I with the linear-region NMOS (bias_vin): its NMOS's positive tempco cancels res_xhigh_po's negative body tempco (kit tc1 = [kit::get xhigh tc1]/K), which the plain V-to-I cannot, and the beta multiplier's current moves with mobility and R squared."
     # the thesis's test chip

@@ -155,6 +155,10 @@ build/pex/%.pex.ok: build/layout/%.gds verify/pex.tcl
 	@grep '^PEX' build/pex/$*.log
 	@[ "$$(cut -d' ' -f1 build/pex/$*.pex.verdict)" = pass ] && touch $@
 pex-%: build/pex/%.pex.ok ;
+# the stamp is reached through the pattern rule pex-%, so make would count it intermediate and
+# delete it after each run: the next make (pex-nets, the model, out-caps) then extracted the
+# cell again, once while other benches read its netlist. Kept.
+.PRECIOUS: build/pex/%.pex.ok
 # every rival: the ringed regions <cell>__bridge and <cell>__bias (layout/lib/bridge.tcl).
 # The query runs in Magic (output in build/query/<cell>.magic.log) and in tclsh; it passes
 # only if both runs exit 0 and Magic printed "LAYOUT-QUERY <cell> PASS" (a Magic that did

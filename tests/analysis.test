@@ -37,6 +37,20 @@ test hand-7 {sizes round up to the layout grid} -body {
     list [hand::grid 1.01] [hand::grid 1.0] [hand::grid 0.421 0.01]
 } -result {1.05 1 0.43}
 
+# Output impedance budget: 1 MOhm || C at 100 kHz; C = 1/(2 pi f R) puts the pole at f,
+# so |Z| = R / sqrt(2) there; at C = 0 |Z| is R
+test hand-8 {output capacitance budget and |Z| of R || C} -body {
+    set c [hand::c_budget 1e6 1e5]
+    list [near $c 1.5915494e-12 1e-6] [near [hand::zout_at 1e6 $c 1e5] [expr {1e6 / sqrt(2.0)}] 1e-9] \
+         [near [hand::zout_at 1e6 0.0 1e5] 1e6] [near [hand::zout_at 1e6 [expr {10 * $c}] 1e5] [expr {1e6 / sqrt(101.0)}] 1e-9]
+} -result {1 1 1 1}
+test hand-9 {output capacitance: an unknown topology, or the output-end switch on a rival that does not draw it, is refused} -body {
+    list [catch {hand::out_caps b nowhere} m1] $m1 [catch {hand::out_caps a output} m2] $m2
+} -match glob -result {1 {*topology 'nowhere' (rail or output)*} 1 {*output-end switch is drawn for rival b only*}}
+test hand-10 {the sum of a capacitance dict} -body {
+    near [hand::csum {x 1e-15 y 2e-15 z 3e-15}] 6e-15
+} -result 1
+
 # a made-up kit, nokit, stands for a kit that was never measured or installed
 test bad-1 {a missing kit file names the file and the make target} -body {
     kit::load [file join $root build nokit kit.tcl]

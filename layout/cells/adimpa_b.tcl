@@ -30,8 +30,9 @@ if {[catch {
             [layout::mos_tile $sub [list XDMNN$k]] [layout::mos_tile $sub [list XDMNP$k]]
     }
     set swtiles [concat [list [layout::mos_tile $sub $cnn] [layout::mos_tile $sub $cnp]] $tg]
-    # bias region: the cascode-bias diodes and their feeds
-    # (XMPV: W = b_wpd*b_cfrac is not on the 5 nm grid: drawn at the nearest grid W)
+    # bias region: the cascode-bias diodes and their feeds, VCN's buffer (XMF1, XMF2, the sink
+    # XMIB beside the diode XMCN it copies)
+    # (XMPV: W = b_wpd*b_vcn_frac, if off the 5 nm grid, is drawn at the nearest grid W)
     set sub2 $sub
     set devs {}
     foreach d [dict get $sub devices] {
@@ -43,18 +44,20 @@ if {[catch {
         lappend devs $d
     }
     dict set sub2 devices $devs
-    set bitiles [list [layout::mos_tile $sub {XMCN XMCN2}] [layout::mos_tile $sub {XMNV2}] \
+    set bitiles [list [layout::mos_tile $sub {XMCN XMIB}] [layout::mos_tile $sub {XMNV2}] \
                      [layout::mos_tile $sub {XMNV}] [layout::mos_tile $sub2 {XMPV}] \
-                     [layout::mos_tile $sub {XSPV}] [layout::mos_tile $sub {XMCP}]]
-    # PMOS region, middle row: the cascodes (shared OUTP / OUTN)
-    set cpp {}; set cpn {}
-    foreach k $ks {
-        lappend cpp {*}[lrepeat [{*}$nf $sub XCPP$k] XCPP$k]
-        lappend cpn {*}[lrepeat [{*}$nf $sub XCPN$k] XCPN$k]
-    }
-    set pmid [list [layout::mos_tile $sub $cpp -gates down] [layout::mos_tile $sub $cpn -gates down]]
+                     [layout::mos_tile $sub {XSPV}] [layout::mos_tile $sub {XMCP}] \
+                     [layout::mos_tile $sub {XMF1}] [layout::mos_tile $sub {XMF2}]]
+    # PMOS region, middle row: the cascodes, one tile per weight and output (each has its
+    # own nets on both sides: its source device's drain and its output switch's source).
+    # Twelve tiles and their rings take more width than the two shared tiles they replace,
+    # so the output switches are drawn in fingers of twice the reference switch's W
+    # (-psw_finger 2): the row keeps the array's width and the region its height.
+    set pmid {}
+    foreach k $ks { lappend pmid [layout::mos_tile $sub [lrepeat [{*}$nf $sub XCPP$k] XCPP$k] -gates down] }
+    foreach k $ks { lappend pmid [layout::mos_tile $sub [lrepeat [{*}$nf $sub XCPN$k] XCPN$k] -gates down] }
     set r [layout::bridge_layout adimpa_b $sub -nswitch {} -swtiles $swtiles -biastiles $bitiles \
-               -pmid $pmid]
+               -pmid $pmid -psw_finger 2]
     layout::bridge_finish $sub $r
 } err]} {
     puts stderr "ERROR: $::errorInfo"

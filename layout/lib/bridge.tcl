@@ -36,8 +36,9 @@
 #       resistors lying down (and -biastiles);   beside it
 #   <cell>__sw (no ring: its tiles carry theirs): the NMOS switches (and -swtiles), with
 #       adimpa_logic upside down on top (its code inputs face up, its enables down);
-#   <cell>__pmos (no ring): PP sources round XMPD, the rail switches and reference
-#       switches (and -pmid), PN sources round XMPC, at the array's width;
+#   <cell>__pmos (no ring): PP sources round XMPD, the PMOS switches (A, C: at the rail;
+#       B: at the output end) and reference
+#       switches (and -pmid: B's cascodes), PN sources round XMPC, at the array's width;
 #   the MiM caps as overlay tiles: their pads take the top row, their plates (met3/met4)
 #       lie over the PMOS region, which routes on met1/met2.
 # A sub-region's pin faces the rows that use its net; the bridge's pins are on its right
@@ -239,12 +240,14 @@ proc layout::instance_tile {sub inst} {
 #   -nswitch   the NMOS switches tiled by default (all of role nswitch when absent)
 #   -swtiles   more tiles for the switch region (packed after the NMOS switches)
 #   -biastiles more tiles for the bias region
-#   -pmid      more tiles for the PMOS region's middle row (after the rail switches)
+#   -pmid      more tiles for the PMOS region's middle row (after the PMOS switches)
+#   -psw_finger a PMOS switch finger is this many times the reference switch XSPD's W
+#              (default 1; every switch's W must be a whole number of fingers)
 #   -caps      MiM caps over the PMOS region (default: every cap_mim of the netlist)
 #   -sw_slack  the switch region packs to the array's width less the bias region's and
 #              this (um; default 8)
 proc layout::bridge_layout {cell sub args} {
-    set o [dict merge [dict create -swtiles {} -biastiles {} -pmid {} -caps "" -sw_slack 8] $args]
+    set o [dict merge [dict create -swtiles {} -biastiles {} -pmid {} -psw_finger 1 -caps "" -sw_slack 8] $args]
     set roles [bridge_devices $sub]
     if {[dict exists $o -nswitch]} { dict set roles nswitch [dict get $o -nswitch] }
     set rt {-pitch 0.4 -track_w 0.26 -margin 0.4}
@@ -314,12 +317,28 @@ proc layout::bridge_layout {cell sub args} {
     lappend pprow [mos_tile $sub XMPD -gates down]
     lappend pnrow [mos_tile $sub XMPC -gates down]
     foreach k [lreverse $right] { lappend pprow [{*}$mk $sub XMPP$k]; lappend pnrow [{*}$mk $sub XMPN$k] }
-    # rail switches: one finger = the reference switch XSPD's W, W(XSPPk) / W(XSPD) fingers
-    set wu [dict get [device $sub XSPD] w]
-    set swp {}; set swn2 {}
+    # PMOS switches: one finger = -psw_finger times the reference switch XSPD's W
+    set wu [expr {[dict get $o -psw_finger] * [dict get [device $sub XSPD] w]}]
+    set nsw [dict create]
     foreach k $ks {
-        lappend swp {*}[lrepeat [expr {int(round([dict get [device $sub XSPP$k] w] / $wu))}] XSPP$k]
-        lappend swn2 {*}[lrepeat [expr {int(round([dict get [device $sub XSPN$k] w] / $wu))}] XSPN$k]
+        foreach s [list XSPP$k XSPN$k] {
+            set n [expr {[dict get [device $sub $s] w] / $wu}]
+            if {abs($n - round($n)) > 1e-6} { error "$cell: $s W=[dict get [device $sub $s] w] is no whole number of [format %g $wu] um switch fingers (-psw_finger)" }
+            dict set nsw $s [expr {int(round($n))}]
+        }
+    }
+    # one tile per side: the fingers share the output contact between them, so a switch
+    # of an odd number of fingers has to sit at one end of the tile (at most two of them)
+    foreach pre {XSPP XSPN} {
+        set odd {}; set even {}
+        foreach k $ks {
+            set n [dict get $nsw $pre$k]
+            if {$n % 2} { lappend odd $pre$k } else { lappend even $pre$k }
+        }
+        if {[llength $odd] > 2} { error "$cell: $odd: more than two ${pre}* switches of an odd finger count (-psw_finger)" }
+        set fingers {}
+        foreach s [concat [lrange $odd 0 0] $even [lrange $odd 1 1]] { lappend fingers {*}[lrepeat [dict get $nsw $s] $s] }
+        if {$pre eq "XSPP"} { set swp $fingers } else { set swn2 $fingers }
     }
     set mid [concat [list [mos_tile $sub $swp -gates down] [mos_tile $sub {XSPD XSPC} -gates down]] \
                  [dict get $o -pmid] [list [mos_tile $sub $swn2 -gates down]]]

@@ -77,7 +77,8 @@ All three rivals share one floorplan (header of `bridge.tcl`): the stacked sourc
 (9 x 9 common centroid about the reference pair, a dummy pair at each row end); above it
 the bias region (own ring) beside the switch region (NMOS switches, B's cascodes and gate
 switches, adimpa_logic upside down on top); then the PMOS region (PP sources round XMPD,
-rail switches (and B's cascodes), PN sources round XMPC); the MiM caps lie over the PMOS
+PMOS switches (at the rail for A and C, at the output end for B, whose
+cascodes share the row), PN sources round XMPC); the MiM caps lie over the PMOS
 region. Everything sits in `<cell>__bridge` with its ring; its pins are on the right edge.
 Areas: `make area` (the layout's bounding boxes against the spec row).
 
