@@ -12,7 +12,9 @@
 #                  netlist at the conditions of set pex (spec/spec.tcl), gated (PEX_GATE=1:
 #                  every extracted row must pass or be on the list of figures not yet met),
 #                  and on rivals A and C's at typical (PEX_RIVALS_FORM), shown beside their
-#                  schematics and not judged (a row without a number fails)
+#                  schematics and not judged (a row without a number fails); out-caps
+#   out-caps       the capacitance on each output (bench/out_caps.tcl), schematic against the
+#                  hand analysis and extracted, each pulled output within the 1 MOhm budget
 # Monte Carlo stays on the schematic (its rows show n/r in the extracted column): the
 # mismatch is of the devices, which extraction does not change.
 PEX_CELLS ?= $(CHOSEN)
@@ -95,6 +97,20 @@ pex-rivals-table:
 	    -benches "$(BENCHES)" -gate 0 -report $(PEX_DIR)/rivals.md \
 	    -title "Rivals $(PEX_OTHERS): schematic and extracted layout ($(PEX_RIVALS_FORM) form)"
 
+# the capacitance on each output at its operating voltage (bench/out_caps.tcl): the chosen
+# rival's schematic at typical, held to the hand analysis (hand::out_caps) within 2x, and its
+# extracted netlist at set pex; every pulled output within the budget for 1 MOhm at 100 kHz.
+# Tables in build/hand/out_caps_sch.md and out_caps_pex.md.
+.PHONY: out-caps
+out-caps: build/kit/kit.tcl pex-nets
+	@mkdir -p build/hand
+	@echo "== output capacitance of $(PEX_CELLS): schematic (typ), against the hand analysis"
+	@$(TCLSH) bench/out_caps.tcl -cells "$(PEX_CELLS)" -mode typ -view sch -jobs $(JOBS) -out $(abspath build) \
+	    -report build/hand/out_caps_sch.md | grep -v ' done ('
+	@echo "== output capacitance of $(PEX_CELLS): extracted (C), $(PEX_FORM) form"
+	@$(TCLSH) bench/out_caps.tcl -cells "$(PEX_CELLS)" -mode $(PEX_FORM) -view pex -jobs $(JOBS) -netlists $(PEX_DIR)/net \
+	    -out $(abspath $(PEX_DIR))/run -report build/hand/out_caps_pex.md | grep -v ' done ('
+
 pex-corners:
 	@$(MAKE) --no-print-directory pex-check PEX_CELLS="$(RIVALS)" PEX_FORM=full
 
@@ -104,5 +120,5 @@ pex-corners:
 # benches of both side by side
 pex-test: pex
 	@$(MAKE) --no-print-directory pex-nets PEX_NET_CELLS="$(RIVALS)"
-	@$(MAKE) --no-print-directory -j -O $(addprefix pex-sim-,$(SIM_ORDER)) $(addprefix pex-rivals-,$(SIM_ORDER))
+	@$(MAKE) --no-print-directory -j -O $(addprefix pex-sim-,$(SIM_ORDER)) $(addprefix pex-rivals-,$(SIM_ORDER)) out-caps
 	@$(MAKE) --no-print-directory -k pex-table pex-rivals-table
