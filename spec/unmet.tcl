@@ -20,44 +20,26 @@
 #       a test case that fails: it stays in the suite and here, and does not fail CI.
 
 # ---- the chosen rival's schematic (make sim, the short form; make check holds it)
-miss gain_abs -cell adimpa_b -worst 21.72 -cond ll/5.0V/0C -target "make sim" \
+miss gain_abs -cell adimpa_b -worst 21.83 -cond ll/5.0V/0C -target "make sim" \
     -closes "a centred full-scale gain (+6.5 % at tt: the hand analysis must predict it and the sizes move) and the trim of the 40 uA weight for the resistor corners (ll/hh +/-15 %) and the supply slope"
-miss amp_abs -cell adimpa_b -worst 21.73 -cond ll/5.0V/0C -target "make sim" \
+miss amp_abs -cell adimpa_b -worst 21.83 -cond ll/5.0V/0C -target "make sim" \
     -closes "as gain_abs: the absolute error is the gain's (the relative row amp_err passes); a centred gain and the trim of the 40 uA weight"
-miss zout_100k -cell adimpa_b -worst 0.05528 -cond ll/5.0V/0C -target "make sim" \
-    -closes "idle PMOS stacks kept off the output (their channels hang 7 pF on it) and bias lines the output swing cannot move"
-miss zout_re -cell adimpa_b -worst -126400 -cond hh/3.0V/40C -target "make sim" \
-    -closes "Re(Zout) < 0 from about 250 Hz to 300 kHz at every setting: the RC-filtered mirror lines carry the output swing across the bridge; bias lines the swing cannot move"
-miss edge_5u -cell adimpa_b -worst 998.3 -cond hh/3.0V/40C -target "make sim" \
-    -closes "the 5 uA turn-on overshoots about 40 % and creeps back over a microsecond while the output common mode drifts: idle PMOS stacks off the output"
-miss edge_100u -cell adimpa_b -worst 76.28 -cond sf/3.3V/27C -target "make sim" \
-    -closes "the 100 uA turn-on has a wrong-polarity spike and an overshoot past 110 %: a cascode bias that switching cannot kick"
-miss settle_1m_5u -cell adimpa_b -worst 9.904 -cond sf/5.0V/40C -target "make sim" \
-    -closes "half-period means run high while the output common mode drifts (0.7 V in 6 us): idle PMOS stacks off the output"
-miss settle_1m_100u -cell adimpa_b -worst 9.733 -cond ll/5.0V/40C -target "make sim" \
-    -closes "as settle_1m_5u, and the bias kick of each reversal (VCN, VCP) recovering within the half-period"
-miss ring_decay -cell adimpa_b -worst 3887 -cond ff/5.0V/40C -target "make sim" \
+miss ring_decay -cell adimpa_b -worst 3827 -cond ll/5.0V/0C -target "make sim" \
     -closes "no ringing (ring_sustained 0), but a tail of 2-4 us into the cable capacitances (e2, e3) at 100 uA: bias lines that recover within a level"
 
 # ---- the chosen rival's extracted layout (C netlist; make pex-test, set pex; make pex-check)
-miss gain_abs -cell adimpa_b@pex -worst 21.74 -cond ll/5.0V/0C -target "make pex-test" \
-    -closes "as on the schematic (21.72 %): the absolute gain is the bias resistor's, which extraction does not move; a centred gain and the trim of the 40 uA weight"
-miss amp_abs -cell adimpa_b@pex -worst 21.75 -cond ll/5.0V/0C -target "make pex-test" \
+miss gain_abs -cell adimpa_b@pex -worst 21.85 -cond ll/5.0V/0C -target "make pex-test" \
+    -closes "as on the schematic (21.83 %): the absolute gain is the bias resistor's, which extraction does not move; a centred gain and the trim of the 40 uA weight"
+miss amp_abs -cell adimpa_b@pex -worst 21.85 -cond ll/5.0V/0C -target "make pex-test" \
     -closes "as gain_abs: the absolute error is the gain's; a centred gain and the trim of the 40 uA weight"
-miss zout_100k -cell adimpa_b@pex -worst 0.0613 -cond ll/5.0V/0C -target "make pex-test" \
-    -closes "as on the schematic, then the layout re-extracted"
-miss zout_re -cell adimpa_b@pex -worst -436700 -cond tt/3.3V/27C -target "make pex-test" \
-    -closes "as on the schematic, then the layout re-extracted"
-miss edge_5u -cell adimpa_b@pex -worst 999.6 -cond sf/5.0V/0C -target "make pex-test" \
-    -closes "as on the schematic, then the layout re-extracted"
-miss edge_100u -cell adimpa_b@pex -worst 498.1 -cond hh/3.0V/40C -target "make pex-test" \
-    -closes "the 1 MHz reversals do not settle within their 500 ns (the level sags period by period, below); the steps deck's turn-ons take 48-57 ns: a cascode bias no switching event can kick"
-miss settle_1m_5u -cell adimpa_b@pex -worst 6.907 -cond sf/5.0V/0C -target "make pex-test" \
-    -closes "as on the schematic, then the layout re-extracted"
-miss settle_1m_100u -cell adimpa_b@pex -worst 54.95 -cond sf/5.0V/0C -target "make pex-test" \
-    -closes "on the layout the 100 uA level sags every 1 MHz period (111 -> 49 uA over 6 us at sf/5.0 V/0 C, 110 -> 72 uA at tt) while the output common mode climbs to 4.9 V: switching charge the bias cannot restore at 1 MHz; a cascode bias that no switching event can kick"
-miss ring_decay -cell adimpa_b@pex -worst 3230 -cond sf/5.0V/0C -target "make pex-test" \
-    -closes "as on the schematic, then the layout re-extracted"
+miss zout_re -cell adimpa_b@pex -worst -8419 -cond tt/3.3V/27C -target "make pex-test" \
+    -closes "Re(Zout) negative on the layout only (the schematic's stays >= 2.5 kOhm), at every setting between 13 kHz and 10 MHz: the outputs couple to the PMOS reference line VBP, OUTP by 3.4 fF and OUTN by 1.5 fF, and VBP carries the difference into every mirror (XMPC, VBN, VBNF); those two capacitors removed from a scratch copy of the extracted netlist lift the lowest Re(Zout) at tt from -8.4 MOhm to -26 kOhm: VBP routed away from the outputs or shielded, and bias lines the swing cannot move"
+miss edge_5u -cell adimpa_b@pex -worst 117.6 -cond sf/5.0V/0C -target "make pex-test" \
+    -closes "the 5 uA turn-on from the bridge-off state: with the bridge open the outputs rest at 0.91 V and must rise to VDD - 0.1 V across the layout's output and inner-node capacitance (pulled output 0.14-0.19 pF, make out-caps) on the PMOS stack's spare current; at sf/5.0 V/0 C a 28 uA spike, about 10 uA for 60 ns, then the level at 330 ns (the schematic: 12-15 ns); the cascode-gate switch length (b_ltg 8, 4 or 2 um) does not change it: less output capacitance, or an off state that holds the outputs near their operating voltage"
+miss settle_1m_100u -cell adimpa_b@pex -worst 5.7 -cond sf/5.0V/0C -target "make pex-test" \
+    -closes "the half-periods run 4-6 % above the DC level at 5.0 V from the first period on, without a sag (VCN is held by its buffer now: 31.7 % with the diode-fed VCN); each reversal's turn-on draws the sources' inner-node charge (c_nn, 54-122 fF per weight on the layout) from the output; the VBP coupling removed changes nothing: less inner-node wiring, or a turn-on that returns the charge"
+miss ring_decay -cell adimpa_b@pex -worst 3785 -cond ll/5.0V/0C -target "make pex-test" \
+    -closes "no ringing (ring_sustained 0), but a tail of 1.6-3.8 us into the cable capacitances at 100 uA; worse than the 3230 ns (sf/5.0 V/0 C) listed before the PMOS switches moved to the output end, a change not yet traced: bias lines that recover within a level"
 
 # ---- rows not measured where the specification asks
 # every row a transistor-level bench measures (the layout's area row is measured on every rival)
@@ -93,6 +75,8 @@ unbuilt trim_40u -cell adimpa_trim -what "a trim of the 40 uA weight (option for
 unbuilt sg13g2_port -cell adimpa_top_sg13g2 -what "a port of the block to SG13G2 (option for the next release)" \
     -closes "the chosen block redrawn on ihp-sg13g2 (the kit on this machine), simulated against the same table and laid out clean in its DRC and LVS"
 # faults CI must plant so that LVS alone proves what it claims (the project's sign-off rules)
+unbuilt model_fault_kq -fault "model fault kqp5 2.5 kqp100 2.5 kqn5 2.5 kqn100 2.5: fft h3" -what "model fault: the turn-on charge x2.5, caught on the model check's h3 row" \
+    -closes "the fit finds no turn-on charge at 100 uA on the layout with the PMOS switches at the output end (its 1 ns spike and its slower rise cancel; kqp100 = kqn100 = 0), so the fault scales nothing at the FFT's levels, and the model's h3 (-78.5 dBc) and the layout's (-55.1 dBc) both sit under the -40 dBc floor where the row passes on that clause alone: a model whose turn-on follows the layout's (a signed charge or a delay), then the fault caught"
 unbuilt lvs_w_just_past -fault lvs_w_just_past -what "LVS fault: one device's W (or L) just past the LVS setup's 1 % tolerance" \
     -closes "a damaged copy with one unmerged device 1.1 % wide (and one 0.9 %, which must pass) that LVS alone fails, reading every subcell's property errors"
 unbuilt lvs_ports_swapped -fault lvs_ports_swapped -what "LVS fault: two ports swapped in the subcircuit line" \

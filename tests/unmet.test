@@ -261,6 +261,18 @@ proc ci {list row seconds cores} {
 }
 set ci_entry {miss ci_time -cell flow -worst 70 -cond "2 cores" -target ".ci/run" -closes "a faster flow"}
 # listed at 70 min: tolerance 0.1 x max(60, 10) = 6 min, so 4700 s (78.3 min) is worse than listed
+test unmet-fault-1 {fault-listed: exit 0 only for the exact name of a planted fault an unbuilt entry holds; no name or an empty list is 1 or an error} -body {
+    set cli [file join $::root verify unmet.tcl]
+    set l [file join $::work fault_list.tcl]
+    spit $l {unbuilt kq -fault "model fault kqp5 2.5: fft h3" -what "a fault" -closes "caught"}
+    set empty [file join $::work fault_empty.tcl]; spit $empty ""
+    set r1 [catch {exec tclsh $cli fault-listed "model fault kqp5 2.5: fft h3" -unmet $l} o1]
+    set r2 [catch {exec tclsh $cli fault-listed "model fault kqp5 2.5: fft h5" -unmet $l} o2]
+    set r3 [catch {exec tclsh $cli fault-listed "model fault kqp5 2.5" -unmet $l} o3]
+    set r4 [catch {exec tclsh $cli fault-listed "model fault kqp5 2.5: fft h3" -unmet $empty} o4]
+    set r5 [catch {exec tclsh $cli fault-listed -unmet $l} o5]
+    list $r1 $r2 $r3 $r4 $r5 [string match "*usage: fault-listed NAME*" $o5]
+} -result {0 1 1 1 1 1}
 test unmet-ci-1 {ci_time: just past 60 min fails unless listed, on 2 cores and on 8; just inside passes; listed and met is stale} -body {
     list [ci "" ci_time 3601 2] [ci "" ci_time 3599 2] [ci "" ci_time 3601 8] [ci "" ci_time 3599 8] \
         [ci $ci_entry ci_time 4100 2] [ci $ci_entry ci_time 3599 2] [ci $ci_entry ci_time 4700 2]

@@ -5,6 +5,7 @@
 #                                                   -ledger, the planted-fault entries are judged
 #                                                   against the checks of the run (stale ones fail)
 #   tclsh verify/unmet.tcl readme                   the README's status block, from the list
+#   tclsh verify/unmet.tcl fault-listed NAME  exit 0 if an unbuilt entry names planted fault NAME
 #   tclsh verify/unmet.tcl ci-time SECONDS ?CORES?  hold the CI wall time against rows ci_time and ci_margin (a
 #                                                   check in the ledger CHECKS_FILE, where judged)
 #   ... ?-unmet FILE?                               any of these with another list than spec/unmet.tcl
@@ -380,7 +381,17 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                     if {$rrc} { set rc 1 }
                 }
             }
-            default { error "usage: tclsh verify/unmet.tcl print ?-ledger DIR? | readme | ci-time SECONDS ?CORES?" }
+            fault-listed {
+                # exit 0 when an unbuilt entry names this planted fault (-fault), 1 when none
+                # does: a recipe whose planted fault was not caught records it as listed only
+                # then (handover/model/model.mk); the print judges the entry stale once caught
+                if {[llength $argv] != 2 || [lindex $argv 1] eq ""} { error "usage: fault-listed NAME" }
+                set rc 1
+                foreach e [unmet::of unbuilt] {
+                    if {[dict get $e fault] ne "" && [dict get $e fault] eq [lindex $argv 1]} { puts "listed: [dict get $e id]"; set rc 0 }
+                }
+            }
+            default { error "usage: tclsh verify/unmet.tcl print ?-ledger DIR? | readme | ci-time SECONDS ?CORES? | fault-listed NAME" }
         }
     } msg]} {
         puts stderr "verify/unmet.tcl: $msg"

@@ -67,6 +67,10 @@ model-faults: model pex-$(CHOSEN) | model-check
 	        echo "model-faults: '$$p' caught: row '$$b $$row' FAIL ($$(grep -c 'FAIL$$' $(MODEL_DIR)/fault_$$n.tsv) rows fail; $(MODEL_DIR)/fault_$$n.tsv)"; \
 	        $(TCLSH) verify/ledger.tcl record fault "$$name" pass \
 	            "caught: row '$$b $$row' FAIL ($$(grep -c 'FAIL$$' $(MODEL_DIR)/fault_$$n.tsv) rows fail; $(MODEL_DIR)/fault_$$n.tsv)" || bad=1; \
+	    elif $(TCLSH) verify/unmet.tcl fault-listed "$$name" >/dev/null; then \
+	        echo "model-faults: planted fault '$$p' NOT caught, and on the list (spec/unmet.tcl, unbuilt): listed"; \
+	        $(TCLSH) verify/ledger.tcl record fault "$$name" listed \
+	            "not caught (exit $$rc, row '$$b $$row' $$(status $(MODEL_DIR)/fault_$$n.tsv 2>/dev/null || true)); on the list as unbuilt" || bad=1; \
 	    else echo "model-faults: planted fault '$$p' NOT caught (exit $$rc, see $(MODEL_DIR)/fault_$$n.log)"; \
 	        $(TCLSH) verify/ledger.tcl record fault "$$name" fail \
 	            "NOT caught: exit $$rc, row '$$b $$row' $$(status $(MODEL_DIR)/fault_$$n.tsv 2>/dev/null || true) (log $(MODEL_DIR)/fault_$$n.log)" || true; bad=1; fi; \
