@@ -31,7 +31,9 @@ and the layout's area row on every rival), pex-test
 on the extracted bias cells, every bench on the chosen rival's extracted netlist at the
 conditions of set `pex`, dc and compliance included: schematic beside extracted, gated on
 every extracted row; and every bench on rivals A and C's extracted netlists at typical,
-beside their schematics, not judged, but a row without a number fails), handover-check
+beside their schematics, not judged, but a row without a number fails; the capacitance on
+each output, `bench/out_caps.tcl`: the schematic's held to the hand analysis within 2x, every
+pulled output within the 1.59 pF that 1 MOhm at 100 kHz allows), handover-check
 (symbol, LEF, Verilog-A model against the extracted layout, datasheet, each with planted
 faults) and faults (planted spec, DRC, LVS and layout-query faults). Within a stage the
 benches, cells and checks run side by side (`make -j`); the timing shim
@@ -140,24 +142,15 @@ verify/unmet.tcl readme`):
 <!-- unmet: made by 'tclsh verify/unmet.tcl readme' from spec/unmet.tcl; tests/unmet.test holds it current -->
 | kind | entry | cell, view or file | limit | listed worst (condition) or what | measured by | closed by |
 |---|---|---|---|---|---|---|
-| miss | gain_abs | adimpa_b | <= 5.0 % | 21.72 (ll/5.0V/0C) | `make sim` | a centred full-scale gain (+6.5 % at tt: the hand analysis must predict it and the sizes move) and the trim of the 40 uA weight for the resistor corners (ll/hh +/-15 %) and the supply slope |
-| miss | amp_abs | adimpa_b | <= 5.0 % | 21.73 (ll/5.0V/0C) | `make sim` | as gain_abs: the absolute error is the gain's (the relative row amp_err passes); a centred gain and the trim of the 40 uA weight |
-| miss | zout_100k | adimpa_b | >= 1.0 MOhm | 0.05528 (ll/5.0V/0C) | `make sim` | idle PMOS stacks kept off the output (their channels hang 7 pF on it) and bias lines the output swing cannot move |
-| miss | zout_re | adimpa_b | >= 0.0 kOhm | -126400 (hh/3.0V/40C) | `make sim` | Re(Zout) < 0 from about 250 Hz to 300 kHz at every setting: the RC-filtered mirror lines carry the output swing across the bridge; bias lines the swing cannot move |
-| miss | edge_5u | adimpa_b | <= 50.0 ns | 998.3 (hh/3.0V/40C) | `make sim` | the 5 uA turn-on overshoots about 40 % and creeps back over a microsecond while the output common mode drifts: idle PMOS stacks off the output |
-| miss | edge_100u | adimpa_b | <= 50.0 ns | 76.28 (sf/3.3V/27C) | `make sim` | the 100 uA turn-on has a wrong-polarity spike and an overshoot past 110 %: a cascode bias that switching cannot kick |
-| miss | settle_1m_5u | adimpa_b | <= 5.0 % | 9.904 (sf/5.0V/40C) | `make sim` | half-period means run high while the output common mode drifts (0.7 V in 6 us): idle PMOS stacks off the output |
-| miss | settle_1m_100u | adimpa_b | <= 5.0 % | 9.733 (ll/5.0V/40C) | `make sim` | as settle_1m_5u, and the bias kick of each reversal (VCN, VCP) recovering within the half-period |
-| miss | ring_decay | adimpa_b | <= 333 ns | 3887 (ff/5.0V/40C) | `make sim` | no ringing (ring_sustained 0), but a tail of 2-4 us into the cable capacitances (e2, e3) at 100 uA: bias lines that recover within a level |
-| miss | gain_abs | adimpa_b@pex | <= 5.0 % | 21.74 (ll/5.0V/0C) | `make pex-test` | as on the schematic (21.72 %): the absolute gain is the bias resistor's, which extraction does not move; a centred gain and the trim of the 40 uA weight |
-| miss | amp_abs | adimpa_b@pex | <= 5.0 % | 21.75 (ll/5.0V/0C) | `make pex-test` | as gain_abs: the absolute error is the gain's; a centred gain and the trim of the 40 uA weight |
-| miss | zout_100k | adimpa_b@pex | >= 1.0 MOhm | 0.0613 (ll/5.0V/0C) | `make pex-test` | as on the schematic, then the layout re-extracted |
-| miss | zout_re | adimpa_b@pex | >= 0.0 kOhm | -436700 (tt/3.3V/27C) | `make pex-test` | as on the schematic, then the layout re-extracted |
-| miss | edge_5u | adimpa_b@pex | <= 50.0 ns | 999.6 (sf/5.0V/0C) | `make pex-test` | as on the schematic, then the layout re-extracted |
-| miss | edge_100u | adimpa_b@pex | <= 50.0 ns | 498.1 (hh/3.0V/40C) | `make pex-test` | the 1 MHz reversals do not settle within their 500 ns (the level sags period by period, below); the steps deck's turn-ons take 48-57 ns: a cascode bias no switching event can kick |
-| miss | settle_1m_5u | adimpa_b@pex | <= 5.0 % | 6.907 (sf/5.0V/0C) | `make pex-test` | as on the schematic, then the layout re-extracted |
-| miss | settle_1m_100u | adimpa_b@pex | <= 5.0 % | 54.95 (sf/5.0V/0C) | `make pex-test` | on the layout the 100 uA level sags every 1 MHz period (111 -> 49 uA over 6 us at sf/5.0 V/0 C, 110 -> 72 uA at tt) while the output common mode climbs to 4.9 V: switching charge the bias cannot restore at 1 MHz; a cascode bias that no switching event can kick |
-| miss | ring_decay | adimpa_b@pex | <= 333 ns | 3230 (sf/5.0V/0C) | `make pex-test` | as on the schematic, then the layout re-extracted |
+| miss | gain_abs | adimpa_b | <= 5.0 % | 21.83 (ll/5.0V/0C) | `make sim` | a centred full-scale gain (+6.5 % at tt: the hand analysis must predict it and the sizes move) and the trim of the 40 uA weight for the resistor corners (ll/hh +/-15 %) and the supply slope |
+| miss | amp_abs | adimpa_b | <= 5.0 % | 21.83 (ll/5.0V/0C) | `make sim` | as gain_abs: the absolute error is the gain's (the relative row amp_err passes); a centred gain and the trim of the 40 uA weight |
+| miss | ring_decay | adimpa_b | <= 333 ns | 3827 (ll/5.0V/0C) | `make sim` | no ringing (ring_sustained 0), but a tail of 2-4 us into the cable capacitances (e2, e3) at 100 uA: bias lines that recover within a level |
+| miss | gain_abs | adimpa_b@pex | <= 5.0 % | 21.85 (ll/5.0V/0C) | `make pex-test` | as on the schematic (21.83 %): the absolute gain is the bias resistor's, which extraction does not move; a centred gain and the trim of the 40 uA weight |
+| miss | amp_abs | adimpa_b@pex | <= 5.0 % | 21.85 (ll/5.0V/0C) | `make pex-test` | as gain_abs: the absolute error is the gain's; a centred gain and the trim of the 40 uA weight |
+| miss | zout_re | adimpa_b@pex | >= 0.0 kOhm | -8419 (tt/3.3V/27C) | `make pex-test` | Re(Zout) negative on the layout only (the schematic's stays >= 2.5 kOhm), at every setting between 13 kHz and 10 MHz: the outputs couple to the PMOS reference line VBP, OUTP by 3.4 fF and OUTN by 1.5 fF, and VBP carries the difference into every mirror (XMPC, VBN, VBNF); those two capacitors removed from a scratch copy of the extracted netlist lift the lowest Re(Zout) at tt from -8.4 MOhm to -26 kOhm: VBP routed away from the outputs or shielded, and bias lines the swing cannot move |
+| miss | edge_5u | adimpa_b@pex | <= 50.0 ns | 117.6 (sf/5.0V/0C) | `make pex-test` | the 5 uA turn-on from the bridge-off state: with the bridge open the outputs rest at 0.91 V and must rise to VDD - 0.1 V across the layout's output and inner-node capacitance (pulled output 0.14-0.19 pF, make out-caps) on the PMOS stack's spare current; at sf/5.0 V/0 C a 28 uA spike, about 10 uA for 60 ns, then the level at 330 ns (the schematic: 12-15 ns); the cascode-gate switch length (b_ltg 8, 4 or 2 um) does not change it: less output capacitance, or an off state that holds the outputs near their operating voltage |
+| miss | settle_1m_100u | adimpa_b@pex | <= 5.0 % | 5.7 (sf/5.0V/0C) | `make pex-test` | the half-periods run 4-6 % above the DC level at 5.0 V from the first period on, without a sag (VCN is held by its buffer now: 31.7 % with the diode-fed VCN); each reversal's turn-on draws the sources' inner-node charge (c_nn, 54-122 fF per weight on the layout) from the output; the VBP coupling removed changes nothing: less inner-node wiring, or a turn-on that returns the charge |
+| miss | ring_decay | adimpa_b@pex | <= 333 ns | 3785 (ll/5.0V/0C) | `make pex-test` | no ringing (ring_sustained 0), but a tail of 1.6-3.8 us into the cable capacitances at 100 uA; worse than the 3230 ns (sf/5.0 V/0 C) listed before the PMOS switches moved to the output end, a change not yet traced: bias lines that recover within a level |
 | unmeasured | rival_a_corners | adimpa_a | set short | rows range, amp_err, gain_abs, amp_abs, asym, rout, zout_100k, zout_re, compliance, edge_5u, edge_100u, settle_1m_5u, settle_1m_100u, ring_decay, ring_sustained, supply_ratio, standby, noise_5u, noise_100u, fft_h3, fft_h5, startup + Monte Carlo | `make sim SIM_OTHERS_MODE=short; make mc-short MC_CELLS=adimpa_a` | rival A's short form at the extreme corners and its short Monte Carlo in make test |
 | unmeasured | rival_c_corners | adimpa_c | set short | rows range, amp_err, gain_abs, amp_abs, asym, rout, zout_100k, zout_re, compliance, edge_5u, edge_100u, settle_1m_5u, settle_1m_100u, ring_decay, ring_sustained, supply_ratio, standby, noise_5u, noise_100u, fft_h3, fft_h5, startup + Monte Carlo | `make sim SIM_OTHERS_MODE=short; make mc-short MC_CELLS=adimpa_c` | rival C's short form at the extreme corners and its short Monte Carlo in make test |
 | unmeasured | rival_a_extracted | adimpa_a@pex | set pex | rows range, amp_err, gain_abs, amp_abs, asym, rout, zout_100k, zout_re, compliance, edge_5u, edge_100u, settle_1m_5u, settle_1m_100u, ring_decay, ring_sustained, supply_ratio, standby, noise_5u, noise_100u, fft_h3, fft_h5, startup | `make pex-check PEX_CELLS=adimpa_a` | rival A's post-layout table at the extreme corners of set pex in make test (it runs at typical) |
@@ -167,6 +160,7 @@ verify/unmet.tcl readme`):
 | unbuilt | xspice_sequencer | cell adimpa_seq | - | an XSPICE sequencer for the c1..c6 codes (option for the next release) | - | an XSPICE digital model that steps C1..C6/C1I..C6I through the 18/30/42 degree sums, driving the block in the FFT bench in place of the PWL sources, with its codes checked against stimuli/ |
 | unbuilt | trim_40u | cell adimpa_trim | - | a trim of the 40 uA weight (option for the next release) | - | a trim cell for the 40 uA weight (and the full scale through it) whose step and range the hand analysis sets from the resistor corners and the supply slope, measured over corners |
 | unbuilt | sg13g2_port | cell adimpa_top_sg13g2 | - | a port of the block to SG13G2 (option for the next release) | - | the chosen block redrawn on ihp-sg13g2 (the kit on this machine), simulated against the same table and laid out clean in its DRC and LVS |
+| unbuilt | model_fault_kq | fault model fault kqp5 2.5 kqp100 2.5 kqn5 2.5 kqn100 2.5: fft h3 | - | model fault: the turn-on charge x2.5, caught on the model check's h3 row | - | the fit finds no turn-on charge at 100 uA on the layout with the PMOS switches at the output end (its 1 ns spike and its slower rise cancel; kqp100 = kqn100 = 0), so the fault scales nothing at the FFT's levels, and the model's h3 (-78.5 dBc) and the layout's (-55.1 dBc) both sit under the -40 dBc floor where the row passes on that clause alone: a model whose turn-on follows the layout's (a signed charge or a delay), then the fault caught |
 | unbuilt | lvs_w_just_past | fault lvs_w_just_past | - | LVS fault: one device's W (or L) just past the LVS setup's 1 % tolerance | - | a damaged copy with one unmerged device 1.1 % wide (and one 0.9 %, which must pass) that LVS alone fails, reading every subcell's property errors |
 | unbuilt | lvs_ports_swapped | fault lvs_ports_swapped | - | LVS fault: two ports swapped in the subcircuit line | - | a damaged copy with two ports of the top cell's .subckt line swapped (OUTP/OUTN, C1/C1I) that LVS alone fails, by comparing the port order of the layout's and the schematic's subcircuit lines |
 <!-- /unmet -->
@@ -180,16 +174,21 @@ verify/unmet.tcl readme`):
   loads (`bench/electrode.tcl`); the statement's absolute amplitude error (`amp_abs`) beside
   the relative one, and `gain_abs` at the statement's 5 % (`tests/spec.test` spec-9 fails
   if any row is looser than the figure the statement of work gives it).
-- What they show on the chosen rival B: no edge rings on (`ring_sustained` 0 everywhere),
-  but nothing holds the bridge's output common mode. After a code step it drifts from the
-  bridge-off 2.44 V to about 3.2 V over microseconds (`info_cm_1m_*`), the 5 uA turn-on
-  overshoots about 40 % and creeps back, the 1 MHz half-periods run up to 10 % high, and into
-  electrodes with cable capacitance a 100 uA edge takes 2-4 us to settle. Re(Zout) is
-  negative from about 250 Hz to 300 kHz at every setting (the filtered bias lines carry the
-  output swing across the bridge): |Zout(100 kHz)| is 55-84 kOhm against the specification's
-  1 MOhm. Idle PMOS stacks kept off the output and bias lines the swing cannot move close
-  these; a centred gain and the 40 uA trim the absolute gain, 6.5 % high at typical and
-  21.7 % at ll/5.0 V/0 C.
+- What they show on the chosen rival B: each PMOS switch sits at the output end of its stack,
+  so an idle stack's channels stay behind its open switch and the pulled output holds 23-25
+  fF on the schematic, 0.14-0.19 pF extracted (`make out-caps`, `bench/out_caps.tcl`,
+  against the 1.59 pF that 1 MOhm at 100 kHz allows; the hand analysis's table is in
+  `reports/milestone1.md`). VCN, which the cascode gates draw their switching charge from
+  and never give back, comes from a flipped voltage follower: with the diode-fed VCN the
+  extracted 100 uA level sagged 31.7 % over a 6 us square wave at 1 MHz. On the schematic
+  over the short form (`make sim`): |Zout(100 kHz)| at least 50.9 MOhm, Re(Zout) at least
+  2.5 kOhm from 1 kHz to 10 MHz, edges 12-15 ns, 1 MHz half-periods within 2.4 %. Extracted
+  (`make pex-test`, set pex): |Zout(100 kHz)| at least 8.3 MOhm and edge_100u 28-40 ns, but
+  Re(Zout) is negative (the outputs couple a few fF into the reference line VBP), the 5 uA
+  turn-on from the open bridge takes 80-118 ns (the outputs climb from 0.91 V) and the 100 uA
+  half-periods run 5.7 % high at 5.0 V (the sources' inner-node charge): on the list. Also
+  open: the 2-4 us tail into electrode cable capacitance (`ring_decay`) and the absolute gain,
+  6.5 % high at typical and 21.8 % at ll/5.0 V/0 C (a centred gain and the 40 uA trim).
 - The short form's conditions come from a full sweep of B (`make corners CORNER_CELLS=adimpa_b`,
   `reports/corners.md`): typical, ll/5.0 V/0 C, hh/3.0 V/40 C and sf/5.0 V/0 C for every
   bench, plus per bench the worst condition of a row those do not reach within 1 % of its
@@ -197,14 +196,19 @@ verify/unmet.tcl readme`):
 - The 3rd harmonic of the 18/30/42 sum follows the pulse widening: the charge the sources'
   inner nodes draw from the output at turn-on plus a late turn-off. The cascode gates rise
   through one long PMOS each (L = `b_ltg`, analysis/hand.tcl), so the sources turn on later
-  and the widening cancels (`make h3-study`); worst -48.8 dBc at hh/3.3 V/40 C on the schematic.
+  and the widening cancels (`make h3-study`); worst -51.4 dBc at sf/5.0 V/0 C on the schematic
+  (h5 -59.4 dBc) and -42.6 dBc extracted, with the PMOS switches at the output end and VCN's
+  buffer (-48.8 dBc on the schematic as first drawn).
 - The FFT bench holds 50 us of settling before the analysed periods (the bias lines need
   about 35 us to reach the wave's periodic steady state; the bench fails when the analysed
   periods differ) and transforms bin averages of the load current (its integral), not point
   samples, which aliased the turn-on spikes.
-- The Verilog-A model's 3rd harmonic is pessimistic (`make model-check` passes it on the "both
-  under -40 dBc" clause). Its edge poles come from the slow turn-on edge; it has no turn-on
-  delay term.
+- The Verilog-A model's 3rd harmonic is optimistic: -78.5 dBc against the extracted layout's
+  -55.1 dBc at typical (`make model-check` passes it on the "both under -40 dBc" clause). Its
+  edge poles come from the worst 10-90 % edge (1.1-1.3 ns, both checked on a 0.1 ns step);
+  the fit finds no turn-on charge at 100 uA (the layout's 1 ns spike and its slower rise
+  cancel) and the model has no signed charge or delay term, so its planted turn-on-charge
+  fault scales nothing there and is on the list (`model_fault_kq`).
 - Area: every rival's layout is under the 0.06 mm2 limit (`make area`): the source arrays are
   stacked units (one finger of the long and one of the short device with a tap strip between,
   no ring per finger), the regions carry no ring where their tiles have theirs, the MiM caps
@@ -221,7 +225,7 @@ verify/unmet.tcl readme`):
 | hand analysis | `analysis/hand.tcl`, `analysis/formulas.tcl` | sizes every rival, predicts every row, writes `netlist/schematic/params.spice` (`make params`, `make hand`) |
 | cells (schematic netlists) | `netlist/schematic/<cell>.spice` | `adimpa_a` (simple), `adimpa_b` (cascoded, chosen), `adimpa_c` (steered), `adimpa_top` (= B), `adimpa_logic`, `bias_vi`, `bias_vin`, `bias_beta`; sizes only from `params.spice` |
 | stimuli | `stimuli/*.tcl` -> `tests/cases/` | the 18/30/42 degree waves and their sums as PWL code sources, the ideal spectra |
-| benches | `bench/<bench>.tcl` | dc, rout, zout (output impedance 1 kHz..10 MHz), compliance, supply, noise, edge (edges against the DC levels, the 1 MHz square wave), electrode (three electrode loads), fft, startup, psrr, tissue, mc, area, bias; results in `build/results/<cell>/<bench>.tsv`, the full sweep in `build/corners/results` |
+| benches | `bench/<bench>.tcl` | dc, rout, zout (output impedance 1 kHz..10 MHz), out_caps (each output's capacitance at its operating voltage, against the hand analysis: `make out-caps`), compliance, supply, noise, edge (edges against the DC levels, the 1 MHz square wave), electrode (three electrode loads), fft, startup, psrr, tissue, mc, area, bias; results in `build/results/<cell>/<bench>.tsv`, the full sweep in `build/corners/results` |
 | checker | `verify/check.tcl`, `verify/unmet.tcl` | holds results against the table and the list of what is not yet met or built, prints the rivals side by side and the list, writes `reports/rivals.md` |
 | ngspice runs | `lib/ngspice.tcl`, `scripts/timed/` | every deck reads one section of the kit's library (`build/models/sky130.<section>.lib.spice`: the kit's lines, its files where they lie; ngspice otherwise reads every section's includes, 7 s a run); the timing shim records each tool run and holds the runs at once to `JOBS` |
 | CI time | `verify/times.tcl`, `verify/compare_results.tcl` | where make test's time goes (printed at its end); two runs of the benches compared figure by figure, to show a cut moved no figure past its tolerance (`reports/ci_cuts.md`) |
@@ -230,7 +234,7 @@ verify/unmet.tcl readme`):
 | hand-over | `handover/<part>/` | symbol (xschem), LEF, Verilog-A model, datasheet and comparison report; `make handover`, `make handover-check` |
 | documents | `docs/`, `reports/` | `docs/datasheet.md` (generated), `docs/adimpa_top.yaml` (CACE), `reports/comparison.md` |
 | reports | `reports/` | `milestone1.md` (hand analysis), `rivals.md` (measured), `biases.md`, `corners.md` (the full sweep's worst condition of every row: where the short form's conditions come from) |
-| tests | `tests/*.test` (`tests/all.tcl`) | tcltest: spec (no limit looser than the statement's figure), hand analysis, stimuli, checker (every gated row just inside and just past its limit), the list and its four kinds, the ledger and its count, the edge, zout and electrode reductions, netlists, thesis data, layout library, the timing shim and its slots, the kit's section files (the same numbers as the kit's library), the DC sweep of many states (the same currents as an op per state), the comparison of two runs; a skipped test fails, a failing test on the list is listed |
+| tests | `tests/*.test` (`tests/all.tcl`) | tcltest: spec (no limit looser than the statement's figure), hand analysis, stimuli, checker (every gated row just inside and just past its limit), the list and its four kinds, the ledger and its count, the edge, zout and electrode reductions, the output-capacitance checks, netlists, thesis data, layout library, the timing shim and its slots, the kit's section files (the same numbers as the kit's library), the DC sweep of many states (the same currents as an op per state), the comparison of two runs; a skipped test fails, a failing test on the list is listed |
 
 A cell's files share its name: `netlist/schematic/adimpa_b.spice`, `layout/cells/adimpa_b.tcl`,
 `build/lvs/adimpa_b.*`, `build/results/adimpa_b/*.tsv`.

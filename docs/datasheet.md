@@ -51,31 +51,31 @@ Min / typ / max: over the conditions run (typ = tt/3.3V/27C). MC: Monte Carlo me
 
 | row | parameter | statement | limit | unit | min | typ | max | MC | schematic worst | extracted worst | command |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| range | Output range, 5..100 uA in 5 uA steps | req. 2: output 5 to 100 uA in 5 uA steps | <= 0.5 | LSB | 1.971e-05 | 0.0001314 | 0.0293 | 0.009954 +/- 0.005158 (n 20, worst 0.02639) | 0.0293 PASS | 0.0001195 PASS | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| amp_err | Summed amplitude error | req. 2: <= 5 % | <= 5.0 | % | 0.0009335 | 0.0009389 | 0.8958 | 0.3523 +/- 0.1095 (n 20, worst 0.5119) | 0.8958 PASS | 0.006434 PASS | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| gain_abs | Absolute full-scale gain error | req. 2: <= 5 % (the summed amplitude error; the +100 uA code is one of the sums) | <= 5.0 | % | 3.588 | 6.51 | 21.72 | 6.674 +/- 2.358 (n 20, worst 11.02) | 21.72 FAIL | 21.74 FAIL | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| amp_abs | Summed amplitude error, absolute (the statement's row) | req. 2: <= 5 % | <= 5.0 | % | 3.588 | 6.51 | 21.73 | 6.985 +/- 2.349 (n 20, worst 11.29) | 21.73 FAIL | 21.75 FAIL | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| asym | Positive/negative asymmetry | req. 2: <= 1 % | <= 1.0 | % | 0 | 0.0006259 | 0.0006674 | 0.323 +/- 0.1686 (n 20, worst 0.7986) | 0.8287 PASS | 0.0005186 PASS | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| rout | Output resistance, every setting | req. 2: >= 1 MOhm at every setting | >= 1.0 | MOhm | 2.844 | 399.4 | 399.4 | - | 2.844 PASS | 2.981 PASS | `tclsh bench/rout.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/rout.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| zout_100k | Output impedance at 100 kHz, every setting | req. 2: Rout >= 1 MOhm at every setting | >= 1.0 | MOhm | 0.05528 | 0.06909 | 0.0836 | - | 0.05528 FAIL | 0.0613 FAIL | `tclsh bench/zout.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/zout.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| zout_re | Real part of the output impedance, 1 kHz..10 MHz | - (req. 2 gives no figure: stable into a passive electrode load) | >= 0.0 | kOhm | -1.264e+05 | -8.993e+04 | -2.564e+04 | - | -126400.0 FAIL | -436700.0 FAIL | `tclsh bench/zout.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/zout.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| compliance | Compliance into 100 Ohm + 2 x 1 Ohm pads | req. 2: into 100 Ohm plus two 1 Ohm pads | >= 10.2 | mV | 1696 | 1800 | 1893 | - | 1696 PASS | 1798 PASS | `tclsh bench/compliance.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/compliance.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| edge_5u | 10-90 % edge at 5 uA, against the settled levels | req. 2: 10-90 % <= 50 ns at 5 uA, so 1 MHz works | <= 50.0 | ns | 693.4 | 779.1 | 998.3 | - | 998.3 FAIL | 999.6 FAIL | `tclsh bench/edge.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/edge.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| edge_100u | 10-90 % edge at 100 uA, against the settled levels | req. 2: edges <= 50 ns, so 1 MHz works | <= 50.0 | ns | 27.28 | 42.11 | 76.28 | - | 76.28 FAIL | 498.1 FAIL | `tclsh bench/edge.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/edge.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| settle_1m_5u | 1 MHz square wave at 5 uA: half-period charge | req. 2: so 1 MHz works (edge row); amplitude error <= 5 % | <= 5.0 | % | 5.057 | 5.976 | 9.904 | - | 9.904 FAIL | 6.907 FAIL | `tclsh bench/edge.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/edge.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| settle_1m_100u | 1 MHz square wave at 100 uA: half-period charge | req. 2: so 1 MHz works (edge row); amplitude error <= 5 % | <= 5.0 | % | 8.265 | 8.321 | 9.733 | - | 9.733 FAIL | 54.95 FAIL | `tclsh bench/edge.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/edge.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| ring_decay | Settling into electrode loads | - (req. 2 gives no figure: so 1 MHz works, and the shortened waves' levels, into electrodes) | <= 333 | ns | 2959 | 2987 | 3887 | - | 3887 FAIL | 3230 FAIL | `tclsh bench/electrode.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/electrode.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| range | Output range, 5..100 uA in 5 uA steps | req. 2: output 5 to 100 uA in 5 uA steps | <= 0.5 | LSB | 1.244e-05 | 1.878e-05 | 0.02938 | 0.01042 +/- 0.004383 (n 20, worst 0.02476) | 0.02938 PASS | 0.0001219 PASS | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| amp_err | Summed amplitude error | req. 2: <= 5 % | <= 5.0 | % | 0.0005634 | 0.0005634 | 0.8951 | 0.3729 +/- 0.1401 (n 20, worst 0.7524) | 0.8951 PASS | 0.003857 PASS | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| gain_abs | Absolute full-scale gain error | req. 2: <= 5 % (the summed amplitude error; the +100 uA code is one of the sums) | <= 5.0 | % | 3.551 | 6.498 | 21.83 | 6.661 +/- 2.345 (n 20, worst 11.05) | 21.83 FAIL | 21.85 FAIL | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| amp_abs | Summed amplitude error, absolute (the statement's row) | req. 2: <= 5 % | <= 5.0 | % | 3.551 | 6.499 | 21.83 | 6.972 +/- 2.387 (n 20, worst 11.51) | 21.83 FAIL | 21.85 FAIL | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| asym | Positive/negative asymmetry | req. 2: <= 1 % | <= 1.0 | % | 0 | 0 | 0 | 0.3154 +/- 0.1681 (n 20, worst 0.7663) | 0.8197 PASS | 0 PASS | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| rout | Output resistance, every setting | req. 2: >= 1 MOhm at every setting | >= 1.0 | MOhm | 72.59 | 391.1 | 391.1 | - | 72.59 PASS | 72.75 PASS | `tclsh bench/rout.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/rout.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| zout_100k | Output impedance at 100 kHz, every setting | req. 2: Rout >= 1 MOhm at every setting | >= 1.0 | MOhm | 50.89 | 60.37 | 60.37 | - | 50.89 PASS | 8.259 PASS | `tclsh bench/zout.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/zout.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| zout_re | Real part of the output impedance, 1 kHz..10 MHz | - (req. 2 gives no figure: stable into a passive electrode load) | >= 0.0 | kOhm | 2.506 | 2.593 | 4.581 | - | 2.506 PASS | -8419 FAIL | `tclsh bench/zout.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/zout.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| compliance | Compliance into 100 Ohm + 2 x 1 Ohm pads | req. 2: into 100 Ohm plus two 1 Ohm pads | >= 10.2 | mV | 1701 | 1804 | 1895 | - | 1701 PASS | 1803 PASS | `tclsh bench/compliance.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/compliance.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| edge_5u | 10-90 % edge at 5 uA, against the settled levels | req. 2: 10-90 % <= 50 ns at 5 uA, so 1 MHz works | <= 50.0 | ns | 12.09 | 12.09 | 15.27 | - | 15.27 PASS | 117.6 FAIL | `tclsh bench/edge.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/edge.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| edge_100u | 10-90 % edge at 100 uA, against the settled levels | req. 2: edges <= 50 ns, so 1 MHz works | <= 50.0 | ns | 11.8 | 14.05 | 15.45 | - | 15.45 PASS | 39.73 PASS | `tclsh bench/edge.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/edge.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| settle_1m_5u | 1 MHz square wave at 5 uA: half-period charge | req. 2: so 1 MHz works (edge row); amplitude error <= 5 % | <= 5.0 | % | 1.066 | 1.066 | 1.495 | - | 1.495 PASS | 4.079 PASS | `tclsh bench/edge.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/edge.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| settle_1m_100u | 1 MHz square wave at 100 uA: half-period charge | req. 2: so 1 MHz works (edge row); amplitude error <= 5 % | <= 5.0 | % | 1.47 | 1.511 | 2.39 | - | 2.39 PASS | 5.7 FAIL | `tclsh bench/edge.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/edge.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| ring_decay | Settling into electrode loads | - (req. 2 gives no figure: so 1 MHz works, and the shortened waves' levels, into electrodes) | <= 333 | ns | 2433 | 3659 | 3827 | - | 3827 FAIL | 3785 FAIL | `tclsh bench/electrode.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/electrode.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
 | ring_sustained | Edges that do not die out into electrode loads | - (req. 2 gives no figure: ringing must decay) | <= 0 | edges | 0 | 0 | 0 | - | 0 PASS | 0 PASS | `tclsh bench/electrode.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/electrode.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
 | supply_ratio | Supply current / load current | req. 2: <= 1.5 x load current plus bias | <= 1.5 | x | 1 | 1 | 1 | - | 1 PASS | 1 PASS | `tclsh bench/supply.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/supply.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| standby | Standby current, bridge off | req. 2: <= 10 uA | <= 10.0 | uA | 7.168 | 8.046 | 9.292 | - | 9.292 PASS | 9.293 PASS | `tclsh bench/supply.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/supply.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| noise_5u | Output current noise at 5 uA, 100 kHz | req. 2: <= 5 pA/rtHz at 100 kHz | <= 5.0 | pA/rtHz | 0.5237 | 0.5797 | 0.6673 | - | 0.6673 PASS | 0.6133 PASS | `tclsh bench/noise.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/noise.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| noise_100u | Output current noise at 100 uA, 100 kHz | req. 2: <= 30 pA/rtHz at 100 kHz | <= 30.0 | pA/rtHz | 7.307 | 8.563 | 10.43 | - | 10.43 PASS | 9.039 PASS | `tclsh bench/noise.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/noise.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| area | Area of each rival | req. 2: <= 0.06 mm2 for each rival | <= 0.06 | mm2 | 0.05447 | 0.05447 | 0.05447 | - | 0.05447 PASS | not run | `tclsh bench/area.tcl -cells adimpa_b (make area)` |
-| fft_h3 | 3rd harmonic of the 18(+1) 30(-1) 42(+1) sum | req. 4: <= -40 dBc | <= -40.0 | dBc | -57.62 | -50.28 | -48.82 | - | -48.82 PASS | -43.54 PASS | `tclsh bench/fft.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/fft.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| fft_h5 | 5th harmonic of the 18(+1) 30(-1) 42(+1) sum | req. 4: <= -40 dBc | <= -40.0 | dBc | -63.41 | -57.92 | -56.56 | - | -56.56 PASS | -53.18 PASS | `tclsh bench/fft.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/fft.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| startup | Start-up time | req. 4: a start-up bench (the bias must leave its zero state) | <= 50.0 | us | 26.39 | 30.97 | 36.02 | - | 36.02 PASS | 40.2 PASS | `tclsh bench/startup.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/startup.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| psrr | PSRR of the output current | req. 4: a PSRR bench, no figure | report | dB | -34.86 | -33.46 | -32.61 | - | -32.61 | -32.53 | `tclsh bench/psrr.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/psrr.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| drift | Bias drift 0..40 C | req. 3: report drift | report | % | 0.6929 | 0.6929 | 0.6929 | - | 0.6929 | 0.6919 | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| standby | Standby current, bridge off | req. 2: <= 10 uA | <= 10.0 | uA | 7.685 | 8.446 | 9.452 | - | 9.452 PASS | 9.452 PASS | `tclsh bench/supply.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/supply.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| noise_5u | Output current noise at 5 uA, 100 kHz | req. 2: <= 5 pA/rtHz at 100 kHz | <= 5.0 | pA/rtHz | 0.527 | 0.578 | 0.6656 | - | 0.6656 PASS | 0.6148 PASS | `tclsh bench/noise.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/noise.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| noise_100u | Output current noise at 100 uA, 100 kHz | req. 2: <= 30 pA/rtHz at 100 kHz | <= 30.0 | pA/rtHz | 7.292 | 8.503 | 10.35 | - | 10.35 PASS | 8.959 PASS | `tclsh bench/noise.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/noise.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| area | Area of each rival | req. 2: <= 0.06 mm2 for each rival | <= 0.06 | mm2 | 0.05412 | 0.05412 | 0.05412 | - | 0.05412 PASS | not run | `tclsh bench/area.tcl -cells adimpa_b (make area)` |
+| fft_h3 | 3rd harmonic of the 18(+1) 30(-1) 42(+1) sum | req. 4: <= -40 dBc | <= -40.0 | dBc | -67.88 | -66.06 | -51.36 | - | -51.36 PASS | -42.62 PASS | `tclsh bench/fft.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/fft.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| fft_h5 | 5th harmonic of the 18(+1) 30(-1) 42(+1) sum | req. 4: <= -40 dBc | <= -40.0 | dBc | -77.45 | -75.9 | -59.42 | - | -59.42 PASS | -51.13 PASS | `tclsh bench/fft.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/fft.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| startup | Start-up time | req. 4: a start-up bench (the bias must leave its zero state) | <= 50.0 | us | 27.27 | 32.12 | 41.14 | - | 41.14 PASS | 41.81 PASS | `tclsh bench/startup.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/startup.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| psrr | PSRR of the output current | req. 4: a PSRR bench, no figure | report | dB | -35.89 | -34.12 | -33.7 | - | -33.7 | -33.61 | `tclsh bench/psrr.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/psrr.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| drift | Bias drift 0..40 C | req. 3: report drift | report | % | 0.692 | 0.692 | 0.692 | - | 0.692 | 0.692 | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
 
 ## Figures not yet met
 
@@ -83,24 +83,15 @@ From spec/unmet.tcl, the one list of misses the checker (verify/check.tcl) holds
 
 | kind | entry | cell, view or file | limit | listed worst (condition) or what | measured by | closed by |
 |---|---|---|---|---|---|---|
-| miss | gain_abs | adimpa_b | <= 5.0 % | 21.72 (ll/5.0V/0C) | `make sim` | a centred full-scale gain (+6.5 % at tt: the hand analysis must predict it and the sizes move) and the trim of the 40 uA weight for the resistor corners (ll/hh +/-15 %) and the supply slope |
-| miss | amp_abs | adimpa_b | <= 5.0 % | 21.73 (ll/5.0V/0C) | `make sim` | as gain_abs: the absolute error is the gain's (the relative row amp_err passes); a centred gain and the trim of the 40 uA weight |
-| miss | zout_100k | adimpa_b | >= 1.0 MOhm | 0.05528 (ll/5.0V/0C) | `make sim` | idle PMOS stacks kept off the output (their channels hang 7 pF on it) and bias lines the output swing cannot move |
-| miss | zout_re | adimpa_b | >= 0.0 kOhm | -126400 (hh/3.0V/40C) | `make sim` | Re(Zout) < 0 from about 250 Hz to 300 kHz at every setting: the RC-filtered mirror lines carry the output swing across the bridge; bias lines the swing cannot move |
-| miss | edge_5u | adimpa_b | <= 50.0 ns | 998.3 (hh/3.0V/40C) | `make sim` | the 5 uA turn-on overshoots about 40 % and creeps back over a microsecond while the output common mode drifts: idle PMOS stacks off the output |
-| miss | edge_100u | adimpa_b | <= 50.0 ns | 76.28 (sf/3.3V/27C) | `make sim` | the 100 uA turn-on has a wrong-polarity spike and an overshoot past 110 %: a cascode bias that switching cannot kick |
-| miss | settle_1m_5u | adimpa_b | <= 5.0 % | 9.904 (sf/5.0V/40C) | `make sim` | half-period means run high while the output common mode drifts (0.7 V in 6 us): idle PMOS stacks off the output |
-| miss | settle_1m_100u | adimpa_b | <= 5.0 % | 9.733 (ll/5.0V/40C) | `make sim` | as settle_1m_5u, and the bias kick of each reversal (VCN, VCP) recovering within the half-period |
-| miss | ring_decay | adimpa_b | <= 333 ns | 3887 (ff/5.0V/40C) | `make sim` | no ringing (ring_sustained 0), but a tail of 2-4 us into the cable capacitances (e2, e3) at 100 uA: bias lines that recover within a level |
-| miss | gain_abs | adimpa_b@pex | <= 5.0 % | 21.74 (ll/5.0V/0C) | `make pex-test` | as on the schematic (21.72 %): the absolute gain is the bias resistor's, which extraction does not move; a centred gain and the trim of the 40 uA weight |
-| miss | amp_abs | adimpa_b@pex | <= 5.0 % | 21.75 (ll/5.0V/0C) | `make pex-test` | as gain_abs: the absolute error is the gain's; a centred gain and the trim of the 40 uA weight |
-| miss | zout_100k | adimpa_b@pex | >= 1.0 MOhm | 0.0613 (ll/5.0V/0C) | `make pex-test` | as on the schematic, then the layout re-extracted |
-| miss | zout_re | adimpa_b@pex | >= 0.0 kOhm | -436700 (tt/3.3V/27C) | `make pex-test` | as on the schematic, then the layout re-extracted |
-| miss | edge_5u | adimpa_b@pex | <= 50.0 ns | 999.6 (sf/5.0V/0C) | `make pex-test` | as on the schematic, then the layout re-extracted |
-| miss | edge_100u | adimpa_b@pex | <= 50.0 ns | 498.1 (hh/3.0V/40C) | `make pex-test` | the 1 MHz reversals do not settle within their 500 ns (the level sags period by period, below); the steps deck's turn-ons take 48-57 ns: a cascode bias no switching event can kick |
-| miss | settle_1m_5u | adimpa_b@pex | <= 5.0 % | 6.907 (sf/5.0V/0C) | `make pex-test` | as on the schematic, then the layout re-extracted |
-| miss | settle_1m_100u | adimpa_b@pex | <= 5.0 % | 54.95 (sf/5.0V/0C) | `make pex-test` | on the layout the 100 uA level sags every 1 MHz period (111 -> 49 uA over 6 us at sf/5.0 V/0 C, 110 -> 72 uA at tt) while the output common mode climbs to 4.9 V: switching charge the bias cannot restore at 1 MHz; a cascode bias that no switching event can kick |
-| miss | ring_decay | adimpa_b@pex | <= 333 ns | 3230 (sf/5.0V/0C) | `make pex-test` | as on the schematic, then the layout re-extracted |
+| miss | gain_abs | adimpa_b | <= 5.0 % | 21.83 (ll/5.0V/0C) | `make sim` | a centred full-scale gain (+6.5 % at tt: the hand analysis must predict it and the sizes move) and the trim of the 40 uA weight for the resistor corners (ll/hh +/-15 %) and the supply slope |
+| miss | amp_abs | adimpa_b | <= 5.0 % | 21.83 (ll/5.0V/0C) | `make sim` | as gain_abs: the absolute error is the gain's (the relative row amp_err passes); a centred gain and the trim of the 40 uA weight |
+| miss | ring_decay | adimpa_b | <= 333 ns | 3827 (ll/5.0V/0C) | `make sim` | no ringing (ring_sustained 0), but a tail of 2-4 us into the cable capacitances (e2, e3) at 100 uA: bias lines that recover within a level |
+| miss | gain_abs | adimpa_b@pex | <= 5.0 % | 21.85 (ll/5.0V/0C) | `make pex-test` | as on the schematic (21.83 %): the absolute gain is the bias resistor's, which extraction does not move; a centred gain and the trim of the 40 uA weight |
+| miss | amp_abs | adimpa_b@pex | <= 5.0 % | 21.85 (ll/5.0V/0C) | `make pex-test` | as gain_abs: the absolute error is the gain's; a centred gain and the trim of the 40 uA weight |
+| miss | zout_re | adimpa_b@pex | >= 0.0 kOhm | -8419 (tt/3.3V/27C) | `make pex-test` | Re(Zout) negative on the layout only (the schematic's stays >= 2.5 kOhm), at every setting between 13 kHz and 10 MHz: the outputs couple to the PMOS reference line VBP, OUTP by 3.4 fF and OUTN by 1.5 fF, and VBP carries the difference into every mirror (XMPC, VBN, VBNF); those two capacitors removed from a scratch copy of the extracted netlist lift the lowest Re(Zout) at tt from -8.4 MOhm to -26 kOhm: VBP routed away from the outputs or shielded, and bias lines the swing cannot move |
+| miss | edge_5u | adimpa_b@pex | <= 50.0 ns | 117.6 (sf/5.0V/0C) | `make pex-test` | the 5 uA turn-on from the bridge-off state: with the bridge open the outputs rest at 0.91 V and must rise to VDD - 0.1 V across the layout's output and inner-node capacitance (pulled output 0.14-0.19 pF, make out-caps) on the PMOS stack's spare current; at sf/5.0 V/0 C a 28 uA spike, about 10 uA for 60 ns, then the level at 330 ns (the schematic: 12-15 ns); the cascode-gate switch length (b_ltg 8, 4 or 2 um) does not change it: less output capacitance, or an off state that holds the outputs near their operating voltage |
+| miss | settle_1m_100u | adimpa_b@pex | <= 5.0 % | 5.7 (sf/5.0V/0C) | `make pex-test` | the half-periods run 4-6 % above the DC level at 5.0 V from the first period on, without a sag (VCN is held by its buffer now: 31.7 % with the diode-fed VCN); each reversal's turn-on draws the sources' inner-node charge (c_nn, 54-122 fF per weight on the layout) from the output; the VBP coupling removed changes nothing: less inner-node wiring, or a turn-on that returns the charge |
+| miss | ring_decay | adimpa_b@pex | <= 333 ns | 3785 (ll/5.0V/0C) | `make pex-test` | no ringing (ring_sustained 0), but a tail of 1.6-3.8 us into the cable capacitances at 100 uA; worse than the 3230 ns (sf/5.0 V/0 C) listed before the PMOS switches moved to the output end, a change not yet traced: bias lines that recover within a level |
 | unmeasured | rival_a_corners | adimpa_a | set short | rows range, amp_err, gain_abs, amp_abs, asym, rout, zout_100k, zout_re, compliance, edge_5u, edge_100u, settle_1m_5u, settle_1m_100u, ring_decay, ring_sustained, supply_ratio, standby, noise_5u, noise_100u, fft_h3, fft_h5, startup + Monte Carlo | `make sim SIM_OTHERS_MODE=short; make mc-short MC_CELLS=adimpa_a` | rival A's short form at the extreme corners and its short Monte Carlo in make test |
 | unmeasured | rival_c_corners | adimpa_c | set short | rows range, amp_err, gain_abs, amp_abs, asym, rout, zout_100k, zout_re, compliance, edge_5u, edge_100u, settle_1m_5u, settle_1m_100u, ring_decay, ring_sustained, supply_ratio, standby, noise_5u, noise_100u, fft_h3, fft_h5, startup + Monte Carlo | `make sim SIM_OTHERS_MODE=short; make mc-short MC_CELLS=adimpa_c` | rival C's short form at the extreme corners and its short Monte Carlo in make test |
 | unmeasured | rival_a_extracted | adimpa_a@pex | set pex | rows range, amp_err, gain_abs, amp_abs, asym, rout, zout_100k, zout_re, compliance, edge_5u, edge_100u, settle_1m_5u, settle_1m_100u, ring_decay, ring_sustained, supply_ratio, standby, noise_5u, noise_100u, fft_h3, fft_h5, startup | `make pex-check PEX_CELLS=adimpa_a` | rival A's post-layout table at the extreme corners of set pex in make test (it runs at typical) |
@@ -110,6 +101,7 @@ From spec/unmet.tcl, the one list of misses the checker (verify/check.tcl) holds
 | unbuilt | xspice_sequencer | cell adimpa_seq | - | an XSPICE sequencer for the c1..c6 codes (option for the next release) | - | an XSPICE digital model that steps C1..C6/C1I..C6I through the 18/30/42 degree sums, driving the block in the FFT bench in place of the PWL sources, with its codes checked against stimuli/ |
 | unbuilt | trim_40u | cell adimpa_trim | - | a trim of the 40 uA weight (option for the next release) | - | a trim cell for the 40 uA weight (and the full scale through it) whose step and range the hand analysis sets from the resistor corners and the supply slope, measured over corners |
 | unbuilt | sg13g2_port | cell adimpa_top_sg13g2 | - | a port of the block to SG13G2 (option for the next release) | - | the chosen block redrawn on ihp-sg13g2 (the kit on this machine), simulated against the same table and laid out clean in its DRC and LVS |
+| unbuilt | model_fault_kq | fault model fault kqp5 2.5 kqp100 2.5 kqn5 2.5 kqn100 2.5: fft h3 | - | model fault: the turn-on charge x2.5, caught on the model check's h3 row | - | the fit finds no turn-on charge at 100 uA on the layout with the PMOS switches at the output end (its 1 ns spike and its slower rise cancel; kqp100 = kqn100 = 0), so the fault scales nothing at the FFT's levels, and the model's h3 (-78.5 dBc) and the layout's (-55.1 dBc) both sit under the -40 dBc floor where the row passes on that clause alone: a model whose turn-on follows the layout's (a signed charge or a delay), then the fault caught |
 | unbuilt | lvs_w_just_past | fault lvs_w_just_past | - | LVS fault: one device's W (or L) just past the LVS setup's 1 % tolerance | - | a damaged copy with one unmerged device 1.1 % wide (and one 0.9 %, which must pass) that LVS alone fails, reading every subcell's property errors |
 | unbuilt | lvs_ports_swapped | fault lvs_ports_swapped | - | LVS fault: two ports swapped in the subcircuit line | - | a damaged copy with two ports of the top cell's .subckt line swapped (OUTP/OUTN, C1/C1I) that LVS alone fails, by comparing the port order of the layout's and the schematic's subcircuit lines |
 
@@ -146,62 +138,62 @@ Definitions (spec/spec.tcl):
 From build/handover/model/compare.tsv, written by `make model-check` (tclsh handover/model/compare.tcl: the benches' own decks on the Verilog-A model and on the extracted layout; tolerances from handover/model/tolerances.tcl).
 
 - model (handover/model/adimpa_top.va, card build/handover/model/params.spice) against extracted layout (build/pex/adimpa_b.spice)
-- cell adimpa_b at tt/3.3V/27C; produced by: tclsh handover/model/compare.tcl (make model-check), 2026-12-17 16:33 UTC
+- cell adimpa_b at tt/3.3V/27C; produced by: tclsh handover/model/compare.tcl (make model-check), 2026-12-17 19:30 UTC
 - tolerances: handover/model/tolerances.tcl
 
 | bench | quantity | unit | model | layout | difference | tolerance | status |
 |---|---|---|---|---|---|---|---|
-| dc | I +5uA | uA | 5.327 | 5.326 | 0.00062 | max(2 %, 0.2 uA) | PASS |
-| dc | I -5uA | uA | 5.326 | 5.326 | 0.00048 | max(2 %, 0.2 uA) | PASS |
-| dc | I +10uA | uA | 10.65 | 10.65 | 0.0006 | max(2 %, 0.2 uA) | PASS |
-| dc | I -10uA | uA | 10.65 | 10.65 | 0.0005 | max(2 %, 0.2 uA) | PASS |
-| dc | I +15uA | uA | 15.98 | 15.98 | 0.0006 | max(2 %, 0.2 uA) | PASS |
-| dc | I -15uA | uA | 15.98 | 15.98 | 0.0004 | max(2 %, 0.2 uA) | PASS |
-| dc | I +20uA | uA | 21.3 | 21.3 | 0.0006 | max(2 %, 0.2 uA) | PASS |
-| dc | I -20uA | uA | 21.3 | 21.3 | 0.0004 | max(2 %, 0.2 uA) | PASS |
-| dc | I +25uA | uA | 26.63 | 26.63 | 0.0005 | max(2 %, 0.2 uA) | PASS |
-| dc | I -25uA | uA | 26.63 | 26.63 | 0.0004 | max(2 %, 0.2 uA) | PASS |
-| dc | I +30uA | uA | 31.96 | 31.96 | 0.0005 | max(2 %, 0.2 uA) | PASS |
-| dc | I -30uA | uA | 31.96 | 31.96 | 0.0004 | max(2 %, 0.2 uA) | PASS |
-| dc | I +35uA | uA | 37.28 | 37.28 | 0.0005 | max(2 %, 0.2 uA) | PASS |
-| dc | I -35uA | uA | 37.28 | 37.28 | 0.0003 | max(2 %, 0.2 uA) | PASS |
-| dc | I +40uA | uA | 42.61 | 42.61 | 0.0005 | max(2 %, 0.2 uA) | PASS |
-| dc | I -40uA | uA | 42.61 | 42.61 | 0.0003 | max(2 %, 0.2 uA) | PASS |
-| dc | I +45uA | uA | 47.93 | 47.93 | 0.0004 | max(2 %, 0.2 uA) | PASS |
-| dc | I -45uA | uA | 47.93 | 47.93 | 0.0003 | max(2 %, 0.2 uA) | PASS |
-| dc | I +50uA | uA | 53.26 | 53.26 | 0.0004 | max(2 %, 0.2 uA) | PASS |
-| dc | I -50uA | uA | 53.26 | 53.26 | 0.0002 | max(2 %, 0.2 uA) | PASS |
-| dc | I +55uA | uA | 58.59 | 58.59 | 0.0004 | max(2 %, 0.2 uA) | PASS |
-| dc | I -55uA | uA | 58.59 | 58.59 | 0.0002 | max(2 %, 0.2 uA) | PASS |
-| dc | I +60uA | uA | 63.91 | 63.91 | 0.0004 | max(2 %, 0.2 uA) | PASS |
-| dc | I -60uA | uA | 63.91 | 63.91 | 0.0002 | max(2 %, 0.2 uA) | PASS |
-| dc | I +65uA | uA | 69.24 | 69.24 | 0.0003 | max(2 %, 0.2 uA) | PASS |
-| dc | I -65uA | uA | 69.24 | 69.24 | 0.0002 | max(2 %, 0.2 uA) | PASS |
-| dc | I +70uA | uA | 74.56 | 74.56 | 0.0003 | max(2 %, 0.2 uA) | PASS |
-| dc | I -70uA | uA | 74.56 | 74.56 | 0.0001 | max(2 %, 0.2 uA) | PASS |
-| dc | I +75uA | uA | 79.89 | 79.89 | 0.0003 | max(2 %, 0.2 uA) | PASS |
-| dc | I -75uA | uA | 79.89 | 79.89 | 0.0001 | max(2 %, 0.2 uA) | PASS |
-| dc | I +80uA | uA | 85.21 | 85.21 | 0.0002 | max(2 %, 0.2 uA) | PASS |
-| dc | I -80uA | uA | 85.21 | 85.21 | 0.0001 | max(2 %, 0.2 uA) | PASS |
-| dc | I +85uA | uA | 90.54 | 90.54 | 0.0002 | max(2 %, 0.2 uA) | PASS |
-| dc | I -85uA | uA | 90.54 | 90.54 | 0 | max(2 %, 0.2 uA) | PASS |
-| dc | I +90uA | uA | 95.87 | 95.87 | 0.0002 | max(2 %, 0.2 uA) | PASS |
-| dc | I -90uA | uA | 95.87 | 95.87 | 0 | max(2 %, 0.2 uA) | PASS |
+| dc | I +5uA | uA | 5.361 | 5.325 | 0.03538 | max(2 %, 0.2 uA) | PASS |
+| dc | I -5uA | uA | 5.334 | 5.325 | 0.0084 | max(2 %, 0.2 uA) | PASS |
+| dc | I +10uA | uA | 10.68 | 10.65 | 0.0333 | max(2 %, 0.2 uA) | PASS |
+| dc | I -10uA | uA | 10.66 | 10.65 | 0.0079 | max(2 %, 0.2 uA) | PASS |
+| dc | I +15uA | uA | 16.01 | 15.98 | 0.0314 | max(2 %, 0.2 uA) | PASS |
+| dc | I -15uA | uA | 15.98 | 15.98 | 0.0074 | max(2 %, 0.2 uA) | PASS |
+| dc | I +20uA | uA | 21.33 | 21.3 | 0.0293 | max(2 %, 0.2 uA) | PASS |
+| dc | I -20uA | uA | 21.31 | 21.3 | 0.0069 | max(2 %, 0.2 uA) | PASS |
+| dc | I +25uA | uA | 26.65 | 26.63 | 0.0274 | max(2 %, 0.2 uA) | PASS |
+| dc | I -25uA | uA | 26.63 | 26.63 | 0.0065 | max(2 %, 0.2 uA) | PASS |
+| dc | I +30uA | uA | 31.98 | 31.95 | 0.0254 | max(2 %, 0.2 uA) | PASS |
+| dc | I -30uA | uA | 31.96 | 31.95 | 0.006 | max(2 %, 0.2 uA) | PASS |
+| dc | I +35uA | uA | 37.3 | 37.28 | 0.0234 | max(2 %, 0.2 uA) | PASS |
+| dc | I -35uA | uA | 37.28 | 37.28 | 0.0055 | max(2 %, 0.2 uA) | PASS |
+| dc | I +40uA | uA | 42.62 | 42.6 | 0.0214 | max(2 %, 0.2 uA) | PASS |
+| dc | I -40uA | uA | 42.61 | 42.6 | 0.005 | max(2 %, 0.2 uA) | PASS |
+| dc | I +45uA | uA | 47.95 | 47.93 | 0.0194 | max(2 %, 0.2 uA) | PASS |
+| dc | I -45uA | uA | 47.93 | 47.93 | 0.0046 | max(2 %, 0.2 uA) | PASS |
+| dc | I +50uA | uA | 53.27 | 53.25 | 0.0174 | max(2 %, 0.2 uA) | PASS |
+| dc | I -50uA | uA | 53.26 | 53.25 | 0.0041 | max(2 %, 0.2 uA) | PASS |
+| dc | I +55uA | uA | 58.59 | 58.58 | 0.0154 | max(2 %, 0.2 uA) | PASS |
+| dc | I -55uA | uA | 58.58 | 58.58 | 0.0036 | max(2 %, 0.2 uA) | PASS |
+| dc | I +60uA | uA | 63.92 | 63.9 | 0.0134 | max(2 %, 0.2 uA) | PASS |
+| dc | I -60uA | uA | 63.91 | 63.9 | 0.0031 | max(2 %, 0.2 uA) | PASS |
+| dc | I +65uA | uA | 69.24 | 69.23 | 0.0115 | max(2 %, 0.2 uA) | PASS |
+| dc | I -65uA | uA | 69.23 | 69.23 | 0.0027 | max(2 %, 0.2 uA) | PASS |
+| dc | I +70uA | uA | 74.56 | 74.55 | 0.0094 | max(2 %, 0.2 uA) | PASS |
+| dc | I -70uA | uA | 74.56 | 74.55 | 0.0022 | max(2 %, 0.2 uA) | PASS |
+| dc | I +75uA | uA | 79.89 | 79.88 | 0.0075 | max(2 %, 0.2 uA) | PASS |
+| dc | I -75uA | uA | 79.88 | 79.88 | 0.0017 | max(2 %, 0.2 uA) | PASS |
+| dc | I +80uA | uA | 85.21 | 85.21 | 0.0054 | max(2 %, 0.2 uA) | PASS |
+| dc | I -80uA | uA | 85.21 | 85.21 | 0.0012 | max(2 %, 0.2 uA) | PASS |
+| dc | I +85uA | uA | 90.53 | 90.53 | 0.0035 | max(2 %, 0.2 uA) | PASS |
+| dc | I -85uA | uA | 90.53 | 90.53 | 0.0008 | max(2 %, 0.2 uA) | PASS |
+| dc | I +90uA | uA | 95.86 | 95.86 | 0.0014 | max(2 %, 0.2 uA) | PASS |
+| dc | I -90uA | uA | 95.86 | 95.86 | 0.0002 | max(2 %, 0.2 uA) | PASS |
 | dc | I +95uA | uA | 101.2 | 101.2 | 0 | max(2 %, 0.2 uA) | PASS |
 | dc | I -95uA | uA | 101.2 | 101.2 | 0 | max(2 %, 0.2 uA) | PASS |
 | dc | I +100uA | uA | 106.5 | 106.5 | 0 | max(2 %, 0.2 uA) | PASS |
 | dc | I -100uA | uA | 106.5 | 106.5 | 0 | max(2 %, 0.2 uA) | PASS |
-| dc | I off | uA | -7.752e-12 | -1.062e-09 | 1.054e-09 | 0.2 uA | PASS |
-| edge | 10-90 % 5uA | ns | 8.003 | 8.01 | -0.006286 | 30 % | PASS |
-| edge | 10-90 % 100uA | ns | 8.816 | 9.735 | -0.9197 | 30 % | PASS |
-| fft | fundamental | uA | 112.7 | 113.1 | -0.313 | 2 % | PASS |
-| fft | h3 | dBc | -43.48 | -55.91 | 12.43 | 3.0 dB or both < -40.0 | PASS |
-| fft | h5 | dBc | -51.88 | -55.43 | 3.556 | 3.0 dB or both < -40.0 | PASS |
-| rout | worst Rout | MOhm | 340.6 | 369.8 | -29.23 | 50 % | PASS |
-| supply | standby | uA | 8.046 | 8.046 | 0 | 10 % | PASS |
-| supply | supply_ratio | x | 1 | 1 | 4.506e-06 | 0.05 x | PASS |
-| noise | noise 5uA 100kHz | pA/rtHz | 0.5396 | 0.5397 | -1.3e-05 | 25 % | PASS |
-| noise | noise 100uA 100kHz | pA/rtHz | 7.421 | 7.421 | 0 | 25 % | PASS |
+| dc | I off | uA | -6.846e-12 | -6.297e-10 | 6.229e-10 | 0.2 uA | PASS |
+| edge | 10-90 % 5uA | ns | 1.311 | 1.285 | 0.02606 | 30 % | PASS |
+| edge | 10-90 % 100uA | ns | 1.232 | 1.095 | 0.1378 | 30 % | PASS |
+| fft | fundamental | uA | 112.3 | 113.6 | -1.264 | 2 % | PASS |
+| fft | h3 | dBc | -78.5 | -55.1 | -23.4 | 3.0 dB or both < -40.0 | PASS |
+| fft | h5 | dBc | -86.64 | -59.94 | -26.71 | 3.0 dB or both < -40.0 | PASS |
+| rout | worst Rout | MOhm | 375.4 | 383.8 | -8.401 | 50 % | PASS |
+| supply | standby | uA | 8.446 | 8.446 | 0 | 10 % | PASS |
+| supply | supply_ratio | x | 1 | 1 | 3.644e-06 | 0.05 x | PASS |
+| noise | noise 5uA 100kHz | pA/rtHz | 0.5386 | 0.5386 | -5e-06 | 25 % | PASS |
+| noise | noise 100uA 100kHz | pA/rtHz | 7.399 | 7.399 | 0 | 25 % | PASS |
 
 ## Plots
 

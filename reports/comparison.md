@@ -8,35 +8,35 @@ Worst case over the conditions each bench ran (and Monte Carlo mean +/- 3 sigma 
 
 | row | limit | unit | adimpa_a | adimpa_b | adimpa_c | commands |
 |---|---|---|---|---|---|---|
-| range | <= 0.5 | LSB | 0.03234 ok | 0.0293 ok | 0.02631 ok | `tclsh bench/dc.tcl -cells <cell> -mode short`; `tclsh bench/mc.tcl -cells <cell> -runs 20` |
-| amp_err | <= 5.0 | % | 0.78 ok | 0.8958 ok | 0.6037 ok | `tclsh bench/dc.tcl -cells <cell> -mode short`; `tclsh bench/mc.tcl -cells <cell> -runs 20` |
-| gain_abs | <= 5.0 | % | 14.01 FAIL | 21.72 FAIL | 17.03 FAIL | `tclsh bench/dc.tcl -cells <cell> -mode short`; `tclsh bench/mc.tcl -cells <cell> -runs 20` |
-| amp_abs | <= 5.0 | % | 14.14 FAIL | 21.73 FAIL | 17.39 FAIL | `tclsh bench/dc.tcl -cells <cell> -mode short`; `tclsh bench/mc.tcl -cells <cell> -runs 20` |
-| asym | <= 1.0 | % | 1.003 FAIL | 0.8287 ok | 0.7662 ok | `tclsh bench/dc.tcl -cells <cell> -mode short`; `tclsh bench/mc.tcl -cells <cell> -runs 20` |
-| rout | >= 1.0 | MOhm | 8.034 ok | 2.844 ok | 104.5 ok | `tclsh bench/rout.tcl -cells <cell> -mode short` |
-| zout_100k | >= 1.0 | MOhm | 0.05435 FAIL | 0.05528 FAIL | 0.06109 FAIL | `tclsh bench/zout.tcl -cells <cell> -mode short` |
-| zout_re | >= 0.0 | kOhm | -5846 FAIL | -126400.0 FAIL | -6758 FAIL | `tclsh bench/zout.tcl -cells <cell> -mode short` |
-| compliance | >= 10.2 | mV | 1781 ok | 1696 ok | 1782 ok | `tclsh bench/compliance.tcl -cells <cell> -mode short` |
-| edge_5u | <= 50.0 | ns | 998.7 FAIL | 998.3 FAIL | 373 FAIL | `tclsh bench/edge.tcl -cells <cell> -mode short` |
-| edge_100u | <= 50.0 | ns | 998.8 FAIL | 76.28 FAIL | 19.09 ok | `tclsh bench/edge.tcl -cells <cell> -mode short` |
-| settle_1m_5u | <= 5.0 | % | 62.99 FAIL | 9.904 FAIL | 7.376 FAIL | `tclsh bench/edge.tcl -cells <cell> -mode short` |
-| settle_1m_100u | <= 5.0 | % | 9.214 FAIL | 9.733 FAIL | 9.552 FAIL | `tclsh bench/edge.tcl -cells <cell> -mode short` |
-| ring_decay | <= 333 | ns | 3909 FAIL | 3887 FAIL | 3060 FAIL | `tclsh bench/electrode.tcl -cells <cell> -mode short` |
+| range | <= 0.5 | LSB | 0.03234 ok | 0.02938 ok | 0.02631 ok | `tclsh bench/dc.tcl -cells <cell> -mode short`; `tclsh bench/mc.tcl -cells <cell> -runs 20` |
+| amp_err | <= 5.0 | % | 0.78 ok | 0.8951 ok | 0.6037 ok | `tclsh bench/dc.tcl -cells <cell> -mode short`; `tclsh bench/mc.tcl -cells <cell> -runs 20` |
+| gain_abs | <= 5.0 | % | 14.01 FAIL | 21.83 FAIL | 17.03 FAIL | `tclsh bench/dc.tcl -cells <cell> -mode short`; `tclsh bench/mc.tcl -cells <cell> -runs 20` |
+| amp_abs | <= 5.0 | % | 14.14 FAIL | 21.83 FAIL | 17.39 FAIL | `tclsh bench/dc.tcl -cells <cell> -mode short`; `tclsh bench/mc.tcl -cells <cell> -runs 20` |
+| asym | <= 1.0 | % | 1.003 FAIL | 0.8197 ok | 0.7662 ok | `tclsh bench/dc.tcl -cells <cell> -mode short`; `tclsh bench/mc.tcl -cells <cell> -runs 20` |
+| rout | >= 1.0 | MOhm | 8.034 ok | 72.59 ok | 104.5 ok | `tclsh bench/rout.tcl -cells <cell> -mode short` |
+| zout_100k | >= 1.0 | MOhm | 0.05435 FAIL | 50.89 ok | 0.06109 FAIL | `tclsh bench/zout.tcl -cells <cell> -mode short` |
+| zout_re | >= 0.0 | kOhm | -5846 FAIL | 2.506 ok | -6758 FAIL | `tclsh bench/zout.tcl -cells <cell> -mode short` |
+| compliance | >= 10.2 | mV | 1781 ok | 1701 ok | 1782 ok | `tclsh bench/compliance.tcl -cells <cell> -mode short` |
+| edge_5u | <= 50.0 | ns | 998.6 FAIL | 15.27 ok | 369.6 FAIL | `tclsh bench/edge.tcl -cells <cell> -mode short` |
+| edge_100u | <= 50.0 | ns | 998.8 FAIL | 15.45 ok | 12.17 ok | `tclsh bench/edge.tcl -cells <cell> -mode short` |
+| settle_1m_5u | <= 5.0 | % | 63.6 FAIL | 1.495 ok | 7.343 FAIL | `tclsh bench/edge.tcl -cells <cell> -mode short` |
+| settle_1m_100u | <= 5.0 | % | 9.143 FAIL | 2.39 ok | 9.509 FAIL | `tclsh bench/edge.tcl -cells <cell> -mode short` |
+| ring_decay | <= 333 | ns | 3909 FAIL | 3827 FAIL | 3060 FAIL | `tclsh bench/electrode.tcl -cells <cell> -mode short` |
 | ring_sustained | <= 0 | edges | 0 ok | 0 ok | 0 ok | `tclsh bench/electrode.tcl -cells <cell> -mode short` |
 | supply_ratio | <= 1.5 | x | 1 ok | 1 ok | 39.29 FAIL | `tclsh bench/supply.tcl -cells <cell> -mode short` |
-| standby | <= 10.0 | uA | 6.13 ok | 9.292 ok | 225.1 FAIL | `tclsh bench/supply.tcl -cells <cell> -mode short` |
-| noise_5u | <= 5.0 | pA/rtHz | 0.8125 ok | 0.6673 ok | 0.6566 ok | `tclsh bench/noise.tcl -cells <cell> -mode short` |
-| noise_100u | <= 30.0 | pA/rtHz | 11.81 ok | 10.43 ok | 10.3 ok | `tclsh bench/noise.tcl -cells <cell> -mode short` |
-| area | <= 0.06 | mm2 | 0.04814 ok | 0.05447 ok | 0.04643 ok | `tclsh bench/area.tcl -cells <cell> (make area)` |
-| fft_h3 | <= -40.0 | dBc | -35.02 FAIL | -48.82 ok | -67.69 ok | `tclsh bench/fft.tcl -cells <cell> -mode short` |
-| fft_h5 | <= -40.0 | dBc | -47.18 ok | -56.56 ok | -78.33 ok | `tclsh bench/fft.tcl -cells <cell> -mode short` |
-| startup | <= 50.0 | us | 23.5 ok | 36.02 ok | 26.53 ok | `tclsh bench/startup.tcl -cells <cell> -mode short` |
-| psrr | report | dB | -33.99  | -32.61  | -35.92  | `tclsh bench/psrr.tcl -cells <cell> -mode short` |
-| drift | report | % | 0.6975  | 0.6929  | 0.7317  | `tclsh bench/dc.tcl -cells <cell> -mode short` |
-| power, bridge off (tt/3.3V/27C) | - | uW | 20.23 | 26.55 | 742.8 | VDD x I(VDD) from the RESULT lines of `tclsh bench/supply.tcl -cells <cell> -mode short` (build/bench/supply/<cell>/tt_3.3V_27C.log) |
-| power at +100 uA (tt/3.3V/27C) | - | uW | 372.7 | 378 | 742.8 | VDD x I(VDD) from the RESULT lines of `tclsh bench/supply.tcl -cells <cell> -mode short` (build/bench/supply/<cell>/tt_3.3V_27C.log) |
+| standby | <= 10.0 | uA | 6.13 ok | 9.452 ok | 225.1 FAIL | `tclsh bench/supply.tcl -cells <cell> -mode short` |
+| noise_5u | <= 5.0 | pA/rtHz | 0.8125 ok | 0.6656 ok | 0.6566 ok | `tclsh bench/noise.tcl -cells <cell> -mode short` |
+| noise_100u | <= 30.0 | pA/rtHz | 11.81 ok | 10.35 ok | 10.3 ok | `tclsh bench/noise.tcl -cells <cell> -mode short` |
+| area | <= 0.06 | mm2 | 0.04814 ok | 0.05412 ok | 0.04643 ok | `tclsh bench/area.tcl -cells <cell> (make area)` |
+| fft_h3 | <= -40.0 | dBc | -35.02 FAIL | -51.36 ok | -67.69 ok | `tclsh bench/fft.tcl -cells <cell> -mode short` |
+| fft_h5 | <= -40.0 | dBc | -47.18 ok | -59.42 ok | -78.33 ok | `tclsh bench/fft.tcl -cells <cell> -mode short` |
+| startup | <= 50.0 | us | 23.5 ok | 41.14 ok | 26.53 ok | `tclsh bench/startup.tcl -cells <cell> -mode short` |
+| psrr | report | dB | -33.99  | -33.7  | -35.92  | `tclsh bench/psrr.tcl -cells <cell> -mode short` |
+| drift | report | % | 0.6975  | 0.692  | 0.7317  | `tclsh bench/dc.tcl -cells <cell> -mode short` |
+| power, bridge off (tt/3.3V/27C) | - | uW | 20.23 | 27.87 | 742.8 | VDD x I(VDD) from the RESULT lines of `tclsh bench/supply.tcl -cells <cell> -mode short` (build/bench/supply/<cell>/tt_3.3V_27C.log) |
+| power at +100 uA (tt/3.3V/27C) | - | uW | 372.7 | 379.3 | 742.8 | VDD x I(VDD) from the RESULT lines of `tclsh bench/supply.tcl -cells <cell> -mode short` (build/bench/supply/<cell>/tt_3.3V_27C.log) |
 
-Why: B (cascoded; its NMOS cascodes are the switches, with charge-balance dummies on the bias line) misses only rows that every rival misses at typical already and that the list of figures not yet met names (spec/unmet.tcl): the bridge's open output common mode (edges against the DC levels, the 1 MHz square wave, Zout at 100 kHz and its real part, settling into electrodes) and the untrimmed absolute gain. It meets every other transistor-level row over the short form's conditions. A (simple): the 3rd harmonic of the 18/30/42 sum is about -35 dBc (each switching edge kicks the shared bias line), its edges do not settle within a microsecond and its 5 uA half-periods at 1 MHz are 63 % off. C (steered): clean spectrum and the fastest edges, but every idle source still burns its current, so it fails standby (about 225 uA) and the supply-current ratio (about 39x) by design. Bias: bias_vin (op-amp V-to-I with the linear-region NMOS), whose NMOS cancels res_xhigh_po's negative body tempco (reports/biases.md: 0.8 % drift 0..40 C against 6.4 % without it). After extraction B keeps the rows the schematic meets (make pex-check), but its 100 uA level sags period by period in the 1 MHz square wave (spec/unmet.tcl). Every rival's layout is within the 0.06 mm2 area (make area).
+Why: B (cascoded; its NMOS cascodes are the switches, with charge-balance dummies on the bias line; its PMOS switches sit at the output end, so an idle PMOS stack's channels stay behind its open switch) meets every transistor-level row over the short form's conditions on the schematic but the untrimmed absolute gain and the settling tail into electrode cable capacitance (ring_decay), both on the list of figures not yet met (spec/unmet.tcl). Its pulled output holds 23-25 fF on the schematic and 0.14-0.19 pF extracted (make out-caps) against the 1.59 pF that 1 MOhm at 100 kHz allows. A (simple): the 3rd harmonic of the 18/30/42 sum is about -35 dBc (each switching edge kicks the shared bias line), its edges do not settle within a microsecond and its 5 uA half-periods at 1 MHz are 63 % off. C (steered): clean spectrum and the fastest edges, but every idle source still burns its current, so it fails standby (about 225 uA) and the supply-current ratio (about 39x) by design. A and C keep their PMOS switches at the rail: their idle PMOS sources hang about 4.7 pF on the pulled output (hand analysis, reports/milestone1.md) and |Zout(100 kHz)| is 0.05-0.06 MOhm with Re(Zout) negative. The output-end switch would take that capacitance to about 18 fF and leave |Zout| to Rout (A 8 MOhm, C 104 MOhm at typical); by the hand analysis only, not simulated, and it would not mend A's 3rd harmonic and edges (bias-line kicks on its NMOS side) or C's standby. Bias: bias_vin (op-amp V-to-I with the linear-region NMOS), whose NMOS cancels res_xhigh_po's negative body tempco (reports/biases.md: 0.8 % drift 0..40 C against 6.4 % without it); VCN, which the cascode gates draw their switching charge from, comes from a flipped voltage follower. After extraction B misses three rows the schematic meets, all on the list: Re(Zout) (the outputs couple a few fF into the reference line VBP), edge_5u (the outputs' climb from the open bridge's 0.91 V) and settle_1m_100u (the sources' inner-node charge, 5.7 % at 5.0 V). Every rival's layout is within the 0.06 mm2 area (make area).
 
 ## After extraction
 
@@ -44,30 +44,30 @@ Worst case per row on the schematic and on the extracted (C) netlist of each riv
 
 | row | limit | unit | adimpa_a schematic | adimpa_a extracted | adimpa_b schematic | adimpa_b extracted | adimpa_c schematic | adimpa_c extracted |
 |---|---|---|---|---|---|---|---|---|
-| range | <= 0.5 | LSB | 0.03234 ok | 0.005442 ok | 0.0293 ok | 0.0001195 ok | 0.02631 ok | 0.0002919 ok |
-| amp_err | <= 5.0 | % | 0.78 ok | 0.08508 ok | 0.8958 ok | 0.006434 ok | 0.6037 ok | 0.00368 ok |
-| gain_abs | <= 5.0 | % | 14.01 FAIL | 6.954 FAIL | 21.72 FAIL | 21.74 FAIL | 17.03 FAIL | 9.638 FAIL |
-| amp_abs | <= 5.0 | % | 14.14 FAIL | 7 FAIL | 21.73 FAIL | 21.75 FAIL | 17.39 FAIL | 9.641 FAIL |
-| asym | <= 1.0 | % | 1.003 FAIL | 0 ok | 0.8287 ok | 0.0005186 ok | 0.7662 ok | 0 ok |
-| rout | >= 1.0 | MOhm | 8.034 ok | 8.027 ok | 2.844 ok | 2.981 ok | 104.5 ok | 103.3 ok |
-| zout_100k | >= 1.0 | MOhm | 0.05435 FAIL | 0.06466 FAIL | 0.05528 FAIL | 0.0613 FAIL | 0.06109 FAIL | 0.0691 FAIL |
-| zout_re | >= 0.0 | kOhm | -5846 FAIL | -2.631e+04 FAIL | -1.264e+05 FAIL | -4.367e+05 FAIL | -6758 FAIL | -9838 FAIL |
-| compliance | >= 10.2 | mV | 1781 ok | 1779 ok | 1696 ok | 1798 ok | 1782 ok | 1780 ok |
-| edge_5u | <= 50.0 | ns | 998.7 FAIL | 999.7 FAIL | 998.3 FAIL | 999.6 FAIL | 373 FAIL | 127.2 FAIL |
-| edge_100u | <= 50.0 | ns | 998.8 FAIL | 998.9 FAIL | 76.28 FAIL | 498.1 FAIL | 19.09 ok | 10.33 ok |
-| settle_1m_5u | <= 5.0 | % | 62.99 FAIL | 33.51 FAIL | 9.904 FAIL | 6.907 FAIL | 7.376 FAIL | 3.137 ok |
-| settle_1m_100u | <= 5.0 | % | 9.214 FAIL | 15.9 FAIL | 9.733 FAIL | 54.95 FAIL | 9.552 FAIL | 3.044 ok |
-| ring_decay | <= 333 | ns | 3909 FAIL | 3822 FAIL | 3887 FAIL | 3230 FAIL | 3060 FAIL | 2429 FAIL |
+| range | <= 0.5 | LSB | 0.03234 ok | 0.005442 ok | 0.02938 ok | 0.0001219 ok | 0.02631 ok | 0.0002919 ok |
+| amp_err | <= 5.0 | % | 0.78 ok | 0.08508 ok | 0.8951 ok | 0.003857 ok | 0.6037 ok | 0.00368 ok |
+| gain_abs | <= 5.0 | % | 14.01 FAIL | 6.954 FAIL | 21.83 FAIL | 21.85 FAIL | 17.03 FAIL | 9.638 FAIL |
+| amp_abs | <= 5.0 | % | 14.14 FAIL | 7 FAIL | 21.83 FAIL | 21.85 FAIL | 17.39 FAIL | 9.641 FAIL |
+| asym | <= 1.0 | % | 1.003 FAIL | 0 ok | 0.8197 ok | 0 ok | 0.7662 ok | 0 ok |
+| rout | >= 1.0 | MOhm | 8.034 ok | 8.027 ok | 72.59 ok | 72.75 ok | 104.5 ok | 103.3 ok |
+| zout_100k | >= 1.0 | MOhm | 0.05435 FAIL | 0.06466 FAIL | 50.89 ok | 8.259 ok | 0.06109 FAIL | 0.0691 FAIL |
+| zout_re | >= 0.0 | kOhm | -5846 FAIL | -2.631e+04 FAIL | 2.506 ok | -8419 FAIL | -6758 FAIL | -9838 FAIL |
+| compliance | >= 10.2 | mV | 1781 ok | 1779 ok | 1701 ok | 1803 ok | 1782 ok | 1780 ok |
+| edge_5u | <= 50.0 | ns | 998.6 FAIL | 999.7 FAIL | 15.27 ok | 117.6 FAIL | 369.6 FAIL | 127.2 FAIL |
+| edge_100u | <= 50.0 | ns | 998.8 FAIL | 998.9 FAIL | 15.45 ok | 39.73 ok | 12.17 ok | 10.3 ok |
+| settle_1m_5u | <= 5.0 | % | 63.6 FAIL | 33.55 FAIL | 1.495 ok | 4.079 ok | 7.343 FAIL | 3.047 ok |
+| settle_1m_100u | <= 5.0 | % | 9.143 FAIL | 15.9 FAIL | 2.39 ok | 5.7 FAIL | 9.509 FAIL | 3.032 ok |
+| ring_decay | <= 333 | ns | 3909 FAIL | 3822 FAIL | 3827 FAIL | 3785 FAIL | 3060 FAIL | 2429 FAIL |
 | ring_sustained | <= 0 | edges | 0 ok | 0 ok | 0 ok | 0 ok | 0 ok | 0 ok |
 | supply_ratio | <= 1.5 | x | 1 ok | 1 ok | 1 ok | 1 ok | 39.29 FAIL | 39.29 FAIL |
-| standby | <= 10.0 | uA | 6.13 ok | 6.13 ok | 9.292 ok | 9.293 ok | 225.1 FAIL | 225.1 FAIL |
-| noise_5u | <= 5.0 | pA/rtHz | 0.8125 ok | 0.6896 ok | 0.6673 ok | 0.6133 ok | 0.6566 ok | 0.6037 ok |
-| noise_100u | <= 30.0 | pA/rtHz | 11.81 ok | 9.753 ok | 10.43 ok | 9.039 ok | 10.3 ok | 8.936 ok |
-| fft_h3 | <= -40.0 | dBc | -35.02 FAIL | -36.28 FAIL | -48.82 ok | -43.54 ok | -67.69 ok | -61.75 ok |
-| fft_h5 | <= -40.0 | dBc | -47.18 ok | -47.66 ok | -56.56 ok | -53.18 ok | -78.33 ok | -77.68 ok |
-| startup | <= 50.0 | us | 23.5 ok | 27.07 ok | 36.02 ok | 40.2 ok | 26.53 ok | 30.23 ok |
-| psrr | report | dB | -33.99  | -33.94  | -32.61  | -32.53  | -35.92  | -35.83  |
-| drift | report | % | 0.6975  | 0.6965  | 0.6929  | 0.6919  | 0.7317  | 0.7307  |
+| standby | <= 10.0 | uA | 6.13 ok | 6.13 ok | 9.452 ok | 9.452 ok | 225.1 FAIL | 225.1 FAIL |
+| noise_5u | <= 5.0 | pA/rtHz | 0.8125 ok | 0.6896 ok | 0.6656 ok | 0.6148 ok | 0.6566 ok | 0.6037 ok |
+| noise_100u | <= 30.0 | pA/rtHz | 11.81 ok | 9.753 ok | 10.35 ok | 8.959 ok | 10.3 ok | 8.936 ok |
+| fft_h3 | <= -40.0 | dBc | -35.02 FAIL | -36.28 FAIL | -51.36 ok | -42.62 ok | -67.69 ok | -61.75 ok |
+| fft_h5 | <= -40.0 | dBc | -47.18 ok | -47.66 ok | -59.42 ok | -51.13 ok | -78.33 ok | -77.68 ok |
+| startup | <= 50.0 | us | 23.5 ok | 27.07 ok | 41.14 ok | 41.81 ok | 26.53 ok | 30.23 ok |
+| psrr | report | dB | -33.99  | -33.94  | -33.7  | -33.61  | -35.92  | -35.83  |
+| drift | report | % | 0.6975  | 0.6965  | 0.692  | 0.692  | 0.7317  | 0.7307  |
 
 ## The three bias rivals
 
@@ -93,36 +93,36 @@ Thesis figures from tests/fixtures/thesis_tables.tsv (transcribed from the thesi
 
 | setting | VDD (V) | thesis I(VDD) (uA) | ours I(VDD) (uA) | thesis overhead above the load (uA) | ours overhead (uA) | |
 |---|---|---|---|---|---|---|
-| all OFF | 2.4 | 8.0 | 5.473 | 8 | 5.47 | **better** (below our rated 3.0 V) |
-| all OFF | 3 | 9.6 | 7.706 | 9.6 | 7.71 | **better** |
-| all OFF | 5 | 11.9 | 8.466 | 11.9 | 8.47 | **better** |
-| C1 (5uA) | 2.4 | 15.1 | 9.294 | 10.1 | 5.47 | **better** (below our rated 3.0 V) |
-| C1 (5uA) | 3 | 17.0 | 13 | 12 | 7.71 | **better** |
-| C1 (5uA) | 5 | 19.8 | 13.93 | 14.8 | 8.47 | **better** |
-| C3 (10uA) | 2.4 | 21.9 | 13.12 | 11.9 | 5.47 | **better** (below our rated 3.0 V) |
-| C3 (10uA) | 3 | 24.3 | 18.29 | 14.3 | 7.71 | **better** |
-| C3 (10uA) | 5 | 27.5 | 19.39 | 17.5 | 8.47 | **better** |
-| C4 (20uA) | 2.4 | 35.4 | 20.76 | 15.4 | 5.47 | **better** (below our rated 3.0 V) |
-| C4 (20uA) | 3 | 38.7 | 28.87 | 18.7 | 7.71 | **better** |
-| C4 (20uA) | 5 | 42.8 | 30.31 | 22.8 | 8.47 | **better** |
-| C6 (40uA) | 2.4 | 61.6 | 36.04 | 21.6 | 5.47 | **better** (below our rated 3.0 V) |
-| C6 (40uA) | 3 | 67.5 | 50.03 | 27.5 | 7.71 | **better** |
-| C6 (40uA) | 5 | 73.1 | 52.16 | 33.1 | 8.47 | **better** |
-| SUM C1,C6 (45uA) | 2.4 | 68.1 | 39.86 | 23.1 | 5.47 | **better** (below our rated 3.0 V) |
-| SUM C1,C6 (45uA) | 3 | 74.7 | 55.32 | 29.7 | 7.71 | **better** |
-| SUM C1,C6 (45uA) | 5 | 80.7 | 57.62 | 35.7 | 8.47 | **better** |
-| SUM C3,C6 (50uA) | 2.4 | 74.5 | 43.69 | 24.5 | 5.47 | **better** (below our rated 3.0 V) |
-| SUM C3,C6 (50uA) | 3 | 81.9 | 60.61 | 31.9 | 7.71 | **better** |
-| SUM C3,C6 (50uA) | 5 | 88.3 | 63.09 | 38.3 | 8.47 | **better** |
-| SUM C4,C6 (60uA) | 2.4 | 87.0 | 51.33 | 27 | 5.47 | **better** (below our rated 3.0 V) |
-| SUM C4,C6 (60uA) | 3 | 96.1 | 71.2 | 36.1 | 7.71 | **better** |
-| SUM C4,C6 (60uA) | 5 | 103.3 | 74.01 | 43.3 | 8.47 | **better** |
-| SUM C4,C5,C6 (80uA) | 2.4 | 117.6 | 66.61 | 37.6 | 5.47 | **better** (below our rated 3.0 V) |
-| SUM C4,C5,C6 (80uA) | 3 | 125.2 | 92.36 | 45.2 | 7.71 | **better** |
-| SUM C4,C5,C6 (80uA) | 5 | 133.7 | 95.86 | 53.7 | 8.47 | **better** |
-| SUM C1 to C6 (100uA) | 2.4 | 144.3 | 81.9 | 44.3 | 5.47 | **better** (below our rated 3.0 V) |
-| SUM C1 to C6 (100uA) | 3 | 153.6 | 113.5 | 53.6 | 7.71 | **better** |
-| SUM C1 to C6 (100uA) | 5 | 163.5 | 117.7 | 63.5 | 8.47 | **better** |
+| all OFF | 2.4 | 8.0 | 5.822 | 8 | 5.82 | **better** (below our rated 3.0 V) |
+| all OFF | 3 | 9.6 | 8.302 | 9.6 | 8.3 | **better** |
+| all OFF | 5 | 11.9 | 8.608 | 11.9 | 8.61 | **better** |
+| C1 (5uA) | 2.4 | 15.1 | 9.645 | 10.1 | 5.82 | **better** (below our rated 3.0 V) |
+| C1 (5uA) | 3 | 17.0 | 13.6 | 12 | 8.3 | **better** |
+| C1 (5uA) | 5 | 19.8 | 14.08 | 14.8 | 8.61 | **better** |
+| C3 (10uA) | 2.4 | 21.9 | 13.47 | 11.9 | 5.82 | **better** (below our rated 3.0 V) |
+| C3 (10uA) | 3 | 24.3 | 18.89 | 14.3 | 8.3 | **better** |
+| C3 (10uA) | 5 | 27.5 | 19.54 | 17.5 | 8.61 | **better** |
+| C4 (20uA) | 2.4 | 35.4 | 21.12 | 15.4 | 5.82 | **better** (below our rated 3.0 V) |
+| C4 (20uA) | 3 | 38.7 | 29.48 | 18.7 | 8.3 | **better** |
+| C4 (20uA) | 5 | 42.8 | 30.48 | 22.8 | 8.61 | **better** |
+| C6 (40uA) | 2.4 | 61.6 | 36.41 | 21.6 | 5.82 | **better** (below our rated 3.0 V) |
+| C6 (40uA) | 3 | 67.5 | 50.65 | 27.5 | 8.3 | **better** |
+| C6 (40uA) | 5 | 73.1 | 52.35 | 33.1 | 8.61 | **better** |
+| SUM C1,C6 (45uA) | 2.4 | 68.1 | 40.23 | 23.1 | 5.82 | **better** (below our rated 3.0 V) |
+| SUM C1,C6 (45uA) | 3 | 74.7 | 55.95 | 29.7 | 8.3 | **better** |
+| SUM C1,C6 (45uA) | 5 | 80.7 | 57.81 | 35.7 | 8.61 | **better** |
+| SUM C3,C6 (50uA) | 2.4 | 74.5 | 44.06 | 24.5 | 5.82 | **better** (below our rated 3.0 V) |
+| SUM C3,C6 (50uA) | 3 | 81.9 | 61.24 | 31.9 | 8.3 | **better** |
+| SUM C3,C6 (50uA) | 5 | 88.3 | 63.28 | 38.3 | 8.61 | **better** |
+| SUM C4,C6 (60uA) | 2.4 | 87.0 | 51.7 | 27 | 5.82 | **better** (below our rated 3.0 V) |
+| SUM C4,C6 (60uA) | 3 | 96.1 | 71.83 | 36.1 | 8.3 | **better** |
+| SUM C4,C6 (60uA) | 5 | 103.3 | 74.22 | 43.3 | 8.61 | **better** |
+| SUM C4,C5,C6 (80uA) | 2.4 | 117.6 | 67 | 37.6 | 5.82 | **better** (below our rated 3.0 V) |
+| SUM C4,C5,C6 (80uA) | 3 | 125.2 | 93 | 45.2 | 8.3 | **better** |
+| SUM C4,C5,C6 (80uA) | 5 | 133.7 | 96.09 | 53.7 | 8.61 | **better** |
+| SUM C1 to C6 (100uA) | 2.4 | 144.3 | 82.29 | 44.3 | 5.82 | **better** (below our rated 3.0 V) |
+| SUM C1 to C6 (100uA) | 3 | 153.6 | 114.2 | 53.6 | 8.3 | **better** |
+| SUM C1 to C6 (100uA) | 5 | 163.5 | 118 | 63.5 | 8.61 | **better** |
 
 Thesis overhead = I(VDD) minus the nominal setting (its load current is not in the table); ours = I(VDD) minus the simulated load current. Why: our standby is the bias alone (adimpa_b's bias branch and op-amp, held under the 10.0 uA row), and the bridge passes the load current from VDD without a second copy, so the overhead stays at the bias while the thesis's grows with the setting.
 
@@ -132,17 +132,17 @@ The thesis computed r_out from the 3 V and 5 V measurements (the current change 
 
 | setting | thesis r_out (MOhm) | ours, thesis method (MOhm) | ours, rout bench at that amplitude (MOhm) | |
 |---|---|---|---|---|
-| C1 (5uA) | 6.09 | 11.69 | 5814 | **better** |
-| C2 (5uA) | 6.27 | 11.69 | 5814 | **better** |
-| C3 (10uA) | 3.60 | 5.845 | 3400 | **better** |
-| C4 (20uA) | 1.84 | 2.923 | 1857 | **better** |
-| C5 (20uA) | 1.81 | 2.923 | 1857 | **better** |
-| C6 (40uA) | 0.95 | 1.462 | 973.3 | **better** |
-| SUM C1,6 (45uA) | 0.86 | 1.299 | 869.6 | **better** |
-| SUM C1,2,6 (50uA) | 0.77 | 1.17 | 785.8 | **better** |
-| SUM C1,2,3,6 (60uA) | 0.65 | 0.9746 | 658.8 | **better** |
-| SUM C1,2,3,4,6 (80uA) | 0.49 | 0.731 | 497.5 | **better** |
-| SUM C1 to 6 (100uA) | 0.39 | 0.585 | 399.4 | **better** |
+| C1 (5uA) | 6.09 | 11.52 | 7001 | **better** |
+| C2 (5uA) | 6.27 | 11.52 | 7001 | **better** |
+| C3 (10uA) | 3.60 | 5.762 | 3715 | **better** |
+| C4 (20uA) | 1.84 | 2.881 | 1916 | **better** |
+| C5 (20uA) | 1.81 | 2.881 | 1916 | **better** |
+| C6 (40uA) | 0.95 | 1.441 | 972.3 | **better** |
+| SUM C1,6 (45uA) | 0.86 | 1.28 | 865.5 | **better** |
+| SUM C1,2,6 (50uA) | 0.77 | 1.152 | 779.8 | **better** |
+| SUM C1,2,3,6 (60uA) | 0.65 | 0.9603 | 650.8 | **better** |
+| SUM C1,2,3,4,6 (80uA) | 0.49 | 0.7203 | 488.8 | **better** |
+| SUM C1 to 6 (100uA) | 0.39 | 0.5762 | 391.1 | **better** |
 
 Why: adimpa_b's precision sources sit under cascodes (its NMOS cascodes are the bridge switches), so a volt on the output moves the current less than on the thesis chip (numbers above); the 3-5 V figure also includes the bias's supply sensitivity (bias_vin's op-amp V-to-I, see the bias table).
 
@@ -150,70 +150,70 @@ Why: adimpa_b's precision sources sit under cascodes (its NMOS cascodes are the 
 
 | setting | nominal (uA) | thesis + mean (uA) | thesis - mean (uA) | thesis chip spread (%) | ours + (uA) | ours - (uA) | thesis mean error (%) | ours error (%) | |
 |---|---|---|---|---|---|---|---|---|---|
-| C1 (5uA) | 5 | 5.15 | 5.11 | 0.78 | 3.821 | 3.821 | 2.6 | -23.6 | **worse** |
-| C2 (5uA) | 5 | 5.25 | 5.05 | 3.88 | 3.821 | 3.821 | 3 | -23.6 | **worse** |
-| C3 (10uA) | 10 | 10.08 | 9.89 | 1.9 | 7.642 | 7.642 | -0.15 | -23.6 | **worse** |
-| C4 (20uA) | 20 | 20.12 | 20.22 | 0.496 | 15.28 | 15.28 | 0.85 | -23.6 | **worse** |
-| C5 (20uA) | 20 | 20.18 | 20 | 0.896 | 15.28 | 15.28 | 0.45 | -23.6 | **worse** |
-| C6 (40uA) | 40 | 39.89 | 39.74 | 0.377 | 30.57 | 30.57 | -0.463 | -23.6 | **worse** |
-| SUM C1,6 (45uA) | 45 | 44.77 | 44.68 | 0.201 | 34.39 | 34.39 | -0.611 | -23.6 | **worse** |
-| SUM C1,2,6 (50uA) | 50 | 49.63 | 49.48 | 0.303 | 38.21 | 38.21 | -0.89 | -23.6 | **worse** |
-| SUM C1,2,3,6 (60uA) | 60 | 58.81 | 58.69 | 0.204 | 45.85 | 45.85 | -2.08 | -23.6 | **worse** |
-| SUM C1,2,3,4,6 (80uA) | 80 | 81.14 | 81.4 | 0.32 | 61.14 | 61.14 | 1.59 | -23.6 | **worse** |
-| SUM C1 to 6 (100uA) | 100 | 101.1 | 101.2 | 0.0989 | 76.42 | 76.42 | 1.13 | -23.6 | **worse** |
+| C1 (5uA) | 5 | 5.15 | 5.11 | 0.78 | 3.823 | 3.823 | 2.6 | -23.5 | **worse** |
+| C2 (5uA) | 5 | 5.25 | 5.05 | 3.88 | 3.823 | 3.823 | 3 | -23.5 | **worse** |
+| C3 (10uA) | 10 | 10.08 | 9.89 | 1.9 | 7.647 | 7.647 | -0.15 | -23.5 | **worse** |
+| C4 (20uA) | 20 | 20.12 | 20.22 | 0.496 | 15.29 | 15.29 | 0.85 | -23.5 | **worse** |
+| C5 (20uA) | 20 | 20.18 | 20 | 0.896 | 15.29 | 15.29 | 0.45 | -23.5 | **worse** |
+| C6 (40uA) | 40 | 39.89 | 39.74 | 0.377 | 30.59 | 30.59 | -0.463 | -23.5 | **worse** |
+| SUM C1,6 (45uA) | 45 | 44.77 | 44.68 | 0.201 | 34.41 | 34.41 | -0.611 | -23.5 | **worse** |
+| SUM C1,2,6 (50uA) | 50 | 49.63 | 49.48 | 0.303 | 38.23 | 38.23 | -0.89 | -23.5 | **worse** |
+| SUM C1,2,3,6 (60uA) | 60 | 58.81 | 58.69 | 0.204 | 45.88 | 45.88 | -2.08 | -23.5 | **worse** |
+| SUM C1,2,3,4,6 (80uA) | 80 | 81.14 | 81.4 | 0.32 | 61.17 | 61.17 | 1.59 | -23.5 | **worse** |
+| SUM C1 to 6 (100uA) | 100 | 101.1 | 101.2 | 0.0989 | 76.47 | 76.47 | 1.13 | -23.5 | **worse** |
 
-Why: our error is the same on every setting (within 0.000533 %), so it is the gain (VREF over the bias's xhigh_po resistor, row gain_abs), not the weights' matching (row amp_err); the thesis chips' errors vary from setting to setting and chip to chip by their mismatch. Below the rated 3 V the bias's op-amp and the cascoded stack lose headroom, which is why the block is rated from 3 V.
+Why: our error is the same on every setting (within 0.00055 %), so it is the gain (VREF over the bias's xhigh_po resistor, row gain_abs), not the weights' matching (row amp_err); the thesis chips' errors vary from setting to setting and chip to chip by their mismatch. Below the rated 3 V the bias's op-amp and the cascoded stack lose headroom, which is why the block is rated from 3 V.
 
-Worst absolute error: thesis 3 % (chip mean), ours 23.6 % (tt) -- **worse**. Worst +/- asymmetry: thesis 3.88 % (IC5 C2 (5uA)), ours 0 % at tt (no mismatch; the Monte Carlo figure is in the summary below).
+Worst absolute error: thesis 3 % (chip mean), ours 23.5 % (tt) -- **worse**. Worst +/- asymmetry: thesis 3.88 % (IC5 C2 (5uA)), ours 0 % at tt (no mismatch; the Monte Carlo figure is in the summary below).
 
 ### Table 4.4: output currents at 3 V (10 chip(s): IC1, IC10, IC2, IC3, IC4, IC5, IC6, IC7, IC8, IC9)
 
 | setting | nominal (uA) | thesis + mean (uA) | thesis - mean (uA) | thesis chip spread (%) | ours + (uA) | ours - (uA) | thesis mean error (%) | ours error (%) | |
 |---|---|---|---|---|---|---|---|---|---|
-| C1 (5uA) | 5 | 5.336 | 5.448 | 15.4 | 5.291 | 5.291 | 7.84 | 5.82 | **better** |
-| C2 (5uA) | 5 | 5.34 | 5.423 | 12.8 | 5.291 | 5.291 | 7.63 | 5.82 | **better** |
-| C3 (10uA) | 10 | 10.53 | 10.76 | 15.5 | 10.58 | 10.58 | 6.44 | 5.82 | **better** |
-| C4 (20uA) | 20 | 21.01 | 21.4 | 12.5 | 21.16 | 21.16 | 6.03 | 5.82 | **better** |
-| C5 (20uA) | 20 | 21.15 | 21.36 | 10.5 | 21.16 | 21.16 | 6.29 | 5.82 | **better** |
-| C6 (40uA) | 40 | 42.23 | 42.7 | 10.5 | 42.33 | 42.33 | 6.16 | 5.82 | **better** |
-| SUM C1,6 (45uA) | 45 | 46.95 | 47.94 | 10.3 | 47.62 | 47.62 | 5.53 | 5.82 | **worse** |
-| SUM C1,2,6 (50uA) | 50 | 52.03 | 52.5 | 5.49 | 52.91 | 52.91 | 4.49 | 5.82 | **worse** |
-| SUM C1 to 6 (100uA) | 100 | 104.6 | 105.5 | 9.12 | 105.8 | 105.8 | 5.06 | 5.82 | **worse** |
-| SUM C1,2,3,6 (60uA) | 60 | 62.18 | 62.67 | 5.21 | 63.49 | 63.49 | 4.04 | 5.82 | **worse** |
-| SUM C1,2,3,4,6 (80uA) | 80 | 82.71 | 83.26 | 5.12 | 84.65 | 84.65 | 3.73 | 5.82 | **worse** |
+| C1 (5uA) | 5 | 5.336 | 5.448 | 15.4 | 5.294 | 5.294 | 7.84 | 5.88 | **better** |
+| C2 (5uA) | 5 | 5.34 | 5.423 | 12.8 | 5.294 | 5.294 | 7.63 | 5.88 | **better** |
+| C3 (10uA) | 10 | 10.53 | 10.76 | 15.5 | 10.59 | 10.59 | 6.44 | 5.88 | **better** |
+| C4 (20uA) | 20 | 21.01 | 21.4 | 12.5 | 21.18 | 21.18 | 6.03 | 5.88 | **better** |
+| C5 (20uA) | 20 | 21.15 | 21.36 | 10.5 | 21.18 | 21.18 | 6.29 | 5.88 | **better** |
+| C6 (40uA) | 40 | 42.23 | 42.7 | 10.5 | 42.35 | 42.35 | 6.16 | 5.88 | **better** |
+| SUM C1,6 (45uA) | 45 | 46.95 | 47.94 | 10.3 | 47.64 | 47.64 | 5.53 | 5.88 | **worse** |
+| SUM C1,2,6 (50uA) | 50 | 52.03 | 52.5 | 5.49 | 52.94 | 52.94 | 4.49 | 5.88 | **worse** |
+| SUM C1 to 6 (100uA) | 100 | 104.6 | 105.5 | 9.12 | 105.9 | 105.9 | 5.06 | 5.88 | **worse** |
+| SUM C1,2,3,6 (60uA) | 60 | 62.18 | 62.67 | 5.21 | 63.53 | 63.53 | 4.04 | 5.88 | **worse** |
+| SUM C1,2,3,4,6 (80uA) | 80 | 82.71 | 83.26 | 5.12 | 84.7 | 84.7 | 3.73 | 5.88 | **worse** |
 
-Why: our error is the same on every setting (within 0.0006 %), so it is the gain (VREF over the bias's xhigh_po resistor, row gain_abs), not the weights' matching (row amp_err); the thesis chips' errors vary from setting to setting and chip to chip by their mismatch.
+Why: our error is the same on every setting (within 0.000533 %), so it is the gain (VREF over the bias's xhigh_po resistor, row gain_abs), not the weights' matching (row amp_err); the thesis chips' errors vary from setting to setting and chip to chip by their mismatch.
 
-Worst absolute error: thesis 7.84 % (chip mean), ours 5.82 % (tt) -- **better**. Worst +/- asymmetry: thesis 6.83 % (IC2 C3 (10uA)), ours 0 % at tt (no mismatch; the Monte Carlo figure is in the summary below).
+Worst absolute error: thesis 7.84 % (chip mean), ours 5.88 % (tt) -- **better**. Worst +/- asymmetry: thesis 6.83 % (IC2 C3 (10uA)), ours 0 % at tt (no mismatch; the Monte Carlo figure is in the summary below).
 
 ### Table 4.5: output currents at 5 V (10 chip(s): IC1, IC10, IC2, IC3, IC4, IC5, IC6, IC7, IC8, IC9)
 
 | setting | nominal (uA) | thesis + mean (uA) | thesis - mean (uA) | thesis chip spread (%) | ours + (uA) | ours - (uA) | thesis mean error (%) | ours error (%) | |
 |---|---|---|---|---|---|---|---|---|---|
-| C1 (5uA) | 5 | 5.457 | 5.686 | 53.7 | 5.462 | 5.462 | 11.4 | 9.24 | **better** |
-| C2 (5uA) | 5 | 5.69 | 5.731 | 23.5 | 5.462 | 5.462 | 14.2 | 9.24 | **better** |
-| C3 (10uA) | 10 | 11.19 | 11.44 | 10.3 | 10.92 | 10.92 | 13.1 | 9.24 | **better** |
-| C4 (20uA) | 20 | 22.27 | 22.68 | 8.9 | 21.85 | 21.85 | 12.4 | 9.24 | **better** |
-| C5 (20uA) | 20 | 22.36 | 22.65 | 9.69 | 21.85 | 21.85 | 12.5 | 9.24 | **better** |
-| C6 (40uA) | 40 | 44.52 | 45.05 | 9.62 | 43.7 | 43.7 | 12 | 9.24 | **better** |
-| SUM C1,6 (45uA) | 45 | 50.28 | 50.2 | 7.32 | 49.16 | 49.16 | 11.6 | 9.24 | **better** |
-| SUM C1,2,6 (50uA) | 50 | 55.06 | 55.65 | 6.32 | 54.62 | 54.62 | 10.7 | 9.24 | **better** |
-| SUM C1,2,3,4,6 (80uA) | 80 | 88.66 | 88.54 | 7.09 | 87.39 | 87.39 | 10.8 | 9.24 | **better** |
-| SUM C1 to 6 (100uA) | 100 | 109.6 | 110.7 | 9.22 | 109.2 | 109.2 | 10.2 | 9.24 | **better** |
-| SUM C1,2,3,6 (60uA) | 60 | 66.04 | 66.57 | 6.33 | 65.54 | 65.54 | 10.5 | 9.24 | **better** |
+| C1 (5uA) | 5 | 5.457 | 5.686 | 53.7 | 5.467 | 5.467 | 11.4 | 9.35 | **better** |
+| C2 (5uA) | 5 | 5.69 | 5.731 | 23.5 | 5.467 | 5.467 | 14.2 | 9.35 | **better** |
+| C3 (10uA) | 10 | 11.19 | 11.44 | 10.3 | 10.93 | 10.93 | 13.1 | 9.35 | **better** |
+| C4 (20uA) | 20 | 22.27 | 22.68 | 8.9 | 21.87 | 21.87 | 12.4 | 9.35 | **better** |
+| C5 (20uA) | 20 | 22.36 | 22.65 | 9.69 | 21.87 | 21.87 | 12.5 | 9.35 | **better** |
+| C6 (40uA) | 40 | 44.52 | 45.05 | 9.62 | 43.74 | 43.74 | 12 | 9.35 | **better** |
+| SUM C1,6 (45uA) | 45 | 50.28 | 50.2 | 7.32 | 49.21 | 49.21 | 11.6 | 9.35 | **better** |
+| SUM C1,2,6 (50uA) | 50 | 55.06 | 55.65 | 6.32 | 54.67 | 54.67 | 10.7 | 9.35 | **better** |
+| SUM C1,2,3,4,6 (80uA) | 80 | 88.66 | 88.54 | 7.09 | 87.48 | 87.48 | 10.8 | 9.35 | **better** |
+| SUM C1 to 6 (100uA) | 100 | 109.6 | 110.7 | 9.22 | 109.3 | 109.3 | 10.2 | 9.35 | **better** |
+| SUM C1,2,3,6 (60uA) | 60 | 66.04 | 66.57 | 6.33 | 65.61 | 65.61 | 10.5 | 9.35 | **better** |
 
-Why: our error is the same on every setting (within 0.0034 %), so it is the gain (VREF over the bias's xhigh_po resistor, row gain_abs), not the weights' matching (row amp_err); the thesis chips' errors vary from setting to setting and chip to chip by their mismatch.
+Why: our error is the same on every setting (within 0.00085 %), so it is the gain (VREF over the bias's xhigh_po resistor, row gain_abs), not the weights' matching (row amp_err); the thesis chips' errors vary from setting to setting and chip to chip by their mismatch.
 
-Worst absolute error: thesis 14.2 % (chip mean), ours 9.24 % (tt) -- **better**. Worst +/- asymmetry: thesis 28.3 % (IC4 C1 (5uA)), ours 0 % at tt (no mismatch; the Monte Carlo figure is in the summary below).
+Worst absolute error: thesis 14.2 % (chip mean), ours 9.35 % (tt) -- **better**. Worst +/- asymmetry: thesis 28.3 % (IC4 C1 (5uA)), ours 0 % at tt (no mismatch; the Monte Carlo figure is in the summary below).
 
 ### Summary: where adimpa_b is better or worse than the thesis's test chip, and why
 
 | figure | thesis | ours | | why |
 |---|---|---|---|---|
-| standby at 3.0 V (uA) | 9.6 | 7.706 | **better** | the bias alone runs with the bridge off in both; ours is a V-to-I bias held to the 10.0 uA row |
-| supply current at 100 uA, 3.0 V (uA) | 153.6 | 113.5 | **better** | the load current is drawn once from VDD through the bridge; the thesis chip draws about half the setting again |
-| output resistance at 100 uA (MOhm) | 0.39 (3-5 V method) | 2.844 (rout bench, worst condition) | **better** | cascoded sources; the worst condition is ff 5 V 40 C, where impact ionisation lowers it |
-| full-scale change 3.0 V -> 5.0 V (%) | 4.86 | 3.23 | **better** | cascodes and the op-amp V-to-I bias hold the current against the supply |
-| full-scale error at 3.0 V (%) | 5.06 (chip mean) | 5.82 (tt); 21.7 worst over corners | **worse** | both set the gain by VREF over an on-chip resistor; ours has no trim, and xhigh_po's corner spread (row gain_abs) dominates its worst case |
-| worst +/- asymmetry at 3.0 V (%) | 6.83 (IC2 C3 (10uA)) | 0.829 (Monte Carlo mean + 3 sigma) | **better** | one set of weighted sources serves both polarities through the bridge, so the polarities differ only by the bridge switches' mismatch |
-| area (mm2) | - (not in Tables 4.1-4.5) | 0.05447 | not compared | the thesis gives no area in these tables |
+| standby at 3.0 V (uA) | 9.6 | 8.302 | **better** | the bias alone runs with the bridge off in both; ours is a V-to-I bias held to the 10.0 uA row |
+| supply current at 100 uA, 3.0 V (uA) | 153.6 | 114.2 | **better** | the load current is drawn once from VDD through the bridge; the thesis chip draws about half the setting again |
+| output resistance at 100 uA (MOhm) | 0.39 (3-5 V method) | 72.59 (rout bench, worst condition) | **better** | cascoded sources; the worst condition is ff 5 V 40 C, where impact ionisation lowers it |
+| full-scale change 3.0 V -> 5.0 V (%) | 4.86 | 3.28 | **better** | cascodes and the op-amp V-to-I bias hold the current against the supply |
+| full-scale error at 3.0 V (%) | 5.06 (chip mean) | 5.88 (tt); 21.8 worst over corners | **worse** | both set the gain by VREF over an on-chip resistor; ours has no trim, and xhigh_po's corner spread (row gain_abs) dominates its worst case |
+| worst +/- asymmetry at 3.0 V (%) | 6.83 (IC2 C3 (10uA)) | 0.82 (Monte Carlo mean + 3 sigma) | **better** | one set of weighted sources serves both polarities through the bridge, so the polarities differ only by the bridge switches' mismatch |
+| area (mm2) | - (not in Tables 4.1-4.5) | 0.05412 | not compared | the thesis gives no area in these tables |
