@@ -52,10 +52,17 @@ proc hand::decide {} {
     dict set d r_w 1.41                ;# bias resistors: a kit standard width, better matched
     dict set d nseg 4                  ;# bias resistor as 4 equal segments (netlist has 4)
     dict set d b_cfrac 0.25            ;# cascode bias branches run at a quarter of IREF (standby)
-    dict set d b_kd 0.26               ;# B's charge-balance dummies: long-channel theory gives 1/3
-                                       ;# (saturation holds 2/3 of the triode channel charge); the
-                                       ;# FFT bench at tt balanced VBNF at 0.26 (overlap and junction
-                                       ;# charge of the dummy's S/D swing push the other way)
+    dict set d b_kd 0.30               ;# B's charge-balance dummies: long-channel theory gives 1/3
+                                       ;# (saturation holds 2/3 of the triode channel charge). With
+                                       ;# the PMOS switches at the output end and VCN buffered, VBNF's
+                                       ;# kicks set the extracted 1 MHz half-periods: the extracted
+                                       ;# dummies scaled from 0.26 by 1.0 / 1.15 / 1.3 / 1.6 gave
+                                       ;# settle_1m_100u 5.70 / 4.31 / 3.41 / 3.65 % worst over set
+                                       ;# pex (VBNF held ideal: 1.4 % at sf/5.0 V/0 C). 0.34 slowed the
+                                       ;# start-up at ll/5.0 V/0 C to 66 us (limit 50); at 0.30 it is
+                                       ;# at most 41.5 us over the short form and the schematic's h3
+                                       ;# -51.2 dBc. The FFT bench had balanced VBNF at 0.26 with the
+                                       ;# PMOS switches at the rail.
     dict set d b_ltg 8.0               ;# B's cascode-gate switches to VCN: one long PMOS each, so the
                                        ;# cascode gate rises slowly and each source turns on later. The
                                        ;# sum's 3rd harmonic follows the pulse widening (turn-on charge of
