@@ -19,7 +19,7 @@ C 104 MOhm at typical); by the hand analysis only, not simulated, and it would n
 (op-amp V-to-I with the linear-region NMOS), whose NMOS cancels res_xhigh_po's negative body
 tempco (reports/biases.md: 0.8 % drift 0..40 C against 6.4 % without it); VCN, which the
 cascode gates draw their switching charge from, comes from a flipped voltage follower. After
-extraction B misses three rows the schematic meets, all on the list: Re(Zout) (the outputs
-couple a few fF into the reference line VBP), edge_5u (the outputs' climb from the open
-bridge's 0.91 V) and settle_1m_100u (the sources' inner-node charge, 5.7 % at 5.0 V). Every
+extraction B misses two rows the schematic meets, both on the list: Re(Zout) (the outputs
+couple a few fF into the reference line VBP) and edge_5u (the outputs' climb from the open
+bridge's 0.91 V). Every
 rival's layout is within the 0.06 mm2 area (make area).}

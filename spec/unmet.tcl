@@ -32,12 +32,10 @@ miss gain_abs -cell adimpa_b@pex -worst 21.85 -cond ll/5.0V/0C -target "make pex
     -closes "as on the schematic (21.83 %): the absolute gain is the bias resistor's, which extraction does not move; a centred gain and the trim of the 40 uA weight"
 miss amp_abs -cell adimpa_b@pex -worst 21.85 -cond ll/5.0V/0C -target "make pex-test" \
     -closes "as gain_abs: the absolute error is the gain's; a centred gain and the trim of the 40 uA weight"
-miss zout_re -cell adimpa_b@pex -worst -8419 -cond tt/3.3V/27C -target "make pex-test" \
+miss zout_re -cell adimpa_b@pex -worst -8385 -cond tt/3.3V/27C -target "make pex-test" \
     -closes "Re(Zout) negative on the layout only (the schematic's stays >= 2.5 kOhm), at every setting between 13 kHz and 10 MHz: the outputs couple to the PMOS reference line VBP, OUTP by 3.4 fF and OUTN by 1.5 fF, and VBP carries the difference into every mirror (XMPC, VBN, VBNF); those two capacitors removed from a scratch copy of the extracted netlist lift the lowest Re(Zout) at tt from -8.4 MOhm to -26 kOhm: VBP routed away from the outputs or shielded, and bias lines the swing cannot move"
 miss edge_5u -cell adimpa_b@pex -worst 117.6 -cond sf/5.0V/0C -target "make pex-test" \
     -closes "the 5 uA turn-on from the bridge-off state: with the bridge open the outputs rest at 0.91 V and must rise to VDD - 0.1 V across the layout's output and inner-node capacitance (pulled output 0.14-0.19 pF, make out-caps) on the PMOS stack's spare current; at sf/5.0 V/0 C a 28 uA spike, about 10 uA for 60 ns, then the level at 330 ns (the schematic: 12-15 ns); the cascode-gate switch length (b_ltg 8, 4 or 2 um) does not change it: less output capacitance, or an off state that holds the outputs near their operating voltage"
-miss settle_1m_100u -cell adimpa_b@pex -worst 5.7 -cond sf/5.0V/0C -target "make pex-test" \
-    -closes "the half-periods run 4-6 % above the DC level at 5.0 V from the first period on, without a sag (VCN is held by its buffer now: 31.7 % with the diode-fed VCN); each reversal's turn-on draws the sources' inner-node charge (c_nn, 54-122 fF per weight on the layout) from the output; the VBP coupling removed changes nothing: less inner-node wiring, or a turn-on that returns the charge"
 miss ring_decay -cell adimpa_b@pex -worst 3785 -cond ll/5.0V/0C -target "make pex-test" \
     -closes "no ringing (ring_sustained 0), but a tail of 1.6-3.8 us into the cable capacitances at 100 uA; worse than the 3230 ns (sf/5.0 V/0 C) listed before the PMOS switches moved to the output end, a change not yet traced: bias lines that recover within a level"
 

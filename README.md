@@ -147,9 +147,8 @@ verify/unmet.tcl readme`):
 | miss | ring_decay | adimpa_b | <= 333 ns | 3827 (ll/5.0V/0C) | `make sim` | no ringing (ring_sustained 0), but a tail of 2-4 us into the cable capacitances (e2, e3) at 100 uA: bias lines that recover within a level |
 | miss | gain_abs | adimpa_b@pex | <= 5.0 % | 21.85 (ll/5.0V/0C) | `make pex-test` | as on the schematic (21.83 %): the absolute gain is the bias resistor's, which extraction does not move; a centred gain and the trim of the 40 uA weight |
 | miss | amp_abs | adimpa_b@pex | <= 5.0 % | 21.85 (ll/5.0V/0C) | `make pex-test` | as gain_abs: the absolute error is the gain's; a centred gain and the trim of the 40 uA weight |
-| miss | zout_re | adimpa_b@pex | >= 0.0 kOhm | -8419 (tt/3.3V/27C) | `make pex-test` | Re(Zout) negative on the layout only (the schematic's stays >= 2.5 kOhm), at every setting between 13 kHz and 10 MHz: the outputs couple to the PMOS reference line VBP, OUTP by 3.4 fF and OUTN by 1.5 fF, and VBP carries the difference into every mirror (XMPC, VBN, VBNF); those two capacitors removed from a scratch copy of the extracted netlist lift the lowest Re(Zout) at tt from -8.4 MOhm to -26 kOhm: VBP routed away from the outputs or shielded, and bias lines the swing cannot move |
+| miss | zout_re | adimpa_b@pex | >= 0.0 kOhm | -8385 (tt/3.3V/27C) | `make pex-test` | Re(Zout) negative on the layout only (the schematic's stays >= 2.5 kOhm), at every setting between 13 kHz and 10 MHz: the outputs couple to the PMOS reference line VBP, OUTP by 3.4 fF and OUTN by 1.5 fF, and VBP carries the difference into every mirror (XMPC, VBN, VBNF); those two capacitors removed from a scratch copy of the extracted netlist lift the lowest Re(Zout) at tt from -8.4 MOhm to -26 kOhm: VBP routed away from the outputs or shielded, and bias lines the swing cannot move |
 | miss | edge_5u | adimpa_b@pex | <= 50.0 ns | 117.6 (sf/5.0V/0C) | `make pex-test` | the 5 uA turn-on from the bridge-off state: with the bridge open the outputs rest at 0.91 V and must rise to VDD - 0.1 V across the layout's output and inner-node capacitance (pulled output 0.14-0.19 pF, make out-caps) on the PMOS stack's spare current; at sf/5.0 V/0 C a 28 uA spike, about 10 uA for 60 ns, then the level at 330 ns (the schematic: 12-15 ns); the cascode-gate switch length (b_ltg 8, 4 or 2 um) does not change it: less output capacitance, or an off state that holds the outputs near their operating voltage |
-| miss | settle_1m_100u | adimpa_b@pex | <= 5.0 % | 5.7 (sf/5.0V/0C) | `make pex-test` | the half-periods run 4-6 % above the DC level at 5.0 V from the first period on, without a sag (VCN is held by its buffer now: 31.7 % with the diode-fed VCN); each reversal's turn-on draws the sources' inner-node charge (c_nn, 54-122 fF per weight on the layout) from the output; the VBP coupling removed changes nothing: less inner-node wiring, or a turn-on that returns the charge |
 | miss | ring_decay | adimpa_b@pex | <= 333 ns | 3785 (ll/5.0V/0C) | `make pex-test` | no ringing (ring_sustained 0), but a tail of 1.6-3.8 us into the cable capacitances at 100 uA; worse than the 3230 ns (sf/5.0 V/0 C) listed before the PMOS switches moved to the output end, a change not yet traced: bias lines that recover within a level |
 | unmeasured | rival_a_corners | adimpa_a | set short | rows range, amp_err, gain_abs, amp_abs, asym, rout, zout_100k, zout_re, compliance, edge_5u, edge_100u, settle_1m_5u, settle_1m_100u, ring_decay, ring_sustained, supply_ratio, standby, noise_5u, noise_100u, fft_h3, fft_h5, startup + Monte Carlo | `make sim SIM_OTHERS_MODE=short; make mc-short MC_CELLS=adimpa_a` | rival A's short form at the extreme corners and its short Monte Carlo in make test |
 | unmeasured | rival_c_corners | adimpa_c | set short | rows range, amp_err, gain_abs, amp_abs, asym, rout, zout_100k, zout_re, compliance, edge_5u, edge_100u, settle_1m_5u, settle_1m_100u, ring_decay, ring_sustained, supply_ratio, standby, noise_5u, noise_100u, fft_h3, fft_h5, startup + Monte Carlo | `make sim SIM_OTHERS_MODE=short; make mc-short MC_CELLS=adimpa_c` | rival C's short form at the extreme corners and its short Monte Carlo in make test |
@@ -182,11 +181,11 @@ verify/unmet.tcl readme`):
   and never give back, comes from a flipped voltage follower: with the diode-fed VCN the
   extracted 100 uA level sagged 31.7 % over a 6 us square wave at 1 MHz. On the schematic
   over the short form (`make sim`): |Zout(100 kHz)| at least 50.9 MOhm, Re(Zout) at least
-  2.5 kOhm from 1 kHz to 10 MHz, edges 12-15 ns, 1 MHz half-periods within 2.4 %. Extracted
-  (`make pex-test`, set pex): |Zout(100 kHz)| at least 8.3 MOhm and edge_100u 28-40 ns, but
-  Re(Zout) is negative (the outputs couple a few fF into the reference line VBP), the 5 uA
-  turn-on from the open bridge takes 80-118 ns (the outputs climb from 0.91 V) and the 100 uA
-  half-periods run 5.7 % high at 5.0 V (the sources' inner-node charge): on the list. Also
+  2.47 kOhm from 1 kHz to 10 MHz, edges 12-15 ns, 1 MHz half-periods within 1.5 %. Extracted
+  (`make pex-test`, set pex): |Zout(100 kHz)| at least 8.25 MOhm, edge_100u 26-38 ns, the
+  1 MHz half-periods within 4.3 % (with VBNF's charge-balance dummies at b_kd 0.30), but
+  Re(Zout) is negative (the outputs couple a few fF into the reference line VBP) and the 5 uA
+  turn-on from the open bridge takes 80-118 ns (the outputs climb from 0.91 V): on the list. Also
   open: the 2-4 us tail into electrode cable capacitance (`ring_decay`) and the absolute gain,
   6.5 % high at typical and 21.8 % at ll/5.0 V/0 C (a centred gain and the 40 uA trim).
 - The short form's conditions come from a full sweep of B (`make corners CORNER_CELLS=adimpa_b`,
@@ -196,9 +195,9 @@ verify/unmet.tcl readme`):
 - The 3rd harmonic of the 18/30/42 sum follows the pulse widening: the charge the sources'
   inner nodes draw from the output at turn-on plus a late turn-off. The cascode gates rise
   through one long PMOS each (L = `b_ltg`, analysis/hand.tcl), so the sources turn on later
-  and the widening cancels (`make h3-study`); worst -51.4 dBc at sf/5.0 V/0 C on the schematic
-  (h5 -59.4 dBc) and -42.6 dBc extracted, with the PMOS switches at the output end and VCN's
-  buffer (-48.8 dBc on the schematic as first drawn).
+  and the widening cancels (`make h3-study`); worst -51.2 dBc at sf/5.0 V/0 C on the schematic
+  (h5 -59.3 dBc) and -42.7 dBc extracted, with the PMOS switches at the output end, VCN's
+  buffer and b_kd 0.30 (-48.8 dBc on the schematic as first drawn).
 - The FFT bench holds 50 us of settling before the analysed periods (the bias lines need
   about 35 us to reach the wave's periodic steady state; the bench fails when the analysed
   periods differ) and transforms bin averages of the load current (its integral), not point

@@ -57,23 +57,23 @@ Min / typ / max: over the conditions run (typ = tt/3.3V/27C). MC: Monte Carlo me
 | amp_abs | Summed amplitude error, absolute (the statement's row) | req. 2: <= 5 % | <= 5.0 | % | 3.551 | 6.499 | 21.83 | 6.972 +/- 2.387 (n 20, worst 11.51) | 21.83 FAIL | 21.85 FAIL | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
 | asym | Positive/negative asymmetry | req. 2: <= 1 % | <= 1.0 | % | 0 | 0 | 0 | 0.3154 +/- 0.1681 (n 20, worst 0.7663) | 0.8197 PASS | 0 PASS | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
 | rout | Output resistance, every setting | req. 2: >= 1 MOhm at every setting | >= 1.0 | MOhm | 72.59 | 391.1 | 391.1 | - | 72.59 PASS | 72.75 PASS | `tclsh bench/rout.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/rout.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| zout_100k | Output impedance at 100 kHz, every setting | req. 2: Rout >= 1 MOhm at every setting | >= 1.0 | MOhm | 50.89 | 60.37 | 60.37 | - | 50.89 PASS | 8.259 PASS | `tclsh bench/zout.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/zout.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| zout_re | Real part of the output impedance, 1 kHz..10 MHz | - (req. 2 gives no figure: stable into a passive electrode load) | >= 0.0 | kOhm | 2.506 | 2.593 | 4.581 | - | 2.506 PASS | -8419 FAIL | `tclsh bench/zout.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/zout.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| zout_100k | Output impedance at 100 kHz, every setting | req. 2: Rout >= 1 MOhm at every setting | >= 1.0 | MOhm | 50.93 | 60.45 | 60.45 | - | 50.93 PASS | 8.251 PASS | `tclsh bench/zout.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/zout.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| zout_re | Real part of the output impedance, 1 kHz..10 MHz | - (req. 2 gives no figure: stable into a passive electrode load) | >= 0.0 | kOhm | 2.475 | 2.558 | 4.577 | - | 2.475 PASS | -8385 FAIL | `tclsh bench/zout.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/zout.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
 | compliance | Compliance into 100 Ohm + 2 x 1 Ohm pads | req. 2: into 100 Ohm plus two 1 Ohm pads | >= 10.2 | mV | 1701 | 1804 | 1895 | - | 1701 PASS | 1803 PASS | `tclsh bench/compliance.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/compliance.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| edge_5u | 10-90 % edge at 5 uA, against the settled levels | req. 2: 10-90 % <= 50 ns at 5 uA, so 1 MHz works | <= 50.0 | ns | 12.09 | 12.09 | 15.27 | - | 15.27 PASS | 117.6 FAIL | `tclsh bench/edge.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/edge.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| edge_100u | 10-90 % edge at 100 uA, against the settled levels | req. 2: edges <= 50 ns, so 1 MHz works | <= 50.0 | ns | 11.8 | 14.05 | 15.45 | - | 15.45 PASS | 39.73 PASS | `tclsh bench/edge.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/edge.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| settle_1m_5u | 1 MHz square wave at 5 uA: half-period charge | req. 2: so 1 MHz works (edge row); amplitude error <= 5 % | <= 5.0 | % | 1.066 | 1.066 | 1.495 | - | 1.495 PASS | 4.079 PASS | `tclsh bench/edge.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/edge.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| settle_1m_100u | 1 MHz square wave at 100 uA: half-period charge | req. 2: so 1 MHz works (edge row); amplitude error <= 5 % | <= 5.0 | % | 1.47 | 1.511 | 2.39 | - | 2.39 PASS | 5.7 FAIL | `tclsh bench/edge.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/edge.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| ring_decay | Settling into electrode loads | - (req. 2 gives no figure: so 1 MHz works, and the shortened waves' levels, into electrodes) | <= 333 | ns | 2433 | 3659 | 3827 | - | 3827 FAIL | 3785 FAIL | `tclsh bench/electrode.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/electrode.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| edge_5u | 10-90 % edge at 5 uA, against the settled levels | req. 2: 10-90 % <= 50 ns at 5 uA, so 1 MHz works | <= 50.0 | ns | 12.07 | 12.07 | 15.22 | - | 15.22 PASS | 117.6 FAIL | `tclsh bench/edge.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/edge.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| edge_100u | 10-90 % edge at 100 uA, against the settled levels | req. 2: edges <= 50 ns, so 1 MHz works | <= 50.0 | ns | 11.57 | 14.26 | 15.43 | - | 15.43 PASS | 38.42 PASS | `tclsh bench/edge.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/edge.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| settle_1m_5u | 1 MHz square wave at 5 uA: half-period charge | req. 2: so 1 MHz works (edge row); amplitude error <= 5 % | <= 5.0 | % | 1.019 | 1.019 | 1.478 | - | 1.478 PASS | 4.047 PASS | `tclsh bench/edge.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/edge.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| settle_1m_100u | 1 MHz square wave at 100 uA: half-period charge | req. 2: so 1 MHz works (edge row); amplitude error <= 5 % | <= 5.0 | % | 0.493 | 0.493 | 1.139 | - | 1.139 PASS | 4.3 PASS | `tclsh bench/edge.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/edge.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| ring_decay | Settling into electrode loads | - (req. 2 gives no figure: so 1 MHz works, and the shortened waves' levels, into electrodes) | <= 333 | ns | 2410 | 3654 | 3823 | - | 3823 FAIL | 3780 FAIL | `tclsh bench/electrode.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/electrode.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
 | ring_sustained | Edges that do not die out into electrode loads | - (req. 2 gives no figure: ringing must decay) | <= 0 | edges | 0 | 0 | 0 | - | 0 PASS | 0 PASS | `tclsh bench/electrode.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/electrode.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
 | supply_ratio | Supply current / load current | req. 2: <= 1.5 x load current plus bias | <= 1.5 | x | 1 | 1 | 1 | - | 1 PASS | 1 PASS | `tclsh bench/supply.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/supply.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
 | standby | Standby current, bridge off | req. 2: <= 10 uA | <= 10.0 | uA | 7.685 | 8.446 | 9.452 | - | 9.452 PASS | 9.452 PASS | `tclsh bench/supply.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/supply.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| noise_5u | Output current noise at 5 uA, 100 kHz | req. 2: <= 5 pA/rtHz at 100 kHz | <= 5.0 | pA/rtHz | 0.527 | 0.578 | 0.6656 | - | 0.6656 PASS | 0.6148 PASS | `tclsh bench/noise.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/noise.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| noise_100u | Output current noise at 100 uA, 100 kHz | req. 2: <= 30 pA/rtHz at 100 kHz | <= 30.0 | pA/rtHz | 7.292 | 8.503 | 10.35 | - | 10.35 PASS | 8.959 PASS | `tclsh bench/noise.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/noise.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| area | Area of each rival | req. 2: <= 0.06 mm2 for each rival | <= 0.06 | mm2 | 0.05412 | 0.05412 | 0.05412 | - | 0.05412 PASS | not run | `tclsh bench/area.tcl -cells adimpa_b (make area)` |
-| fft_h3 | 3rd harmonic of the 18(+1) 30(-1) 42(+1) sum | req. 4: <= -40 dBc | <= -40.0 | dBc | -67.88 | -66.06 | -51.36 | - | -51.36 PASS | -42.62 PASS | `tclsh bench/fft.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/fft.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| fft_h5 | 5th harmonic of the 18(+1) 30(-1) 42(+1) sum | req. 4: <= -40 dBc | <= -40.0 | dBc | -77.45 | -75.9 | -59.42 | - | -59.42 PASS | -51.13 PASS | `tclsh bench/fft.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/fft.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| startup | Start-up time | req. 4: a start-up bench (the bias must leave its zero state) | <= 50.0 | us | 27.27 | 32.12 | 41.14 | - | 41.14 PASS | 41.81 PASS | `tclsh bench/startup.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/startup.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| noise_5u | Output current noise at 5 uA, 100 kHz | req. 2: <= 5 pA/rtHz at 100 kHz | <= 5.0 | pA/rtHz | 0.5258 | 0.5764 | 0.6636 | - | 0.6636 PASS | 0.6133 PASS | `tclsh bench/noise.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/noise.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| noise_100u | Output current noise at 100 uA, 100 kHz | req. 2: <= 30 pA/rtHz at 100 kHz | <= 30.0 | pA/rtHz | 7.202 | 8.396 | 10.22 | - | 10.22 PASS | 8.859 PASS | `tclsh bench/noise.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/noise.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| area | Area of each rival | req. 2: <= 0.06 mm2 for each rival | <= 0.06 | mm2 | 0.05437 | 0.05437 | 0.05437 | - | 0.05437 PASS | not run | `tclsh bench/area.tcl -cells adimpa_b (make area)` |
+| fft_h3 | 3rd harmonic of the 18(+1) 30(-1) 42(+1) sum | req. 4: <= -40 dBc | <= -40.0 | dBc | -65.88 | -65.22 | -51.2 | - | -51.2 PASS | -42.66 PASS | `tclsh bench/fft.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/fft.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| fft_h5 | 5th harmonic of the 18(+1) 30(-1) 42(+1) sum | req. 4: <= -40 dBc | <= -40.0 | dBc | -76.91 | -75.37 | -59.34 | - | -59.34 PASS | -51.02 PASS | `tclsh bench/fft.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/fft.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| startup | Start-up time | req. 4: a start-up bench (the bias must leave its zero state) | <= 50.0 | us | 28.21 | 32.19 | 41.48 | - | 41.48 PASS | 42.08 PASS | `tclsh bench/startup.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/startup.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
 | psrr | PSRR of the output current | req. 4: a PSRR bench, no figure | report | dB | -35.89 | -34.12 | -33.7 | - | -33.7 | -33.61 | `tclsh bench/psrr.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/psrr.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
 | drift | Bias drift 0..40 C | req. 3: report drift | report | % | 0.692 | 0.692 | 0.692 | - | 0.692 | 0.692 | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
 
@@ -88,9 +88,8 @@ From spec/unmet.tcl, the one list of misses the checker (verify/check.tcl) holds
 | miss | ring_decay | adimpa_b | <= 333 ns | 3827 (ll/5.0V/0C) | `make sim` | no ringing (ring_sustained 0), but a tail of 2-4 us into the cable capacitances (e2, e3) at 100 uA: bias lines that recover within a level |
 | miss | gain_abs | adimpa_b@pex | <= 5.0 % | 21.85 (ll/5.0V/0C) | `make pex-test` | as on the schematic (21.83 %): the absolute gain is the bias resistor's, which extraction does not move; a centred gain and the trim of the 40 uA weight |
 | miss | amp_abs | adimpa_b@pex | <= 5.0 % | 21.85 (ll/5.0V/0C) | `make pex-test` | as gain_abs: the absolute error is the gain's; a centred gain and the trim of the 40 uA weight |
-| miss | zout_re | adimpa_b@pex | >= 0.0 kOhm | -8419 (tt/3.3V/27C) | `make pex-test` | Re(Zout) negative on the layout only (the schematic's stays >= 2.5 kOhm), at every setting between 13 kHz and 10 MHz: the outputs couple to the PMOS reference line VBP, OUTP by 3.4 fF and OUTN by 1.5 fF, and VBP carries the difference into every mirror (XMPC, VBN, VBNF); those two capacitors removed from a scratch copy of the extracted netlist lift the lowest Re(Zout) at tt from -8.4 MOhm to -26 kOhm: VBP routed away from the outputs or shielded, and bias lines the swing cannot move |
+| miss | zout_re | adimpa_b@pex | >= 0.0 kOhm | -8385 (tt/3.3V/27C) | `make pex-test` | Re(Zout) negative on the layout only (the schematic's stays >= 2.5 kOhm), at every setting between 13 kHz and 10 MHz: the outputs couple to the PMOS reference line VBP, OUTP by 3.4 fF and OUTN by 1.5 fF, and VBP carries the difference into every mirror (XMPC, VBN, VBNF); those two capacitors removed from a scratch copy of the extracted netlist lift the lowest Re(Zout) at tt from -8.4 MOhm to -26 kOhm: VBP routed away from the outputs or shielded, and bias lines the swing cannot move |
 | miss | edge_5u | adimpa_b@pex | <= 50.0 ns | 117.6 (sf/5.0V/0C) | `make pex-test` | the 5 uA turn-on from the bridge-off state: with the bridge open the outputs rest at 0.91 V and must rise to VDD - 0.1 V across the layout's output and inner-node capacitance (pulled output 0.14-0.19 pF, make out-caps) on the PMOS stack's spare current; at sf/5.0 V/0 C a 28 uA spike, about 10 uA for 60 ns, then the level at 330 ns (the schematic: 12-15 ns); the cascode-gate switch length (b_ltg 8, 4 or 2 um) does not change it: less output capacitance, or an off state that holds the outputs near their operating voltage |
-| miss | settle_1m_100u | adimpa_b@pex | <= 5.0 % | 5.7 (sf/5.0V/0C) | `make pex-test` | the half-periods run 4-6 % above the DC level at 5.0 V from the first period on, without a sag (VCN is held by its buffer now: 31.7 % with the diode-fed VCN); each reversal's turn-on draws the sources' inner-node charge (c_nn, 54-122 fF per weight on the layout) from the output; the VBP coupling removed changes nothing: less inner-node wiring, or a turn-on that returns the charge |
 | miss | ring_decay | adimpa_b@pex | <= 333 ns | 3785 (ll/5.0V/0C) | `make pex-test` | no ringing (ring_sustained 0), but a tail of 1.6-3.8 us into the cable capacitances at 100 uA; worse than the 3230 ns (sf/5.0 V/0 C) listed before the PMOS switches moved to the output end, a change not yet traced: bias lines that recover within a level |
 | unmeasured | rival_a_corners | adimpa_a | set short | rows range, amp_err, gain_abs, amp_abs, asym, rout, zout_100k, zout_re, compliance, edge_5u, edge_100u, settle_1m_5u, settle_1m_100u, ring_decay, ring_sustained, supply_ratio, standby, noise_5u, noise_100u, fft_h3, fft_h5, startup + Monte Carlo | `make sim SIM_OTHERS_MODE=short; make mc-short MC_CELLS=adimpa_a` | rival A's short form at the extreme corners and its short Monte Carlo in make test |
 | unmeasured | rival_c_corners | adimpa_c | set short | rows range, amp_err, gain_abs, amp_abs, asym, rout, zout_100k, zout_re, compliance, edge_5u, edge_100u, settle_1m_5u, settle_1m_100u, ring_decay, ring_sustained, supply_ratio, standby, noise_5u, noise_100u, fft_h3, fft_h5, startup + Monte Carlo | `make sim SIM_OTHERS_MODE=short; make mc-short MC_CELLS=adimpa_c` | rival C's short form at the extreme corners and its short Monte Carlo in make test |
@@ -138,39 +137,39 @@ Definitions (spec/spec.tcl):
 From build/handover/model/compare.tsv, written by `make model-check` (tclsh handover/model/compare.tcl: the benches' own decks on the Verilog-A model and on the extracted layout; tolerances from handover/model/tolerances.tcl).
 
 - model (handover/model/adimpa_top.va, card build/handover/model/params.spice) against extracted layout (build/pex/adimpa_b.spice)
-- cell adimpa_b at tt/3.3V/27C; produced by: tclsh handover/model/compare.tcl (make model-check), 2026-12-17 19:30 UTC
+- cell adimpa_b at tt/3.3V/27C; produced by: tclsh handover/model/compare.tcl (make model-check), 2026-12-17 20:15 UTC
 - tolerances: handover/model/tolerances.tcl
 
 | bench | quantity | unit | model | layout | difference | tolerance | status |
 |---|---|---|---|---|---|---|---|
-| dc | I +5uA | uA | 5.361 | 5.325 | 0.03538 | max(2 %, 0.2 uA) | PASS |
-| dc | I -5uA | uA | 5.334 | 5.325 | 0.0084 | max(2 %, 0.2 uA) | PASS |
-| dc | I +10uA | uA | 10.68 | 10.65 | 0.0333 | max(2 %, 0.2 uA) | PASS |
-| dc | I -10uA | uA | 10.66 | 10.65 | 0.0079 | max(2 %, 0.2 uA) | PASS |
+| dc | I +5uA | uA | 5.361 | 5.325 | 0.03543 | max(2 %, 0.2 uA) | PASS |
+| dc | I -5uA | uA | 5.334 | 5.325 | 0.00837 | max(2 %, 0.2 uA) | PASS |
+| dc | I +10uA | uA | 10.68 | 10.65 | 0.0334 | max(2 %, 0.2 uA) | PASS |
+| dc | I -10uA | uA | 10.66 | 10.65 | 0.0078 | max(2 %, 0.2 uA) | PASS |
 | dc | I +15uA | uA | 16.01 | 15.98 | 0.0314 | max(2 %, 0.2 uA) | PASS |
 | dc | I -15uA | uA | 15.98 | 15.98 | 0.0074 | max(2 %, 0.2 uA) | PASS |
-| dc | I +20uA | uA | 21.33 | 21.3 | 0.0293 | max(2 %, 0.2 uA) | PASS |
+| dc | I +20uA | uA | 21.33 | 21.3 | 0.0294 | max(2 %, 0.2 uA) | PASS |
 | dc | I -20uA | uA | 21.31 | 21.3 | 0.0069 | max(2 %, 0.2 uA) | PASS |
 | dc | I +25uA | uA | 26.65 | 26.63 | 0.0274 | max(2 %, 0.2 uA) | PASS |
 | dc | I -25uA | uA | 26.63 | 26.63 | 0.0065 | max(2 %, 0.2 uA) | PASS |
 | dc | I +30uA | uA | 31.98 | 31.95 | 0.0254 | max(2 %, 0.2 uA) | PASS |
-| dc | I -30uA | uA | 31.96 | 31.95 | 0.006 | max(2 %, 0.2 uA) | PASS |
+| dc | I -30uA | uA | 31.96 | 31.95 | 0.0059 | max(2 %, 0.2 uA) | PASS |
 | dc | I +35uA | uA | 37.3 | 37.28 | 0.0234 | max(2 %, 0.2 uA) | PASS |
 | dc | I -35uA | uA | 37.28 | 37.28 | 0.0055 | max(2 %, 0.2 uA) | PASS |
 | dc | I +40uA | uA | 42.62 | 42.6 | 0.0214 | max(2 %, 0.2 uA) | PASS |
 | dc | I -40uA | uA | 42.61 | 42.6 | 0.005 | max(2 %, 0.2 uA) | PASS |
-| dc | I +45uA | uA | 47.95 | 47.93 | 0.0194 | max(2 %, 0.2 uA) | PASS |
+| dc | I +45uA | uA | 47.95 | 47.93 | 0.0195 | max(2 %, 0.2 uA) | PASS |
 | dc | I -45uA | uA | 47.93 | 47.93 | 0.0046 | max(2 %, 0.2 uA) | PASS |
 | dc | I +50uA | uA | 53.27 | 53.25 | 0.0174 | max(2 %, 0.2 uA) | PASS |
-| dc | I -50uA | uA | 53.26 | 53.25 | 0.0041 | max(2 %, 0.2 uA) | PASS |
-| dc | I +55uA | uA | 58.59 | 58.58 | 0.0154 | max(2 %, 0.2 uA) | PASS |
+| dc | I -50uA | uA | 53.26 | 53.25 | 0.004 | max(2 %, 0.2 uA) | PASS |
+| dc | I +55uA | uA | 58.59 | 58.58 | 0.0155 | max(2 %, 0.2 uA) | PASS |
 | dc | I -55uA | uA | 58.58 | 58.58 | 0.0036 | max(2 %, 0.2 uA) | PASS |
 | dc | I +60uA | uA | 63.92 | 63.9 | 0.0134 | max(2 %, 0.2 uA) | PASS |
 | dc | I -60uA | uA | 63.91 | 63.9 | 0.0031 | max(2 %, 0.2 uA) | PASS |
 | dc | I +65uA | uA | 69.24 | 69.23 | 0.0115 | max(2 %, 0.2 uA) | PASS |
 | dc | I -65uA | uA | 69.23 | 69.23 | 0.0027 | max(2 %, 0.2 uA) | PASS |
 | dc | I +70uA | uA | 74.56 | 74.55 | 0.0094 | max(2 %, 0.2 uA) | PASS |
-| dc | I -70uA | uA | 74.56 | 74.55 | 0.0022 | max(2 %, 0.2 uA) | PASS |
+| dc | I -70uA | uA | 74.56 | 74.55 | 0.0021 | max(2 %, 0.2 uA) | PASS |
 | dc | I +75uA | uA | 79.89 | 79.88 | 0.0075 | max(2 %, 0.2 uA) | PASS |
 | dc | I -75uA | uA | 79.88 | 79.88 | 0.0017 | max(2 %, 0.2 uA) | PASS |
 | dc | I +80uA | uA | 85.21 | 85.21 | 0.0054 | max(2 %, 0.2 uA) | PASS |
@@ -183,17 +182,17 @@ From build/handover/model/compare.tsv, written by `make model-check` (tclsh hand
 | dc | I -95uA | uA | 101.2 | 101.2 | 0 | max(2 %, 0.2 uA) | PASS |
 | dc | I +100uA | uA | 106.5 | 106.5 | 0 | max(2 %, 0.2 uA) | PASS |
 | dc | I -100uA | uA | 106.5 | 106.5 | 0 | max(2 %, 0.2 uA) | PASS |
-| dc | I off | uA | -6.846e-12 | -6.297e-10 | 6.229e-10 | 0.2 uA | PASS |
-| edge | 10-90 % 5uA | ns | 1.311 | 1.285 | 0.02606 | 30 % | PASS |
-| edge | 10-90 % 100uA | ns | 1.232 | 1.095 | 0.1378 | 30 % | PASS |
-| fft | fundamental | uA | 112.3 | 113.6 | -1.264 | 2 % | PASS |
-| fft | h3 | dBc | -78.5 | -55.1 | -23.4 | 3.0 dB or both < -40.0 | PASS |
-| fft | h5 | dBc | -86.64 | -59.94 | -26.71 | 3.0 dB or both < -40.0 | PASS |
+| dc | I off | uA | -6.846e-12 | -6.21e-10 | 6.142e-10 | 0.2 uA | PASS |
+| edge | 10-90 % 5uA | ns | 1.314 | 1.289 | 0.02564 | 30 % | PASS |
+| edge | 10-90 % 100uA | ns | 1.268 | 1.18 | 0.08841 | 30 % | PASS |
+| fft | fundamental | uA | 112.3 | 112.9 | -0.5598 | 2 % | PASS |
+| fft | h3 | dBc | -79.59 | -58.7 | -20.89 | 3.0 dB or both < -40.0 | PASS |
+| fft | h5 | dBc | -87.7 | -59.85 | -27.85 | 3.0 dB or both < -40.0 | PASS |
 | rout | worst Rout | MOhm | 375.4 | 383.8 | -8.401 | 50 % | PASS |
 | supply | standby | uA | 8.446 | 8.446 | 0 | 10 % | PASS |
-| supply | supply_ratio | x | 1 | 1 | 3.644e-06 | 0.05 x | PASS |
-| noise | noise 5uA 100kHz | pA/rtHz | 0.5386 | 0.5386 | -5e-06 | 25 % | PASS |
-| noise | noise 100uA 100kHz | pA/rtHz | 7.399 | 7.399 | 0 | 25 % | PASS |
+| supply | supply_ratio | x | 1 | 1 | 5.604e-06 | 0.05 x | PASS |
+| noise | noise 5uA 100kHz | pA/rtHz | 0.5375 | 0.5375 | -7e-06 | 25 % | PASS |
+| noise | noise 100uA 100kHz | pA/rtHz | 7.318 | 7.318 | 0 | 25 % | PASS |
 
 ## Plots
 
