@@ -160,30 +160,30 @@ proc hand::size_switches {} {
 }
 
 # Cascode devices of rival B: L 1 um at the source's W, so their own overdrive is
-# small. VCN must hold the source and its switch in saturation (+ margin): cn_vc is
-# that least value (VCN itself comes from the buffer, hand::size_vcn_buffer, at
-# b_vcn_target); VCP is one PMOS diode carrying b_cfrac * IREF. (The NMOS diode
-# sizes computed here for cn_vc are no longer drawn.)
+# small. Each cascode gate must hold its source and switch in saturation (+ margin):
+# cn_vc and cp_vc are those least gate-to-rail voltages. VCN itself comes from the buffer
+# (hand::size_vcn_buffer), checked against cn_vc; VCP is one PMOS diode carrying
+# b_cfrac * IREF, sized here.
 proc hand::size_cascodes {} {
     variable d
     set ic [expr {[dict get $d b_cfrac] * [dict get $d iref]}]
     set lc 1.0                         ;# short: less channel charge moved at each switching edge
     set vsw [dict get $d vsw_max]; set m [dict get $d b_margin]
-    foreach {dev key w vov ndio} [list nfet n [dict get $d n_w] [dict get $d vov_n] 2 \
-                                       pfet p [dict get $d p_w] [dict get $d vov_p] 1] {
+    foreach {dev key w vov} [list nfet n [dict get $d n_w] [dict get $d vov_n] \
+                                  pfet p [dict get $d p_w] [dict get $d vov_p]] {
         set vovc [hand::vov_for [hand::k $dev kp $lc] [expr {$w / $lc}] [dict get $d iref]]
-        set vth [hand::k $dev vth 8]
-        set vc [expr {$vth + $vovc + $vov + $vsw + $m}]        ;# gate-to-rail voltage wanted
-        set vovd [expr {($vc - $ndio * $vth) / $ndio}]
-        if {$vovd < 0.1} { set vovd 0.1 }
-        set ld 8.0
-        set wd [expr {[hand::wl_for [hand::k $dev kp $ld] $ic $vovd] * $ld}]
-        if {$wd < 0.42} { set ld [hand::grid [expr {$ld * 0.42 / $wd}] 0.5]; set wd 0.42 }
-        if {$ld > 20} { error "analysis/hand.tcl: cascode bias diode ($dev) needs L $ld um > 20 um model bin" }
+        set vc [expr {[hand::k $dev vth 8] + $vovc + $vov + $vsw + $m}]   ;# gate-to-rail voltage wanted
         dict set d c${key}_l $lc; dict set d c${key}_w $w
-        dict set d c${key}d_l $ld; dict set d c${key}d_w [hand::grid $wd]
         dict set d c${key}_vov $vovc; dict set d c${key}_vc $vc
     }
+    # VCP: one PMOS diode at cp_vc (L 8, or longer at minimum W)
+    set vth [hand::k pfet vth 8]
+    set vovd [expr {max(0.1, [dict get $d cp_vc] - $vth)}]
+    set ld 8.0
+    set wd [expr {[hand::wl_for [hand::k pfet kp $ld] $ic $vovd] * $ld}]
+    if {$wd < 0.42} { set ld [hand::grid [expr {$ld * 0.42 / $wd}] 0.5]; set wd 0.42 }
+    if {$ld > 20} { error "analysis/hand.tcl: cascode bias diode (pfet) needs L $ld um > 20 um model bin" }
+    dict set d cpd_l $ld; dict set d cpd_w [hand::grid $wd]
     # VCN reservoir: the charge of one group's cascode gates (all on) at VCN, over the allowed sag
     set cg [expr {[hand::k nfet cox 2] * 20 * [dict get $d nfu] * [dict get $d cn_w] * $lc * 1e-12}]
     set c [expr {$cg * [dict get $d cn_vc] / [dict get $d b_vcn_sag]}]
