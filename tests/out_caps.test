@@ -42,4 +42,9 @@ test ocap-7 {an empty or garbled list fails the ratio check} -body {
 test ocap-8 {the pulled output is OUTN at a + code and OUTP at a - code} -body {
     list [ocap::pulled p100] [ocap::pulled n5]
 } -result {OUTN OUTP}
+test ocap-9 {a missing or garbled ngspice figure stops the bench, naming it} -body {
+    list [catch {ocap::need {p5_vp 3.2} p5_vn "adimpa_b tt op"} m1] [string match "*printed no p5_vn*" $m1] \
+         [catch {ocap::need {p5_vp garbled} p5_vp "adimpa_b tt op"} m2] [string match "*p5_vp is not a number*" $m2] \
+         [ocap::need {p5_vp 3.2} p5_vp "adimpa_b tt op"]
+} -result {1 1 1 1 3.2}
 cleanupTests

@@ -36,9 +36,9 @@
 #       resistors lying down (and -biastiles);   beside it
 #   <cell>__sw (no ring: its tiles carry theirs): the NMOS switches (and -swtiles), with
 #       adimpa_logic upside down on top (its code inputs face up, its enables down);
-#   <cell>__pmos (no ring): PP sources round XMPD, the PMOS switches (A, C: at the rail;
-#       B: at the output end) and reference
-#       switches (and -pmid: B's cascodes), PN sources round XMPC, at the array's width;
+#   <cell>__pmos (no ring): PP sources round XMPD; the PMOS switches (A, C: at the rail,
+#       B: at the output end), the reference switches and -pmid (B's cascodes); PN sources
+#       round XMPC; at the array's width;
 #   the MiM caps as overlay tiles: their pads take the top row, their plates (met3/met4)
 #       lie over the PMOS region, which routes on met1/met2.
 # A sub-region's pin faces the rows that use its net; the bridge's pins are on its right
@@ -327,8 +327,9 @@ proc layout::bridge_layout {cell sub args} {
             dict set nsw $s [expr {int(round($n))}]
         }
     }
-    # one tile per side: the fingers share the output contact between them, so a switch
-    # of an odd number of fingers has to sit at one end of the tile (at most two of them)
+    # one tile per side: neighbouring fingers share a contact (VDD for A and C, the output
+    # for B), so a switch of an odd number of fingers has to sit at one end of the tile
+    # (at most two of them)
     foreach pre {XSPP XSPN} {
         set odd {}; set even {}
         foreach k $ks {
