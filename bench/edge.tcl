@@ -29,7 +29,7 @@ namespace eval edge {
     variable tr 1e-9        ;# logic edge of the stimulus
     variable tstep 1e-9     ;# print step (the 100 uA edges take ~7 ns): the grid edges are timed on
     variable tmax 1e-9      ;# largest solver step (5 ns moved the 5 uA edge by 20 %: it creeps along the band)
-    # Integration: Gear (order 2), as the electrode bench. With a small output capacitance
+    # Integration: Gear (bench::gear), as the electrode bench. With a small output capacitance
     # (rival B with its PMOS switches at the output end: tens of fF on each output, a
     # 102 Ohm load, a differential time constant of picoseconds) the trapezoidal rule at
     # 1 ns rang point to point after a 5 uA reversal (+12 / -1.5 uA on alternate samples
@@ -39,7 +39,6 @@ namespace eval edge {
     # short form (every deck, trapezoidal rule at a 0.1 ns largest step against Gear at 1 ns):
     # worst edge_5u 15.4 / 15.2 ns, edge_100u 19.5 / 19.0 ns, settle_1m_5u 2.0 / 1.1 %,
     # settle_1m_100u 1.35 / 1.43 %.
-    variable method gear
     variable codes {5 100}
 }
 
@@ -103,7 +102,7 @@ proc edge::tran_deck {cell c kind ua dat} {
     set states [edge::states $kind $ua]
     lassign [edge::times $states] - tend
     set ctl "tran [format %gn [expr {$tstep * 1e9}]] [format %.6g $tend] 0 [format %gn [expr {$edge::tmax * 1e9}]]\nlet cm = (v(OUTP) + v(OUTN)) / 2\nlinearize i(vm) cm\nwrdata $dat i(vm) cm\necho RESULT done=1\n"
-    return "[bench::head $cell $c][bench::dut $cell][bench::load][edge::pwl [dict get $c vdd] $states].option method=$edge::method\n.control\n$ctl.endc\n.end\n"
+    return "[bench::head $cell $c][bench::dut $cell][bench::load][edge::pwl [dict get $c vdd] $states][bench::gear].control\n$ctl.endc\n.end\n"
 }
 
 # ------------------------------------------------------------------ reduction

@@ -59,12 +59,11 @@ namespace eval electrode {
     # edge and the truncation-error control keeps them short while the current moves.
     # With 10 ns steps the trapezoidal rule rang numerically (a 50 MHz point-to-point
     # ripple after some 5 uA edges into e1, counted as an oscillation), so the deck
-    # integrates with Gear (order 2), which does not. Checked on adimpa_b at tt against
+    # integrates with Gear (bench::gear), which does not. Checked on adimpa_b at tt against
     # the trapezoidal rule at 1 ns: e1 and e3 at 5 and 100 uA, every decay within 0.7 ns,
     # no crossing counted, 6 times faster (10 s against 60 s a deck). A real ring shows
     # as a truncation error, which shortens the step, and in the zout bench's Re(Zout).
     variable tmax 10e-9
-    variable method gear
     variable codes {5 100}
     variable band 0.05    ;# settled: within +/-5 % of the step
     variable late 0.2     ;# late level: mean over the last 20 % of a half-period
@@ -96,7 +95,7 @@ proc electrode::deck {cell c model ua dat} {
     set tend [expr {$t0 + $halves * $thalf}]
     # rusage prints the run's wall time (one thread per run: lib/ngspice.tcl's .spiceinit)
     set ctl "tran 1n [format %.10g $tend] 0 [format %.10g $tmax]\nwrdata $dat i(vm) v(outp) v(outn)\nrusage\necho RESULT done=1\n"
-    return "[bench::head $cell $c][bench::klu][bench::dut $cell][dict get $models $model][electrode::pwl [dict get $c vdd] [bench::level_mask $ua]].option method=$electrode::method\n.control\n$ctl.endc\n.end\n"
+    return "[bench::head $cell $c][bench::klu][bench::dut $cell][dict get $models $model][electrode::pwl [dict get $c vdd] [bench::level_mask $ua]][bench::gear].control\n$ctl.endc\n.end\n"
 }
 
 # Read wrdata output (t i t vp t vn): list of {t i vp vn}

@@ -160,6 +160,12 @@ proc bench::pwl {vdd t0 tr first states} {
 # 1e-4 of their peak); not the DC decks (2x slower on the extracted netlist) nor the edge
 # and zout decks (no faster)
 proc bench::klu {} { return ".options klu\n" }
+# Gear (order 2) for the transient decks that time edges (edge, electrode, the model's edge
+# decks). With tens of fF on an output and a 102 Ohm load the trapezoidal rule at a 1 to 10 ns
+# step rings point to point after an edge (alternate samples +12 / -1.5 uA at 5 uA), which the
+# reductions count as unsettled or ringing; Gear does not, and a real ring still shows as a
+# truncation error and in the zout bench's Re(Zout). Each bench says how it was checked.
+proc bench::gear {} { return ".option method=gear\n" }
 # 'alter' lines that set the logic sources to a state
 proc bench::alter_state {vdd pos neg off} {
     set s ""

@@ -23,7 +23,6 @@ namespace eval medge {
     variable t0 0.3e-6    ;# in the bridge-off state before the first edge
     variable tstate 250e-9
     variable tr 1e-9      ;# logic edge of the stimulus
-    variable method gear  ;# integration (medge::deck says why)
 }
 # PWL logic sources for states {pos neg off} of tstate each from t0 (state 0 from time 0)
 proc medge::pwl {vdd states} {
@@ -38,10 +37,10 @@ proc medge::deck {cell c ua dat} {
     set tend [expr {$t0 + 4 * $tstate}]
     # saved from 100 ns before the first edge: the first state's level is its last 50 ns
     set ctl "tran 1n $tend [format %.10g [expr {$t0 - 100e-9}]]\nlinearize i(vm)\nwrdata $dat i(vm)\necho RESULT done=1\n"
-    # Gear, as bench/edge.tcl: with the PMOS switches at the output end the outputs hold tens
+    # Gear (bench::gear), as bench/edge.tcl: with the PMOS switches at the output end the outputs hold tens
     # of fF, and the trapezoidal rule at 1 ns rang point to point after an edge (the 100 uA
     # 10-90 % time read 10.5 ns on the layout against 1.1 ns on a 0.1 ns step)
-    return "[bench::head $cell $c][bench::dut $cell][bench::load][medge::pwl [dict get $c vdd] $states].option method=$medge::method\n.control\n$ctl.endc\n.end\n"
+    return "[bench::head $cell $c][bench::dut $cell][bench::load][medge::pwl [dict get $c vdd] $states][bench::gear].control\n$ctl.endc\n.end\n"
 }
 # wrdata output: list of {t i}
 proc medge::load {file} {
