@@ -91,6 +91,11 @@ proc hand::decide {} {
                                        ;# it >= 2.5 kOhm over the short form, and its 16 ns with the
                                        ;# reservoir leave the reservoir's charge to the gates at once
     dict set d b_margin 0.4            ;# cascode bias: this much Vds above the source's saturation
+    dict set d vdd_max 5.0             ;# the statement's supply range is 3.0..5.0 V
+    dict set d k_zero_frac 0.01        ;# B's off-state keepers: in a zero level (bridge off) the
+                                       ;# load may carry at most this fraction of the level before it
+    dict set d k_cdl 5e-9              ;# ... with the electrode bench's e1 double layers (10 nF each
+    dict set d k_thalf 5e-6            ;# side, in series 5 nF) charged by one 5 us half-period
     dict set d oa_itail 1.0e-6         ;# op-amp tail, set by VREF on a long NMOS
     dict set d oa_cc 1e-12             ;# op-amp output (dominant-pole) capacitor: UGF gm/Cc ~ 2 MHz,
                                        ;# below the pole at X (~6 MHz); small, so it slews up fast at start-up
@@ -220,6 +225,36 @@ proc hand::size_vcn_buffer {} {
                        vcn_wf1 $wf1 vcn_lf1 $lf1 vcn_wf2 $wf2 vcn_lf2 $lf2 vcn_i2 $i2 vcn_cg $cg] { dict set d $k $v }
 }
 
+# Off-state keepers of rival B (XKP, XKN: PMOS from VDD to each output, gate OFFB, so on
+# only with the bridge off). With the bridge off nothing else holds the outputs: they drift
+# to where the off stacks' leakages balance (0.9 V at sf/5.0 V/0 C), and the first edge
+# out of that state had to lift both outputs to the on-state common mode near VDD
+# (hand::out_vop) with the PMOS sources' spare current: 80-118 ns on the extracted layout
+# (edge_5u, limit 50 ns). Parked at VDD the common mode moves only VDD - out_vop at an edge.
+# Their width is the least the kit allows; their length keeps the load's off-state current
+# small: after a half-period k_thalf at I the e1 electrodes hold I k_thalf / k_cdl, and the
+# keepers pass it in series (2 Ron) while the bridge is off, at most k_zero_frac of I:
+#   2 Ron >= k_thalf / (k_zero_frac k_cdl), at the strongest corner (ff, VDD max, 0 C),
+# Ron = L / (W kp (VDD - |Vtp|)) (deep triode, Vds ~ 0).
+proc hand::size_keeper {} {
+    variable d
+    set w 0.42
+    set rmin [expr {[dict get $d k_thalf] / ([dict get $d k_zero_frac] * [dict get $d k_cdl]) / 2.0}]
+    set ron {apply {{l w corner temp vdd} {
+        hand::r_triode [hand::k pfet kp $l $corner $temp] [expr {$w / $l}] [expr {$vdd - [hand::k pfet vth $l $corner $temp]}]
+    }}}
+    # the shortest L on a 0.5 um grid that meets rmin (kp and Vth taken at that L)
+    set l 0.5
+    while {[{*}$ron $l $w ff 0 [dict get $d vdd_max]] < $rmin} {
+        set l [expr {$l + 0.5}]
+        if {$l > 20} { error "analysis/hand.tcl: keeper needs L > 20 um for [format %.3g $rmin] Ohm: widen k_zero_frac or shorten k_thalf" }
+    }
+    dict set d k_w $w; dict set d k_l [format %g $l]; dict set d k_rmin $rmin
+    dict set d k_ron_strong [{*}$ron $l $w ff 0 [dict get $d vdd_max]]
+    dict set d k_ron_weak [{*}$ron $l $w ss 40 [dict get $d vdd_min]]
+    dict set d k_ron_tt [{*}$ron $l $w tt 27 [dict get $d vdd_nom]]
+}
+
 # Every decision and size, in order (the kit loaded first)
 proc hand::size_all {} {
     hand::decide
@@ -228,6 +263,7 @@ proc hand::size_all {} {
     hand::size_switches
     hand::size_cascodes
     hand::size_vcn_buffer
+    hand::size_keeper
     hand::size_bias
 }
 
@@ -363,6 +399,9 @@ proc hand::out_caps {r topo {vdd 3.3}} {
         # the idle stacks sit behind their open switch: only its gate-drain overlap
         # (gate at VDD) is on the output; the stack's channels stay on its inner nodes
         dict set c pmos_switch_cgd [expr {[hand::k pfet cgd_sat 1] * $ws * $um}]
+        # the off-state keeper (hand::size_keeper): off in every on-state (gate at VDD), so
+        # its gate-drain overlap alone
+        dict set c pmos_keeper_cgd [expr {[hand::k pfet cgd_sat 4] * [dict get $d k_w] * $um}]
     }
     return $c
 }
@@ -594,6 +633,7 @@ proc hand::params_text {} {
     lappend lines ".param b_wvd=[dict get $d vcn_wd] b_lvd=[dict get $d vcn_ld] b_wf1=[dict get $d vcn_wf1] b_lf1=[dict get $d vcn_lf1] b_wf2=[dict get $d vcn_wf2] b_lf2=[dict get $d vcn_lf2] b_lrd=[dict get $d vcn_lrd]"
     lappend lines ".param b_wnv=[hand::grid [expr {max(0.42, [dict get $d n_w] * [dict get $d b_cfrac])}]]"
     lappend lines ".param b_kd=[format %.4f [dict get $d b_kd]] b_cvw=[dict get $d b_cvw] b_ltg=[dict get $d b_ltg]"
+    lappend lines ".param b_wk=[dict get $d k_w] b_lk=[dict get $d k_l]"
     lappend lines "* bias-line filters" ".param rf_l=[dict get $d rf_l] cf_w=[dict get $d cf_w] cf_l=[dict get $d cf_l]"
     lappend lines "* bias rivals; rtc scales the xhigh_po bodies for the kit's tc1/tc2, which" \
                   "* ngspice drops (benches set it per temperature; 1 at 27 C and in LVS)"

@@ -36,10 +36,10 @@ test subckt-1 {bias_vi: ports, devices, sizes evaluated from params.spice} -body
     list [dict get $s ports] [expr {[dict get $d w] == [dict get $p oa_wi]}] \
         [dict get $d nets] [dict get $d nf]
 } -result {{VDD VSS VREF ISNK} 1 {da VREF tail VSS} 1}
-test subckt-2 {adimpa_logic: continuation lines, 74 devices} -body {
+test subckt-2 {adimpa_logic: continuation lines, 40 ports (OFFB the last), 74 devices} -body {
     set s [layout::subckt adimpa_logic]
-    list [llength [dict get $s ports]] [llength [dict get $s devices]]
-} -result {39 74}
+    list [llength [dict get $s ports]] [lindex [dict get $s ports] end] [llength [dict get $s devices]]
+} -result {40 OFFB 74}
 test fingers-1 {ABBA input pair shares the tail} -body {
     layout::finger_nets [layout::subckt bias_vi] {XOIA XOIB XOIB XOIA}
 } -result {{VREF X X VREF} {da tail og tail da}}

@@ -29,7 +29,8 @@ if {[catch {
         lappend tg [layout::mos_tile $sub [list XTDNN$k XTDNP$k]] [layout::mos_tile $sub [list XTPNN$k XTPNP$k]] \
             [layout::mos_tile $sub [list XDMNN$k]] [layout::mos_tile $sub [list XDMNP$k]]
     }
-    set swtiles [concat [list [layout::mos_tile $sub $cnn] [layout::mos_tile $sub $cnp]] $tg]
+    set swtiles [concat [list [layout::mos_tile $sub $cnn] [layout::mos_tile $sub $cnp]] $tg \
+                     [list [layout::mos_tile $sub {XKP XKN}]]]
     # bias region: the cascode-bias diodes and their feeds, VCN's buffer (XMF1, XMF2, the sink
     # XMIB beside the diode XMCN it copies)
     # (XMPV: W = b_wpd*b_vcn_frac, if off the 5 nm grid, is drawn at the nearest grid W)

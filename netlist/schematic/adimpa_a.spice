@@ -13,7 +13,7 @@
 .subckt adimpa_a VDD VSS OUTP OUTN VREF OFF C1 C2 C3 C4 C5 C6 C1I C2I C3I C4I C5I C6I
 XLOG VDD VSS OFF C1 C2 C3 C4 C5 C6 C1I C2I C3I C4I C5I C6I
 + EN1 EN2 EN3 EN4 EN5 EN6 ENB1 ENB2 ENB3 ENB4 ENB5 ENB6
-+ ENI1 ENI2 ENI3 ENI4 ENI5 ENI6 ENBI1 ENBI2 ENBI3 ENBI4 ENBI5 ENBI6 adimpa_logic
++ ENI1 ENI2 ENI3 ENI4 ENI5 ENI6 ENBI1 ENBI2 ENBI3 ENBI4 ENBI5 ENBI6 OFFB adimpa_logic
 XBIAS VDD VSS VREF VBP bias_vin
 * reference devices, each with an always-on switch so its stack matches a source's:
 * PMOS diode fed by the bias (Vbiasp), PMOS copy into the NMOS diode (Vbiasn)

@@ -23,8 +23,14 @@
 .subckt adimpa_b VDD VSS OUTP OUTN VREF OFF C1 C2 C3 C4 C5 C6 C1I C2I C3I C4I C5I C6I
 XLOG VDD VSS OFF C1 C2 C3 C4 C5 C6 C1I C2I C3I C4I C5I C6I
 + EN1 EN2 EN3 EN4 EN5 EN6 ENB1 ENB2 ENB3 ENB4 ENB5 ENB6
-+ ENI1 ENI2 ENI3 ENI4 ENI5 ENI6 ENBI1 ENBI2 ENBI3 ENBI4 ENBI5 ENBI6 adimpa_logic
++ ENI1 ENI2 ENI3 ENI4 ENI5 ENI6 ENBI1 ENBI2 ENBI3 ENBI4 ENBI5 ENBI6 OFFB adimpa_logic
 XBIAS VDD VSS VREF VBP bias_vin
+* off-state keepers: with the bridge off (OFFB low) each output is held at VDD, the common
+* mode it rests at when on (the pushing PMOS stack in triode), so the first edge out of a
+* settled off state moves it by tens of mV, not from where the leakages left it (0.9 V at
+* sf/5.0 V/0 C); off whenever the bridge is on (analysis/hand.tcl, hand::size_keeper)
+XKP OUTP OFFB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wk} L={b_lk}
+XKN OUTN OFFB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W={b_wk} L={b_lk}
 * reference devices, each with an always-on switch at VDD so the two stacks match each other
 * (the copy XMPC sets the NMOS reference, so its ratio to XMPD is what counts):
 * PMOS diode fed by the bias (Vbiasp), PMOS copy into the NMOS diode (Vbiasn)

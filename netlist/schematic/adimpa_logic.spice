@@ -1,11 +1,12 @@
 * adimpa_logic: code gating for the four source groups.
 * For every code input X (C1..C6, C1I..C6I): ENBX = NAND(X, not OFF), ENX = not ENBX.
 * NMOS switches take ENx (high = on), PMOS switches take ENBx (low = on); OFF high
-* forces every switch open, which is the bridge's off (third) state.
+* forces every switch open, which is the bridge's off (third) state. OFFB (not OFF) is a
+* port too: rival B's off-state keepers take it (high = bridge on, keepers off).
 * Sizes from params.spice (lg_*), written by analysis/hand.tcl.
 .subckt adimpa_logic VDD VSS OFF C1 C2 C3 C4 C5 C6 C1I C2I C3I C4I C5I C6I
 + EN1 EN2 EN3 EN4 EN5 EN6 ENB1 ENB2 ENB3 ENB4 ENB5 ENB6
-+ ENI1 ENI2 ENI3 ENI4 ENI5 ENI6 ENBI1 ENBI2 ENBI3 ENBI4 ENBI5 ENBI6
++ ENI1 ENI2 ENI3 ENI4 ENI5 ENI6 ENBI1 ENBI2 ENBI3 ENBI4 ENBI5 ENBI6 OFFB
 * OFFB = not OFF
 XPOFF OFFB OFF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W={lg_wp} L={lg_l}
 XNOFF OFFB OFF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={lg_wn} L={lg_l}

@@ -151,12 +151,11 @@ verify/unmet.tcl readme`):
 |---|---|---|---|---|---|---|
 | miss | gain_abs | adimpa_b | <= 5.0 % | 21.83 (ll/5.0V/0C) | `make sim` | a centred full-scale gain (+6.5 % at tt: the hand analysis must predict it and the sizes move) and the trim of the 40 uA weight for the resistor corners (ll/hh +/-15 %) and the supply slope |
 | miss | amp_abs | adimpa_b | <= 5.0 % | 21.83 (ll/5.0V/0C) | `make sim` | as gain_abs: the absolute error is the gain's (the relative row amp_err passes); a centred gain and the trim of the 40 uA weight |
-| miss | ring_decay | adimpa_b | <= 333 ns | 3827 (ll/5.0V/0C) | `make sim` | no ringing (ring_sustained 0), but a tail of 2-4 us into the cable capacitances (e2, e3) at 100 uA: bias lines that recover within a level |
+| miss | ring_decay | adimpa_b | <= 333 ns | 2051 (ll/5.0V/0C) | `make sim` | no ringing (ring_sustained 0), but a tail of 1.8-2.1 us into e2's cable capacitances at 100 uA (e3: 0.5-1.2 us; 3.8 us before the off-state keepers parked the outputs at VDD): bias lines that recover within a level |
 | miss | gain_abs | adimpa_b@pex | <= 5.0 % | 21.85 (ll/5.0V/0C) | `make pex-test` | as on the schematic (21.83 %): the absolute gain is the bias resistor's, which extraction does not move; a centred gain and the trim of the 40 uA weight |
 | miss | amp_abs | adimpa_b@pex | <= 5.0 % | 21.85 (ll/5.0V/0C) | `make pex-test` | as gain_abs: the absolute error is the gain's; a centred gain and the trim of the 40 uA weight |
-| miss | zout_re | adimpa_b@pex | >= 0.0 kOhm | -8385 (tt/3.3V/27C) | `make pex-test` | Re(Zout) negative on the layout only (the schematic's stays >= 2.5 kOhm), at every setting between 13 kHz and 10 MHz: the outputs couple to the PMOS reference line VBP, OUTP by 3.4 fF and OUTN by 1.5 fF, and VBP carries the difference into every mirror (XMPC, VBN, VBNF); those two capacitors removed from a scratch copy of the extracted netlist lift the lowest Re(Zout) at tt from -8.4 MOhm to -26 kOhm: VBP routed away from the outputs or shielded, and bias lines the swing cannot move |
-| miss | edge_5u | adimpa_b@pex | <= 50.0 ns | 117.6 (sf/5.0V/0C) | `make pex-test` | the 5 uA turn-on from the bridge-off state: with the bridge open the outputs rest at 0.91 V and must rise to VDD - 0.1 V across the layout's output and inner-node capacitance (pulled output 0.14-0.19 pF, make out-caps) on the PMOS stack's spare current; at sf/5.0 V/0 C a 28 uA spike, about 10 uA for 60 ns, then the level at 330 ns (the schematic: 12-15 ns); the cascode-gate switch length (b_ltg 8, 4 or 2 um) does not change it: less output capacitance, or an off state that holds the outputs near their operating voltage |
-| miss | ring_decay | adimpa_b@pex | <= 333 ns | 3785 (ll/5.0V/0C) | `make pex-test` | no ringing (ring_sustained 0), but a tail of 1.6-3.8 us into the cable capacitances at 100 uA; worse than the 3230 ns (sf/5.0 V/0 C) listed before the PMOS switches moved to the output end, a change not yet traced: bias lines that recover within a level |
+| miss | zout_re | adimpa_b@pex | >= 0.0 kOhm | -6389 (tt/3.3V/27C) | `make pex-test` | Re(Zout) negative on the layout only (the schematic's stays >= 2.4 kOhm), between 13 kHz and 10 MHz: the outputs couple to the PMOS reference line VBP (OUTP 3.4 fF, OUTN 1.5 fF, and 12.6 fF from the sources of OUTN's PMOS switches in the PMOS region), and VBP carries the difference into every mirror (XMPC, VBN, VBNF). Those capacitors removed from a scratch copy of the extracted netlist leave -12.5 kOhm at tt (1 MHz, 100 uA), and with VCN also held by 1 nF -0.17 kOhm (10 MHz): VBP routed away from the outputs, and VCN's buffer and the mirror lines made stiff for the layout's parasitics (the next issue: bias lines the output swing cannot move) |
+| miss | ring_decay | adimpa_b@pex | <= 333 ns | 2126 (ll/5.0V/0C) | `make pex-test` | no ringing (ring_sustained 0), but a tail of 1.9-2.1 us into e2's cable capacitances at 100 uA (e3: 0.5-1.2 us; 3.8 us before the off-state keepers parked the outputs at VDD): bias lines that recover within a level |
 | unmeasured | rival_a_corners | adimpa_a | set short | rows range, amp_err, gain_abs, amp_abs, asym, rout, zout_100k, zout_re, compliance, edge_5u, edge_100u, settle_1m_5u, settle_1m_100u, ring_decay, ring_sustained, supply_ratio, standby, noise_5u, noise_100u, fft_h3, fft_h5, startup + Monte Carlo | `make sim SIM_OTHERS_MODE=short; make mc-short MC_CELLS=adimpa_a` | rival A's short form at the extreme corners and its short Monte Carlo in make test |
 | unmeasured | rival_c_corners | adimpa_c | set short | rows range, amp_err, gain_abs, amp_abs, asym, rout, zout_100k, zout_re, compliance, edge_5u, edge_100u, settle_1m_5u, settle_1m_100u, ring_decay, ring_sustained, supply_ratio, standby, noise_5u, noise_100u, fft_h3, fft_h5, startup + Monte Carlo | `make sim SIM_OTHERS_MODE=short; make mc-short MC_CELLS=adimpa_c` | rival C's short form at the extreme corners and its short Monte Carlo in make test |
 | unmeasured | rival_a_extracted | adimpa_a@pex | set pex | rows range, amp_err, gain_abs, amp_abs, asym, rout, zout_100k, zout_re, compliance, edge_5u, edge_100u, settle_1m_5u, settle_1m_100u, ring_decay, ring_sustained, supply_ratio, standby, noise_5u, noise_100u, fft_h3, fft_h5, startup | `make pex-check PEX_CELLS=adimpa_a` | rival A's post-layout table at the extreme corners of set pex in make test (it runs at typical) |
@@ -166,9 +165,11 @@ verify/unmet.tcl readme`):
 | unbuilt | xspice_sequencer | cell adimpa_seq | - | an XSPICE sequencer for the c1..c6 codes (option for the next release) | - | an XSPICE digital model that steps C1..C6/C1I..C6I through the 18/30/42 degree sums, driving the block in the FFT bench in place of the PWL sources, with its codes checked against stimuli/ |
 | unbuilt | trim_40u | cell adimpa_trim | - | a trim of the 40 uA weight (option for the next release) | - | a trim cell for the 40 uA weight (and the full scale through it) whose step and range the hand analysis sets from the resistor corners and the supply slope, measured over corners |
 | unbuilt | sg13g2_port | cell adimpa_top_sg13g2 | - | a port of the block to SG13G2 (option for the next release) | - | the chosen block redrawn on ihp-sg13g2 (the kit on this machine), simulated against the same table and laid out clean in its DRC and LVS |
-| unbuilt | model_fault_kq | fault model fault kqp5 2.5 kqp100 2.5 kqn5 2.5 kqn100 2.5: fft h3 | - | model fault: the turn-on charge x2.5, caught on the model check's h3 row | - | the fit finds no turn-on charge at 100 uA on the layout with the PMOS switches at the output end (its 1 ns spike and its slower rise cancel; kqp100 = kqn100 = 0), so the fault scales nothing at the FFT's levels, and the model's h3 (-78.5 dBc) and the layout's (-55.1 dBc) both sit under the -40 dBc floor where the row passes on that clause alone: a model whose turn-on follows the layout's (a signed charge or a delay), then the fault caught |
+| unbuilt | model_fault_kq | fault model fault kqp5 2.5 kqp100 2.5 kqn5 2.5 kqn100 2.5: fft h3 | - | model fault: the turn-on charge x2.5, caught on the model check's h3 row | - | with the off-state keepers the fit finds a turn-on charge at both codes (5 uA: 14.4 / 13.4 ns x I, 100 uA: 2.4 / 4.2 ns x I, p / n), and the fault moves the model's h3 from -51.9 to -42.6 dBc, 14.8 dB from the layout's -57.4 dBc at typical, but both stay under the -40 dBc floor, where the row passes on that clause alone: a fault the h3 row's 3 dB clause can see (a larger charge or the clause's floor argued from the model's accuracy), then the fault caught |
 | unbuilt | lvs_w_just_past | fault lvs_w_just_past | - | LVS fault: one device's W (or L) just past the LVS setup's 1 % tolerance | - | a damaged copy with one unmerged device 1.1 % wide (and one 0.9 %, which must pass) that LVS alone fails, reading every subcell's property errors |
 | unbuilt | lvs_ports_swapped | fault lvs_ports_swapped | - | LVS fault: two ports swapped in the subcircuit line | - | a damaged copy with two ports of the top cell's .subckt line swapped (OUTP/OUTN, C1/C1I) that LVS alone fails, by comparing the port order of the layout's and the schematic's subcircuit lines |
+<!-- /unmet -->
+<!-- /unmet -->
 <!-- /unmet -->
 
 - The benches measure what the specification means: edges against the DC operating
@@ -181,20 +182,23 @@ verify/unmet.tcl readme`):
   the relative one, and `gain_abs` at the statement's 5 % (`tests/spec.test` spec-9 fails
   if any row is looser than the figure the statement of work gives it).
 - What they show on the chosen rival B: each PMOS switch sits at the output end of its stack,
-  so an idle stack's channels stay behind its open switch and the pulled output holds 23-25
-  fF on the schematic, 0.14-0.19 pF extracted (`make out-caps`, `bench/out_caps.tcl`,
+  so an idle stack's channels stay behind its open switch and the pulled output holds 23-26
+  fF on the schematic, 0.15-0.21 pF extracted (`make out-caps`, `bench/out_caps.tcl`,
   against the 1.59 pF that 1 MOhm at 100 kHz allows; the hand analysis's table is in
   `reports/milestone1.md`). VCN, which the cascode gates draw their switching charge from
   and never give back, comes from a flipped voltage follower: with the diode-fed VCN the
-  extracted 100 uA level sagged 31.7 % over a 6 us square wave at 1 MHz. On the schematic
-  over the short form (`make sim`): |Zout(100 kHz)| at least 50.9 MOhm, Re(Zout) at least
-  2.47 kOhm from 1 kHz to 10 MHz, edges 12-15 ns, 1 MHz half-periods within 1.5 %. Extracted
-  (`make pex-test`, set pex): |Zout(100 kHz)| at least 8.25 MOhm, edge_100u 26-38 ns, the
-  1 MHz half-periods within 4.3 % (with VBNF's charge-balance dummies at b_kd 0.30), but
-  Re(Zout) is negative (the outputs couple a few fF into the reference line VBP) and the 5 uA
-  turn-on from the open bridge takes 80-118 ns (the outputs climb from 0.91 V): on the list. Also
-  open: the 2-4 us tail into electrode cable capacitance (`ring_decay`) and the absolute gain,
-  6.5 % high at typical and 21.8 % at ll/5.0 V/0 C (a centred gain and the 40 uA trim).
+  extracted 100 uA level sagged 31.7 % over a 6 us square wave at 1 MHz. Two small PMOS
+  keepers (0.42/4 um, gate OFFB) hold both outputs at VDD while the bridge is off, where the
+  pushing stack's triode holds them when it is on; without them the open bridge's outputs
+  drifted to 0.91 V and the first 5 uA edge out of it took 80-118 ns extracted. On the
+  schematic over the short form (`make sim`): |Zout(100 kHz)| at least 50.7 MOhm, Re(Zout)
+  at least 2.47 kOhm from 1 kHz to 10 MHz, edges 8-15 ns, 1 MHz half-periods within 1.5 %.
+  Extracted (`make pex-test`, set pex): |Zout(100 kHz)| at least 7.58 MOhm, edge_5u 38-46 ns,
+  edge_100u 26-39 ns, the 1 MHz half-periods within 4.1 % at 5 uA and 4.7 % at 100 uA, but
+  Re(Zout) is negative (the outputs couple a few fF into the reference line VBP, and VCN's
+  buffer is damped for the schematic's parasitics): on the list. Also open: the 2 us tail
+  into electrode cable capacitance (`ring_decay`) and the absolute gain, 6.5 % high at
+  typical and 21.8 % at ll/5.0 V/0 C (a centred gain and the 40 uA trim).
 - The short form's conditions come from a full sweep of B (`make corners CORNER_CELLS=adimpa_b`,
   `reports/corners.md`): typical, ll/5.0 V/0 C, hh/3.0 V/40 C and sf/5.0 V/0 C for every
   bench, plus per bench the worst condition of a row those do not reach within 1 % of its
@@ -202,19 +206,20 @@ verify/unmet.tcl readme`):
 - The 3rd harmonic of the 18/30/42 sum follows the pulse widening: the charge the sources'
   inner nodes draw from the output at turn-on plus a late turn-off. The cascode gates rise
   through one long PMOS each (L = `b_ltg`, analysis/hand.tcl), so the sources turn on later
-  and the widening cancels (`make h3-study`); worst -51.2 dBc at sf/5.0 V/0 C on the schematic
-  (h5 -59.3 dBc) and -42.7 dBc extracted, with the PMOS switches at the output end, VCN's
-  buffer and b_kd 0.30 (-48.8 dBc on the schematic as first drawn).
+  and the widening cancels (`make h3-study`); worst -51.6 dBc at sf/5.0 V/0 C on the schematic
+  (h5 -59.8 dBc) and -43.0 dBc extracted (h5 -51.4 dBc), with the PMOS switches at the output
+  end, VCN's buffer, b_kd 0.30 and the off-state keepers (-48.8 dBc on the schematic as first
+  drawn).
 - The FFT bench holds 50 us of settling before the analysed periods (the bias lines need
   about 35 us to reach the wave's periodic steady state; the bench fails when the analysed
   periods differ) and transforms bin averages of the load current (its integral), not point
   samples, which aliased the turn-on spikes.
-- The Verilog-A model's 3rd harmonic is optimistic: -78.5 dBc against the extracted layout's
-  -55.1 dBc at typical (`make model-check` passes it on the "both under -40 dBc" clause). Its
-  edge poles come from the worst 10-90 % edge (1.1-1.3 ns, both checked on a 0.1 ns step);
-  the fit finds no turn-on charge at 100 uA (the layout's 1 ns spike and its slower rise
-  cancel) and the model has no signed charge or delay term, so its planted turn-on-charge
-  fault scales nothing there and is on the list (`model_fault_kq`).
+- The Verilog-A model's 3rd harmonic is pessimistic: -51.9 dBc against the extracted layout's
+  -57.4 dBc at typical (`make model-check` passes it on the "both under -40 dBc" clause). Its
+  edge poles come from the worst 10-90 % edge (2.7 ns at 5 uA, 3.6 ns at 100 uA, on a 0.1 ns
+  step); with the off-state keepers the fit finds a turn-on charge at both codes, but its
+  planted fault (that charge x2.5) moves the model's h3 to -42.6 dBc, still under the floor
+  where the row passes on the clause alone, so it is on the list (`model_fault_kq`).
 - Area: every rival's layout is under the 0.06 mm2 limit (`make area`): the source arrays are
   stacked units (one finger of the long and one of the short device with a tap strip between,
   no ring per finger), the regions carry no ring where their tiles have theirs, the MiM caps

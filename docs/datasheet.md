@@ -85,12 +85,11 @@ From spec/unmet.tcl, the one list of misses the checker (verify/check.tcl) holds
 |---|---|---|---|---|---|---|
 | miss | gain_abs | adimpa_b | <= 5.0 % | 21.83 (ll/5.0V/0C) | `make sim` | a centred full-scale gain (+6.5 % at tt: the hand analysis must predict it and the sizes move) and the trim of the 40 uA weight for the resistor corners (ll/hh +/-15 %) and the supply slope |
 | miss | amp_abs | adimpa_b | <= 5.0 % | 21.83 (ll/5.0V/0C) | `make sim` | as gain_abs: the absolute error is the gain's (the relative row amp_err passes); a centred gain and the trim of the 40 uA weight |
-| miss | ring_decay | adimpa_b | <= 333 ns | 3827 (ll/5.0V/0C) | `make sim` | no ringing (ring_sustained 0), but a tail of 2-4 us into the cable capacitances (e2, e3) at 100 uA: bias lines that recover within a level |
+| miss | ring_decay | adimpa_b | <= 333 ns | 2051 (ll/5.0V/0C) | `make sim` | no ringing (ring_sustained 0), but a tail of 1.8-2.1 us into e2's cable capacitances at 100 uA (e3: 0.5-1.2 us; 3.8 us before the off-state keepers parked the outputs at VDD): bias lines that recover within a level |
 | miss | gain_abs | adimpa_b@pex | <= 5.0 % | 21.85 (ll/5.0V/0C) | `make pex-test` | as on the schematic (21.83 %): the absolute gain is the bias resistor's, which extraction does not move; a centred gain and the trim of the 40 uA weight |
 | miss | amp_abs | adimpa_b@pex | <= 5.0 % | 21.85 (ll/5.0V/0C) | `make pex-test` | as gain_abs: the absolute error is the gain's; a centred gain and the trim of the 40 uA weight |
-| miss | zout_re | adimpa_b@pex | >= 0.0 kOhm | -8385 (tt/3.3V/27C) | `make pex-test` | Re(Zout) negative on the layout only (the schematic's stays >= 2.5 kOhm), at every setting between 13 kHz and 10 MHz: the outputs couple to the PMOS reference line VBP, OUTP by 3.4 fF and OUTN by 1.5 fF, and VBP carries the difference into every mirror (XMPC, VBN, VBNF); those two capacitors removed from a scratch copy of the extracted netlist lift the lowest Re(Zout) at tt from -8.4 MOhm to -26 kOhm: VBP routed away from the outputs or shielded, and bias lines the swing cannot move |
-| miss | edge_5u | adimpa_b@pex | <= 50.0 ns | 117.6 (sf/5.0V/0C) | `make pex-test` | the 5 uA turn-on from the bridge-off state: with the bridge open the outputs rest at 0.91 V and must rise to VDD - 0.1 V across the layout's output and inner-node capacitance (pulled output 0.14-0.19 pF, make out-caps) on the PMOS stack's spare current; at sf/5.0 V/0 C a 28 uA spike, about 10 uA for 60 ns, then the level at 330 ns (the schematic: 12-15 ns); the cascode-gate switch length (b_ltg 8, 4 or 2 um) does not change it: less output capacitance, or an off state that holds the outputs near their operating voltage |
-| miss | ring_decay | adimpa_b@pex | <= 333 ns | 3785 (ll/5.0V/0C) | `make pex-test` | no ringing (ring_sustained 0), but a tail of 1.6-3.8 us into the cable capacitances at 100 uA; worse than the 3230 ns (sf/5.0 V/0 C) listed before the PMOS switches moved to the output end, a change not yet traced: bias lines that recover within a level |
+| miss | zout_re | adimpa_b@pex | >= 0.0 kOhm | -6389 (tt/3.3V/27C) | `make pex-test` | Re(Zout) negative on the layout only (the schematic's stays >= 2.4 kOhm), between 13 kHz and 10 MHz: the outputs couple to the PMOS reference line VBP (OUTP 3.4 fF, OUTN 1.5 fF, and 12.6 fF from the sources of OUTN's PMOS switches in the PMOS region), and VBP carries the difference into every mirror (XMPC, VBN, VBNF). Those capacitors removed from a scratch copy of the extracted netlist leave -12.5 kOhm at tt (1 MHz, 100 uA), and with VCN also held by 1 nF -0.17 kOhm (10 MHz): VBP routed away from the outputs, and VCN's buffer and the mirror lines made stiff for the layout's parasitics (the next issue: bias lines the output swing cannot move) |
+| miss | ring_decay | adimpa_b@pex | <= 333 ns | 2126 (ll/5.0V/0C) | `make pex-test` | no ringing (ring_sustained 0), but a tail of 1.9-2.1 us into e2's cable capacitances at 100 uA (e3: 0.5-1.2 us; 3.8 us before the off-state keepers parked the outputs at VDD): bias lines that recover within a level |
 | unmeasured | rival_a_corners | adimpa_a | set short | rows range, amp_err, gain_abs, amp_abs, asym, rout, zout_100k, zout_re, compliance, edge_5u, edge_100u, settle_1m_5u, settle_1m_100u, ring_decay, ring_sustained, supply_ratio, standby, noise_5u, noise_100u, fft_h3, fft_h5, startup + Monte Carlo | `make sim SIM_OTHERS_MODE=short; make mc-short MC_CELLS=adimpa_a` | rival A's short form at the extreme corners and its short Monte Carlo in make test |
 | unmeasured | rival_c_corners | adimpa_c | set short | rows range, amp_err, gain_abs, amp_abs, asym, rout, zout_100k, zout_re, compliance, edge_5u, edge_100u, settle_1m_5u, settle_1m_100u, ring_decay, ring_sustained, supply_ratio, standby, noise_5u, noise_100u, fft_h3, fft_h5, startup + Monte Carlo | `make sim SIM_OTHERS_MODE=short; make mc-short MC_CELLS=adimpa_c` | rival C's short form at the extreme corners and its short Monte Carlo in make test |
 | unmeasured | rival_a_extracted | adimpa_a@pex | set pex | rows range, amp_err, gain_abs, amp_abs, asym, rout, zout_100k, zout_re, compliance, edge_5u, edge_100u, settle_1m_5u, settle_1m_100u, ring_decay, ring_sustained, supply_ratio, standby, noise_5u, noise_100u, fft_h3, fft_h5, startup | `make pex-check PEX_CELLS=adimpa_a` | rival A's post-layout table at the extreme corners of set pex in make test (it runs at typical) |
@@ -100,7 +99,7 @@ From spec/unmet.tcl, the one list of misses the checker (verify/check.tcl) holds
 | unbuilt | xspice_sequencer | cell adimpa_seq | - | an XSPICE sequencer for the c1..c6 codes (option for the next release) | - | an XSPICE digital model that steps C1..C6/C1I..C6I through the 18/30/42 degree sums, driving the block in the FFT bench in place of the PWL sources, with its codes checked against stimuli/ |
 | unbuilt | trim_40u | cell adimpa_trim | - | a trim of the 40 uA weight (option for the next release) | - | a trim cell for the 40 uA weight (and the full scale through it) whose step and range the hand analysis sets from the resistor corners and the supply slope, measured over corners |
 | unbuilt | sg13g2_port | cell adimpa_top_sg13g2 | - | a port of the block to SG13G2 (option for the next release) | - | the chosen block redrawn on ihp-sg13g2 (the kit on this machine), simulated against the same table and laid out clean in its DRC and LVS |
-| unbuilt | model_fault_kq | fault model fault kqp5 2.5 kqp100 2.5 kqn5 2.5 kqn100 2.5: fft h3 | - | model fault: the turn-on charge x2.5, caught on the model check's h3 row | - | the fit finds no turn-on charge at 100 uA on the layout with the PMOS switches at the output end (its 1 ns spike and its slower rise cancel; kqp100 = kqn100 = 0), so the fault scales nothing at the FFT's levels, and the model's h3 (-78.5 dBc) and the layout's (-55.1 dBc) both sit under the -40 dBc floor where the row passes on that clause alone: a model whose turn-on follows the layout's (a signed charge or a delay), then the fault caught |
+| unbuilt | model_fault_kq | fault model fault kqp5 2.5 kqp100 2.5 kqn5 2.5 kqn100 2.5: fft h3 | - | model fault: the turn-on charge x2.5, caught on the model check's h3 row | - | with the off-state keepers the fit finds a turn-on charge at both codes (5 uA: 14.4 / 13.4 ns x I, 100 uA: 2.4 / 4.2 ns x I, p / n), and the fault moves the model's h3 from -51.9 to -42.6 dBc, 14.8 dB from the layout's -57.4 dBc at typical, but both stay under the -40 dBc floor, where the row passes on that clause alone: a fault the h3 row's 3 dB clause can see (a larger charge or the clause's floor argued from the model's accuracy), then the fault caught |
 | unbuilt | lvs_w_just_past | fault lvs_w_just_past | - | LVS fault: one device's W (or L) just past the LVS setup's 1 % tolerance | - | a damaged copy with one unmerged device 1.1 % wide (and one 0.9 %, which must pass) that LVS alone fails, reading every subcell's property errors |
 | unbuilt | lvs_ports_swapped | fault lvs_ports_swapped | - | LVS fault: two ports swapped in the subcircuit line | - | a damaged copy with two ports of the top cell's .subckt line swapped (OUTP/OUTN, C1/C1I) that LVS alone fails, by comparing the port order of the layout's and the schematic's subcircuit lines |
 
