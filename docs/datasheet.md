@@ -51,29 +51,29 @@ Min / typ / max: over the conditions run (typ = tt/3.3V/27C). MC: Monte Carlo me
 
 | row | parameter | statement | limit | unit | min | typ | max | MC | schematic worst | extracted worst | command |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| range | Output range, 5..100 uA in 5 uA steps | req. 2: output 5 to 100 uA in 5 uA steps | <= 0.5 | LSB | 1.244e-05 | 1.878e-05 | 0.02938 | 0.01042 +/- 0.004383 (n 20, worst 0.02476) | 0.02938 PASS | 0.0001219 PASS | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| amp_err | Summed amplitude error | req. 2: <= 5 % | <= 5.0 | % | 0.0005634 | 0.0005634 | 0.8951 | 0.3729 +/- 0.1401 (n 20, worst 0.7524) | 0.8951 PASS | 0.003857 PASS | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| gain_abs | Absolute full-scale gain error | req. 2: <= 5 % (the summed amplitude error; the +100 uA code is one of the sums) | <= 5.0 | % | 3.551 | 6.498 | 21.83 | 6.661 +/- 2.345 (n 20, worst 11.05) | 21.83 FAIL | 21.85 FAIL | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| amp_abs | Summed amplitude error, absolute (the statement's row) | req. 2: <= 5 % | <= 5.0 | % | 3.551 | 6.499 | 21.83 | 6.972 +/- 2.387 (n 20, worst 11.51) | 21.83 FAIL | 21.85 FAIL | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| asym | Positive/negative asymmetry | req. 2: <= 1 % | <= 1.0 | % | 0 | 0 | 0 | 0.3154 +/- 0.1681 (n 20, worst 0.7663) | 0.8197 PASS | 0 PASS | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| rout | Output resistance, every setting | req. 2: >= 1 MOhm at every setting | >= 1.0 | MOhm | 72.59 | 391.1 | 391.1 | - | 72.59 PASS | 72.75 PASS | `tclsh bench/rout.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/rout.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| zout_100k | Output impedance at 100 kHz, every setting | req. 2: Rout >= 1 MOhm at every setting | >= 1.0 | MOhm | 50.93 | 60.45 | 60.45 | - | 50.93 PASS | 8.251 PASS | `tclsh bench/zout.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/zout.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| zout_re | Real part of the output impedance, 1 kHz..10 MHz | - (req. 2 gives no figure: stable into a passive electrode load) | >= 0.0 | kOhm | 2.475 | 2.558 | 4.577 | - | 2.475 PASS | -8385 FAIL | `tclsh bench/zout.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/zout.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| range | Output range, 5..100 uA in 5 uA steps | req. 2: output 5 to 100 uA in 5 uA steps | <= 0.5 | LSB | 1.244e-05 | 1.878e-05 | 0.02938 | 0.009994 +/- 0.003759 (n 20, worst 0.01976) | 0.02938 PASS | 0.0001219 PASS | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| amp_err | Summed amplitude error | req. 2: <= 5 % | <= 5.0 | % | 0.0005634 | 0.0005634 | 0.8951 | 0.3118 +/- 0.09792 (n 20, worst 0.5125) | 0.8951 PASS | 0.00879 PASS | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| gain_abs | Absolute full-scale gain error | req. 2: <= 5 % (the summed amplitude error; the +100 uA code is one of the sums) | <= 5.0 | % | 3.551 | 6.498 | 21.83 | 6.605 +/- 1.729 (n 20, worst 9.561) | 21.83 FAIL | 21.85 FAIL | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| amp_abs | Summed amplitude error, absolute (the statement's row) | req. 2: <= 5 % | <= 5.0 | % | 3.551 | 6.499 | 21.83 | 6.892 +/- 1.752 (n 20, worst 9.884) | 21.83 FAIL | 21.85 FAIL | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| asym | Positive/negative asymmetry | req. 2: <= 1 % | <= 1.0 | % | 0 | 0 | 0 | 0.2935 +/- 0.1191 (n 20, worst 0.5637) | 0.6507 PASS | 0 PASS | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; `tclsh bench/mc.tcl -cells adimpa_b -runs 20`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| rout | Output resistance, every setting | req. 2: >= 1 MOhm at every setting | >= 1.0 | MOhm | 72.58 | 390.9 | 390.9 | - | 72.58 PASS | 72.75 PASS | `tclsh bench/rout.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/rout.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| zout_100k | Output impedance at 100 kHz, every setting | req. 2: Rout >= 1 MOhm at every setting | >= 1.0 | MOhm | 50.73 | 60.11 | 60.11 | - | 50.73 PASS | 7.581 PASS | `tclsh bench/zout.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/zout.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| zout_re | Real part of the output impedance, 1 kHz..10 MHz | - (req. 2 gives no figure: stable into a passive electrode load) | >= 0.0 | kOhm | 2.466 | 2.546 | 4.548 | - | 2.466 PASS | -6389 FAIL | `tclsh bench/zout.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/zout.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
 | compliance | Compliance into 100 Ohm + 2 x 1 Ohm pads | req. 2: into 100 Ohm plus two 1 Ohm pads | >= 10.2 | mV | 1701 | 1804 | 1895 | - | 1701 PASS | 1803 PASS | `tclsh bench/compliance.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/compliance.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| edge_5u | 10-90 % edge at 5 uA, against the settled levels | req. 2: 10-90 % <= 50 ns at 5 uA, so 1 MHz works | <= 50.0 | ns | 12.07 | 12.07 | 15.22 | - | 15.22 PASS | 117.6 FAIL | `tclsh bench/edge.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/edge.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| edge_100u | 10-90 % edge at 100 uA, against the settled levels | req. 2: edges <= 50 ns, so 1 MHz works | <= 50.0 | ns | 11.57 | 14.26 | 15.43 | - | 15.43 PASS | 38.42 PASS | `tclsh bench/edge.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/edge.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| settle_1m_5u | 1 MHz square wave at 5 uA: half-period charge | req. 2: so 1 MHz works (edge row); amplitude error <= 5 % | <= 5.0 | % | 1.019 | 1.019 | 1.478 | - | 1.478 PASS | 4.047 PASS | `tclsh bench/edge.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/edge.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| settle_1m_100u | 1 MHz square wave at 100 uA: half-period charge | req. 2: so 1 MHz works (edge row); amplitude error <= 5 % | <= 5.0 | % | 0.493 | 0.493 | 1.139 | - | 1.139 PASS | 4.3 PASS | `tclsh bench/edge.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/edge.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| ring_decay | Settling into electrode loads | - (req. 2 gives no figure: so 1 MHz works, and the shortened waves' levels, into electrodes) | <= 333 | ns | 2410 | 3654 | 3823 | - | 3823 FAIL | 3780 FAIL | `tclsh bench/electrode.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/electrode.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| edge_5u | 10-90 % edge at 5 uA, against the settled levels | req. 2: 10-90 % <= 50 ns at 5 uA, so 1 MHz works | <= 50.0 | ns | 7.881 | 8.977 | 10.44 | - | 10.44 PASS | 46.23 PASS | `tclsh bench/edge.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/edge.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| edge_100u | 10-90 % edge at 100 uA, against the settled levels | req. 2: edges <= 50 ns, so 1 MHz works | <= 50.0 | ns | 11.54 | 14.26 | 15.43 | - | 15.43 PASS | 38.76 PASS | `tclsh bench/edge.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/edge.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| settle_1m_5u | 1 MHz square wave at 5 uA: half-period charge | req. 2: so 1 MHz works (edge row); amplitude error <= 5 % | <= 5.0 | % | 1.021 | 1.021 | 1.452 | - | 1.452 PASS | 4.103 PASS | `tclsh bench/edge.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/edge.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| settle_1m_100u | 1 MHz square wave at 100 uA: half-period charge | req. 2: so 1 MHz works (edge row); amplitude error <= 5 % | <= 5.0 | % | 0.5 | 0.5 | 1.15 | - | 1.15 PASS | 4.747 PASS | `tclsh bench/edge.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/edge.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| ring_decay | Settling into electrode loads | - (req. 2 gives no figure: so 1 MHz works, and the shortened waves' levels, into electrodes) | <= 333 | ns | 1838 | 1939 | 2051 | - | 2051 FAIL | 2126 FAIL | `tclsh bench/electrode.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/electrode.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
 | ring_sustained | Edges that do not die out into electrode loads | - (req. 2 gives no figure: ringing must decay) | <= 0 | edges | 0 | 0 | 0 | - | 0 PASS | 0 PASS | `tclsh bench/electrode.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/electrode.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
 | supply_ratio | Supply current / load current | req. 2: <= 1.5 x load current plus bias | <= 1.5 | x | 1 | 1 | 1 | - | 1 PASS | 1 PASS | `tclsh bench/supply.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/supply.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
 | standby | Standby current, bridge off | req. 2: <= 10 uA | <= 10.0 | uA | 7.685 | 8.446 | 9.452 | - | 9.452 PASS | 9.452 PASS | `tclsh bench/supply.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/supply.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| noise_5u | Output current noise at 5 uA, 100 kHz | req. 2: <= 5 pA/rtHz at 100 kHz | <= 5.0 | pA/rtHz | 0.5258 | 0.5764 | 0.6636 | - | 0.6636 PASS | 0.6133 PASS | `tclsh bench/noise.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/noise.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| noise_100u | Output current noise at 100 uA, 100 kHz | req. 2: <= 30 pA/rtHz at 100 kHz | <= 30.0 | pA/rtHz | 7.202 | 8.396 | 10.22 | - | 10.22 PASS | 8.859 PASS | `tclsh bench/noise.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/noise.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| area | Area of each rival | req. 2: <= 0.06 mm2 for each rival | <= 0.06 | mm2 | 0.05437 | 0.05437 | 0.05437 | - | 0.05437 PASS | not run | `tclsh bench/area.tcl -cells adimpa_b (make area)` |
-| fft_h3 | 3rd harmonic of the 18(+1) 30(-1) 42(+1) sum | req. 4: <= -40 dBc | <= -40.0 | dBc | -65.88 | -65.22 | -51.2 | - | -51.2 PASS | -42.66 PASS | `tclsh bench/fft.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/fft.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| fft_h5 | 5th harmonic of the 18(+1) 30(-1) 42(+1) sum | req. 4: <= -40 dBc | <= -40.0 | dBc | -76.91 | -75.37 | -59.34 | - | -59.34 PASS | -51.02 PASS | `tclsh bench/fft.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/fft.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
-| startup | Start-up time | req. 4: a start-up bench (the bias must leave its zero state) | <= 50.0 | us | 28.21 | 32.19 | 41.48 | - | 41.48 PASS | 42.08 PASS | `tclsh bench/startup.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/startup.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| noise_5u | Output current noise at 5 uA, 100 kHz | req. 2: <= 5 pA/rtHz at 100 kHz | <= 5.0 | pA/rtHz | 0.5258 | 0.5764 | 0.6636 | - | 0.6636 PASS | 0.6132 PASS | `tclsh bench/noise.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/noise.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| noise_100u | Output current noise at 100 uA, 100 kHz | req. 2: <= 30 pA/rtHz at 100 kHz | <= 30.0 | pA/rtHz | 7.202 | 8.396 | 10.22 | - | 10.22 PASS | 8.857 PASS | `tclsh bench/noise.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/noise.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| area | Area of each rival | req. 2: <= 0.06 mm2 for each rival | <= 0.06 | mm2 | 0.05455 | 0.05455 | 0.05455 | - | 0.05455 PASS | not run | `tclsh bench/area.tcl -cells adimpa_b (make area)` |
+| fft_h3 | 3rd harmonic of the 18(+1) 30(-1) 42(+1) sum | req. 4: <= -40 dBc | <= -40.0 | dBc | -67.12 | -66.04 | -51.56 | - | -51.56 PASS | -42.96 PASS | `tclsh bench/fft.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/fft.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| fft_h5 | 5th harmonic of the 18(+1) 30(-1) 42(+1) sum | req. 4: <= -40 dBc | <= -40.0 | dBc | -79.27 | -76.49 | -59.78 | - | -59.78 PASS | -51.36 PASS | `tclsh bench/fft.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/fft.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
+| startup | Start-up time | req. 4: a start-up bench (the bias must leave its zero state) | <= 50.0 | us | 28.08 | 32.19 | 41.34 | - | 41.34 PASS | 42.15 PASS | `tclsh bench/startup.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/startup.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
 | psrr | PSRR of the output current | req. 4: a PSRR bench, no figure | report | dB | -35.89 | -34.12 | -33.7 | - | -33.7 | -33.61 | `tclsh bench/psrr.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/psrr.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
 | drift | Bias drift 0..40 C | req. 3: report drift | report | % | 0.692 | 0.692 | 0.692 | - | 0.692 | 0.692 | `tclsh bench/dc.tcl -cells adimpa_b -mode short`; extracted: `tclsh bench/dc.tcl -cells adimpa_b -mode pex -netlists build/pex/net -out build/pex/run` |
 
@@ -136,62 +136,62 @@ Definitions (spec/spec.tcl):
 From build/handover/model/compare.tsv, written by `make model-check` (tclsh handover/model/compare.tcl: the benches' own decks on the Verilog-A model and on the extracted layout; tolerances from handover/model/tolerances.tcl).
 
 - model (handover/model/adimpa_top.va, card build/handover/model/params.spice) against extracted layout (build/pex/adimpa_b.spice)
-- cell adimpa_b at tt/3.3V/27C; produced by: tclsh handover/model/compare.tcl (make model-check), 2026-12-17 20:15 UTC
+- cell adimpa_b at tt/3.3V/27C; produced by: tclsh handover/model/compare.tcl (make model-check), 2026-12-17 23:08 UTC
 - tolerances: handover/model/tolerances.tcl
 
 | bench | quantity | unit | model | layout | difference | tolerance | status |
 |---|---|---|---|---|---|---|---|
-| dc | I +5uA | uA | 5.361 | 5.325 | 0.03543 | max(2 %, 0.2 uA) | PASS |
-| dc | I -5uA | uA | 5.334 | 5.325 | 0.00837 | max(2 %, 0.2 uA) | PASS |
-| dc | I +10uA | uA | 10.68 | 10.65 | 0.0334 | max(2 %, 0.2 uA) | PASS |
-| dc | I -10uA | uA | 10.66 | 10.65 | 0.0078 | max(2 %, 0.2 uA) | PASS |
-| dc | I +15uA | uA | 16.01 | 15.98 | 0.0314 | max(2 %, 0.2 uA) | PASS |
-| dc | I -15uA | uA | 15.98 | 15.98 | 0.0074 | max(2 %, 0.2 uA) | PASS |
-| dc | I +20uA | uA | 21.33 | 21.3 | 0.0294 | max(2 %, 0.2 uA) | PASS |
-| dc | I -20uA | uA | 21.31 | 21.3 | 0.0069 | max(2 %, 0.2 uA) | PASS |
-| dc | I +25uA | uA | 26.65 | 26.63 | 0.0274 | max(2 %, 0.2 uA) | PASS |
-| dc | I -25uA | uA | 26.63 | 26.63 | 0.0065 | max(2 %, 0.2 uA) | PASS |
-| dc | I +30uA | uA | 31.98 | 31.95 | 0.0254 | max(2 %, 0.2 uA) | PASS |
-| dc | I -30uA | uA | 31.96 | 31.95 | 0.0059 | max(2 %, 0.2 uA) | PASS |
-| dc | I +35uA | uA | 37.3 | 37.28 | 0.0234 | max(2 %, 0.2 uA) | PASS |
-| dc | I -35uA | uA | 37.28 | 37.28 | 0.0055 | max(2 %, 0.2 uA) | PASS |
-| dc | I +40uA | uA | 42.62 | 42.6 | 0.0214 | max(2 %, 0.2 uA) | PASS |
-| dc | I -40uA | uA | 42.61 | 42.6 | 0.005 | max(2 %, 0.2 uA) | PASS |
-| dc | I +45uA | uA | 47.95 | 47.93 | 0.0195 | max(2 %, 0.2 uA) | PASS |
-| dc | I -45uA | uA | 47.93 | 47.93 | 0.0046 | max(2 %, 0.2 uA) | PASS |
-| dc | I +50uA | uA | 53.27 | 53.25 | 0.0174 | max(2 %, 0.2 uA) | PASS |
-| dc | I -50uA | uA | 53.26 | 53.25 | 0.004 | max(2 %, 0.2 uA) | PASS |
-| dc | I +55uA | uA | 58.59 | 58.58 | 0.0155 | max(2 %, 0.2 uA) | PASS |
-| dc | I -55uA | uA | 58.58 | 58.58 | 0.0036 | max(2 %, 0.2 uA) | PASS |
-| dc | I +60uA | uA | 63.92 | 63.9 | 0.0134 | max(2 %, 0.2 uA) | PASS |
-| dc | I -60uA | uA | 63.91 | 63.9 | 0.0031 | max(2 %, 0.2 uA) | PASS |
-| dc | I +65uA | uA | 69.24 | 69.23 | 0.0115 | max(2 %, 0.2 uA) | PASS |
-| dc | I -65uA | uA | 69.23 | 69.23 | 0.0027 | max(2 %, 0.2 uA) | PASS |
-| dc | I +70uA | uA | 74.56 | 74.55 | 0.0094 | max(2 %, 0.2 uA) | PASS |
-| dc | I -70uA | uA | 74.56 | 74.55 | 0.0021 | max(2 %, 0.2 uA) | PASS |
-| dc | I +75uA | uA | 79.89 | 79.88 | 0.0075 | max(2 %, 0.2 uA) | PASS |
-| dc | I -75uA | uA | 79.88 | 79.88 | 0.0017 | max(2 %, 0.2 uA) | PASS |
-| dc | I +80uA | uA | 85.21 | 85.21 | 0.0054 | max(2 %, 0.2 uA) | PASS |
-| dc | I -80uA | uA | 85.21 | 85.21 | 0.0012 | max(2 %, 0.2 uA) | PASS |
-| dc | I +85uA | uA | 90.53 | 90.53 | 0.0035 | max(2 %, 0.2 uA) | PASS |
-| dc | I -85uA | uA | 90.53 | 90.53 | 0.0008 | max(2 %, 0.2 uA) | PASS |
-| dc | I +90uA | uA | 95.86 | 95.86 | 0.0014 | max(2 %, 0.2 uA) | PASS |
+| dc | I +5uA | uA | 5.327 | 5.325 | 0.00105 | max(2 %, 0.2 uA) | PASS |
+| dc | I -5uA | uA | 5.326 | 5.325 | 0.00097 | max(2 %, 0.2 uA) | PASS |
+| dc | I +10uA | uA | 10.65 | 10.65 | 0.0009 | max(2 %, 0.2 uA) | PASS |
+| dc | I -10uA | uA | 10.65 | 10.65 | 0.0009 | max(2 %, 0.2 uA) | PASS |
+| dc | I +15uA | uA | 15.98 | 15.98 | 0.0009 | max(2 %, 0.2 uA) | PASS |
+| dc | I -15uA | uA | 15.98 | 15.98 | 0.0009 | max(2 %, 0.2 uA) | PASS |
+| dc | I +20uA | uA | 21.3 | 21.3 | 0.0008 | max(2 %, 0.2 uA) | PASS |
+| dc | I -20uA | uA | 21.3 | 21.3 | 0.0008 | max(2 %, 0.2 uA) | PASS |
+| dc | I +25uA | uA | 26.63 | 26.63 | 0.0008 | max(2 %, 0.2 uA) | PASS |
+| dc | I -25uA | uA | 26.63 | 26.63 | 0.0008 | max(2 %, 0.2 uA) | PASS |
+| dc | I +30uA | uA | 31.95 | 31.95 | 0.0007 | max(2 %, 0.2 uA) | PASS |
+| dc | I -30uA | uA | 31.95 | 31.95 | 0.0007 | max(2 %, 0.2 uA) | PASS |
+| dc | I +35uA | uA | 37.28 | 37.28 | 0.0007 | max(2 %, 0.2 uA) | PASS |
+| dc | I -35uA | uA | 37.28 | 37.28 | 0.0007 | max(2 %, 0.2 uA) | PASS |
+| dc | I +40uA | uA | 42.6 | 42.6 | 0.0006 | max(2 %, 0.2 uA) | PASS |
+| dc | I -40uA | uA | 42.6 | 42.6 | 0.0006 | max(2 %, 0.2 uA) | PASS |
+| dc | I +45uA | uA | 47.93 | 47.93 | 0.0006 | max(2 %, 0.2 uA) | PASS |
+| dc | I -45uA | uA | 47.93 | 47.93 | 0.0006 | max(2 %, 0.2 uA) | PASS |
+| dc | I +50uA | uA | 53.25 | 53.25 | 0.0005 | max(2 %, 0.2 uA) | PASS |
+| dc | I -50uA | uA | 53.25 | 53.25 | 0.0006 | max(2 %, 0.2 uA) | PASS |
+| dc | I +55uA | uA | 58.58 | 58.58 | 0.0005 | max(2 %, 0.2 uA) | PASS |
+| dc | I -55uA | uA | 58.58 | 58.58 | 0.0006 | max(2 %, 0.2 uA) | PASS |
+| dc | I +60uA | uA | 63.9 | 63.9 | 0.0004 | max(2 %, 0.2 uA) | PASS |
+| dc | I -60uA | uA | 63.9 | 63.9 | 0.0005 | max(2 %, 0.2 uA) | PASS |
+| dc | I +65uA | uA | 69.23 | 69.23 | 0.0004 | max(2 %, 0.2 uA) | PASS |
+| dc | I -65uA | uA | 69.23 | 69.23 | 0.0005 | max(2 %, 0.2 uA) | PASS |
+| dc | I +70uA | uA | 74.56 | 74.55 | 0.0003 | max(2 %, 0.2 uA) | PASS |
+| dc | I -70uA | uA | 74.56 | 74.55 | 0.0004 | max(2 %, 0.2 uA) | PASS |
+| dc | I +75uA | uA | 79.88 | 79.88 | 0.0003 | max(2 %, 0.2 uA) | PASS |
+| dc | I -75uA | uA | 79.88 | 79.88 | 0.0004 | max(2 %, 0.2 uA) | PASS |
+| dc | I +80uA | uA | 85.21 | 85.21 | 0.0002 | max(2 %, 0.2 uA) | PASS |
+| dc | I -80uA | uA | 85.21 | 85.21 | 0.0003 | max(2 %, 0.2 uA) | PASS |
+| dc | I +85uA | uA | 90.53 | 90.53 | 0.0002 | max(2 %, 0.2 uA) | PASS |
+| dc | I -85uA | uA | 90.53 | 90.53 | 0.0003 | max(2 %, 0.2 uA) | PASS |
+| dc | I +90uA | uA | 95.86 | 95.86 | 0.0001 | max(2 %, 0.2 uA) | PASS |
 | dc | I -90uA | uA | 95.86 | 95.86 | 0.0002 | max(2 %, 0.2 uA) | PASS |
 | dc | I +95uA | uA | 101.2 | 101.2 | 0 | max(2 %, 0.2 uA) | PASS |
 | dc | I -95uA | uA | 101.2 | 101.2 | 0 | max(2 %, 0.2 uA) | PASS |
 | dc | I +100uA | uA | 106.5 | 106.5 | 0 | max(2 %, 0.2 uA) | PASS |
 | dc | I -100uA | uA | 106.5 | 106.5 | 0 | max(2 %, 0.2 uA) | PASS |
-| dc | I off | uA | -6.846e-12 | -6.21e-10 | 6.142e-10 | 0.2 uA | PASS |
-| edge | 10-90 % 5uA | ns | 1.314 | 1.289 | 0.02564 | 30 % | PASS |
-| edge | 10-90 % 100uA | ns | 1.268 | 1.18 | 0.08841 | 30 % | PASS |
-| fft | fundamental | uA | 112.3 | 112.9 | -0.5598 | 2 % | PASS |
-| fft | h3 | dBc | -79.59 | -58.7 | -20.89 | 3.0 dB or both < -40.0 | PASS |
-| fft | h5 | dBc | -87.7 | -59.85 | -27.85 | 3.0 dB or both < -40.0 | PASS |
-| rout | worst Rout | MOhm | 375.4 | 383.8 | -8.401 | 50 % | PASS |
+| dc | I off | uA | -6.883e-12 | -5.135e-10 | 5.066e-10 | 0.2 uA | PASS |
+| edge | 10-90 % 5uA | ns | 9.007 | 9.011 | -0.0032 | 30 % | PASS |
+| edge | 10-90 % 100uA | ns | 11.94 | 12.12 | -0.1825 | 30 % | PASS |
+| fft | fundamental | uA | 112.5 | 112.9 | -0.4442 | 2 % | PASS |
+| fft | h3 | dBc | -51.86 | -57.42 | 5.561 | 3.0 dB or both < -40.0 | PASS |
+| fft | h5 | dBc | -60.23 | -58.82 | -1.405 | 3.0 dB or both < -40.0 | PASS |
+| rout | worst Rout | MOhm | 375.2 | 383.7 | -8.532 | 50 % | PASS |
 | supply | standby | uA | 8.446 | 8.446 | 0 | 10 % | PASS |
-| supply | supply_ratio | x | 1 | 1 | 5.604e-06 | 0.05 x | PASS |
-| noise | noise 5uA 100kHz | pA/rtHz | 0.5375 | 0.5375 | -7e-06 | 25 % | PASS |
-| noise | noise 100uA 100kHz | pA/rtHz | 7.318 | 7.318 | 0 | 25 % | PASS |
+| supply | supply_ratio | x | 1 | 1 | 6.196e-06 | 0.05 x | PASS |
+| noise | noise 5uA 100kHz | pA/rtHz | 0.5374 | 0.5374 | -6e-06 | 25 % | PASS |
+| noise | noise 100uA 100kHz | pA/rtHz | 7.316 | 7.316 | 0 | 25 % | PASS |
 
 ## Plots
 

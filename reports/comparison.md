@@ -12,31 +12,31 @@ Worst case over the conditions each bench ran (and Monte Carlo mean +/- 3 sigma 
 | amp_err | <= 5.0 | % | 0.78 ok | 0.8951 ok | 0.6037 ok | `tclsh bench/dc.tcl -cells <cell> -mode short`; `tclsh bench/mc.tcl -cells <cell> -runs 20` |
 | gain_abs | <= 5.0 | % | 14.01 FAIL | 21.83 FAIL | 17.03 FAIL | `tclsh bench/dc.tcl -cells <cell> -mode short`; `tclsh bench/mc.tcl -cells <cell> -runs 20` |
 | amp_abs | <= 5.0 | % | 14.14 FAIL | 21.83 FAIL | 17.39 FAIL | `tclsh bench/dc.tcl -cells <cell> -mode short`; `tclsh bench/mc.tcl -cells <cell> -runs 20` |
-| asym | <= 1.0 | % | 1.003 FAIL | 0.8197 ok | 0.7662 ok | `tclsh bench/dc.tcl -cells <cell> -mode short`; `tclsh bench/mc.tcl -cells <cell> -runs 20` |
-| rout | >= 1.0 | MOhm | 8.034 ok | 72.59 ok | 104.5 ok | `tclsh bench/rout.tcl -cells <cell> -mode short` |
-| zout_100k | >= 1.0 | MOhm | 0.05435 FAIL | 50.93 ok | 0.06109 FAIL | `tclsh bench/zout.tcl -cells <cell> -mode short` |
-| zout_re | >= 0.0 | kOhm | -5846 FAIL | 2.475 ok | -6758 FAIL | `tclsh bench/zout.tcl -cells <cell> -mode short` |
+| asym | <= 1.0 | % | 1.003 FAIL | 0.6507 ok | 0.7662 ok | `tclsh bench/dc.tcl -cells <cell> -mode short`; `tclsh bench/mc.tcl -cells <cell> -runs 20` |
+| rout | >= 1.0 | MOhm | 8.034 ok | 72.58 ok | 104.5 ok | `tclsh bench/rout.tcl -cells <cell> -mode short` |
+| zout_100k | >= 1.0 | MOhm | 0.05435 FAIL | 50.73 ok | 0.06109 FAIL | `tclsh bench/zout.tcl -cells <cell> -mode short` |
+| zout_re | >= 0.0 | kOhm | -5846 FAIL | 2.466 ok | -6758 FAIL | `tclsh bench/zout.tcl -cells <cell> -mode short` |
 | compliance | >= 10.2 | mV | 1781 ok | 1701 ok | 1782 ok | `tclsh bench/compliance.tcl -cells <cell> -mode short` |
-| edge_5u | <= 50.0 | ns | 998.6 FAIL | 15.22 ok | 369.6 FAIL | `tclsh bench/edge.tcl -cells <cell> -mode short` |
+| edge_5u | <= 50.0 | ns | 998.6 FAIL | 10.44 ok | 369.6 FAIL | `tclsh bench/edge.tcl -cells <cell> -mode short` |
 | edge_100u | <= 50.0 | ns | 998.8 FAIL | 15.43 ok | 12.17 ok | `tclsh bench/edge.tcl -cells <cell> -mode short` |
-| settle_1m_5u | <= 5.0 | % | 63.6 FAIL | 1.478 ok | 7.343 FAIL | `tclsh bench/edge.tcl -cells <cell> -mode short` |
-| settle_1m_100u | <= 5.0 | % | 9.143 FAIL | 1.139 ok | 9.509 FAIL | `tclsh bench/edge.tcl -cells <cell> -mode short` |
-| ring_decay | <= 333 | ns | 3909 FAIL | 3823 FAIL | 3060 FAIL | `tclsh bench/electrode.tcl -cells <cell> -mode short` |
+| settle_1m_5u | <= 5.0 | % | 63.6 FAIL | 1.452 ok | 7.343 FAIL | `tclsh bench/edge.tcl -cells <cell> -mode short` |
+| settle_1m_100u | <= 5.0 | % | 9.143 FAIL | 1.15 ok | 9.509 FAIL | `tclsh bench/edge.tcl -cells <cell> -mode short` |
+| ring_decay | <= 333 | ns | 3909 FAIL | 2051 FAIL | 3060 FAIL | `tclsh bench/electrode.tcl -cells <cell> -mode short` |
 | ring_sustained | <= 0 | edges | 0 ok | 0 ok | 0 ok | `tclsh bench/electrode.tcl -cells <cell> -mode short` |
 | supply_ratio | <= 1.5 | x | 1 ok | 1 ok | 39.29 FAIL | `tclsh bench/supply.tcl -cells <cell> -mode short` |
 | standby | <= 10.0 | uA | 6.13 ok | 9.452 ok | 225.1 FAIL | `tclsh bench/supply.tcl -cells <cell> -mode short` |
 | noise_5u | <= 5.0 | pA/rtHz | 0.8125 ok | 0.6636 ok | 0.6566 ok | `tclsh bench/noise.tcl -cells <cell> -mode short` |
 | noise_100u | <= 30.0 | pA/rtHz | 11.81 ok | 10.22 ok | 10.3 ok | `tclsh bench/noise.tcl -cells <cell> -mode short` |
-| area | <= 0.06 | mm2 | 0.04814 ok | 0.05437 ok | 0.04643 ok | `tclsh bench/area.tcl -cells <cell> (make area)` |
-| fft_h3 | <= -40.0 | dBc | -35.02 FAIL | -51.2 ok | -67.69 ok | `tclsh bench/fft.tcl -cells <cell> -mode short` |
-| fft_h5 | <= -40.0 | dBc | -47.18 ok | -59.34 ok | -78.33 ok | `tclsh bench/fft.tcl -cells <cell> -mode short` |
-| startup | <= 50.0 | us | 23.5 ok | 41.48 ok | 26.53 ok | `tclsh bench/startup.tcl -cells <cell> -mode short` |
+| area | <= 0.06 | mm2 | 0.04814 ok | 0.05455 ok | 0.04643 ok | `tclsh bench/area.tcl -cells <cell> (make area)` |
+| fft_h3 | <= -40.0 | dBc | -35.02 FAIL | -51.56 ok | -67.69 ok | `tclsh bench/fft.tcl -cells <cell> -mode short` |
+| fft_h5 | <= -40.0 | dBc | -47.18 ok | -59.78 ok | -78.33 ok | `tclsh bench/fft.tcl -cells <cell> -mode short` |
+| startup | <= 50.0 | us | 23.5 ok | 41.34 ok | 26.53 ok | `tclsh bench/startup.tcl -cells <cell> -mode short` |
 | psrr | report | dB | -33.99  | -33.7  | -35.92  | `tclsh bench/psrr.tcl -cells <cell> -mode short` |
 | drift | report | % | 0.6975  | 0.692  | 0.7317  | `tclsh bench/dc.tcl -cells <cell> -mode short` |
 | power, bridge off (tt/3.3V/27C) | - | uW | 20.23 | 27.87 | 742.8 | VDD x I(VDD) from the RESULT lines of `tclsh bench/supply.tcl -cells <cell> -mode short` (build/bench/supply/<cell>/tt_3.3V_27C.log) |
 | power at +100 uA (tt/3.3V/27C) | - | uW | 372.7 | 379.3 | 742.8 | VDD x I(VDD) from the RESULT lines of `tclsh bench/supply.tcl -cells <cell> -mode short` (build/bench/supply/<cell>/tt_3.3V_27C.log) |
 
-Why: B (cascoded; its NMOS cascodes are the switches, with charge-balance dummies on the bias line; its PMOS switches sit at the output end, so an idle PMOS stack's channels stay behind its open switch) meets every transistor-level row over the short form's conditions on the schematic but the untrimmed absolute gain and the settling tail into electrode cable capacitance (ring_decay), both on the list of figures not yet met (spec/unmet.tcl). Its pulled output holds 23-25 fF on the schematic and 0.14-0.19 pF extracted (make out-caps) against the 1.59 pF that 1 MOhm at 100 kHz allows. A (simple): the 3rd harmonic of the 18/30/42 sum is about -35 dBc (each switching edge kicks the shared bias line), its edges do not settle within a microsecond and its 5 uA half-periods at 1 MHz are 63 % off. C (steered): clean spectrum and the fastest edges, but every idle source still burns its current, so it fails standby (about 225 uA) and the supply-current ratio (about 39x) by design. A and C keep their PMOS switches at the rail: their idle PMOS sources hang about 4.7 pF on the pulled output (hand analysis, reports/milestone1.md) and |Zout(100 kHz)| is 0.05-0.06 MOhm with Re(Zout) negative. The output-end switch would take that capacitance to about 18 fF and leave |Zout| to Rout (A 8 MOhm, C 104 MOhm at typical); by the hand analysis only, not simulated, and it would not mend A's 3rd harmonic and edges (bias-line kicks on its NMOS side) or C's standby. Bias: bias_vin (op-amp V-to-I with the linear-region NMOS), whose NMOS cancels res_xhigh_po's negative body tempco (reports/biases.md: 0.8 % drift 0..40 C against 6.4 % without it); VCN, which the cascode gates draw their switching charge from, comes from a flipped voltage follower. After extraction B misses two rows the schematic meets, both on the list: Re(Zout) (the outputs couple a few fF into the reference line VBP) and edge_5u (the outputs' climb from the open bridge's 0.91 V). Every rival's layout is within the 0.06 mm2 area (make area).
+Why: B (cascoded; its NMOS cascodes are the switches, with charge-balance dummies on the bias line; its PMOS switches sit at the output end, so an idle PMOS stack's channels stay behind its open switch; two small PMOS keepers hold its outputs at VDD while the bridge is off) meets every transistor-level row over the short form's conditions on the schematic but the untrimmed absolute gain and the settling tail into electrode cable capacitance (ring_decay), both on the list of figures not yet met (spec/unmet.tcl). Its pulled output holds 23-26 fF on the schematic and 0.15-0.21 pF extracted (make out-caps) against the 1.59 pF that 1 MOhm at 100 kHz allows. A (simple): the 3rd harmonic of the 18/30/42 sum is about -35 dBc (each switching edge kicks the shared bias line), its edges do not settle within a microsecond and its 5 uA half-periods at 1 MHz are 63 % off. C (steered): clean spectrum and the fastest edges, but every idle source still burns its current, so it fails standby (about 225 uA) and the supply-current ratio (about 39x) by design. A and C keep their PMOS switches at the rail and no keepers: their idle PMOS sources hang about 4.7 pF on the pulled output (hand analysis, reports/milestone1.md) and |Zout(100 kHz)| is 0.05-0.06 MOhm with Re(Zout) negative. The output-end switch would take that capacitance to about 18 fF and leave |Zout| to Rout (A 8 MOhm, C 104 MOhm at typical); by the hand analysis only, not simulated, and it would not mend A's 3rd harmonic and edges (bias-line kicks on its NMOS side) or C's standby. Keepers would start their edges from the on-state common mode as they do B's (B's 5 uA edge out of the off state: 80-118 ns extracted without them, 38-46 ns with them); not simulated on A or C. Bias: bias_vin (op-amp V-to-I with the linear-region NMOS), whose NMOS cancels res_xhigh_po's negative body tempco (reports/biases.md: 0.8 % drift 0..40 C against 6.4 % without it); VCN, which the cascode gates draw their switching charge from, comes from a flipped voltage follower. After extraction B misses one row the schematic meets, on the list: Re(Zout) (the outputs couple a few fF into the reference line VBP, and VCN's buffer is damped for the schematic's parasitics). Every rival's layout is within the 0.06 mm2 area (make area).
 
 ## After extraction
 
@@ -45,27 +45,27 @@ Worst case per row on the schematic and on the extracted (C) netlist of each riv
 | row | limit | unit | adimpa_a schematic | adimpa_a extracted | adimpa_b schematic | adimpa_b extracted | adimpa_c schematic | adimpa_c extracted |
 |---|---|---|---|---|---|---|---|---|
 | range | <= 0.5 | LSB | 0.03234 ok | 0.005442 ok | 0.02938 ok | 0.0001219 ok | 0.02631 ok | 0.0002919 ok |
-| amp_err | <= 5.0 | % | 0.78 ok | 0.08508 ok | 0.8951 ok | 0.003857 ok | 0.6037 ok | 0.00368 ok |
+| amp_err | <= 5.0 | % | 0.78 ok | 0.08508 ok | 0.8951 ok | 0.00879 ok | 0.6037 ok | 0.00368 ok |
 | gain_abs | <= 5.0 | % | 14.01 FAIL | 6.954 FAIL | 21.83 FAIL | 21.85 FAIL | 17.03 FAIL | 9.638 FAIL |
 | amp_abs | <= 5.0 | % | 14.14 FAIL | 7 FAIL | 21.83 FAIL | 21.85 FAIL | 17.39 FAIL | 9.641 FAIL |
-| asym | <= 1.0 | % | 1.003 FAIL | 0 ok | 0.8197 ok | 0 ok | 0.7662 ok | 0 ok |
-| rout | >= 1.0 | MOhm | 8.034 ok | 8.027 ok | 72.59 ok | 72.75 ok | 104.5 ok | 103.3 ok |
-| zout_100k | >= 1.0 | MOhm | 0.05435 FAIL | 0.06466 FAIL | 50.93 ok | 8.251 ok | 0.06109 FAIL | 0.0691 FAIL |
-| zout_re | >= 0.0 | kOhm | -5846 FAIL | -2.631e+04 FAIL | 2.475 ok | -8385 FAIL | -6758 FAIL | -9838 FAIL |
+| asym | <= 1.0 | % | 1.003 FAIL | 0 ok | 0.6507 ok | 0 ok | 0.7662 ok | 0 ok |
+| rout | >= 1.0 | MOhm | 8.034 ok | 8.027 ok | 72.58 ok | 72.75 ok | 104.5 ok | 103.3 ok |
+| zout_100k | >= 1.0 | MOhm | 0.05435 FAIL | 0.06466 FAIL | 50.73 ok | 7.581 ok | 0.06109 FAIL | 0.0691 FAIL |
+| zout_re | >= 0.0 | kOhm | -5846 FAIL | -2.631e+04 FAIL | 2.466 ok | -6389 FAIL | -6758 FAIL | -9838 FAIL |
 | compliance | >= 10.2 | mV | 1781 ok | 1779 ok | 1701 ok | 1803 ok | 1782 ok | 1780 ok |
-| edge_5u | <= 50.0 | ns | 998.6 FAIL | 999.7 FAIL | 15.22 ok | 117.6 FAIL | 369.6 FAIL | 127.2 FAIL |
-| edge_100u | <= 50.0 | ns | 998.8 FAIL | 998.9 FAIL | 15.43 ok | 38.42 ok | 12.17 ok | 10.3 ok |
-| settle_1m_5u | <= 5.0 | % | 63.6 FAIL | 33.55 FAIL | 1.478 ok | 4.047 ok | 7.343 FAIL | 3.047 ok |
-| settle_1m_100u | <= 5.0 | % | 9.143 FAIL | 15.9 FAIL | 1.139 ok | 4.3 ok | 9.509 FAIL | 3.032 ok |
-| ring_decay | <= 333 | ns | 3909 FAIL | 3822 FAIL | 3823 FAIL | 3780 FAIL | 3060 FAIL | 2429 FAIL |
+| edge_5u | <= 50.0 | ns | 998.6 FAIL | 999.7 FAIL | 10.44 ok | 46.23 ok | 369.6 FAIL | 127.2 FAIL |
+| edge_100u | <= 50.0 | ns | 998.8 FAIL | 998.9 FAIL | 15.43 ok | 38.76 ok | 12.17 ok | 10.31 ok |
+| settle_1m_5u | <= 5.0 | % | 63.6 FAIL | 33.55 FAIL | 1.452 ok | 4.103 ok | 7.343 FAIL | 3.047 ok |
+| settle_1m_100u | <= 5.0 | % | 9.143 FAIL | 15.9 FAIL | 1.15 ok | 4.747 ok | 9.509 FAIL | 3.029 ok |
+| ring_decay | <= 333 | ns | 3909 FAIL | 3822 FAIL | 2051 FAIL | 2126 FAIL | 3060 FAIL | 2429 FAIL |
 | ring_sustained | <= 0 | edges | 0 ok | 0 ok | 0 ok | 0 ok | 0 ok | 0 ok |
 | supply_ratio | <= 1.5 | x | 1 ok | 1 ok | 1 ok | 1 ok | 39.29 FAIL | 39.29 FAIL |
 | standby | <= 10.0 | uA | 6.13 ok | 6.13 ok | 9.452 ok | 9.452 ok | 225.1 FAIL | 225.1 FAIL |
-| noise_5u | <= 5.0 | pA/rtHz | 0.8125 ok | 0.6896 ok | 0.6636 ok | 0.6133 ok | 0.6566 ok | 0.6037 ok |
-| noise_100u | <= 30.0 | pA/rtHz | 11.81 ok | 9.753 ok | 10.22 ok | 8.859 ok | 10.3 ok | 8.936 ok |
-| fft_h3 | <= -40.0 | dBc | -35.02 FAIL | -36.28 FAIL | -51.2 ok | -42.66 ok | -67.69 ok | -61.75 ok |
-| fft_h5 | <= -40.0 | dBc | -47.18 ok | -47.66 ok | -59.34 ok | -51.02 ok | -78.33 ok | -77.68 ok |
-| startup | <= 50.0 | us | 23.5 ok | 27.07 ok | 41.48 ok | 42.08 ok | 26.53 ok | 30.23 ok |
+| noise_5u | <= 5.0 | pA/rtHz | 0.8125 ok | 0.6896 ok | 0.6636 ok | 0.6132 ok | 0.6566 ok | 0.6037 ok |
+| noise_100u | <= 30.0 | pA/rtHz | 11.81 ok | 9.753 ok | 10.22 ok | 8.857 ok | 10.3 ok | 8.936 ok |
+| fft_h3 | <= -40.0 | dBc | -35.02 FAIL | -36.29 FAIL | -51.56 ok | -42.96 ok | -67.69 ok | -61.78 ok |
+| fft_h5 | <= -40.0 | dBc | -47.18 ok | -47.68 ok | -59.78 ok | -51.36 ok | -78.33 ok | -77.44 ok |
+| startup | <= 50.0 | us | 23.5 ok | 27.07 ok | 41.34 ok | 42.15 ok | 26.53 ok | 30.23 ok |
 | psrr | report | dB | -33.99  | -33.94  | -33.7  | -33.61  | -35.92  | -35.83  |
 | drift | report | % | 0.6975  | 0.6965  | 0.692  | 0.692  | 0.7317  | 0.7307  |
 
@@ -132,17 +132,17 @@ The thesis computed r_out from the 3 V and 5 V measurements (the current change 
 
 | setting | thesis r_out (MOhm) | ours, thesis method (MOhm) | ours, rout bench at that amplitude (MOhm) | |
 |---|---|---|---|---|
-| C1 (5uA) | 6.09 | 11.52 | 7001 | **better** |
-| C2 (5uA) | 6.27 | 11.52 | 7001 | **better** |
-| C3 (10uA) | 3.60 | 5.762 | 3715 | **better** |
-| C4 (20uA) | 1.84 | 2.881 | 1916 | **better** |
-| C5 (20uA) | 1.81 | 2.881 | 1916 | **better** |
-| C6 (40uA) | 0.95 | 1.441 | 972.3 | **better** |
-| SUM C1,6 (45uA) | 0.86 | 1.28 | 865.5 | **better** |
-| SUM C1,2,6 (50uA) | 0.77 | 1.152 | 779.8 | **better** |
-| SUM C1,2,3,6 (60uA) | 0.65 | 0.9603 | 650.8 | **better** |
-| SUM C1,2,3,4,6 (80uA) | 0.49 | 0.7203 | 488.8 | **better** |
-| SUM C1 to 6 (100uA) | 0.39 | 0.5762 | 391.1 | **better** |
+| C1 (5uA) | 6.09 | 11.52 | 6928 | **better** |
+| C2 (5uA) | 6.27 | 11.52 | 6928 | **better** |
+| C3 (10uA) | 3.60 | 5.762 | 3694 | **better** |
+| C4 (20uA) | 1.84 | 2.881 | 1910 | **better** |
+| C5 (20uA) | 1.81 | 2.881 | 1910 | **better** |
+| C6 (40uA) | 0.95 | 1.441 | 971 | **better** |
+| SUM C1,6 (45uA) | 0.86 | 1.28 | 864.4 | **better** |
+| SUM C1,2,6 (50uA) | 0.77 | 1.152 | 778.9 | **better** |
+| SUM C1,2,3,6 (60uA) | 0.65 | 0.9603 | 650.2 | **better** |
+| SUM C1,2,3,4,6 (80uA) | 0.49 | 0.7203 | 488.5 | **better** |
+| SUM C1 to 6 (100uA) | 0.39 | 0.5762 | 390.9 | **better** |
 
 Why: adimpa_b's precision sources sit under cascodes (its NMOS cascodes are the bridge switches), so a volt on the output moves the current less than on the thesis chip (numbers above); the 3-5 V figure also includes the bias's supply sensitivity (bias_vin's op-amp V-to-I, see the bias table).
 
@@ -212,8 +212,8 @@ Worst absolute error: thesis 14.2 % (chip mean), ours 9.35 % (tt) -- **better**.
 |---|---|---|---|---|
 | standby at 3.0 V (uA) | 9.6 | 8.302 | **better** | the bias alone runs with the bridge off in both; ours is a V-to-I bias held to the 10.0 uA row |
 | supply current at 100 uA, 3.0 V (uA) | 153.6 | 114.2 | **better** | the load current is drawn once from VDD through the bridge; the thesis chip draws about half the setting again |
-| output resistance at 100 uA (MOhm) | 0.39 (3-5 V method) | 72.59 (rout bench, worst condition) | **better** | cascoded sources; the worst condition is ff 5 V 40 C, where impact ionisation lowers it |
+| output resistance at 100 uA (MOhm) | 0.39 (3-5 V method) | 72.58 (rout bench, worst condition) | **better** | cascoded sources; the worst condition is ff 5 V 40 C, where impact ionisation lowers it |
 | full-scale change 3.0 V -> 5.0 V (%) | 4.86 | 3.28 | **better** | cascodes and the op-amp V-to-I bias hold the current against the supply |
 | full-scale error at 3.0 V (%) | 5.06 (chip mean) | 5.88 (tt); 21.8 worst over corners | **worse** | both set the gain by VREF over an on-chip resistor; ours has no trim, and xhigh_po's corner spread (row gain_abs) dominates its worst case |
-| worst +/- asymmetry at 3.0 V (%) | 6.83 (IC2 C3 (10uA)) | 0.82 (Monte Carlo mean + 3 sigma) | **better** | one set of weighted sources serves both polarities through the bridge, so the polarities differ only by the bridge switches' mismatch |
-| area (mm2) | - (not in Tables 4.1-4.5) | 0.05437 | not compared | the thesis gives no area in these tables |
+| worst +/- asymmetry at 3.0 V (%) | 6.83 (IC2 C3 (10uA)) | 0.651 (Monte Carlo mean + 3 sigma) | **better** | one set of weighted sources serves both polarities through the bridge, so the polarities differ only by the bridge switches' mismatch |
+| area (mm2) | - (not in Tables 4.1-4.5) | 0.05455 | not compared | the thesis gives no area in these tables |

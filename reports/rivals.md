@@ -10,28 +10,28 @@ Worst case over the conditions run (and Monte Carlo mean +/- 3 sigma where it ra
 | amp_err | req. 2: <= 5 % | <= 5.0 % | 0.78 PASS | 0.8951 PASS | 0.6037 PASS |
 | gain_abs | req. 2: <= 5 % (the summed amplitude error; the +100 uA code is one of the sums) | <= 5.0 % | 14.01 FAIL | 21.83 FAIL | 17.03 FAIL |
 | amp_abs | req. 2: <= 5 % | <= 5.0 % | 14.14 FAIL | 21.83 FAIL | 17.39 FAIL |
-| asym | req. 2: <= 1 % | <= 1.0 % | 1.003 FAIL | 0.8197 PASS | 0.7662 PASS |
-| rout | req. 2: >= 1 MOhm at every setting | >= 1.0 MOhm | 8.034 PASS | 72.59 PASS | 104.5 PASS |
-| zout_100k | req. 2: Rout >= 1 MOhm at every setting | >= 1.0 MOhm | 0.05435 FAIL | 50.93 PASS | 0.06109 FAIL |
-| zout_re | - (req. 2 gives no figure: stable into a passive electrode load) | >= 0.0 kOhm | -5846 FAIL | 2.475 PASS | -6758 FAIL |
+| asym | req. 2: <= 1 % | <= 1.0 % | 1.003 FAIL | 0.6507 PASS | 0.7662 PASS |
+| rout | req. 2: >= 1 MOhm at every setting | >= 1.0 MOhm | 8.034 PASS | 72.58 PASS | 104.5 PASS |
+| zout_100k | req. 2: Rout >= 1 MOhm at every setting | >= 1.0 MOhm | 0.05435 FAIL | 50.73 PASS | 0.06109 FAIL |
+| zout_re | - (req. 2 gives no figure: stable into a passive electrode load) | >= 0.0 kOhm | -5846 FAIL | 2.466 PASS | -6758 FAIL |
 | compliance | req. 2: into 100 Ohm plus two 1 Ohm pads | >= 10.2 mV | 1781 PASS | 1701 PASS | 1782 PASS |
-| edge_5u | req. 2: 10-90 % <= 50 ns at 5 uA, so 1 MHz works | <= 50.0 ns | 998.6 FAIL | 15.22 PASS | 369.6 FAIL |
+| edge_5u | req. 2: 10-90 % <= 50 ns at 5 uA, so 1 MHz works | <= 50.0 ns | 998.6 FAIL | 10.44 PASS | 369.6 FAIL |
 | edge_100u | req. 2: edges <= 50 ns, so 1 MHz works | <= 50.0 ns | 998.8 FAIL | 15.43 PASS | 12.17 PASS |
-| settle_1m_5u | req. 2: so 1 MHz works (edge row); amplitude error <= 5 % | <= 5.0 % | 63.6 FAIL | 1.478 PASS | 7.343 FAIL |
-| settle_1m_100u | req. 2: so 1 MHz works (edge row); amplitude error <= 5 % | <= 5.0 % | 9.143 FAIL | 1.139 PASS | 9.509 FAIL |
-| ring_decay | - (req. 2 gives no figure: so 1 MHz works, and the shortened waves' levels, into electrodes) | <= 333 ns | 3909 FAIL | 3823 FAIL | 3060 FAIL |
+| settle_1m_5u | req. 2: so 1 MHz works (edge row); amplitude error <= 5 % | <= 5.0 % | 63.6 FAIL | 1.452 PASS | 7.343 FAIL |
+| settle_1m_100u | req. 2: so 1 MHz works (edge row); amplitude error <= 5 % | <= 5.0 % | 9.143 FAIL | 1.15 PASS | 9.509 FAIL |
+| ring_decay | - (req. 2 gives no figure: so 1 MHz works, and the shortened waves' levels, into electrodes) | <= 333 ns | 3909 FAIL | 2051 FAIL | 3060 FAIL |
 | ring_sustained | - (req. 2 gives no figure: ringing must decay) | <= 0 edges | 0 PASS | 0 PASS | 0 PASS |
 | supply_ratio | req. 2: <= 1.5 x load current plus bias | <= 1.5 x | 1 PASS | 1 PASS | 39.29 FAIL |
 | standby | req. 2: <= 10 uA | <= 10.0 uA | 6.13 PASS | 9.452 PASS | 225.1 FAIL |
 | noise_5u | req. 2: <= 5 pA/rtHz at 100 kHz | <= 5.0 pA/rtHz | 0.8125 PASS | 0.6636 PASS | 0.6566 PASS |
 | noise_100u | req. 2: <= 30 pA/rtHz at 100 kHz | <= 30.0 pA/rtHz | 11.81 PASS | 10.22 PASS | 10.3 PASS |
-| area | req. 2: <= 0.06 mm2 for each rival | <= 0.06 mm2 | 0.04814 PASS | 0.05437 PASS | 0.04643 PASS |
-| fft_h3 | req. 4: <= -40 dBc | <= -40.0 dBc | -35.02 FAIL | -51.2 PASS | -67.69 PASS |
-| fft_h5 | req. 4: <= -40 dBc | <= -40.0 dBc | -47.18 PASS | -59.34 PASS | -78.33 PASS |
-| startup | req. 4: a start-up bench (the bias must leave its zero state) | <= 50.0 us | 23.5 PASS | 41.48 PASS | 26.53 PASS |
+| area | req. 2: <= 0.06 mm2 for each rival | <= 0.06 mm2 | 0.04814 PASS | 0.05455 PASS | 0.04643 PASS |
+| fft_h3 | req. 4: <= -40 dBc | <= -40.0 dBc | -35.02 FAIL | -51.56 PASS | -67.69 PASS |
+| fft_h5 | req. 4: <= -40 dBc | <= -40.0 dBc | -47.18 PASS | -59.78 PASS | -78.33 PASS |
+| startup | req. 4: a start-up bench (the bias must leave its zero state) | <= 50.0 us | 23.5 PASS | 41.34 PASS | 26.53 PASS |
 | psrr | req. 4: a PSRR bench, no figure | report dB | -33.99  | -33.7  | -35.92  |
 | drift | req. 3: report drift | report % | 0.6975  | 0.692  | 0.7317  |
 
-Chosen rival: **adimpa_b**. B (cascoded; its NMOS cascodes are the switches, with charge-balance dummies on the bias line; its PMOS switches sit at the output end, so an idle PMOS stack's channels stay behind its open switch) meets every transistor-level row over the short form's conditions on the schematic but the untrimmed absolute gain and the settling tail into electrode cable capacitance (ring_decay), both on the list of figures not yet met (spec/unmet.tcl). Its pulled output holds 23-25 fF on the schematic and 0.14-0.19 pF extracted (make out-caps) against the 1.59 pF that 1 MOhm at 100 kHz allows. A (simple): the 3rd harmonic of the 18/30/42 sum is about -35 dBc (each switching edge kicks the shared bias line), its edges do not settle within a microsecond and its 5 uA half-periods at 1 MHz are 63 % off. C (steered): clean spectrum and the fastest edges, but every idle source still burns its current, so it fails standby (about 225 uA) and the supply-current ratio (about 39x) by design. A and C keep their PMOS switches at the rail: their idle PMOS sources hang about 4.7 pF on the pulled output (hand analysis, reports/milestone1.md) and |Zout(100 kHz)| is 0.05-0.06 MOhm with Re(Zout) negative. The output-end switch would take that capacitance to about 18 fF and leave |Zout| to Rout (A 8 MOhm, C 104 MOhm at typical); by the hand analysis only, not simulated, and it would not mend A's 3rd harmonic and edges (bias-line kicks on its NMOS side) or C's standby. Bias: bias_vin (op-amp V-to-I with the linear-region NMOS), whose NMOS cancels res_xhigh_po's negative body tempco (reports/biases.md: 0.8 % drift 0..40 C against 6.4 % without it); VCN, which the cascode gates draw their switching charge from, comes from a flipped voltage follower. After extraction B misses two rows the schematic meets, both on the list: Re(Zout) (the outputs couple a few fF into the reference line VBP) and edge_5u (the outputs' climb from the open bridge's 0.91 V). Every rival's layout is within the 0.06 mm2 area (make area).
+Chosen rival: **adimpa_b**. B (cascoded; its NMOS cascodes are the switches, with charge-balance dummies on the bias line; its PMOS switches sit at the output end, so an idle PMOS stack's channels stay behind its open switch; two small PMOS keepers hold its outputs at VDD while the bridge is off) meets every transistor-level row over the short form's conditions on the schematic but the untrimmed absolute gain and the settling tail into electrode cable capacitance (ring_decay), both on the list of figures not yet met (spec/unmet.tcl). Its pulled output holds 23-26 fF on the schematic and 0.15-0.21 pF extracted (make out-caps) against the 1.59 pF that 1 MOhm at 100 kHz allows. A (simple): the 3rd harmonic of the 18/30/42 sum is about -35 dBc (each switching edge kicks the shared bias line), its edges do not settle within a microsecond and its 5 uA half-periods at 1 MHz are 63 % off. C (steered): clean spectrum and the fastest edges, but every idle source still burns its current, so it fails standby (about 225 uA) and the supply-current ratio (about 39x) by design. A and C keep their PMOS switches at the rail and no keepers: their idle PMOS sources hang about 4.7 pF on the pulled output (hand analysis, reports/milestone1.md) and |Zout(100 kHz)| is 0.05-0.06 MOhm with Re(Zout) negative. The output-end switch would take that capacitance to about 18 fF and leave |Zout| to Rout (A 8 MOhm, C 104 MOhm at typical); by the hand analysis only, not simulated, and it would not mend A's 3rd harmonic and edges (bias-line kicks on its NMOS side) or C's standby. Keepers would start their edges from the on-state common mode as they do B's (B's 5 uA edge out of the off state: 80-118 ns extracted without them, 38-46 ns with them); not simulated on A or C. Bias: bias_vin (op-amp V-to-I with the linear-region NMOS), whose NMOS cancels res_xhigh_po's negative body tempco (reports/biases.md: 0.8 % drift 0..40 C against 6.4 % without it); VCN, which the cascode gates draw their switching charge from, comes from a flipped voltage follower. After extraction B misses one row the schematic meets, on the list: Re(Zout) (the outputs couple a few fF into the reference line VBP, and VCN's buffer is damped for the schematic's parasitics). Every rival's layout is within the 0.06 mm2 area (make area).
 
-The chosen rival passes every row held in the schematic scope except those on the list of figures not yet met (spec/unmet.tcl): gain_abs, amp_abs, ring_decay. Margins (row unit, negative: missed): zout_re 2.475; rout 71.59; settle_1m_100u 3.861; amp_abs -16.83; standby 0.5484; amp_err 4.105; settle_1m_5u 3.522; area 0.005635; fft_h3 11.2; asym 0.1803; edge_100u 34.57; startup 8.523; noise_100u 19.78; supply_ratio 0.5; compliance 1691; fft_h5 19.34; gain_abs -16.83; ring_decay -3490; range 0.4706; zout_100k 49.93; edge_5u 34.78; noise_5u 4.336; ring_sustained 0
+The chosen rival passes every row held in the schematic scope except those on the list of figures not yet met (spec/unmet.tcl): gain_abs, amp_abs, ring_decay. Margins (row unit, negative: missed): zout_re 2.466; rout 71.58; settle_1m_100u 3.85; amp_abs -16.83; standby 0.5484; amp_err 4.105; settle_1m_5u 3.548; area 0.005452; fft_h3 11.56; asym 0.3493; edge_100u 34.57; startup 8.657; noise_100u 19.78; supply_ratio 0.5; compliance 1691; fft_h5 19.78; gain_abs -16.83; ring_decay -1718; range 0.4706; zout_100k 49.73; edge_5u 39.56; noise_5u 4.336; ring_sustained 0
