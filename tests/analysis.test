@@ -51,6 +51,42 @@ test hand-10 {the sum of a capacitance dict} -body {
     near [hand::csum {x 1e-15 y 2e-15 z 3e-15}] 6e-15
 } -result 1
 
+# Off-state keepers on made-up kit numbers (every corner and L: kp 50 uA/V2, |Vth| 1.0 V): at
+# W 0.42 and 5.0 V Ron = L / (0.42 x 50e-6 x 4.0) = 11905 Ohm per um of L; rmin = 5 us /
+# (0.01 x 5 nF) / 2 = 50 kOhm needs L >= 4.2 um: 4.5 on the 0.5 um grid (4.0 gives 47.6 kOhm);
+# at ss, 3.0 V the same L gives 4.5 / (0.42 x 50e-6 x 2.0) = 107.1 kOhm
+proc keeper_kit {} {
+    set k [dict create]
+    foreach c {tt ff ss} { foreach t {0 27 40} { foreach l {1 2 4 8} {
+        dict set k pfet $c $t $l kp 50e-6; dict set k pfet $c $t $l vth 1.0 } } }
+    return $k
+}
+test hand-11 {the keeper: the shortest L on the 0.5 um grid whose Ron at the strongest corner meets rmin} -setup {
+    set savekit [expr {[info exists ::kit::kit] ? $::kit::kit : ""}]
+    set saved $::hand::d
+    set ::kit::kit [keeper_kit]
+    foreach {k v} {k_thalf 5e-6 k_zero_frac 0.01 k_cdl 5e-9 vdd_max 5.0 vdd_min 3.0 vdd_nom 3.3} { dict set ::hand::d $k $v }
+} -body {
+    hand::size_keeper
+    set d $::hand::d
+    list [dict get $d k_w] [dict get $d k_l] [near [dict get $d k_rmin] 5e4] \
+        [near [dict get $d k_ron_strong] [expr {4.5 / (0.42 * 50e-6 * 4.0)}]] \
+        [near [dict get $d k_ron_weak] [expr {4.5 / (0.42 * 50e-6 * 2.0)}]] \
+        [expr {[hand::r_triode 50e-6 [expr {0.42 / 4.0}] 4.0] < [dict get $d k_rmin]}]
+} -cleanup {
+    set ::hand::d $saved; set ::kit::kit $savekit
+} -result {0.42 4.5 1 1 1 1}
+test hand-12 {the keeper: a zero-level limit no L up to 20 um meets is refused, naming what to change} -setup {
+    set savekit [expr {[info exists ::kit::kit] ? $::kit::kit : ""}]
+    set saved $::hand::d
+    set ::kit::kit [keeper_kit]
+    foreach {k v} {k_thalf 5e-6 k_zero_frac 0.0001 k_cdl 5e-9 vdd_max 5.0 vdd_min 3.0 vdd_nom 3.3} { dict set ::hand::d $k $v }
+} -body {
+    hand::size_keeper
+} -cleanup {
+    set ::hand::d $saved; set ::kit::kit $savekit
+} -returnCodes error -match glob -result {*keeper needs L > 20 um*widen k_zero_frac or shorten k_thalf*}
+
 # a made-up kit, nokit, stands for a kit that was never measured or installed
 test bad-1 {a missing kit file names the file and the make target} -body {
     kit::load [file join $root build nokit kit.tcl]
