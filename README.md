@@ -56,10 +56,12 @@ failed. `.ci/run` runs the stages, holds its own wall time against the project r
 on 2 cores: a quarter to spare for a slow shared machine), each a check of its own, then
 prints the list and the count; it exits non-zero if any check failed.
 
-CI on 2 cores: 2085 s (34.8 min, 0431187: the PMOS switches at the output end, VCN's buffer),
+CI on 2 cores: 1945 s (32.4 min, f155f42: the off-state keepers), one fresh-clone run
+(`572 passed, 0 failed`); 1589 s for eaf46dc (the design before the keepers, `571 passed, 0
+failed`); 2085 s (34.8 min, 0431187: the PMOS switches at the output end, VCN's buffer),
 one fresh-clone run (`571 passed, 0 failed`); 2150 s for e7222e5 (the same design before a
 dead-code cut and one more unit test, `570 passed, 0 failed`); 2270 s for 2ba20c7 (the same without b_kd 0.30,
-`569 passed, 0 failed`). The two Monte Carlo decks took 65-98 s each in these three runs (32-36 s
+`569 passed, 0 failed`). The two Monte Carlo decks took 60-98 s each in these five runs (32-36 s
 for 34e729f; not yet traced). Before this design: 2037 s (34.0 min, 34e729f), the median of three runs, each a fresh clone,
 empty HOME, `taskset -c 0,1 bash .ci/run`, one run at a time: 1768 s and 2037 s for 34e729f
 (`543 passed, 0 failed`), 2226 s for 72a5921 (`540 passed, 2 failed`: the two failures were
@@ -69,6 +71,8 @@ timing shim; 4853, 4146 and 3783 s for the three runs of that flow before, media
 
 | stage | setup | kit | params-check | unit | stimuli | layout-check | query | sim | area | check-layout | pex-test | handover-check | faults | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| s (f155f42) | 0 | 2 | 0 | 17 | 0 | 48 | 2 | 715 | 0 | 0 | 746 | 170 | 245 | 1945 |
+| s (eaf46dc) | 0 | 2 | 0 | 14 | 0 | 41 | 2 | 602 | 0 | 0 | 582 | 130 | 216 | 1589 |
 | s (0431187) | 0 | 5 | 0 | 19 | 1 | 48 | 3 | 787 | 0 | 0 | 766 | 163 | 293 | 2085 |
 | s (e7222e5) | 0 | 2 | 0 | 23 | 0 | 61 | 3 | 829 | 0 | 0 | 812 | 152 | 268 | 2150 |
 | s (2ba20c7) | 0 | 2 | 0 | 21 | 1 | 63 | 3 | 899 | 0 | 0 | 845 | 163 | 273 | 2270 |
