@@ -96,6 +96,7 @@ proc hand::decide {} {
                                        ;# load may carry at most this fraction of the level before it
     dict set d k_cdl 5e-9              ;# ... with the electrode bench's e1 double layers (10 nF each
     dict set d k_thalf 5e-6            ;# side, in series 5 nF) charged by one 5 us half-period
+                                       ;# (tests/electrode.test holds both to bench/electrode.tcl)
     dict set d oa_itail 1.0e-6         ;# op-amp tail, set by VREF on a long NMOS
     dict set d oa_cc 1e-12             ;# op-amp output (dominant-pole) capacitor: UGF gm/Cc ~ 2 MHz,
                                        ;# below the pole at X (~6 MHz); small, so it slews up fast at start-up
@@ -245,12 +246,12 @@ proc hand::size_keeper {} {
     }}}
     # the shortest L on a 0.5 um grid that meets rmin (kp and Vth taken at that L)
     set l 0.5
-    while {[{*}$ron $l $w ff 0 [dict get $d vdd_max]] < $rmin} {
+    while {[set strong [{*}$ron $l $w ff 0 [dict get $d vdd_max]]] < $rmin} {
         set l [expr {$l + 0.5}]
         if {$l > 20} { error "analysis/hand.tcl: keeper needs L > 20 um for [format %.3g $rmin] Ohm: widen k_zero_frac or shorten k_thalf" }
     }
     dict set d k_w $w; dict set d k_l [format %g $l]; dict set d k_rmin $rmin
-    dict set d k_ron_strong [{*}$ron $l $w ff 0 [dict get $d vdd_max]]
+    dict set d k_ron_strong $strong
     dict set d k_ron_weak [{*}$ron $l $w ss 40 [dict get $d vdd_min]]
     dict set d k_ron_tt [{*}$ron $l $w tt 27 [dict get $d vdd_nom]]
 }

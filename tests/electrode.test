@@ -177,4 +177,22 @@ test electrode-14 {without the kit the deck is refused, naming the kit file and 
     electrode::deck adimpa_b [bench::cond tt 3.3 27] e1 5 x.dat
 } -returnCodes error -match glob -result "*kit file [file join $root build nokit build kit kit.tcl] missing: run 'make kit'*"
 
+# The hand analysis sizes B's off-state keepers for the e1 electrodes after one half-period
+# (hand::decide, k_cdl and k_thalf): its numbers are this bench's, not a copy that may drift
+test electrode-15 {the keeper's electrode (hand::decide) is this bench's e1: its half-period and its two double layers in series} -setup {
+    namespace eval ::hand {}
+    uplevel #0 [list source [file join $root analysis hand.tcl]]
+    set saved [expr {[info exists ::hand::d] ? $::hand::d : ""}]
+} -body {
+    hand::decide
+    set e1 [dict get $electrode::models e1]
+    regexp -line {^CE1 \S+ \S+ (\S+)$} $e1 -> c1
+    regexp -line {^CE2 \S+ \S+ (\S+)$} $e1 -> c2
+    set c1 [string map {n e-9} $c1]; set c2 [string map {n e-9} $c2]
+    list [expr {abs([dict get $::hand::d k_thalf] - $electrode::thalf) <= 1e-12 * $electrode::thalf}] \
+         [expr {abs([dict get $::hand::d k_cdl] - $c1 * $c2 / ($c1 + $c2)) <= 1e-9 * [dict get $::hand::d k_cdl]}]
+} -cleanup {
+    set ::hand::d $saved
+} -result {1 1}
+
 cleanupTests
